@@ -1,0 +1,73 @@
+PYTHON ?= python3
+BUILD ?= build
+BUOYTRIP = $(PYTHON) -m buoytrip
+
+SOURCES = $(wildcard buoytrip/*.py) $(wildcard decks/*.sp)
+
+HD_CORNER = tt_025C_1v80
+HDLL_CORNER = tt_025C_1v80
+SG13G2_CORNER = typ_1p20V_25C
+
+HD_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hd)
+HDLL_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hdll)
+SG13G2_CELLS ?= $(shell $(BUOYTRIP) cells sg13g2_stdcell)
+
+HD_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hd__$(HD_CORNER).lib
+HDLL_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hdll__$(HDLL_CORNER).lib
+SG13G2_LIB = $(BUILD)/liberty/buoytrip_sg13g2_stdcell__$(SG13G2_CORNER).lib
+
+HD_JOBS = $(foreach cell,$(HD_CELLS),$(BUILD)/cells/sky130_fd_sc_hd/$(HD_CORNER)/$(cell).json)
+HDLL_JOBS = $(foreach cell,$(HDLL_CELLS),$(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_CORNER)/$(cell).json)
+SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG13G2_CORNER)/$(cell).json)
+
+LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
+
+.PHONY: all models signoff pytest test pending clean
+.DELETE_ON_ERROR:
+
+all: models
+
+models: $(LIBRARIES)
+
+# one job per cell and corner
+$(BUILD)/cells/%.json: $(SOURCES) cells/*.toml
+	$(BUOYTRIP) characterize --kit $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--cell $(notdir $*) --build $(BUILD) --cache $(BUILD)/cache
+
+# one merge per library
+$(HD_LIB): $(HD_JOBS)
+	$(BUOYTRIP) merge --kit sky130_fd_sc_hd --corner $(HD_CORNER) \
+		--cells $(BUILD)/cells/sky130_fd_sc_hd/$(HD_CORNER) --out $@ $(HD_CELLS)
+
+$(HDLL_LIB): $(HDLL_JOBS)
+	$(BUOYTRIP) merge --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) \
+		--cells $(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_CORNER) --out $@ $(HDLL_CELLS)
+
+$(SG13G2_LIB): $(SG13G2_JOBS)
+	$(BUOYTRIP) merge --kit sg13g2_stdcell --corner $(SG13G2_CORNER) \
+		--cells $(BUILD)/cells/sg13g2_stdcell/$(SG13G2_CORNER) --out $@ $(SG13G2_CELLS)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
+
+signoff: models
+	$(BUOYTRIP) misses --build $(BUILD)
+	status=0; \
+	for config in hd hdll sg13g2; do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: models
+	status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,397 @@
+import csv
+import shutil
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import interp, netlist, truth
+from .characterize import ArcDeck, CharacterizeError, Point, State, extrapolate, first_estimate, run_points
+from .header import kit_axes, lef_area, read_header
+from .kits import get_kit
+from .liberty import Arc, Cell, Pin, PgPin, write_cell
+from .logic import TruthTable, analyse
+from .spice import Runner, model_setup
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REFINE_ROUNDS = 3
+
+
+@dataclass
+class ArcGrid:
+    info: object
+    index_1: list
+    index_2: list
+    states: list
+    results: dict = field(default_factory=dict)
+    pilot: dict = field(default_factory=dict)
+    offgrid: list = field(default_factory=list)
+    rounds: int = 0
+
+
+def starting_axis(axis):
+    # kit axis plus the midpoint of its last interval, where log-spaced axes are widest
+    axis = sorted(axis)
+    return axis[:-1] + [0.5 * (axis[-2] + axis[-1]), axis[-1]]
+
+
+def edge_values(state, result, derate):
+    """(cell_rise, rise_transition, cell_fall, fall_transition) of one state at one point"""
+    if state.sense == "positive":
+        return result.delay_1, result.slew_1 / derate, result.delay_2, result.slew_2 / derate
+    if state.sense == "negative":
+        return result.delay_2, result.slew_2 / derate, result.delay_1, result.slew_1 / derate
+    raise CharacterizeError(f"state {state.side} has sense {state.sense!r}")
+
+
+def worst_over_states(grid, slew, load, derate):
+    """worst delay per output edge over the states, with the transition of the same states"""
+    best = {}
+    for index, state in enumerate(grid.states):
+        key = (index, slew, load)
+        if key not in grid.results:
+            raise CharacterizeError(f"no result for state {state.side} at slew {slew} load {load}")
+        rise, rise_slew, fall, fall_slew = edge_values(state, grid.results[key], derate)
+        if "cell_rise" not in best or rise > best["cell_rise"][0]:
+            best["cell_rise"] = (rise, index)
+        if "cell_fall" not in best or fall > best["cell_fall"][0]:
+            best["cell_fall"] = (fall, index)
+        if "rise_transition" not in best or rise_slew > best["rise_transition"][0]:
+            best["rise_transition"] = (rise_slew, index)
+        if "fall_transition" not in best or fall_slew > best["fall_transition"][0]:
+            best["fall_transition"] = (fall_slew, index)
+    return best
+
+
+class CellCharacterizer:
+    def __init__(self, kit_name, corner, cell, build, cache, header_path=None, log=sys.stderr, axes=None):
+        self.kit = get_kit(kit_name)
+        self.corner = corner
+        self.cell = self.kit.full_name(cell)
+        self.build = Path(build)
+        self.log = log
+        self.header_path = Path(header_path) if header_path else self.kit.liberty_path(corner)
+        self.header = read_header(self.header_path)
+        self.setup = model_setup(self.kit, corner)
+
+        self.netlist_path = self.build / "netlist" / self.kit.name / f"{self.cell}.sp"
+        self.netlist_path.parent.mkdir(parents=True, exist_ok=True)
+        text = netlist.plain_netlist(self.kit, self.cell)
+        if not self.netlist_path.is_file() or self.netlist_path.read_text() != text:
+            self.netlist_path.write_text(text)
+        self.block = netlist.extract_subckt(text, self.cell)
+        self.ports = netlist.ports(self.block)
+
+        run_dir = self.build / "run" / self.kit.name / corner / self.cell
+        if run_dir.is_dir():
+            shutil.rmtree(run_dir)
+        self.runner = Runner(run_dir, self.setup, cache, extra_files=(self.netlist_path,))
+        self.deck = ArcDeck(
+            self.cell,
+            self.netlist_path.resolve(),
+            self.ports,
+            self.cell,
+            self.kit.supplies,
+            self.setup,
+            self.header,
+            self.header.oc_temperature,
+        )
+        self.derate = self.header.slew_derate_from_library
+        self.axes = axes
+        self.grids = []
+
+    # logic
+    def directions(self):
+        signals = netlist.signal_ports(self.block, self.kit.supplies)
+        devices = netlist.devices(self.block)
+        inputs, outputs = [], []
+        for port in signals:
+            channel = [d for d in devices if port in (d.drain, d.source)]
+            gates = [d for d in devices if d.gate == port]
+            if channel:
+                outputs.append(port)
+            elif gates:
+                inputs.append(port)
+            else:
+                raise CharacterizeError(f"{self.cell} port {port} reaches no device")
+        return inputs, outputs
+
+    def truth_table(self):
+        inputs, outputs = self.directions()
+        deck = truth.render(
+            self.cell,
+            self.netlist_path.resolve(),
+            self.ports,
+            self.deck.supply_lines(),
+            self.setup,
+            self.deck.thresholds.vdd,
+            self.header.oc_temperature,
+            inputs,
+            outputs,
+        )
+        output = self.runner.run(deck, "truth")
+        rows = truth.truth_rows(output, inputs, outputs, self.deck.thresholds.vdd)
+        return TruthTable(inputs=inputs, outputs=outputs, rows=rows)
+
+    # grid
+    def prepare(self):
+        self.table = self.truth_table()
+        self.analysis = analyse(self.table)
+        kit_grid = self.axes is None
+        axes = kit_axes(self.kit.liberty_path(self.corner), self.cell) if kit_grid else self.axes
+        for info in self.analysis.arcs:
+            if (info.pin, info.related_pin) not in axes:
+                raise CharacterizeError(f"no grid for {self.cell} {info.related_pin}->{info.pin}")
+            index_1, index_2 = axes[(info.pin, info.related_pin)]
+            if kit_grid:
+                index_1, index_2 = starting_axis(index_1), starting_axis(index_2)
+            states = [
+                State(info, dict(state.values), "positive" if state.sense == "positive_unate" else "negative")
+                for state in info.states
+            ]
+            self.grids.append(ArcGrid(info, list(index_1), list(index_2), states))
+
+    def label(self, grid, index):
+        return f"{grid.info.related_pin}_{grid.info.pin}_{index}".lower()
+
+    def simulate(self, grid, pairs, purpose):
+        thresholds = self.deck.thresholds
+        for index, state in enumerate(grid.states):
+            todo = [(slew, load) for slew, load in pairs if (index, slew, load) not in grid.results]
+            if not todo:
+                continue
+            if index not in grid.pilot:
+                pilot_loads = grid.index_2[:2]
+                expect, smallest = first_estimate(thresholds, grid.index_1[0])
+                points = [
+                    Point(index, grid.index_1[0], load, name=f"p{n}", expect=expect, smallest_slew=smallest)
+                    for n, load in enumerate(pilot_loads)
+                ]
+                found = run_points(self.deck, self.runner, state, points, f"{self.label(grid, index)} pilot", self.log)
+                grid.pilot[index] = [(point.load, found[point.name]) for point in points]
+                for point in points:
+                    grid.results[(index, point.slew, point.load)] = found[point.name]
+                todo = [(slew, load) for slew, load in todo if (index, slew, load) not in grid.results]
+            points = []
+            for n, (slew, load) in enumerate(todo):
+                expect, smallest = extrapolate(grid.pilot[index], load, slew, thresholds)
+                points.append(Point(index, slew, load, name=f"p{n}", expect=expect, smallest_slew=smallest))
+            if not points:
+                continue
+            found = run_points(self.deck, self.runner, state, points, f"{self.label(grid, index)} {purpose}", self.log)
+            for point in points:
+                grid.results[(index, point.slew, point.load)] = found[point.name]
+
+    def tables(self, grid):
+        values = {name: [] for name in TABLES}
+        states = {name: [] for name in TABLES}
+        for slew in grid.index_1:
+            rows = {name: [] for name in TABLES}
+            row_states = {name: [] for name in TABLES}
+            for load in grid.index_2:
+                best = worst_over_states(grid, slew, load, self.derate)
+                for name in TABLES:
+                    rows[name].append(best[name][0] / self.header.time_scale)
+                    row_states[name].append(best[name][1])
+            for name in TABLES:
+                values[name].append(rows[name])
+                states[name].append(row_states[name])
+        return values, states
+
+    def check_offgrid(self, grid):
+        centres = [(x, y) for x, y, kind in interp.offgrid_points(grid.index_1, grid.index_2) if kind == "both"]
+        self.simulate(grid, centres, "offgrid")
+        values, _ = self.tables(grid)
+        checks = []
+        for slew, load in centres:
+            best = worst_over_states(grid, slew, load, self.derate)
+            for name in TABLES:
+                table_s = interp.bilinear(grid.index_1, grid.index_2, values[name], slew, load) * self.header.time_scale
+                reference_s = best[name][0]
+                checks.append((name, slew, load, interp.point_error(table_s, reference_s)))
+        grid.offgrid = checks
+        return checks
+
+    def refine(self, grid):
+        while True:
+            checks = self.check_offgrid(grid)
+            failing = [(name, slew, load, error) for name, slew, load, error in checks if not error.passes]
+            if not failing or grid.rounds >= REFINE_ROUNDS:
+                return failing
+            grid.rounds += 1
+            results = [((slew, load, "both"), error) for _, slew, load, error in failing]
+            slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, results)
+            new_slews = [0.5 * (grid.index_1[i] + grid.index_1[i + 1]) for i in slew_intervals]
+            new_loads = [0.5 * (grid.index_2[i] + grid.index_2[i + 1]) for i in load_intervals]
+            print(
+                f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
+                f"{len(failing)} failing checks, adds slews {new_slews} loads {new_loads}",
+                file=self.log,
+            )
+            grid.index_1 = sorted(set(grid.index_1) | set(new_slews))
+            grid.index_2 = sorted(set(grid.index_2) | set(new_loads))
+            self.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], f"refine {grid.rounds}")
+
+    def run(self):
+        self.prepare()
+        for grid in self.grids:
+            self.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
+        misses = []
+        for grid in self.grids:
+            failing = self.refine(grid)
+            if failing:
+                worst = interp.worst([error for _, _, _, error in failing])
+                where = next(item for item in failing if item[3] is worst)
+                misses.append((grid, where))
+        return misses
+
+    # capacitance
+    def capacitance(self, pin):
+        for grid in self.grids:
+            if grid.info.related_pin != pin:
+                continue
+            slew, load = grid.index_1[1], grid.index_2[0]
+            result = grid.results[(0, slew, load)]
+            vdd = self.deck.thresholds.vdd
+            scale = self.header.cap_scale
+            rise = abs(result.charge_1) / vdd / scale
+            fall = abs(result.charge_2) / vdd / scale
+            return rise, fall
+        raise CharacterizeError(f"{self.cell} input {pin} has no arc, so no state to measure its capacitance in")
+
+    def liberty_cell(self):
+        pg = netlist.pg_pins(self.block, self.kit.supplies)
+        power = [name for name, kind in pg if kind == "primary_power"]
+        ground = [name for name, kind in pg if kind == "primary_ground"]
+        if len(power) != 1 or len(ground) != 1:
+            raise CharacterizeError(f"{self.cell} needs exactly one primary power and one primary ground pin, has {pg}")
+        pins = []
+        for port in self.table.inputs:
+            rise, fall = self.capacitance(port)
+            pins.append(
+                Pin(
+                    port,
+                    "input",
+                    capacitance=0.5 * (rise + fall),
+                    rise_capacitance=rise,
+                    fall_capacitance=fall,
+                    related_power_pin=power[0],
+                    related_ground_pin=ground[0],
+                )
+            )
+        for port in self.table.outputs:
+            pins.append(
+                Pin(
+                    port,
+                    "output",
+                    function=self.analysis.functions[port],
+                    related_power_pin=power[0],
+                    related_ground_pin=ground[0],
+                )
+            )
+        arcs = []
+        for grid in self.grids:
+            values, _ = self.tables(grid)
+            arcs.append(
+                Arc(
+                    pin=grid.info.pin,
+                    related_pin=grid.info.related_pin,
+                    timing_sense=grid.info.timing_sense,
+                    timing_type="combinational",
+                    index_1=list(grid.index_1),
+                    index_2=list(grid.index_2),
+                    tables=values,
+                )
+            )
+        area = lef_area(self.kit.lef_path(), self.cell)
+        return Cell(self.cell, area, [PgPin(name, kind, name) for name, kind in pg], pins, arcs)
+
+    def write_measurements(self, path):
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(
+                ["related_pin", "pin", "state", "sense", "slew", "load", "delay_in_rise_s", "delay_in_fall_s",
+                 "transition_in_rise_s", "transition_in_fall_s", "charge_in_rise_c", "charge_in_fall_c", "length_factor"]
+            )
+            for grid in self.grids:
+                for (index, slew, load), result in sorted(grid.results.items()):
+                    state = grid.states[index]
+                    writer.writerow(
+                        [grid.info.related_pin, grid.info.pin,
+                         " ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "-",
+                         state.sense, slew, load, result.delay_1, result.delay_2, result.slew_1, result.slew_2,
+                         result.charge_1, result.charge_2, result.length_factor]
+                    )
+
+    def write_offgrid(self, path):
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["related_pin", "pin", "table", "slew", "load", "table_s", "spice_s", "error_s", "error_pct", "allowance_s", "passes"])
+            for grid in self.grids:
+                for name, slew, load, error in grid.offgrid:
+                    writer.writerow([grid.info.related_pin, grid.info.pin, name, slew, load, error.table_s,
+                                     error.reference_s, error.error_s, error.error_pct, error.allowance_s, error.passes])
+
+    def summary(self, misses):
+        arcs = []
+        for grid in self.grids:
+            worst = interp.worst([error for *_, error in grid.offgrid])
+            where = next(item for item in grid.offgrid if item[3] is worst)
+            arcs.append({
+                "related_pin": grid.info.related_pin,
+                "pin": grid.info.pin,
+                "timing_sense": grid.info.timing_sense,
+                "states": len(grid.states),
+                "index_1": grid.index_1,
+                "index_2": grid.index_2,
+                "refinement_rounds": grid.rounds,
+                "offgrid_points": len({(s, c) for _, s, c, _ in grid.offgrid}),
+                "worst_table": where[0],
+                "worst_slew": where[1],
+                "worst_load": where[2],
+                "worst_error_ps": worst.error_s * 1e12,
+                "worst_error_pct": worst.error_pct,
+                "worst_allowance_ps": worst.allowance_s * 1e12,
+                "passes": worst.passes,
+            })
+        return {
+            "cell": self.cell,
+            "kit": self.kit.name,
+            "corner": self.corner,
+            "header": str(self.header_path),
+            "passes": not misses,
+            "arcs": arcs,
+            "sessions": self.runner.sessions,
+            "cached_sessions": self.runner.cached,
+            "ngspice_cpu_s": round(self.runner.cpu_seconds, 2),
+            "transients": sum(len(grid.results) for grid in self.grids),
+        }
+
+
+def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr):
+    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log)
+    misses = job.run()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    job.write_measurements(out_dir / f"{job.cell}.csv")
+    job.write_offgrid(out_dir / f"{job.cell}.offgrid.csv")
+    summary = job.summary(misses)
+    (out_dir / f"{job.cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    lib = out_dir / f"{job.cell}.lib"
+    miss = out_dir / f"{job.cell}.miss"
+    for stale in (lib, miss):
+        if stale.exists():
+            stale.unlink()
+    if misses:
+        lines = []
+        for grid, (name, slew, load, error) in misses:
+            lines.append(
+                f"{job.cell} {grid.info.related_pin}->{grid.info.pin} {name}: worst off-grid error "
+                f"{error.error_s * 1e12:.2f} ps ({error.error_pct:.1f} %) at slew {slew:g} load {load:g}, "
+                f"allowed {error.allowance_s * 1e12:.2f} ps"
+            )
+        miss.write_text("\n".join(lines) + "\n")
+    else:
+        lib.write_text(write_cell(job.liberty_cell()))
+    return summary

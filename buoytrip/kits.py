@@ -1,0 +1,102 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    short: str
+    signoff_kit: str
+    cell_prefix: str
+    liberty: dict
+    netlist: str
+    netlist_format: str
+    lef: str
+    models: str
+    sections: dict
+    supplies: dict = field(default_factory=dict)
+
+    def path(self, template):
+        return Path(template.format(pdk_root=pdk_root()))
+
+    def liberty_path(self, corner):
+        if corner not in self.liberty:
+            raise KitError(f"kit {self.name} has no corner {corner}")
+        return self.path(self.liberty[corner])
+
+    def netlist_path(self):
+        return self.path(self.netlist)
+
+    def lef_path(self):
+        return self.path(self.lef)
+
+    def full_name(self, cell):
+        return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
+
+    def library_name(self, corner):
+        return f"buoytrip_{self.name}__{corner}"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return root
+
+
+# supplies: port name -> role, the value column of the deck
+_SKY130_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+
+KITS = {
+    "sky130_fd_sc_hd": Kit(
+        name="sky130_fd_sc_hd",
+        short="hd",
+        signoff_kit="sky130hd",
+        cell_prefix="sky130_fd_sc_hd__",
+        liberty={"tt_025C_1v80": "{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"},
+        netlist="{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        netlist_format="spice",
+        lef="{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+        models="sky130",
+        sections={"tt_025C_1v80": "tt"},
+        supplies=_SKY130_SUPPLIES,
+    ),
+    "sky130_fd_sc_hdll": Kit(
+        name="sky130_fd_sc_hdll",
+        short="hdll",
+        signoff_kit="sky130hdll",
+        cell_prefix="sky130_fd_sc_hdll__",
+        liberty={"tt_025C_1v80": "{pdk_root}/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"},
+        netlist="{pdk_root}/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
+        netlist_format="cdl",
+        lef="{pdk_root}/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
+        models="sky130",
+        sections={"tt_025C_1v80": "tt"},
+        supplies=_SKY130_SUPPLIES,
+    ),
+    "sg13g2_stdcell": Kit(
+        name="sg13g2_stdcell",
+        short="sg13g2",
+        signoff_kit="ihp-sg13g2",
+        cell_prefix="sg13g2_",
+        liberty={"typ_1p20V_25C": "{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"},
+        netlist="{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        netlist_format="spice",
+        lef="{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        models="sg13g2",
+        sections={"typ_1p20V_25C": "mos_tt"},
+        supplies={"VDD": "power", "VSS": "ground"},
+    ),
+}
+
+
+def get_kit(name):
+    for kit in KITS.values():
+        if name in (kit.name, kit.short):
+            return kit
+    raise KitError(f"unknown kit {name!r}; known kits: {', '.join(KITS)}")

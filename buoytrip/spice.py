@@ -1,0 +1,210 @@
+import hashlib
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .kits import pdk_root
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class ModelSetup:
+    deck_lines: tuple
+    init_lines: tuple
+    files: tuple
+
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+['\"]?([^\s'\"]+)['\"]?(\s+\S+)?", re.IGNORECASE)
+
+
+def included_files(path, seen=None):
+    path = Path(path)
+    seen = [] if seen is None else seen
+    if path in seen:
+        return seen
+    if not path.is_file():
+        raise SpiceError(f"model file {path} is missing")
+    seen.append(path)
+    for line in path.read_text(errors="replace").splitlines():
+        match = _INCLUDE.match(line)
+        if not match:
+            continue
+        keyword, name, section = match.groups()
+        if keyword.lower() == "lib" and section is None:
+            continue
+        target = Path(name)
+        if not target.is_absolute():
+            target = path.parent / target
+        included_files(target, seen)
+    return seen
+
+
+def sky130_section(section):
+    library = Path(pdk_root()) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise SpiceError(f"model library {library} is missing")
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        stripped = line.strip()
+        if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", stripped, re.IGNORECASE):
+            inside = True
+            continue
+        if inside and re.match(r"^\.endl\b", stripped, re.IGNORECASE):
+            return library, lines
+        if inside and stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    raise SpiceError(f"section {section} not found in {library}")
+
+
+def model_setup(kit, corner):
+    if corner not in kit.sections:
+        raise SpiceError(f"kit {kit.name} has no model section for corner {corner}")
+    section = kit.sections[corner]
+
+    # sky130: section files included directly, because .lib reloads the whole library (R4)
+    if kit.models == "sky130":
+        library, body = sky130_section(section)
+        deck, files = [], []
+        for line in body:
+            match = _INCLUDE.match(line)
+            if match and match.group(1).lower() in ("include", "inc"):
+                target = library.parent / match.group(2)
+                deck.append(f".include {target}")
+                files.extend(f for f in included_files(target) if f not in files)
+            else:
+                deck.append(line)
+        init = ("set ngbehavior=hsa", "set ng_nomodcheck")
+        return ModelSetup(tuple(deck), init, tuple(files))
+
+    if kit.models == "sg13g2":
+        root = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice"
+        library = root / "models/cornerMOSlv.lib"
+        osdi = [root / "osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        files = included_files(library)
+        for path in osdi:
+            if not path.is_file():
+                raise SpiceError(f"model file {path} is missing")
+        deck = (f".lib {library} {section}",)
+        init = tuple(f"osdi '{path}'" for path in osdi)
+        return ModelSetup(deck, init, tuple(files) + tuple(osdi))
+
+    raise SpiceError(f"no model set-up for {kit.models}")
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise SpiceError(f"cannot read the ngspice version from: {result.stdout!r}")
+
+
+@lru_cache(maxsize=64)
+def _file_digest(path, size, mtime):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def deck_key(deck, setup, extra_files=()):
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    digest.update("\n".join(setup.init_lines).encode())
+    for path in tuple(setup.files) + tuple(extra_files):
+        stat = os.stat(path)
+        digest.update(str(path).encode())
+        digest.update(_file_digest(str(path), stat.st_size, stat.st_mtime).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+# lines that are failed measurements, not simulator faults
+_MEAS_FAILURE = re.compile(r"(measure\b.*(out of interval|failed|not found)|meas\b.*failed!|Error: no such vector p\d)", re.IGNORECASE)
+_FAULT = re.compile(r"(\berror\b|fatal|aborted|timestep too small|singular matrix|no convergence)", re.IGNORECASE)
+
+
+def simulator_faults(output):
+    faults = []
+    for line in output.splitlines():
+        if _FAULT.search(line) and not _MEAS_FAILURE.search(line):
+            faults.append(line.strip())
+    return faults
+
+
+class Runner:
+    """one ngspice process at a time, in one run folder"""
+
+    def __init__(self, run_dir, setup, cache_dir, extra_files=()):
+        self.run_dir = Path(run_dir)
+        self.setup = setup
+        self.cache_dir = Path(cache_dir)
+        self.extra_files = tuple(extra_files)
+        self.sessions = 0
+        self.cached = 0
+        self.cpu_seconds = 0.0
+
+    def run(self, deck, name):
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.cache_dir.mkdir(parents=True, exist_ok=True)
+        key = deck_key(deck, self.setup, self.extra_files)
+        cached = self.cache_dir / f"{key}.out"
+        deck_path = self.run_dir / f"{name}.sp"
+        deck_path.write_text(deck)
+        if cached.is_file():
+            self.cached += 1
+            return cached.read_text()
+
+        (self.run_dir / ".spiceinit").write_text("\n".join(self.setup.init_lines) + "\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        before = os.times()
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=self.run_dir,
+                capture_output=True,
+                text=True,
+                env=environment,
+                stdin=subprocess.DEVNULL,
+            )
+        except FileNotFoundError as error:
+            raise SpiceError("ngspice is not on PATH") from error
+        after = os.times()
+        self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.sessions += 1
+
+        output = result.stdout + result.stderr
+        (self.run_dir / f"{name}.log").write_text(output)
+        if result.returncode != 0:
+            raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
+        faults = simulator_faults(output)
+        if faults:
+            raise SpiceError(f"ngspice reported errors on {deck_path}: {faults[:3]}")
+
+        temporary = cached.with_suffix(".tmp")
+        temporary.write_text(output)
+        temporary.replace(cached)
+        return output
+
+
+_VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\b", re.IGNORECASE)
+
+
+def measurements(output):
+    values = {}
+    for line in output.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
