@@ -1,4 +1,6 @@
 import csv
+import os
+import math
 import shutil
 import json
 import sys
@@ -26,13 +28,21 @@ class ArcGrid:
     results: dict = field(default_factory=dict)
     pilot: dict = field(default_factory=dict)
     offgrid: list = field(default_factory=list)
+    edges: set = field(default_factory=set)
     rounds: int = 0
+    slew_rounds: int = 0
+    load_rounds: int = 0
 
 
 def starting_axis(axis):
     # kit axis plus the midpoint of its last interval, where log-spaced axes are widest
     axis = sorted(axis)
     return axis[:-1] + [0.5 * (axis[-2] + axis[-1]), axis[-1]]
+
+
+def split(low, high):
+    # geometric mean, because delay bends most near the small end of log-spaced kit axes
+    return math.sqrt(low * high) if low > 0.0 else 0.5 * (low + high)
 
 
 def edge_values(state, result, derate):
@@ -86,9 +96,12 @@ class CellCharacterizer:
         if run_dir.is_dir():
             shutil.rmtree(run_dir)
         self.runner = Runner(run_dir, self.setup, cache, extra_files=(self.netlist_path,))
+
+        # relative include, so that a copy of the project in another folder hits the same cache entries
+        self.netlist_include = os.path.relpath(self.netlist_path, run_dir)
         self.deck = ArcDeck(
             self.cell,
-            self.netlist_path.resolve(),
+            self.netlist_include,
             self.ports,
             self.cell,
             self.kit.supplies,
@@ -120,7 +133,7 @@ class CellCharacterizer:
         inputs, outputs = self.directions()
         deck = truth.render(
             self.cell,
-            self.netlist_path.resolve(),
+            self.netlist_include,
             self.ports,
             self.deck.supply_lines(),
             self.setup,
@@ -199,33 +212,78 @@ class CellCharacterizer:
         return values, states
 
     def check_offgrid(self, grid):
-        centres = [(x, y) for x, y, kind in interp.offgrid_points(grid.index_1, grid.index_2) if kind == "both"]
-        self.simulate(grid, centres, "offgrid")
+        """centres of every grid cell, plus the edge points of earlier rounds still off the grid"""
+        centres = [(x, y, kind) for x, y, kind in interp.offgrid_points(grid.index_1, grid.index_2) if kind == "both"]
+        edges = [
+            (x, y, kind) for x, y, kind in sorted(grid.edges)
+            if not (x in grid.index_1 and y in grid.index_2)
+        ]
+        return self.compare(grid, centres + edges)
+
+    def compare(self, grid, points):
+        self.simulate(grid, [(x, y) for x, y, _ in points], "offgrid")
         values, _ = self.tables(grid)
         checks = []
-        for slew, load in centres:
+        for slew, load, kind in points:
             best = worst_over_states(grid, slew, load, self.derate)
             for name in TABLES:
                 table_s = interp.bilinear(grid.index_1, grid.index_2, values[name], slew, load) * self.header.time_scale
-                reference_s = best[name][0]
-                checks.append((name, slew, load, interp.point_error(table_s, reference_s)))
+                checks.append((name, slew, load, kind, interp.point_error(table_s, best[name][0])))
         grid.offgrid = checks
         return checks
+
+    def edge_points(self, grid, slew, load):
+        """the four interval midpoints on the sides of the grid cell centred at (slew, load)"""
+        i = max(k for k, value in enumerate(grid.index_1) if value < slew)
+        j = max(k for k, value in enumerate(grid.index_2) if value < load)
+        return {
+            (grid.index_1[i], load, "load"),
+            (grid.index_1[i + 1], load, "load"),
+            (slew, grid.index_2[j], "slew"),
+            (slew, grid.index_2[j + 1], "slew"),
+        }
 
     def refine(self, grid):
         while True:
             checks = self.check_offgrid(grid)
-            failing = [(name, slew, load, error) for name, slew, load, error in checks if not error.passes]
-            if not failing or grid.rounds >= REFINE_ROUNDS:
+            failing = [check for check in checks if not check[4].passes]
+            if not failing or (grid.slew_rounds >= REFINE_ROUNDS and grid.load_rounds >= REFINE_ROUNDS):
                 return failing
-            grid.rounds += 1
-            results = [((slew, load, "both"), error) for _, slew, load, error in failing]
+
+            # a failing centre is located by the midpoints on its cell's sides
+            centres = {(slew, load) for _, slew, load, kind, _ in failing if kind == "both"}
+            new_edges = set()
+            for slew, load in centres:
+                new_edges |= self.edge_points(grid, slew, load) - grid.edges
+            if new_edges:
+                grid.edges |= new_edges
+                checks = self.check_offgrid(grid)
+                failing = [check for check in checks if not check[4].passes]
+
+            results = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
+            for slew, load in centres:
+                sides = self.edge_points(grid, slew, load)
+                if not any((s, c, k) in sides for _, s, c, k, _ in failing):
+                    results += [((slew, load, "both"), error) for _, s, c, k, error in failing if (s, c) == (slew, load)]
             slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, results)
-            new_slews = [0.5 * (grid.index_1[i] + grid.index_1[i + 1]) for i in slew_intervals]
-            new_loads = [0.5 * (grid.index_2[i] + grid.index_2[i + 1]) for i in load_intervals]
+            new_slews = [split(grid.index_1[i], grid.index_1[i + 1]) for i in slew_intervals]
+            new_loads = [split(grid.index_2[i], grid.index_2[i + 1]) for i in load_intervals]
+            if grid.slew_rounds >= REFINE_ROUNDS:
+                new_slews = []
+            if grid.load_rounds >= REFINE_ROUNDS:
+                new_loads = []
+            if not new_slews and not new_loads:
+                return failing
+            grid.slew_rounds += bool(new_slews)
+            grid.load_rounds += bool(new_loads)
+            grid.rounds += 1
+            worst = interp.worst([check[4] for check in failing])
+            where = next(check for check in failing if check[4] is worst)
             print(
                 f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
-                f"{len(failing)} failing checks, adds slews {new_slews} loads {new_loads}",
+                f"{len(failing)} failing checks, worst {where[0]} at slew {where[1]:g} load {where[2]:g} "
+                f"{worst.error_s * 1e12:+.2f} ps of {worst.allowance_s * 1e12:.2f} ps allowed, "
+                f"adds {len(new_slews)} slews and {len(new_loads)} loads",
                 file=self.log,
             )
             grid.index_1 = sorted(set(grid.index_1) | set(new_slews))
@@ -240,9 +298,8 @@ class CellCharacterizer:
         for grid in self.grids:
             failing = self.refine(grid)
             if failing:
-                worst = interp.worst([error for _, _, _, error in failing])
-                where = next(item for item in failing if item[3] is worst)
-                misses.append((grid, where))
+                worst = interp.worst([check[4] for check in failing])
+                misses.append((grid, next(check for check in failing if check[4] is worst)))
         return misses
 
     # capacitance
@@ -326,17 +383,17 @@ class CellCharacterizer:
     def write_offgrid(self, path):
         with open(path, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["related_pin", "pin", "table", "slew", "load", "table_s", "spice_s", "error_s", "error_pct", "allowance_s", "passes"])
+            writer.writerow(["related_pin", "pin", "table", "slew", "load", "off_grid_in", "table_s", "spice_s", "error_s", "error_pct", "allowance_s", "passes"])
             for grid in self.grids:
-                for name, slew, load, error in grid.offgrid:
-                    writer.writerow([grid.info.related_pin, grid.info.pin, name, slew, load, error.table_s,
+                for name, slew, load, kind, error in grid.offgrid:
+                    writer.writerow([grid.info.related_pin, grid.info.pin, name, slew, load, kind, error.table_s,
                                      error.reference_s, error.error_s, error.error_pct, error.allowance_s, error.passes])
 
     def summary(self, misses):
         arcs = []
         for grid in self.grids:
-            worst = interp.worst([error for *_, error in grid.offgrid])
-            where = next(item for item in grid.offgrid if item[3] is worst)
+            worst = interp.worst([check[4] for check in grid.offgrid])
+            where = next(check for check in grid.offgrid if check[4] is worst)
             arcs.append({
                 "related_pin": grid.info.related_pin,
                 "pin": grid.info.pin,
@@ -345,7 +402,9 @@ class CellCharacterizer:
                 "index_1": grid.index_1,
                 "index_2": grid.index_2,
                 "refinement_rounds": grid.rounds,
-                "offgrid_points": len({(s, c) for _, s, c, _ in grid.offgrid}),
+                "slew_rounds": grid.slew_rounds,
+                "load_rounds": grid.load_rounds,
+                "offgrid_points": len({(s, c) for _, s, c, _, _ in grid.offgrid}),
                 "worst_table": where[0],
                 "worst_slew": where[1],
                 "worst_load": where[2],
@@ -385,7 +444,7 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
             stale.unlink()
     if misses:
         lines = []
-        for grid, (name, slew, load, error) in misses:
+        for grid, (name, slew, load, _, error) in misses:
             lines.append(
                 f"{job.cell} {grid.info.related_pin}->{grid.info.pin} {name}: worst off-grid error "
                 f"{error.error_s * 1e12:.2f} ps ({error.error_pct:.1f} %) at slew {slew:g} load {load:g}, "

@@ -171,7 +171,8 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     grid = job.grids[0]
     job.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
     checks = job.check_offgrid(grid)
-    name, slew, load, error = [c for c in checks if c[0] == "cell_fall"][0]
+    name, slew, load, kind, error = [c for c in checks if c[0] == "cell_fall"][0]
+    assert kind == "both"
     assert (slew, load) == (pytest.approx(0.225), pytest.approx(0.0525))
 
     # negative unate: input rise gives the output fall, delay_1
@@ -182,3 +183,98 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     assert error.reference_s == pytest.approx(hand_spice, rel=1e-9)
     assert error.error_s == pytest.approx(hand_table - hand_spice, rel=1e-6, abs=1e-16)
     assert error.error_pct == pytest.approx(100 * (hand_table - hand_spice) / abs(hand_spice), rel=1e-6)
+
+
+class Info:
+    related_pin = "A"
+    pin = "X"
+    timing_sense = "positive_unate"
+
+
+class Header:
+    time_scale = 1e-9
+    cap_scale = 1e-12
+
+
+def analytic_job(function):
+    from buoytrip.cell import ArcGrid
+
+    job = CellCharacterizer.__new__(CellCharacterizer)
+    job.cell = "made_up_cell"
+    job.header = Header()
+    job.derate = 1.0
+    job.log = io.StringIO()
+
+    def simulate(grid, pairs, purpose):
+        for slew, load in pairs:
+            value = function(slew, load)
+            grid.results[(0, slew, load)] = Result(value, value, value, value, 0.0, 0.0, 1)
+
+    job.simulate = simulate
+    grid = ArcGrid(Info(), [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [State(Info(), {}, "positive")])
+    simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
+    return job, grid
+
+
+@pytest.mark.parametrize("bent", ["load", "slew"])
+def test_refinement_splits_only_the_bent_axis(bent):
+    # delay bends like a square root along one axis and is straight along the other
+    def function(slew, load):
+        bend, straight = (load, slew) if bent == "load" else (slew, load)
+        return 1e-9 * (0.5 * (bend / 0.1) ** 0.5 + 0.2 * straight)
+
+    job, grid = analytic_job(function)
+    failing = job.refine(grid)
+    assert not failing
+    rounds = {"slew": grid.slew_rounds, "load": grid.load_rounds}
+    other = "slew" if bent == "load" else "load"
+    assert rounds[bent] >= 1
+    assert rounds[other] == 0
+    assert len(grid.index_1 if other == "slew" else grid.index_2) == 3
+
+
+def test_refinement_stops_after_three_rounds_per_axis():
+    # a step that no grid can follow: the table must miss and keep its worst error
+    def function(slew, load):
+        return 1e-9 * (1.0 if load > 0.0301 else 0.1)
+
+    job, grid = analytic_job(function)
+    failing = job.refine(grid)
+    assert failing
+    assert grid.load_rounds == 3
+    assert grid.slew_rounds == 0
+
+
+def test_split_is_geometric_inside_and_arithmetic_from_zero():
+    from buoytrip.cell import split
+
+    assert split(0.001, 0.1) == pytest.approx(0.01)
+    assert split(0.0, 0.1) == pytest.approx(0.05)
+
+
+def test_truth_table_of_converted_hdll_nand2(tmp_path):
+    job = CellCharacterizer("sky130_fd_sc_hdll", CORNER, "nand2_1", tmp_path / "build", tmp_path / "cache", log=io.StringIO())
+    job.prepare()
+    assert job.table.inputs == ["A", "B"]
+    assert job.table.outputs == ["Y"]
+    assert job.table.rows == {(0, 0): {"Y": 1}, (0, 1): {"Y": 1}, (1, 0): {"Y": 1}, (1, 1): {"Y": 0}}
+    assert [(g.info.related_pin, g.info.timing_sense, [s.side for s in g.states]) for g in job.grids] == [
+        ("A", "negative_unate", [{"B": 1}]),
+        ("B", "negative_unate", [{"A": 1}]),
+    ]
+
+
+def test_output_between_rails_is_unclassified():
+    from buoytrip.truth import classify
+
+    assert classify(0.9 * 1.8, 1.8) == 1
+    assert classify(0.9 * 1.8 - 1e-6, 1.8) is None
+    assert classify(0.1 * 1.8, 1.8) == 0
+    assert classify(0.1 * 1.8 + 1e-6, 1.8) is None
+
+
+def test_missing_operating_point_fails():
+    from buoytrip.truth import TruthError, truth_rows
+
+    with pytest.raises(TruthError):
+        truth_rows("row0_y = 1.8\nrow1_y = 0.0\n", ["A", "B"], ["Y"], 1.8)

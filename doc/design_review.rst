@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - sky130_fd_sc_hd__buf_8 at 5 ns and 0.5 fF (and a21oi_2 B1 at 1.5 ns) crosses the output trip point before the input does, so a search that starts at the input's trip point finds nothing and the cell is dropped.
+     - high
+     - The output crossing is searched from the start of the input ramp (``td`` on the target), exactly one crossing must lie in the window, and negative delays are written as measured.
+     - ``test_negative_delay_is_measured`` (buf_8 cell_rise measured negative). The a21oi_2 case waits for that cell (pending ``spec:cell:sky130_fd_sc_hd__a21oi_2``).
+   * - R2
+     - buf_8 at 0.01 ns and 5 pF needs delay plus 1.85 output slews to settle within 1 %, so a run of delay plus one slew fails its settle check.
+     - high
+     - Each half of a run is the lead, the ramp, the expected delay and 2.5 expected output slews. A missing crossing or an unsettled output doubles the length, at most three times, and then fails the cell.
+     - ``test_largest_load_settles``; ``test_unsettled_point_fails_after_three_retries`` shows that a point too short after three doublings fails instead of being written.
+   * - R3
+     - A step of one fiftieth of the fastest edge took 29 s for one buf_8 point.
+     - medium
+     - The maximum step is one twentieth of the output slew expected at the fastest input for that load (the slowest inputs only lengthen it). The ramp corners are breakpoints.
+     - ``test_time_step_does_not_move_the_fastest_point`` (0.01 ns, 0.5 fF at the normal step and a quarter of it, within 0.2 ps).
+   * - R4
+     - ``.lib sky130.lib.spice tt`` costs 7 to 8 s in every session.
+     - medium
+     - sky130 decks include the files of the section directly. The cache key hashes every included file.
+     - ``test_section_files_match_lib_statement`` (both forms within 0.01 ps at one point).
+   * - R5
+     - All three kits use 50 % delay trip points, so no planned chain has a negative INTERCONNECT and the zeroing fault changes nothing.
+     - high
+     - A threshold chain from a variant header (70 % rise, 30 % fall output trip points) is added.
+     - Not built yet (pending ``spec:sdf:write_and_fold`` and ``spec:fault:zeroed_interconnect``).
+   * - R6
+     - Folding both interconnect amounts into the one non-unate IOPATH of xor2_1 lowers each edge by the sum.
+     - high
+     - Non-unate IOPATHs are split into posedge and negedge entries, each folded with its own edge.
+     - Not built yet (pending ``spec:sdf:write_and_fold``).
+   * - R7
+     - ``write_sdf`` leaves typ empty and Icarus reads only typ, so nothing is annotated and no error is printed.
+     - high
+     - ``write_sdf -include_typ``, ``-gspecify -ginterconnect``, completed VOLTAGE and TEMPERATURE triples, and a test that the annotated delay differs from an unannotated run.
+     - Not built yet (pending ``spec:verilog:specify``).
+   * - R8
+     - ``write_path_spice`` reads the last token of every X line as a subcircuit, and every kit cell is built of X lines.
+     - high
+     - Stub subcircuits for write_path_spice, replaced by the plain netlists before ngspice runs.
+     - Not built yet (pending ``spec:rings:sta_and_path_spice``).
+   * - R9
+     - A deck-level fault patch misses the cache for every cell, so the fault copy repeats the whole build.
+     - medium
+     - The slew-lower fault changes the decks of buf_8 only, and its build remakes only buf_8 and the merged hd library (``HD_CELLS=sky130_fd_sc_hd__buf_8``).
+     - ``[[fault]] slew_lower_delay`` in ``signoff/hd.toml``, run by ``signoff run`` in CI.
+   * - R10
+     - buf_8 cell_rise in the last slew interval (1.77 to 5.0 ns) is 13.5 ps off at the midpoint on the kit grid.
+     - low
+     - The starting grid is the kit axes plus the midpoint of the last interval of each axis. Every failing interval gains its midpoint, at most three rounds.
+     - The off-grid check of every built cell (``build/cells/*/*/*.offgrid.csv``); buf_8 needed two rounds in the run of ``make models``.
+   * - S1
+     - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
+     - high
+     - Not built yet. The rule for that part: each non-unate arc is written as separate arcs with ``when`` and ``sdf_cond``, each measured in its own state, and the chain is timed with the matching condition.
+     - Pending ``spec:review:non_unate_chain_prediction`` with the states measured apart (see the row's reason).
+   * - S2
+     - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
+     - high
+     - Not built yet. The rule for that part: INTERCONNECT values and path predictions use the project's own extension, with the driver's derate, and are held to ngspice on hd/hdll variant chains with unequal trip points in both orders.
+     - Pending ``spec:review:underated_net_delay``.
+   * - S3
+     - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
+     - high
+     - Not built yet. The rule for that part: fold into the driving cell's IOPATH where the port is its only load, and report an error otherwise. A chain that ends in such a port is a test case.
+     - Pending ``spec:review:port_interconnect_fold``.

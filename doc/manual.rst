@@ -1,0 +1,154 @@
+buoy-trip reference manual
+==========================
+
+buoy-trip characterises standard cells with ngspice 45 at the trip points that each kit's Liberty header declares, and writes one NLDM Liberty library per kit and corner. The delay and transition tables, the pin capacitances and the header's thresholds, derate and units in the written library come from the project's own ngspice runs and from the kit header of the same corner. Nothing is copied from a kit table except the index values of its axes.
+
+Kits and corners
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - netlist
+     - device models
+     - supplies
+   * - sky130_fd_sc_hd
+     - tt_025C_1v80
+     - kit SPICE
+     - files of section ``tt`` of ``libs.tech/combined/sky130.lib.spice``, included directly
+     - VPWR, VGND, VPB, VNB
+   * - sky130_fd_sc_hdll
+     - tt_025C_1v80
+     - kit CDL, converted
+     - as hd
+     - VPWR, VGND, VPB, VNB
+   * - sg13g2_stdcell
+     - typ_1p20V_25C
+     - kit SPICE
+     - ``cornerMOSlv.lib`` section ``mos_tt``, with the four OSDI models loaded in ``.spiceinit``
+     - VDD, VSS
+
+The kit paths are in ``buoytrip/kits.py`` relative to ``$PDK_ROOT``. The supply voltage and temperature of every deck are those of the header's default operating conditions.
+
+Cells of this release
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - arcs
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__buf_8
+     - A to X, positive unate
+   * - sky130_fd_sc_hdll
+     - sky130_fd_sc_hdll__nand2_1
+     - A to Y and B to Y, negative unate
+   * - sg13g2_stdcell
+     - sg13g2_inv_4
+     - A to Y, negative unate
+
+The cell lists are ``cells/KIT.toml``. The remaining cells of the specification stand in ``signoff/pending``.
+
+Flow
+----
+
+Each cell and corner is one job, ``python3 -m buoytrip characterize --kit KIT --corner CORNER --cell CELL``, and the Makefile is the job graph, so ``make -j N models`` fills N cores. A job writes to ``build/cells/KIT/CORNER/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - CELL.lib
+     - the cell group, written only when every table passes the off-grid check
+   * - CELL.miss
+     - the worst off-grid error of each failing table, written in place of CELL.lib
+   * - CELL.csv
+     - every measured point: arc, side state, sense, slew, load, both delays, both transitions, input charges and run-length factor
+   * - CELL.offgrid.csv
+     - every off-grid comparison: table, point, table value, ngspice value, error and allowance
+   * - CELL.json
+     - summary: grids, refinement rounds, worst off-grid error per arc, transients, sessions and ngspice CPU seconds
+
+The merge target of each library (``python3 -m buoytrip merge``) writes the kit header's units, the eight thresholds and the derate exactly as read, the operating conditions, the voltage map and one table template per table size, followed by the passing cells. A cell with a ``.miss`` file is left out and named on the console. The sg13g2 header has no ``voltage_map``, so the written library maps VDD to the operating voltage and VSS to 0 V.
+
+Header
+------
+
+``buoytrip/header.py`` reads the library group up to the first cell. It requires the eight ``*_threshold_pct_*`` attributes, ``slew_derate_from_library``, ``time_unit``, ``capacitive_load_unit``, ``voltage_unit``, ``nom_voltage``, ``nom_temperature``, ``nom_process`` and the default ``operating_conditions`` group with its voltage, process and temperature. A missing or garbled attribute, a percentage outside 0 to 100, a derate that is not positive or a lower slew threshold that is not below the upper one raises an error that names the attribute and the file, and nothing is written.
+
+Logic
+-----
+
+The function, pin directions and arcs come from the plain netlist. A signal port that reaches a transistor's source or drain is an output, and one that reaches gates only is an input. An ngspice DC run (``decks/truth.sp``) applies every input vector and classifies each output at 10 % and 90 % of the supply. An arc exists where some assignment of the other inputs (a side state) makes the output depend on the input, and it is non-unate where the states disagree in polarity. The function is the minimal sum of products from sympy's ``SOPform``. Power and ground pins are classified from the device terminals they reach: a pfet or nfet bulk alone makes an nwell or pwell pin, a pfet or nfet source or drain a primary power or ground pin.
+
+Arc measurement
+---------------
+
+One deck (``decks/arc.sp`` with one block of ``decks/arc_point.sp`` per point) holds one arc in one side state and loops over its points with ``alterparam`` and ``reset``. Each transient applies one rising and then one falling straight rail-to-rail ramp on the input, so both output edges come from one run. An input slew index value S is a ramp whose time between the slew thresholds of its edge is S times ``slew_derate_from_library``, so the whole ramp lasts S × derate × 100 / (upper − lower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - trigger
+     - target
+   * - delay
+     - input at ``input_threshold_pct`` of its edge
+     - output at ``output_threshold_pct`` of its edge, searched from the start of the input ramp
+   * - rising transition
+     - output at ``slew_lower_threshold_pct_rise``
+     - output at ``slew_upper_threshold_pct_rise``
+   * - falling transition
+     - output at ``slew_upper_threshold_pct_fall``
+     - output at ``slew_lower_threshold_pct_fall``
+   * - input charge
+     - integral of the input source current over each half
+     -
+
+A written transition is the measured time divided by the derate. Negative delays are written as measured, because the search starts at the ramp, not at the input's trip point.
+
+A point is accepted only when the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. A point that does not cross or does not settle runs again at double length, at most three times, and a point that still fails, a failed measurement or any ngspice error fails the cell with the point named. No value is ever substituted.
+
+Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The expectation comes from a two-point pilot of each side state at the fastest grid slew and the two smallest grid loads, extrapolated linearly in load, with half the ramp added to the delay. The maximum time step is one twentieth of the output slew expected at the fastest input for the point's load. Note that the plan takes the expectation from the previous point of the loop instead. The pilot is used because the whole deck of a state is written before ngspice starts.
+
+Every deck runs in its own folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``). Output is cached in ``build/cache`` under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a run with no ngspice error is cached.
+
+Tables and capacitance
+----------------------
+
+Every sensitising side state of an arc is simulated, and each table entry is the largest delay over the states for that output edge. The transition beside it is the largest transition over the same states. The state of every point is kept in ``CELL.csv``.
+
+The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis. Rise and fall capacitance of an input is the charge delivered by its source over the rising and the falling edge, divided by the supply, in the first sensitising state at the second slew index and the smallest load. ``capacitance`` is their mean.
+
+Off-grid check
+--------------
+
+For every written table a direct transient is run at the centre of every grid cell, which is the midpoint of an interval in both axes at once and includes the last interval of each axis. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
+
+Where a centre misses, the four interval midpoints on the sides of its grid cell are simulated and checked too. A failing side midpoint names the axis whose interval must be split, and a centre whose sides all pass splits both. Each failing interval is split at the geometric mean of its ends, the new rows and columns are simulated and every check is made again, at most three rounds per axis. The side midpoints stay in the check for as long as they lie off the grid.
+
+Note that the plan splits at the arithmetic midpoint. Delay bends most near the small end of the log-spaced kit axes, and sg13g2_inv_4 cell_rise in its first load interval (1 fF to 93.6 fF) still missed after three arithmetic splits (−5.30 ps against 4.49 ps allowed at 0.95 ns and 6.8 fF), where three geometric splits pass. Both figures are from ``python3 -m buoytrip characterize --kit sg13g2_stdcell --corner typ_1p20V_25C --cell inv_4`` before and after the change.
+
+A table that still misses leaves its cell out of the library and writes ``CELL.miss``. ``python3 -m buoytrip misses`` (run by ``make signoff``) fails when a left-out cell is not on the pending list as ``KIT:liberty:CELL/CORNER/present``, or when a listed cell passes.
+
+Sign-off and CI
+---------------
+
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+
+.. list-table:: Deliberate-bug faults
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - build
+     - caught by
+   * - slew_lower_delay
+     - ``tests/faults/slew_lower_delay.patch`` measures the buf_8 delay at the slew lower threshold at the largest load (5 pF)
+     - remakes buf_8 and the merged hd library only
+     - ``python3 -m buoytrip misses``: the last load interval keeps failing the off-grid check, so buf_8 is left out and is not on the pending list

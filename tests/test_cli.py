@@ -1,0 +1,68 @@
+import json
+
+import pytest
+
+from buoytrip.cli import main, template_sizes
+
+
+def summary(folder, cell, passes, kit="sky130_fd_sc_hd", corner="tt_025C_1v80"):
+    path = folder / "cells" / kit / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / f"{cell}.json").write_text(json.dumps({"cell": cell, "kit": kit, "corner": corner, "passes": passes}))
+
+
+def run_misses(build, pending_text):
+    pending = build / "pending"
+    if pending_text is not None:
+        pending.write_text(pending_text)
+    main(["misses", "--build", str(build), "--pending", str(pending)])
+
+
+def test_passing_cells_need_no_rows(tmp_path):
+    summary(tmp_path, "sky130_fd_sc_hd__buf_8", True)
+    run_misses(tmp_path, "# nothing\n")
+
+
+def test_left_out_cell_must_be_listed(tmp_path, capsys):
+    summary(tmp_path, "sky130_fd_sc_hd__buf_8", False)
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, "")
+    assert "sky130_fd_sc_hd__buf_8 misses the off-grid bound" in capsys.readouterr().out
+
+
+def test_listed_left_out_cell_passes(tmp_path):
+    summary(tmp_path, "sky130_fd_sc_hd__buf_8", False)
+    run_misses(tmp_path, "hd:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present  12 ps off at 5 pF\n")
+
+
+def test_listed_passing_cell_fails(tmp_path):
+    summary(tmp_path, "sky130_fd_sc_hd__buf_8", True)
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, "hd:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present  old row\n")
+
+
+def test_missing_pending_file_with_a_miss_fails(tmp_path):
+    summary(tmp_path, "sky130_fd_sc_hd__buf_8", False)
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, None)
+
+
+def test_garbled_summary_fails(tmp_path):
+    path = tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80"
+    path.mkdir(parents=True)
+    (path / "sky130_fd_sc_hd__buf_8.json").write_text("{not json")
+    with pytest.raises(json.JSONDecodeError):
+        run_misses(tmp_path, "")
+
+
+def test_nokit_summary_fails(tmp_path):
+    from buoytrip.kits import KitError
+
+    summary(tmp_path, "nokit__inv_1", True, kit="nokit")
+    with pytest.raises(KitError):
+        run_misses(tmp_path, "")
+
+
+def test_template_sizes_from_cells():
+    text = 'cell_rise (x) { index_1 ("1, 2, 3"); index_2 ("1, 2"); values ("1"); }'
+    assert template_sizes([text, text.replace('"1, 2, 3"', '"1, 2, 3, 4"')]) == [(3, 2), (4, 2)]

@@ -1,0 +1,27 @@
+# buoy-trip
+
+buoy-trip characterises standard cells of sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell with ngspice 45 and writes Liberty (NLDM) whose every number is measured at the trip points that the kit's own Liberty header declares. It serves the correlation of ring-oscillator and cell-chain silicon with sign-off across kits whose thresholds differ. The reference manual is [doc/manual.rst](doc/manual.rst) and the review of the plan is [doc/design_review.rst](doc/design_review.rst).
+
+## Set-up on a fresh machine
+
+The machine must carry ngspice 45, OpenSTA (`sta`), Yosys and the sign-off command `signoff` on PATH, and `PDK_ROOT` must name the folder that holds `sky130A`, `sky130_fd_sc_hdll` and `ihp-sg13g2`.
+
+Characterise the default cells and write the three libraries:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
+
+Pass the tests (characterisation, sign-off of every library, pytest, and the list of open items):
+
+    make test PYTHON=.venv/bin/python
+
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`.
+
+## Sign-off
+
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+
+Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
+
+## Packages
+
+The Python package needs numpy and sympy, and the tests need pytest, all from PyPI. No package named in the specification is missing here (matplotlib is needed only by the datasheets, which are not built yet).
