@@ -22,7 +22,7 @@ SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG1
 
 LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
 
-.PHONY: all models signoff pytest test pending clean
+.PHONY: all models signoff pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -71,3 +71,8 @@ test: models
 
 clean:
 	rm -rf $(BUILD)
+
+# committed samples, compared with the fresh build by signoff's rebuilt check
+samples: models
+	mkdir -p liberty
+	cp $(LIBRARIES) liberty/
