@@ -11,11 +11,10 @@ from . import interp, netlist, truth
 from .characterize import ArcDeck, CharacterizeError, Point, State, extrapolate, first_estimate, run_points
 from .header import kit_axes, lef_area, read_header
 from .kits import get_kit
-from .liberty import Arc, Cell, Pin, PgPin, write_cell
+from .liberty import TABLES, Arc, Cell, Pin, PgPin, write_cell
 from .logic import TruthTable, analyse
 from .spice import Runner, model_setup
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFINE_ROUNDS = 3
 
 

@@ -1,24 +1,13 @@
-import argparse
 import math
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from buoytrip.header import THRESHOLDS
 from buoytrip.libparse import LibertyError, parse
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-THRESHOLD_ORDER = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
+THRESHOLD_ORDER = THRESHOLDS + ("slew_derate_from_library",)
 
 
 @dataclass
@@ -205,8 +194,10 @@ def merge(header_path, cell_paths, out_path):
     parts = [Path(header_path).read_text()]
     parts += [Path(path).read_text() for path in cell_paths]
     parts.append(write_footer())
-    text = "".join(parts)
+    write_library("".join(parts), out_path)
 
+
+def write_library(text, out_path):
     # parse the result before it replaces the old file
     library = parse(text, str(out_path))
     templates = {group.name for group in library.find_all("lu_table_template")}
@@ -224,27 +215,7 @@ def merge(header_path, cell_paths, out_path):
                         )
 
     out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
     scratch = out_path.with_name(out_path.name + ".partial")
     scratch.write_text(text)
     os.replace(scratch, out_path)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m buoytrip.liberty")
-    commands = parser.add_subparsers(dest="command", required=True)
-    merge_command = commands.add_parser("merge", help="join a header and cell groups into one library")
-    merge_command.add_argument("out")
-    merge_command.add_argument("header")
-    merge_command.add_argument("cells", nargs="+")
-    args = parser.parse_args(argv)
-
-    try:
-        merge(args.header, args.cells, args.out)
-    except (OSError, LibertyError) as error:
-        print(f"buoytrip.liberty: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -61,12 +61,12 @@ The plan was reviewed twice by reviewers who saw only the specification and the 
      - buf_8 cell_rise in the last slew interval (1.77 to 5.0 ns) is 13.5 ps off at the midpoint on the kit grid.
      - low
      - The starting grid is the kit axes plus the midpoint of the last interval of each axis. Every failing interval gains its midpoint, at most three rounds.
-     - The off-grid check of every built cell (``build/cells/*/*/*.offgrid.csv``); buf_8 needed two rounds in the run of ``make models``.
+     - The off-grid check of every built cell (``build/cells/*/*/*.offgrid.csv``). In ``make models`` buf_8 needed one round (three slews and two loads added) and sg13g2_inv_4 three load rounds.
    * - S1
      - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
      - high
      - Not built yet. The rule for that part: each non-unate arc is written as separate arcs with ``when`` and ``sdf_cond``, each measured in its own state, and the chain is timed with the matching condition.
-     - Pending ``spec:review:non_unate_chain_prediction`` with the states measured apart (see the row's reason).
+     - Pending ``spec:review:non_unate_chain_prediction``. The case holds: a characterisation run of sg13g2_xor2_1 (``python3 -m buoytrip characterize --kit sg13g2_stdcell --corner typ_1p20V_25C --cell xor2_1``, kept out of the library) gives A to X at 0.0186 ns and 1 fF a cell_fall of 85.7 ps at B=0 against 43.3 ps at B=1, and a cell_rise of 69.5 ps against 55.6 ps.
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high

@@ -1,6 +1,4 @@
 import gzip
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,7 +11,6 @@ from buoytrip.liberty import Arc, Cell, Pin, PgPin
 CASES = Path(__file__).parent / "cases"
 SYNTAX = CASES / "liberty" / "syntax.lib"
 SMALL = CASES / "headers" / "small.lib"
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def floats(text):
@@ -272,16 +269,13 @@ def write_parts(tmp_path, cells):
     return header_path, paths
 
 
-def test_merge_command(tmp_path):
+def test_merge(tmp_path):
     first = make_cell()
     second = make_cell()
     second.name = "buoytrip_made_up_nand2_b"
     header_path, paths = write_parts(tmp_path, [first, second])
     out = tmp_path / "merged.lib"
-    subprocess.run(
-        [sys.executable, "-m", "buoytrip.liberty", "merge", str(out), str(header_path), *map(str, paths)],
-        cwd=ROOT, check=True,
-    )
+    liberty.merge(header_path, paths, out)
     library = parse(out.read_text(), str(out))
     assert [cell.name for cell in library.find_all("cell")] == [first.name, second.name]
     assert not (tmp_path / "merged.lib.partial").exists()
@@ -305,12 +299,8 @@ def test_merge_rejects_undefined_template(tmp_path):
         liberty.merge(header_path, paths, tmp_path / "merged.lib")
 
 
-def test_merge_command_reports_missing_input(tmp_path):
+def test_merge_reports_missing_input(tmp_path):
     header_path, paths = write_parts(tmp_path, [make_cell()])
-    result = subprocess.run(
-        [sys.executable, "-m", "buoytrip.liberty", "merge", str(tmp_path / "out.lib"), str(header_path),
-         str(tmp_path / "absent.lib")],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    assert result.returncode != 0
-    assert "absent.lib" in result.stderr
+    with pytest.raises(FileNotFoundError, match="absent.lib"):
+        liberty.merge(header_path, [tmp_path / "absent.lib"], tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
