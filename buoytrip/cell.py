@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import interp, netlist, truth
-from .characterize import ArcDeck, CharacterizeError, Point, State, extrapolate, first_estimate, run_points
+from .characterize import ArcDeck, CharacterizeError, Point, State, expectation, first_estimate, run_points
 from .header import kit_axes, lef_area, read_header
 from .kits import get_kit
 from .liberty import TABLES, Arc, Cell, Pin, PgPin, write_cell
@@ -184,15 +184,17 @@ class CellCharacterizer:
                 for point in points:
                     grid.results[(index, point.slew, point.load)] = found[point.name]
                 todo = [(slew, load) for slew, load in todo if (index, slew, load) not in grid.results]
-            points = []
-            for n, (slew, load) in enumerate(todo):
-                expect, smallest = extrapolate(grid.pilot[index], load, slew, thresholds)
-                points.append(Point(index, slew, load, name=f"p{n}", expect=expect, smallest_slew=smallest))
-            if not points:
-                continue
-            found = run_points(self.deck, self.runner, state, points, f"{self.label(grid, index)} {purpose}", self.log)
-            for point in points:
-                grid.results[(index, point.slew, point.load)] = found[point.name]
+            # rows in rising slew, each expected from the measured row below it
+            for row_number, row in enumerate(sorted({slew for slew, _ in todo})):
+                measured = {(s, c): r for (i, s, c), r in grid.results.items() if i == index}
+                points = []
+                for n, load in enumerate(sorted(c for s, c in todo if s == row)):
+                    expect, smallest = expectation(measured, row, load, thresholds, grid.pilot[index])
+                    points.append(Point(index, row, load, name=f"p{n}", expect=expect, smallest_slew=smallest))
+                label = f"{self.label(grid, index)} {purpose} row {row_number}"
+                found = run_points(self.deck, self.runner, state, points, label, self.log)
+                for point in points:
+                    grid.results[(index, point.slew, point.load)] = found[point.name]
 
     def tables(self, grid):
         values = {name: [] for name in TABLES}

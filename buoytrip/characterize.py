@@ -158,7 +158,8 @@ class ArcDeck:
         t2 = half_1
         t3 = t2 + ramp_fall
         t_end = t2 + half_2
-        max_step = point.smallest_slew / 20.0
+        # a step of a twentieth of a 6.5 ns edge moved the buf_8 delay at 5 pF by 44 ps, so the ramp bounds it too
+        max_step = min(point.smallest_slew, ramp_rise, ramp_fall) / 20.0
         if max_step <= 0.0:
             raise CharacterizeError(f"point {point.name} has no expected output slew to set its time step")
 
@@ -284,3 +285,30 @@ def extrapolate(pilot, load, slew, thresholds):
 
     # the step follows the output slew at the fastest input, which a slow input only lengthens
     return tuple(estimate), min(smallest)
+
+
+def expectation(measured, slew, load, thresholds, pilot):
+    """expected delays and slews at (slew, load) from the nearest measured row of slower-or-equal inputs"""
+    rows = sorted({row for row, _ in measured if row <= slew}, reverse=True)
+    for row in rows:
+        loads = sorted(column for row_slew, column in measured if row_slew == row)
+        below = [column for column in loads if column <= load]
+        above = [column for column in loads if column >= load]
+        if not below or not above:
+            continue
+        low, high = below[-1], above[0]
+        fraction = 0.0 if high == low else (load - low) / (high - low)
+        a, b = measured[(row, low)], measured[(row, high)]
+        extra = max(thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall")) - max(
+            thresholds.ramp(row, "rise"), thresholds.ramp(row, "fall")
+        )
+        estimate, smallest = [], []
+        for delay_key, slew_key in (("delay_1", "slew_1"), ("delay_2", "slew_2")):
+            delay = getattr(a, delay_key) + (getattr(b, delay_key) - getattr(a, delay_key)) * fraction
+            output_slew = getattr(a, slew_key) + (getattr(b, slew_key) - getattr(a, slew_key)) * fraction
+            estimate.extend([max(delay + 0.5 * extra, 0.0), output_slew + 0.5 * extra])
+            smallest.append(output_slew)
+
+        # a slower input only lengthens the output edge, so the row below bounds the step
+        return tuple(estimate), min(smallest)
+    return extrapolate(pilot, load, slew, thresholds)

@@ -25,8 +25,8 @@ The plan was reviewed twice by reviewers who saw only the specification and the 
    * - R3
      - A step of one fiftieth of the fastest edge took 29 s for one buf_8 point.
      - medium
-     - The maximum step is one twentieth of the output slew expected at the fastest input for that load (the slowest inputs only lengthen it). The ramp corners are breakpoints.
-     - ``test_time_step_does_not_move_the_fastest_point`` (0.01 ns, 0.5 fF at the normal step and a quarter of it, within 0.2 ps).
+     - The maximum step is one twentieth of the smaller of the input ramp and the output slew measured on the row of the next slower input. The output slew alone was not enough: at 0.63 ns and 5 pF a twentieth of the 6.5 ns edge moved the buf_8 delay by 44 ps. The ramp corners are breakpoints.
+     - ``test_time_step_does_not_move_the_fastest_point`` (0.01 ns, 0.5 fF at the normal step and a quarter of it, within 0.2 ps) and ``test_time_step_at_the_largest_load`` (0.63 ns, 5 pF against a step 64 times finer, within 5 ps).
    * - R4
      - ``.lib sky130.lib.spice tt`` costs 7 to 8 s in every session.
      - medium

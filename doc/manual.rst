@@ -114,7 +114,7 @@ A written transition is the measured time divided by the derate. Negative delays
 
 A point is accepted only when the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. A point that does not cross or does not settle runs again at double length, at most three times, and a point that still fails, a failed measurement or any ngspice error fails the cell with the point named. No value is ever substituted.
 
-Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The expectation comes from a two-point pilot of each side state at the fastest grid slew and the two smallest grid loads, extrapolated linearly in load, with half the ramp added to the delay. The maximum time step is one twentieth of the output slew expected at the fastest input for the point's load. Note that the plan takes the expectation from the previous point of the loop instead. The pilot is used because the whole deck of a state is written before ngspice starts.
+Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The points of a side state run in rows of rising input slew, one ngspice session per row, and a point's expectation is interpolated in load from the measured row of the next slower input, with half the extra ramp added to delay and slew. The first row has no slower row, so a two-point pilot at the fastest grid slew and the two smallest grid loads is extrapolated linearly in load. The maximum time step is one twentieth of the smaller of the input ramp and the output slew of that slower row (or of the pilot), because a slower input only lengthens the output edge. The ramp bound matters at large loads: at 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps. On sky130_fd_sc_hd__buf_8 the 252 transients of its table and off-grid check need 87 s of ngspice CPU this way, where a step set by the pilot alone needed 234 s (``python3 -m buoytrip characterize --kit sky130_fd_sc_hd --corner tt_025C_1v80 --cell buf_8`` before and after the change).
 
 Every deck runs in its own folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``). Output is cached in ``build/cache`` under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a run with no ngspice error is cached.
 

@@ -91,6 +91,16 @@ def test_time_step_does_not_move_the_fastest_point(buf8):
     assert abs(coarse.delay_2 - fine.delay_2) < 0.2e-12
 
 
+def test_time_step_at_the_largest_load(buf8):
+    # a step of a twentieth of the 6.5 ns output edge alone moved this delay by 44 ps
+    deck, setup, folder = buf8
+    expect = (5e-9, 7e-9, 5e-9, 7e-9)
+    product = simulate(deck, setup, folder, "step_product", 0.629961, 5.0, expect, 6.5e-9)
+    fine = simulate(deck, setup, folder, "step_fine", 0.629961, 5.0, expect, 6.5e-9 / 64)
+    assert abs(product.delay_1 - fine.delay_1) < 5e-12
+    assert abs(product.delay_2 - fine.delay_2) < 5e-12
+
+
 def test_section_files_match_lib_statement(buf8):
     # R4: the tt section's files included directly give the .lib result
     deck, setup, folder = buf8
@@ -278,3 +288,55 @@ def test_missing_operating_point_fails():
 
     with pytest.raises(TruthError):
         truth_rows("row0_y = 1.8\nrow1_y = 0.0\n", ["A", "B"], ["Y"], 1.8)
+
+
+def flat_thresholds():
+    return Thresholds(1.8, 50, 50, 50, 50, 20, 80, 20, 80, 1.0, 1e-9, 1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_expectation_takes_the_nearest_slower_row(reverse):
+    from buoytrip.characterize import expectation
+
+    measured = {
+        (0.1, 0.01): result(10e-12, 20e-12, 11e-12, 21e-12),
+        (0.1, 0.03): result(30e-12, 40e-12, 31e-12, 41e-12),
+        (0.01, 0.01): result(1e-12, 2e-12, 1e-12, 2e-12),
+        (0.01, 0.03): result(3e-12, 4e-12, 3e-12, 4e-12),
+    }
+    if reverse:
+        measured = dict(reversed(list(measured.items())))
+    expect, smallest = expectation(measured, 0.1, 0.02, flat_thresholds(), pilot=None)
+    # halfway between the two loads of the 0.1 row, no extra ramp
+    assert expect == pytest.approx((20e-12, 30e-12, 21e-12, 31e-12))
+    assert smallest == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("slews", [(5e-12, 9e-12), (9e-12, 5e-12)])
+def test_expectation_steps_by_the_faster_edge(slews):
+    from buoytrip.characterize import expectation
+
+    first, second = slews
+    measured = {(0.1, 0.01): result(10e-12, first, 10e-12, second), (0.1, 0.02): result(10e-12, first, 10e-12, second)}
+    _, smallest = expectation(measured, 0.1, 0.015, flat_thresholds(), pilot=None)
+    assert smallest == pytest.approx(5e-12)
+
+
+def test_expectation_adds_half_the_longer_ramp():
+    from buoytrip.characterize import expectation
+
+    measured = {(0.06, 0.01): result(10e-12, 20e-12, 10e-12, 20e-12), (0.06, 0.02): result(10e-12, 20e-12, 10e-12, 20e-12)}
+    expect, smallest = expectation(measured, 0.12, 0.01, flat_thresholds(), pilot=None)
+    # ramps of 0.06 ns and 0.12 ns between 20 % and 80 % last 0.1 ns and 0.2 ns rail to rail
+    assert expect[0] == pytest.approx(10e-12 + 50e-12)
+    assert smallest == pytest.approx(20e-12)
+
+
+def test_expectation_without_a_bracketing_row_uses_the_pilot():
+    from buoytrip.characterize import expectation
+
+    pilot = [(0.01, result(10e-12, 20e-12, 10e-12, 20e-12)), (0.02, result(20e-12, 40e-12, 20e-12, 40e-12))]
+    measured = {(0.1, 0.01): pilot[0][1], (0.1, 0.02): pilot[1][1]}
+    expect, smallest = expectation(measured, 0.1, 0.04, flat_thresholds(), pilot)
+    assert smallest == pytest.approx(80e-12)
+    assert expect[0] == pytest.approx(40e-12 + 0.5 * 0.1e-9 / 0.6)
