@@ -1,3 +1,4 @@
+import bisect
 import csv
 import os
 import math
@@ -27,7 +28,7 @@ class ArcGrid:
     results: dict = field(default_factory=dict)
     pilot: dict = field(default_factory=dict)
     offgrid: list = field(default_factory=list)
-    edges: set = field(default_factory=set)
+    checked: set = field(default_factory=set)
     rounds: int = 0
     slew_rounds: int = 0
     load_rounds: int = 0
@@ -213,13 +214,16 @@ class CellCharacterizer:
         return values, states
 
     def check_offgrid(self, grid):
-        """centres of every grid cell, plus the edge points of earlier rounds still off the grid"""
-        centres = [(x, y, kind) for x, y, kind in interp.offgrid_points(grid.index_1, grid.index_2) if kind == "both"]
-        edges = [
-            (x, y, kind) for x, y, kind in sorted(grid.edges)
-            if not (x in grid.index_1 and y in grid.index_2)
-        ]
-        return self.compare(grid, centres + edges)
+        """every interval midpoint of the grid in either axis, and every earlier off-grid point"""
+        points = {(x, y) for x, y, _ in interp.offgrid_points(grid.index_1, grid.index_2)} | grid.checked
+        grid.checked = points
+        located = []
+        for slew, load in sorted(points):
+            on_slew, on_load = slew in grid.index_1, load in grid.index_2
+            if on_slew and on_load:
+                continue
+            located.append((slew, load, "load" if on_slew else "slew" if on_load else "both"))
+        return self.compare(grid, located)
 
     def compare(self, grid, points):
         self.simulate(grid, [(x, y) for x, y, _ in points], "offgrid")
@@ -233,17 +237,6 @@ class CellCharacterizer:
         grid.offgrid = checks
         return checks
 
-    def edge_points(self, grid, slew, load):
-        """the four interval midpoints on the sides of the grid cell centred at (slew, load)"""
-        i = max(k for k, value in enumerate(grid.index_1) if value < slew)
-        j = max(k for k, value in enumerate(grid.index_2) if value < load)
-        return {
-            (grid.index_1[i], load, "load"),
-            (grid.index_1[i + 1], load, "load"),
-            (slew, grid.index_2[j], "slew"),
-            (slew, grid.index_2[j + 1], "slew"),
-        }
-
     def refine(self, grid):
         while True:
             checks = self.check_offgrid(grid)
@@ -251,24 +244,21 @@ class CellCharacterizer:
             if not failing or (grid.slew_rounds >= REFINE_ROUNDS and grid.load_rounds >= REFINE_ROUNDS):
                 return failing
 
-            # a failing centre is located by the midpoints on its cell's sides
-            centres = {(slew, load) for _, slew, load, kind, _ in failing if kind == "both"}
-            new_edges = set()
-            for slew, load in centres:
-                new_edges |= self.edge_points(grid, slew, load) - grid.edges
-            if new_edges:
-                grid.edges |= new_edges
-                checks = self.check_offgrid(grid)
-                failing = [check for check in checks if not check[4].passes]
-
-            results = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
-            for slew, load in centres:
-                sides = self.edge_points(grid, slew, load)
-                if not any((s, c, k) in sides for _, s, c, k, _ in failing):
-                    results += [((slew, load, "both"), error) for _, s, c, k, error in failing if (s, c) == (slew, load)]
-            slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, results)
-            new_slews = [split(grid.index_1[i], grid.index_1[i + 1]) for i in slew_intervals]
-            new_loads = [split(grid.index_2[i], grid.index_2[i + 1]) for i in load_intervals]
+            # a point off grid in one axis names that axis; one off grid in both splits both,
+            # unless one of its intervals is split already
+            sides = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
+            slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, sides) if sides else ([], [])
+            slew_intervals, load_intervals = set(slew_intervals), set(load_intervals)
+            for _, slew, load, kind, _ in failing:
+                if kind != "both":
+                    continue
+                i = bisect.bisect_right(grid.index_1, slew) - 1
+                j = bisect.bisect_right(grid.index_2, load) - 1
+                if i not in slew_intervals and j not in load_intervals:
+                    slew_intervals.add(i)
+                    load_intervals.add(j)
+            new_slews = [split(grid.index_1[i], grid.index_1[i + 1]) for i in sorted(slew_intervals)]
+            new_loads = [split(grid.index_2[j], grid.index_2[j + 1]) for j in sorted(load_intervals)]
             if grid.slew_rounds >= REFINE_ROUNDS:
                 new_slews = []
             if grid.load_rounds >= REFINE_ROUNDS:
@@ -278,6 +268,7 @@ class CellCharacterizer:
             grid.slew_rounds += bool(new_slews)
             grid.load_rounds += bool(new_loads)
             grid.rounds += 1
+
             worst = interp.worst([check[4] for check in failing])
             where = next(check for check in failing if check[4] is worst)
             print(

@@ -1,10 +1,9 @@
-import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .spice import SpiceError, measurements
+from .spice import measurements
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -201,7 +200,7 @@ class ArcDeck:
         )
 
     def judge(self, state, point, values):
-        """Result for a point, or the reason it must run again or fail"""
+        """result of a point, or why it must run again or fail"""
         t = self.thresholds
         name = point.name
         edge_1, _ = output_edges(state.sense)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed twice by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The plan was reviewed twice by reviewers who saw only the specification and the 
      - high
      - Not built yet. The rule for that part: fold into the driving cell's IOPATH where the port is its only load, and report an error otherwise. A chain that ends in such a port is a test case.
      - Pending ``spec:review:port_interconnect_fold``.
+   * - V1
+     - Only grid-cell centres were checked, and side midpoints only where a centre failed. On buf_8 the centre at 4.1 to 5 ns and 50 to 232 fF passed at −10.08 ps of 11.20 ps allowed, while the side midpoint at 5 ns and 141 fF missed (−10.80 ps of 10.23 ps allowed).
+     - high
+     - Every interval midpoint of both axes is checked in every round, as are all earlier off-grid points. buf_8 now passes with 11 × 11 points (worst −5.28 ps of 6.13 ps allowed).
+     - The off-grid check of ``make models``; ``test_refinement_splits_only_the_bent_axis``.
+   * - V2
+     - Each written library holds one cell, so ABC stops with "Library with only 1 cell classes cannot be used" and Yosys maps no design.
+     - high
+     - Not built yet. The inverter and NAND2 cells of every kit are added with the other cells of the specification, and a Yosys mapping run joins ``make test``.
+     - Pending ``spec:mapping:yosys`` and the ``spec:cell:`` rows.
+   * - V3
+     - a21oi_2 passes the off-grid check in a probe run (worst −7.65 ps of 8.40 ps allowed), but stands in the pending list, whose row carries no measured error.
+     - medium
+     - None now. The ``spec:cell:`` rows say that a cell is not built, which is true of the release. Only a cell that is built and misses carries its measured error, from its ``.miss`` file.
+     - ``python3 -m buoytrip misses`` in ``make signoff``.
+   * - V4
+     - The specification asks for one ngspice session per cell looping over the grid, and each side state runs one session per slew row (buf_8: 47 sessions).
+     - low
+     - Still open. Each row takes its time step from the measured row below, which saved 63 % of the ngspice CPU of buf_8. The budget of the buf_8 fault copy was measured at 195 s.
+     - Pending ``spec:characterise:one_session_per_cell``.

@@ -114,7 +114,7 @@ A written transition is the measured time divided by the derate. Negative delays
 
 A point is accepted only when the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. A point that does not cross or does not settle runs again at double length, at most three times, and a point that still fails, a failed measurement or any ngspice error fails the cell with the point named. No value is ever substituted.
 
-Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The points of a side state run in rows of rising input slew, one ngspice session per row, and a point's expectation is interpolated in load from the measured row of the next slower input, with half the extra ramp added to delay and slew. The first row has no slower row, so a two-point pilot at the fastest grid slew and the two smallest grid loads is extrapolated linearly in load. The maximum time step is one twentieth of the smaller of the input ramp and the output slew of that slower row (or of the pilot), because a slower input only lengthens the output edge. The ramp bound matters at large loads: at 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps. On sky130_fd_sc_hd__buf_8 the 252 transients of its table and off-grid check need 87 s of ngspice CPU this way, where a step set by the pilot alone needed 234 s (``python3 -m buoytrip characterize --kit sky130_fd_sc_hd --corner tt_025C_1v80 --cell buf_8`` before and after the change).
+Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The points of a side state run in rows of rising input slew, one ngspice session per row, and a point's expectation is interpolated in load from the measured row of the next slower input, with half the extra ramp added to delay and slew. The first row has no slower row, so a two-point pilot at the fastest grid slew and the two smallest grid loads is extrapolated linearly in load. The maximum time step is one twentieth of the smaller of the input ramp and the output slew of that slower row (or of the pilot), because a slower input only lengthens the output edge. The ramp bound matters at large loads: at 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps. On sky130_fd_sc_hd__buf_8, 252 transients (its table and an off-grid check of the cell centres only) needed 87 s of ngspice CPU this way, where a step set by the pilot alone needed 234 s for the same points (``python3 -m buoytrip characterize --kit sky130_fd_sc_hd --corner tt_025C_1v80 --cell buf_8`` before and after the change).
 
 Every deck runs in its own folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``). Output is cached in ``build/cache`` under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a run with no ngspice error is cached.
 
@@ -128,9 +128,9 @@ The grid of an arc starts from the index values of the kit's own table for that 
 Off-grid check
 --------------
 
-For every written table a direct transient is run at the centre of every grid cell, which is the midpoint of an interval in both axes at once and includes the last interval of each axis. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
+For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
 
-Where a centre misses, the four interval midpoints on the sides of its grid cell are simulated and checked too. A failing side midpoint names the axis whose interval must be split, and a centre whose sides all pass splits both. Each failing interval is split at the geometric mean of its ends, the new rows and columns are simulated and every check is made again, at most three rounds per axis. The side midpoints stay in the check for as long as they lie off the grid.
+A failing point that lies off the grid in one axis splits its interval of that axis. A failing point off the grid in both axes splits both of its intervals, unless one of them is split already. Each interval is split at the geometric mean of its ends, the new rows and columns are simulated and the check is made again on the midpoints of the new grid and on every earlier off-grid point, at most three rounds per axis.
 
 Note that the plan splits at the arithmetic midpoint. Delay bends most near the small end of the log-spaced kit axes, and sg13g2_inv_4 cell_rise in its first load interval (1 fF to 93.6 fF) still missed after three arithmetic splits (−5.30 ps against 4.49 ps allowed at 0.95 ns and 6.8 fF), where three geometric splits pass. Both figures are from ``python3 -m buoytrip characterize --kit sg13g2_stdcell --corner typ_1p20V_25C --cell inv_4`` before and after the change.
 

@@ -181,8 +181,7 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     grid = job.grids[0]
     job.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
     checks = job.check_offgrid(grid)
-    name, slew, load, kind, error = [c for c in checks if c[0] == "cell_fall"][0]
-    assert kind == "both"
+    name, slew, load, kind, error = [c for c in checks if c[0] == "cell_fall" and c[3] == "both"][0]
     assert (slew, load) == (pytest.approx(0.225), pytest.approx(0.0525))
 
     # negative unate: input rise gives the output fall, delay_1
