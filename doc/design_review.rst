@@ -95,5 +95,5 @@ The plan was reviewed twice by reviewers who saw only the specification and the 
    * - V4
      - The specification asks for one ngspice session per cell looping over the grid, and each side state runs one session per slew row (buf_8: 47 sessions).
      - low
-     - Still open. Each row takes its time step from the measured row below, which saved 63 % of the ngspice CPU of buf_8. The budget of the buf_8 fault copy was measured at 195 s.
+     - Still open. Each row takes its time step from the measured row below, which saved 63 % of the ngspice CPU of buf_8. The buf_8 fault copy took 244 s in ``signoff run signoff/hd.toml`` (its faults item).
      - Pending ``spec:characterise:one_session_per_cell``.
