@@ -152,3 +152,46 @@ Sign-off and CI
      - ``tests/faults/slew_lower_delay.patch`` measures the buf_8 delay at the slew lower threshold at the largest load (5 pF)
      - remakes buf_8 and the merged hd library only
      - ``python3 -m buoytrip misses``: the last load interval keeps failing the off-grid check, so buf_8 is left out and is not on the pending list
+
+Results
+-------
+
+The figures below come from ``bash .ci/run`` on a clean clone of commit 407c88f, with an empty HOME, on this project's 8-core machine (7 min 40 s wall). The median error against the kit's tables and the verdict are from ``build/signoff/NAME/report.json``, and the off-grid figures from ``build/cells/KIT/CORNER/CELL.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - grid
+     - transients
+     - ngspice CPU
+     - worst off-grid error (allowed)
+     - at slew, load
+     - kit median error
+     - sign-off
+   * - sky130_fd_sc_hd__buf_8
+     - 11 × 11
+     - 522
+     - 161 s
+     - cell_rise −5.28 ps (6.13 ps)
+     - 0.427 ns, 1.41 fF
+     - 14.6 %
+     - SIGNOFF PASS
+   * - sky130_fd_sc_hdll__nand2_1
+     - 8 × 8
+     - 450
+     - 27 s
+     - cell_fall −5.92 ps (6.48 ps), A to Y
+     - 0.467 ns, 5.32 fF
+     - 8.2 %
+     - SIGNOFF PASS
+   * - sg13g2_inv_4
+     - 10 × 11
+     - 480
+     - 23 s
+     - cell_rise −3.88 ps (4.08 ps)
+     - 0.952 ns, 5.34 fF
+     - 7.3 %
+     - SIGNOFF PASS
+
+In the same run the slew-lower fault was caught by ``python3 -m buoytrip misses``, and the faults item of the hd sign-off took 243 s.
