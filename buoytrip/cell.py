@@ -1,9 +1,9 @@
 import bisect
 import csv
-import os
-import math
-import shutil
 import json
+import math
+import os
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,6 +38,12 @@ def starting_axis(axis):
     # kit axis plus the midpoint of its last interval, where log-spaced axes are widest
     axis = sorted(axis)
     return axis[:-1] + [0.5 * (axis[-2] + axis[-1]), axis[-1]]
+
+
+def worst_check(checks):
+    """the (table, slew, load, kind, error) check nearest to or furthest past its allowance"""
+    worst = interp.worst([check[4] for check in checks])
+    return next(check for check in checks if check[4] is worst)
 
 
 def split(low, high):
@@ -269,8 +275,8 @@ class CellCharacterizer:
             grid.load_rounds += bool(new_loads)
             grid.rounds += 1
 
-            worst = interp.worst([check[4] for check in failing])
-            where = next(check for check in failing if check[4] is worst)
+            where = worst_check(failing)
+            worst = where[4]
             print(
                 f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
                 f"{len(failing)} failing checks, worst {where[0]} at slew {where[1]:g} load {where[2]:g} "
@@ -290,8 +296,7 @@ class CellCharacterizer:
         for grid in self.grids:
             failing = self.refine(grid)
             if failing:
-                worst = interp.worst([check[4] for check in failing])
-                misses.append((grid, next(check for check in failing if check[4] is worst)))
+                misses.append((grid, worst_check(failing)))
         return misses
 
     # capacitance
@@ -384,8 +389,8 @@ class CellCharacterizer:
     def summary(self, misses):
         arcs = []
         for grid in self.grids:
-            worst = interp.worst([check[4] for check in grid.offgrid])
-            where = next(check for check in grid.offgrid if check[4] is worst)
+            where = worst_check(grid.offgrid)
+            worst = where[4]
             arcs.append({
                 "related_pin": grid.info.related_pin,
                 "pin": grid.info.pin,

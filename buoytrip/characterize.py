@@ -53,6 +53,9 @@ class Thresholds:
     def volts(self, pct):
         return self.vdd * pct / 100.0
 
+    def longest_ramp(self, slew):
+        return max(self.ramp(slew, "rise"), self.ramp(slew, "fall"))
+
     def ramp(self, slew, edge):
         # full rail-to-rail ramp whose time between the slew thresholds is slew x derate
         lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
@@ -272,7 +275,7 @@ def extrapolate(pilot, load, slew, thresholds):
     (load_a, result_a), (load_b, result_b) = pilot
     span = load_b - load_a
     fraction = (load - load_a) / span if span else 0.0
-    ramp = max(thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall"))
+    ramp = thresholds.longest_ramp(slew)
     estimate, smallest = [], []
     for delay_key, slew_key in (("delay_1", "slew_1"), ("delay_2", "slew_2")):
         delay_a, delay_b = getattr(result_a, delay_key), getattr(result_b, delay_key)
@@ -298,9 +301,7 @@ def expectation(measured, slew, load, thresholds, pilot):
         low, high = below[-1], above[0]
         fraction = 0.0 if high == low else (load - low) / (high - low)
         a, b = measured[(row, low)], measured[(row, high)]
-        extra = max(thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall")) - max(
-            thresholds.ramp(row, "rise"), thresholds.ramp(row, "fall")
-        )
+        extra = thresholds.longest_ramp(slew) - thresholds.longest_ramp(row)
         estimate, smallest = [], []
         for delay_key, slew_key in (("delay_1", "slew_1"), ("delay_2", "slew_2")):
             delay = getattr(a, delay_key) + (getattr(b, delay_key) - getattr(a, delay_key)) * fraction

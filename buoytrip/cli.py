@@ -97,13 +97,16 @@ def command_merge(arguments):
 
 def command_misses(arguments):
     """every cell left out of a library must stand on the pending list, and no other cell may"""
+    from .kits import get_kit
+
     pending = Path(arguments.pending).read_text().splitlines() if Path(arguments.pending).is_file() else []
     keys = [line.split()[0] for line in pending if line.strip() and not line.startswith("#")]
+    summaries = sorted(Path(arguments.build).glob("cells/*/*/*.json"))
+    if not summaries:
+        raise SystemExit(f"no cell summary under {arguments.build}/cells, so nothing can be checked")
     failures = []
-    for summary_path in sorted(Path(arguments.build).glob("cells/*/*/*.json")):
+    for summary_path in summaries:
         summary = json.loads(summary_path.read_text())
-        from .kits import get_kit
-
         kit = get_kit(summary["kit"])
         key = f"{kit.short}:liberty:{summary['cell']}/{summary['corner']}/present"
         listed = key in keys

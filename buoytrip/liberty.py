@@ -190,13 +190,6 @@ def write_footer():
     return "}\n"
 
 
-def merge(header_path, cell_paths, out_path):
-    parts = [Path(header_path).read_text()]
-    parts += [Path(path).read_text() for path in cell_paths]
-    parts.append(write_footer())
-    write_library("".join(parts), out_path)
-
-
 def write_library(text, out_path):
     # parse the result before it replaces the old file
     library = parse(text, str(out_path))

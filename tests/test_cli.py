@@ -66,3 +66,15 @@ def test_nokit_summary_fails(tmp_path):
 def test_template_sizes_from_cells():
     text = 'cell_rise (x) { index_1 ("1, 2, 3"); index_2 ("1, 2"); values ("1"); }'
     assert template_sizes([text, text.replace('"1, 2, 3"', '"1, 2, 3, 4"')]) == [(3, 2), (4, 2)]
+
+
+def test_no_summaries_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no cell summary"):
+        run_misses(tmp_path, "")
+
+
+def test_merge_without_cell_result_fails(tmp_path):
+    with pytest.raises(SystemExit, match="neither"):
+        main(["merge", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cells", str(tmp_path),
+              "--out", str(tmp_path / "out.lib"), "buf_8"])
+    assert not (tmp_path / "out.lib").exists()

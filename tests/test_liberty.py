@@ -258,6 +258,10 @@ def test_header_keeps_kit_text():
 
 # merge
 
+def joined(header_path, paths):
+    return header_path.read_text() + "".join(path.read_text() for path in paths) + liberty.write_footer()
+
+
 def write_parts(tmp_path, cells):
     header_path = tmp_path / "header.lib"
     header_path.write_text(liberty.write_header(read_header(SMALL), [(4, 3)], "buoytrip_merged"))
@@ -275,7 +279,7 @@ def test_merge(tmp_path):
     second.name = "buoytrip_made_up_nand2_b"
     header_path, paths = write_parts(tmp_path, [first, second])
     out = tmp_path / "merged.lib"
-    liberty.merge(header_path, paths, out)
+    liberty.write_library(joined(header_path, paths), out)
     library = parse(out.read_text(), str(out))
     assert [cell.name for cell in library.find_all("cell")] == [first.name, second.name]
     assert not (tmp_path / "merged.lib.partial").exists()
@@ -285,7 +289,7 @@ def test_merge_rejects_duplicate_cell(tmp_path):
     header_path, paths = write_parts(tmp_path, [make_cell(), make_cell()])
     out = tmp_path / "merged.lib"
     with pytest.raises(LibertyError, match="twice"):
-        liberty.merge(header_path, paths, out)
+        liberty.write_library(joined(header_path, paths), out)
     assert not out.exists()
 
 
@@ -296,11 +300,4 @@ def test_merge_rejects_undefined_template(tmp_path):
         arc.tables = {key: [row[:2] for row in rows] for key, rows in arc.tables.items()}
     header_path, paths = write_parts(tmp_path, [cell])
     with pytest.raises(LibertyError, match="buoytrip_delay_4x2"):
-        liberty.merge(header_path, paths, tmp_path / "merged.lib")
-
-
-def test_merge_reports_missing_input(tmp_path):
-    header_path, paths = write_parts(tmp_path, [make_cell()])
-    with pytest.raises(FileNotFoundError, match="absent.lib"):
-        liberty.merge(header_path, [tmp_path / "absent.lib"], tmp_path / "out.lib")
-    assert not (tmp_path / "out.lib").exists()
+        liberty.write_library(joined(header_path, paths), tmp_path / "merged.lib")
