@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import interp, netlist, truth
-from .characterize import ArcDeck, CharacterizeError, Point, State, expectation, first_estimate, run_points
+from .characterize import ArcDeck, CharacterizeError, Expect, Point, State, expectation, first_estimate, run_points
 from .header import kit_axes, lef_area, read_header
 from .kits import get_kit
 from .liberty import TABLES, Arc, Cell, Pin, PgPin, write_cell
@@ -118,6 +118,9 @@ class CellCharacterizer:
         self.derate = self.header.slew_derate_from_library
         self.axes = axes
         self.grids = []
+        self.arc_sessions = 0
+        self.retry_passes = 0
+        self.rounds = 0
 
     # logic
     def directions(self):
@@ -170,38 +173,46 @@ class CellCharacterizer:
             ]
             self.grids.append(ArcGrid(info, list(index_1), list(index_2), states))
 
-    def label(self, grid, index):
-        return f"{grid.info.related_pin}_{grid.info.pin}_{index}".lower()
-
-    def simulate(self, grid, pairs, purpose):
+    def simulate(self, work, purpose):
+        """one session, and its retry passes, over the (slew, load) pairs of work, keyed by grid number"""
         thresholds = self.deck.thresholds
-        for index, state in enumerate(grid.states):
-            todo = [(slew, load) for slew, load in pairs if (index, slew, load) not in grid.results]
-            if not todo:
-                continue
-            if index not in grid.pilot:
-                pilot_loads = grid.index_2[:2]
-                expect, smallest = first_estimate(thresholds, grid.index_1[0])
-                points = [
-                    Point(index, grid.index_1[0], load, name=f"p{n}", expect=expect, smallest_slew=smallest)
-                    for n, load in enumerate(pilot_loads)
-                ]
-                found = run_points(self.deck, self.runner, state, points, f"{self.label(grid, index)} pilot", self.log)
-                grid.pilot[index] = [(point.load, found[point.name]) for point in points]
-                for point in points:
-                    grid.results[(index, point.slew, point.load)] = found[point.name]
-                todo = [(slew, load) for slew, load in todo if (index, slew, load) not in grid.results]
-            # rows in rising slew, each expected from the measured row below it
-            for row_number, row in enumerate(sorted({slew for slew, _ in todo})):
-                measured = {(s, c): r for (i, s, c), r in grid.results.items() if i == index}
-                points = []
-                for n, load in enumerate(sorted(c for s, c in todo if s == row)):
-                    expect, smallest = expectation(measured, row, load, thresholds, grid.pilot[index])
-                    points.append(Point(index, row, load, name=f"p{n}", expect=expect, smallest_slew=smallest))
-                label = f"{self.label(grid, index)} {purpose} row {row_number}"
-                found = run_points(self.deck, self.runner, state, points, label, self.log)
-                for point in points:
-                    grid.results[(index, point.slew, point.load)] = found[point.name]
+        points = []
+
+        def add(state, key, slew, load, expect, known):
+            name = f"p{len(points)}"
+            points.append(Point(state, slew, load, name=name, expect=expect, key=key))
+            known[(slew, load)] = name
+
+        for number in sorted(work):
+            grid = self.grids[number]
+            for index, state in enumerate(grid.states):
+                todo = sorted({pair for pair in work[number] if (index, *pair) not in grid.results})
+                if not todo:
+                    continue
+                known = {(slew, load): result for (i, slew, load), result in grid.results.items() if i == index}
+
+                # two points at the fastest slew and smallest loads, from a first guess
+                if index not in grid.pilot:
+                    grid.pilot[index] = [(grid.index_1[0], load) for load in grid.index_2[:2]]
+                    guess, smallest = first_estimate(thresholds, grid.index_1[0])
+                    for slew, load in grid.pilot[index]:
+                        if (slew, load) not in known:
+                            add(state, (number, index, slew, load), slew, load, Expect("literal", guess, smallest), known)
+                pilot = [(load, known[(slew, load)]) for slew, load in grid.pilot[index]]
+
+                # then rows of rising slew, each expected from a row of faster input
+                for slew, load in todo:
+                    if (slew, load) not in known:
+                        expect = expectation(known, slew, load, thresholds, pilot)
+                        add(state, (number, index, slew, load), slew, load, expect, known)
+        if not points:
+            return
+        results, passes = run_points(self.deck, self.runner, points, purpose, self.log)
+        self.arc_sessions += 1 + passes
+        self.retry_passes += passes
+        for point in points:
+            number, index, slew, load = point.key
+            self.grids[number].results[(index, slew, load)] = results[point.name]
 
     def tables(self, grid):
         values = {name: [] for name in TABLES}
@@ -219,23 +230,21 @@ class CellCharacterizer:
                 states[name].append(row_states[name])
         return values, states
 
-    def check_offgrid(self, grid):
-        """every interval midpoint of the grid in either axis, and every earlier off-grid point"""
-        points = {(x, y) for x, y, _ in interp.offgrid_points(grid.index_1, grid.index_2)} | grid.checked
-        grid.checked = points
-        located = []
-        for slew, load in sorted(points):
-            on_slew, on_load = slew in grid.index_1, load in grid.index_2
-            if on_slew and on_load:
-                continue
-            located.append((slew, load, "load" if on_slew else "slew" if on_load else "both"))
-        return self.compare(grid, located)
+    def grid_pairs(self, grid):
+        return {(slew, load) for slew in grid.index_1 for load in grid.index_2}
 
-    def compare(self, grid, points):
-        self.simulate(grid, [(x, y) for x, y, _ in points], "offgrid")
+    def offgrid_pairs(self, grid):
+        """every interval midpoint of the grid in either axis, and every earlier off-grid point"""
+        grid.checked |= {(x, y) for x, y, _ in interp.offgrid_points(grid.index_1, grid.index_2)}
+        return {(slew, load) for slew, load in grid.checked if not (slew in grid.index_1 and load in grid.index_2)}
+
+    def compare(self, grid):
+        located = []
+        for slew, load in sorted(self.offgrid_pairs(grid)):
+            located.append((slew, load, "load" if slew in grid.index_1 else "slew" if load in grid.index_2 else "both"))
         values, _ = self.tables(grid)
         checks = []
-        for slew, load, kind in points:
+        for slew, load, kind in located:
             best = worst_over_states(grid, slew, load, self.derate)
             for name in TABLES:
                 table_s = interp.bilinear(grid.index_1, grid.index_2, values[name], slew, load) * self.header.time_scale
@@ -243,73 +252,83 @@ class CellCharacterizer:
         grid.offgrid = checks
         return checks
 
-    def refine(self, grid):
-        while True:
-            checks = self.check_offgrid(grid)
-            failing = [check for check in checks if not check[4].passes]
-            if not failing or (grid.slew_rounds >= REFINE_ROUNDS and grid.load_rounds >= REFINE_ROUNDS):
-                return failing
+    def split_axes(self, grid, failing):
+        """add rows and columns where off-grid checks fail; False once no axis may take more"""
+        if grid.slew_rounds >= REFINE_ROUNDS and grid.load_rounds >= REFINE_ROUNDS:
+            return False
 
-            # a point off grid in one axis names that axis; one off grid in both splits both,
-            # unless one of its intervals is split already
-            sides = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
-            slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, sides) if sides else ([], [])
-            slew_intervals, load_intervals = set(slew_intervals), set(load_intervals)
-            for _, slew, load, kind, _ in failing:
-                if kind != "both":
-                    continue
-                i = bisect.bisect_right(grid.index_1, slew) - 1
-                j = bisect.bisect_right(grid.index_2, load) - 1
-                if i not in slew_intervals and j not in load_intervals:
-                    slew_intervals.add(i)
-                    load_intervals.add(j)
-            new_slews = [split(grid.index_1[i], grid.index_1[i + 1]) for i in sorted(slew_intervals)]
-            new_loads = [split(grid.index_2[j], grid.index_2[j + 1]) for j in sorted(load_intervals)]
-            if grid.slew_rounds >= REFINE_ROUNDS:
-                new_slews = []
-            if grid.load_rounds >= REFINE_ROUNDS:
-                new_loads = []
-            if not new_slews and not new_loads:
-                return failing
-            grid.slew_rounds += bool(new_slews)
-            grid.load_rounds += bool(new_loads)
-            grid.rounds += 1
+        # a point off grid in one axis names that axis; one off grid in both splits both,
+        # unless one of its intervals is split already
+        sides = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
+        slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, sides) if sides else ([], [])
+        slew_intervals, load_intervals = set(slew_intervals), set(load_intervals)
+        for _, slew, load, kind, _ in failing:
+            if kind != "both":
+                continue
+            i = bisect.bisect_right(grid.index_1, slew) - 1
+            j = bisect.bisect_right(grid.index_2, load) - 1
+            if i not in slew_intervals and j not in load_intervals:
+                slew_intervals.add(i)
+                load_intervals.add(j)
+        new_slews = [split(grid.index_1[i], grid.index_1[i + 1]) for i in sorted(slew_intervals)]
+        new_loads = [split(grid.index_2[j], grid.index_2[j + 1]) for j in sorted(load_intervals)]
+        if grid.slew_rounds >= REFINE_ROUNDS:
+            new_slews = []
+        if grid.load_rounds >= REFINE_ROUNDS:
+            new_loads = []
+        if not new_slews and not new_loads:
+            return False
+        grid.slew_rounds += bool(new_slews)
+        grid.load_rounds += bool(new_loads)
+        grid.rounds += 1
 
-            where = worst_check(failing)
-            worst = where[4]
-            print(
-                f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
-                f"{len(failing)} failing checks, worst {where[0]} at slew {where[1]:g} load {where[2]:g} "
-                f"{worst.error_s * 1e12:+.2f} ps of {worst.allowance_s * 1e12:.2f} ps allowed, "
-                f"adds {len(new_slews)} slews and {len(new_loads)} loads",
-                file=self.log,
-            )
-            grid.index_1 = sorted(set(grid.index_1) | set(new_slews))
-            grid.index_2 = sorted(set(grid.index_2) | set(new_loads))
-            self.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], f"refine {grid.rounds}")
+        where = worst_check(failing)
+        worst = where[4]
+        print(
+            f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
+            f"{len(failing)} failing checks, worst {where[0]} at slew {where[1]:g} load {where[2]:g} "
+            f"{worst.error_s * 1e12:+.2f} ps of {worst.allowance_s * 1e12:.2f} ps allowed, "
+            f"adds {len(new_slews)} slews and {len(new_loads)} loads",
+            file=self.log,
+        )
+        grid.index_1 = sorted(set(grid.index_1) | set(new_slews))
+        grid.index_2 = sorted(set(grid.index_2) | set(new_loads))
+        return True
+
+    def characterize_grids(self):
+        """the starting grids and their off-grid points in one session, then one session a refinement round"""
+        work = {number: self.grid_pairs(grid) | self.offgrid_pairs(grid) for number, grid in enumerate(self.grids)}
+        self.simulate(work, "grid")
+        failing = {}
+        active = list(range(len(self.grids)))
+        while active:
+            work = {}
+            for number in active:
+                grid = self.grids[number]
+                failing[number] = [check for check in self.compare(grid) if not check[4].passes]
+                if failing[number] and self.split_axes(grid, failing[number]):
+                    work[number] = self.grid_pairs(grid) | self.offgrid_pairs(grid)
+            if not work:
+                break
+            self.rounds += 1
+            self.simulate(work, f"refine {self.rounds}")
+            active = sorted(work)
+        return [(self.grids[number], worst_check(checks)) for number, checks in sorted(failing.items()) if checks]
 
     def run(self):
         self.prepare()
-        for grid in self.grids:
-            self.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
-        misses = []
-        for grid in self.grids:
-            failing = self.refine(grid)
-            if failing:
-                misses.append((grid, worst_check(failing)))
-        return misses
+        return self.characterize_grids()
 
     # capacitance
     def capacitance(self, pin):
+        """(rise, fall) input charge between the slew thresholds over their voltage, at the first slew and load"""
+        thresholds = self.deck.thresholds
         for grid in self.grids:
             if grid.info.related_pin != pin:
                 continue
-            slew, load = grid.index_1[1], grid.index_2[0]
-            result = grid.results[(0, slew, load)]
-            vdd = self.deck.thresholds.vdd
-            scale = self.header.cap_scale
-            rise = abs(result.charge_1) / vdd / scale
-            fall = abs(result.charge_2) / vdd / scale
+            result = grid.results[(0, grid.index_1[0], grid.index_2[0])]
+            rise = abs(result.charge_1) / thresholds.swing("rise") / self.header.cap_scale
+            fall = abs(result.charge_2) / thresholds.swing("fall") / self.header.cap_scale
             return rise, fall
         raise CharacterizeError(f"{self.cell} input {pin} has no arc, so no state to measure its capacitance in")
 
@@ -419,13 +438,16 @@ class CellCharacterizer:
             "arcs": arcs,
             "sessions": self.runner.sessions,
             "cached_sessions": self.runner.cached,
+            "arc_sessions": self.arc_sessions,
+            "refinement_rounds": self.rounds,
+            "retry_passes": self.retry_passes,
             "ngspice_cpu_s": round(self.runner.cpu_seconds, 2),
             "transients": sum(len(grid.results) for grid in self.grids),
         }
 
 
-def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr):
-    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log)
+def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None):
+    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes)
     misses = job.run()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,10 @@
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .spice import measurements
+from .spice import measurements, simulator_faults
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -11,6 +12,15 @@ LEAD_S = 50e-12
 SETTLE_FRACTION = 0.01
 RETRIES = 3
 SLEW_MARGIN = 2.5
+STEP_DIVISOR = 20.0
+
+# values that a point passes on hold this until its own run has measured and settled
+SENTINEL = -1e30
+SENTINEL_FLOOR = -1e29
+UNMEASURED_EXIT = 3
+
+MEASURES = ("v0", "v1", "v2", "d1", "d2", "a1", "b1", "a2", "b2", "s1", "s2", "q1", "q2")
+CARRIED = ("d1", "s1", "d2", "s2")
 
 
 class CharacterizeError(Exception):
@@ -58,8 +68,15 @@ class Thresholds:
 
     def ramp(self, slew, edge):
         # full rail-to-rail ramp whose time between the slew thresholds is slew x derate
-        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+        lower, upper = self.slew_thresholds(edge)
         return slew * self.time_scale * self.derate * 100.0 / (upper - lower)
+
+    def slew_thresholds(self, edge):
+        return (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+
+    def swing(self, edge):
+        lower, upper = self.slew_thresholds(edge)
+        return self.volts(upper - lower)
 
 
 @dataclass
@@ -70,14 +87,26 @@ class State:
 
 
 @dataclass
+class Expect:
+    """how a point's expected delays and slews are found: given, or from measured or earlier points"""
+
+    kind: str
+    values: tuple = ()
+    smallest: float = 0.0
+    parents: tuple = ()
+    fraction: float = 0.0
+    ramp: float = 0.0
+
+
+@dataclass
 class Point:
-    state: int
+    state: State
     slew: float
     load: float
     name: str = ""
+    expect: Expect = None
     factor: int = 1
-    expect: tuple = (0.0, 0.0, 0.0, 0.0)
-    smallest_slew: float = 0.0
+    key: tuple = ()
 
 
 @dataclass
@@ -104,6 +133,123 @@ def _si(value):
     return f"{value:.6e}"
 
 
+def _literal(value):
+    return f"({value:.9e})"
+
+
+# expectation, written once for python and once for the control block
+class _Numbers:
+    const = staticmethod(float)
+
+    @staticmethod
+    def lerp(a, b, fraction):
+        return a + (b - a) * fraction
+
+    maximum = staticmethod(max)
+    minimum = staticmethod(min)
+
+    @staticmethod
+    def add(a, b):
+        return a + b
+
+
+class _Control:
+    @staticmethod
+    def const(value):
+        return _literal(value)
+
+    @staticmethod
+    def lerp(a, b, fraction):
+        return a if fraction == 0.0 else f"({a} + ({b} - {a}) * {fraction:.12g})"
+
+    @staticmethod
+    def maximum(a, b):
+        if b == _literal(0.0):
+            return f"({a} + abs({a})) / 2"
+        return f"({a} + {b} + abs({a} - {b})) / 2"
+
+    @staticmethod
+    def minimum(a, b):
+        return f"({a} + {b} - abs({a} - {b})) / 2"
+
+    @staticmethod
+    def add(a, b):
+        return f"({a} + {b})"
+
+
+def _expected(expect, value, ops):
+    """(delay_1, slew_1, delay_2, slew_2, smallest output slew); value(parent, key) reads a parent"""
+    if expect.kind == "literal":
+        return tuple(ops.const(v) for v in tuple(expect.values) + (expect.smallest,))
+    if expect.kind not in ("pilot", "row"):
+        raise CharacterizeError(f"unknown expectation kind {expect.kind!r}")
+    a, b = expect.parents
+    estimate, edges = [], []
+    for delay_key, slew_key in (("d1", "s1"), ("d2", "s2")):
+        delay = ops.lerp(value(a, delay_key), value(b, delay_key), expect.fraction)
+        slew = ops.lerp(value(a, slew_key), value(b, slew_key), expect.fraction)
+        half = ops.const(0.5 * expect.ramp)
+        estimate.append(ops.maximum(ops.add(delay, half), ops.const(0.0)))
+        if expect.kind == "pilot":
+            # linear in load from the two pilot points, never below the faster pilot edge
+            slew = ops.maximum(slew, ops.minimum(value(a, slew_key), value(b, slew_key)))
+            estimate.append(ops.maximum(slew, ops.const(0.3 * expect.ramp)))
+        else:
+            # a slower input adds about half its extra ramp to delay and output slew
+            estimate.append(ops.add(slew, half))
+        edges.append(slew)
+    # a slower input only lengthens the output edge, so the faster row bounds the step
+    return tuple(estimate) + (ops.minimum(edges[0], edges[1]),)
+
+
+def result_value(result, key):
+    return {"d1": result.delay_1, "s1": result.slew_1, "d2": result.delay_2, "s2": result.slew_2}[key]
+
+
+def evaluate(expect, measured):
+    """expected (delay_1, slew_1, delay_2, slew_2) and smallest output slew, in python"""
+
+    def value(parent, key):
+        if isinstance(parent, Result):
+            return result_value(parent, key)
+        if parent not in measured:
+            raise CharacterizeError(f"expectation needs point {parent}, which is not measured")
+        return result_value(measured[parent], key)
+
+    *estimate, smallest = _expected(expect, value, _Numbers)
+    return tuple(estimate), smallest
+
+
+def first_estimate(thresholds, slew):
+    """(expected delays and slews, smallest expected output slew) before anything is measured"""
+    # short first guess; a point that does not settle runs again at double length
+    ramp = min(thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall"))
+    return (0.5 * ramp + 100e-12, ramp + 200e-12, 0.5 * ramp + 100e-12, ramp + 200e-12), ramp
+
+
+def expectation(known, slew, load, thresholds, pilot):
+    """Expect of (slew, load) from the nearest row of faster or equal input that brackets the load
+
+    known maps (slew, load) to a Result, or to the name of a point that runs earlier in the same
+    session, which can serve only from a row of faster input."""
+    rows = sorted({row for row, _ in known if row <= slew}, reverse=True)
+    for row in rows:
+        loads = sorted(column for row_slew, column in known if row_slew == row
+                       and (row < slew or isinstance(known[(row_slew, column)], Result)))
+        below = [column for column in loads if column <= load]
+        above = [column for column in loads if column >= load]
+        if not below or not above:
+            continue
+        low, high = below[-1], above[0]
+        fraction = 0.0 if high == low else (load - low) / (high - low)
+        extra = thresholds.longest_ramp(slew) - thresholds.longest_ramp(row)
+        return Expect("row", parents=(known[(row, low)], known[(row, high)]), fraction=fraction, ramp=extra)
+    (load_a, ref_a), (load_b, ref_b) = pilot
+    span = load_b - load_a
+    fraction = (load - load_a) / span if span else 0.0
+    return Expect("pilot", parents=(ref_a, ref_b), fraction=fraction, ramp=thresholds.longest_ramp(slew))
+
+
 class ArcDeck:
     def __init__(self, cell, netlist_path, ports, subckt, supplies, setup, header, temperature):
         self.cell = cell
@@ -124,46 +270,74 @@ class ArcDeck:
             lines.append(f"v{port.lower()} {port} 0 {level}")
         return "\n".join(lines)
 
-    def render(self, state, points, purpose):
-        arc = state.arc
-        side = "\n".join(
-            f"vside_{pin.lower()} {pin} 0 {self.thresholds.vdd if value else 0.0}" for pin, value in sorted(state.side.items())
+    def render(self, points, purpose, measured=None):
+        """one session over the points, in order; measured maps names of earlier points to Results"""
+        measured = measured or {}
+        inputs = sorted({p.state.arc.related_pin for p in points} | {pin for p in points for pin in p.state.side})
+        outputs = sorted({p.state.arc.pin for p in points})
+        vdd = self.thresholds.vdd
+        sources = [
+            f"v_{pin.lower()} {pin} 0 pwl(0 {{{pin.lower()}_low}} {{t0}} {{{pin.lower()}_low}} {{t0+rr}} "
+            f"{{{pin.lower()}_high}} {{t2}} {{{pin.lower()}_high}} {{t2+rf}} {{{pin.lower()}_low}})"
+            for pin in inputs
+        ]
+        parameters = [f"{pin.lower()}_low=0 {pin.lower()}_high=0" for pin in inputs]
+        parameters += [f"cl_{pin.lower()}=1f" for pin in outputs]
+        loads = [f"cload_{pin.lower()} {pin} 0 {{cl_{pin.lower()}}}" for pin in outputs]
+        names = [p.name for p in points]
+        if len(set(names)) != len(names):
+            raise CharacterizeError(f"point names repeat in {purpose}")
+        order = {name: n for n, name in enumerate(names)}
+        body = "\n".join(self.render_point(point, inputs, outputs, order, measured) for point in points)
+        closing = "\n".join(
+            f"if ${name}_d1 lt {SENTINEL_FLOOR:g}\necho buoytrip unmeasured {name}\nset unmeasured = 1\nend"
+            for name in names
         )
-        body = "\n".join(self.render_point(state, point) for point in points)
         return self.deck_template.substitute(
             cell=self.cell,
-            related_pin=arc.related_pin,
-            pin=arc.pin,
             purpose=purpose,
             models="\n".join(self.setup.deck_lines),
             netlist=self.netlist_path,
             temperature=self.temperature,
+            lead=_si(LEAD_S),
+            parameters=" ".join(parameters),
             supplies=self.supply_lines(),
-            side_sources=side,
-            vdd=self.thresholds.vdd,
+            input_sources="\n".join(sources),
             ports=" ".join(self.ports),
             subckt=self.subckt,
+            loads="\n".join(loads),
             points=body,
+            closing=closing,
         )
 
-    def render_point(self, state, point):
+    def render_point(self, point, inputs, outputs, order, measured):
         t = self.thresholds
+        state = point.state
+        arc = state.arc
         edge_1, edge_2 = output_edges(state.sense)
         ramp_rise = t.ramp(point.slew, "rise")
         ramp_fall = t.ramp(point.slew, "fall")
-        delay_1, slew_1, delay_2, slew_2 = point.expect
 
-        half_1 = (LEAD_S + ramp_rise + max(delay_1, 0.0) + SLEW_MARGIN * slew_1) * point.factor
-        half_2 = (ramp_fall + max(delay_2, 0.0) + SLEW_MARGIN * slew_2) * point.factor
-        t0 = LEAD_S
-        t1 = t0 + ramp_rise
-        t2 = half_1
-        t3 = t2 + ramp_fall
-        t_end = t2 + half_2
-        # a step of a twentieth of a 6.5 ns edge moved the buf_8 delay at 5 pF by 44 ps, so the ramp bounds it too
-        max_step = min(point.smallest_slew, ramp_rise, ramp_fall) / 20.0
-        if max_step <= 0.0:
-            raise CharacterizeError(f"point {point.name} has no expected output slew to set its time step")
+        # parents in this session are read from their variables, measured ones are written in
+        guard = []
+
+        def value(parent, key):
+            if isinstance(parent, Result):
+                return _literal(result_value(parent, key))
+            if parent in measured:
+                return _literal(result_value(measured[parent], key))
+            if parent not in order or order[parent] >= order[point.name]:
+                raise CharacterizeError(f"point {point.name} expects from {parent}, which does not run before it")
+            if parent not in guard:
+                guard.append(parent)
+            return f"(${parent}_{key})"
+
+        e_d1, e_s1, e_d2, e_s2, smallest = _expected(point.expect, value, _Control)
+        e_step = f"{_Control.minimum('e_small', _literal(min(ramp_rise, ramp_fall)))} / {STEP_DIVISOR:g}"
+        guard_text = " and ".join(
+            f"(${parent}_{key} gt {SENTINEL_FLOOR:g})" for parent in guard for key in CARRIED
+        ) or "1"
+        origin = "expected from " + ", ".join(guard) if guard else f"{point.expect.kind} expectation"
 
         def out(edge):
             return t.volts(t.out_rise if edge == "rise" else t.out_fall)
@@ -173,23 +347,57 @@ class ArcDeck:
                 return t.volts(t.lower_rise), t.volts(t.upper_rise)
             return t.volts(t.upper_fall), t.volts(t.lower_fall)
 
+        alter = [f"alterparam cl_{pin.lower()}={_si(point.load * t.cap_scale) if pin == arc.pin else _si(0.0)}" for pin in outputs]
+        alter += [f"alterparam rr={_si(ramp_rise)}", f"alterparam rf={_si(ramp_fall)}"]
+        for pin in inputs:
+            if pin == arc.related_pin:
+                low, high = 0.0, t.vdd
+            elif pin in state.side:
+                low = high = t.vdd if state.side[pin] else 0.0
+            else:
+                raise CharacterizeError(f"point {point.name}: input {pin} has no level in state {state.side}")
+            alter += [f"alterparam {pin.lower()}_low={low:g}", f"alterparam {pin.lower()}_high={high:g}"]
+
+        name = point.name
+        low, high = 0.0, t.vdd
+        start, middle = (low, high) if edge_1 == "rise" else (high, low)
+        tolerance = SETTLE_FRACTION * t.vdd
+        ok = [f"({name}_{key} gt {SENTINEL_FLOOR:g})" for key in MEASURES]
+        ok += [
+            f"(abs({name}_v0 - {start:g}) lt {tolerance:.6g})",
+            f"(abs({name}_v1 - {middle:g}) lt {tolerance:.6g})",
+            f"(abs({name}_v2 - {start:g}) lt {tolerance:.6g})",
+        ]
+        lower_rise, upper_rise = t.slew_thresholds("rise")
+        lower_fall, upper_fall = t.slew_thresholds("fall")
         start_1, end_1 = slew_points(edge_1)
         start_2, end_2 = slew_points(edge_2)
         return self.point_template.substitute(
-            name=point.name,
-            slew=point.slew,
-            load=point.load,
-            state=" ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "none",
-            load_f=_si(point.load * t.cap_scale),
-            t0=_si(t0),
-            t1=_si(t1),
-            t2=_si(t2),
-            t3=_si(t3),
-            t_end=_si(t_end),
-            t_stop=_si(t_end + max_step),
-            max_step=_si(max_step),
-            pin=state.arc.pin,
-            related_pin=state.arc.related_pin,
+            name=name,
+            related_pin=arc.related_pin,
+            pin=arc.pin,
+            state=" ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "no side inputs",
+            slew=f"{point.slew:g}",
+            load=f"{point.load:g}",
+            origin=origin,
+            sentinel=f"{SENTINEL:g}",
+            guard=guard_text,
+            e_d1=e_d1,
+            e_s1=e_s1,
+            e_d2=e_d2,
+            e_s2=e_s2,
+            e_small=smallest,
+            e_step=e_step,
+            lead=_si(LEAD_S),
+            ramp_rise=_si(ramp_rise),
+            ramp_fall=_si(ramp_fall),
+            margin=f"{SLEW_MARGIN:g}",
+            factor=point.factor,
+            q2_from=_si(ramp_fall * (100.0 - upper_fall) / 100.0),
+            q2_to=_si(ramp_fall * (100.0 - lower_fall) / 100.0),
+            alter="\n".join(alter),
+            sentinels="\n".join(f"let {name}_{key} = {SENTINEL:g}" for key in MEASURES),
+            t0=_si(LEAD_S),
             in_rise=_si(t.volts(t.in_rise)),
             in_fall=_si(t.volts(t.in_fall)),
             out_1=_si(out(edge_1)),
@@ -200,22 +408,25 @@ class ArcDeck:
             slew_end_1=_si(end_1),
             slew_start_2=_si(start_2),
             slew_end_2=_si(end_2),
+            source=f"v_{arc.related_pin.lower()}",
+            q1_from=_si(LEAD_S + ramp_rise * lower_rise / 100.0),
+            q1_to=_si(LEAD_S + ramp_rise * upper_rise / 100.0),
+            ok=" and ".join(ok),
         )
 
-    def judge(self, state, point, values):
-        """result of a point, or why it must run again or fail"""
+    def judge(self, point, values):
+        """result of a point, or why it must run again ("retry") or fail (None)"""
         t = self.thresholds
         name = point.name
-        edge_1, _ = output_edges(state.sense)
-        wanted = ["v0", "v1", "v2", "d1", "d2", "a1", "b1", "a2", "b2", "s1", "s2", "q1", "q2"]
-        missing = [key for key in wanted if f"{name}_{key}" not in values]
+        edge_1, _ = output_edges(point.state.sense)
+        missing = [key for key in MEASURES if values.get(f"{name}_{key}", SENTINEL) <= SENTINEL_FLOOR]
         settle_keys = {"v0", "v1", "v2", "q1", "q2"}
         if any(key in settle_keys for key in missing):
             return None, f"measurement {missing} failed"
         low, high = 0.0, t.vdd
         start, middle = (low, high) if edge_1 == "rise" else (high, low)
         tolerance = SETTLE_FRACTION * t.vdd
-        v = {key: values.get(f"{name}_{key}") for key in wanted}
+        v = {key: values.get(f"{name}_{key}") for key in MEASURES}
         if abs(v["v0"] - start) > tolerance:
             return None, f"output starts at {v['v0']:.4g} V, not at its rail"
         if missing:
@@ -235,80 +446,117 @@ class ArcDeck:
             length_factor=point.factor,
         ), ""
 
+    def describe(self, point):
+        state = point.state
+        side = " ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "no side inputs"
+        return f"{self.cell} {state.arc.related_pin}->{state.arc.pin} ({side}) slew {point.slew:g} load {point.load:g} (point {point.name})"
 
-def run_points(deck, runner, state, points, purpose, log=sys.stderr):
-    """simulate points of one state; doubles the run length of unsettled points at most RETRIES times"""
+
+_START = re.compile(r"^buoytrip start (\w+)\s*$")
+_SKIPPED = re.compile(r"^buoytrip skipped (\w+)\s*$")
+_UNMEASURED = re.compile(r"^buoytrip unmeasured (\w+)\s*$")
+_MEAS_FAILURE = re.compile(r"^\s*(Error: measure\s+(\w+)\s|meas tran (\w+)\s.*failed!)", re.IGNORECASE)
+
+
+def read_session(deck, points, output, code):
+    """{name: Result, ("retry", reason) or "skipped"} for every point of one session; a fault raises naming its point"""
+    preamble, sections, current = [], {}, None
+    unmeasured, skipped = set(), set()
+    for line in output.splitlines():
+        match = _START.match(line)
+        if match:
+            current = match.group(1)
+            sections[current] = []
+            continue
+        if current is None:
+            preamble.append(line)
+        for pattern, found in ((_UNMEASURED, unmeasured), (_SKIPPED, skipped)):
+            match = pattern.match(line)
+            if match:
+                found.add(match.group(1))
+        if current is not None:
+            sections[current].append(line)
+    by_name = {point.name: point for point in points}
+    if (code == UNMEASURED_EXIT) != bool(unmeasured):
+        raise CharacterizeError(f"{deck.cell}: ngspice exited {code} with {len(unmeasured)} unmeasured points")
+
+    faults = simulator_faults("\n".join(preamble))
+    if faults:
+        raise CharacterizeError(f"{deck.cell}: ngspice reported {faults[:3]} before the first point")
+
+    # every error line must be the failed measurement of a point that the session left unmeasured
+    for name, lines in sections.items():
+        for line in simulator_faults("\n".join(lines)):
+            failure = _MEAS_FAILURE.match(line)
+            failed = failure and (failure.group(2) or failure.group(3)).lower()
+            owner = failed.rsplit("_", 1)[0] if failed else None
+            if owner != name or name not in unmeasured:
+                where = deck.describe(by_name[name]) if name in by_name else f"{deck.cell} point {name}"
+                raise CharacterizeError(f"{where}: ngspice reported {line.strip()!r}")
+
+    outcome = {}
+    for point in points:
+        if point.name not in sections:
+            raise CharacterizeError(f"{deck.describe(point)}: never started, log rejected")
+        if point.name in skipped:
+            if point.name not in unmeasured:
+                raise CharacterizeError(f"{deck.describe(point)}: skipped but not reported unmeasured")
+            outcome[point.name] = "skipped"
+            continue
+        values = measurements("\n".join(sections[point.name]))
+        result, reason = deck.judge(point, values)
+        if point.name in unmeasured:
+            if isinstance(result, Result):
+                raise CharacterizeError(f"{deck.describe(point)}: unmeasured in ngspice but complete in its log")
+            if result is None:
+                raise CharacterizeError(f"{deck.describe(point)}: {reason}")
+            outcome[point.name] = ("retry", reason)
+        elif isinstance(result, Result):
+            outcome[point.name] = result
+        else:
+            raise CharacterizeError(f"{deck.describe(point)}: log rejected, {reason}")
+    extra = (unmeasured | skipped) - set(by_name)
+    if extra:
+        raise CharacterizeError(f"{deck.cell}: session names unknown points {sorted(extra)}")
+    return outcome
+
+
+def run_points(deck, runner, points, purpose, log=sys.stderr):
+    """simulate points in one session, then one session per retry pass
+
+    A point that does not cross or settle runs again at double length, at most RETRIES times,
+    and the points that expected from it run again after it."""
     results = {}
     pending = list(points)
-    for attempt in range(RETRIES + 1):
-        if not pending:
-            break
-        text = deck.render(state, pending, purpose if attempt == 0 else f"{purpose}, retry {attempt}")
-        output = runner.run(text, f"{purpose.replace(' ', '_')}_{attempt}")
-        values = measurements(output)
-        again = []
+    passes = 0
+    while pending:
+        label = purpose if passes == 0 else f"{purpose}, retry {passes}"
+        text = deck.render(pending, label, measured=results)
+        outcome = runner.run(
+            text,
+            f"{purpose.replace(' ', '_')}_{passes}",
+            read=lambda output, code: read_session(deck, pending, output, code),
+            accept=(0, UNMEASURED_EXIT),
+        )
+        again, progress = [], False
         for point in pending:
-            result, reason = deck.judge(state, point, values)
-            if isinstance(result, Result):
-                results[point.name] = result
-            elif result == "retry" and attempt < RETRIES:
+            found = outcome[point.name]
+            if isinstance(found, Result):
+                results[point.name] = found
+                progress = True
+            elif found != "skipped":
+                if point.factor >= 2 ** RETRIES:
+                    raise CharacterizeError(f"{deck.describe(point)}: {found[1]} at {point.factor} times the expected length")
                 point.factor *= 2
                 again.append(point)
+                progress = True
             else:
-                raise CharacterizeError(
-                    f"{deck.cell} {state.arc.related_pin}->{state.arc.pin} state {state.side} "
-                    f"slew {point.slew} load {point.load}: {reason}"
-                )
+                again.append(point)
+        print(f"{deck.cell} {label}: {len(results)} of {len(points)} points measured", file=log)
+
+        # a pass that neither measured nor lengthened a point would repeat itself
+        if not progress:
+            raise CharacterizeError(f"{deck.cell} {label}: no point measured or lengthened, {len(again)} left")
         pending = again
-        print(f"{deck.cell} {state.arc.related_pin}->{state.arc.pin} {purpose}: {len(results)} of {len(points)} points done", file=log)
-    return results
-
-
-def first_estimate(thresholds, slew):
-    """(expected delays and slews, smallest expected output slew) before anything is measured"""
-    # short first guess; a point that does not settle runs again at double length
-    ramp = min(thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall"))
-    return (0.5 * ramp + 100e-12, ramp + 200e-12, 0.5 * ramp + 100e-12, ramp + 200e-12), ramp
-
-
-def extrapolate(pilot, load, slew, thresholds):
-    (load_a, result_a), (load_b, result_b) = pilot
-    span = load_b - load_a
-    fraction = (load - load_a) / span if span else 0.0
-    ramp = thresholds.longest_ramp(slew)
-    estimate, smallest = [], []
-    for delay_key, slew_key in (("delay_1", "slew_1"), ("delay_2", "slew_2")):
-        delay_a, delay_b = getattr(result_a, delay_key), getattr(result_b, delay_key)
-        slew_a, slew_b = getattr(result_a, slew_key), getattr(result_b, slew_key)
-        delay = delay_a + (delay_b - delay_a) * fraction + 0.5 * ramp
-        fast_input = max(slew_a + (slew_b - slew_a) * fraction, min(slew_a, slew_b))
-        estimate.extend([max(delay, 0.0), max(fast_input, 0.3 * ramp)])
-        smallest.append(fast_input)
-
-    # the step follows the output slew at the fastest input, which a slow input only lengthens
-    return tuple(estimate), min(smallest)
-
-
-def expectation(measured, slew, load, thresholds, pilot):
-    """expected delays and slews at (slew, load) from the nearest measured row of slower-or-equal inputs"""
-    rows = sorted({row for row, _ in measured if row <= slew}, reverse=True)
-    for row in rows:
-        loads = sorted(column for row_slew, column in measured if row_slew == row)
-        below = [column for column in loads if column <= load]
-        above = [column for column in loads if column >= load]
-        if not below or not above:
-            continue
-        low, high = below[-1], above[0]
-        fraction = 0.0 if high == low else (load - low) / (high - low)
-        a, b = measured[(row, low)], measured[(row, high)]
-        extra = thresholds.longest_ramp(slew) - thresholds.longest_ramp(row)
-        estimate, smallest = [], []
-        for delay_key, slew_key in (("delay_1", "slew_1"), ("delay_2", "slew_2")):
-            delay = getattr(a, delay_key) + (getattr(b, delay_key) - getattr(a, delay_key)) * fraction
-            output_slew = getattr(a, slew_key) + (getattr(b, slew_key) - getattr(a, slew_key)) * fraction
-            estimate.extend([max(delay + 0.5 * extra, 0.0), output_slew + 0.5 * extra])
-            smallest.append(output_slew)
-
-        # a slower input only lengthens the output edge, so the row below bounds the step
-        return tuple(estimate), min(smallest)
-    return extrapolate(pilot, load, slew, thresholds)
+        passes += 1
+    return results, passes - 1

@@ -130,17 +130,18 @@ def deck_key(deck, setup, extra_files=()):
     return digest.hexdigest()
 
 
-# lines that are failed measurements, not simulator faults
-_MEAS_FAILURE = re.compile(r"(measure\b.*(out of interval|failed|not found)|meas\b.*failed!|Error: no such vector p\d)", re.IGNORECASE)
 _FAULT = re.compile(r"(\berror\b|fatal|aborted|timestep too small|singular matrix|no convergence)", re.IGNORECASE)
 
 
 def simulator_faults(output):
-    faults = []
-    for line in output.splitlines():
-        if _FAULT.search(line) and not _MEAS_FAILURE.search(line):
-            faults.append(line.strip())
-    return faults
+    return [line.strip() for line in output.splitlines() if _FAULT.search(line)]
+
+
+def plain_log(output, code):
+    faults = simulator_faults(output)
+    if faults:
+        raise SpiceError(f"ngspice reported errors: {faults[:3]}")
+    return output
 
 
 class Runner:
@@ -155,23 +156,32 @@ class Runner:
         self.cached = 0
         self.cpu_seconds = 0.0
 
-    def run(self, deck, name):
+    def run(self, deck, name, read=None, accept=(0,)):
+        """read(log, exit status) of one batch session, by default the log of a session with no error
+
+        A status outside accept, or a log that read rejects, raises and is not cached."""
+        read = read or plain_log
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.cache_dir.mkdir(parents=True, exist_ok=True)
         key = deck_key(deck, self.setup, self.extra_files)
         cached = self.cache_dir / f"{key}.out"
+        cached_code = self.cache_dir / f"{key}.rc"
         deck_path = self.run_dir / f"{name}.sp"
         deck_path.write_text(deck)
-        if cached.is_file():
-            self.cached += 1
-            return cached.read_text()
+        if cached.is_file() and cached_code.is_file():
+            code = int(cached_code.read_text())
+            if code in accept:
+                self.cached += 1
+                return read(cached.read_text(), code)
 
+        # -o keeps the echo, measurement and error lines of a session in one file, in order
         (self.run_dir / ".spiceinit").write_text("\n".join(self.setup.init_lines) + "\n")
+        log_path = self.run_dir / f"{name}.log"
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         before = os.times()
         try:
             result = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
+                ["ngspice", "-b", "-o", log_path.name, deck_path.name],
                 cwd=self.run_dir,
                 capture_output=True,
                 text=True,
@@ -184,18 +194,18 @@ class Runner:
         self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         self.sessions += 1
 
-        output = result.stdout + result.stderr
-        (self.run_dir / f"{name}.log").write_text(output)
-        if result.returncode != 0:
+        if not log_path.is_file():
+            raise SpiceError(f"ngspice wrote no log for {deck_path} (exit {result.returncode}): {result.stderr.strip()[:300]}")
+        output = log_path.read_text(errors="replace") + result.stderr
+        if result.returncode not in accept:
             raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
-        faults = simulator_faults(output)
-        if faults:
-            raise SpiceError(f"ngspice reported errors on {deck_path}: {faults[:3]}")
+        value = read(output, result.returncode)
 
         temporary = cached.with_suffix(".tmp")
         temporary.write_text(output)
         temporary.replace(cached)
-        return output
+        cached_code.write_text(f"{result.returncode}\n")
+        return value
 
 
 _VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\b", re.IGNORECASE)

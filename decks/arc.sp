@@ -1,15 +1,20 @@
-* buoytrip arc deck: ${cell} ${related_pin} to ${pin}, ${purpose}
+* buoytrip arc session: ${cell}, ${purpose}
 ${models}
 .include ${netlist}
 .temp ${temperature}
-.param cl=1f t0=50p t1=60p t2=1n t3=1.01n
+.param t0=${lead} rr=10p t2=1n rf=10p ${parameters}
 ${supplies}
-${side_sources}
-vin ${related_pin} 0 pwl(0 0 {t0} 0 {t1} ${vdd} {t2} ${vdd} {t3} 0)
+${input_sources}
 xdut ${ports} ${subckt}
-cload ${pin} 0 {cl}
+${loads}
 .control
 set num_threads=1
 ${points}
+* a point whose values still hold the sentinel ends the session with exit 3
+set unmeasured = 0
+${closing}
+if $$unmeasured
+quit 3
+end
 .endc
 .end

@@ -1,23 +1,30 @@
 import io
+import subprocess
 
 import pytest
 
-from buoytrip.cell import CellCharacterizer, worst_over_states
+from buoytrip.cell import CellCharacterizer, edge_values, worst_over_states
 from buoytrip.characterize import (
+    LEAD_S,
+    SLEW_MARGIN,
+    UNMEASURED_EXIT,
     ArcDeck,
     CharacterizeError,
+    Expect,
     Point,
     Result,
     State,
     Thresholds,
-    extrapolate,
+    evaluate,
+    expectation,
     first_estimate,
+    read_session,
     run_points,
 )
 from buoytrip.header import read_kit_header
 from buoytrip.kits import get_kit
 from buoytrip.netlist import extract_subckt, plain_netlist, ports
-from buoytrip.spice import ModelSetup, Runner, model_setup, sky130_section
+from buoytrip.spice import ModelSetup, Runner, measurements, model_setup, sky130_section
 
 HD = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
@@ -42,20 +49,42 @@ def buf8(tmp_path_factory):
     return deck, setup, folder
 
 
-def simulate(deck, setup, folder, name, slew, load, expect=None, smallest=None):
-    state = State(Arc(), {}, "positive")
+def literal(deck, slew, expect=None, smallest=None):
     if expect is None:
         expect, smallest = first_estimate(deck.thresholds, slew)
-    point = Point(0, slew, load, name="p0", expect=expect, smallest_slew=smallest)
+    return Expect("literal", expect, smallest)
+
+
+def simulate(deck, setup, folder, name, slew, load, expect=None, smallest=None):
+    point = Point(State(Arc(), {}, "positive"), slew, load, name="p0", expect=literal(deck, slew, expect, smallest))
     runner = Runner(folder / name, setup, folder / "cache")
-    return run_points(deck, runner, state, [point], name, io.StringIO())["p0"]
+    return run_points(deck, runner, [point], name, io.StringIO())[0]["p0"]
+
+
+def pilot_points(deck, slew, load):
+    # as the flow does: two small loads at the fastest input set the expectation
+    state = State(Arc(), {}, "positive")
+    pilot = [Point(state, 0.01, c, name=f"p{n}", expect=literal(deck, 0.01)) for n, c in enumerate((0.0005, 0.00232079))]
+    expect = expectation({(0.01, p.load): p.name for p in pilot}, slew, load, deck.thresholds, [(p.load, p.name) for p in pilot])
+    return pilot + [Point(state, slew, load, name="p2", expect=expect)]
 
 
 def piloted(deck, setup, folder, name, slew, load):
-    # as the flow does: two small loads at the fastest input set the expectation
-    pilot = [(c, simulate(deck, setup, folder, f"{name}_pilot_{n}", 0.01, c)) for n, c in enumerate((0.0005, 0.00232079))]
-    expect, smallest = extrapolate(pilot, load, slew, deck.thresholds)
-    return simulate(deck, setup, folder, name, slew, load, expect, smallest)
+    runner = Runner(folder / name, setup, folder / "cache")
+    return run_points(deck, runner, pilot_points(deck, slew, load), name, io.StringIO())[0]["p2"]
+
+
+def session(deck, setup, folder, name, points):
+    """(outcome, log, exit status) of one session without retries"""
+    runner = Runner(folder / name, setup, folder / "cache")
+    found = {}
+
+    def read(output, code):
+        found.update(output=output, code=code)
+        return read_session(deck, points, output, code)
+
+    outcome = runner.run(deck.render(points, name), name, read=read, accept=(0, UNMEASURED_EXIT))
+    return outcome, found["output"], found["code"]
 
 
 def test_negative_delay_is_measured(buf8):
@@ -117,8 +146,7 @@ def test_section_files_match_lib_statement(buf8):
 
 def test_deck_uses_header_trip_points(buf8):
     deck, _, _ = buf8
-    expect, smallest = first_estimate(deck.thresholds, 0.1)
-    text = deck.render(State(Arc(), {}, "negative"), [Point(0, 0.1, 0.01, name="p0", expect=expect, smallest_slew=smallest)], "t")
+    text = deck.render([Point(State(Arc(), {}, "negative"), 0.1, 0.01, name="p0", expect=literal(deck, 0.1))], "t")
     delay = [line for line in text.splitlines() if line.startswith("meas tran p0_d1")][0]
     assert "trig v(A) val=9.000000e-01 rise=1" in delay
     assert "targ v(X) val=9.000000e-01 fall=1" in delay
@@ -179,8 +207,8 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     )
     job.prepare()
     grid = job.grids[0]
-    job.simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
-    checks = job.check_offgrid(grid)
+    job.simulate({0: job.grid_pairs(grid) | job.offgrid_pairs(grid)}, "grid")
+    checks = job.compare(grid)
     name, slew, load, kind, error = [c for c in checks if c[0] == "cell_fall" and c[3] == "both"][0]
     assert (slew, load) == (pytest.approx(0.225), pytest.approx(0.0525))
 
@@ -192,6 +220,14 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     assert error.reference_s == pytest.approx(hand_spice, rel=1e-9)
     assert error.error_s == pytest.approx(hand_table - hand_spice, rel=1e-6, abs=1e-16)
     assert error.error_pct == pytest.approx(100 * (hand_table - hand_spice) / abs(hand_spice), rel=1e-6)
+
+    # the summary reports the check furthest past its allowance, in ps
+    furthest = max(checks, key=lambda check: abs(check[4].error_s) / check[4].allowance_s)
+    arc = job.summary([])["arcs"][0]
+    assert arc["worst_error_ps"] == pytest.approx(furthest[4].error_s * 1e12, rel=1e-9)
+    assert arc["worst_allowance_ps"] == pytest.approx(furthest[4].allowance_s * 1e12, rel=1e-9)
+    assert (arc["worst_table"], arc["worst_slew"], arc["worst_load"]) == furthest[:3]
+    assert 0.1 < abs(arc["worst_error_ps"]) < 100
 
 
 class Info:
@@ -213,15 +249,19 @@ def analytic_job(function):
     job.header = Header()
     job.derate = 1.0
     job.log = io.StringIO()
+    job.rounds = 0
+    job.sessions_run = []
 
-    def simulate(grid, pairs, purpose):
-        for slew, load in pairs:
-            value = function(slew, load)
-            grid.results[(0, slew, load)] = Result(value, value, value, value, 0.0, 0.0, 1)
+    def simulate(work, purpose):
+        job.sessions_run.append(purpose)
+        for number, pairs in work.items():
+            for slew, load in pairs:
+                value = function(slew, load)
+                job.grids[number].results[(0, slew, load)] = Result(value, value, value, value, 0.0, 0.0, 1)
 
     job.simulate = simulate
     grid = ArcGrid(Info(), [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [State(Info(), {}, "positive")])
-    simulate(grid, [(s, c) for s in grid.index_1 for c in grid.index_2], "grid")
+    job.grids = [grid]
     return job, grid
 
 
@@ -233,8 +273,9 @@ def test_refinement_splits_only_the_bent_axis(bent):
         return 1e-9 * (0.5 * (bend / 0.1) ** 0.5 + 0.2 * straight)
 
     job, grid = analytic_job(function)
-    failing = job.refine(grid)
-    assert not failing
+    misses = job.characterize_grids()
+    assert not misses
+    assert job.sessions_run == ["grid"] + [f"refine {n + 1}" for n in range(grid.rounds)]
     rounds = {"slew": grid.slew_rounds, "load": grid.load_rounds}
     other = "slew" if bent == "load" else "load"
     assert rounds[bent] >= 1
@@ -248,8 +289,9 @@ def test_refinement_stops_after_three_rounds_per_axis():
         return 1e-9 * (1.0 if load > 0.0301 else 0.1)
 
     job, grid = analytic_job(function)
-    failing = job.refine(grid)
-    assert failing
+    misses = job.characterize_grids()
+    assert misses and misses[0][0] is grid
+    assert not misses[0][1][4].passes
     assert grid.load_rounds == 3
     assert grid.slew_rounds == 0
 
@@ -294,9 +336,7 @@ def flat_thresholds():
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_expectation_takes_the_nearest_slower_row(reverse):
-    from buoytrip.characterize import expectation
-
+def test_expectation_takes_the_nearest_faster_row(reverse):
     measured = {
         (0.1, 0.01): result(10e-12, 20e-12, 11e-12, 21e-12),
         (0.1, 0.03): result(30e-12, 40e-12, 31e-12, 41e-12),
@@ -305,7 +345,7 @@ def test_expectation_takes_the_nearest_slower_row(reverse):
     }
     if reverse:
         measured = dict(reversed(list(measured.items())))
-    expect, smallest = expectation(measured, 0.1, 0.02, flat_thresholds(), pilot=None)
+    expect, smallest = evaluate(expectation(measured, 0.1, 0.02, flat_thresholds(), pilot=None), {})
     # halfway between the two loads of the 0.1 row, no extra ramp
     assert expect == pytest.approx((20e-12, 30e-12, 21e-12, 31e-12))
     assert smallest == pytest.approx(30e-12)
@@ -313,29 +353,220 @@ def test_expectation_takes_the_nearest_slower_row(reverse):
 
 @pytest.mark.parametrize("slews", [(5e-12, 9e-12), (9e-12, 5e-12)])
 def test_expectation_steps_by_the_faster_edge(slews):
-    from buoytrip.characterize import expectation
-
     first, second = slews
     measured = {(0.1, 0.01): result(10e-12, first, 10e-12, second), (0.1, 0.02): result(10e-12, first, 10e-12, second)}
-    _, smallest = expectation(measured, 0.1, 0.015, flat_thresholds(), pilot=None)
+    _, smallest = evaluate(expectation(measured, 0.1, 0.015, flat_thresholds(), pilot=None), {})
     assert smallest == pytest.approx(5e-12)
 
 
 def test_expectation_adds_half_the_longer_ramp():
-    from buoytrip.characterize import expectation
-
     measured = {(0.06, 0.01): result(10e-12, 20e-12, 10e-12, 20e-12), (0.06, 0.02): result(10e-12, 20e-12, 10e-12, 20e-12)}
-    expect, smallest = expectation(measured, 0.12, 0.01, flat_thresholds(), pilot=None)
+    expect, smallest = evaluate(expectation(measured, 0.12, 0.01, flat_thresholds(), pilot=None), {})
     # ramps of 0.06 ns and 0.12 ns between 20 % and 80 % last 0.1 ns and 0.2 ns rail to rail
     assert expect[0] == pytest.approx(10e-12 + 50e-12)
     assert smallest == pytest.approx(20e-12)
 
 
 def test_expectation_without_a_bracketing_row_uses_the_pilot():
-    from buoytrip.characterize import expectation
-
     pilot = [(0.01, result(10e-12, 20e-12, 10e-12, 20e-12)), (0.02, result(20e-12, 40e-12, 20e-12, 40e-12))]
     measured = {(0.1, 0.01): pilot[0][1], (0.1, 0.02): pilot[1][1]}
-    expect, smallest = expectation(measured, 0.1, 0.04, flat_thresholds(), pilot)
+    expect, smallest = evaluate(expectation(measured, 0.1, 0.04, flat_thresholds(), pilot), {})
     assert smallest == pytest.approx(80e-12)
     assert expect[0] == pytest.approx(40e-12 + 0.5 * 0.1e-9 / 0.6)
+
+
+def test_points_of_the_same_session_serve_only_from_a_faster_row():
+    # the load midpoint of a row in the same session is expected from the row below, not from its neighbours
+    known = {(0.01, 0.01): "p0", (0.01, 0.03): "p1", (0.1, 0.01): "p2", (0.1, 0.02): "p3", (0.1, 0.03): "p4"}
+    expect = expectation(known, 0.1, 0.02, flat_thresholds(), [(0.01, "p0"), (0.03, "p1")])
+    assert expect.kind == "row"
+    assert expect.parents == ("p0", "p1")
+    assert expect.fraction == pytest.approx(0.5)
+    measured = {(0.1, 0.01): result(1e-12, 2e-12, 1e-12, 2e-12), (0.1, 0.03): result(3e-12, 4e-12, 3e-12, 4e-12)}
+    assert expectation(measured, 0.1, 0.02, flat_thresholds(), None).parents == (measured[(0.1, 0.01)], measured[(0.1, 0.03)])
+
+
+@pytest.mark.parametrize("sense", ["positive", "negative"])
+def test_transition_is_divided_by_the_derate(sense):
+    # hdll's derate: a written transition is the measured time over 0.75
+    measured = result(11e-12, 30e-12, 13e-12, 60e-12)
+    rise, rise_slew, fall, fall_slew = edge_values(State(Arc(), {}, sense), measured, 0.75)
+    if sense == "positive":
+        assert (rise, fall) == (11e-12, 13e-12)
+        assert (rise_slew, fall_slew) == (pytest.approx(40e-12), pytest.approx(80e-12))
+    else:
+        assert (rise, fall) == (13e-12, 11e-12)
+        assert (rise_slew, fall_slew) == (pytest.approx(80e-12), pytest.approx(40e-12))
+
+
+# sessions
+
+def edge_point(deck, name, slew, load, expect):
+    return Point(State(Arc(), {}, "positive"), slew, load, name=name, expect=expect)
+
+
+@pytest.fixture(scope="module")
+def broken_session(buf8):
+    # p1 is far too short to cross, p2 expects from it, p0 and p3 are sound
+    deck, setup, folder = buf8
+    extra = deck.thresholds.longest_ramp(0.0793701) - deck.thresholds.longest_ramp(0.01)
+    points = [
+        edge_point(deck, "p0", 0.01, 0.0005, literal(deck, 0.01)),
+        edge_point(deck, "p1", 0.01, 5.0, literal(deck, 0.01)),
+        edge_point(deck, "p2", 0.0793701, 5.0, Expect("row", parents=("p1", "p1"), ramp=extra)),
+        edge_point(deck, "p3", 0.0793701, 0.0005, Expect("row", parents=("p0", "p0"), ramp=extra)),
+    ]
+    outcome, output, code = session(deck, setup, folder, "broken", points)
+    return deck, setup, folder, points, outcome, output, code
+
+
+def test_failed_point_stops_only_what_expects_from_it(broken_session):
+    # review T3: the point after a failed measurement must not run on a stale expectation
+    deck, _, _, points, outcome, output, code = broken_session
+    assert code == UNMEASURED_EXIT
+    assert isinstance(outcome["p0"], Result) and isinstance(outcome["p3"], Result)
+    assert outcome["p1"][0] == "retry" and "no output crossing" in outcome["p1"][1]
+    assert outcome["p2"] == "skipped"
+    assert "buoytrip unmeasured p1" in output and "buoytrip unmeasured p2" in output
+    assert "buoytrip unmeasured p0" not in output and "buoytrip unmeasured p3" not in output
+    assert "p2_e_t2" not in output
+    assert not [line for line in output.splitlines() if line.startswith("p2_")]
+
+
+def test_point_that_fails_every_retry_is_named(buf8):
+    deck, setup, folder = buf8
+    points = [edge_point(deck, "p0", 0.01, 5.0, literal(deck, 0.01)),
+              edge_point(deck, "p1", 0.0793701, 5.0, Expect("row", parents=("p0", "p0"), ramp=1e-10))]
+    runner = Runner(folder / "named", setup, folder / "cache")
+    with pytest.raises(CharacterizeError, match=r"A->X \(no side inputs\) slew 0.01 load 5 \(point p0\): no output crossing"):
+        run_points(deck, runner, points, "named", io.StringIO())
+
+
+def test_control_block_expectation_matches_hand_calculation(broken_session):
+    deck, _, _, _, outcome, output, _ = broken_session
+    values = measurements(output)
+    d1, s1, d2, s2 = (values[f"p0_{key}"] for key in ("d1", "s1", "d2", "s2"))
+
+    # p3 at 0.0793701 ns from p0 at 0.01 ns and the same load; hd has derate 1 and 20/80 % slews
+    ramp = 0.0793701e-9 * 100 / 60
+    half_extra = 0.5 * (0.0793701e-9 - 0.01e-9) * 100 / 60
+    hand = {
+        "e_d1": d1 + half_extra,
+        "e_s1": s1 + half_extra,
+        "e_d2": d2 + half_extra,
+        "e_s2": s2 + half_extra,
+        "e_step": min(s1, s2, ramp) / 20,
+        "e_t2": 50e-12 + ramp + d1 + half_extra + 2.5 * (s1 + half_extra),
+    }
+    hand["e_end"] = hand["e_t2"] + ramp + d2 + half_extra + 2.5 * (s2 + half_extra)
+    for key, value in hand.items():
+        assert values[f"p3_{key}"] == pytest.approx(value, rel=2e-5), key
+    python, smallest = evaluate(Expect("row", parents=("p0", "p0"), ramp=2 * half_extra), {"p0": outcome["p0"]})
+    assert python == pytest.approx((hand["e_d1"], hand["e_s1"], hand["e_d2"], hand["e_s2"]), rel=1e-9)
+    assert smallest == pytest.approx(min(s1, s2), rel=1e-9)
+    assert LEAD_S == 50e-12 and SLEW_MARGIN == 2.5
+
+
+def test_point_retried_once_is_accepted(buf8):
+    # four tenths of the measured delays and slews at 50 fF: one doubling settles it
+    deck, setup, folder = buf8
+    expect = Expect("literal", (37.9e-12, 29.3e-12, 41.7e-12, 15.6e-12), 38.96e-12)
+    runner = Runner(folder / "once", setup, folder / "cache")
+    results, passes = run_points(deck, runner, [edge_point(deck, "p0", 0.01, 0.05, expect)], "once", io.StringIO())
+    assert passes == 1
+    assert results["p0"].length_factor == 2
+    assert 60e-12 < results["p0"].delay_1 < 130e-12
+
+
+def cut(output, line_start):
+    lines = output.splitlines()
+    kept = [line for line in lines if not line.startswith(line_start)]
+    assert len(kept) == len(lines) - 1
+    return "\n".join(kept)
+
+
+def test_missing_measurement_line_rejects_the_log(broken_session):
+    deck, _, _, points, _, output, code = broken_session
+    with pytest.raises(CharacterizeError, match=r"point p3\): log rejected"):
+        read_session(deck, points, cut(output, "p3_q2 "), code)
+
+
+def test_unexplained_error_line_rejects_the_log(broken_session):
+    deck, _, _, points, _, output, code = broken_session
+    garbled = output.replace("buoytrip start p3\n", "buoytrip start p3\nError: no such vector p0_v9\n")
+    with pytest.raises(CharacterizeError, match=r"point p3\): ngspice reported"):
+        read_session(deck, points, garbled, code)
+
+
+def test_exit_status_must_agree_with_the_unmeasured_points(broken_session):
+    deck, _, _, points, _, output, _ = broken_session
+    with pytest.raises(CharacterizeError, match="exited 0 with 2 unmeasured"):
+        read_session(deck, points, output, 0)
+
+
+def test_unmeasured_point_with_complete_log_is_rejected(broken_session):
+    deck, _, _, points, _, output, code = broken_session
+    with pytest.raises(CharacterizeError, match="unmeasured in ngspice but complete"):
+        read_session(deck, points, output + "\nbuoytrip unmeasured p0\n", code)
+
+
+def test_empty_log_is_rejected(broken_session):
+    deck, _, _, points, _, _, _ = broken_session
+    with pytest.raises(CharacterizeError, match="never started"):
+        read_session(deck, points, "", 0)
+
+
+@pytest.fixture(scope="module")
+def small_inv4(tmp_path_factory):
+    from buoytrip.cell import characterize
+
+    folder = tmp_path_factory.mktemp("inv4")
+    out = folder / "out"
+    summary = characterize(
+        "sg13g2_stdcell", "typ_1p20V_25C", "inv_4", folder / "build", folder / "cache", out,
+        log=io.StringIO(), axes={("Y", "A"): ([0.05, 0.4], [0.005, 0.1])},
+    )
+    return summary, out
+
+
+def test_one_session_per_cell_and_refinement_round(small_inv4):
+    summary, _ = small_inv4
+    assert summary["refinement_rounds"] >= 1
+    assert summary["retry_passes"] == 0
+    assert summary["arc_sessions"] == 1 + summary["refinement_rounds"]
+    # the truth table is the one other session
+    assert summary["sessions"] == summary["arc_sessions"] + 1
+    assert summary["cached_sessions"] == 0
+
+
+def test_characterize_writes_its_files(small_inv4):
+    import json
+
+    summary, out = small_inv4
+    text = (out / "sg13g2_inv_4.json").read_text()
+    assert text.endswith("}\n")
+    assert json.loads(text) == json.loads(json.dumps(summary))
+    assert "cell (\"sg13g2_inv_4\")" in (out / "sg13g2_inv_4.lib").read_text()
+    assert not (out / "sg13g2_inv_4.miss").exists()
+    rows = (out / "sg13g2_inv_4.csv").read_text().splitlines()
+    assert len(rows) == 1 + summary["transients"]
+
+
+@pytest.mark.parametrize("pair", [(3e-12, 5e-12), (5e-12, 3e-12), (-4e-12, 2e-12), (2e-12, -4e-12)])
+def test_control_block_least_and_greatest_in_both_orders(tmp_path, pair):
+    from buoytrip.characterize import _Control, _literal
+
+    a, b = (_literal(value) for value in pair)
+    lines = [
+        "* least and greatest", "v1 a 0 1", "r1 a 0 1k", ".control",
+        f"let least = {_Control.minimum(a, b)}", "echo least = $&least",
+        f"let most = {_Control.maximum(a, b)}", "echo most = $&most",
+        f"let clipped = {_Control.maximum(a, _literal(0.0))}", "echo clipped = $&clipped",
+        ".endc", ".end",
+    ]
+    (tmp_path / "minmax.sp").write_text("\n".join(lines) + "\n")
+    output = subprocess.run(["ngspice", "-b", "minmax.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    values = measurements(output)
+    assert values["least"] == pytest.approx(min(pair), rel=1e-5)
+    assert values["most"] == pytest.approx(max(pair), rel=1e-5)
+    assert values["clipped"] == pytest.approx(max(pair[0], 0.0), rel=1e-5, abs=1e-20)

@@ -78,3 +78,18 @@ def test_merge_without_cell_result_fails(tmp_path):
         main(["merge", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cells", str(tmp_path),
               "--out", str(tmp_path / "out.lib"), "buf_8"])
     assert not (tmp_path / "out.lib").exists()
+
+
+def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch):
+    import buoytrip.cell
+
+    calls = []
+
+    def fake(kit, corner, cell, build, cache, out_dir, header):
+        calls.append(out_dir)
+        return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
+                "passes": True, "arcs": []}
+
+    monkeypatch.setattr(buoytrip.cell, "characterize", fake)
+    main(["characterize", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cell", "buf_8", "--build", str(tmp_path)])
+    assert calls == [tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80"]

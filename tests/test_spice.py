@@ -9,9 +9,10 @@ def test_measurement_lines_are_read():
     assert measurements(output) == {"p0_d1": pytest.approx(8.672481e-11), "p0_v0": pytest.approx(-4.6e-9)}
 
 
-def test_failed_measurement_is_not_a_simulator_fault():
+def test_failed_measurement_is_a_fault_outside_a_session():
+    # only an arc session may excuse it, for a point it reports unmeasured
     output = "Error: measure  p2_d1  trig(TARG) : out of interval\n meas tran p2_d1 trig v(a) val=0.9 rise=1 failed!\n"
-    assert simulator_faults(output) == []
+    assert simulator_faults(output) == ["Error: measure  p2_d1  trig(TARG) : out of interval"]
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xdut a b sky130_fd_sc_hd__nokit", "doAnalyses: TRAN:  Timestep too small", "ERROR: fatal error in ngspice, exit(1)"])
