@@ -22,7 +22,7 @@ SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG1
 
 LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
 
-.PHONY: all models signoff pytest test pending samples clean
+.PHONY: all models signoff capacitance pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -59,12 +59,24 @@ signoff: models
 	done; \
 	exit $$status
 
+# one input pin of each library against a constant-current drive
+capacitance: models
+	status=0; \
+	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell buf_8 --pin A \
+		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) --cell nand2_1 --pin A \
+		--library $(HDLL_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) capcheck --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --cell inv_4 --pin A \
+		--library $(SG13G2_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	exit $$status
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: models
 	status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

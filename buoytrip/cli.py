@@ -121,6 +121,24 @@ def command_misses(arguments):
     print("every left-out cell is listed, and every listed cell is left out")
 
 
+def command_capcheck(arguments):
+    from .capacitance import TOLERANCE_PCT, check
+
+    report = Path(arguments.build) / "capacitance" / f"{arguments.kit}__{arguments.cell}__{arguments.pin}.csv"
+    cell, rows, passes = check(
+        arguments.kit, arguments.corner, arguments.cell, arguments.pin, arguments.library,
+        arguments.build, arguments.cache, report=report,
+    )
+    for row in rows:
+        print(
+            f"{cell} {arguments.pin} {row.edge}_capacitance: written {row.written:.6g}, constant-current drive "
+            f"{row.second:.6g}, {row.error_pct:+.2f} % (allowed {TOLERANCE_PCT:g} %) "
+            f"{'passes' if row.passes(TOLERANCE_PCT) else 'FAILS'}"
+        )
+    if not passes:
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -153,6 +171,16 @@ def main(argv=None):
     misses.add_argument("--build", default="build")
     misses.add_argument("--pending", default="signoff/pending")
     misses.set_defaults(run=command_misses)
+
+    capcheck = sub.add_parser("capcheck", help="pin capacitance of a written library against a constant-current drive")
+    capcheck.add_argument("--kit", required=True)
+    capcheck.add_argument("--corner", required=True)
+    capcheck.add_argument("--cell", required=True)
+    capcheck.add_argument("--pin", required=True)
+    capcheck.add_argument("--library", required=True)
+    capcheck.add_argument("--build", default="build")
+    capcheck.add_argument("--cache", default="build/cache")
+    capcheck.set_defaults(run=command_capcheck)
 
     arguments = parser.parse_args(argv)
     arguments.run(arguments)
