@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed three times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed three times by reviewers who saw only the specification an
    * - R3
      - A step of one fiftieth of the fastest edge took 29 s for one buf_8 point.
      - medium
-     - The maximum step is one twentieth of the smaller of the input ramp and the output slew measured on the row of the next slower input. The output slew alone was not enough: at 0.63 ns and 5 pF a twentieth of the 6.5 ns edge moved the buf_8 delay by 44 ps. The ramp corners are breakpoints.
+     - The maximum step is one twentieth of the smaller of the input ramp and the output slew measured on the row of the next faster input. The output slew alone was not enough: at 0.63 ns and 5 pF a twentieth of the 6.5 ns edge moved the buf_8 delay by 44 ps. The ramp corners are breakpoints.
      - ``test_time_step_does_not_move_the_fastest_point`` (0.01 ns, 0.5 fF at the normal step and a quarter of it, within 0.2 ps) and ``test_time_step_at_the_largest_load`` (0.63 ns, 5 pF against a step 64 times finer, within 5 ps).
    * - R4
      - ``.lib sky130.lib.spice tt`` costs 7 to 8 s in every session.
@@ -93,7 +93,32 @@ The plan was reviewed three times by reviewers who saw only the specification an
      - None now. The ``spec:cell:`` rows say that a cell is not built, which is true of the release. Only a cell that is built and misses carries its measured error, from its ``.miss`` file.
      - ``python3 -m buoytrip misses`` in ``make signoff``.
    * - V4
-     - The specification asks for one ngspice session per cell looping over the grid, and each side state runs one session per slew row (buf_8: 47 sessions).
+     - The specification asks for one ngspice session per cell looping over the grid, and each side state ran one session per slew row (buf_8: 57 sessions with the truth table).
      - low
-     - Still open. Each row takes its time step from the measured row below, which saved 63 % of the ngspice CPU of buf_8. The buf_8 fault copy took 244 s in ``signoff run signoff/hd.toml`` (its faults item).
-     - Pending ``spec:characterise:one_session_per_cell``.
+     - One session runs every arc, side state and grid point of a cell, with its off-grid points. The control block computes each point's run length and time step from earlier ``meas`` results, so the rows keep their expectation from the faster row. Each refinement round and each retry pass adds one session. buf_8 now takes 3 sessions (truth table, grid, one refinement round) and the same 522 transients, and no written table value moved by more than 0.73 ps.
+     - ``test_one_session_per_cell_and_refinement_round`` (sg13g2_inv_4 on a 2 × 2 grid: grid sessions equal one plus its refinement rounds), ``test_control_block_expectation_matches_hand_calculation``, and the session counts in ``build/cells/*/*/*.json``.
+   * - T1
+     - With the project's extension in INTERCONNECT, OpenSTA's path before and after ``read_sdf`` cannot agree. An hdll-like driver (derate 0.75, 70 % rising trip point, 0.4 ns) into a 50 % load moved the arrival from 0.0667 ns to 0.1000 ns.
+     - high
+     - Not built yet. The rule for that part: the ``read_sdf`` total is compared with the project's path figure (OpenSTA's total less its net terms plus the project's), and at one crossing the two terms differ by exactly (1 − derate) × (q − p) / (upper − lower) × S.
+     - Pending ``spec:review:sdf_against_project_path``.
+   * - T2
+     - A port takes the trip points of the library read first, so a chain that ends in another library gets a threshold term at its output port that no net has (−0.067 ns rise, +0.067 ns fall for a 30 % library read first and a 70 % library with derate 0.75 into ``out``).
+     - medium
+     - Not built yet. The rule for that part: chains end on a load cell of the library read first and are timed to its input pin. A nonzero threshold term at an output port is an error, except at a broken ring's ``loop_out``.
+     - Pending ``spec:review:chain_output_port``.
+   * - T3
+     - A failed ``meas`` in a control loop leaves a vector copied by ``let`` at the previous point's value, and ngspice exits 0 (sky130_fd_sc_hd__inv_1, a point too short to cross, carried the old 330 ps on).
+     - medium
+     - Every point's ``meas`` has its own name. The values a point passes on hold a sentinel until it has measured and settled, a point whose parent holds the sentinel does not run, and a surviving sentinel ends the session with exit status 3. The log is rejected when a named point lacks a ``meas`` line or an ``Error:`` line is not the failed measurement of an unmeasured point.
+     - ``test_failed_point_stops_only_what_expects_from_it`` (buf_8 at 5 pF and 0.01 ns too short to cross, its child skipped, the next sound point run), ``test_point_that_fails_every_retry_is_named``, ``test_missing_measurement_line_rejects_the_log``, ``test_unexplained_error_line_rejects_the_log``, ``test_exit_status_must_agree_with_the_unmeasured_points``.
+   * - T4
+     - The hdll LEF holds macros only, with no routing layer, RPERSQ or CPERSQDIST, so an hdll ring's SPEF cannot be written from it.
+     - medium
+     - Not built yet. The rule for that part: one technology LEF per kit in ``kits.py`` (the hd nominal tech LEF for both sky130 kits, ``sg13g2_tech.lef``), and a layer without WIDTH, RPERSQ, CPERSQDIST or EDGECAPACITANCE is an error.
+     - Pending ``spec:review:spef_tech_lef``.
+   * - T5
+     - Charge integrated until the output settles is the same on both edges, so rise and fall capacitance could not differ (the first release's three libraries agreed within 0.5 %) and a swap could not be caught. A charge-through-resistor fit was 15 % off on the falling edge of inv_1 A.
+     - medium
+     - Rise and fall capacitance are the charge between the input's slew thresholds over that voltage, at the first grid slew. One pin of each library is held within 10 % to a constant-current drive over the same window (largest difference 6.7 %, sg13g2_inv_4 A rising). The swap test needs a split over 20 %, and the widest built split is 4.9 % (buf_8 A), so it is an expected failure until such a pin is built.
+     - ``make capacitance`` in CI, ``tests/test_capacitance.py``. The swap case is pending ``spec:capacitance:rise_fall_swap``.

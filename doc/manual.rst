@@ -72,7 +72,7 @@ Each cell and corner is one job, ``python3 -m buoytrip characterize --kit KIT --
    * - CELL.offgrid.csv
      - every off-grid comparison: table, point, table value, ngspice value, error and allowance
    * - CELL.json
-     - summary: grids, refinement rounds, worst off-grid error per arc, transients, sessions and ngspice CPU seconds
+     - summary: grids, refinement rounds, worst off-grid error per arc, transients, sessions (started, cached, and of the transient runs), retry passes and ngspice CPU seconds
 
 The merge target of each library (``python3 -m buoytrip merge``) writes the kit header's units, the eight thresholds and the derate exactly as read, the operating conditions, the voltage map and one table template per table size, followed by the passing cells. A cell with a ``.miss`` file is left out and named on the console. The sg13g2 header has no ``voltage_map``, so the written library maps VDD to the operating voltage and VSS to 0 V.
 
@@ -89,7 +89,7 @@ The function, pin directions and arcs come from the plain netlist. A signal port
 Arc measurement
 ---------------
 
-One deck (``decks/arc.sp`` with one block of ``decks/arc_point.sp`` per point) holds one arc in one side state and loops over its points with ``alterparam`` and ``reset``. Each transient applies one rising and then one falling straight rail-to-rail ramp on the input, so both output edges come from one run. An input slew index value S is a ramp whose time between the slew thresholds of its edge is S times ``slew_derate_from_library``, so the whole ramp lasts S × derate × 100 / (upper − lower).
+One ngspice session (``decks/arc.sp``, with one block of ``decks/arc_point.sp`` per point) runs every arc, side state and point of a cell in one ``.control`` loop. Every input of the cell has a PWL source whose low and high levels are parameters, so the switching input and the side inputs of each point are set with ``alterparam`` before its ``reset``. Each transient applies one rising and then one falling straight rail-to-rail ramp on the switching input, so both output edges come from one run. An input slew index value S is a ramp whose time between the slew thresholds of its edge is S times ``slew_derate_from_library``, so the whole ramp lasts S × derate × 100 / (upper − lower).
 
 .. list-table::
    :header-rows: 1
@@ -107,30 +107,115 @@ One deck (``decks/arc.sp`` with one block of ``decks/arc_point.sp`` per point) h
      - output at ``slew_upper_threshold_pct_fall``
      - output at ``slew_lower_threshold_pct_fall``
    * - input charge
-     - integral of the input source current over each half
+     - integral of the input source current while the input moves between its slew thresholds
      -
 
 A written transition is the measured time divided by the derate. Negative delays are written as measured, because the search starts at the ramp, not at the input's trip point.
 
-A point is accepted only when the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. A point that does not cross or does not settle runs again at double length, at most three times, and a point that still fails, a failed measurement or any ngspice error fails the cell with the point named. No value is ever substituted.
+Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews, and the maximum time step is one twentieth of the smaller of the input ramp and the expected output slew of the faster input. The control block computes both from the ``meas`` results of earlier points with ``let`` and passes them to ``alterparam`` and ``tran`` as variables. The points of a side state run in rows of rising input slew. A point is expected from the points at its load (or the two loads around it) in the nearest row of faster input, with half the extra ramp added to delay and slew. The first row has no faster row, so a two-point pilot at the fastest grid slew and the two smallest grid loads, run first from a fixed guess, is extrapolated linearly in load. A point that was measured in an earlier session serves as a written-in number, and may then also serve a new load in its own row.
 
-Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews. The points of a side state run in rows of rising input slew, one ngspice session per row, and a point's expectation is interpolated in load from the measured row of the next slower input, with half the extra ramp added to delay and slew. The first row has no slower row, so a two-point pilot at the fastest grid slew and the two smallest grid loads is extrapolated linearly in load. The maximum time step is one twentieth of the smaller of the input ramp and the output slew of that slower row (or of the pilot), because a slower input only lengthens the output edge. The ramp bound matters at large loads: at 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps. On sky130_fd_sc_hd__buf_8, 252 transients (its table and an off-grid check of the cell centres only) needed 87 s of ngspice CPU this way, where a step set by the pilot alone needed 234 s for the same points (``python3 -m buoytrip characterize --kit sky130_fd_sc_hd --corner tt_025C_1v80 --cell buf_8`` before and after the change).
+The ramp bound on the step matters at large loads. At 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps.
 
-Every deck runs in its own folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``). Output is cached in ``build/cache`` under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a run with no ngspice error is cached.
+A point is accepted only when every measurement exists, the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. The control block checks all but the last of these itself. Before a point runs, the four values that later points expect from it are set to a sentinel (−1e30), and they take the measured values only when the point passes. A point whose parent still holds the sentinel does not run, so no point ever runs on a stale expectation. At the end of the session every point that still holds the sentinel is named, and the session exits with status 3. A failed ``meas`` in a control loop does not stop ngspice, so the log is read as well. Python rejects the session when a point named measured lacks a ``meas`` line, when a point named unmeasured has a complete log, when the exit status and the list disagree, or when any ``Error:`` line is not the failed measurement of an unmeasured point. Every rejection names the arc, side state, slew and load of the point.
+
+A point that does not cross or does not settle runs again at double length in a retry pass, together with the points that expected from it, at most three doublings. A point that still fails, an output that does not start at its rail, more than one crossing or any other ngspice error fails the cell. No value is ever substituted.
+
+The starting grid and its off-grid points run in the first session, and each refinement round of the off-grid check runs one more, so a cell takes one session for its truth table, one for its grid and one for each refinement round and retry pass. Every session runs in the cell's folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``) and writes its log with ``-o``, which keeps the echo, measurement and error lines in order. Output is cached in ``build/cache`` with its exit status, under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a log that has been read and accepted is cached.
+
+.. list-table:: One session per cell against one per slew row (``make -j3 models`` on clean builds of commit 35747ec and of this change, on the same 8-core machine)
+   :header-rows: 1
+
+   * - cell
+     - sessions before
+     - sessions after
+     - transients
+     - ngspice CPU before
+     - ngspice CPU after
+     - largest change of a written table value
+   * - sky130_fd_sc_hd__buf_8
+     - 57
+     - 3
+     - 522
+     - 239 s
+     - 216 s
+     - −0.73 ps (cell_fall, 0.03 %)
+   * - sky130_fd_sc_hdll__nand2_1
+     - 49
+     - 2
+     - 450
+     - 47 s
+     - 28 s
+     - 0.31 ps (fall_transition, 0.03 %)
+   * - sg13g2_inv_4
+     - 103
+     - 5
+     - 480
+     - 45 s
+     - 21 s
+     - 0.50 ps (rise_transition, 0.04 %)
+
+The session counts include the truth table. The grids, refinement rounds and worst off-grid errors are the same before and after. The table values move by rounding alone, because the control block passes its expectations on with six significant digits, which sets slightly different run lengths and steps.
 
 Tables and capacitance
 ----------------------
 
 Every sensitising side state of an arc is simulated, and each table entry is the largest delay over the states for that output edge. The transition beside it is the largest transition over the same states. The state of every point is kept in ``CELL.csv``.
 
-The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis. Rise and fall capacitance of an input is the charge delivered by its source over the rising and the falling edge, divided by the supply, in the first sensitising state at the second slew index and the smallest load. ``capacitance`` is their mean.
+The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis.
+
+Rise and fall capacitance of an input is the charge that its source delivers while the input moves between its slew thresholds on that edge, divided by the voltage between those thresholds. It is taken at the first grid slew and the smallest grid load, in the first sensitising state of the input's first arc, and ``capacitance`` is the mean of the two. Charge integrated until the output settles would be the same on both edges by charge conservation, so it could not tell rise from fall.
+
+Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds one input of each library to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch, released into a constant current I, and C = I·Δt/ΔV, where Δt is the time the pin takes between the same slew thresholds. The side inputs and the load are those of the first simulation. Four runs per edge set I by secant steps in log-log, so that the last run crosses the window in the ramp's own time (slew × derate). Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
+
+.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` on the build of this change)
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - written (pF)
+     - constant current (pF)
+     - difference
+   * - sky130_fd_sc_hd__buf_8 A
+     - rise
+     - 0.005468
+     - 0.005444
+     - +0.43 %
+   * - sky130_fd_sc_hd__buf_8 A
+     - fall
+     - 0.005213
+     - 0.005202
+     - +0.21 %
+   * - sky130_fd_sc_hdll__nand2_1 A
+     - rise
+     - 0.001797
+     - 0.001797
+     - +0.01 %
+   * - sky130_fd_sc_hdll__nand2_1 A
+     - fall
+     - 0.001815
+     - 0.001823
+     - −0.44 %
+   * - sg13g2_inv_4 A
+     - rise
+     - 0.010307
+     - 0.011046
+     - −6.69 %
+   * - sg13g2_inv_4 A
+     - fall
+     - 0.009975
+     - 0.010493
+     - −4.93 %
+
+The 10 % bound is set by sg13g2_inv_4. Its output moves most while its input is inside the window, and a constant current lets the input linger there as the gate-drain (Miller) charge grows, where the ramp keeps its slope. The difference stays when the current drive starts at the ramp's lower-threshold crossing instead of the rail (11.00 fF and 10.46 fF against 11.05 fF and 10.49 fF), so it comes from the waveform inside the window. A factor of 2 in either direction fails by a wide margin.
+
+A swap of rise and fall is caught only on a pin whose split is more than twice the bound. The widest split of the built pins is buf_8 A at 4.9 %, so a swap there stays inside the bound. ``test_swap_on_the_widest_split_of_the_built_pins`` is kept as an expected failure and the case stands in ``signoff/pending`` until a pin with a wider split is built.
 
 Off-grid check
 --------------
 
-For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
+For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. These points run in the same session as the grid they check. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
 
-A failing point that lies off the grid in one axis splits its interval of that axis. A failing point off the grid in both axes splits both of its intervals, unless one of them is split already. Each interval is split at the geometric mean of its ends, the new rows and columns are simulated and the check is made again on the midpoints of the new grid and on every earlier off-grid point, at most three rounds per axis.
+A failing point that lies off the grid in one axis splits its interval of that axis. A failing point off the grid in both axes splits both of its intervals, unless one of them is split already. Each interval is split at the geometric mean of its ends, and the new rows and columns and the midpoints of the new grid are simulated in one session for all arcs of the cell. The check is then made again on those midpoints and on every earlier off-grid point, at most three rounds per axis.
 
 Note that the plan splits at the arithmetic midpoint. Delay bends most near the small end of the log-spaced kit axes, and sg13g2_inv_4 cell_rise in its first load interval (1 fF to 93.6 fF) still missed after three arithmetic splits (−5.30 ps against 4.49 ps allowed at 0.95 ns and 6.8 fF), where three geometric splits pass. Both figures are from ``python3 -m buoytrip characterize --kit sg13g2_stdcell --corner typ_1p20V_25C --cell inv_4`` before and after the change.
 
@@ -139,7 +224,7 @@ A table that still misses leaves its cell out of the library and writes ``CELL.m
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs the capacitance check, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1

@@ -10,7 +10,7 @@ Characterise the default cells and write the three libraries:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library, the pin capacitance check, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
@@ -18,7 +18,7 @@ Pass the tests (characterisation, sign-off of every library, pytest, and the lis
 
 ## Sign-off
 
-The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
 
 Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
 
