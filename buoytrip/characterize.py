@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .spice import measurements, simulator_faults
+from .spice import SpiceError, measurements, simulator_faults
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -452,7 +452,7 @@ class ArcDeck:
         return f"{self.cell} {state.arc.related_pin}->{state.arc.pin} ({side}) slew {point.slew:g} load {point.load:g} (point {point.name})"
 
 
-_START = re.compile(r"^buoytrip start (\w+)\s*$")
+_START = re.compile(r"^buoytrip start (\w+)\s*$", re.MULTILINE)
 _SKIPPED = re.compile(r"^buoytrip skipped (\w+)\s*$")
 _UNMEASURED = re.compile(r"^buoytrip unmeasured (\w+)\s*$")
 _MEAS_FAILURE = re.compile(r"^\s*(Error: measure\s+(\w+)\s|meas tran (\w+)\s.*failed!)", re.IGNORECASE)
@@ -532,12 +532,19 @@ def run_points(deck, runner, points, purpose, log=sys.stderr):
     while pending:
         label = purpose if passes == 0 else f"{purpose}, retry {passes}"
         text = deck.render(pending, label, measured=results)
-        outcome = runner.run(
-            text,
-            f"{purpose.replace(' ', '_')}_{passes}",
-            read=lambda output, code: read_session(deck, pending, output, code),
-            accept=(0, UNMEASURED_EXIT),
-        )
+        try:
+            outcome = runner.run(
+                text,
+                f"{purpose.replace(' ', '_')}_{passes}",
+                read=lambda output, code: read_session(deck, pending, output, code),
+                accept=(0, UNMEASURED_EXIT),
+            )
+        except SpiceError as error:
+            started = _START.findall(error.output)
+            named = {point.name: point for point in pending}
+            if started and started[-1] in named:
+                raise CharacterizeError(f"{deck.describe(named[started[-1]])}: {error}") from error
+            raise
         again, progress = [], False
         for point in pending:
             found = outcome[point.name]

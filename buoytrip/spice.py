@@ -10,7 +10,9 @@ from .kits import pdk_root
 
 
 class SpiceError(Exception):
-    pass
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
 
 
 @dataclass(frozen=True)
@@ -198,7 +200,7 @@ class Runner:
             raise SpiceError(f"ngspice wrote no log for {deck_path} (exit {result.returncode}): {result.stderr.strip()[:300]}")
         output = log_path.read_text(errors="replace") + result.stderr
         if result.returncode not in accept:
-            raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
+            raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}", output)
         value = read(output, result.returncode)
 
         temporary = cached.with_suffix(".tmp")

@@ -570,3 +570,17 @@ def test_control_block_least_and_greatest_in_both_orders(tmp_path, pair):
     assert values["least"] == pytest.approx(min(pair), rel=1e-5)
     assert values["most"] == pytest.approx(max(pair), rel=1e-5)
     assert values["clipped"] == pytest.approx(max(pair[0], 0.0), rel=1e-5, abs=1e-20)
+
+
+def test_ngspice_stopping_mid_loop_names_the_point(buf8):
+    from buoytrip.spice import SpiceError
+
+    deck, _, _ = buf8
+
+    class Stopped:
+        def run(self, text, name, read=None, accept=(0,)):
+            raise SpiceError("ngspice exited 139 on session.sp", "buoytrip start p0\np0_v0 = 0\nbuoytrip start p1\n")
+
+    points = [edge_point(deck, "p0", 0.01, 0.0005, literal(deck, 0.01)), edge_point(deck, "p1", 0.01, 0.05, literal(deck, 0.01))]
+    with pytest.raises(CharacterizeError, match=r"slew 0.01 load 0.05 \(point p1\): ngspice exited 139"):
+        run_points(deck, Stopped(), points, "stopped", io.StringIO())
