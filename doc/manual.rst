@@ -241,7 +241,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 407c88f, with an empty HOME, on this project's 8-core machine (7 min 40 s wall). The median error against the kit's tables and the verdict are from ``build/signoff/NAME/report.json``, and the off-grid figures from ``build/cells/KIT/CORNER/CELL.json``.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 086ee1d, with an empty HOME, limited to two cores with ``taskset -c 0,1`` (13 min 30 s wall). The median error against the kit's tables and the verdict are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,7 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 407c88f,
    * - cell
      - grid
      - transients
+     - sessions (truth table included)
      - ngspice CPU
      - worst off-grid error (allowed)
      - at slew, load
@@ -257,7 +258,8 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 407c88f,
    * - sky130_fd_sc_hd__buf_8
      - 11 × 11
      - 522
-     - 161 s
+     - 3
+     - 267 s
      - cell_rise −5.28 ps (6.13 ps)
      - 0.427 ns, 1.41 fF
      - 14.6 %
@@ -265,18 +267,20 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 407c88f,
    * - sky130_fd_sc_hdll__nand2_1
      - 8 × 8
      - 450
-     - 27 s
+     - 2
+     - 40 s
      - cell_fall −5.92 ps (6.48 ps), A to Y
      - 0.467 ns, 5.32 fF
-     - 8.2 %
+     - 8.1 %
      - SIGNOFF PASS
    * - sg13g2_inv_4
      - 10 × 11
      - 480
-     - 23 s
-     - cell_rise −3.88 ps (4.08 ps)
+     - 5
+     - 27 s
+     - cell_rise −3.89 ps (4.08 ps)
      - 0.952 ns, 5.34 fF
-     - 7.3 %
+     - 7.4 %
      - SIGNOFF PASS
 
-In the same run the slew-lower fault was caught by ``python3 -m buoytrip misses``, and the faults item of the hd sign-off took 243 s.
+In the same run the slew-lower fault was caught by ``python3 -m buoytrip misses`` and the faults item of the hd sign-off took 406 s, because the patched buf_8 deck misses the cache as a whole. The capacitance check passed with the figures of the capacitance table above, and pytest gave 311 passed and 1 expected failure (the swap case).
