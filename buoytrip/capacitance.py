@@ -5,14 +5,15 @@ from pathlib import Path
 from string import Template
 
 from .cell import CellCharacterizer
-from .characterize import DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, CharacterizeError, _si
-from .libparse import LibertyError, parse, read_text
+from .characterize import DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, _si
+from .libparse import parse, read_text
+from .spice import measurements
 
 # each edge is driven several times, the current of each run found by a secant step in log-log
 # from the runs before it, so that the last run crosses the window in the ramp's time
 RUNS = 4
 
-# largest difference measured is 7.2 % (sg13g2_inv_4 A rising), see the manual
+# largest difference measured is 6.7 % of the constant-current value (sg13g2_inv_4 A rising), see the manual
 TOLERANCE_PCT = 10.0
 
 FIRST_GUESS_F = 5e-15
@@ -151,8 +152,6 @@ class CurrentDrive:
 
     def measure(self, pin):
         """(rise, fall) in the library's capacitance unit, from the last run of each edge"""
-        from .spice import measurements
-
         output = self.job.runner.run(self.render(pin), f"capacitance_{pin.lower()}")
         values = measurements(output)
         found = []

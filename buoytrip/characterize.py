@@ -1,6 +1,6 @@
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -73,6 +73,12 @@ class Thresholds:
 
     def slew_thresholds(self, edge):
         return (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+
+    def settle_rails(self, sense):
+        """(rail before each input edge, rail between them, allowed distance) of the output"""
+        edge_1, _ = output_edges(sense)
+        start, middle = (0.0, self.vdd) if edge_1 == "rise" else (self.vdd, 0.0)
+        return start, middle, SETTLE_FRACTION * self.vdd
 
     def swing(self, edge):
         lower, upper = self.slew_thresholds(edge)
@@ -275,7 +281,6 @@ class ArcDeck:
         measured = measured or {}
         inputs = sorted({p.state.arc.related_pin for p in points} | {pin for p in points for pin in p.state.side})
         outputs = sorted({p.state.arc.pin for p in points})
-        vdd = self.thresholds.vdd
         sources = [
             f"v_{pin.lower()} {pin} 0 pwl(0 {{{pin.lower()}_low}} {{t0}} {{{pin.lower()}_low}} {{t0+rr}} "
             f"{{{pin.lower()}_high}} {{t2}} {{{pin.lower()}_high}} {{t2+rf}} {{{pin.lower()}_low}})"
@@ -359,9 +364,7 @@ class ArcDeck:
             alter += [f"alterparam {pin.lower()}_low={low:g}", f"alterparam {pin.lower()}_high={high:g}"]
 
         name = point.name
-        low, high = 0.0, t.vdd
-        start, middle = (low, high) if edge_1 == "rise" else (high, low)
-        tolerance = SETTLE_FRACTION * t.vdd
+        start, middle, tolerance = t.settle_rails(state.sense)
         ok = [f"({name}_{key} gt {SENTINEL_FLOOR:g})" for key in MEASURES]
         ok += [
             f"(abs({name}_v0 - {start:g}) lt {tolerance:.6g})",
@@ -416,16 +419,12 @@ class ArcDeck:
 
     def judge(self, point, values):
         """result of a point, or why it must run again ("retry") or fail (None)"""
-        t = self.thresholds
         name = point.name
-        edge_1, _ = output_edges(point.state.sense)
         missing = [key for key in MEASURES if values.get(f"{name}_{key}", SENTINEL) <= SENTINEL_FLOOR]
         settle_keys = {"v0", "v1", "v2", "q1", "q2"}
         if any(key in settle_keys for key in missing):
             return None, f"measurement {missing} failed"
-        low, high = 0.0, t.vdd
-        start, middle = (low, high) if edge_1 == "rise" else (high, low)
-        tolerance = SETTLE_FRACTION * t.vdd
+        start, middle, tolerance = self.thresholds.settle_rails(point.state.sense)
         v = {key: values.get(f"{name}_{key}") for key in MEASURES}
         if abs(v["v0"] - start) > tolerance:
             return None, f"output starts at {v['v0']:.4g} V, not at its rail"
