@@ -7,12 +7,13 @@ import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from . import interp, netlist, truth
 from .characterize import ArcDeck, CharacterizeError, Expect, Point, State, expectation, first_estimate, run_points
 from .header import kit_axes, lef_area, read_header
 from .kits import get_kit
-from .liberty import TABLES, Arc, Cell, Pin, PgPin, write_cell
+from .liberty import TABLES, Arc, Cell, Pin, PgPin, sdf_cond, when, write_cell
 from .logic import TruthTable, analyse
 from .spice import Runner, model_setup
 
@@ -40,8 +41,17 @@ def starting_axis(axis):
     return axis[:-1] + [0.5 * (axis[-2] + axis[-1]), axis[-1]]
 
 
+class Check(NamedTuple):
+    table: str
+    slew: float
+    load: float
+    kind: str
+    error: object
+    group: str = "-"
+
+
 def worst_check(checks):
-    """the (table, slew, load, kind, error) check nearest to or furthest past its allowance"""
+    """the check nearest to or furthest past its allowance"""
     worst = interp.worst([check[4] for check in checks])
     return next(check for check in checks if check[4] is worst)
 
@@ -60,23 +70,42 @@ def edge_values(state, result, derate):
     raise CharacterizeError(f"state {state.side} has sense {state.sense!r}")
 
 
+def state_values(grid, index, slew, load, derate):
+    """the four table values of one state at one point, in seconds"""
+    state = grid.states[index]
+    key = (index, slew, load)
+    if key not in grid.results:
+        raise CharacterizeError(f"no result for state {state.side} at slew {slew} load {load}")
+    return dict(zip(("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
+                    edge_values(state, grid.results[key], derate)))
+
+
 def worst_over_states(grid, slew, load, derate):
-    """worst delay per output edge over the states, with the transition of the same states"""
+    """largest value of each table over the states, with the state that set it; the first state wins a tie"""
     best = {}
-    for index, state in enumerate(grid.states):
-        key = (index, slew, load)
-        if key not in grid.results:
-            raise CharacterizeError(f"no result for state {state.side} at slew {slew} load {load}")
-        rise, rise_slew, fall, fall_slew = edge_values(state, grid.results[key], derate)
-        if "cell_rise" not in best or rise > best["cell_rise"][0]:
-            best["cell_rise"] = (rise, index)
-        if "cell_fall" not in best or fall > best["cell_fall"][0]:
-            best["cell_fall"] = (fall, index)
-        if "rise_transition" not in best or rise_slew > best["rise_transition"][0]:
-            best["rise_transition"] = (rise_slew, index)
-        if "fall_transition" not in best or fall_slew > best["fall_transition"][0]:
-            best["fall_transition"] = (fall_slew, index)
+    for index in range(len(grid.states)):
+        values = state_values(grid, index, slew, load, derate)
+        for name in TABLES:
+            if name not in best or values[name] > best[name][0]:
+                best[name] = (values[name], index)
     return best
+
+
+def group_values(grid, group, slew, load, derate):
+    """(value, state) per table of one timing group: a state's own, or the worst for None"""
+    if group is None:
+        return worst_over_states(grid, slew, load, derate)
+    values = state_values(grid, group, slew, load, derate)
+    return {name: (values[name], group) for name in TABLES}
+
+
+def timing_groups(grid):
+    """state index of each written group, None for the group without a condition"""
+    return [None] if len(grid.states) == 1 else list(range(len(grid.states))) + [None]
+
+
+def group_name(grid, group):
+    return "-" if group is None else when(grid.states[group].side)
 
 
 class CellCharacterizer:
@@ -214,14 +243,15 @@ class CellCharacterizer:
             number, index, slew, load = point.key
             self.grids[number].results[(index, slew, load)] = results[point.name]
 
-    def tables(self, grid):
+    def tables(self, grid, group=None):
+        """table values in library units, and the state that set each, of one timing group"""
         values = {name: [] for name in TABLES}
         states = {name: [] for name in TABLES}
         for slew in grid.index_1:
             rows = {name: [] for name in TABLES}
             row_states = {name: [] for name in TABLES}
             for load in grid.index_2:
-                best = worst_over_states(grid, slew, load, self.derate)
+                best = group_values(grid, group, slew, load, self.derate)
                 for name in TABLES:
                     rows[name].append(best[name][0] / self.header.time_scale)
                     row_states[name].append(best[name][1])
@@ -239,16 +269,19 @@ class CellCharacterizer:
         return {(slew, load) for slew, load in grid.checked if not (slew in grid.index_1 and load in grid.index_2)}
 
     def compare(self, grid):
+        """every written table of the arc against direct runs at its off-grid points"""
         located = []
         for slew, load in sorted(self.offgrid_pairs(grid)):
             located.append((slew, load, "load" if slew in grid.index_1 else "slew" if load in grid.index_2 else "both"))
-        values, _ = self.tables(grid)
         checks = []
-        for slew, load, kind in located:
-            best = worst_over_states(grid, slew, load, self.derate)
-            for name in TABLES:
-                table_s = interp.bilinear(grid.index_1, grid.index_2, values[name], slew, load) * self.header.time_scale
-                checks.append((name, slew, load, kind, interp.point_error(table_s, best[name][0])))
+        for group in timing_groups(grid):
+            values, _ = self.tables(grid, group)
+            label = group_name(grid, group)
+            for slew, load, kind in located:
+                best = group_values(grid, group, slew, load, self.derate)
+                for name in TABLES:
+                    table_s = interp.bilinear(grid.index_1, grid.index_2, values[name], slew, load) * self.header.time_scale
+                    checks.append(Check(name, slew, load, kind, interp.point_error(table_s, best[name][0]), label))
         grid.offgrid = checks
         return checks
 
@@ -259,12 +292,13 @@ class CellCharacterizer:
 
         # a point off grid in one axis names that axis; one off grid in both splits both,
         # unless one of its intervals is split already
-        sides = [((slew, load, kind), error) for _, slew, load, kind, error in failing if kind != "both"]
+        sides = [((check.slew, check.load, check.kind), check.error) for check in failing if check.kind != "both"]
         slew_intervals, load_intervals = interp.failing_intervals(grid.index_1, grid.index_2, sides) if sides else ([], [])
         slew_intervals, load_intervals = set(slew_intervals), set(load_intervals)
-        for _, slew, load, kind, _ in failing:
-            if kind != "both":
+        for check in failing:
+            if check.kind != "both":
                 continue
+            slew, load = check.slew, check.load
             i = bisect.bisect_right(grid.index_1, slew) - 1
             j = bisect.bisect_right(grid.index_2, load) - 1
             if i not in slew_intervals and j not in load_intervals:
@@ -283,10 +317,10 @@ class CellCharacterizer:
         grid.rounds += 1
 
         where = worst_check(failing)
-        worst = where[4]
+        worst = where.error
         print(
             f"{self.cell} {grid.info.related_pin}->{grid.info.pin}: refinement round {grid.rounds}, "
-            f"{len(failing)} failing checks, worst {where[0]} at slew {where[1]:g} load {where[2]:g} "
+            f"{len(failing)} failing checks, worst {where.table} ({where.group}) at slew {where.slew:g} load {where.load:g} "
             f"{worst.error_s * 1e12:+.2f} ps of {worst.allowance_s * 1e12:.2f} ps allowed, "
             f"adds {len(new_slews)} slews and {len(new_loads)} loads",
             file=self.log,
@@ -305,7 +339,7 @@ class CellCharacterizer:
             work = {}
             for number in active:
                 grid = self.grids[number]
-                failing[number] = [check for check in self.compare(grid) if not check[4].passes]
+                failing[number] = [check for check in self.compare(grid) if not check.error.passes]
                 if failing[number] and self.split_axes(grid, failing[number]):
                     work[number] = self.grid_pairs(grid) | self.offgrid_pairs(grid)
             if not work:
@@ -364,52 +398,62 @@ class CellCharacterizer:
             )
         arcs = []
         for grid in self.grids:
-            values, _ = self.tables(grid)
-            arcs.append(
-                Arc(
-                    pin=grid.info.pin,
-                    related_pin=grid.info.related_pin,
-                    timing_sense=grid.info.timing_sense,
-                    timing_type="combinational",
-                    index_1=list(grid.index_1),
-                    index_2=list(grid.index_2),
-                    tables=values,
+            for group in timing_groups(grid):
+                values, _ = self.tables(grid, group)
+                state = None if group is None else grid.states[group]
+                arcs.append(
+                    Arc(
+                        pin=grid.info.pin,
+                        related_pin=grid.info.related_pin,
+                        timing_sense=grid.info.timing_sense if state is None else f"{state.sense}_unate",
+                        timing_type="combinational",
+                        index_1=list(grid.index_1),
+                        index_2=list(grid.index_2),
+                        tables=values,
+                        when=None if state is None else when(state.side),
+                        sdf_cond=None if state is None else sdf_cond(state.side),
+                    )
                 )
-            )
         area = lef_area(self.kit.lef_path(), self.cell)
         return Cell(self.cell, area, [PgPin(name, kind, name) for name, kind in pg], pins, arcs)
 
     def write_measurements(self, path):
+        """raw results per state and point; worst_* is 1 where this state set the group without a condition"""
         with open(path, "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(
                 ["related_pin", "pin", "state", "sense", "slew", "load", "delay_in_rise_s", "delay_in_fall_s",
-                 "transition_in_rise_s", "transition_in_fall_s", "charge_in_rise_c", "charge_in_fall_c", "length_factor"]
+                 "transition_in_rise_s", "transition_in_fall_s", "charge_in_rise_c", "charge_in_fall_c", "length_factor",
+                 "on_grid"] + [f"worst_{name}" for name in TABLES]
             )
             for grid in self.grids:
                 for (index, slew, load), result in sorted(grid.results.items()):
                     state = grid.states[index]
+                    best = worst_over_states(grid, slew, load, self.derate)
                     writer.writerow(
                         [grid.info.related_pin, grid.info.pin,
                          " ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "-",
                          state.sense, slew, load, result.delay_1, result.delay_2, result.slew_1, result.slew_2,
-                         result.charge_1, result.charge_2, result.length_factor]
+                         result.charge_1, result.charge_2, result.length_factor,
+                         int(slew in grid.index_1 and load in grid.index_2)]
+                        + [int(best[name][1] == index) for name in TABLES]
                     )
 
     def write_offgrid(self, path):
         with open(path, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["related_pin", "pin", "table", "slew", "load", "off_grid_in", "table_s", "spice_s", "error_s", "error_pct", "allowance_s", "passes"])
+            writer.writerow(["related_pin", "pin", "when", "table", "slew", "load", "off_grid_in", "table_s", "spice_s",
+                             "error_s", "error_pct", "allowance_s", "passes"])
             for grid in self.grids:
-                for name, slew, load, kind, error in grid.offgrid:
-                    writer.writerow([grid.info.related_pin, grid.info.pin, name, slew, load, kind, error.table_s,
+                for name, slew, load, kind, error, group in grid.offgrid:
+                    writer.writerow([grid.info.related_pin, grid.info.pin, group, name, slew, load, kind, error.table_s,
                                      error.reference_s, error.error_s, error.error_pct, error.allowance_s, error.passes])
 
     def summary(self, misses):
         arcs = []
         for grid in self.grids:
             where = worst_check(grid.offgrid)
-            worst = where[4]
+            worst = where.error
             arcs.append({
                 "related_pin": grid.info.related_pin,
                 "pin": grid.info.pin,
@@ -420,10 +464,12 @@ class CellCharacterizer:
                 "refinement_rounds": grid.rounds,
                 "slew_rounds": grid.slew_rounds,
                 "load_rounds": grid.load_rounds,
-                "offgrid_points": len({(s, c) for _, s, c, _, _ in grid.offgrid}),
-                "worst_table": where[0],
-                "worst_slew": where[1],
-                "worst_load": where[2],
+                "timing_groups": len(timing_groups(grid)),
+                "offgrid_points": len({(check.slew, check.load) for check in grid.offgrid}),
+                "worst_table": where.table,
+                "worst_when": where.group,
+                "worst_slew": where.slew,
+                "worst_load": where.load,
                 "worst_error_ps": worst.error_s * 1e12,
                 "worst_error_pct": worst.error_pct,
                 "worst_allowance_ps": worst.allowance_s * 1e12,
@@ -463,9 +509,10 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
             stale.unlink()
     if misses:
         lines = []
-        for grid, (name, slew, load, _, error) in misses:
+        for grid, (name, slew, load, _, error, group) in misses:
+            condition = "" if group == "-" else f" when {group}"
             lines.append(
-                f"{job.cell} {grid.info.related_pin}->{grid.info.pin} {name}: worst off-grid error "
+                f"{job.cell} {grid.info.related_pin}->{grid.info.pin} {name}{condition}: worst off-grid error "
                 f"{error.error_s * 1e12:.2f} ps ({error.error_pct:.1f} %) at slew {slew:g} load {load:g}, "
                 f"allowed {error.allowance_s * 1e12:.2f} ps"
             )

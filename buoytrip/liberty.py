@@ -38,6 +38,8 @@ class Arc:
     index_1: list
     index_2: list
     tables: dict
+    when: str = None
+    sdf_cond: str = None
 
 
 @dataclass
@@ -47,6 +49,14 @@ class Cell:
     pg_pins: list
     pins: list
     arcs: list
+
+
+def when(side):
+    return "&".join(name if bit else "!" + name for name, bit in side.items())
+
+
+def sdf_cond(side):
+    return " && ".join(f"{name} == 1'b{bit}" for name, bit in side.items())
 
 
 def template_name(rows, columns):
@@ -131,6 +141,8 @@ def write_cell(cell):
                 f"        timing_sense : {arc.timing_sense};",
                 f"        timing_type : {arc.timing_type};",
             ]
+            if arc.when is not None:
+                lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.sdf_cond}";']
             for key in TABLES:
                 _write_table(lines, key, arc, 8)
             lines.append("      }")

@@ -209,7 +209,8 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     grid = job.grids[0]
     job.simulate({0: job.grid_pairs(grid) | job.offgrid_pairs(grid)}, "grid")
     checks = job.compare(grid)
-    name, slew, load, kind, error = [c for c in checks if c[0] == "cell_fall" and c[3] == "both"][0]
+    name, slew, load, kind, error, group = [c for c in checks if c.table == "cell_fall" and c.kind == "both"][0]
+    assert group == "-"
     assert (slew, load) == (pytest.approx(0.225), pytest.approx(0.0525))
 
     # negative unate: input rise gives the output fall, delay_1
@@ -227,6 +228,7 @@ def test_reported_offgrid_error_matches_hand_calculation(tmp_path):
     assert arc["worst_error_ps"] == pytest.approx(furthest[4].error_s * 1e12, rel=1e-9)
     assert arc["worst_allowance_ps"] == pytest.approx(furthest[4].allowance_s * 1e12, rel=1e-9)
     assert (arc["worst_table"], arc["worst_slew"], arc["worst_load"]) == furthest[:3]
+    assert arc["worst_when"] == "-" and arc["timing_groups"] == 1
     assert 0.1 < abs(arc["worst_error_ps"]) < 100
 
 
@@ -584,3 +586,21 @@ def test_ngspice_stopping_mid_loop_names_the_point(buf8):
     points = [edge_point(deck, "p0", 0.01, 0.0005, literal(deck, 0.01)), edge_point(deck, "p1", 0.01, 0.05, literal(deck, 0.01))]
     with pytest.raises(CharacterizeError, match=r"slew 0.01 load 0.05 \(point p1\): ngspice exited 139"):
         run_points(deck, Stopped(), points, "stopped", io.StringIO())
+
+
+def test_a21oi_2_b1_rising_gives_a_negative_delay(tmp_path):
+    # review case R1: at 1.5 ns and 0.5 fF the output falls before B1 reaches its trip point
+    axes = {("Y", pin): ([0.01, 1.5], [0.0005, 0.005]) for pin in ("A1", "A2", "B1")}
+    job = CellCharacterizer(HD, CORNER, "a21oi_2", tmp_path / "build", tmp_path / "cache", log=io.StringIO(), axes=axes)
+    job.prepare()
+    number, grid = next((n, g) for n, g in enumerate(job.grids) if g.info.related_pin == "B1")
+    assert [state.side for state in grid.states] == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    job.simulate({number: job.grid_pairs(grid)}, "r1")
+    delays = []
+    for index, state in enumerate(grid.states):
+        cell_rise, _, cell_fall, _ = edge_values(state, grid.results[(index, 1.5, 0.0005)], 1.0)
+        delays.append(cell_fall)
+        assert state.sense == "negative"
+        assert -100e-12 < cell_fall < -20e-12
+        assert cell_rise > 0
+    print("a21oi_2 B1 rise at 1.5 ns 0.5 fF, cell_fall ps:", [round(d * 1e12, 2) for d in delays])
