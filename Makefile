@@ -22,7 +22,7 @@ SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG1
 
 LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
 
-.PHONY: all models signoff capacitance pytest test pending samples clean
+.PHONY: all models signoff capacitance mapping pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -59,15 +59,29 @@ signoff: models
 	done; \
 	exit $$status
 
-# one input pin of each library against a constant-current drive
+# one input pin of each library and the widest split against a constant-current drive,
+# and sg13g2 buf_1 A, which sign-off lists, against the load it puts on a buffer
 capacitance: models
 	status=0; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell buf_8 --pin A \
+		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell a21oi_2 --pin B1 \
 		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) --cell nand2_1 --pin A \
 		--library $(HDLL_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
 	$(BUOYTRIP) capcheck --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --cell inv_4 --pin A \
 		--library $(SG13G2_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) loadcheck --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --cell buf_1 --pin A --driver buf_1 \
+		--library $(SG13G2_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	exit $$status
+
+# the small design onto every library, proven equal to its source
+mapping: models
+	status=0; \
+	for library in $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB); do \
+		$(BUOYTRIP) mapcheck --library $$library --design tests/cases/mapping/small.v --top small \
+			--build $(BUILD) || status=1; \
+	done; \
 	exit $$status
 
 pytest:
@@ -77,6 +91,7 @@ test: models
 	status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
+	$(MAKE) --no-print-directory mapping || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

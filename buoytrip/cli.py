@@ -44,8 +44,9 @@ def command_characterize(arguments):
     )
     for arc in summary["arcs"]:
         print(
-            f"  {arc['related_pin']}->{arc['pin']} {arc['timing_sense']}: grid {len(arc['index_1'])}x{len(arc['index_2'])}, "
-            f"worst off-grid {arc['worst_table']} {arc['worst_error_ps']:+.3f} ps ({arc['worst_error_pct']:+.2f} %) "
+            f"  {arc['related_pin']}->{arc['pin']} {arc['timing_sense']}: {arc['states']} states, "
+            f"grid {len(arc['index_1'])}x{len(arc['index_2'])}, "
+            f"worst off-grid {arc['worst_table']} ({arc['worst_when']}) {arc['worst_error_ps']:+.3f} ps ({arc['worst_error_pct']:+.2f} %) "
             f"at slew {arc['worst_slew']:g} load {arc['worst_load']:g}, allowed {arc['worst_allowance_ps']:.3f} ps"
         )
 
@@ -139,6 +140,42 @@ def command_capcheck(arguments):
         raise SystemExit(1)
 
 
+def command_loadcheck(arguments):
+    from .capacitance import EFFECTIVE_FACTOR, effective_check
+
+    cell, driver, rows, passes = effective_check(
+        arguments.kit, arguments.corner, arguments.cell, arguments.pin, arguments.driver, arguments.library,
+        arguments.build, arguments.cache,
+    )
+    for edge, written, effective, ratio, good in rows:
+        print(
+            f"{cell} {arguments.pin} {edge}_capacitance: written {written:.6g}, effective for {driver} {effective:.6g}, "
+            f"ratio {ratio:.3f} (allowed 1/{EFFECTIVE_FACTOR:g} to {EFFECTIVE_FACTOR:g}) {'passes' if good else 'FAILS'}"
+        )
+    if not passes:
+        raise SystemExit(1)
+
+
+def command_mapcheck(arguments):
+    from .mapping import MappingError, map_design
+
+    library, design = Path(arguments.library), Path(arguments.design)
+    run_dir = Path(arguments.build) / "mapping" / library.stem / arguments.top
+    try:
+        result = map_design(library, design, arguments.top, run_dir)
+    except MappingError as error:
+        raise SystemExit(f"mapcheck FAILS: {error}") from None
+    print(
+        f"{design.name} onto {library.name}: {sum(result.counts.values())} cells, "
+        f"equal to the design on {result.equivalences} matched signals (yosys {result.map_seconds:.2f} s mapping, "
+        f"{result.proof_seconds:.2f} s proof)"
+    )
+    width = max(len(name) for name in [*result.counts, "cell"])
+    print(f"  {'cell':<{width}}  count")
+    for name, count in result.counts.items():
+        print(f"  {name:<{width}}  {count:>5}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -173,14 +210,21 @@ def main(argv=None):
     misses.set_defaults(run=command_misses)
 
     capcheck = sub.add_parser("capcheck", help="pin capacitance of a written library against a constant-current drive")
-    capcheck.add_argument("--kit", required=True)
-    capcheck.add_argument("--corner", required=True)
-    capcheck.add_argument("--cell", required=True)
-    capcheck.add_argument("--pin", required=True)
-    capcheck.add_argument("--library", required=True)
-    capcheck.add_argument("--build", default="build")
-    capcheck.add_argument("--cache", default="build/cache")
-    capcheck.set_defaults(run=command_capcheck)
+    loadcheck = sub.add_parser("loadcheck", help="pin capacitance of a written library against a driver's effective load")
+    loadcheck.add_argument("--driver", required=True)
+    for check, run in ((capcheck, command_capcheck), (loadcheck, command_loadcheck)):
+        for name in ("--kit", "--corner", "--cell", "--pin", "--library"):
+            check.add_argument(name, required=True)
+        check.add_argument("--build", default="build")
+        check.add_argument("--cache", default="build/cache")
+        check.set_defaults(run=run)
+
+    mapcheck = sub.add_parser("mapcheck", help="yosys mapping of a design onto a written library, proven equal")
+    mapcheck.add_argument("--library", required=True)
+    mapcheck.add_argument("--design", required=True)
+    mapcheck.add_argument("--top", required=True)
+    mapcheck.add_argument("--build", default="build")
+    mapcheck.set_defaults(run=command_mapcheck)
 
     arguments = parser.parse_args(argv)
     arguments.run(arguments)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed four times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed four times by reviewers who saw only the specification and
      - sky130_fd_sc_hd__buf_8 at 5 ns and 0.5 fF (and a21oi_2 B1 at 1.5 ns) crosses the output trip point before the input does, so a search that starts at the input's trip point finds nothing and the cell is dropped.
      - high
      - The output crossing is searched from the start of the input ramp (``td`` on the target), exactly one crossing must lie in the window, and negative delays are written as measured.
-     - ``test_negative_delay_is_measured`` (buf_8 cell_rise measured negative). The a21oi_2 case waits for that cell (pending ``spec:cell:sky130_fd_sc_hd__a21oi_2``).
+     - ``test_negative_delay_is_measured`` (buf_8 cell_rise measured negative) and ``test_a21oi_2_b1_rising_gives_a_negative_delay`` (B1 rising at 1.5 ns and 0.5 fF gives cell_fall −66.6, −69.2 and −61.7 ps in the states A1 A2 = 00, 01 and 10).
    * - R2
      - buf_8 at 0.01 ns and 5 pF needs delay plus 1.85 output slews to settle within 1 %, so a run of delay plus one slew fails its settle check.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - S1
      - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
      - high
-     - Not built yet. The rule for that part: each non-unate arc is written as separate arcs with ``when`` and ``sdf_cond``, each measured in its own state, and the chain is timed with the matching condition.
-     - Pending ``spec:review:non_unate_chain_prediction``. The case holds: a characterisation run of sg13g2_xor2_1 (``python3 -m buoytrip characterize --kit sg13g2_stdcell --corner typ_1p20V_25C --cell xor2_1``, kept out of the library) gives A to X at 0.0186 ns and 1 fF a cell_fall of 85.7 ps at B=0 against 43.3 ps at B=1, and a cell_rise of 69.5 ps against 55.6 ps.
+     - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (104.495 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 125.287 ps). A direct ngspice run at that point gives 104.980 ps and 89.618 ps at B=1, and 126.467 ps and 125.519 ps in the worst state (B=0), all within 5 % or 2 ps. Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held (pending ``spec:review:held_state_output_slew`` until the chains allow for it).
+     - ``tests/test_case_analysis.py`` (``python3 -m buoytrip.caseanalysis`` runs the same check on any written sg13g2 library), ``tests/test_conditional.py``.
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
@@ -85,12 +85,12 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - V2
      - Each written library holds one cell, so ABC stops with "Library with only 1 cell classes cannot be used" and Yosys maps no design.
      - high
-     - Not built yet. The inverter and NAND2 cells of every kit are added with the other cells of the specification, and a Yosys mapping run joins ``make test``.
-     - Pending ``spec:mapping:yosys`` and the ``spec:cell:`` rows.
+     - Every library now holds an inverter, a NAND2 and a buffer. ``make mapping``, which ``make test`` runs, maps a small design (xor, and-or, 2:1 mux and inverter, one output driving two ports) onto each library with ``abc -liberty``, checks that every instance is a cell of that library and proves the mapped netlist equal to the design with ``equiv_status -assert``. A flip-flop design fails in ``dfflibmap`` and a library of hdll nand2_1 and inv_1 alone fails in ABC, each with an error that names the design and the library.
+     - ``make mapping``; ``test_small_design_maps_onto_the_sample``, ``test_flip_flop_without_a_sequential_cell_fails``, ``test_nand_and_inverter_alone_fail``, ``test_changed_design_fails``, ``test_foreign_cell_fails``.
    * - V3
      - a21oi_2 passes the off-grid check in a probe run (worst −7.65 ps of 8.40 ps allowed), but stands in the pending list, whose row carries no measured error.
      - medium
-     - None now. The ``spec:cell:`` rows say that a cell is not built, which is true of the release. Only a cell that is built and misses carries its measured error, from its ``.miss`` file.
+     - Every cell of the specification is now built, and the ``spec:cell:`` rows are gone. Only a cell that is built and misses carries its measured error, from its ``.miss`` file.
      - ``python3 -m buoytrip misses`` in ``make signoff``.
    * - V4
      - The specification asks for one ngspice session per cell looping over the grid, and each side state ran one session per slew row (buf_8: 57 sessions with the truth table).
@@ -120,5 +120,10 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - T5
      - Charge integrated until the output settles is the same on both edges, so rise and fall capacitance could not differ (the first release's three libraries agreed within 0.5 %) and a swap could not be caught. A charge-through-resistor fit was 15 % off on the falling edge of inv_1 A.
      - medium
-     - Rise and fall capacitance are the charge between the input's slew thresholds over that voltage, at the first grid slew. One pin of each library is held within 10 % to a constant-current drive over the same window (largest difference 6.7 %, sg13g2_inv_4 A rising). The swap test needs a split over 20 %, and the widest built split is 4.9 % (buf_8 A), so it is an expected failure until such a pin is built.
-     - ``make capacitance`` in CI, ``tests/test_capacitance.py``. The swap case is pending ``spec:capacitance:rise_fall_swap``.
+     - Rise and fall capacitance are the charge between the input's slew thresholds over that voltage, at the first grid slew. One pin of each library, and a21oi_2 B1, are held within 10 % to a constant-current drive over the same window (largest difference 6.7 %, sg13g2_inv_4 A rising). The swap test has moved to a21oi_2 B1, the widest split of the built pins at 15.6 %, where a swap misses the drive by −15.7 % rising and +15.7 % falling. The split is still short of twice the bound, so the margin is 5.7 %.
+     - ``make capacitance`` in CI, ``test_swap_on_the_widest_split_of_the_built_pins``. The split short of 20 % is pending ``spec:capacitance:rise_fall_swap``.
+   * - U1
+     - Sign-off measures pin capacitance as the charge over the whole swing, which takes in the Miller charge that reaches the input after the driver has passed its trip point. For sg13g2_buf_1 A it gives 2.797 fF against the 2.053 fF written, a factor of 1.362 where 1.35 is allowed.
+     - medium
+     - The definition is kept. A buffer of the same kit (sg13g2_buf_1) driving the pin has the delay that a linear 1.92 fF (rising) and 1.89 fF (falling) load gives it, so the written value is 8 % above the load that timing sees and sign-off's value 46 %. The item stands in ``signoff/pending`` as a ``tool:`` row, and ``make capacitance`` holds the pin to that effective load within sign-off's factor of 1.35.
+     - ``python3 -m buoytrip loadcheck`` in ``make capacitance``; ``test_known_capacitor_is_found_again`` (a 2.5 fF capacitor in place of the pin comes back within 0.5 %), ``test_sample_buf_1_pin_against_its_effective_load``.

@@ -40,18 +40,45 @@ Cells of this release
 
    * - kit
      - cell
-     - arcs
+     - arcs (side states)
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__a21oi_2
+     - A1 and A2 to Y, negative unate (one state each); B1 to Y, negative unate (A1 A2 = 00, 01, 10)
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__mux2_1
+     - A0 to X and A1 to X, positive unate (two states each); S to X, non-unate (A0 A1 = 10 negative, 01 positive)
    * - sky130_fd_sc_hd
      - sky130_fd_sc_hd__buf_8
      - A to X, positive unate
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__inv_1
+     - A to Y, negative unate
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__nand2_1
+     - A to Y and B to Y, negative unate
    * - sky130_fd_sc_hdll
      - sky130_fd_sc_hdll__nand2_1
      - A to Y and B to Y, negative unate
+   * - sky130_fd_sc_hdll
+     - sky130_fd_sc_hdll__inv_1
+     - A to Y, negative unate
+   * - sky130_fd_sc_hdll
+     - sky130_fd_sc_hdll__buf_1
+     - A to X, positive unate
+   * - sg13g2_stdcell
+     - sg13g2_xor2_1
+     - A to X and B to X, non-unate (other input 0 positive, 1 negative)
    * - sg13g2_stdcell
      - sg13g2_inv_4
      - A to Y, negative unate
+   * - sg13g2_stdcell
+     - sg13g2_nand2_1
+     - A to Y and B to Y, negative unate
+   * - sg13g2_stdcell
+     - sg13g2_buf_1
+     - A to X, positive unate
 
-The cell lists are ``cells/KIT.toml``. The remaining cells of the specification stand in ``signoff/pending``.
+The cell lists are ``cells/KIT.toml``. The inverter, NAND2 and buffer cells beyond those named by the specification are there so that Yosys can map a design onto every library, because ABC needs all three.
 
 Flow
 ----
@@ -68,9 +95,9 @@ Each cell and corner is one job, ``python3 -m buoytrip characterize --kit KIT --
    * - CELL.miss
      - the worst off-grid error of each failing table, written in place of CELL.lib
    * - CELL.csv
-     - every measured point: arc, side state, sense, slew, load, both delays, both transitions, input charges and run-length factor
+     - every measured point: arc, side state, sense, slew, load, both delays, both transitions, input charges, run-length factor, whether the point is on the written grid, and for each table whether this state set the value of the group without a condition
    * - CELL.offgrid.csv
-     - every off-grid comparison: table, point, table value, ngspice value, error and allowance
+     - every off-grid comparison: timing group (its ``when``, or ``-``), table, point, table value, ngspice value, error and allowance
    * - CELL.json
      - summary: grids, refinement rounds, worst off-grid error per arc, transients, sessions (started, cached, and of the transient runs), retry passes and ngspice CPU seconds
 
@@ -159,7 +186,9 @@ The session counts include the truth table. The grids, refinement rounds and wor
 Tables and capacitance
 ----------------------
 
-Every sensitising side state of an arc is simulated, and each table entry is the largest delay over the states for that output edge. The transition beside it is the largest transition over the same states. The state of every point is kept in ``CELL.csv``.
+Every sensitising side state of an arc is simulated. An arc with one state is written as one timing group. An arc with more is written as one group per state, whose ``when`` and ``sdf_cond`` name the state (``!A1&A2`` and ``A1 == 1'b0 && A2 == 1'b1``), whose ``timing_sense`` is that of the state and whose tables are measured in that state alone. One group without a condition follows. At every grid point it holds the largest delay over the states for each output edge and the largest transition over the same states, and it is ``non_unate`` where the states disagree in sense. A tie goes to the first state. The state that set each of its values is marked in ``CELL.csv``.
+
+OpenSTA times a design whose side inputs are constants, tied in the netlist or set by ``set_case_analysis``, with the group whose ``when`` holds, and any other design with the worst. Note that it gives the output pin the largest transition of every group even when the side input is held.
 
 The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis.
 
@@ -205,15 +234,51 @@ Sign-off compares pin capacitance only within a factor of 1.35, so ``make capaci
      - 0.009975
      - 0.010493
      - −4.93 %
+   * - sky130_fd_sc_hd__a21oi_2 B1
+     - rise
+     - 0.003708
+     - 0.003805
+     - −2.54 %
+   * - sky130_fd_sc_hd__a21oi_2 B1
+     - fall
+     - 0.003208
+     - 0.003206
+     - +0.06 %
 
 The 10 % bound is set by sg13g2_inv_4. Its output moves most while its input is inside the window, and a constant current lets the input linger there as the gate-drain (Miller) charge grows, where the ramp keeps its slope. The difference stays when the current drive starts at the ramp's lower-threshold crossing instead of the rail (11.00 fF and 10.46 fF against 11.05 fF and 10.49 fF), so it comes from the waveform inside the window. A factor of 2 in either direction fails by a wide margin.
 
-A swap of rise and fall is caught only on a pin whose split is more than twice the bound. The widest split of the built pins is buf_8 A at 4.9 %, so a swap there stays inside the bound. ``test_swap_on_the_widest_split_of_the_built_pins`` is kept as an expected failure and the case stands in ``signoff/pending`` until a pin with a wider split is built.
+A swap of rise and fall is caught with margin only on a pin whose split is more than twice the bound. The widest split of the built pins is a21oi_2 B1 at 15.6 % (3.708 fF rising, 3.208 fF falling), so ``make capacitance`` also checks that pin and ``test_swap_on_the_widest_split_of_the_built_pins`` swaps it. The swapped values miss the drive by −15.7 % and +15.7 %, 5.7 % past the bound. The split short of 20 % stands in ``signoff/pending``.
+
+Sign-off takes pin capacitance as the charge over the whole swing, which includes the gate-drain charge that reaches the input after the driver has passed its trip point. For sg13g2_buf_1 A that is 2.797 fF against 2.053 fF written, just past its factor of 1.35. The load that timing sees is measured instead by ``python3 -m buoytrip loadcheck`` (``decks/effective_load.sp``). A buffer of the same kit drives the pin from a ramp at the pin's first grid slew, and the delay from its input to its output trip point is compared with the same buffer driving linear capacitors from 0.5 to 2 times the written capacitance in 13 geometric steps. The effective capacitance of each edge is the capacitor with the same delay, interpolated linearly between the two steps around it, and it must lie within a factor of 1.35 of the written value. A 2.5 fF capacitor in place of the pin is found again within 0.5 %.
+
+.. list-table:: Effective load of sg13g2_buf_1 A for a buffer of its kit (``make capacitance`` on the build of this change; sign-off's charge over swing from ``build/signoff/sg13g2/report.json``)
+   :header-rows: 1
+
+   * - driver
+     - edge
+     - written
+     - effective
+     - ratio
+     - sign-off charge over swing
+   * - sg13g2_buf_1
+     - rise
+     - 2.068 fF
+     - 1.921 fF
+     - 1.077
+     - 2.797 fF
+   * - sg13g2_buf_1
+     - fall
+     - 2.038 fF
+     - 1.888 fF
+     - 1.079
+     - 2.797 fF
+
+A driver of sg13g2_inv_4 size gives 1.78 fF to 1.99 fF at input ramps of 20 ps to 300 ps, so no choice of driver brings the effective load near sign-off's value. The sign-off item stands in ``signoff/pending`` as a ``tool:`` row.
 
 Off-grid check
 --------------
 
-For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. These points run in the same session as the grid they check. The worst over the side states is compared with the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
+For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. These points run in the same session as the grid they check, in every side state. The table of a conditional group is compared with the run in its own state, and the table of the group without a condition with the worst over the states, each through the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
 
 A failing point that lies off the grid in one axis splits its interval of that axis. A failing point off the grid in both axes splits both of its intervals, unless one of them is split already. Each interval is split at the geometric mean of its ends, and the new rows and columns and the midpoints of the new grid are simulated in one session for all arcs of the cell. The check is then made again on those midpoints and on every earlier off-grid point, at most three rounds per axis.
 
@@ -221,10 +286,57 @@ Note that the plan splits at the arithmetic midpoint. Delay bends most near the 
 
 A table that still misses leaves its cell out of the library and writes ``CELL.miss``. ``python3 -m buoytrip misses`` (run by ``make signoff``) fails when a left-out cell is not on the pending list as ``KIT:liberty:CELL/CORNER/present``, or when a listed cell passes.
 
+Case analysis
+-------------
+
+``python3 -m buoytrip.caseanalysis`` (``sta/case_analysis.tcl``) shows that OpenSTA picks the conditional groups as intended. It reads a written sg13g2 library and times sg13g2_xor2_1 A to X at the second index value of each axis three ways: with B tied to 1'b1 in the netlist, with B a port held by ``set_case_analysis``, and with B free. The first two must give the B=1 group's table value and the third the value of the group without a condition, within 1 fs. A direct ngspice run of the same point in each state must agree with the B=1 figure and with the worst state within 5 % or 2 ps, and the two groups must differ by more than that bound, or the case shows nothing. The delays are read from the path that the search chose, because ``report_dcalc`` lists every group, held or not.
+
+.. list-table:: sg13g2_xor2_1 A to X at 0.0966 ns and 4.84 fF (``tests/test_case_analysis.py`` on the sample written by this change)
+   :header-rows: 1
+
+   * - output edge
+     - B=1 group, netlist constant and case analysis
+     - ngspice at B=1
+     - group without a condition, B free
+     - ngspice worst state (B=0)
+   * - rise
+     - 104.495 ps
+     - 104.980 ps (−0.46 %)
+     - 126.468 ps
+     - 126.467 ps (0.00 %)
+   * - fall
+     - 89.618 ps
+     - 89.618 ps (0.00 %)
+     - 125.287 ps
+     - 125.519 ps (−0.19 %)
+
+Mapping
+-------
+
+``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
+
+.. list-table:: Mapping of the small design (``make mapping`` on the build of this change)
+   :header-rows: 1
+
+   * - library
+     - cells used
+     - instances
+   * - sky130_fd_sc_hd tt_025C_1v80
+     - inv_1 ×3, mux2_1 ×1, nand2_1 ×6
+     - 10
+   * - sky130_fd_sc_hdll tt_025C_1v80
+     - inv_1 ×4, nand2_1 ×9
+     - 13
+   * - sg13g2_stdcell typ_1p20V_25C
+     - inv_4 ×2, nand2_1 ×6, xor2_1 ×1
+     - 9
+
+A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
+
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs the capacitance check, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs the capacitance and mapping checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1

@@ -4,13 +4,13 @@ buoy-trip characterises standard cells of sky130_fd_sc_hd, sky130_fd_sc_hdll and
 
 ## Set-up on a fresh machine
 
-The machine must carry ngspice 45, OpenSTA (`sta`), Yosys and the sign-off command `signoff` on PATH, and `PDK_ROOT` must name the folder that holds `sky130A`, `sky130_fd_sc_hdll` and `ihp-sg13g2`.
+The machine must carry ngspice 45, OpenSTA (`sta`), Yosys 0.69 and the sign-off command `signoff` on PATH, and `PDK_ROOT` must name the folder that holds `sky130A`, `sky130_fd_sc_hdll` and `ihp-sg13g2`.
 
 Characterise the default cells and write the three libraries:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library, the pin capacitance check, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library, the pin capacitance checks, the Yosys mapping check, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
@@ -18,7 +18,7 @@ Pass the tests (characterisation, sign-off of every library, the pin capacitance
 
 ## Sign-off
 
-The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). Sign-off's capacitance item of sg13g2_buf_1 A is open as a `tool:` row in `signoff/pending`, so the sg13g2 run ends in SIGNOFF OPEN, and `make capacitance` holds that pin to the load it puts on a buffer instead. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
 
 Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
 
