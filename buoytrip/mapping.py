@@ -80,7 +80,7 @@ def run_yosys(script, name, run_dir, where):
     log_path.unlink(missing_ok=True)
 
     # temporary folders go to the run folder, because abc leaves them behind when it fails
-    temporary = run_dir / "tmp"
+    temporary = (run_dir / "tmp").resolve()
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir()
     environment = dict(os.environ, TMPDIR=str(temporary))

@@ -65,6 +65,13 @@ def test_mapcheck_prints_the_counts(tmp_path, capsys):
     assert re.search(rf"^  {HDLL_NAND}\s+\d+$", out, re.MULTILINE)
 
 
+def test_mapcheck_with_a_relative_build_folder(tmp_path, monkeypatch, capsys):
+    # make passes build/ relative to the project, and yosys runs inside the run folder
+    monkeypatch.chdir(tmp_path)
+    main(["mapcheck", "--library", str(HDLL), "--design", str(SMALL), "--top", "small", "--build", "build"])
+    assert "small.v onto buoytrip_sky130_fd_sc_hdll__tt_025C_1v80.lib" in capsys.readouterr().out
+
+
 def test_mapcheck_exits_on_a_missing_library(tmp_path):
     with pytest.raises(SystemExit, match="mapcheck FAILS: small.v onto none.lib: library .* does not exist"):
         main(["mapcheck", "--library", str(tmp_path / "none.lib"), "--design", str(SMALL), "--top", "small",
