@@ -83,7 +83,9 @@ def run_yosys(script, name, run_dir, where):
     temporary = (run_dir / "tmp").resolve()
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir()
-    environment = dict(os.environ, TMPDIR=str(temporary))
+
+    # yosys 0.69 and its abc process wait on each other for ever when TERM is unset or dumb, as in CI
+    environment = dict(os.environ, TMPDIR=str(temporary), TERM="xterm")
 
     start = time.monotonic()
     try:

@@ -72,6 +72,18 @@ def test_mapcheck_with_a_relative_build_folder(tmp_path, monkeypatch, capsys):
     assert "small.v onto buoytrip_sky130_fd_sc_hdll__tt_025C_1v80.lib" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_mapping_without_a_terminal_type(term, tmp_path, monkeypatch, capsys):
+    # CI runs with TERM unset, where yosys and its abc process used to wait on each other
+    monkeypatch.setattr(mapping, "TIMEOUT_S", 30.0)
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    main(["mapcheck", "--library", str(HDLL), "--design", str(SMALL), "--top", "small", "--build", str(tmp_path)])
+    assert "equal to the design" in capsys.readouterr().out
+
+
 def test_mapcheck_exits_on_a_missing_library(tmp_path):
     with pytest.raises(SystemExit, match="mapcheck FAILS: small.v onto none.lib: library .* does not exist"):
         main(["mapcheck", "--library", str(tmp_path / "none.lib"), "--design", str(SMALL), "--top", "small",
