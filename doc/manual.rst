@@ -149,7 +149,7 @@ A point that does not cross or does not settle runs again at double length in a 
 
 The starting grid and its off-grid points run in the first session, and each refinement round of the off-grid check runs one more, so a cell takes one session for its truth table, one for its grid and one for each refinement round and retry pass. Every session runs in the cell's folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``) and writes its log with ``-o``, which keeps the echo, measurement and error lines in order. Output is cached in ``build/cache`` with its exit status, under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a log that has been read and accepted is cached.
 
-.. list-table:: One session per cell against one per slew row (``make -j3 models`` on clean builds of commit 35747ec and of this change, on the same 8-core machine)
+.. list-table:: One session per cell against one per slew row (``make -j3 models`` on clean builds of commit 35747ec and of the change that brought one session per cell, on the same 8-core machine)
    :header-rows: 1
 
    * - cell
@@ -196,7 +196,7 @@ Rise and fall capacitance of an input is the charge that its source delivers whi
 
 Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds one input of each library to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch, released into a constant current I, and C = I·Δt/ΔV, where Δt is the time the pin takes between the same slew thresholds. The side inputs and the load are those of the first simulation. Four runs per edge set I by secant steps in log-log, so that the last run crosses the window in the ramp's own time (slew × derate). Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
 
-.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` on the build of this change)
+.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` in the run of the Results section)
    :header-rows: 1
 
    * - pin
@@ -251,7 +251,7 @@ A swap of rise and fall is caught with margin only on a pin whose split is more 
 
 Sign-off takes pin capacitance as the charge over the whole swing, which includes the gate-drain charge that reaches the input after the driver has passed its trip point. For sg13g2_buf_1 A that is 2.797 fF against 2.053 fF written, just past its factor of 1.35. The load that timing sees is measured instead by ``python3 -m buoytrip loadcheck`` (``decks/effective_load.sp``). A buffer of the same kit drives the pin from a ramp at the pin's first grid slew, and the delay from its input to its output trip point is compared with the same buffer driving linear capacitors from 0.5 to 2 times the written capacitance in 13 geometric steps. The effective capacitance of each edge is the capacitor with the same delay, interpolated linearly between the two steps around it, and it must lie within a factor of 1.35 of the written value. A 2.5 fF capacitor in place of the pin is found again within 0.5 %.
 
-.. list-table:: Effective load of sg13g2_buf_1 A for a buffer of its kit (``make capacitance`` on the build of this change; sign-off's charge over swing from ``build/signoff/sg13g2/report.json``)
+.. list-table:: Effective load of sg13g2_buf_1 A for a buffer of its kit (``make capacitance`` and ``build/signoff/sg13g2/report.json`` of the run of the Results section)
    :header-rows: 1
 
    * - driver
@@ -291,7 +291,7 @@ Case analysis
 
 ``python3 -m buoytrip.caseanalysis`` (``sta/case_analysis.tcl``) shows that OpenSTA picks the conditional groups as intended. It reads a written sg13g2 library and times sg13g2_xor2_1 A to X at the second index value of each axis three ways: with B tied to 1'b1 in the netlist, with B a port held by ``set_case_analysis``, and with B free. The first two must give the B=1 group's table value and the third the value of the group without a condition, within 1 fs. A direct ngspice run of the same point in each state must agree with the B=1 figure and with the worst state within 5 % or 2 ps, and the two groups must differ by more than that bound, or the case shows nothing. The delays are read from the path that the search chose, because ``report_dcalc`` lists every group, held or not.
 
-.. list-table:: sg13g2_xor2_1 A to X at 0.0966 ns and 4.84 fF (``tests/test_case_analysis.py`` on the sample written by this change)
+.. list-table:: sg13g2_xor2_1 A to X at 0.0966 ns and 4.84 fF (``python3 -m buoytrip.caseanalysis`` on the committed sg13g2 sample)
    :header-rows: 1
 
    * - output edge
@@ -313,9 +313,9 @@ Case analysis
 Mapping
 -------
 
-``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
+``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. Yosys 0.69 and its ABC process also wait on each other for ever when ``TERM`` is unset or ``dumb``, as it is in CI, so the run sets ``TERM=xterm``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
 
-.. list-table:: Mapping of the small design (``make mapping`` on the build of this change)
+.. list-table:: Mapping of the small design (``make mapping`` in the run of the Results section)
    :header-rows: 1
 
    * - library
@@ -353,46 +353,130 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 086ee1d, with an empty HOME, limited to two cores with ``taskset -c 0,1`` (13 min 30 s wall). The median error against the kit's tables and the verdict are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 77b27cd, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1`` (16 min 57 s wall). The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. Sessions include the truth table. The worst off-grid error is the check nearest to or furthest past its allowance over every timing group of the cell, and ``when`` names the group where it is conditional.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - sign-off
+     - kit median error
+   * - sky130_fd_sc_hd tt_025C_1v80
+     - SIGNOFF PASS (the slew_lower_delay fault caught in 271 s)
+     - 13.6 %
+   * - sky130_fd_sc_hdll tt_025C_1v80
+     - SIGNOFF PASS
+     - 8.1 %
+   * - sg13g2_stdcell typ_1p20V_25C
+     - SIGNOFF OPEN, on the ``tool:`` row of sg13g2_buf_1 A capacitance alone
+     - 2.5 %
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - grid
+     - side states per input
+     - grids
      - transients
-     - sessions (truth table included)
+     - sessions
      - ngspice CPU
      - worst off-grid error (allowed)
      - at slew, load
-     - kit median error
-     - sign-off
+   * - sky130_fd_sc_hd__a21oi_2
+     - A1 1, A2 1, B1 3
+     - 8 × 8, 8 × 8, 9 × 11
+     - 1692
+     - 3
+     - 223 s
+     - cell_fall, A1 to Y, −12.04 ps (13.21 ps)
+     - 0.467 ns, 35.5 fF
+   * - sky130_fd_sc_hd__mux2_1
+     - A0 2, A1 2, S 2
+     - 8 × 8, 8 × 8, 8 × 8
+     - 1350
+     - 2
+     - 267 s
+     - cell_rise when A0&!A1, S to X, +4.10 ps (5.39 ps)
+     - 0.01 ns, 0.912 fF
    * - sky130_fd_sc_hd__buf_8
+     - A 1
      - 11 × 11
      - 522
      - 3
-     - 267 s
-     - cell_rise −5.28 ps (6.13 ps)
+     - 193 s
+     - cell_rise, A to X, −5.28 ps (6.13 ps)
      - 0.427 ns, 1.41 fF
-     - 14.6 %
-     - SIGNOFF PASS
+   * - sky130_fd_sc_hd__inv_1
+     - A 1
+     - 9 × 11
+     - 414
+     - 3
+     - 15 s
+     - cell_fall, A to Y, −11.83 ps (12.11 ps)
+     - 0.863 ns, 17.5 fF
+   * - sky130_fd_sc_hd__nand2_1
+     - A 1, B 1
+     - 9 × 10, 10 × 9
+     - 732
+     - 3
+     - 40 s
+     - cell_fall, A to Y, −5.05 ps (5.21 ps)
+     - 0.202 ns, 6.3 fF
    * - sky130_fd_sc_hdll__nand2_1
-     - 8 × 8
+     - A 1, B 1
+     - 8 × 8, 8 × 8
      - 450
      - 2
-     - 40 s
-     - cell_fall −5.92 ps (6.48 ps), A to Y
+     - 25 s
+     - cell_fall, A to Y, −5.92 ps (6.48 ps)
      - 0.467 ns, 5.32 fF
-     - 8.1 %
-     - SIGNOFF PASS
+   * - sky130_fd_sc_hdll__inv_1
+     - A 1
+     - 9 × 9
+     - 318
+     - 3
+     - 10 s
+     - cell_fall, A to Y, −3.35 ps (3.67 ps)
+     - 0.202 ns, 5.54 fF
+   * - sky130_fd_sc_hdll__buf_1
+     - A 1
+     - 8 × 8
+     - 225
+     - 2
+     - 14 s
+     - cell_rise, A to X, −2.57 ps (4.95 ps)
+     - 0.467 ns, 0.843 fF
+   * - sg13g2_xor2_1
+     - A 2, B 2
+     - 8 × 10, 9 × 10
+     - 1368
+     - 4
+     - 198 s
+     - rise_transition, B to X, +2.51 ps (2.79 ps)
+     - 0.135 ns, 2.92 fF
    * - sg13g2_inv_4
+     - A 1
      - 10 × 11
      - 480
      - 5
-     - 27 s
-     - cell_rise −3.89 ps (4.08 ps)
+     - 14 s
+     - cell_rise, A to Y, −3.89 ps (4.08 ps)
      - 0.952 ns, 5.34 fF
-     - 7.4 %
-     - SIGNOFF PASS
+   * - sg13g2_nand2_1
+     - A 1, B 1
+     - 9 × 10, 10 × 10
+     - 792
+     - 4
+     - 39 s
+     - cell_rise, A to Y, −5.15 ps (6.67 ps)
+     - 0.952 ns, 2.92 fF
+   * - sg13g2_buf_1
+     - A 1
+     - 8 × 9
+     - 270
+     - 3
+     - 16 s
+     - rise_transition, A to X, +2.82 ps (3.41 ps)
+     - 0.641 ns, 12.2 fF
 
-In the same run the slew-lower fault was caught by ``python3 -m buoytrip misses`` and the faults item of the hd sign-off took 406 s, because the patched buf_8 deck misses the cache as a whole. The capacitance check passed with the figures of the capacitance table above, and pytest gave 311 passed and 1 expected failure (the swap case).
+The twelve cells took 8,613 transients and 1,052 s of ngspice CPU. In the same run the capacitance and load checks passed with the figures of the tables above, the mapping check with the cell counts of the mapping table, and pytest gave 445 passed.
