@@ -86,6 +86,10 @@ def first_state(job, pin):
     raise CapacitanceError(f"{job.cell} has no arc from {pin}")
 
 
+def side_sources(state, vdd):
+    return "\n".join(f"vside_{name.lower()} {name} 0 {vdd if level else 0.0}" for name, level in sorted(state.side.items()))
+
+
 class CurrentDrive:
     """pin capacitance from a constant current: C = I dt / dV between the input slew thresholds"""
 
@@ -125,9 +129,6 @@ class CurrentDrive:
                     v_first=_si(thresholds.volts(first)),
                     v_second=_si(thresholds.volts(second)),
                 ))
-        sides = "\n".join(
-            f"vside_{name.lower()} {name} 0 {thresholds.vdd if level else 0.0}" for name, level in sorted(state.side.items())
-        )
         return self.deck_template.substitute(
             cell=job.cell,
             pin=pin,
@@ -135,7 +136,7 @@ class CurrentDrive:
             netlist=job.netlist_include,
             temperature=job.header.oc_temperature,
             supplies=job.deck.supply_lines(),
-            side_sources=sides,
+            side_sources=side_sources(state, thresholds.vdd),
             ports=" ".join(job.ports),
             subckt=job.cell,
             output=state.arc.pin,
@@ -274,9 +275,6 @@ class EffectiveLoad:
             )
             for number, value in enumerate(values)
         ]
-        sides = "\n".join(
-            f"vside_{name.lower()} {name} 0 {thresholds.vdd if level else 0.0}" for name, level in sorted(state.side.items())
-        )
         return self.deck_template.substitute(
             driver=self.driver.cell,
             cell=job.cell,
@@ -287,7 +285,7 @@ class EffectiveLoad:
             load_include=f".include {os.path.relpath(job.netlist_path, self.runner.run_dir)}",
             temperature=job.header.oc_temperature,
             supplies=job.deck.supply_lines(),
-            side_sources=sides,
+            side_sources=side_sources(state, thresholds.vdd),
             t0=_si(t0), t1=_si(t1), t2=_si(t2), t3=_si(t3), vdd=f"{thresholds.vdd:g}",
             driver_ports=" ".join(driver_ports.get(port, port) for port in self.driver.ports),
             load_lines="cload_pin node 0 {load_c}" if capacitors else self.load_lines(pin),

@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import interp
-from .cell import CellCharacterizer, edge_values
-from .header import read_header
+from .cell import CellCharacterizer, edge_values, worst_over_states
+from .header import read_header, read_table
 from .libparse import parse_cell, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,26 +130,6 @@ def state_of(when):
     return state
 
 
-def _axis(args, what):
-    if len(args) != 1:
-        raise CaseAnalysisError(f"{what} has {len(args)} strings")
-    return [_number(value, what) for value in args[0].split(",")]
-
-
-def _table(group, what):
-    index_1 = group.complex_all("index_1")
-    index_2 = group.complex_all("index_2")
-    values = group.complex_all("values")
-    if len(index_1) != 1 or len(index_2) != 1 or len(values) != 1:
-        raise CaseAnalysisError(f"{what} needs one index_1, one index_2 and one values")
-    axis_1 = _axis(index_1[0], f"{what} index_1")
-    axis_2 = _axis(index_2[0], f"{what} index_2")
-    rows = [[_number(value, f"{what} value") for value in row.split(",")] for row in values[0]]
-    if len(rows) != len(axis_1) or any(len(row) != len(axis_2) for row in rows):
-        raise CaseAnalysisError(f"{what} values do not fit {len(axis_1)} x {len(axis_2)}")
-    return axis_1, axis_2, rows
-
-
 def timing_groups(liberty, cell, pin, related_pin):
     """every timing group of cell from related_pin to pin, tables in library units"""
     source = str(liberty)
@@ -168,7 +148,7 @@ def timing_groups(liberty, cell, pin, related_pin):
             group = timing.find(name)
             if group is None:
                 raise CaseAnalysisError(f"{what} has no {name}")
-            axis_1, axis_2, rows = _table(group, f"{what} {name}")
+            axis_1, axis_2, rows = read_table(group, source)
             if axes is not None and axes != (axis_1, axis_2):
                 raise CaseAnalysisError(f"{what} {name} has other axes than cell_rise")
             axes = (axis_1, axis_2)
@@ -189,7 +169,8 @@ def group_of(groups, state):
 
 def spice_states(slew, load, index_1, index_2, build, cache, log=sys.stderr, kit="sg13g2_stdcell",
                  corner="typ_1p20V_25C", cell="xor2_1", pin="X", related_pin="A", inputs=("A", "B")):
-    """[(side state, {edge: delay_s})] of every state of one arc at one point, from one ngspice session
+    """[(side state, {edge: delay_s})] of every state of one arc at one point, from one ngspice session,
+    and {edge: (delay_s, side state)} of the worst state, picked as the writer picks it
 
     slew and load are in library units. Every arc of the cell takes the axes index_1 and index_2, whose first
     slew and first two loads hold the pilot points. The characteriser clears its run folder, so build must never
@@ -204,23 +185,14 @@ def spice_states(slew, load, index_1, index_2, build, cache, log=sys.stderr, kit
     job.simulate({number: {(slew, load)}}, "case analysis")
 
     grid = job.grids[number]
+    derate = job.header.slew_derate_from_library
     states = []
     for index, state in enumerate(grid.states):
-        rise, _, fall, _ = edge_values(state, grid.results[(index, slew, load)], job.header.slew_derate_from_library)
+        rise, _, fall, _ = edge_values(state, grid.results[(index, slew, load)], derate)
         states.append((dict(state.side), {"rise": rise, "fall": fall}))
-    return states
-
-
-def worst_state(states):
-    """{edge: (delay_s, side state)} of the largest delay per edge"""
-    worst = {}
-    for side, delays in states:
-        for edge in EDGES:
-            if edge not in worst or delays[edge] > worst[edge][0]:
-                worst[edge] = (delays[edge], side)
-    if not worst:
-        raise CaseAnalysisError("no states to choose the worst from")
-    return worst
+    best = worst_over_states(grid, slew, load, derate)
+    worst = {edge: (best[table][0], dict(grid.states[best[table][1]].side)) for edge, table in TABLE_OF_EDGE.items()}
+    return states, worst
 
 
 @dataclass
@@ -281,12 +253,11 @@ def review(liberty, build, cache, held=None, log=sys.stderr, cell="sg13g2_xor2_1
     case = sta_delays(liberty, NETLISTS / "xor_port.v", "xor_port", slew_s, load_f, hold=held)
     free = sta_delays(liberty, NETLISTS / "xor_port.v", "xor_port", slew_s, load_f)
 
-    states = spice_states(slew, load, free_group.index_1, free_group.index_2, build, cache, log, kit, corner,
+    states, worst = spice_states(slew, load, free_group.index_1, free_group.index_2, build, cache, log, kit, corner,
                           cell, "X", "A", ("A", "B"))
     spice_held = [delays for side, delays in states if side == held]
     if len(spice_held) != 1:
         raise CaseAnalysisError(f"ngspice has {len(spice_held)} states {held} of {cell} A->X")
-    worst = worst_state(states)
 
     figures = []
     for edge in EDGES:

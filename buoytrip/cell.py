@@ -52,8 +52,8 @@ class Check(NamedTuple):
 
 def worst_check(checks):
     """the check nearest to or furthest past its allowance"""
-    worst = interp.worst([check[4] for check in checks])
-    return next(check for check in checks if check[4] is worst)
+    worst = interp.worst([check.error for check in checks])
+    return next(check for check in checks if check.error is worst)
 
 
 def split(low, high):

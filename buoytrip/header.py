@@ -195,6 +195,25 @@ def _floats(text, what, source):
         raise LibertyError(f"{source}: {what} is not a list of numbers: {text!r}") from None
 
 
+def table_index(table, key, source):
+    entries = table.complex_all(key)
+    if len(entries) != 1 or len(entries[0]) != 1:
+        raise LibertyError(f"{source}:{table.line}: {table.kind} needs exactly one {key}")
+    return _floats(entries[0][0], key, source)
+
+
+def read_table(table, source):
+    """(index_1, index_2, rows) of a table group"""
+    index_1, index_2 = table_index(table, "index_1", source), table_index(table, "index_2", source)
+    entries = table.complex_all("values")
+    if len(entries) != 1:
+        raise LibertyError(f"{source}:{table.line}: {table.kind} needs exactly one values")
+    rows = [_floats(row, "values", source) for row in entries[0]]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{source}:{table.line}: {table.kind} values do not fit {len(index_1)} x {len(index_2)}")
+    return index_1, index_2, rows
+
+
 def kit_axes(path, cell):
     source = str(path)
     group = parse_cell(read_text(path), cell, source)
@@ -207,13 +226,8 @@ def kit_axes(path, cell):
             related = timing.attributes.get("related_pin")
             if related is None:
                 raise LibertyError(f"{source}:{timing.line}: timing group without related_pin")
-            index = {}
-            for key in ("index_1", "index_2"):
-                entries = table.complex_all(key)
-                if len(entries) != 1 or len(entries[0]) != 1:
-                    raise LibertyError(f"{source}:{table.line}: {table.kind} needs exactly one {key}")
-                index[key] = _floats(entries[0][0], key, source)
-            axes.setdefault((pin.name, related), (index["index_1"], index["index_2"]))
+            index = (table_index(table, "index_1", source), table_index(table, "index_2", source))
+            axes.setdefault((pin.name, related), index)
     if not axes:
         raise LibertyError(f"{source}: cell {cell} has no cell_rise or cell_fall table")
     return axes

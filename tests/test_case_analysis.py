@@ -1,5 +1,4 @@
 import io
-import itertools
 from pathlib import Path
 
 import pytest
@@ -17,7 +16,6 @@ from buoytrip.caseanalysis import (
     sta_delays,
     state_of,
     timing_groups,
-    worst_state,
 )
 from buoytrip.header import read_header
 from buoytrip.libparse import LibertyError
@@ -268,23 +266,6 @@ def test_groups_just_past_the_bound_show_the_case(reference):
         shown([])
 
 
-@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_worst_state_in_every_order(order):
-    states = [
-        ({"B": 0}, {"rise": 80 * PS, "fall": 85 * PS}),
-        ({"B": 1}, {"rise": 90 * PS, "fall": 43 * PS}),
-        ({"B": 2}, {"rise": 10 * PS, "fall": 11 * PS}),
-    ]
-    worst = worst_state([states[i] for i in order])
-    assert worst["rise"] == (90 * PS, {"B": 1})
-    assert worst["fall"] == (85 * PS, {"B": 0})
-
-
-def test_worst_of_no_states_fails():
-    with pytest.raises(CaseAnalysisError):
-        worst_state([])
-
-
 def test_spice_point_of_a_missing_arc_fails(tmp_path):
     axes = ([0.0186, 0.0966], [0.001, 0.0234])
     with pytest.raises(CaseAnalysisError, match="0 arcs from C to X"):
@@ -335,9 +316,9 @@ def test_missing_or_garbled_library_fails(tmp_path):
     text = TWO_STATE.read_text()
     short = tmp_path / "short.lib"
     short.write_text(text.replace('"0.0856, 0.1078"', '"0.0856"'))
-    with pytest.raises(CaseAnalysisError, match="do not fit"):
+    with pytest.raises(LibertyError, match="values do not fit"):
         timing_groups(short, XOR, "X", "A")
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text.replace('"0.0856, 0.1078"', '"0.0856, x"'))
-    with pytest.raises(CaseAnalysisError, match="not a number"):
+    with pytest.raises(LibertyError, match="not a list of numbers"):
         timing_groups(garbled, XOR, "X", "A")

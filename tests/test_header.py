@@ -8,6 +8,7 @@ from buoytrip.header import (
     HeaderError,
     LefError,
     kit_axes,
+    read_table,
     lef_area,
     read_header,
     read_kit_header,
@@ -306,3 +307,22 @@ def test_lef_area_errors(tmp_path):
         lef_area(lef, "four")
     with pytest.raises(FileNotFoundError):
         lef_area(tmp_path / "none.lef", "one")
+
+
+@pytest.mark.parametrize("values, message", [
+    ('values ("1, 2, 3", "4, 5, 6");', None),
+    ('values ("1, 2, 3");', "values do not fit 2 x 3"),
+    ('values ("1, 2", "4, 5, 6");', "values do not fit 2 x 3"),
+    ('values ("1, 2, x", "4, 5, 6");', "not a list of numbers"),
+    ("", "needs exactly one values"),
+])
+def test_read_table(values, message):
+    from buoytrip.libparse import parse
+
+    text = f'library (t) {{ cell_fall (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02, 0.03"); {values} }} }}'
+    table = parse(text, "t").find("cell_fall")
+    if message is None:
+        assert read_table(table, "t") == ([0.1, 0.2], [0.01, 0.02, 0.03], [[1, 2, 3], [4, 5, 6]])
+    else:
+        with pytest.raises(LibertyError, match=message):
+            read_table(table, "t")
