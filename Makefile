@@ -20,18 +20,35 @@ HD_JOBS = $(foreach cell,$(HD_CELLS),$(BUILD)/cells/sky130_fd_sc_hd/$(HD_CORNER)
 HDLL_JOBS = $(foreach cell,$(HDLL_CELLS),$(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_CORNER)/$(cell).json)
 SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG13G2_CORNER)/$(cell).json)
 
-LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
+# variant libraries: cells measured under a variant header of tests/cases/headers (cells/*.toml)
+HD_VARIANT = r30f70
+HDLL_VARIANT = r70f30
+HD_VARIANT_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hd --variant $(HD_VARIANT))
+HDLL_VARIANT_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hdll --variant $(HDLL_VARIANT))
+HD_VARIANT_DIR = $(HD_CORNER)__variant_$(HD_VARIANT)
+HDLL_VARIANT_DIR = $(HDLL_CORNER)__variant_$(HDLL_VARIANT)
+HD_VARIANT_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hd__$(HD_VARIANT_DIR).lib
+HDLL_VARIANT_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hdll__$(HDLL_VARIANT_DIR).lib
+HD_VARIANT_JOBS = $(foreach cell,$(HD_VARIANT_CELLS),$(BUILD)/cells/sky130_fd_sc_hd/$(HD_VARIANT_DIR)/$(cell).json)
+HDLL_VARIANT_JOBS = $(foreach cell,$(HDLL_VARIANT_CELLS),$(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_VARIANT_DIR)/$(cell).json)
 
-.PHONY: all models signoff capacitance mapping pytest test pending samples clean
+KIT_LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
+VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB)
+LIBRARIES = $(KIT_LIBRARIES) $(VARIANT_LIBRARIES)
+
+.PHONY: all models signoff capacitance mapping chains pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
 
 models: $(LIBRARIES)
 
-# one job per cell and corner
-$(BUILD)/cells/%.json: $(SOURCES) cells/*.toml
-	$(BUOYTRIP) characterize --kit $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+# one job per cell and corner; a variant's folder is CORNER__variant_NAME
+job_kit = $(word 1,$(subst /, ,$*))
+job_folder = $(subst __variant_, ,$(word 2,$(subst /, ,$*)))
+$(BUILD)/cells/%.json: $(SOURCES) cells/*.toml tests/cases/headers/*.lib
+	$(BUOYTRIP) characterize --kit $(job_kit) --corner $(word 1,$(job_folder)) \
+		$(if $(word 2,$(job_folder)),--variant $(word 2,$(job_folder))) \
 		--cell $(notdir $*) --build $(BUILD) --cache $(BUILD)/cache
 
 # one merge per library
@@ -47,6 +64,14 @@ $(SG13G2_LIB): $(SG13G2_JOBS)
 	$(BUOYTRIP) merge --kit sg13g2_stdcell --corner $(SG13G2_CORNER) \
 		--cells $(BUILD)/cells/sg13g2_stdcell/$(SG13G2_CORNER) --out $@ $(SG13G2_CELLS)
 
+$(HD_VARIANT_LIB): $(HD_VARIANT_JOBS)
+	$(BUOYTRIP) merge --kit sky130_fd_sc_hd --corner $(HD_CORNER) --variant $(HD_VARIANT) \
+		--cells $(BUILD)/cells/sky130_fd_sc_hd/$(HD_VARIANT_DIR) --out $@ $(HD_VARIANT_CELLS)
+
+$(HDLL_VARIANT_LIB): $(HDLL_VARIANT_JOBS)
+	$(BUOYTRIP) merge --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) --variant $(HDLL_VARIANT) \
+		--cells $(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_VARIANT_DIR) --out $@ $(HDLL_VARIANT_CELLS)
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
@@ -54,7 +79,7 @@ pending:
 signoff: models
 	$(BUOYTRIP) misses --build $(BUILD)
 	status=0; \
-	for config in hd hdll sg13g2; do \
+	for config in hd hdll sg13g2 hd_$(HD_VARIANT) hdll_$(HDLL_VARIANT); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
@@ -78,11 +103,15 @@ capacitance: models
 # the small design onto every library, proven equal to its source
 mapping: models
 	status=0; \
-	for library in $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB); do \
+	for library in $(KIT_LIBRARIES); do \
 		$(BUOYTRIP) mapcheck --library $$library --design tests/cases/mapping/small.v --top small \
 			--build $(BUILD) || status=1; \
 	done; \
 	exit $$status
+
+# mixed hd/hdll chains: OpenSTA with the project's extension against ngspice, to the load cell's input pin
+chains: models
+	$(BUOYTRIP) chains --spec rings/chains.toml --build $(BUILD) --cache $(BUILD)/cache
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -92,6 +121,7 @@ test: models
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory mapping || status=1; \
+	$(MAKE) --no-print-directory chains || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

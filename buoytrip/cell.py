@@ -492,7 +492,8 @@ class CellCharacterizer:
         }
 
 
-def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None):
+def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None,
+                 variant=None):
     job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes)
     misses = job.run()
     out_dir = Path(out_dir)
@@ -500,6 +501,7 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
     job.write_measurements(out_dir / f"{job.cell}.csv")
     job.write_offgrid(out_dir / f"{job.cell}.offgrid.csv")
     summary = job.summary(misses)
+    summary["variant"] = variant
     (out_dir / f"{job.cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     lib = out_dir / f"{job.cell}.lib"

@@ -38,8 +38,13 @@ class Kit:
     def full_name(self, cell):
         return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
 
-    def library_name(self, corner):
-        return f"buoytrip_{self.name}__{corner}"
+    def library_name(self, corner, variant=None):
+        name = f"buoytrip_{self.name}__{corner}"
+        return f"{name}__variant_{variant}" if variant else name
+
+    def signoff_name(self, variant=None):
+        """the name of the sign-off configuration, which opens the keys of signoff/pending"""
+        return f"{self.short}_{variant}" if variant else self.short
 
 
 def pdk_root():

@@ -70,8 +70,8 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
-     - Not built yet. The rule for that part: INTERCONNECT values and path predictions use the project's own extension, with the driver's derate, and are held to ngspice on hd/hdll variant chains with unequal trip points in both orders.
-     - Pending ``spec:review:underated_net_delay``.
+     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 394.50 ps the project's term is −98.63 ps and OpenSTA's −131.50 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within −0.76 % of ngspice, where OpenSTA's own arrival is −9.3 % off. INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
+     - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (−0.100 ns and −0.133 ns at 0.40 ns by hand), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
      - high
@@ -100,13 +100,13 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - T1
      - With the project's extension in INTERCONNECT, OpenSTA's path before and after ``read_sdf`` cannot agree. An hdll-like driver (derate 0.75, 70 % rising trip point, 0.4 ns) into a 50 % load moved the arrival from 0.0667 ns to 0.1000 ns.
      - high
-     - Not built yet. The rule for that part: the ``read_sdf`` total is compared with the project's path figure (OpenSTA's total less its net terms plus the project's), and at one crossing the two terms differ by exactly (1 − derate) × (q − p) / (upper − lower) × S.
-     - Pending ``spec:review:sdf_against_project_path``.
+     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −32.875 ps at S = 394.50 ps. The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
+     - ``make chains``, ``test_opensta_term_off_by_more_than_its_rounding_fails``, ``test_opensta_nets_match_the_extension``.
    * - T2
      - A port takes the trip points of the library read first, so a chain that ends in another library gets a threshold term at its output port that no net has (−0.067 ns rise, +0.067 ns fall for a 30 % library read first and a 70 % library with derate 0.75 into ``out``).
      - medium
-     - Not built yet. The rule for that part: chains end on a load cell of the library read first and are timed to its input pin. A nonzero threshold term at an output port is an error, except at a broken ring's ``loop_out``.
-     - Pending ``spec:review:chain_output_port``.
+     - A chain names its libraries in read order, and its first stage and its load cell must belong to the first. It is timed to the load cell's input pin and has no output port. The chain check fails if OpenSTA gives the input port's net a term. With the libraries of ``variant_hdll_hd`` read the other way round, OpenSTA gives that net +33.33 ps on both edges ((50 − 30) / 60 × 100 ps) and no warning. The rule for output ports in SDF is the fold's (pending ``spec:review:port_interconnect_fold``).
+     - ``test_load_cell_of_another_library_fails``, ``test_first_stage_of_another_library_fails``, ``test_other_read_order_moves_the_port``, ``make chains``.
    * - T3
      - A failed ``meas`` in a control loop leaves a vector copied by ``let`` at the previous point's value, and ngspice exits 0 (sky130_fd_sc_hd__inv_1, a point too short to cross, carried the old 330 ps on).
      - medium

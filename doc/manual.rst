@@ -333,10 +333,238 @@ Mapping
 
 A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
 
+Threshold extension
+-------------------
+
+A net between two libraries whose trip points differ is timed with the linear extension of "Trip points in SoC timing analysis", section 8 (``buoytrip/extension.py``). The edge at the driver pin is taken as a straight line, so with S the slew at the driver pin in the driver library's units the time between the driver's slew thresholds is t = S × derate of the driver library. The net term from the driver's output trip point p to the load's input trip point q is (q − p) / (upper − lower) × t on a rising edge and (p − q) / (upper − lower) × t on a falling edge, with p, q and the driver's slew thresholds in percent of the supply. It is negative when the load's trip point is reached first. The slew at the load, in the load library's units, is t × (upper − lower of the load) / ((upper − lower of the driver) × derate of the load). Every value comes from the two written library headers, and a missing, non-numeric or out-of-range value, or a slew threshold pair out of order, fails.
+
+OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. The two terms differ by (1 − derate) × (q − p) / (upper − lower) × S, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
+
+.. list-table:: Review case S2 by hand (``tests/test_extension.py``)
+   :header-rows: 1
+
+   * - crossing
+     - S
+     - project's term
+     - OpenSTA's term
+     - slew at the load
+   * - hdll variant, derate 0.75, 70 % rising, into hd at 50 %
+     - 0.40 ns
+     - (50 − 70) / 60 × 0.40 × 0.75 = −0.100 ns
+     - (50 − 70) / 60 × 0.40 = −0.133 ns
+     - 0.300 ns
+
+Variant libraries
+~~~~~~~~~~~~~~~~~
+
+The kits all declare 50 % delay trip points, so two variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions, input trip points, slew thresholds and derate, and only the output trip points differ (a test compares every other value with the kit header). The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``.
+
+.. list-table:: Variant libraries
+   :header-rows: 1
+
+   * - library
+     - output trip points, rise and fall
+     - derate
+     - cells
+     - sign-off configuration
+   * - sky130_fd_sc_hd, variant r30f70
+     - 30 % and 70 %
+     - 1.0
+     - inv_1
+     - ``signoff/hd_r30f70.toml``
+   * - sky130_fd_sc_hdll, variant r70f30
+     - 70 % and 30 %
+     - 0.75
+     - inv_1
+     - ``signoff/hdll_r70f30.toml``
+
+No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Sign-off's reference check compares the variant tables with the kit's own tables, which are measured at 50 %.
+
+Mixed chains
+~~~~~~~~~~~~
+
+``rings/chains.toml`` specifies the mixed chains. Each starts at port ``in`` with a transition of 0.1 ns, and each net carries a lumped wire capacitance. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. Each chain is timed to the load cell's input pin, never to an output port. The check fails if OpenSTA gives the port net a term.
+
+.. list-table:: Chains
+   :header-rows: 1
+
+   * - chain
+     - libraries, read in this order
+     - stages (wire on the output net)
+   * - kit_hd_hdll
+     - hd, hdll
+     - hd inv_1 (10 fF), hdll inv_1 (10 fF), hd inv_1 load
+   * - kit_hdll_hd
+     - hdll, hd
+     - hdll inv_1 (10 fF), hd inv_1 (10 fF), hdll inv_1 load
+   * - kit_mixed
+     - hd, hdll
+     - hd buf_8 (20 fF), hdll nand2_1 with B at 1 (10 fF), hd a21oi_2 load at A1 with A2 at 1 and B1 at 0
+   * - variant_hd_hdll
+     - hd r30f70, hdll r70f30
+     - hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
+   * - variant_hdll_hd
+     - hdll r70f30, hd r30f70
+     - hdll inv_1 (28 fF, which sets the S2 slew near 0.40 ns), hd inv_1 (10 fF), hdll inv_1 load
+
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``python3 -m buoytrip chains``, ``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews.
+
+The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/chainspice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the wire capacitors. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured on its one waveform at the driver library's output trip point and at the load library's input trip point, and at both libraries' slew thresholds. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
+
+The check fails when, on any chain and start edge:
+
+* the project's path figure differs from ngspice by more than 10 % (the specification's bound for timed paths);
+* a net's term at ngspice's own driver slew and the net delay that ngspice measures differ in sign, or are not both exactly zero at equal trip points;
+* OpenSTA's net delay less the project's term is not (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps (review T1), or OpenSTA's slew at the load is not the extension's within 0.01 %;
+* the edge of a net differs between OpenSTA and ngspice.
+
+``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
+
+.. list-table:: Whole chains (``make chains`` in the run of the Results section)
+   :header-rows: 1
+
+   * - chain
+     - start edge
+     - OpenSTA arrival
+     - project's path figure
+     - ngspice
+     - error
+   * - kit_hd_hdll
+     - rise
+     - 200.98 ps
+     - 200.98 ps
+     - 207.12 ps
+     - −2.97 %
+   * - kit_hd_hdll
+     - fall
+     - 238.73 ps
+     - 238.73 ps
+     - 249.48 ps
+     - −4.31 %
+   * - kit_hdll_hd
+     - rise
+     - 201.16 ps
+     - 201.16 ps
+     - 209.21 ps
+     - −3.85 %
+   * - kit_hdll_hd
+     - fall
+     - 214.93 ps
+     - 214.93 ps
+     - 221.30 ps
+     - −2.88 %
+   * - kit_mixed
+     - rise
+     - 200.06 ps
+     - 200.06 ps
+     - 206.28 ps
+     - −3.02 %
+   * - kit_mixed
+     - fall
+     - 245.72 ps
+     - 245.72 ps
+     - 250.59 ps
+     - −1.95 %
+   * - variant_hd_hdll
+     - rise
+     - 299.91 ps
+     - 324.16 ps
+     - 334.56 ps
+     - −3.11 %
+   * - variant_hd_hdll
+     - fall
+     - 379.33 ps
+     - 393.01 ps
+     - 403.24 ps
+     - −2.54 %
+   * - variant_hdll_hd
+     - rise
+     - 289.20 ps
+     - 304.32 ps
+     - 315.14 ps
+     - −3.43 %
+   * - variant_hdll_hd
+     - fall
+     - 347.39 ps
+     - 380.26 ps
+     - 383.16 ps
+     - −0.76 %
+
+OpenSTA's own arrival misses ngspice by −8.2 % and −9.3 % on ``variant_hdll_hd``, where its net terms are a third larger than the project's. Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
+
+.. list-table:: Nets between unequal trip points (same run); S is OpenSTA's slew at the driver pin
+   :header-rows: 1
+
+   * - chain, start edge
+     - net and its edge
+     - S
+     - project's term
+     - OpenSTA's term
+     - ngspice net delay
+     - extension at ngspice's slew
+   * - variant_hd_hdll, rise
+     - n1 fall, hd into hdll
+     - 97.57 ps
+     - +32.52 ps
+     - +32.52 ps
+     - +29.85 ps
+     - +32.21 ps
+   * - variant_hd_hdll, rise
+     - n2 rise, hdll into hd
+     - 291.05 ps
+     - −72.76 ps
+     - −97.02 ps
+     - −77.12 ps
+     - −75.07 ps
+   * - variant_hd_hdll, fall
+     - n1 rise, hd into hdll
+     - 235.96 ps
+     - +78.65 ps
+     - +78.65 ps
+     - +70.96 ps
+     - +79.42 ps
+   * - variant_hd_hdll, fall
+     - n2 fall, hdll into hd
+     - 164.18 ps
+     - −41.04 ps
+     - −54.73 ps
+     - −45.38 ps
+     - −48.39 ps
+   * - variant_hdll_hd, rise
+     - n1 fall, hdll into hd
+     - 181.44 ps
+     - −45.36 ps
+     - −60.48 ps
+     - −46.27 ps
+     - −45.39 ps
+   * - variant_hdll_hd, rise
+     - n2 rise, hd into hdll
+     - 133.58 ps
+     - +44.53 ps
+     - +44.53 ps
+     - +45.48 ps
+     - +49.97 ps
+   * - variant_hdll_hd, fall
+     - n1 rise, hdll into hd (review S2)
+     - 394.50 ps
+     - −98.63 ps
+     - −131.50 ps
+     - −101.44 ps
+     - −99.49 ps
+   * - variant_hdll_hd, fall
+     - n2 fall, hd into hdll
+     - 102.31 ps
+     - +34.10 ps
+     - +34.10 ps
+     - +37.56 ps
+     - +37.50 ps
+
+The extension at ngspice's own driver slew lies within 8.5 ps of the measured net delay on every net, and within 2 ps on the S2 net, where OpenSTA's term is 30 ps off. At the S2 crossing OpenSTA's term less the project's is −32.875 ps, which is (1 − 0.75) × (50 − 70) / 60 × 394.50 ps (review T1).
+
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. The hdll configuration points sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each configuration, runs the capacitance and mapping checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. ``signoff/hd_r30f70.toml`` and ``signoff/hdll_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each of the five configurations, runs the capacitance, mapping and chain checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1
@@ -349,6 +577,10 @@ Sign-off and CI
      - ``tests/faults/slew_lower_delay.patch`` measures the buf_8 delay at the slew lower threshold at the largest load (5 pF)
      - remakes buf_8 and the merged hd library only
      - ``python3 -m buoytrip misses``: the last load interval keeps failing the off-grid check, so buf_8 is left out and is not on the pending list
+   * - extension_sign
+     - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
+     - none; the chain runs come from the copied ngspice cache
+     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 509.31 ps against 383.16 ps in ngspice (+32.92 %), and every net between unequal trip points fails its sign and T1 checks
 
 Results
 -------

@@ -85,7 +85,7 @@ def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch)
 
     calls = []
 
-    def fake(kit, corner, cell, build, cache, out_dir, header):
+    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None):
         calls.append(out_dir)
         return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
                 "passes": True, "arcs": []}
@@ -93,3 +93,57 @@ def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch)
     monkeypatch.setattr(buoytrip.cell, "characterize", fake)
     main(["characterize", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cell", "buf_8", "--build", str(tmp_path)])
     assert calls == [tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80"]
+
+
+def test_characterize_writes_a_variant_to_its_own_folder_with_its_header(tmp_path, monkeypatch):
+    import buoytrip.cell
+
+    calls = []
+
+    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None):
+        calls.append((out_dir, header.name, variant))
+        return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
+                "passes": True, "arcs": []}
+
+    monkeypatch.setattr(buoytrip.cell, "characterize", fake)
+    main(["characterize", "--kit", "sky130_fd_sc_hdll", "--corner", "tt_025C_1v80", "--variant", "r70f30",
+          "--cell", "inv_1", "--build", str(tmp_path)])
+    assert calls == [(tmp_path / "cells" / "sky130_fd_sc_hdll" / "tt_025C_1v80__variant_r70f30", "hdll_r70f30.lib", "r70f30")]
+
+
+def test_unknown_variant_fails(capsys):
+    with pytest.raises(SystemExit, match="no variant 'nokit'"):
+        main(["cells", "sky130_fd_sc_hd", "--variant", "nokit"])
+    with pytest.raises(SystemExit, match="not both"):
+        main(["characterize", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--variant", "r30f70",
+              "--header", "x.lib", "--cell", "inv_1"])
+
+
+def test_variant_cells_are_listed(capsys):
+    main(["cells", "sky130_fd_sc_hd", "--variant", "r30f70"])
+    assert capsys.readouterr().out.split() == ["sky130_fd_sc_hd__inv_1"]
+
+
+def test_a_left_out_variant_cell_is_listed_under_its_own_configuration(tmp_path, capsys):
+    path = tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80__variant_r30f70"
+    path.mkdir(parents=True)
+    (path / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps(
+        {"cell": "sky130_fd_sc_hd__inv_1", "kit": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "variant": "r30f70",
+         "passes": False}))
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, "hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  kit row\n")
+    assert "hd_r30f70:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in capsys.readouterr().out
+    run_misses(tmp_path, "hd_r30f70:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  variant row\n")
+
+
+def test_merge_names_a_variant_library(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sky130_fd_sc_hd__inv_1.lib").write_text("")
+    out = tmp_path / "variant.lib"
+    main(["merge", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--variant", "r30f70",
+          "--cells", str(cells), "--out", str(out), "inv_1"])
+    text = out.read_text()
+    assert "library (buoytrip_sky130_fd_sc_hd__tt_025C_1v80__variant_r30f70)" in text
+    assert "output_threshold_pct_rise : 30.000000000;" in text
+    assert "output_threshold_pct_fall : 70.000000000;" in text

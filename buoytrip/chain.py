@@ -1,0 +1,233 @@
+"""Chains of cells across libraries: their specification, Verilog netlists and written libraries.
+
+A chain runs from input port `in` through its stages. The last stage is the load cell: it must
+belong to the library that OpenSTA reads first, and the chain is timed to its input pin, never to
+an output port (plan, "Threshold extension"; review T2).
+"""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .header import HeaderError, read_header
+from .kits import KitError, get_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+INPUT_PORT = "in"
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "about"}
+_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire_ff"}
+
+
+class ChainError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Library:
+    """one written library: a kit's, or a variant's (cells measured under a variant header)"""
+
+    ref: str          # KIT or KIT:VARIANT, as a chain names it
+    kit: str
+    corner: str
+    variant: str
+    path: Path
+
+    @property
+    def name(self):
+        return get_kit(self.kit).library_name(self.corner, self.variant)
+
+    def header(self):
+        """the thresholds that the written library declares, which OpenSTA reads"""
+        if not self.path.is_file():
+            raise ChainError(f"library {self.ref} is not written: {self.path} is missing")
+        try:
+            return read_header(self.path)
+        except HeaderError as error:
+            raise ChainError(f"library {self.ref}: {error}") from None
+
+
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    library: str      # a Library.ref
+    input: str        # the switching input pin
+    output: str
+    ties: tuple       # ((pin, 0 or 1), ...) side inputs tied to a rail
+    wire_ff: float    # lumped wire capacitance on the output net, fF
+
+
+@dataclass(frozen=True)
+class Chain:
+    name: str
+    libraries: tuple  # Library.ref in the order OpenSTA reads them
+    input_slew_ns: float
+    stages: tuple
+    about: str = ""
+
+    @property
+    def load(self):
+        """the load cell, timed at its input pin"""
+        return self.stages[-1]
+
+    def input_net(self, index):
+        return INPUT_PORT if index == 0 else f"n{index}"
+
+    def output_net(self, index):
+        return f"n{index + 1}" if index < len(self.stages) - 1 else None
+
+    def nets(self):
+        """(net, driver stage index or None for the port, load stage index) of every net on the path"""
+        return [(self.input_net(index), index - 1 if index else None, index) for index in range(len(self.stages))]
+
+    @property
+    def load_pin(self):
+        return f"{self.load.instance}/{self.load.input}"
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChainError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def _name(value, what):
+    if not isinstance(value, str) or not _NAME.fullmatch(value):
+        raise ChainError(f"{what} is not a name: {value!r}")
+    return value
+
+
+def corner_of(kit_name):
+    kit = get_kit(kit_name)
+    path = ROOT / "cells" / f"{kit.name}.toml"
+    if not path.is_file():
+        raise ChainError(f"no cell list {path}")
+    corners = tomllib.loads(path.read_text()).get("corners", [])
+    if len(corners) != 1:
+        raise ChainError(f"{path} names {len(corners)} corners; a chain needs one")
+    return corners[0]
+
+
+def library(ref, build):
+    """the written library that KIT or KIT:VARIANT names, under build/liberty"""
+    if not isinstance(ref, str) or not ref:
+        raise ChainError(f"library is not named: {ref!r}")
+    kit_name, _, variant = ref.partition(":")
+    try:
+        kit = get_kit(kit_name)
+    except KitError as error:
+        raise ChainError(str(error)) from None
+    if variant:
+        _name(variant, f"variant of {ref}")
+        path = ROOT / "cells" / f"{kit.name}.toml"
+        if variant not in tomllib.loads(path.read_text()).get("variants", {}):
+            raise ChainError(f"{path} has no variant {variant!r}")
+    corner = corner_of(kit.name)
+    return Library(ref, kit.name, corner, variant, Path(build) / "liberty" / f"{kit.library_name(corner, variant)}.lib")
+
+
+def _stage(index, data, refs, where):
+    if not isinstance(data, dict):
+        raise ChainError(f"{where}: stage {index + 1} is not a table")
+    unknown = set(data) - _STAGE_KEYS
+    if unknown:
+        raise ChainError(f"{where}: stage {index + 1} has unknown keys {sorted(unknown)}")
+    for key in ("cell", "library", "input", "output"):
+        if key not in data:
+            raise ChainError(f"{where}: stage {index + 1} has no {key}")
+    if data["library"] not in refs:
+        raise ChainError(f"{where}: stage {index + 1} library {data['library']!r} is not in the chain's libraries")
+    ties = data.get("ties", {})
+    if not isinstance(ties, dict):
+        raise ChainError(f"{where}: stage {index + 1} ties is not a table")
+    for pin, value in ties.items():
+        _name(pin, f"{where}: stage {index + 1} tied pin")
+        if value not in (0, 1) or isinstance(value, bool):
+            raise ChainError(f"{where}: stage {index + 1} ties {pin} to {value!r}, not 0 or 1")
+    pins = [data["input"], data["output"], *ties]
+    if len(set(pins)) != len(pins):
+        raise ChainError(f"{where}: stage {index + 1} names a pin twice")
+    wire = _number(data.get("wire_ff", 0.0), f"{where}: stage {index + 1} wire_ff")
+    if wire < 0.0:
+        raise ChainError(f"{where}: stage {index + 1} wire_ff is negative")
+    return Stage(
+        instance=f"u{index + 1}",
+        cell=_name(data["cell"], f"{where}: stage {index + 1} cell"),
+        library=data["library"],
+        input=_name(data["input"], f"{where}: stage {index + 1} input"),
+        output=_name(data["output"], f"{where}: stage {index + 1} output"),
+        ties=tuple(sorted(ties.items())),
+        wire_ff=wire,
+    )
+
+
+def chain_from(data, where):
+    if not isinstance(data, dict):
+        raise ChainError(f"{where}: a chain is not a table")
+    unknown = set(data) - _CHAIN_KEYS
+    if unknown:
+        raise ChainError(f"{where}: unknown keys {sorted(unknown)}")
+    for key in ("name", "libraries", "input_slew_ns", "stage"):
+        if key not in data:
+            raise ChainError(f"{where}: no {key}")
+    name = _name(data["name"], f"{where}: name")
+    where = f"{where}: chain {name}"
+    refs = data["libraries"]
+    if not isinstance(refs, list) or not refs or len(set(refs)) != len(refs):
+        raise ChainError(f"{where}: libraries must be a list of distinct names")
+    slew = _number(data["input_slew_ns"], f"{where}: input_slew_ns")
+    if not slew > 0.0:
+        raise ChainError(f"{where}: input_slew_ns must be greater than 0")
+    if not isinstance(data["stage"], list) or len(data["stage"]) < 2:
+        raise ChainError(f"{where}: a chain needs at least a driving stage and a load cell")
+    stages = tuple(_stage(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
+    # the port takes the trip points of the library read first: its stage and the load cell belong to it
+    for stage, role in ((stages[0], "first stage"), (stages[-1], "load cell")):
+        if stage.library != refs[0]:
+            raise ChainError(
+                f"{where}: the {role} {stage.instance} belongs to {stage.library}, not to {refs[0]}, the library read first"
+            )
+    unused = set(refs) - {stage.library for stage in stages}
+    if unused:
+        raise ChainError(f"{where}: libraries {sorted(unused)} hold no stage")
+    return Chain(name, tuple(refs), slew, stages, data.get("about", ""))
+
+
+def load_chains(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"no chain specification {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ChainError(f"{path}: {error}") from None
+    entries = data.get("chain")
+    if set(data) - {"chain"} or not isinstance(entries, list) or not entries:
+        raise ChainError(f"{path}: holds no [[chain]] tables, or other keys")
+    chains = [chain_from(entry, str(path)) for entry in entries]
+    names = [chain.name for chain in chains]
+    if len(set(names)) != len(names):
+        raise ChainError(f"{path}: a chain name is used twice")
+    return chains
+
+
+def verilog(chain, source):
+    """the structural netlist of a chain: port `in`, nets n1.., the load cell's output left open"""
+    nets = [f"n{index}" for index in range(1, len(chain.stages))]
+    lines = [
+        f"// generated by python3 -m buoytrip chains --verilog from {source}; do not edit",
+        f"module {chain.name} ({INPUT_PORT});",
+        f"  input {INPUT_PORT};",
+        f"  wire {', '.join(nets)};",
+    ]
+    for index, stage in enumerate(chain.stages):
+        output = chain.output_net(index) or ""
+        pins = [f".{stage.input}({chain.input_net(index)})"]
+        pins += [f".{pin}(1'b{value})" for pin, value in stage.ties]
+        pins.append(f".{stage.output}({output})")
+        lines.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

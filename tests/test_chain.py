@@ -1,0 +1,114 @@
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from buoytrip.chain import ChainError, chain_from, library, load_chains, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "rings" / "chains.toml"
+
+
+@pytest.fixture(scope="module")
+def entries():
+    return tomllib.loads(SPEC.read_text())["chain"]
+
+
+def test_the_chains_of_the_extension():
+    chains = {chain.name: chain for chain in load_chains(SPEC)}
+    assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd"}
+    s2 = chains["variant_hdll_hd"]
+    assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
+    assert s2.load_pin == "u3/A"
+    assert [net for net, _, _ in s2.nets()] == ["in", "n1", "n2"]
+    assert chains["kit_mixed"].stages[2].ties == (("A2", 1), ("B1", 0))
+
+
+def test_committed_netlists_are_the_generated_ones():
+    for chain in load_chains(SPEC):
+        assert (ROOT / "rings" / f"{chain.name}.v").read_text() == verilog(chain, "rings/chains.toml"), chain.name
+
+
+def test_netlist_ties_and_open_output():
+    chain = {chain.name: chain for chain in load_chains(SPEC)}["kit_mixed"]
+    text = verilog(chain, "rings/chains.toml")
+    assert "sky130_fd_sc_hdll__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
+    assert "sky130_fd_sc_hd__a21oi_2 u3 (.A1(n2), .A2(1'b1), .B1(1'b0), .Y());" in text
+
+
+def test_load_cell_of_another_library_fails(entries):
+    entry = copy.deepcopy(entries[0])
+    entry["stage"][-1]["library"] = "sky130_fd_sc_hdll"
+    entry["stage"][-1]["cell"] = "sky130_fd_sc_hdll__inv_1"
+    with pytest.raises(ChainError, match="load cell u3 belongs to sky130_fd_sc_hdll"):
+        chain_from(entry, "case")
+
+
+def test_first_stage_of_another_library_fails(entries):
+    entry = copy.deepcopy(entries[0])
+    entry["libraries"] = list(reversed(entry["libraries"]))
+    with pytest.raises(ChainError, match="first stage"):
+        chain_from(entry, "case")
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda entry: entry.pop("input_slew_ns"), "no input_slew_ns"),
+        (lambda entry: entry.update(input_slew_ns=0.0), "greater than 0"),
+        (lambda entry: entry.update(input_slew_ns="0.1"), "not a number"),
+        (lambda entry: entry.update(colour="red"), "unknown keys"),
+        (lambda entry: entry["stage"][0].update(wire_ff=-0.001), "negative"),
+        (lambda entry: entry["stage"][0].update(ties={"B": 2}), "not 0 or 1"),
+        (lambda entry: entry["stage"][0].update(ties={"A": 1}), "names a pin twice"),
+        (lambda entry: entry["stage"][0].pop("output"), "has no output"),
+        (lambda entry: entry.update(stage=entry["stage"][:1]), "at least"),
+        (lambda entry: entry["libraries"].append("sky130_fd_sc_hd"), "distinct"),
+        (lambda entry: entry["libraries"].append("sg13g2_stdcell"), "hold no stage"),
+        (lambda entry: entry["stage"][1].update(library="nokit"), "not in the chain's libraries"),
+    ],
+)
+def test_garbled_chain_fails(entries, change, message):
+    entry = copy.deepcopy(entries[0])
+    change(entry)
+    with pytest.raises(ChainError, match=message):
+        chain_from(entry, "case")
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ChainError, match="no chain specification"):
+        load_chains(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[chain]\nname = 1\n")
+    with pytest.raises(ChainError):
+        load_chains(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("title = 'no chains'\n")
+    with pytest.raises(ChainError, match="no \\[\\[chain\\]\\]"):
+        load_chains(empty)
+
+
+def test_a_chain_name_twice_fails(tmp_path):
+    text = SPEC.read_text()
+    twice = tmp_path / "twice.toml"
+    twice.write_text(text + text[text.index("[[chain]]"):text.index("[[chain]]", text.index("[[chain]]") + 1)])
+    with pytest.raises(ChainError, match="used twice"):
+        load_chains(twice)
+
+
+def test_library_paths_name_the_variant():
+    kit = library("sky130_fd_sc_hd", "build")
+    variant = library("sky130_fd_sc_hdll:r70f30", "build")
+    assert kit.path == Path("build/liberty/buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib")
+    assert variant.path == Path("build/liberty/buoytrip_sky130_fd_sc_hdll__tt_025C_1v80__variant_r70f30.lib")
+    assert variant.name.endswith("__variant_r70f30")
+
+
+def test_unknown_library_fails(tmp_path):
+    with pytest.raises(ChainError, match="unknown kit"):
+        library("nokit", "build")
+    with pytest.raises(ChainError, match="no variant"):
+        library("sky130_fd_sc_hd:r70f30", "build")
+    with pytest.raises(ChainError, match="is missing"):
+        library("sky130_fd_sc_hd", tmp_path).header()

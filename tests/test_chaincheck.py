@@ -1,0 +1,109 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from buoytrip.chaincheck import ChainCheckError, Net, check_net, check_path, write_reports
+from buoytrip.header import read_header, read_kit_header
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADERS = ROOT / "tests" / "cases" / "headers"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def hdll():
+    return read_header(HEADERS / "hdll_r70f30.lib")
+
+
+@pytest.fixture(scope="module")
+def hd():
+    return read_header(HEADERS / "hd_r30f70.lib")
+
+
+def s2_net(hdll, hd, **changes):
+    # review S2 at 400 ps: the project's -100 ps, OpenSTA's -133.33 ps, the load's slew 300 ps
+    values = dict(
+        name="n1", driver="u1/Y", load="u2/A", edge="rise", driver_header=hdll, load_header=hd,
+        sta_driver_slew_s=400 * PS, sta_load_slew_s=300 * PS, sta_delay_s=-400 / 3 * PS,
+        spice_delay_s=-95 * PS, spice_driver_slew_s=380 * PS,
+    )
+    values.update(changes)
+    return Net(**values)
+
+
+def test_s2_net_by_hand(hdll, hd):
+    result = check_net(s2_net(hdll, hd))
+    assert result.failures == []
+    assert result.project_s == pytest.approx(-100 * PS, abs=1e-18)
+    assert result.omitted_s == pytest.approx((1 - 0.75) * (50 - 70) / 60 * 400 * PS, abs=1e-18)
+    assert result.spice_term_s == pytest.approx(-20 / 60 * 380 * 0.75 * PS, abs=1e-18)
+    assert result.extension_error_s == pytest.approx((-95 + 95) * PS, abs=1e-18)
+
+
+def test_opensta_term_off_by_more_than_its_rounding_fails(hdll, hd):
+    assert check_net(s2_net(hdll, hd, sta_delay_s=(-400 / 3 + 0.009) * PS)).failures == []
+    result = check_net(s2_net(hdll, hd, sta_delay_s=(-400 / 3 + 0.011) * PS))
+    assert "OpenSTA's term" in result.failures[0]
+    # OpenSTA's term with the derate would be the project's own, which is not what it does
+    assert check_net(s2_net(hdll, hd, sta_delay_s=-100 * PS)).failures
+
+
+def test_load_slew_other_than_the_extension_fails(hdll, hd):
+    assert check_net(s2_net(hdll, hd, sta_load_slew_s=300.02 * PS)).failures == []
+    assert "slew at the load" in check_net(s2_net(hdll, hd, sta_load_slew_s=300.04 * PS)).failures[0]
+
+
+def test_sign_not_reproduced_fails_in_both_orders(hdll, hd):
+    assert "another sign" in check_net(s2_net(hdll, hd, spice_delay_s=1 * PS)).failures[0]
+    # hd variant rising at 30 % into hdll at 50 % is positive, so a negative measurement fails
+    positive = dict(driver_header=hd, load_header=hdll, sta_delay_s=20 / 60 * 400 * PS,
+                    sta_load_slew_s=400 / 0.75 * PS)
+    assert check_net(s2_net(hdll, hd, spice_delay_s=20 * PS, **positive)).failures == []
+    assert "another sign" in check_net(s2_net(hdll, hd, spice_delay_s=-20 * PS, **positive)).failures[0]
+
+
+def test_equal_trip_points_need_an_exact_zero():
+    kit = read_kit_header("sky130_fd_sc_hd", "tt_025C_1v80")
+    net = s2_net(kit, kit, sta_delay_s=0.0, sta_load_slew_s=400 * PS, spice_delay_s=0.0)
+    assert check_net(net).failures == []
+    assert check_net(dataclasses.replace(net, spice_delay_s=1e-18)).failures
+
+
+def test_path_figure_by_hand(hdll, hd):
+    # OpenSTA: 250 ps at the load pin, its term -133.33 ps; the project's is -100 ps
+    path = check_path("case", "fall", 250 * PS, 290 * PS, [s2_net(hdll, hd)])
+    assert path.predicted_s == pytest.approx((250 + 400 / 3 - 100) * PS, abs=1e-18)
+    assert path.error_pct == pytest.approx((283.3333333 - 290) / 290 * 100, abs=1e-5)
+    assert path.passes
+
+
+def test_path_error_just_past_the_bound_fails(hdll, hd):
+    predicted = (250 + 400 / 3 - 100) * PS
+    inside = check_path("case", "fall", 250 * PS, predicted / 1.0999, [s2_net(hdll, hd)])
+    assert inside.passes
+    over = check_path("case", "fall", 250 * PS, predicted / 1.1001, [s2_net(hdll, hd)])
+    assert not over.passes and "allowed 10 %" in over.failures[0]
+    under = check_path("case", "fall", 250 * PS, predicted / 0.8999, [s2_net(hdll, hd)])
+    assert not under.passes
+
+
+@pytest.mark.parametrize("spice", [float("nan"), 0.0, -1 * PS, None])
+def test_missing_or_garbled_ngspice_delay_fails(hdll, hd, spice):
+    with pytest.raises(ChainCheckError):
+        check_path("case", "rise", 250 * PS, spice, [s2_net(hdll, hd)])
+
+
+def test_missing_net_figure_fails(hdll, hd):
+    with pytest.raises(ChainCheckError, match="sta_delay_s"):
+        check_net(s2_net(hdll, hd, sta_delay_s=None))
+    with pytest.raises(ChainCheckError, match="no nets"):
+        check_path("case", "rise", 250 * PS, 250 * PS, [])
+
+
+def test_reports(tmp_path, hdll, hd):
+    path = check_path("case", "fall", 250 * PS, 290 * PS, [s2_net(hdll, hd)])
+    write_reports([path], tmp_path)
+    lines = (tmp_path / "nets.csv").read_text().splitlines()
+    assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,-100.0000,-133.3333,-33.3333,")
+    assert (tmp_path / "paths.csv").read_text().splitlines()[1].startswith("case,fall,250.0000,283.3333,290.0000,-2.299")

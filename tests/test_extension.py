@@ -1,0 +1,180 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from buoytrip.extension import ExtensionError, crossing, extend, net_term
+from buoytrip.header import HeaderError, read_header, read_kit_header
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADERS = ROOT / "tests" / "cases" / "headers"
+NS = 1e-9
+
+
+@pytest.fixture(scope="module")
+def hdll_variant():
+    return read_header(HEADERS / "hdll_r70f30.lib")
+
+
+@pytest.fixture(scope="module")
+def hd_variant():
+    return read_header(HEADERS / "hd_r30f70.lib")
+
+
+@pytest.fixture(scope="module")
+def small():
+    return read_header(HEADERS / "small.lib")
+
+
+def test_review_s2_hdll_variant_rising_into_fifty_percent(hdll_variant, hd_variant):
+    # derate 0.75, 70 % rising into 50 % at 0.40 ns: (50 - 70) / 60 x 0.40 x 0.75 = -0.100 ns
+    result = net_term(hdll_variant, hd_variant, "rise", 0.40)
+    assert result.term_s == pytest.approx(-0.100 * NS, abs=1e-15)
+    assert result.opensta_term_s == pytest.approx(-0.4 / 3 * NS, abs=1e-15)
+    # OpenSTA's term less the project's is (1 - derate) x (q - p) / (upper - lower) x S
+    assert result.opensta_term_s - result.term_s == pytest.approx((1 - 0.75) * (50 - 70) / 60 * 0.40 * NS, abs=1e-15)
+    # hd has derate 1.0 and the same 20/80 thresholds: 0.40 x 0.75 x 60 / (60 x 1.0)
+    assert result.load_slew == pytest.approx(0.30, abs=1e-12)
+
+
+def test_falling_edge_by_hand(hdll_variant, hd_variant):
+    # 30 % falling into 50 %: the load is reached first, (30 - 50) / 60 x 0.25 x 0.75
+    result = net_term(hdll_variant, hd_variant, "fall", 0.25)
+    assert result.term_s == pytest.approx(-20 / 60 * 0.25 * 0.75 * NS, abs=1e-15)
+    assert result.opensta_term_s == pytest.approx(-20 / 60 * 0.25 * NS, abs=1e-15)
+
+
+def test_driver_trip_point_first_gives_a_positive_term(hd_variant, hdll_variant):
+    # hd variant rises to 30 % before the hdll load's 50 %: (50 - 30) / 60 x 0.40 x 1.0
+    rise = net_term(hd_variant, hdll_variant, "rise", 0.40)
+    assert rise.term_s == pytest.approx(20 / 60 * 0.40 * NS, abs=1e-15)
+    assert rise.term_s == pytest.approx(rise.opensta_term_s, abs=1e-18)
+    # derate 1.0 into 0.75: 0.40 x 1.0 x 60 / (60 x 0.75)
+    assert rise.load_slew == pytest.approx(0.40 / 0.75, abs=1e-12)
+    fall = net_term(hd_variant, hdll_variant, "fall", 0.40)
+    assert fall.term_s == pytest.approx(20 / 60 * 0.40 * NS, abs=1e-15)
+
+
+def test_the_two_orders_give_opposite_signs(hd_variant, hdll_variant):
+    for edge in ("rise", "fall"):
+        forward = net_term(hd_variant, hdll_variant, edge, 0.3)
+        backward = net_term(hdll_variant, hd_variant, edge, 0.3)
+        assert forward.term_s > 0.0 > backward.term_s
+
+
+def test_equal_trip_points_give_zero_and_convert_the_slew():
+    hd = read_kit_header("sky130_fd_sc_hd", "tt_025C_1v80")
+    hdll = read_kit_header("sky130_fd_sc_hdll", "tt_025C_1v80")
+    for edge in ("rise", "fall"):
+        for driver, load in ((hd, hdll), (hdll, hd)):
+            result = net_term(driver, load, edge, 0.37)
+            assert result.term_s == 0.0
+            assert result.opensta_term_s == 0.0
+        assert net_term(hd, hdll, edge, 0.3).load_slew == pytest.approx(0.4, abs=1e-12)
+        assert net_term(hdll, hd, edge, 0.4).load_slew == pytest.approx(0.3, abs=1e-12)
+
+
+def test_other_slew_thresholds_and_units(hdll_variant, small):
+    # small: ps, derate 0.6, rise 10/90, input 50 %; the driver span is 60 points, the load's 80
+    result = net_term(hdll_variant, small, "rise", 0.40)
+    assert result.term_s == pytest.approx(-0.100 * NS, abs=1e-15)
+    assert result.load_slew == pytest.approx(0.30 * 1000 * 80 / (60 * 0.6), rel=1e-12)
+    # small as the driver, falling 55 % into 50 % over 30..70: (55 - 50) / 40 x 200 ps x 0.6
+    back = net_term(small, hdll_variant, "fall", 200.0)
+    assert back.term_s == pytest.approx(5 / 40 * 200 * 0.6 * 1e-12, abs=1e-18)
+    assert back.load_slew == pytest.approx(200 * 0.6 * 1e-3 * 60 / (40 * 0.75), rel=1e-12)
+
+
+def test_zero_slew_gives_zero(hdll_variant, hd_variant):
+    assert net_term(hdll_variant, hd_variant, "rise", 0.0).term_s == 0.0
+
+
+@pytest.mark.parametrize("slew", [-1e-6, float("nan"), float("inf"), "0.4", None, True])
+def test_bad_slew_fails(hdll_variant, hd_variant, slew):
+    with pytest.raises(ExtensionError):
+        net_term(hdll_variant, hd_variant, "rise", slew)
+
+
+def test_unknown_edge_fails(hdll_variant, hd_variant):
+    with pytest.raises(ExtensionError):
+        net_term(hdll_variant, hd_variant, "both", 0.4)
+
+
+@pytest.mark.parametrize(
+    "field, value",
+    [
+        ("output_threshold_pct_rise", 100.5),
+        ("output_threshold_pct_rise", float("nan")),
+        ("output_threshold_pct_rise", "70"),
+        ("slew_derate_from_library", 0.0),
+        ("slew_derate_from_library", None),
+        ("slew_lower_threshold_pct_rise", 80.0),
+        ("time_scale", -1e-9),
+    ],
+)
+def test_garbled_driver_value_fails(hdll_variant, hd_variant, field, value):
+    broken = dataclasses.replace(hdll_variant, **{field: value})
+    with pytest.raises(ExtensionError, match=field.replace("time_scale", "time_scale")):
+        net_term(broken, hd_variant, "rise", 0.4)
+
+
+def test_garbled_load_value_fails(hdll_variant, hd_variant):
+    broken = dataclasses.replace(hd_variant, input_threshold_pct_fall=-0.1)
+    with pytest.raises(ExtensionError, match="input_threshold_pct_fall"):
+        net_term(hdll_variant, broken, "fall", 0.4)
+
+
+def test_missing_header_value_fails(hdll_variant):
+    class Partial:
+        source = "partial"
+        output_threshold_pct_rise = 50.0
+
+    with pytest.raises(ExtensionError, match="missing"):
+        crossing(hdll_variant, Partial(), "rise")
+    with pytest.raises(ExtensionError):
+        crossing(None, hdll_variant, "rise")
+    with pytest.raises(ExtensionError):
+        extend("crossing", 0.4)
+
+
+def test_a_header_without_an_output_trip_point_fails(tmp_path):
+    text = (HEADERS / "hdll_r70f30.lib").read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text("\n".join(line for line in text.splitlines() if "output_threshold_pct_rise" not in line))
+    with pytest.raises(HeaderError, match="output_threshold_pct_rise"):
+        read_header(cut)
+
+
+def test_variant_headers_move_only_the_output_trip_points():
+    kits = {"hd_r30f70.lib": ("sky130_fd_sc_hd", 30.0, 70.0), "hdll_r70f30.lib": ("sky130_fd_sc_hdll", 70.0, 30.0)}
+    for name, (kit, rise, fall) in kits.items():
+        variant = read_header(HEADERS / name)
+        shipped = read_kit_header(kit, "tt_025C_1v80")
+        assert (variant.output_threshold_pct_rise, variant.output_threshold_pct_fall) == (rise, fall)
+        moved = {"output_threshold_pct_rise", "output_threshold_pct_fall", "library", "source",
+                 "text_attributes", "voltage_map"}
+        for field in dataclasses.fields(variant):
+            if field.name not in moved:
+                assert getattr(variant, field.name) == getattr(shipped, field.name), field.name
+        for supply, volts in variant.voltage_map.items():
+            assert shipped.voltage_map[supply] == volts
+
+
+def test_the_sign_fault_patch_flips_review_s2(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "buoytrip", copy / "buoytrip", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(HEADERS, copy / "headers")
+    patch = ROOT / "tests" / "faults" / "extension_sign.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    probe = (
+        "from buoytrip.extension import net_term\n"
+        "from buoytrip.header import read_header\n"
+        "print(net_term(read_header('headers/hdll_r70f30.lib'), read_header('headers/hd_r30f70.lib'), 'rise', 0.4).term_s)\n"
+    )
+    result = subprocess.run([sys.executable, "-c", probe], cwd=copy, capture_output=True, text=True, check=True)
+    assert float(result.stdout) == pytest.approx(+0.100 * NS, abs=1e-15)

@@ -10,15 +10,15 @@ Characterise the default cells and write the three libraries:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library, the pin capacitance checks, the Yosys mapping check, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library, the pin capacitance checks, the Yosys mapping check, the mixed hd/hdll chains of the threshold extension against ngspice, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
-`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`.
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice.
 
 ## Sign-off
 
-The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). Sign-off's capacitance item of sg13g2_buf_1 A is open as a `tool:` row in `signoff/pending`, so the sg13g2 run ends in SIGNOFF OPEN, and `make capacitance` holds that pin to the load it puts on a buffer instead. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, and on the variant libraries' `signoff/hd_r30f70.toml` and `signoff/hdll_r70f30.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). Sign-off's capacitance item of sg13g2_buf_1 A is open as a `tool:` row in `signoff/pending`, so the sg13g2 run ends in SIGNOFF OPEN, and `make capacitance` holds that pin to the load it puts on a buffer instead. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
 
 Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
 
