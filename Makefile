@@ -103,7 +103,7 @@ capacitance: models
 # the small design onto every library, proven equal to its source
 mapping: models
 	status=0; \
-	for library in $(KIT_LIBRARIES); do \
+	for library in $(LIBRARIES); do \
 		$(BUOYTRIP) mapcheck --library $$library --design tests/cases/mapping/small.v --top small \
 			--build $(BUILD) || status=1; \
 	done; \

@@ -129,15 +129,19 @@ def library(ref, build):
     return Library(ref, kit.name, corner, variant, Path(build) / "liberty" / f"{kit.library_name(corner, variant)}.lib")
 
 
-def _stage(index, data, refs, where):
+def _table(data, allowed, required, where):
     if not isinstance(data, dict):
-        raise ChainError(f"{where}: stage {index + 1} is not a table")
-    unknown = set(data) - _STAGE_KEYS
+        raise ChainError(f"{where} is not a table")
+    unknown = set(data) - allowed
     if unknown:
-        raise ChainError(f"{where}: stage {index + 1} has unknown keys {sorted(unknown)}")
-    for key in ("cell", "library", "input", "output"):
+        raise ChainError(f"{where} has unknown keys {sorted(unknown)}")
+    for key in required:
         if key not in data:
-            raise ChainError(f"{where}: stage {index + 1} has no {key}")
+            raise ChainError(f"{where} has no {key}")
+
+
+def _stage(index, data, refs, where):
+    _table(data, _STAGE_KEYS, ("cell", "library", "input", "output"), f"{where}: stage {index + 1}")
     if data["library"] not in refs:
         raise ChainError(f"{where}: stage {index + 1} library {data['library']!r} is not in the chain's libraries")
     ties = data.get("ties", {})
@@ -165,14 +169,7 @@ def _stage(index, data, refs, where):
 
 
 def chain_from(data, where):
-    if not isinstance(data, dict):
-        raise ChainError(f"{where}: a chain is not a table")
-    unknown = set(data) - _CHAIN_KEYS
-    if unknown:
-        raise ChainError(f"{where}: unknown keys {sorted(unknown)}")
-    for key in ("name", "libraries", "input_slew_ns", "stage"):
-        if key not in data:
-            raise ChainError(f"{where}: no {key}")
+    _table(data, _CHAIN_KEYS, ("name", "libraries", "input_slew_ns", "stage"), f"{where}: a chain")
     name = _name(data["name"], f"{where}: name")
     where = f"{where}: chain {name}"
     refs = data["libraries"]

@@ -44,14 +44,19 @@ class NetResult:
     net: Net
     project_s: float       # the extension at OpenSTA's driver slew, which the path figure carries
     opensta_s: float       # the net delay that OpenSTA reports
-    omitted_s: float       # (1 - derate) x (q - p) / (upper - lower) x S, signed for the edge
+    omitted_s: float       # OpenSTA's term less the project's: (1 - derate) x the edge's share x S
     load_slew_s: float     # the extension's slew at the load, at OpenSTA's driver slew
     spice_term_s: float    # the extension at ngspice's own driver slew
+    spice_opensta_s: float # OpenSTA's form of the term at ngspice's own driver slew
     failures: list = field(default_factory=list)
 
     @property
     def extension_error_s(self):
         return self.spice_term_s - self.net.spice_delay_s
+
+    @property
+    def opensta_error_s(self):
+        return self.spice_opensta_s - self.net.spice_delay_s
 
 
 @dataclass
@@ -97,21 +102,30 @@ def check_net(net, context=""):
         omitted_s=at_sta.opensta_term_s - at_sta.term_s,
         load_slew_s=at_sta.load_slew * net.load_header.time_scale,
         spice_term_s=at_spice.term_s,
+        spice_opensta_s=at_spice.opensta_term_s,
     )
 
     # review T1: OpenSTA's term differs from the project's by the derate's share, and by nothing else;
     # OpenSTA adds no term between two cells of one library
     if net.same_library:
         result.omitted_s = -result.project_s
+        result.spice_opensta_s = 0.0
     if abs((net.sta_delay_s - result.project_s) - result.omitted_s) > SAME_TERM_S:
         result.failures.append(
             f"{where}: OpenSTA's term {net.sta_delay_s * 1e12:.4f} ps less the project's {result.project_s * 1e12:.4f} ps "
-            f"is not (1 - derate) x (q - p) / (upper - lower) x S = {result.omitted_s * 1e12:.4f} ps"
+            f"is not {result.omitted_s * 1e12:.4f} ps, (1 - derate) x the edge's share x S"
         )
     if abs(net.sta_load_slew_s - result.load_slew_s) > SAME_SLEW_REL * abs(result.load_slew_s):
         result.failures.append(
             f"{where}: OpenSTA's slew at the load {net.sta_load_slew_s * 1e12:.4f} ps is not the extension's "
             f"{result.load_slew_s * 1e12:.4f} ps"
+        )
+
+    # the driver's derate must bring the term nearer to ngspice than OpenSTA's form of it
+    if result.spice_term_s != result.spice_opensta_s and not abs(result.extension_error_s) < abs(result.opensta_error_s):
+        result.failures.append(
+            f"{where}: the extension misses ngspice by {result.extension_error_s * 1e12:+.3f} ps and OpenSTA's form of it "
+            f"by {result.opensta_error_s * 1e12:+.3f} ps, so the derate does not bring it nearer"
         )
 
     # a nonzero term must be found in ngspice with its sign
@@ -146,8 +160,8 @@ def check_path(chain, start, sta_arrival_s, spice_s, nets, limit_pct=PATH_LIMIT_
 PATH_COLUMNS = ("chain", "start", "opensta_arrival_ps", "predicted_ps", "ngspice_ps", "error_pct", "passes")
 NET_COLUMNS = (
     "chain", "start", "net", "driver", "load", "edge", "opensta_driver_slew_ps", "project_term_ps",
-    "opensta_term_ps", "omitted_ps", "ngspice_driver_slew_ps", "extension_at_ngspice_slew_ps", "ngspice_net_ps",
-    "extension_error_ps", "passes",
+    "opensta_term_ps", "omitted_ps", "ngspice_driver_slew_ps", "extension_at_ngspice_slew_ps",
+    "opensta_form_at_ngspice_slew_ps", "ngspice_net_ps", "extension_error_ps", "opensta_form_error_ps", "passes",
 )
 
 
@@ -173,7 +187,8 @@ def write_reports(paths, folder):
                     f"{net.sta_driver_slew_s * 1e12:.4f}", f"{result.project_s * 1e12:.4f}",
                     f"{result.opensta_s * 1e12:.4f}", f"{result.omitted_s * 1e12:.4f}",
                     f"{net.spice_driver_slew_s * 1e12:.4f}", f"{result.spice_term_s * 1e12:.4f}",
-                    f"{net.spice_delay_s * 1e12:.4f}", f"{result.extension_error_s * 1e12:.4f}", not result.failures,
+                    f"{result.spice_opensta_s * 1e12:.4f}", f"{net.spice_delay_s * 1e12:.4f}",
+                    f"{result.extension_error_s * 1e12:.4f}", f"{result.opensta_error_s * 1e12:.4f}", not result.failures,
                 ])
 
 
@@ -228,13 +243,14 @@ def print_paths(paths, out=sys.stdout):
               f"{path.spice_s * 1e12:>11.3f} {path.error_pct:>+8.2f}{'' if path.passes else '  FAILS'}", file=out)
     print(file=out)
     print(f"{'chain':<16} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
-          f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14}", file=out)
+          f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14} {'OpenSTA form error ps':>22}", file=out)
     for path in paths:
         for result in path.nets:
             net = result.net
             print(f"{path.chain:<16} {path.start:<5} {net.name:<4} {net.edge:<5} {net.sta_driver_slew_s * 1e12:>9.3f} "
                   f"{result.project_s * 1e12:>+11.3f} {result.opensta_s * 1e12:>+11.3f} {net.spice_delay_s * 1e12:>+11.3f} "
-                  f"{result.spice_term_s * 1e12:>+18.3f} {result.extension_error_s * 1e12:>+14.3f}", file=out)
+                  f"{result.spice_term_s * 1e12:>+18.3f} {result.extension_error_s * 1e12:>+14.3f} "
+                  f"{result.opensta_error_s * 1e12:>+22.3f}", file=out)
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed four times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
-     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 394.50 ps the project's term is −98.63 ps and OpenSTA's −131.50 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within −0.76 % of ngspice, where OpenSTA's own arrival is −9.3 % off. INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
+     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 393.60 ps the project's term is −98.40 ps and OpenSTA's −131.20 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within −0.89 % of ngspice, where OpenSTA's own arrival is −9.57 % off. INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
      - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (−0.100 ns and −0.133 ns at 0.40 ns by hand), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
@@ -100,12 +100,12 @@ The plan was reviewed four times by reviewers who saw only the specification and
    * - T1
      - With the project's extension in INTERCONNECT, OpenSTA's path before and after ``read_sdf`` cannot agree. An hdll-like driver (derate 0.75, 70 % rising trip point, 0.4 ns) into a 50 % load moved the arrival from 0.0667 ns to 0.1000 ns.
      - high
-     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −32.875 ps at S = 394.50 ps. The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
+     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −32.80 ps at S = 393.60 ps. On a falling edge the share is (p − q) / (upper − lower) (W1). The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
      - ``make chains``, ``test_opensta_term_off_by_more_than_its_rounding_fails``, ``test_opensta_nets_match_the_extension``.
    * - T2
      - A port takes the trip points of the library read first, so a chain that ends in another library gets a threshold term at its output port that no net has (−0.067 ns rise, +0.067 ns fall for a 30 % library read first and a 70 % library with derate 0.75 into ``out``).
      - medium
-     - A chain names its libraries in read order, and its first stage and its load cell must belong to the first. It is timed to the load cell's input pin and has no output port. The chain check fails if OpenSTA gives the input port's net a term. With the libraries of ``variant_hdll_hd`` read the other way round, OpenSTA gives that net +33.33 ps on both edges ((50 − 30) / 60 × 100 ps) and no warning. The rule for output ports in SDF is the fold's (pending ``spec:review:port_interconnect_fold``).
+     - A chain names its libraries in read order, and its first stage and its load cell must belong to the first. It is timed to the load cell's input pin and has no output port. The chain check fails if OpenSTA gives the input port's net a term. With the libraries of ``variant_hdll_hd`` read the other way round, OpenSTA gives that net +12.50 ps rising ((40 − 30) / 80 × 100 ps) and +25.00 ps falling ((70 − 60) / 40 × 100 ps), and no warning. The rule for output ports in SDF is the fold's (pending ``spec:review:port_interconnect_fold``).
      - ``test_load_cell_of_another_library_fails``, ``test_first_stage_of_another_library_fails``, ``test_other_read_order_moves_the_port``, ``make chains``.
    * - T3
      - A failed ``meas`` in a control loop leaves a vector copied by ``let`` at the previous point's value, and ngspice exits 0 (sky130_fd_sc_hd__inv_1, a point too short to cross, carried the old 330 ps on).
@@ -127,3 +127,58 @@ The plan was reviewed four times by reviewers who saw only the specification and
      - medium
      - The definition is kept. A buffer of the same kit (sg13g2_buf_1) driving the pin has the delay that a linear 1.92 fF (rising) and 1.89 fF (falling) load gives it, so the written value is 8 % above the load that timing sees and sign-off's value 46 %. The item stands in ``signoff/pending`` as a ``tool:`` row, and ``make capacitance`` holds the pin to that effective load within sign-off's factor of 1.35.
      - ``python3 -m buoytrip loadcheck`` in ``make capacitance``; ``test_known_capacitor_is_found_again`` (a 2.5 fF capacitor in place of the pin comes back within 0.5 %), ``test_sample_buf_1_pin_against_its_effective_load``.
+   * - W1
+     - The rule "OpenSTA's term less the project's is (1 − derate) × (q − p) / (upper − lower) × S" has the wrong sign on a falling edge, where OpenSTA's term is (p − q) / (upper − lower) × S. As written it would fail correct results by about 27 ps (``variant_hd_hdll`` n2 falling).
+     - high
+     - The check takes the edge's share: OpenSTA's term less the project's is (1 − derate) × S times (q − p) / (upper − lower) rising and (p − q) / (upper − lower) falling. The manual says so.
+     - ``test_falling_edge_by_hand``, ``make chains`` (every falling net of the variant chains).
+   * - W2
+     - A variant library of inv_1 alone cannot be mapped by Yosys ("Library with only 1 cell classes cannot be used"), and the specification asks for mapping onto every library written.
+     - high
+     - Each variant holds inv_1, nand2_1 and buf_1, and ``make mapping`` maps the small design onto all five libraries (13 cells on each variant).
+     - ``make mapping``.
+   * - W3
+     - The SDF fold of a chain's last net lands in the load cell's IOPATH, and the load cell drives nothing, so its IOPATH can be smaller than the fold (``variant_hd_hdll`` n2 rising, −72.8 ps against an estimated 27 ps IOPATH). The fold would also lie past the chain's end point.
+     - high
+     - Not built yet. The rule for that part: the SDF check gives each load cell an output load and times through it, or names the chain as a case of the over-IOPATH error.
+     - Pending ``spec:review:load_cell_fold``.
+   * - W4
+     - With every input trip point at 50 % and the variants' output trip points mirror images, a swap of the driver's output trip point with the load's input trip point gives the same value on every net, so no chain check could see it. With 20/80 % slew thresholds everywhere, a swap of driver and load spans is invisible too.
+     - high
+     - The hd variant's inputs are at 50 % rising and 45 % falling and its slew thresholds at 10-90 % rising and 30-70 % falling. The hdll variant's inputs are at 40 % and 60 %. A swap now moves every variant term by at least 5 points of the swing, and the spans of the two variants differ by more than 25 % on each edge. Review case S2 is unchanged (hdll 70 % rising into hd 50 % rising, 20-80 % on the driver).
+     - ``test_no_threshold_of_the_variants_mirrors_the_other``, ``test_variant_headers_keep_the_kit_units_conditions_and_derate``.
+   * - W5
+     - A net between two cells of one library whose input and output trip points differ has a real threshold term, and OpenSTA adds none (three hd variant inv_1 in series: 0.0 ps in OpenSTA against +35.7 ps and +64.1 ps by the extension).
+     - medium
+     - The project's term applies to every net, and OpenSTA's term must be zero where driver and load share a library. Chain ``variant_hd_same`` joins two hd variant inv_1. Its n1 is +50.75 ps by the extension and +38.98 ps in ngspice (falling start), where OpenSTA has 0, and the path figure is within −1.99 % of ngspice.
+     - ``make chains``.
+   * - W6
+     - With a resistive wire OpenSTA's net delay holds wire delay as well as its threshold term, so taking off its whole net delay would drop the wire delay (2 kΩ and 20 fF: −8.8 % on the path). The term must then come from the slew at the load pin, and ngspice must measure from the driver pin at p to the load pin at q.
+     - medium
+     - Not built yet. The chains carry lumped capacitance only, where OpenSTA's wire delay is zero. The rule for the SPEF part: take off OpenSTA's threshold term alone, and measure across the wire.
+     - Pending ``spec:review:resistive_net_term``.
+   * - W7
+     - The per-net check held only the sign, so the derate, the project's one difference from OpenSTA, was never held to ngspice. With OpenSTA's term in place of the project's, three of four variant paths still passed the 10 % bound.
+     - medium
+     - At every net where the two differ, the extension at ngspice's own driver slew must lie nearer to the ngspice net delay than OpenSTA's form of it (zero between two cells of one library). On the S2 net the extension misses by +1.95 ps and OpenSTA's form by −31.22 ps.
+     - ``test_the_derate_must_bring_the_term_nearer_to_ngspice``, ``make chains``.
+   * - W8
+     - The variant libraries would fail sign-off's comparison with the kit's tables, which are measured at other trip points (the hd variant gave a median of 42.0 % against 25 % allowed once its slew thresholds moved).
+     - medium
+     - Each variant configuration sets ``unlike_kit`` with the reason, sign-off's provision for a shifted corner. The variant tables are held to ngspice by the off-grid check and by sign-off's arcs check.
+     - ``signoff run signoff/hd_r30f70.toml`` and ``signoff/hdll_r70f30.toml``.
+   * - W9
+     - The T1 tolerance of 0.01 ps needs more digits than OpenSTA prints by default (2 digits give −0.12 ns for −0.124201 ns).
+     - low
+     - ``sta/chain.tcl`` prints arrivals and slews in seconds to 10 significant digits and ``report_dcalc`` with 6 digits.
+     - ``test_opensta_nets_match_the_extension``.
+   * - W10
+     - A slew at the load in a library of another time unit would be off by the ratio of the units.
+     - low
+     - The extension converts through seconds.
+     - ``test_other_slew_thresholds_and_units`` (a ps library against a ns one).
+   * - W11
+     - Under 30-70 % falling slew thresholds the run length of a point (lead, ramp, expected delay and 2.5 expected slews) is too short for the output to settle, because the measured slew covers only 40 % of the swing. The hd variant's nand2_1 took 13 sessions of retry passes where 3 serve a 20-80 % library.
+     - low
+     - None yet. The retry passes absorb it and every variant cell passes. Scaling the slew term by 60 / (upper − lower) would leave the 20-80 % decks unchanged.
+     - The session counts in ``build/cells/sky130_fd_sc_hd/tt_025C_1v80__variant_r30f70/*.json``.

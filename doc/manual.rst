@@ -313,7 +313,7 @@ Case analysis
 Mapping
 -------
 
-``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. Yosys 0.69 and its ABC process also wait on each other for ever when ``TERM`` is unset or ``dumb``, as it is in CI, so the run sets ``TERM=xterm``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
+``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library, the variant libraries included, with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. Yosys 0.69 and its ABC process also wait on each other for ever when ``TERM`` is unset or ``dumb``, as it is in CI, so the run sets ``TERM=xterm``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
 
 .. list-table:: Mapping of the small design (``make mapping`` in the run of the Results section)
    :header-rows: 1
@@ -330,6 +330,12 @@ Mapping
    * - sg13g2_stdcell typ_1p20V_25C
      - inv_4 ×2, nand2_1 ×6, xor2_1 ×1
      - 9
+   * - sky130_fd_sc_hd tt_025C_1v80, variant r30f70
+     - inv_1 ×4, nand2_1 ×9
+     - 13
+   * - sky130_fd_sc_hdll tt_025C_1v80, variant r70f30
+     - inv_1 ×4, nand2_1 ×9
+     - 13
 
 A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
 
@@ -338,7 +344,7 @@ Threshold extension
 
 A net between two libraries whose trip points differ is timed with the linear extension of "Trip points in SoC timing analysis", section 8 (``buoytrip/extension.py``). The edge at the driver pin is taken as a straight line, so with S the slew at the driver pin in the driver library's units the time between the driver's slew thresholds is t = S × derate of the driver library. The net term from the driver's output trip point p to the load's input trip point q is (q − p) / (upper − lower) × t on a rising edge and (p − q) / (upper − lower) × t on a falling edge, with p, q and the driver's slew thresholds in percent of the supply. It is negative when the load's trip point is reached first. The slew at the load, in the load library's units, is t × (upper − lower of the load) / ((upper − lower of the driver) × derate of the load). Every value comes from the two written library headers, and a missing, non-numeric or out-of-range value, or a slew threshold pair out of order, fails.
 
-OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. The two terms differ by (1 − derate) × (q − p) / (upper − lower) × S, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
+OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
 
 .. list-table:: Review case S2 by hand (``tests/test_extension.py``)
    :header-rows: 1
@@ -352,33 +358,36 @@ OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place o
      - 0.40 ns
      - (50 − 70) / 60 × 0.40 × 0.75 = −0.100 ns
      - (50 − 70) / 60 × 0.40 = −0.133 ns
-     - 0.300 ns
+     - 0.400 ns (the hd variant's 10-90 % rising thresholds)
 
 Variant libraries
 ~~~~~~~~~~~~~~~~~
 
-The kits all declare 50 % delay trip points, so two variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions, input trip points, slew thresholds and derate, and only the output trip points differ (a test compares every other value with the kit header). The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``.
+The kits all declare 50 % delay trip points, so two variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions and derate (a test compares them with the kit header). The trip points and slew thresholds are chosen so that none of one variant mirrors one of the other: a swap of a driver's output trip point with a load's input trip point moves every term by at least 5 points of the swing, and the slew spans of the two differ by more than 25 % on each edge. The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``. Each variant holds an inverter, a NAND2 and a buffer, so that ``make mapping`` maps the small design onto it as onto the kit libraries.
 
 .. list-table:: Variant libraries
    :header-rows: 1
 
    * - library
      - output trip points, rise and fall
+     - input trip points, rise and fall
+     - slew thresholds, rise and fall
      - derate
      - cells
-     - sign-off configuration
-   * - sky130_fd_sc_hd, variant r30f70
+   * - sky130_fd_sc_hd, variant r30f70 (``signoff/hd_r30f70.toml``)
      - 30 % and 70 %
+     - 50 % and 45 %
+     - 10-90 % and 30-70 %
      - 1.0
-     - inv_1
-     - ``signoff/hd_r30f70.toml``
-   * - sky130_fd_sc_hdll, variant r70f30
+     - inv_1, nand2_1, buf_1
+   * - sky130_fd_sc_hdll, variant r70f30 (``signoff/hdll_r70f30.toml``)
      - 70 % and 30 %
+     - 40 % and 60 %
+     - 20-80 % on both edges
      - 0.75
-     - inv_1
-     - ``signoff/hdll_r70f30.toml``
+     - inv_1, nand2_1, buf_1
 
-No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Sign-off's reference check compares the variant tables with the kit's own tables, which are measured at 50 %.
+No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Each sets ``unlike_kit``, because the kit's own tables are measured at 50 % and 20-80 %, so sign-off compares no variant table with the kit's. The variant tables are held to ngspice by the off-grid check and by sign-off's arcs check. Note that the run length of a point assumes a slew that covers most of the swing. Under 30-70 % falling slew thresholds many points end before the output settles, and retry passes take the hd variant's nand2_1 to 13 sessions where 3 serve a 20-80 % library.
 
 Mixed chains
 ~~~~~~~~~~~~
@@ -406,8 +415,11 @@ Mixed chains
    * - variant_hdll_hd
      - hdll r70f30, hd r30f70
      - hdll inv_1 (28 fF, which sets the S2 slew near 0.40 ns), hd inv_1 (10 fF), hdll inv_1 load
+   * - variant_hd_same
+     - hd r30f70, hdll r70f30
+     - hd inv_1 (10 fF), hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
 
-For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``python3 -m buoytrip chains``, ``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews.
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
 The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/chainspice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the wire capacitors. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured on its one waveform at the driver library's output trip point and at the load library's input trip point, and at both libraries' slew thresholds. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
 
@@ -415,7 +427,9 @@ The check fails when, on any chain and start edge:
 
 * the project's path figure differs from ngspice by more than 10 % (the specification's bound for timed paths);
 * a net's term at ngspice's own driver slew and the net delay that ngspice measures differ in sign, or are not both exactly zero at equal trip points;
-* OpenSTA's net delay less the project's term is not (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps (review T1), or OpenSTA's slew at the load is not the extension's within 0.01 %;
+* where the project's term and OpenSTA's form of it differ, the project's term at ngspice's driver slew is not the nearer of the two to the ngspice net delay;
+* OpenSTA's net delay less the project's term is not (1 − derate) × S × (q − p) / (upper − lower) on a rising edge, or (1 − derate) × S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps (review T1), or is not minus the project's term between two cells of one library;
+* OpenSTA's slew at the load is not the extension's within 0.01 %;
 * the edge of a net differs between OpenSTA and ngspice.
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
@@ -434,7 +448,7 @@ The check fails when, on any chain and start edge:
      - 200.98 ps
      - 200.98 ps
      - 207.12 ps
-     - −2.97 %
+     - −2.96 %
    * - kit_hd_hdll
      - fall
      - 238.73 ps
@@ -467,32 +481,44 @@ The check fails when, on any chain and start edge:
      - −1.95 %
    * - variant_hd_hdll
      - rise
-     - 299.91 ps
-     - 324.16 ps
-     - 334.56 ps
-     - −3.11 %
+     - 286.67 ps
+     - 310.84 ps
+     - 325.07 ps
+     - −4.38 %
    * - variant_hd_hdll
      - fall
-     - 379.33 ps
-     - 393.01 ps
-     - 403.24 ps
-     - −2.54 %
+     - 419.98 ps
+     - 430.76 ps
+     - 425.01 ps
+     - +1.35 %
    * - variant_hdll_hd
      - rise
-     - 289.20 ps
-     - 304.32 ps
-     - 315.14 ps
-     - −3.43 %
+     - 286.58 ps
+     - 297.94 ps
+     - 304.49 ps
+     - −2.15 %
    * - variant_hdll_hd
      - fall
-     - 347.39 ps
-     - 380.26 ps
-     - 383.16 ps
-     - −0.76 %
+     - 341.49 ps
+     - 374.29 ps
+     - 377.64 ps
+     - −0.89 %
+   * - variant_hd_same
+     - rise
+     - 434.81 ps
+     - 467.72 ps
+     - 471.49 ps
+     - −0.80 %
+   * - variant_hd_same
+     - fall
+     - 432.04 ps
+     - 506.97 ps
+     - 517.25 ps
+     - −1.99 %
 
-OpenSTA's own arrival misses ngspice by −8.2 % and −9.3 % on ``variant_hdll_hd``, where its net terms are a third larger than the project's. Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
+Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
 
-.. list-table:: Nets between unequal trip points (same run); S is OpenSTA's slew at the driver pin
+.. list-table:: Nets between unequal trip points (same run). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
    :header-rows: 1
 
    * - chain, start edge
@@ -501,65 +527,122 @@ OpenSTA's own arrival misses ngspice by −8.2 % and −9.3 % on ``variant_hdll_
      - project's term
      - OpenSTA's term
      - ngspice net delay
-     - extension at ngspice's slew
+     - project's term at ngspice's slew
+     - OpenSTA's form at ngspice's slew
    * - variant_hd_hdll, rise
      - n1 fall, hd into hdll
-     - 97.57 ps
-     - +32.52 ps
-     - +32.52 ps
-     - +29.85 ps
-     - +32.21 ps
+     - 61.75 ps
+     - +15.44 ps
+     - +15.44 ps
+     - +14.66 ps
+     - +15.53 ps
+     - +15.53 ps
    * - variant_hd_hdll, rise
      - n2 rise, hdll into hd
-     - 291.05 ps
-     - −72.76 ps
-     - −97.02 ps
+     - 290.06 ps
+     - −72.51 ps
+     - −96.69 ps
      - −77.12 ps
      - −75.07 ps
+     - −100.09 ps
    * - variant_hd_hdll, fall
      - n1 rise, hd into hdll
-     - 235.96 ps
-     - +78.65 ps
-     - +78.65 ps
-     - +70.96 ps
-     - +79.42 ps
+     - 350.95 ps
+     - +43.87 ps
+     - +43.87 ps
+     - +34.52 ps
+     - +44.13 ps
+     - +44.13 ps
    * - variant_hd_hdll, fall
      - n2 fall, hdll into hd
-     - 164.18 ps
-     - −41.04 ps
-     - −54.73 ps
-     - −45.38 ps
+     - 172.39 ps
+     - −32.32 ps
+     - −43.10 ps
+     - −34.13 ps
+     - −36.29 ps
      - −48.39 ps
    * - variant_hdll_hd, rise
      - n1 fall, hdll into hd
-     - 181.44 ps
-     - −45.36 ps
-     - −60.48 ps
-     - −46.27 ps
+     - 181.68 ps
+     - −34.07 ps
+     - −45.42 ps
+     - −35.10 ps
+     - −34.04 ps
      - −45.39 ps
    * - variant_hdll_hd, rise
      - n2 rise, hd into hdll
-     - 133.58 ps
-     - +44.53 ps
-     - +44.53 ps
-     - +45.48 ps
-     - +49.97 ps
+     - 202.85 ps
+     - +25.36 ps
+     - +25.36 ps
+     - +22.33 ps
+     - +27.69 ps
+     - +27.69 ps
    * - variant_hdll_hd, fall
      - n1 rise, hdll into hd (review S2)
-     - 394.50 ps
-     - −98.63 ps
-     - −131.50 ps
+     - 393.60 ps
+     - −98.40 ps
+     - −131.20 ps
      - −101.44 ps
      - −99.49 ps
+     - −132.65 ps
    * - variant_hdll_hd, fall
      - n2 fall, hd into hdll
-     - 102.31 ps
-     - +34.10 ps
-     - +34.10 ps
-     - +37.56 ps
-     - +37.50 ps
+     - 65.39 ps
+     - +16.35 ps
+     - +16.35 ps
+     - +19.53 ps
+     - +17.99 ps
+     - +17.99 ps
+   * - variant_hd_same, rise
+     - n1 fall, hd into hd
+     - 35.52 ps
+     - +22.20 ps
+     - +0.00 ps
+     - +21.27 ps
+     - +21.70 ps
+     - 0 (one library)
+   * - variant_hd_same, rise
+     - n2 rise, hd into hdll
+     - 346.24 ps
+     - +43.28 ps
+     - +43.28 ps
+     - +34.63 ps
+     - +44.06 ps
+     - +44.06 ps
+   * - variant_hd_same, rise
+     - n3 fall, hdll into hd
+     - 171.35 ps
+     - −32.13 ps
+     - −42.84 ps
+     - −34.14 ps
+     - −36.31 ps
+     - −48.41 ps
+   * - variant_hd_same, fall
+     - n1 rise, hd into hd
+     - 202.99 ps
+     - +50.75 ps
+     - +0.00 ps
+     - +38.98 ps
+     - +50.67 ps
+     - 0 (one library)
+   * - variant_hd_same, fall
+     - n2 fall, hd into hdll
+     - 67.23 ps
+     - +16.81 ps
+     - +16.81 ps
+     - +19.18 ps
+     - +18.51 ps
+     - +18.51 ps
+   * - variant_hd_same, fall
+     - n3 rise, hdll into hd
+     - 290.19 ps
+     - −72.55 ps
+     - −96.73 ps
+     - −77.13 ps
+     - −75.16 ps
+     - −100.22 ps
 
-The extension at ngspice's own driver slew lies within 8.5 ps of the measured net delay on every net, and within 2 ps on the S2 net, where OpenSTA's term is 30 ps off. At the S2 crossing OpenSTA's term less the project's is −32.875 ps, which is (1 − 0.75) × (50 − 70) / 60 × 394.50 ps (review T1).
+The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well). On the S2 net it misses by 1.95 ps where OpenSTA's form misses by 31.2 ps. At that crossing OpenSTA's term less the project's is −32.80 ps, which is (1 − 0.75) × 393.60 ps × (50 − 70) / 60 (review T1).
 
 Sign-off and CI
 ---------------
@@ -580,7 +663,7 @@ Sign-off and CI
    * - extension_sign
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
-     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 509.31 ps against 383.16 ps in ngspice (+32.92 %), and every net between unequal trip points fails its sign and T1 checks
+     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 538.39 ps against 377.64 ps in ngspice (+42.57 %), three more paths miss the 10 % bound, and every net between unequal trip points fails its sign check
 
 Results
 -------

@@ -216,16 +216,17 @@ def test_terms_at_equal_trip_points_are_zero(kit, hdll_hd):
 
 
 def test_n1_term_is_thresholdadjust(hdll_hd):
-    # hdll r70f30 into hd r30f70 at 50 %: OpenSTA takes S in hdll units, without the derate of 0.75
+    # hdll r70f30 (out 70 % rising, 30 % falling, 20 to 80 %) into hd r30f70 (in 50 % rising, 45 % falling):
+    # OpenSTA takes S in hdll units, without the derate of 0.75
     falling = hdll_hd.driver_slew("rise", "n1")
     rising = hdll_hd.driver_slew("fall", "n1")
     assert hdll_hd.net_edge("rise", "n1") == "fall"
-    assert hdll_hd.net_delay("rise", "n1") == pytest.approx((30 - 50) / 60 * falling, abs=NEAR_S)
+    assert hdll_hd.net_delay("rise", "n1") == pytest.approx((30 - 45) / 60 * falling, abs=NEAR_S)
     assert hdll_hd.net_delay("fall", "n1") == pytest.approx((50 - 70) / 60 * rising, abs=NEAR_S)
-    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-131.5015 * PS, abs=NEAR_S)
+    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-131.1983 * PS, abs=0.001 * PS)
 
-    # hd slews are the 20 to 80 % time, hdll ones that time over 0.75
-    assert hdll_hd.load_slew("rise", "n1") == pytest.approx(falling * 0.75 * 60 / (60 * 1.0), abs=NEAR_S)
+    # hd variant slews are the 30 to 70 % time on a falling edge, hdll ones the 20 to 80 % time over 0.75
+    assert hdll_hd.load_slew("rise", "n1") == pytest.approx(falling * 0.75 * 40 / (60 * 1.0), abs=NEAR_S)
 
 
 def test_opensta_nets_match_the_extension(hdll_hd):
@@ -245,12 +246,13 @@ def test_opensta_nets_match_the_extension(hdll_hd):
 
 
 def test_other_read_order_moves_the_port(tmp_path, hdll_hd):
-    # hd r30f70 read first gives port `in` its output trip points (30 % rising, 70 % falling), so the
-    # port net into hdll at 50 % gains (50 - 30) / 60 x 100 ps on both edges and no error is raised
+    # hd r30f70 read first gives port `in` its output trip points (30 % rising over 10 to 90 %, 70 % falling
+    # over 30 to 70 %), so the port net into hdll at 40 % and 60 % gains (40 - 30) / 80 x 100 ps rising and
+    # (70 - 60) / 40 x 100 ps falling, and no error is raised
     chain = chain_named("variant_hdll_hd")
     other = replace(chain, libraries=chain.libraries[::-1])
     timing = run(other, tmp_path, samples(chain))
-    for start in ("rise", "fall"):
-        assert timing.net_delay(start, "in") == pytest.approx((50 - 30) / 60 * 100 * PS, abs=NEAR_S)
-        assert timing.load_slew(start, "in") == pytest.approx(100 * PS * 1.0 * 60 / (60 * 0.75), abs=NEAR_S)
+    for start, term, span in (("rise", (40 - 30) / 80, 80), ("fall", (70 - 60) / 40, 40)):
+        assert timing.net_delay(start, "in") == pytest.approx(term * 100 * PS, abs=NEAR_S)
+        assert timing.load_slew(start, "in") == pytest.approx(100 * PS * 1.0 * 60 / (span * 0.75), abs=NEAR_S)
         assert abs(timing.load_arrival(start) - hdll_hd.load_arrival(start)) > 10 * PS

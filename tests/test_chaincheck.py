@@ -22,10 +22,11 @@ def hd():
 
 
 def s2_net(hdll, hd, **changes):
-    # review S2 at 400 ps: the project's -100 ps, OpenSTA's -133.33 ps, the load's slew 300 ps
+    # review S2 at 400 ps: the project's -100 ps, OpenSTA's -133.33 ps, the slew at the hd variant's
+    # 10 and 90 % thresholds 400 x 0.75 x 80 / 60 = 400 ps
     values = dict(
         name="n1", driver="u1/Y", load="u2/A", edge="rise", driver_header=hdll, load_header=hd,
-        sta_driver_slew_s=400 * PS, sta_load_slew_s=300 * PS, sta_delay_s=-400 / 3 * PS,
+        sta_driver_slew_s=400 * PS, sta_load_slew_s=400 * PS, sta_delay_s=-400 / 3 * PS,
         spice_delay_s=-95 * PS, spice_driver_slew_s=380 * PS,
     )
     values.update(changes)
@@ -49,16 +50,28 @@ def test_opensta_term_off_by_more_than_its_rounding_fails(hdll, hd):
     assert check_net(s2_net(hdll, hd, sta_delay_s=-100 * PS)).failures
 
 
+def test_the_derate_must_bring_the_term_nearer_to_ngspice(hdll, hd):
+    # at ngspice's 380 ps the extension gives -95 ps and OpenSTA's form -126.67 ps; the middle is -110.83 ps
+    middle = (-95 - 20 / 60 * 380) / 2
+    assert check_net(s2_net(hdll, hd, spice_delay_s=(middle + 0.01) * PS)).failures == []
+    failures = check_net(s2_net(hdll, hd, spice_delay_s=(middle - 0.01) * PS)).failures
+    assert len(failures) == 1 and "does not bring it nearer" in failures[0]
+    # a driver with derate 1.0 has one form only, so nothing is compared
+    positive = dict(driver_header=hd, load_header=hdll, sta_delay_s=10 / 80 * 400 * PS,
+                    sta_load_slew_s=400 * 60 / (80 * 0.75) * PS, spice_delay_s=200 * PS)
+    assert check_net(s2_net(hdll, hd, **positive)).failures == []
+
+
 def test_load_slew_other_than_the_extension_fails(hdll, hd):
-    assert check_net(s2_net(hdll, hd, sta_load_slew_s=300.02 * PS)).failures == []
-    assert "slew at the load" in check_net(s2_net(hdll, hd, sta_load_slew_s=300.04 * PS)).failures[0]
+    assert check_net(s2_net(hdll, hd, sta_load_slew_s=400.03 * PS)).failures == []
+    assert "slew at the load" in check_net(s2_net(hdll, hd, sta_load_slew_s=400.05 * PS)).failures[0]
 
 
 def test_sign_not_reproduced_fails_in_both_orders(hdll, hd):
     assert "another sign" in check_net(s2_net(hdll, hd, spice_delay_s=1 * PS)).failures[0]
-    # hd variant rising at 30 % into hdll at 50 % is positive, so a negative measurement fails
-    positive = dict(driver_header=hd, load_header=hdll, sta_delay_s=20 / 60 * 400 * PS,
-                    sta_load_slew_s=400 / 0.75 * PS)
+    # hd variant rising at 30 % into hdll at 40 % is positive, so a negative measurement fails
+    positive = dict(driver_header=hd, load_header=hdll, sta_delay_s=10 / 80 * 400 * PS,
+                    sta_load_slew_s=400 * 60 / (80 * 0.75) * PS)
     assert check_net(s2_net(hdll, hd, spice_delay_s=20 * PS, **positive)).failures == []
     assert "another sign" in check_net(s2_net(hdll, hd, spice_delay_s=-20 * PS, **positive)).failures[0]
 
@@ -107,3 +120,40 @@ def test_reports(tmp_path, hdll, hd):
     lines = (tmp_path / "nets.csv").read_text().splitlines()
     assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,-100.0000,-133.3333,-33.3333,")
     assert (tmp_path / "paths.csv").read_text().splitlines()[1].startswith("case,fall,250.0000,283.3333,290.0000,-2.299")
+
+
+def test_one_library_net_takes_the_project_term_and_no_opensta_term(hd):
+    # hd variant into itself, rising 30 % into 50 % over 10 to 90 %: (50 - 30) / 80 x 200 ps = +50 ps
+    net = s2_net(hd, hd, sta_driver_slew_s=200 * PS, sta_load_slew_s=200 * PS, sta_delay_s=0.0,
+                 spice_delay_s=45 * PS, spice_driver_slew_s=200 * PS, same_library=True)
+    result = check_net(net)
+    assert result.failures == []
+    assert result.project_s == pytest.approx(50 * PS, abs=1e-18)
+    assert result.spice_opensta_s == 0.0
+    # OpenSTA's thresholdAdjust form here would be a term between two libraries, which OpenSTA never adds
+    assert "OpenSTA's term" in check_net(dataclasses.replace(net, sta_delay_s=50 * PS)).failures[0]
+    # a measured delay nearer to no term than to the extension fails
+    assert "does not bring it nearer" in check_net(dataclasses.replace(net, spice_delay_s=24 * PS)).failures[0]
+
+
+def test_a_term_at_the_input_port_fails():
+    from buoytrip.chaincheck import port_failures
+
+    class Timing:
+        def __init__(self, delay):
+            self.delay = delay
+
+        def net_delay(self, start, net):
+            assert net == "in"
+            return self.delay
+
+    class Chain:
+        name = "case"
+
+        @staticmethod
+        def input_net(index):
+            return "in"
+
+    assert port_failures(Chain, Timing(0.0), "rise") == []
+    assert "+12.5000 ps" in port_failures(Chain, Timing(12.5 * PS), "fall")[0]
+    assert port_failures(Chain, Timing(-1e-18), "rise")

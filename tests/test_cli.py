@@ -121,7 +121,7 @@ def test_unknown_variant_fails(capsys):
 
 def test_variant_cells_are_listed(capsys):
     main(["cells", "sky130_fd_sc_hd", "--variant", "r30f70"])
-    assert capsys.readouterr().out.split() == ["sky130_fd_sc_hd__inv_1"]
+    assert capsys.readouterr().out.split() == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
 
 
 def test_a_left_out_variant_cell_is_listed_under_its_own_configuration(tmp_path, capsys):

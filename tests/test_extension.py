@@ -27,32 +27,38 @@ def small():
 
 
 def test_review_s2_hdll_variant_rising_into_fifty_percent(hdll_variant, hd_variant):
-    # derate 0.75, 70 % rising into 50 % at 0.40 ns: (50 - 70) / 60 x 0.40 x 0.75 = -0.100 ns
+    # derate 0.75, 70 % rising into 50 %: (50 - 70) / 60 x 0.40 x 0.75 = -0.100 ns
     result = net_term(hdll_variant, hd_variant, "rise", 0.40)
     assert result.term_s == pytest.approx(-0.100 * NS, abs=1e-15)
     assert result.opensta_term_s == pytest.approx(-0.4 / 3 * NS, abs=1e-15)
-    # OpenSTA's term less the project's is (1 - derate) x (q - p) / (upper - lower) x S
+    # OpenSTA's term less the project's is (1 - derate) x (q - p) / (upper - lower) x S on a rising edge
     assert result.opensta_term_s - result.term_s == pytest.approx((1 - 0.75) * (50 - 70) / 60 * 0.40 * NS, abs=1e-15)
-    # hd has derate 1.0 and the same 20/80 thresholds: 0.40 x 0.75 x 60 / (60 x 1.0)
-    assert result.load_slew == pytest.approx(0.30, abs=1e-12)
+    # the hd variant rises between 10 % and 90 % with derate 1.0: 0.40 x 0.75 x 80 / (60 x 1.0)
+    assert result.load_slew == pytest.approx(0.40, abs=1e-12)
 
 
 def test_falling_edge_by_hand(hdll_variant, hd_variant):
-    # 30 % falling into 50 %: the load is reached first, (30 - 50) / 60 x 0.25 x 0.75
+    # 30 % falling into 45 %: the load is reached first, (30 - 45) / 60 x 0.25 x 0.75
     result = net_term(hdll_variant, hd_variant, "fall", 0.25)
-    assert result.term_s == pytest.approx(-20 / 60 * 0.25 * 0.75 * NS, abs=1e-15)
-    assert result.opensta_term_s == pytest.approx(-20 / 60 * 0.25 * NS, abs=1e-15)
+    assert result.term_s == pytest.approx(-15 / 60 * 0.25 * 0.75 * NS, abs=1e-15)
+    assert result.opensta_term_s == pytest.approx(-15 / 60 * 0.25 * NS, abs=1e-15)
+    # on a falling edge the difference takes (p - q)
+    assert result.opensta_term_s - result.term_s == pytest.approx((1 - 0.75) * (30 - 45) / 60 * 0.25 * NS, abs=1e-15)
+    # the hd variant falls between 70 % and 30 %: 0.25 x 0.75 x 40 / (60 x 1.0)
+    assert result.load_slew == pytest.approx(0.125, abs=1e-12)
 
 
 def test_driver_trip_point_first_gives_a_positive_term(hd_variant, hdll_variant):
-    # hd variant rises to 30 % before the hdll load's 50 %: (50 - 30) / 60 x 0.40 x 1.0
+    # hd variant rises to 30 % before the hdll load's 40 %, over 10 to 90 %: (40 - 30) / 80 x 0.40 x 1.0
     rise = net_term(hd_variant, hdll_variant, "rise", 0.40)
-    assert rise.term_s == pytest.approx(20 / 60 * 0.40 * NS, abs=1e-15)
+    assert rise.term_s == pytest.approx(10 / 80 * 0.40 * NS, abs=1e-15)
     assert rise.term_s == pytest.approx(rise.opensta_term_s, abs=1e-18)
-    # derate 1.0 into 0.75: 0.40 x 1.0 x 60 / (60 x 0.75)
-    assert rise.load_slew == pytest.approx(0.40 / 0.75, abs=1e-12)
+    # derate 1.0 into 0.75: 0.40 x 1.0 x 60 / (80 x 0.75)
+    assert rise.load_slew == pytest.approx(0.40, abs=1e-12)
+    # falling from 70 % to 60 % over 70 to 30 %: (70 - 60) / 40 x 0.40
     fall = net_term(hd_variant, hdll_variant, "fall", 0.40)
-    assert fall.term_s == pytest.approx(20 / 60 * 0.40 * NS, abs=1e-15)
+    assert fall.term_s == pytest.approx(10 / 40 * 0.40 * NS, abs=1e-15)
+    assert fall.load_slew == pytest.approx(0.40 * 60 / (40 * 0.75), abs=1e-12)
 
 
 def test_the_two_orders_give_opposite_signs(hd_variant, hdll_variant):
@@ -60,6 +66,23 @@ def test_the_two_orders_give_opposite_signs(hd_variant, hdll_variant):
         forward = net_term(hd_variant, hdll_variant, edge, 0.3)
         backward = net_term(hdll_variant, hd_variant, edge, 0.3)
         assert forward.term_s > 0.0 > backward.term_s
+
+
+def test_no_threshold_of_the_variants_mirrors_the_other(hd_variant, hdll_variant):
+    # a swap of the driver's output with the load's input trip point, or of the two slew spans,
+    # must change every term of the variant pair by at least 5 points of the swing
+    for driver, load in ((hd_variant, hdll_variant), (hdll_variant, hd_variant)):
+        for edge in ("rise", "fall"):
+            right = net_term(driver, load, edge, 0.3).term_s
+            swapped_points = dataclasses.replace(
+                driver, **{f"output_threshold_pct_{edge}": getattr(load, f"input_threshold_pct_{edge}")})
+            swapped_load = dataclasses.replace(
+                load, **{f"input_threshold_pct_{edge}": getattr(driver, f"output_threshold_pct_{edge}")})
+            wrong = net_term(swapped_points, swapped_load, edge, 0.3).term_s
+            span = getattr(driver, f"slew_upper_threshold_pct_{edge}") - getattr(driver, f"slew_lower_threshold_pct_{edge}")
+            assert abs(wrong - right) >= 5 / span * 0.3 * driver.slew_derate_from_library * NS
+            load_span = getattr(load, f"slew_upper_threshold_pct_{edge}") - getattr(load, f"slew_lower_threshold_pct_{edge}")
+            assert not 0.8 < load_span / span < 1.25
 
 
 def test_equal_trip_points_give_zero_and_convert_the_slew():
@@ -79,9 +102,9 @@ def test_other_slew_thresholds_and_units(hdll_variant, small):
     result = net_term(hdll_variant, small, "rise", 0.40)
     assert result.term_s == pytest.approx(-0.100 * NS, abs=1e-15)
     assert result.load_slew == pytest.approx(0.30 * 1000 * 80 / (60 * 0.6), rel=1e-12)
-    # small as the driver, falling 55 % into 50 % over 30..70: (55 - 50) / 40 x 200 ps x 0.6
+    # small as the driver, falling 55 % into 60 % over 30..70: (55 - 60) / 40 x 200 ps x 0.6
     back = net_term(small, hdll_variant, "fall", 200.0)
-    assert back.term_s == pytest.approx(5 / 40 * 200 * 0.6 * 1e-12, abs=1e-18)
+    assert back.term_s == pytest.approx(-5 / 40 * 200 * 0.6 * 1e-12, abs=1e-18)
     assert back.load_slew == pytest.approx(200 * 0.6 * 1e-3 * 60 / (40 * 0.75), rel=1e-12)
 
 
@@ -145,36 +168,21 @@ def test_a_header_without_an_output_trip_point_fails(tmp_path):
         read_header(cut)
 
 
-def test_variant_headers_move_only_the_output_trip_points():
-    kits = {"hd_r30f70.lib": ("sky130_fd_sc_hd", 30.0, 70.0), "hdll_r70f30.lib": ("sky130_fd_sc_hdll", 70.0, 30.0)}
-    for name, (kit, rise, fall) in kits.items():
+def test_variant_headers_keep_the_kit_units_conditions_and_derate():
+    kits = {
+        "hd_r30f70.lib": ("sky130_fd_sc_hd", (50, 45, 30, 70, 10, 30, 90, 70)),
+        "hdll_r70f30.lib": ("sky130_fd_sc_hdll", (40, 60, 70, 30, 20, 20, 80, 80)),
+    }
+    thresholds = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+    for name, (kit, values) in kits.items():
         variant = read_header(HEADERS / name)
         shipped = read_kit_header(kit, "tt_025C_1v80")
-        assert (variant.output_threshold_pct_rise, variant.output_threshold_pct_fall) == (rise, fall)
-        moved = {"output_threshold_pct_rise", "output_threshold_pct_fall", "library", "source",
-                 "text_attributes", "voltage_map"}
+        assert tuple(getattr(variant, field) for field in thresholds) == values
+        moved = set(thresholds) | {"library", "source", "text_attributes", "voltage_map"}
         for field in dataclasses.fields(variant):
             if field.name not in moved:
                 assert getattr(variant, field.name) == getattr(shipped, field.name), field.name
         for supply, volts in variant.voltage_map.items():
             assert shipped.voltage_map[supply] == volts
-
-
-def test_the_sign_fault_patch_flips_review_s2(tmp_path):
-    import shutil
-    import subprocess
-    import sys
-
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "buoytrip", copy / "buoytrip", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(HEADERS, copy / "headers")
-    patch = ROOT / "tests" / "faults" / "extension_sign.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    probe = (
-        "from buoytrip.extension import net_term\n"
-        "from buoytrip.header import read_header\n"
-        "print(net_term(read_header('headers/hdll_r70f30.lib'), read_header('headers/hd_r30f70.lib'), 'rise', 0.4).term_s)\n"
-    )
-    result = subprocess.run([sys.executable, "-c", probe], cwd=copy, capture_output=True, text=True, check=True)
-    assert float(result.stdout) == pytest.approx(+0.100 * NS, abs=1e-15)

@@ -1,6 +1,8 @@
 /* Variant header of sky130_fd_sc_hd at tt_025C_1v80, written for the threshold extension.
-   It holds the kit header's units, operating conditions, input trip points, slew thresholds
-   and derate, with the output trip points moved to 30 % rising and 70 % falling.
+   It holds the kit header's units, operating conditions and derate (1.0). The trip points move
+   to 30 % rising and 70 % falling at outputs and 50 % rising and 45 % falling at inputs, and the
+   slew thresholds to 10 % and 90 % rising and 30 % and 70 % falling, so that no trip point or
+   slew threshold of it mirrors one of the hdll variant.
    python3 -m buoytrip characterize --variant r30f70 measures cells under it (cells/sky130_fd_sc_hd.toml). */
 library (sky130_fd_sc_hd__tt_025C_1v80__variant_r30f70) {
   delay_model : table_lookup;
@@ -8,13 +10,13 @@ library (sky130_fd_sc_hd__tt_025C_1v80__variant_r30f70) {
   voltage_unit : "1V";
   capacitive_load_unit (1.0000000000, pf);
   input_threshold_pct_rise : 50.000000000;
-  input_threshold_pct_fall : 50.000000000;
+  input_threshold_pct_fall : 45.000000000;
   output_threshold_pct_rise : 30.000000000;
   output_threshold_pct_fall : 70.000000000;
-  slew_lower_threshold_pct_rise : 20.000000000;
-  slew_lower_threshold_pct_fall : 20.000000000;
-  slew_upper_threshold_pct_rise : 80.00000000;
-  slew_upper_threshold_pct_fall : 80.00000000;
+  slew_lower_threshold_pct_rise : 10.000000000;
+  slew_lower_threshold_pct_fall : 30.000000000;
+  slew_upper_threshold_pct_rise : 90.00000000;
+  slew_upper_threshold_pct_fall : 70.00000000;
   slew_derate_from_library : 1.0000000000;
   nom_process : 1.0000000000;
   nom_temperature : 25.000000000;
