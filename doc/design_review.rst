@@ -71,7 +71,7 @@ The plan was reviewed four times by reviewers who saw only the specification and
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
      - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 393.60 ps the project's term is −98.40 ps and OpenSTA's −131.20 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within −0.89 % of ngspice, where OpenSTA's own arrival is −9.57 % off. INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
-     - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (−0.100 ns and −0.133 ns at 0.40 ns by hand), ``make chains`` (``build/chains/nets.csv``).
+     - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (hand calculation of −0.100 ns and −0.133 ns at 0.40 ns), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
      - high

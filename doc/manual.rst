@@ -346,7 +346,7 @@ A net between two libraries whose trip points differ is timed with the linear ex
 
 OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
 
-.. list-table:: Review case S2 by hand (``tests/test_extension.py``)
+.. list-table:: Review case S2, hand calculation (``tests/test_extension.py``)
    :header-rows: 1
 
    * - crossing
@@ -434,7 +434,7 @@ The check fails when, on any chain and start edge:
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
-.. list-table:: Whole chains (``make chains`` in the run of the Results section)
+.. list-table:: Whole chains (``make chains`` in the run at d02e3ca, see Results)
    :header-rows: 1
 
    * - chain
@@ -518,7 +518,7 @@ The check fails when, on any chain and start edge:
 
 Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
 
-.. list-table:: Nets between unequal trip points (same run). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
+.. list-table:: Nets between unequal trip points (the run at d02e3ca). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
    :header-rows: 1
 
    * - chain, start edge
@@ -795,3 +795,89 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 77b27cd,
      - 0.641 ns, 12.2 fF
 
 The twelve cells took 8,613 transients and 1,052 s of ngspice CPU. In the same run the capacitance and load checks passed with the figures of the tables above, the mapping check with the cell counts of the mapping table, and pytest gave 445 passed.
+
+The variant libraries and the mixed chains were added later. The clean-clone ``bash .ci/run`` at commit d02e3ca, with an empty HOME, ``TERM`` unset and ``taskset -c 0,1``, took 19 min 49 s and ended with status 0. The kit cells took the same 8,613 transients there (952 s of ngspice CPU on a busier machine), the kit verdicts and medians are those of the table above, and pytest gave 558 passed. The chain figures of the section "Threshold extension" are from ``build/chains`` of this run.
+
+.. list-table:: Sign-off in the run at d02e3ca
+   :header-rows: 1
+
+   * - configuration
+     - last line
+     - deliberate-bug fault
+   * - ``signoff/hd.toml``
+     - SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
+     - slew_lower_delay caught in 273 s
+   * - ``signoff/hdll.toml``
+     - SIGNOFF PASS hdll: 6 passed; not applicable: lock, spec, goals
+     - extension_sign caught in 14 s
+   * - ``signoff/sg13g2.toml``
+     - SIGNOFF OPEN sg13g2 (not signed off): 4 passed; open: arcs; not applicable: lock, spec, goals, faults
+     - none
+   * - ``signoff/hd_r30f70.toml``
+     - SIGNOFF PASS hd_r30f70: 4 passed; not applicable: lock, reference, spec, goals, faults
+     - none
+   * - ``signoff/hdll_r70f30.toml``
+     - SIGNOFF PASS hdll_r70f30: 4 passed; not applicable: lock, reference, spec, goals, faults
+     - none
+
+.. list-table:: Variant cells in the run at d02e3ca
+   :header-rows: 1
+
+   * - cell
+     - side states per input
+     - grids
+     - transients
+     - sessions
+     - ngspice CPU
+     - worst off-grid error (allowed)
+     - at slew, load
+   * - sky130_fd_sc_hd__inv_1, variant r30f70
+     - A 1
+     - 9 × 12
+     - 462
+     - 10
+     - 22 s
+     - fall_transition, A to Y, +2.81 ps (3.07 ps)
+     - 0.202 ns, 20.5 fF
+   * - sky130_fd_sc_hd__nand2_1, variant r30f70
+     - A 1, B 1
+     - 9 × 11, 9 × 10
+     - 780
+     - 13
+     - 56 s
+     - cell_fall, B to Y, −5.19 ps (5.35 ps)
+     - 1.29 ns, 6.3 fF
+   * - sky130_fd_sc_hd__buf_1, variant r30f70
+     - A 1
+     - 8 × 8
+     - 225
+     - 7
+     - 19 s
+     - cell_rise, A to X, −2.51 ps (3.88 ps)
+     - 0.467 ns, 0.882 fF
+   * - sky130_fd_sc_hdll__inv_1, variant r70f30
+     - A 1
+     - 8 × 8
+     - 225
+     - 1
+     - 6 s
+     - rise_transition, A to Y, +1.54 ps (2.09 ps)
+     - 0.0878 ns, 2.21 fF
+   * - sky130_fd_sc_hdll__nand2_1, variant r70f30
+     - A 1, B 1
+     - 8 × 8, 8 × 8
+     - 450
+     - 1
+     - 21 s
+     - rise_transition, A to Y, +1.77 ps (2.17 ps)
+     - 0.0878 ns, 2.15 fF
+   * - sky130_fd_sc_hdll__buf_1, variant r70f30
+     - A 1
+     - 8 × 8
+     - 225
+     - 1
+     - 11 s
+     - cell_fall, A to X, −2.33 ps (7.57 ps)
+     - 0.202 ns, 2 fF
+
+The six variant cells took 2,367 transients and 134 s of ngspice CPU. Sessions are those of ``CELL.json``, where a variant cell whose kit cell ran first finds its truth table in the cache. The hd variant cells took 5 to 11 retry passes each (review W11), and the hdll variant cells none.
