@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed five times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
