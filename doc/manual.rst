@@ -663,7 +663,7 @@ Sign-off and CI
    * - extension_sign
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
-     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 538.39 ps against 377.64 ps in ngspice (+42.57 %), three more paths miss the 10 % bound, and every net between unequal trip points fails its sign check
+     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 538.39 ps against 377.64 ps in ngspice (+42.57 %), two more paths miss the 10 % bound (``variant_hd_hdll`` rising +30.74 %, ``variant_hd_same`` rising −14.95 %), and every net between unequal trip points fails its sign check
 
 Results
 -------
