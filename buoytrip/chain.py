@@ -12,9 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .header import HeaderError, read_header
-from .kits import KitError, get_kit
+from .kits import KitError, cell_list, get_kit
 
-ROOT = Path(__file__).resolve().parent.parent
 INPUT_PORT = "in"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "about"}
@@ -100,33 +99,22 @@ def _name(value, what):
     return value
 
 
-def corner_of(kit_name):
-    kit = get_kit(kit_name)
-    path = ROOT / "cells" / f"{kit.name}.toml"
-    if not path.is_file():
-        raise ChainError(f"no cell list {path}")
-    corners = tomllib.loads(path.read_text()).get("corners", [])
-    if len(corners) != 1:
-        raise ChainError(f"{path} names {len(corners)} corners; a chain needs one")
-    return corners[0]
-
-
 def library(ref, build):
     """the written library that KIT or KIT:VARIANT names, under build/liberty"""
     if not isinstance(ref, str) or not ref:
         raise ChainError(f"library is not named: {ref!r}")
     kit_name, _, variant = ref.partition(":")
-    try:
-        kit = get_kit(kit_name)
-    except KitError as error:
-        raise ChainError(str(error)) from None
     if variant:
         _name(variant, f"variant of {ref}")
-        path = ROOT / "cells" / f"{kit.name}.toml"
-        if variant not in tomllib.loads(path.read_text()).get("variants", {}):
-            raise ChainError(f"{path} has no variant {variant!r}")
-    corner = corner_of(kit.name)
-    return Library(ref, kit.name, corner, variant, Path(build) / "liberty" / f"{kit.library_name(corner, variant)}.lib")
+    try:
+        found = cell_list(kit_name, variant or None)
+    except KitError as error:
+        raise ChainError(str(error)) from None
+    if len(found.corners) != 1:
+        raise ChainError(f"cells/{found.kit.name}.toml names {len(found.corners)} corners; a chain needs one")
+    corner = found.corners[0]
+    return Library(ref, found.kit.name, corner, variant,
+                   Path(build) / "liberty" / f"{found.kit.library_name(corner, variant)}.lib")
 
 
 def _table(data, allowed, required, where):

@@ -95,21 +95,23 @@ def check_net(net, context=""):
     scale = net.driver_header.time_scale
     at_sta = net_term(net.driver_header, net.load_header, net.edge, net.sta_driver_slew_s / scale)
     at_spice = net_term(net.driver_header, net.load_header, net.edge, net.spice_driver_slew_s / scale)
+
+    # OpenSTA adds no term between two cells of one library
+    if net.same_library:
+        opensta_at_sta, opensta_at_spice = 0.0, 0.0
+    else:
+        opensta_at_sta, opensta_at_spice = at_sta.opensta_term_s, at_spice.opensta_term_s
     result = NetResult(
         net=net,
         project_s=at_sta.term_s,
         opensta_s=net.sta_delay_s,
-        omitted_s=at_sta.opensta_term_s - at_sta.term_s,
+        omitted_s=opensta_at_sta - at_sta.term_s,
         load_slew_s=at_sta.load_slew * net.load_header.time_scale,
         spice_term_s=at_spice.term_s,
-        spice_opensta_s=at_spice.opensta_term_s,
+        spice_opensta_s=opensta_at_spice,
     )
 
-    # review T1: OpenSTA's term differs from the project's by the derate's share, and by nothing else;
-    # OpenSTA adds no term between two cells of one library
-    if net.same_library:
-        result.omitted_s = -result.project_s
-        result.spice_opensta_s = 0.0
+    # review T1: OpenSTA's term differs from the project's by the derate's share, and by nothing else
     if abs((net.sta_delay_s - result.project_s) - result.omitted_s) > SAME_TERM_S:
         result.failures.append(
             f"{where}: OpenSTA's term {net.sta_delay_s * 1e12:.4f} ps less the project's {result.project_s * 1e12:.4f} ps "

@@ -2,56 +2,26 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def kit_cells(kit_name, variant=None):
-    """kit, corners and cells of a kit's cell list, or of one of its variants"""
-    from .kits import get_kit
+    """the cell list of a kit, or of one of its variants"""
+    from .kits import KitError, cell_list
 
-    kit = get_kit(kit_name)
-    path = ROOT / "cells" / f"{kit.name}.toml"
-    if not path.is_file():
-        raise SystemExit(f"no cell list {path}")
-    data = tomllib.loads(path.read_text())
-    if variant is None:
-        return kit, data["corners"], data["cells"]
-    return kit, data["corners"], variant_entry(kit, data, variant, path)["cells"]
-
-
-def variant_entry(kit, data, variant, path):
-    variants = data.get("variants", {})
-    if variant not in variants:
-        raise SystemExit(f"{path} has no variant {variant!r}; it has {', '.join(variants) or 'none'}")
-    entry = variants[variant]
-    for key in ("header", "cells"):
-        if key not in entry:
-            raise SystemExit(f"{path}: variant {variant} has no {key}")
-    return entry
-
-
-def variant_header(kit_name, variant):
-    """the header file of a kit's variant, from its cell list"""
-    from .kits import get_kit
-
-    kit = get_kit(kit_name)
-    path = ROOT / "cells" / f"{kit.name}.toml"
-    entry = variant_entry(kit, tomllib.loads(path.read_text()), variant, path)
-    header = ROOT / entry["header"]
-    if not header.is_file():
-        raise SystemExit(f"{path}: the header {header} of variant {variant} is missing")
-    return header
+    try:
+        return cell_list(kit_name, variant)
+    except KitError as error:
+        raise SystemExit(str(error)) from None
 
 
 def command_cells(arguments):
-    kit, corners, cells = kit_cells(arguments.kit, arguments.variant)
+    found = kit_cells(arguments.kit, arguments.variant)
     if arguments.corners:
-        print(" ".join(corners))
+        print(" ".join(found.corners))
     else:
-        print(" ".join(kit.full_name(cell) for cell in cells))
+        print(" ".join(found.kit.full_name(cell) for cell in found.cells))
 
 
 def header_argument(arguments):
@@ -59,7 +29,7 @@ def header_argument(arguments):
     if arguments.variant and arguments.header:
         raise SystemExit("give --header or --variant, not both")
     if arguments.variant:
-        return variant_header(arguments.kit, arguments.variant)
+        return kit_cells(arguments.kit, arguments.variant).header
     return arguments.header
 
 

@@ -1,6 +1,9 @@
 import os
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class KitError(Exception):
@@ -105,3 +108,40 @@ def get_kit(name):
         if name in (kit.name, kit.short):
             return kit
     raise KitError(f"unknown kit {name!r}; known kits: {', '.join(KITS)}")
+
+
+@dataclass(frozen=True)
+class CellList:
+    """cells/KIT.toml: the corners and cells of a kit, or of one of its variants with the variant's header"""
+
+    kit: Kit
+    corners: list
+    cells: list
+    header: Path = None
+
+
+def cell_list(name, variant=None):
+    kit = get_kit(name)
+    path = ROOT / "cells" / f"{kit.name}.toml"
+    if not path.is_file():
+        raise KitError(f"no cell list {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: {error}") from None
+    for key in ("corners", "cells"):
+        if key not in data:
+            raise KitError(f"{path} has no {key}")
+    if variant is None:
+        return CellList(kit, data["corners"], data["cells"])
+    variants = data.get("variants", {})
+    if variant not in variants:
+        raise KitError(f"{path} has no variant {variant!r}; it has {', '.join(variants) or 'none'}")
+    entry = variants[variant]
+    for key in ("header", "cells"):
+        if key not in entry:
+            raise KitError(f"{path}: variant {variant} has no {key}")
+    header = ROOT / entry["header"]
+    if not header.is_file():
+        raise KitError(f"{path}: the header {header} of variant {variant} is missing")
+    return CellList(kit, data["corners"], entry["cells"], header)

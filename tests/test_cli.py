@@ -147,3 +147,15 @@ def test_merge_names_a_variant_library(tmp_path):
     assert "library (buoytrip_sky130_fd_sc_hd__tt_025C_1v80__variant_r30f70)" in text
     assert "output_threshold_pct_rise : 30.000000000;" in text
     assert "output_threshold_pct_fall : 70.000000000;" in text
+
+
+def test_cell_list_of_a_variant_names_its_header():
+    from buoytrip.kits import KitError, cell_list
+
+    found = cell_list("sky130_fd_sc_hdll", "r70f30")
+    assert found.header.name == "hdll_r70f30.lib" and found.corners == ["tt_025C_1v80"]
+    assert cell_list("sky130_fd_sc_hdll").header is None
+    with pytest.raises(KitError, match="no variant 'nokit'"):
+        cell_list("sky130_fd_sc_hdll", "nokit")
+    with pytest.raises(KitError, match="unknown kit"):
+        cell_list("nokit")
