@@ -84,8 +84,8 @@ signoff: models
 	done; \
 	exit $$status
 
-# one input pin of each library and the widest split against a constant-current drive,
-# and sg13g2 buf_1 A, which sign-off lists, against the load it puts on a buffer
+# four input pins against a constant-current drive from rail to rail, and the rise and fall split
+# of every input pin of every library
 capacitance: models
 	status=0; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell buf_8 --pin A \
@@ -96,8 +96,7 @@ capacitance: models
 		--library $(HDLL_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
 	$(BUOYTRIP) capcheck --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --cell inv_4 --pin A \
 		--library $(SG13G2_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
-	$(BUOYTRIP) loadcheck --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --cell buf_1 --pin A --driver buf_1 \
-		--library $(SG13G2_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) capsplit --library $(LIBRARIES) || status=1; \
 	exit $$status
 
 # the small design onto every library, proven equal to its source

@@ -1,26 +1,28 @@
 import csv
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from .cell import CellCharacterizer
-from .characterize import DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, SETTLE_FRACTION, _si
+from .characterize import _MEAS_FAILURE, DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, _si
 from .libparse import parse, read_text
-from .spice import Runner, measurements
+from .spice import SpiceError, measurements, simulator_faults
 
-# each edge is driven several times, the current of each run found by a secant step in log-log
-# from the runs before it, so that the last run crosses the window in the ramp's time
-RUNS = 4
+# a faster drive reaches the far rail while Miller charge is still arriving, and reads low
+SHORTEST_S = 2e-9
+TARGET_S = 2.5e-9
 
-# largest difference measured is 6.7 % of the constant-current value (sg13g2_inv_4 A rising), see the manual
 TOLERANCE_PCT = 10.0
+SPLIT_PCT = 0.5
 
+# drive runs
 FIRST_GUESS_F = 5e-15
-STOP_WINDOWS = 40.0
-STEPS_PER_WINDOW = 200.0
-
+RUNS = 2
+STOP_TARGETS = 20.0
+STEPS_PER_TARGET = 500.0
+RELEASE_S = 1e-12
+CLAMP_FRACTION = 0.1
 
 class CapacitanceError(Exception):
     pass
@@ -38,6 +40,36 @@ class Comparison:
 
     def passes(self, tolerance_pct):
         return abs(self.error_pct) <= tolerance_pct
+
+
+@dataclass
+class Split:
+    cell: str
+    pin: str
+    rise: float
+    fall: float
+    mean: float
+
+    @property
+    def split_pct(self):
+        return 100.0 * abs(self.rise - self.fall) / self.mean
+
+    def passes(self, bound_pct):
+        return self.split_pct <= bound_pct
+
+
+@dataclass
+class DriveRun:
+    edge: str
+    current: float
+    duration: float
+    output: float
+    rail: float
+    capacitance: float
+
+    @property
+    def distance(self):
+        return abs(self.output - self.rail)
 
 
 def _positive(value, what):
@@ -61,6 +93,16 @@ def compare(written, second, tolerance_pct):
     return rows, all(row.passes(tolerance_pct) for row in rows)
 
 
+def pin_capacitance(pin_group, where):
+    """(rise_capacitance, fall_capacitance, capacitance) of a pin group"""
+    values = []
+    for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        if key not in pin_group.attributes:
+            raise CapacitanceError(f"{where} has no {key}")
+        values.append(_positive(pin_group.attributes[key], f"{where} {key}"))
+    return tuple(values)
+
+
 def written_capacitance(library_path, cell, pin):
     """(rise_capacitance, fall_capacitance, capacitance) of a pin in a written library"""
     library = parse(read_text(library_path), str(library_path))
@@ -70,12 +112,39 @@ def written_capacitance(library_path, cell, pin):
     pin_group = group.find("pin", pin)
     if pin_group is None:
         raise CapacitanceError(f"{library_path}: cell {cell} has no pin {pin}")
-    values = []
-    for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
-        if key not in pin_group.attributes:
-            raise CapacitanceError(f"{library_path}: {cell} pin {pin} has no {key}")
-        values.append(_positive(pin_group.attributes[key], f"{cell} pin {pin} {key}"))
-    return tuple(values)
+    return pin_capacitance(pin_group, f"{library_path}: {cell} pin {pin}")
+
+
+def library_splits(library_path, bound_pct=SPLIT_PCT):
+    """(rows, passes) of the rise and fall split of every input pin of a written library"""
+    library = parse(read_text(library_path), str(library_path))
+    rows = []
+    for cell in library.find_all("cell"):
+        for pin in cell.find_all("pin"):
+            if pin.attributes.get("direction") != "input":
+                continue
+            rise, fall, mean = pin_capacitance(pin, f"{library_path}: {cell.name} pin {pin.name}")
+            rows.append(Split(cell.name, pin.name, rise, fall, mean))
+    if not rows:
+        raise CapacitanceError(f"{library_path}: no input pin with a capacitance")
+    return rows, all(row.passes(bound_pct) for row in rows)
+
+
+def split_key(row):
+    return f"spec:capacitance:split:{row.cell}/{row.pin}"
+
+
+def split_findings(rows, listed, bound_pct=SPLIT_PCT):
+    """every miss not on the pending list, and every listed pin that misses nowhere"""
+    findings = []
+    missing = {split_key(row) for row in rows if not row.passes(bound_pct)}
+    for row in rows:
+        if not row.passes(bound_pct) and split_key(row) not in listed:
+            findings.append(f"{row.cell} {row.pin} splits {row.split_pct:.3f} % and is not listed as {split_key(row)}")
+    for key in sorted(key for key in listed if key.startswith("spec:capacitance:split:")):
+        if key not in missing:
+            findings.append(f"{key} stands on the pending list, but no library given has a pin that misses")
+    return findings
 
 
 def first_state(job, pin):
@@ -91,7 +160,7 @@ def side_sources(state, vdd):
 
 
 class CurrentDrive:
-    """pin capacitance from a constant current: C = I dt / dV between the input slew thresholds"""
+    """pin capacitance from a constant current that carries the pin from rail to rail: C = I t / VDD"""
 
     def __init__(self, kit_name, corner, cell, build, cache, log=sys.stderr):
         self.job = CellCharacterizer(kit_name, corner, cell, Path(build) / "capacitance", cache, log=log)
@@ -105,29 +174,29 @@ class CurrentDrive:
     def render(self, pin):
         job = self.job
         thresholds = job.deck.thresholds
+        vdd = thresholds.vdd
         grid, state = self.state(pin)
-        slew, load = grid.index_1[0], grid.index_2[0]
-        window = slew * thresholds.time_scale * thresholds.derate
-        step, stop = window / STEPS_PER_WINDOW, LEAD_S + STOP_WINDOWS * window
+        # stop half a step off the step grid: on a whole number of steps ngspice can end on a step too small to take
+        step = TARGET_S / STEPS_PER_TARGET
+        stop = LEAD_S + STOP_TARGETS * TARGET_S + 0.5 * step
         runs = []
         for edge in ("rise", "fall"):
-            lower, upper = thresholds.slew_thresholds(edge)
-            first, second = (lower, upper) if edge == "rise" else (upper, lower)
             for run in range(RUNS):
                 runs.append(self.run_template.substitute(
                     name=f"{edge}{run}",
-                    drive=self.drive(edge, run, thresholds, window),
+                    purpose="first guess" if run == 0 else f"current scaled to cross in {TARGET_S * 1e9:g} ns",
+                    drive=self.drive(edge, run, vdd),
                     edge=edge,
                     sign="" if edge == "rise" else "-",
-                    swing=_si(thresholds.swing(edge)),
-                    window=_si(window),
-                    hold_level=f"{0.0 if edge == 'rise' else thresholds.vdd:g}",
+                    hold_level=f"{0.0 if edge == 'rise' else vdd:g}",
+                    far_rail=f"{vdd if edge == 'rise' else 0.0:g}",
                     step=_si(step),
                     stop=_si(stop),
+                    release=_si(self.release_s()),
                     sentinel=f"{SENTINEL:g}",
+                    sentinel_floor=f"{SENTINEL_FLOOR:g}",
                     pin=pin,
-                    v_first=_si(thresholds.volts(first)),
-                    v_second=_si(thresholds.volts(second)),
+                    output=state.arc.pin,
                 ))
         return self.deck_template.substitute(
             cell=job.cell,
@@ -136,195 +205,99 @@ class CurrentDrive:
             netlist=job.netlist_include,
             temperature=job.header.oc_temperature,
             supplies=job.deck.supply_lines(),
-            side_sources=side_sources(state, thresholds.vdd),
+            side_sources=side_sources(state, vdd),
             ports=" ".join(job.ports),
             subckt=job.cell,
             output=state.arc.pin,
-            load=_si(load * thresholds.cap_scale),
+            load=_si(grid.index_2[0] * thresholds.cap_scale),
+            on=_si(LEAD_S - RELEASE_S),
             t0=_si(LEAD_S),
-            t0_end=_si(LEAD_S + 1e-12),
+            t0_end=_si(LEAD_S + RELEASE_S),
+            clamp_high=_si((1.0 + CLAMP_FRACTION) * vdd),
+            clamp_low=_si(-CLAMP_FRACTION * vdd),
+            clamp_depth=_si(CLAMP_FRACTION * vdd),
             runs="\n".join(runs),
         )
 
     @staticmethod
-    def drive(edge, run, thresholds, window):
+    def release_s():
+        # the hold switch opens halfway down the release edge
+        return LEAD_S + 0.5 * RELEASE_S
+
+    @staticmethod
+    def drive(edge, run, vdd):
         """control-block expression of the drive current of a run"""
         if run == 0:
-            return _si(FIRST_GUESS_F * thresholds.swing(edge) / window)
-        last, before = f"{edge}{run - 1}", f"{edge}{run - 2}"
-        if run == 1:
-            return f"${last}_i * ${last}_dt / {_si(window)}"
-        slope = f"(ln(${last}_i) - ln(${before}_i)) / (ln(${last}_dt) - ln(${before}_dt))"
-        return f"exp(ln(${last}_i) + (ln({_si(window)}) - ln(${last}_dt)) * {slope})"
+            return _si(FIRST_GUESS_F * vdd / TARGET_S)
+        last = f"{edge}{run - 1}"
+        return f"${last}_i * ${last}_t / {_si(TARGET_S)}"
+
+    def read_log(self, output, code):
+        faults = [line for line in simulator_faults(output) if not _MEAS_FAILURE.match(line)]
+        if faults:
+            raise CapacitanceError(f"{self.job.cell}: ngspice reported {faults[:3]}")
+        return output
+
+    def runs(self, pin):
+        """the last run of each edge, rising input first"""
+        job = self.job
+        vdd = job.deck.thresholds.vdd
+        _, state = self.state(pin)
+        low_rail, high_rail, allowed = job.deck.thresholds.settle_rails(state.sense)
+        try:
+            log = job.runner.run(self.render(pin), f"capacitance_{pin.lower()}", read=self.read_log)
+        except SpiceError as error:
+            raise CapacitanceError(f"{job.cell} {pin}: {error}") from error
+        values = measurements(log)
+        found = []
+        for edge, rail in (("rise", high_rail), ("fall", low_rail)):
+            name = f"{edge}{RUNS - 1}"
+            where = f"{job.cell} {pin} {edge}"
+
+            # a run that failed leaves the runs after it undriven, so the first failure is named
+            keys = [f"{edge}{run}_t" for run in range(RUNS - 1)] + [f"{name}_{key}" for key in ("i", "t", "out")]
+            for key in keys:
+                if values.get(key, SENTINEL) <= SENTINEL_FLOOR:
+                    raise CapacitanceError(f"{where}: measurement {key} is missing or failed")
+            current = values[f"{name}_i"]
+            if not current > 0.0:
+                raise CapacitanceError(f"{where}: drive current {name}_i is not positive")
+            duration = values[f"{name}_t"]
+            if not duration > 0.0:
+                raise CapacitanceError(f"{where}: drive time {name}_t is not positive")
+            output = values[f"{name}_out"]
+            misses = []
+            if abs(output - rail) > allowed:
+                misses.append(
+                    f"output {state.arc.pin} at {output:.4g} V as the pin reaches its rail, "
+                    f"not within {allowed:.4g} V of {rail:g} V"
+                )
+            if duration < SHORTEST_S:
+                misses.append(f"the pin crosses in {duration * 1e9:.4g} ns, under {SHORTEST_S * 1e9:g} ns")
+            if misses:
+                raise CapacitanceError(f"{where}: {'; '.join(misses)}")
+            value = _positive(current * duration / vdd / job.header.cap_scale, f"{where} capacitance")
+            found.append(DriveRun(edge, current, duration, output, rail, value))
+        return tuple(found)
 
     def measure(self, pin):
-        """(rise, fall) in the library's capacitance unit, from the last run of each edge"""
-        output = self.job.runner.run(self.render(pin), f"capacitance_{pin.lower()}")
-        values = measurements(output)
-        found = []
-        for edge in ("rise", "fall"):
-            name = f"{edge}{RUNS - 1}"
-            for key in (f"{name}_t1", f"{name}_t2", f"{name}_c"):
-                if values.get(key, SENTINEL) <= SENTINEL_FLOOR:
-                    raise CapacitanceError(f"{self.job.cell} {pin} {edge}: measurement {key} failed")
-            found.append(_positive(values[f"{name}_c"], f"{self.job.cell} {pin} {edge} capacitance") / self.job.header.cap_scale)
-        return tuple(found)
+        """(rise, fall) in the library's capacitance unit"""
+        return tuple(run.capacitance for run in self.runs(pin))
 
 
 def check(kit_name, corner, cell, pin, library_path, build, cache, report=None, tolerance_pct=TOLERANCE_PCT, log=sys.stderr):
     drive = CurrentDrive(kit_name, corner, cell, build, cache, log=log)
-    second = drive.measure(pin)
+    runs = drive.runs(pin)
     rise, fall, _ = written_capacitance(library_path, drive.job.cell, pin)
-    rows, passes = compare((rise, fall), second, tolerance_pct)
+    rows, passes = compare((rise, fall), [run.capacitance for run in runs], tolerance_pct)
     if report:
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
         with open(report, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["cell", "pin", "edge", "written", "second_simulation", "error_pct", "tolerance_pct", "passes"])
-            for row in rows:
-                writer.writerow([drive.job.cell, pin, row.edge, row.written, row.second, f"{row.error_pct:.3f}", tolerance_pct, row.passes(tolerance_pct)])
-    return drive.job.cell, rows, passes
-
-
-# a buffer of the same kit drives the pin, and a linear capacitor that gives the driver the same delay
-# is found between these multiples of the written capacitance
-EFFECTIVE_FACTOR = 1.35
-SWEEP_LOW, SWEEP_HIGH, SWEEP_STEPS = 0.5, 2.0, 13
-HOLD_S = 5e-9
-
-
-def effective_value(real_delay, capacitors, delays):
-    """the capacitor whose delay equals real_delay, linear between the two sweep points around it"""
-    if real_delay is None or real_delay != real_delay:
-        raise CapacitanceError(f"driver delay into the pin is not a number: {real_delay!r}")
-    if len(capacitors) != len(delays) or len(capacitors) < 2:
-        raise CapacitanceError("sweep needs at least two capacitors, each with a delay")
-    for number in range(1, len(delays)):
-        if not (capacitors[number] > capacitors[number - 1] and delays[number] > delays[number - 1]):
-            raise CapacitanceError(f"driver delay does not rise with the load at {capacitors[number]:.4g} F")
-    if not delays[0] <= real_delay <= delays[-1]:
-        raise CapacitanceError(
-            f"driver delay {real_delay:.4g} s lies outside the sweep, {delays[0]:.4g} s to {delays[-1]:.4g} s"
-        )
-    for number in range(1, len(delays)):
-        if real_delay <= delays[number]:
-            low, high = number - 1, number
-            break
-    fraction = (real_delay - delays[low]) / (delays[high] - delays[low])
-    return capacitors[low] + fraction * (capacitors[high] - capacitors[low])
-
-
-def within_factor(written, effective, factor):
-    """(ratio, passes) of a written capacitance against the effective one"""
-    written = _positive(written, "written capacitance")
-    effective = _positive(effective, "effective capacitance")
-    if not factor > 1.0:
-        raise CapacitanceError(f"factor {factor!r} is not above 1")
-    ratio = written / effective
-    return ratio, 1.0 / factor <= ratio <= factor
-
-
-class EffectiveLoad:
-    """the linear capacitor that gives a driving buffer the same delay as the pin"""
-
-    def __init__(self, kit_name, corner, cell, driver, build, cache, log=sys.stderr):
-        folder = Path(build) / "effective_load"
-        self.job = CellCharacterizer(kit_name, corner, cell, folder, cache, log=log)
-        self.job.prepare()
-        self.driver = CellCharacterizer(kit_name, corner, driver, folder, cache, log=log)
-        self.driver.prepare()
-        arcs = self.driver.analysis.arcs
-        if len(arcs) != 1 or arcs[0].timing_sense != "positive_unate":
-            raise CapacitanceError(f"driver {self.driver.cell} is not a buffer")
-        self.runner = Runner(
-            folder / "run" / f"{self.job.cell}__{self.driver.cell}", self.job.setup, cache,
-            extra_files=(self.job.netlist_path, self.driver.netlist_path),
-        )
-        self.deck_template = Template((DECKS / "effective_load.sp").read_text())
-        self.run_template = Template((DECKS / "effective_load_run.sp").read_text())
-
-    def state(self, pin):
-        return first_state(self.job, pin)
-
-    def load_lines(self, pin):
-        grid, state = self.state(pin)
-        ports = ["node" if port == pin else port for port in self.job.ports]
-        load = _si(grid.index_2[0] * self.job.deck.thresholds.cap_scale)
-        return f"xdut {' '.join(ports)} {self.job.cell}\ncload {state.arc.pin} 0 {load}"
-
-    def render(self, pin, capacitors):
-        """one session: the real pin when capacitors is empty, else one run per capacitor"""
-        job, thresholds = self.job, self.job.deck.thresholds
-        grid, state = self.state(pin)
-        arc = self.driver.analysis.arcs[0]
-        slew = grid.index_1[0]
-        rise, fall = thresholds.ramp(slew, "rise"), thresholds.ramp(slew, "fall")
-        t0, t1 = LEAD_S, LEAD_S + rise
-        t2, t3 = t1 + HOLD_S, t1 + HOLD_S + fall
-        stop = t3 + HOLD_S
-        step = min(rise, fall) / 20.0
-        driver_ports = {arc.related_pin: "drive_in", arc.pin: "node"}
-        values = capacitors or [0.0]
-        runs = [
-            self.run_template.substitute(
-                name=f"c{number}", load_c=_si(value), step=_si(step), stop=_si(stop),
-                v_in_rise=_si(thresholds.volts(thresholds.in_rise)), v_in_fall=_si(thresholds.volts(thresholds.in_fall)),
-                v_out_rise=_si(thresholds.volts(thresholds.out_rise)), v_out_fall=_si(thresholds.volts(thresholds.out_fall)),
-                t_high=_si(t2), t_low=_si(stop - 2 * step),
-            )
-            for number, value in enumerate(values)
-        ]
-        return self.deck_template.substitute(
-            driver=self.driver.cell,
-            cell=job.cell,
-            pin=pin,
-            load_kind="linear capacitor sweep" if capacitors else "the pin",
-            models="\n".join(job.setup.deck_lines),
-            driver_netlist=os.path.relpath(self.driver.netlist_path, self.runner.run_dir),
-            load_include=f".include {os.path.relpath(job.netlist_path, self.runner.run_dir)}",
-            temperature=job.header.oc_temperature,
-            supplies=job.deck.supply_lines(),
-            side_sources=side_sources(state, thresholds.vdd),
-            t0=_si(t0), t1=_si(t1), t2=_si(t2), t3=_si(t3), vdd=f"{thresholds.vdd:g}",
-            driver_ports=" ".join(driver_ports.get(port, port) for port in self.driver.ports),
-            load_lines="cload_pin node 0 {load_c}" if capacitors else self.load_lines(pin),
-            runs="\n".join(runs),
-        )
-
-    def delays(self, pin, capacitors, name):
-        """(rise, fall) driver delay of each run, with the node settled at each rail"""
-        values = measurements(self.runner.run(self.render(pin, capacitors), name))
-        vdd = self.job.deck.thresholds.vdd
-        found = []
-        for number in range(len(capacitors) or 1):
-            for key in ("rise", "fall", "high", "low"):
-                if f"c{number}_{key}" not in values:
-                    raise CapacitanceError(f"{self.job.cell} {pin} {name}: measurement c{number}_{key} failed")
-            if abs(values[f"c{number}_high"] - vdd) > SETTLE_FRACTION * vdd or abs(values[f"c{number}_low"]) > SETTLE_FRACTION * vdd:
-                raise CapacitanceError(f"{self.job.cell} {pin} {name}: run c{number} does not settle at its rails")
-            found.append((values[f"c{number}_rise"], values[f"c{number}_fall"]))
-        return found
-
-    def measure(self, pin, written):
-        """(rise, fall) effective capacitance in the library's unit, swept around the written mean"""
-        scale = self.job.header.cap_scale
-        centre = _positive(written, "written capacitance") * scale
-        ratio = (SWEEP_HIGH / SWEEP_LOW) ** (1.0 / (SWEEP_STEPS - 1))
-        capacitors = [centre * SWEEP_LOW * ratio**number for number in range(SWEEP_STEPS)]
-        real = self.delays(pin, [], f"effective_{pin.lower()}_pin")[0]
-        sweep = self.delays(pin, capacitors, f"effective_{pin.lower()}_sweep")
-        return tuple(
-            effective_value(real[edge], capacitors, [delay[edge] for delay in sweep]) / scale for edge in (0, 1)
-        )
-
-
-def effective_check(kit_name, corner, cell, pin, driver, library_path, build, cache, factor=EFFECTIVE_FACTOR, log=sys.stderr):
-    load = EffectiveLoad(kit_name, corner, cell, driver, build, cache, log=log)
-    rise, fall, mean = written_capacitance(library_path, load.job.cell, pin)
-    effective = load.measure(pin, mean)
-    rows = []
-    for edge, written, value in (("rise", rise, effective[0]), ("fall", fall, effective[1])):
-        ratio, passes = within_factor(written, value, factor)
-        rows.append((edge, written, value, ratio, passes))
-    return load.job.cell, load.driver.cell, rows, all(row[4] for row in rows)
+            writer.writerow(["cell", "pin", "edge", "written", "second_simulation", "error_pct", "tolerance_pct", "passes",
+                             "drive_a", "drive_s", "output_distance_v"])
+            for row, run in zip(rows, runs):
+                writer.writerow([drive.job.cell, pin, row.edge, row.written, row.second, f"{row.error_pct:.3f}", tolerance_pct,
+                                 row.passes(tolerance_pct), f"{run.current:.6e}", f"{run.duration:.6e}", f"{run.distance:.3e}"])
+    return drive.job.cell, rows, runs, passes

@@ -355,14 +355,14 @@ class CellCharacterizer:
 
     # capacitance
     def capacitance(self, pin):
-        """(rise, fall) input charge between the slew thresholds over their voltage, at the first slew and load"""
-        thresholds = self.deck.thresholds
+        """(rise, fall) charge of the whole input edge over the supply, at the first slew and load"""
+        vdd = self.deck.thresholds.vdd
         for grid in self.grids:
             if grid.info.related_pin != pin:
                 continue
             result = grid.results[(0, grid.index_1[0], grid.index_2[0])]
-            rise = abs(result.charge_1) / thresholds.swing("rise") / self.header.cap_scale
-            fall = abs(result.charge_2) / thresholds.swing("fall") / self.header.cap_scale
+            rise = abs(result.charge_1) / vdd / self.header.cap_scale
+            fall = abs(result.charge_2) / vdd / self.header.cap_scale
             return rise, fall
         raise CharacterizeError(f"{self.cell} input {pin} has no arc, so no state to measure its capacitance in")
 
@@ -488,7 +488,9 @@ class CellCharacterizer:
             "refinement_rounds": self.rounds,
             "retry_passes": self.retry_passes,
             "ngspice_cpu_s": round(self.runner.cpu_seconds, 2),
-            "transients": sum(len(grid.results) for grid in self.grids),
+            "points": sum(len(grid.results) for grid in self.grids),
+            # one transient for each input edge of a point
+            "transients": 2 * sum(len(grid.results) for grid in self.grids),
         }
 
 

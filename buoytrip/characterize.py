@@ -19,7 +19,9 @@ SENTINEL = -1e30
 SENTINEL_FLOOR = -1e29
 UNMEASURED_EXIT = 3
 
-MEASURES = ("v0", "v1", "v2", "d1", "d2", "a1", "b1", "a2", "b2", "s1", "s2", "q1", "q2")
+# the keys of each input edge's transient
+EDGE_MEASURES = (("v0", "v1", "d1", "a1", "b1", "s1", "q1"), ("v2", "v3", "d2", "a2", "b2", "s2", "q2"))
+MEASURES = EDGE_MEASURES[0] + EDGE_MEASURES[1]
 CARRIED = ("d1", "s1", "d2", "s2")
 
 
@@ -75,7 +77,7 @@ class Thresholds:
         return (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
 
     def settle_rails(self, sense):
-        """(rail before each input edge, rail between them, allowed distance) of the output"""
+        """(output rail at a low input, at a high input, allowed distance)"""
         edge_1, _ = output_edges(sense)
         start, middle = (0.0, self.vdd) if edge_1 == "rise" else (self.vdd, 0.0)
         return start, middle, SETTLE_FRACTION * self.vdd
@@ -83,6 +85,11 @@ class Thresholds:
     def swing(self, edge):
         lower, upper = self.slew_thresholds(edge)
         return self.volts(upper - lower)
+
+    def slew_margin(self, edge):
+        # expected output slews to run past the delay: a narrow slew window covers less of the edge
+        lower, upper = self.slew_thresholds(edge)
+        return SLEW_MARGIN * 60.0 / (upper - lower)
 
 
 @dataclass
@@ -282,11 +289,11 @@ class ArcDeck:
         inputs = sorted({p.state.arc.related_pin for p in points} | {pin for p in points for pin in p.state.side})
         outputs = sorted({p.state.arc.pin for p in points})
         sources = [
-            f"v_{pin.lower()} {pin} 0 pwl(0 {{{pin.lower()}_low}} {{t0}} {{{pin.lower()}_low}} {{t0+rr}} "
-            f"{{{pin.lower()}_high}} {{t2}} {{{pin.lower()}_high}} {{t2+rf}} {{{pin.lower()}_low}})"
+            f"v_{pin.lower()} {pin} 0 pwl(0 {{{pin.lower()}_from}} {{t0}} {{{pin.lower()}_from}} {{t0+rr}} "
+            f"{{{pin.lower()}_to}})"
             for pin in inputs
         ]
-        parameters = [f"{pin.lower()}_low=0 {pin.lower()}_high=0" for pin in inputs]
+        parameters = [f"{pin.lower()}_from=0 {pin.lower()}_to=0" for pin in inputs]
         parameters += [f"cl_{pin.lower()}=1f" for pin in outputs]
         loads = [f"cload_{pin.lower()} {pin} 0 {{cl_{pin.lower()}}}" for pin in outputs]
         names = [p.name for p in points]
@@ -353,26 +360,29 @@ class ArcDeck:
             return t.volts(t.upper_fall), t.volts(t.lower_fall)
 
         alter = [f"alterparam cl_{pin.lower()}={_si(point.load * t.cap_scale) if pin == arc.pin else _si(0.0)}" for pin in outputs]
-        alter += [f"alterparam rr={_si(ramp_rise)}", f"alterparam rf={_si(ramp_fall)}"]
+        levels = {}
         for pin in inputs:
             if pin == arc.related_pin:
-                low, high = 0.0, t.vdd
-            elif pin in state.side:
-                low = high = t.vdd if state.side[pin] else 0.0
-            else:
+                continue
+            if pin not in state.side:
                 raise CharacterizeError(f"point {point.name}: input {pin} has no level in state {state.side}")
-            alter += [f"alterparam {pin.lower()}_low={low:g}", f"alterparam {pin.lower()}_high={high:g}"]
+            level = t.vdd if state.side[pin] else 0.0
+            alter += [f"alterparam {pin.lower()}_from={level:g}", f"alterparam {pin.lower()}_to={level:g}"]
+        related = arc.related_pin.lower()
+
+        def edge_lines(ramp, low, high):
+            return "\n".join([f"alterparam rr={_si(ramp)}", f"alterparam {related}_from={low:g}",
+                              f"alterparam {related}_to={high:g}"])
 
         name = point.name
-        start, middle, tolerance = t.settle_rails(state.sense)
-        ok = [f"({name}_{key} gt {SENTINEL_FLOOR:g})" for key in MEASURES]
-        ok += [
-            f"(abs({name}_v0 - {start:g}) lt {tolerance:.6g})",
-            f"(abs({name}_v1 - {middle:g}) lt {tolerance:.6g})",
-            f"(abs({name}_v2 - {start:g}) lt {tolerance:.6g})",
-        ]
-        lower_rise, upper_rise = t.slew_thresholds("rise")
-        lower_fall, upper_fall = t.slew_thresholds("fall")
+        low_rail, high_rail, tolerance = t.settle_rails(state.sense)
+
+        def checks(keys, before, after):
+            found = [f"({name}_{key} gt {SENTINEL_FLOOR:g})" for key in keys]
+            found += [f"(abs({name}_{keys[0]} - {before:g}) lt {tolerance:.6g})",
+                      f"(abs({name}_{keys[1]} - {after:g}) lt {tolerance:.6g})"]
+            return " and ".join(found)
+
         start_1, end_1 = slew_points(edge_1)
         start_2, end_2 = slew_points(edge_2)
         return self.point_template.substitute(
@@ -394,12 +404,14 @@ class ArcDeck:
             lead=_si(LEAD_S),
             ramp_rise=_si(ramp_rise),
             ramp_fall=_si(ramp_fall),
-            margin=f"{SLEW_MARGIN:g}",
+            margin_1=f"{t.slew_margin(edge_1):.6g}",
+            margin_2=f"{t.slew_margin(edge_2):.6g}",
             factor=point.factor,
-            q2_from=_si(ramp_fall * (100.0 - upper_fall) / 100.0),
-            q2_to=_si(ramp_fall * (100.0 - lower_fall) / 100.0),
             alter="\n".join(alter),
-            sentinels="\n".join(f"let {name}_{key} = {SENTINEL:g}" for key in MEASURES),
+            alter_1=edge_lines(ramp_rise, 0.0, t.vdd),
+            alter_2=edge_lines(ramp_fall, t.vdd, 0.0),
+            sentinels_1="\n".join(f"let {name}_{key} = {SENTINEL:g}" for key in EDGE_MEASURES[0]),
+            sentinels_2="\n".join(f"let {name}_{key} = {SENTINEL:g}" for key in EDGE_MEASURES[1]),
             t0=_si(LEAD_S),
             in_rise=_si(t.volts(t.in_rise)),
             in_fall=_si(t.volts(t.in_fall)),
@@ -411,27 +423,29 @@ class ArcDeck:
             slew_end_1=_si(end_1),
             slew_start_2=_si(start_2),
             slew_end_2=_si(end_2),
-            source=f"v_{arc.related_pin.lower()}",
-            q1_from=_si(LEAD_S + ramp_rise * lower_rise / 100.0),
-            q1_to=_si(LEAD_S + ramp_rise * upper_rise / 100.0),
-            ok=" and ".join(ok),
+            source=f"v_{related}",
+            ok_1=checks(EDGE_MEASURES[0], low_rail, high_rail),
+            ok_2=checks(EDGE_MEASURES[1], high_rail, low_rail),
         )
 
     def judge(self, point, values):
         """result of a point, or why it must run again ("retry") or fail (None)"""
         name = point.name
         missing = [key for key in MEASURES if values.get(f"{name}_{key}", SENTINEL) <= SENTINEL_FLOOR]
-        settle_keys = {"v0", "v1", "v2", "q1", "q2"}
+        settle_keys = {"v0", "v1", "v2", "v3", "q1", "q2"}
         if any(key in settle_keys for key in missing):
             return None, f"measurement {missing} failed"
-        start, middle, tolerance = self.thresholds.settle_rails(point.state.sense)
+        low_rail, high_rail, tolerance = self.thresholds.settle_rails(point.state.sense)
         v = {key: values.get(f"{name}_{key}") for key in MEASURES}
-        if abs(v["v0"] - start) > tolerance:
-            return None, f"output starts at {v['v0']:.4g} V, not at its rail"
+
+        # each edge starts from the operating point, so an output off its rail there is a wrong state
+        for key, rail in (("v0", low_rail), ("v2", high_rail)):
+            if abs(v[key] - rail) > tolerance:
+                return None, f"output starts at {v[key]:.4g} V, not at its rail"
         if missing:
             return "retry", f"no output crossing ({', '.join(missing)})"
-        if abs(v["v1"] - middle) > tolerance or abs(v["v2"] - start) > tolerance:
-            return "retry", f"output not settled ({v['v1']:.4g} V, {v['v2']:.4g} V)"
+        if abs(v["v1"] - high_rail) > tolerance or abs(v["v3"] - low_rail) > tolerance:
+            return "retry", f"output not settled ({v['v1']:.4g} V, {v['v3']:.4g} V)"
         for first, last in (("a1", "b1"), ("a2", "b2")):
             if abs(v[first] - v[last]) > 1e-15:
                 return None, f"output crosses its trip point more than once ({v[first]:.4g} s, {v[last]:.4g} s)"

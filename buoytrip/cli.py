@@ -112,8 +112,7 @@ def command_misses(arguments):
     """every cell left out of a library must stand on the pending list, and no other cell may"""
     from .kits import get_kit
 
-    pending = Path(arguments.pending).read_text().splitlines() if Path(arguments.pending).is_file() else []
-    keys = [line.split()[0] for line in pending if line.strip() and not line.startswith("#")]
+    keys = pending_keys(arguments.pending)
     summaries = sorted(Path(arguments.build).glob("cells/*/*/*.json"))
     if not summaries:
         raise SystemExit(f"no cell summary under {arguments.build}/cells, so nothing can be checked")
@@ -135,37 +134,57 @@ def command_misses(arguments):
 
 
 def command_capcheck(arguments):
-    from .capacitance import TOLERANCE_PCT, check
+    from .capacitance import TOLERANCE_PCT, CapacitanceError, check
 
     report = Path(arguments.build) / "capacitance" / f"{arguments.kit}__{arguments.cell}__{arguments.pin}.csv"
-    cell, rows, passes = check(
-        arguments.kit, arguments.corner, arguments.cell, arguments.pin, arguments.library,
-        arguments.build, arguments.cache, report=report,
-    )
-    for row in rows:
+    try:
+        cell, rows, runs, passes = check(
+            arguments.kit, arguments.corner, arguments.cell, arguments.pin, arguments.library,
+            arguments.build, arguments.cache, report=report,
+        )
+    except CapacitanceError as error:
+        raise SystemExit(f"capcheck FAILS: {error}") from None
+    for row, run in zip(rows, runs):
         print(
             f"{cell} {arguments.pin} {row.edge}_capacitance: written {row.written:.6g}, constant-current drive "
-            f"{row.second:.6g}, {row.error_pct:+.2f} % (allowed {TOLERANCE_PCT:g} %) "
+            f"{row.second:.6g} ({run.current:.4g} A for {run.duration * 1e9:.4g} ns, output {run.distance * 1e3:.3g} mV "
+            f"from its rail), {row.error_pct:+.2f} % (allowed {TOLERANCE_PCT:g} %) "
             f"{'passes' if row.passes(TOLERANCE_PCT) else 'FAILS'}"
         )
     if not passes:
         raise SystemExit(1)
 
 
-def command_loadcheck(arguments):
-    from .capacitance import EFFECTIVE_FACTOR, effective_check
+def pending_keys(path):
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
-    cell, driver, rows, passes = effective_check(
-        arguments.kit, arguments.corner, arguments.cell, arguments.pin, arguments.driver, arguments.library,
-        arguments.build, arguments.cache,
-    )
-    for edge, written, effective, ratio, good in rows:
-        print(
-            f"{cell} {arguments.pin} {edge}_capacitance: written {written:.6g}, effective for {driver} {effective:.6g}, "
-            f"ratio {ratio:.3f} (allowed 1/{EFFECTIVE_FACTOR:g} to {EFFECTIVE_FACTOR:g}) {'passes' if good else 'FAILS'}"
-        )
-    if not passes:
+
+def command_capsplit(arguments):
+    from .capacitance import SPLIT_PCT, CapacitanceError, library_splits, split_findings
+    from .libparse import LibertyError
+
+    status, rows = 0, []
+    for library in arguments.library:
+        name = Path(library).name
+        try:
+            found, _ = library_splits(library)
+        except (CapacitanceError, LibertyError, FileNotFoundError) as error:
+            print(f"{name}: FAILS, {error}")
+            status = 1
+            continue
+        for row in found:
+            print(
+                f"{name} {row.cell} {row.pin}: rise {row.rise:.6g}, fall {row.fall:.6g}, split {row.split_pct:.3f} % "
+                f"of {row.mean:.6g} (allowed {SPLIT_PCT:g} %) {'passes' if row.passes(SPLIT_PCT) else 'misses'}"
+            )
+        rows += found
+    findings = split_findings(rows, pending_keys(arguments.pending))
+    for line in findings:
+        print(f"capsplit FAILS: {line}")
+    if status or findings:
         raise SystemExit(1)
+    print("every pin that misses the split is listed, and every listed pin misses")
 
 
 def command_mapcheck(arguments):
@@ -236,14 +255,16 @@ def main(argv=None):
     misses.set_defaults(run=command_misses)
 
     capcheck = sub.add_parser("capcheck", help="pin capacitance of a written library against a constant-current drive")
-    loadcheck = sub.add_parser("loadcheck", help="pin capacitance of a written library against a driver's effective load")
-    loadcheck.add_argument("--driver", required=True)
-    for check, run in ((capcheck, command_capcheck), (loadcheck, command_loadcheck)):
-        for name in ("--kit", "--corner", "--cell", "--pin", "--library"):
-            check.add_argument(name, required=True)
-        check.add_argument("--build", default="build")
-        check.add_argument("--cache", default="build/cache")
-        check.set_defaults(run=run)
+    for name in ("--kit", "--corner", "--cell", "--pin", "--library"):
+        capcheck.add_argument(name, required=True)
+    capcheck.add_argument("--build", default="build")
+    capcheck.add_argument("--cache", default="build/cache")
+    capcheck.set_defaults(run=command_capcheck)
+
+    capsplit = sub.add_parser("capsplit", help="rise against fall capacitance of every input pin of written libraries")
+    capsplit.add_argument("--library", required=True, nargs="+")
+    capsplit.add_argument("--pending", default="signoff/pending")
+    capsplit.set_defaults(run=command_capsplit)
 
     # chains has options of its own (python3 -m buoytrip chains --help)
     sub.add_parser("chains", add_help=False, help="mixed chains: OpenSTA and the extension against ngspice")

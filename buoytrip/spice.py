@@ -210,7 +210,8 @@ class Runner:
         return value
 
 
-_VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\b", re.IGNORECASE)
+# a value must end at a blank or the line's end, so that a garbled number is never read in part
+_VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(?=\s|$)", re.IGNORECASE)
 
 
 def measurements(output):

@@ -2,7 +2,7 @@
 ${models}
 .include ${netlist}
 .temp ${temperature}
-.param t0=${lead} rr=10p t2=1n rf=10p ${parameters}
+.param t0=${lead} rr=10p ${parameters}
 ${supplies}
 ${input_sources}
 xdut ${ports} ${subckt}

@@ -11,46 +11,56 @@ let e_d2 = ${e_d2}
 let e_s2 = ${e_s2}
 let e_small = ${e_small}
 let e_step = ${e_step}
-let e_t2 = (${lead} + ${ramp_rise} + e_d1 + ${margin} * e_s1) * ${factor}
-let e_end = e_t2 + (${ramp_fall} + e_d2 + ${margin} * e_s2) * ${factor}
-let e_stop = e_end + e_step
-set t2 = $$&e_t2
-let e_q2_from = $$t2 + ${q2_from}
-let e_q2_to = $$t2 + ${q2_to}
-set t_end = $$&e_end
+let e_end1 = (${lead} + ${ramp_rise} + e_d1 + ${margin_1} * e_s1) * ${factor}
+let e_end2 = (${lead} + ${ramp_fall} + e_d2 + ${margin_2} * e_s2) * ${factor}
+let e_stop1 = e_end1 + e_step
+let e_stop2 = e_end2 + e_step
+set end1 = $$&e_end1
+set end2 = $$&e_end2
 set step = $$&e_step
-set stop = $$&e_stop
-set q2_from = $$&e_q2_from
-set q2_to = $$&e_q2_to
+set stop1 = $$&e_stop1
+set stop2 = $$&e_stop2
 echo ${name}_e_d1 = $$&e_d1
 echo ${name}_e_s1 = $$&e_s1
 echo ${name}_e_d2 = $$&e_d2
 echo ${name}_e_s2 = $$&e_s2
 echo ${name}_e_step = $$&e_step
-echo ${name}_e_t2 = $$t2
-echo ${name}_e_end = $$t_end
+echo ${name}_e_end1 = $$end1
+echo ${name}_e_end2 = $$end2
 ${alter}
-alterparam t2=$$t2
+* input rising, from the operating point of its low level
+${alter_1}
 reset
-tran $$step $$stop 0 $$step
-${sentinels}
+tran $$step $$stop1 0 $$step
+${sentinels_1}
 meas tran ${name}_v0 find v(${pin}) at=${t0}
-meas tran ${name}_v1 find v(${pin}) at=$$t2
-meas tran ${name}_v2 find v(${pin}) at=$$t_end
+meas tran ${name}_v1 find v(${pin}) at=$$end1
 meas tran ${name}_d1 trig v(${related_pin}) val=${in_rise} rise=1 targ v(${pin}) val=${out_1} ${edge_1}=1 td=${t0}
-meas tran ${name}_d2 trig v(${related_pin}) val=${in_fall} fall=1 targ v(${pin}) val=${out_2} ${edge_2}=1 td=$$t2
-meas tran ${name}_a1 when v(${pin})=${out_1} cross=1 from=${t0} to=$$t2
-meas tran ${name}_b1 when v(${pin})=${out_1} cross=last from=${t0} to=$$t2
-meas tran ${name}_a2 when v(${pin})=${out_2} cross=1 from=$$t2 to=$$t_end
-meas tran ${name}_b2 when v(${pin})=${out_2} cross=last from=$$t2 to=$$t_end
+meas tran ${name}_a1 when v(${pin})=${out_1} cross=1 from=${t0} to=$$end1
+meas tran ${name}_b1 when v(${pin})=${out_1} cross=last from=${t0} to=$$end1
 meas tran ${name}_s1 trig v(${pin}) val=${slew_start_1} ${edge_1}=1 td=${t0} targ v(${pin}) val=${slew_end_1} ${edge_1}=1 td=${t0}
-meas tran ${name}_s2 trig v(${pin}) val=${slew_start_2} ${edge_2}=1 td=$$t2 targ v(${pin}) val=${slew_end_2} ${edge_2}=1 td=$$t2
-meas tran ${name}_q1 integ i(${source}) from=${q1_from} to=${q1_to}
-meas tran ${name}_q2 integ i(${source}) from=$$q2_from to=$$q2_to
-let ok = ${ok}
+meas tran ${name}_q1 integ i(${source}) from=${t0} to=$$end1
+let ok_1 = ${ok_1}
+set ${name}_ok1 = $$&ok_1
+set ${name}_m_d1 = $$&${name}_d1
+set ${name}_m_s1 = $$&${name}_s1
+destroy $$curplot
+* input falling, from the operating point of its high level
+${alter_2}
+reset
+tran $$step $$stop2 0 $$step
+${sentinels_2}
+meas tran ${name}_v2 find v(${pin}) at=${t0}
+meas tran ${name}_v3 find v(${pin}) at=$$end2
+meas tran ${name}_d2 trig v(${related_pin}) val=${in_fall} fall=1 targ v(${pin}) val=${out_2} ${edge_2}=1 td=${t0}
+meas tran ${name}_a2 when v(${pin})=${out_2} cross=1 from=${t0} to=$$end2
+meas tran ${name}_b2 when v(${pin})=${out_2} cross=last from=${t0} to=$$end2
+meas tran ${name}_s2 trig v(${pin}) val=${slew_start_2} ${edge_2}=1 td=${t0} targ v(${pin}) val=${slew_end_2} ${edge_2}=1 td=${t0}
+meas tran ${name}_q2 integ i(${source}) from=${t0} to=$$end2
+let ok = $$${name}_ok1 and ${ok_2}
 if ok
-set ${name}_d1 = $$&${name}_d1
-set ${name}_s1 = $$&${name}_s1
+set ${name}_d1 = $$${name}_m_d1
+set ${name}_s1 = $$${name}_m_s1
 set ${name}_d2 = $$&${name}_d2
 set ${name}_s2 = $$&${name}_s2
 end

@@ -1,17 +1,24 @@
-* run ${name}: ${edge} edge
-let i_drive = ${drive}
-set ${name}_i = $$&i_drive
-echo ${name}_drive = $$${name}_i
+* run ${name}: ${edge} edge, ${purpose}
+let drive_i = ${drive}
+set ${name}_i = $$&drive_i
+set ${name}_t = ${sentinel}
+set ${name}_out = ${sentinel}
+echo ${name}_i = $$${name}_i
+if drive_i > 0
 alterparam hold_level=${hold_level}
 alterparam drive=${sign}$$${name}_i
 reset
 tran ${step} ${stop} 0 ${step}
-let ${name}_t1 = ${sentinel}
-let ${name}_t2 = ${sentinel}
-meas tran ${name}_t1 when v(${pin})=${v_first} ${edge}=1
-meas tran ${name}_t2 when v(${pin})=${v_second} ${edge}=1
-let ${name}_dt = ${name}_t2 - ${name}_t1
-let ${name}_c = $$${name}_i * ${name}_dt / ${swing}
-echo ${name}_c = $$&${name}_c
-set ${name}_dt = $$&${name}_dt
+let ${name}_arrival = ${sentinel}
+let ${name}_output = ${sentinel}
+meas tran ${name}_arrival when v(${pin})=${far_rail} ${edge}=1
+meas tran ${name}_output find v(${output}) when v(${pin})=${far_rail} ${edge}=1
+if ${name}_arrival > ${sentinel_floor}
+let ${name}_t = ${name}_arrival - ${release}
+set ${name}_t = $$&${name}_t
+set ${name}_out = $$&${name}_output
+end
 destroy $$curplot
+end
+echo ${name}_t = $$${name}_t
+echo ${name}_out = $$${name}_out

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed five times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed six times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed five times by reviewers who saw only the specification and
    * - S1
      - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
      - high
-     - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (104.495 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 125.287 ps). A direct ngspice run at that point gives 104.980 ps and 89.618 ps at B=1, and 126.467 ps and 125.519 ps in the worst state (B=0), all within 5 % or 2 ps. Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held (pending ``spec:review:held_state_output_slew`` until the chains allow for it).
+     - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (109.006 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 128.222 ps). A direct ngspice run at that point gives 109.006 ps and 89.618 ps at B=1, and 126.467 ps and 128.222 ps in the worst state (B=0), all within 5 % or 2 ps (the committed sample, every edge from rest). Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held (pending ``spec:review:held_state_output_slew`` until the chains allow for it).
      - ``tests/test_case_analysis.py`` (``python3 -m buoytrip.caseanalysis`` runs the same check on any written sg13g2 library), ``tests/test_conditional.py``.
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
@@ -118,15 +118,15 @@ The plan was reviewed five times by reviewers who saw only the specification and
      - Not built yet. The rule for that part: one technology LEF per kit in ``kits.py`` (the hd nominal tech LEF for both sky130 kits, ``sg13g2_tech.lef``), and a layer without WIDTH, RPERSQ, CPERSQDIST or EDGECAPACITANCE is an error.
      - Pending ``spec:review:spef_tech_lef``.
    * - T5
-     - Charge integrated until the output settles is the same on both edges, so rise and fall capacitance could not differ (the first release's three libraries agreed within 0.5 %) and a swap could not be caught. A charge-through-resistor fit was 15 % off on the falling edge of inv_1 A.
+     - Charge integrated until the output settles is the same on both edges, so rise and fall capacitance could not differ and a swap could not be caught. A charge-through-resistor fit was 15 % off on the falling edge of inv_1 A.
      - medium
-     - Rise and fall capacitance are the charge between the input's slew thresholds over that voltage, at the first grid slew. One pin of each library, and a21oi_2 B1, are held within 10 % to a constant-current drive over the same window (largest difference 6.7 %, sg13g2_inv_4 A rising). The swap test has moved to a21oi_2 B1, the widest split of the built pins at 15.6 %, where a swap misses the drive by −15.7 % rising and +15.7 % falling. The split is still short of twice the bound, so the margin is 5.7 %.
-     - ``make capacitance`` in CI, ``test_swap_on_the_widest_split_of_the_built_pins``. The split short of 20 % is pending ``spec:capacitance:rise_fall_swap``.
+     - Withdrawn by C1. The charge between the input's slew thresholds, which this finding brought in, left out most of the Miller charge and made every chain and ring fast. A swap of rise and fall is no longer a fault worth a test, because whole-edge rise and fall agree within 0.5 % on an unstacked pin (X4).
+     - C1 and X4.
    * - U1
-     - Sign-off measures pin capacitance as the charge over the whole swing, which takes in the Miller charge that reaches the input after the driver has passed its trip point. For sg13g2_buf_1 A it gives 2.797 fF against the 2.053 fF written, a factor of 1.362 where 1.35 is allowed.
+     - Sign-off measures pin capacitance as the charge over the whole swing. For sg13g2_buf_1 A it gave 2.797 fF against the 2.053 fF then written (charge between the slew thresholds), a factor of 1.362 where 1.35 is allowed.
      - medium
-     - The definition is kept. A buffer of the same kit (sg13g2_buf_1) driving the pin has the delay that a linear 1.92 fF (rising) and 1.89 fF (falling) load gives it, so the written value is 8 % above the load that timing sees and sign-off's value 46 %. The item stands in ``signoff/pending`` as a ``tool:`` row, and ``make capacitance`` holds the pin to that effective load within sign-off's factor of 1.35.
-     - ``python3 -m buoytrip loadcheck`` in ``make capacitance``; ``test_known_capacitor_is_found_again`` (a 2.5 fF capacitor in place of the pin comes back within 0.5 %), ``test_sample_buf_1_pin_against_its_effective_load``.
+     - Sign-off was right (C1). The effective-load check (``loadcheck``) that held the pin to the load it put on a buffer is retired with the figures of X3, and so is its ``tool:`` row. The pin is now written at 2.797 fF rising and 2.798 fF falling, and sign-off passes it.
+     - ``signoff run signoff/sg13g2.toml`` (arcs item ``sg13g2_buf_1/typ_1p20V_25C/capacitance/A``).
    * - W1
      - The rule "OpenSTA's term less the project's is (1 − derate) × (q − p) / (upper − lower) × S" has the wrong sign on a falling edge, where OpenSTA's term is (p − q) / (upper − lower) × S. As written it would fail correct results by about 27 ps (``variant_hd_hdll`` n2 falling).
      - high
@@ -180,5 +180,40 @@ The plan was reviewed five times by reviewers who saw only the specification and
    * - W11
      - Under 30-70 % falling slew thresholds the run length of a point (lead, ramp, expected delay and 2.5 expected slews) is too short for the output to settle, because the measured slew covers only 40 % of the swing. The hd variant's nand2_1 took 13 sessions of retry passes where 3 serve a 20-80 % library.
      - low
-     - None yet. The retry passes absorb it and every variant cell passes. Scaling the slew term by 60 / (upper − lower) would leave the 20-80 % decks unchanged.
-     - The session counts in ``build/cells/sky130_fd_sc_hd/tt_025C_1v80__variant_r30f70/*.json``.
+     - The slew term of each run is 2.5 × 60 / (upper − lower) expected slews of the output edge, so a 20-80 % deck is unchanged. The hd variant cells now take as many sessions as their kit twins and no retry pass (inv_1 2, nand2_1 2, buf_1 2, with the truth table from the cache).
+     - ``test_run_length_scales_with_the_slew_window``; the session counts in ``build/cells/sky130_fd_sc_hd/tt_025C_1v80__variant_r30f70/*.json``.
+   * - C1
+     - Pin capacitance as the charge between the input's slew thresholds at the first grid slew is 10 to 25 % below the charge of the whole edge on every pin (sg13g2_inv_4 A 10.14 against 12.66 fF, sky130_fd_sc_hd__a21oi_2 A1 3.42 against 4.05 fF). Five-stage chains of one cell with one extra load on each output and no wire were predicted 7.7 to 13.4 % short by OpenSTA, their rings 7.4 to 16.9 % short. The mixed chains hid it, because their 10 fF wires make the pin a small part of each load.
+     - high
+     - Rise and fall capacitance are the charge that the input source delivers from the start of the ramp to the end of the run, when the output has settled within 1 % of its rail, over the supply voltage, each edge measured at the first grid slew and load. ``capacitance`` is their mean. The written values rose by 13 to 43 % (sg13g2_inv_4 A 12.63 and 12.65 fF).
+     - ``make capacitance`` (four pins within 0.3 % of a rail-to-rail constant-current drive), ``test_whole_edge_charge_passes_the_current_drive``, ``test_windowed_charge_fails_the_current_drive`` (the windowed charge of ``tests/faults/windowed_capacitance.patch`` misses the drive by about −20 %), ``make chains`` (ten of the twelve paths nearer to ngspice, the largest error 3.05 % where it was 4.38 %, see the manual). The fanout-4 rings that show pin capacitance best belong to the rings (pending ``spec:rings:sta_and_path_spice``).
+   * - H1
+     - The second edge of a two-edge transient followed the first by a few expected slews, before a stacked node had settled. sky130_fd_sc_hd__a21oi_2 A1 falling at 0.023 ns and 0.5 fF gave 43.4 ps 0.1 ns after the first edge and 50.1 ps from rest, and the table held 46.54 ps. At 0.01 ns and 1.26 fF sign-off's run gave 52.39 ps against 50.19 ps in the table.
+     - medium
+     - Every measured edge is its own transient from the DC operating point of its side state and starting level (``reset`` before each ``tran``). The table now holds 50.11 ps at 0.023 ns and 0.5 fF and 52.35 ps at 0.01 ns and 1.26 fF.
+     - ``test_point_alone_and_after_others_agree`` and ``test_retry_length_does_not_move_the_value`` (within 0.05 ps), ``test_single_edge_deck_agrees_with_the_sample`` (a deck written in the test against the committed table, within 0.1 ps), sign-off's arcs check.
+   * - X1
+     - A constant-current drive that reaches the far rail in the first grid slew's time stops counting while Miller charge still arrives (sky130_fd_sc_hd__buf_8 A 5.34 fF at 39 ps against 6.169 fF for the whole edge).
+     - medium
+     - The second simulation drives the pin from rail to rail, C = I·t/VDD, with I set so that t lands near 2.5 ns, and fails when t is under 2 ns or the output is more than 1 % of the supply from its rail when the input arrives. buf_8 A gives 6.168 and 6.165 fF.
+     - ``make capacitance``; ``test_drive_that_reaches_the_rail_before_the_output_settles_fails`` and the other drive tests of ``tests/test_capacitance.py``.
+   * - X2
+     - ``set_assigned_transition`` with the held group's slew overwrites the wire's slew on a resistive net (hd chain with 1 mm of met1 after mux2_1: inv_1 moved from −1.5 % to −8.0 % against ngspice).
+     - medium
+     - Not built yet. The rule for that part: a held instance is timed with a chain-only copy of its cell that holds only the held state's groups.
+     - Pending ``spec:review:held_state_output_slew``.
+   * - X3
+     - The effective-load check fails the whole-edge values (sg13g2_buf_1 A 2.798 fF against effective loads of 1.92 and 1.89 fF, 1.46 and 1.48 where 1.35 is allowed), yet six buf_1 at fanout 1 were predicted within −1.8 and +0.9 % with 2.798 fF and −7.8 and −4.4 % with 2.053 fF, and six inv_4 within +3.5 and +2.7 % with 12.66 fF against −7.3 and −8.0 % with 10.14 fF.
+     - low
+     - The effective-load check, its decks and its tests are removed. Timed paths against ngspice are the proof that a capacitance serves timing.
+     - ``make chains``; the rings and chains of each kit once built (pending ``spec:rings:sta_and_path_spice``).
+   * - X4
+     - Whole-edge rise and fall agreed within 0.1 % on the pins the reviewer tried (buf_1 A, inv_4 A), so a swap of the two cannot be caught and the swap test's 15.6 % split no longer exists.
+     - low
+     - The swap test and ``spec:capacitance:rise_fall_swap`` are removed. ``python3 -m buoytrip capsplit`` in ``make capacitance`` requires rise and fall within 0.5 % on every written pin. Note that the premise holds only where no internal node settles after the output: a21oi_2 A1 and A2 and the B pin of each nand2_1 and of sg13g2_xor2_1 split by 0.56 to 2.74 %, because one edge still gains or loses charge for hundreds of nanoseconds after the output has settled. These pins stand in ``signoff/pending`` with their figures.
+     - ``test_split_just_inside_and_just_past``, ``test_listed_miss_passes_and_a_stale_row_fails``, ``make capacitance``.
+   * - X5
+     - Tables from rest are slow for a running ring with a stacked node (5 × a21oi_2 closed ring 646.0 ps against 657.3 ps for the same stages from rest, +1.75 %).
+     - low
+     - No change to the method. The ring correlation gives the offset of each ring.
+     - Pending ``spec:rings:sta_and_path_spice``.

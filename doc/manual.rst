@@ -116,7 +116,7 @@ The function, pin directions and arcs come from the plain netlist. A signal port
 Arc measurement
 ---------------
 
-One ngspice session (``decks/arc.sp``, with one block of ``decks/arc_point.sp`` per point) runs every arc, side state and point of a cell in one ``.control`` loop. Every input of the cell has a PWL source whose low and high levels are parameters, so the switching input and the side inputs of each point are set with ``alterparam`` before its ``reset``. Each transient applies one rising and then one falling straight rail-to-rail ramp on the switching input, so both output edges come from one run. An input slew index value S is a ramp whose time between the slew thresholds of its edge is S times ``slew_derate_from_library``, so the whole ramp lasts S × derate × 100 / (upper − lower).
+One ngspice session (``decks/arc.sp``, with one block of ``decks/arc_point.sp`` per point) runs every arc, side state and point of a cell in one ``.control`` loop. Every input of the cell has a PWL source whose starting and final levels are parameters, so the switching input and the side inputs of each point are set with ``alterparam`` before each ``reset``. A point is two transients, one for each input edge, and each starts from the DC operating point of its side state and its starting level, so no value depends on what ran before it. An input slew index value S is a ramp whose time between the slew thresholds of its edge is S times ``slew_derate_from_library``, so the whole ramp lasts S × derate × 100 / (upper − lower).
 
 .. list-table::
    :header-rows: 1
@@ -134,16 +134,16 @@ One ngspice session (``decks/arc.sp``, with one block of ``decks/arc_point.sp`` 
      - output at ``slew_upper_threshold_pct_fall``
      - output at ``slew_lower_threshold_pct_fall``
    * - input charge
-     - integral of the input source current while the input moves between its slew thresholds
+     - integral of the input source current from the start of the ramp to the end of the run
      -
 
 A written transition is the measured time divided by the derate. Negative delays are written as measured, because the search starts at the ramp, not at the input's trip point.
 
-Each half of a run lasts the lead (50 ps), the ramp, the expected delay and 2.5 expected output slews, and the maximum time step is one twentieth of the smaller of the input ramp and the expected output slew of the faster input. The control block computes both from the ``meas`` results of earlier points with ``let`` and passes them to ``alterparam`` and ``tran`` as variables. The points of a side state run in rows of rising input slew. A point is expected from the points at its load (or the two loads around it) in the nearest row of faster input, with half the extra ramp added to delay and slew. The first row has no faster row, so a two-point pilot at the fastest grid slew and the two smallest grid loads, run first from a fixed guess, is extrapolated linearly in load. A point that was measured in an earlier session serves as a written-in number, and may then also serve a new load in its own row.
+Each run lasts the lead (50 ps), the ramp, the expected delay and 2.5 × 60 / (upper − lower) expected output slews, with the slew thresholds of the output edge, so that a 30-70 % edge runs as far past its slew window as a 20-80 % one. The maximum time step is one twentieth of the smaller of the input ramp and the expected output slew of the faster input. The control block computes both from the ``meas`` results of earlier points with ``let`` and passes them to ``alterparam`` and ``tran`` as variables. The points of a side state run in rows of rising input slew. A point is expected from the points at its load (or the two loads around it) in the nearest row of faster input, with half the extra ramp added to delay and slew. The first row has no faster row, so a two-point pilot at the fastest grid slew and the two smallest grid loads, run first from a fixed guess, is extrapolated linearly in load. A point that was measured in an earlier session serves as a written-in number, and may then also serve a new load in its own row.
 
 The ramp bound on the step matters at large loads. At 0.63 ns and 5 pF a twentieth of the 6.5 ns output edge of buf_8 moved its delay by 44 ps against a step 64 times finer, and the ramp bound leaves 0.2 ps.
 
-A point is accepted only when every measurement exists, the output lies within 1 % of its rail before each edge and at the end of the run, and the first and last crossings of the delay trip point in each half are the same crossing. The control block checks all but the last of these itself. Before a point runs, the four values that later points expect from it are set to a sentinel (−1e30), and they take the measured values only when the point passes. A point whose parent still holds the sentinel does not run, so no point ever runs on a stale expectation. At the end of the session every point that still holds the sentinel is named, and the session exits with status 3. A failed ``meas`` in a control loop does not stop ngspice, so the log is read as well. Python rejects the session when a point named measured lacks a ``meas`` line, when a point named unmeasured has a complete log, when the exit status and the list disagree, or when any ``Error:`` line is not the failed measurement of an unmeasured point. Every rejection names the arc, side state, slew and load of the point.
+A point is accepted only when every measurement exists, the output lies within 1 % of its rail at the start of the ramp and at the end of each run, and the first and last crossings of the delay trip point in each run are the same crossing. The control block checks all but the last of these itself. Before a point runs, the four values that later points expect from it are set to a sentinel (−1e30), and they take the measured values only when the point passes. A point whose parent still holds the sentinel does not run, so no point ever runs on a stale expectation. At the end of the session every point that still holds the sentinel is named, and the session exits with status 3. A failed ``meas`` in a control loop does not stop ngspice, so the log is read as well. Python rejects the session when a point named measured lacks a ``meas`` line, when a point named unmeasured has a complete log, when the exit status and the list disagree, or when any ``Error:`` line is not the failed measurement of an unmeasured point. Every rejection names the arc, side state, slew and load of the point.
 
 A point that does not cross or does not settle runs again at double length in a retry pass, together with the points that expected from it, at most three doublings. A point that still fails, an output that does not start at its rail, more than one crossing or any other ngspice error fails the cell. No value is ever substituted.
 
@@ -192,88 +192,116 @@ OpenSTA times a design whose side inputs are constants, tied in the netlist or s
 
 The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis.
 
-Rise and fall capacitance of an input is the charge that its source delivers while the input moves between its slew thresholds on that edge, divided by the voltage between those thresholds. It is taken at the first grid slew and the smallest grid load, in the first sensitising state of the input's first arc, and ``capacitance`` is the mean of the two. Charge integrated until the output settles would be the same on both edges by charge conservation, so it could not tell rise from fall.
+Rise and fall capacitance of an input is the charge that its source delivers over the whole edge, from the start of the ramp to the end of the run, divided by the supply voltage. The run ends when the output has settled within 1 % of its rail, so the charge includes the gate-drain (Miller) charge of the switching output, which a driver in a chain must deliver. It is taken at the first grid slew and the smallest grid load, in the first sensitising state of the input's first arc, and ``capacitance`` is the mean of the two edges. The first release wrote the charge between the input's slew thresholds over the voltage between them, which left out most of the Miller charge and was 10 to 25 % low on every pin. Chains of identical stages with no wire were then predicted 7.7 to 13.4 % short by OpenSTA (review C1).
 
-Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds one input of each library to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch, released into a constant current I, and C = I·Δt/ΔV, where Δt is the time the pin takes between the same slew thresholds. The side inputs and the load are those of the first simulation. Four runs per edge set I by secant steps in log-log, so that the last run crosses the window in the ramp's own time (slew × derate). Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
+By charge conservation the two edges carry the same charge once every node of the cell has settled. ``python3 -m buoytrip capsplit``, run by ``make capacitance`` on every written library, requires rise and fall within 0.5 % of their mean on every input pin. A pin whose internal node settles below threshold long after the output misses it, because one edge still gains or loses charge when the run ends. These pins stand in ``signoff/pending`` under ``spec:capacitance:split:CELL/PIN`` with their figures, and ``capsplit`` fails when a pin misses without such a row or a row stands for a pin that no longer misses.
 
-.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` in the run of the Results section)
+.. list-table:: Pins that miss the 0.5 % split (``make capacitance`` of the local build described in the closing section of Results)
+   :header-rows: 1
+
+   * - pin
+     - rise (fF)
+     - fall (fF)
+     - split
+   * - sky130_fd_sc_hd__a21oi_2 A1
+     - 4.0444
+     - 4.0734
+     - 0.715 %
+   * - sky130_fd_sc_hd__a21oi_2 A2
+     - 3.9749
+     - 3.9527
+     - 0.562 %
+   * - sky130_fd_sc_hd__nand2_1 B
+     - 2.0213
+     - 1.9967
+     - 1.228 %
+   * - sky130_fd_sc_hdll__nand2_1 B
+     - 2.2196
+     - 2.1935
+     - 1.181 %
+   * - sg13g2_nand2_1 B
+     - 3.6918
+     - 3.6102
+     - 2.234 %
+   * - sg13g2_xor2_1 B
+     - 4.9137
+     - 5.0499
+     - 2.735 %
+
+On sky130_fd_sc_hd__a21oi_2 A1 the rising edge reaches 4.0576 fF only after 64 times its run length and 4.0688 fF after 744 ns, as node a_27_297# of the pmos stack falls towards its operating point. Such a tail arrives long after the driver's edge, so it does not load the driver and is not written.
+
+Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds four input pins to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch and released into a constant current I, and C = I·t/VDD, where t is the time the pin takes to reach the far rail, Miller plateau included. The side inputs and the load are those of the first simulation. A first run from a 5 fF guess sets the current of the second, so that t lands near 2.5 ns, and the second decides. It fails when t is under 2 ns, or when the output is more than 1 % of the supply from its final rail as the pin arrives, because a faster drive stops counting while Miller charge is still arriving (sky130_fd_sc_hd__buf_8 A gave 5.34 fF in 39 ps against 6.17 fF for the whole edge). Clamps 10 % beyond each rail hold the pin once it has crossed, so that the first run stays in range. Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
+
+.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` of the local build described in the closing section of Results)
    :header-rows: 1
 
    * - pin
      - edge
-     - written (pF)
-     - constant current (pF)
+     - first release (fF)
+     - written (fF)
+     - constant current (fF)
      - difference
+     - sign-off charge over swing (fF)
    * - sky130_fd_sc_hd__buf_8 A
      - rise
-     - 0.005468
-     - 0.005444
-     - +0.43 %
+     - 5.468
+     - 6.168
+     - 6.168
+     - −0.00 %
+     - SIGNOFF_BUF8
    * - sky130_fd_sc_hd__buf_8 A
      - fall
-     - 0.005213
-     - 0.005202
-     - +0.21 %
-   * - sky130_fd_sc_hdll__nand2_1 A
-     - rise
-     - 0.001797
-     - 0.001797
-     - +0.01 %
-   * - sky130_fd_sc_hdll__nand2_1 A
-     - fall
-     - 0.001815
-     - 0.001823
-     - −0.44 %
-   * - sg13g2_inv_4 A
-     - rise
-     - 0.010307
-     - 0.011046
-     - −6.69 %
-   * - sg13g2_inv_4 A
-     - fall
-     - 0.009975
-     - 0.010493
-     - −4.93 %
-   * - sky130_fd_sc_hd__a21oi_2 B1
-     - rise
-     - 0.003708
-     - 0.003805
-     - −2.54 %
-   * - sky130_fd_sc_hd__a21oi_2 B1
-     - fall
-     - 0.003208
-     - 0.003206
+     - 5.213
+     - 6.169
+     - 6.165
      - +0.06 %
-
-The 10 % bound is set by sg13g2_inv_4. Its output moves most while its input is inside the window, and a constant current lets the input linger there as the gate-drain (Miller) charge grows, where the ramp keeps its slope. The difference stays when the current drive starts at the ramp's lower-threshold crossing instead of the rail (11.00 fF and 10.46 fF against 11.05 fF and 10.49 fF), so it comes from the waveform inside the window. A factor of 2 in either direction fails by a wide margin.
-
-A swap of rise and fall is caught with margin only on a pin whose split is more than twice the bound. The widest split of the built pins is a21oi_2 B1 at 15.6 % (3.708 fF rising, 3.208 fF falling), so ``make capacitance`` also checks that pin and ``test_swap_on_the_widest_split_of_the_built_pins`` swaps it. The swapped values miss the drive by −15.7 % and +15.7 %, 5.7 % past the bound. The split short of 20 % stands in ``signoff/pending``.
-
-Sign-off takes pin capacitance as the charge over the whole swing, which includes the gate-drain charge that reaches the input after the driver has passed its trip point. For sg13g2_buf_1 A that is 2.797 fF against 2.053 fF written, just past its factor of 1.35. The load that timing sees is measured instead by ``python3 -m buoytrip loadcheck`` (``decks/effective_load.sp``). A buffer of the same kit drives the pin from a ramp at the pin's first grid slew, and the delay from its input to its output trip point is compared with the same buffer driving linear capacitors from 0.5 to 2 times the written capacitance in 13 geometric steps. The effective capacitance of each edge is the capacitor with the same delay, interpolated linearly between the two steps around it, and it must lie within a factor of 1.35 of the written value. A 2.5 fF capacitor in place of the pin is found again within 0.5 %.
-
-.. list-table:: Effective load of sg13g2_buf_1 A for a buffer of its kit (``make capacitance`` and ``build/signoff/sg13g2/report.json`` of the run of the Results section)
-   :header-rows: 1
-
-   * - driver
-     - edge
-     - written
-     - effective
-     - ratio
-     - sign-off charge over swing
-   * - sg13g2_buf_1
+     -
+   * - sky130_fd_sc_hd__a21oi_2 B1
      - rise
-     - 2.068 fF
-     - 1.921 fF
-     - 1.077
-     - 2.797 fF
-   * - sg13g2_buf_1
+     - 3.708
+     - 4.112
+     - 4.112
+     - −0.02 %
+     - SIGNOFF_B1
+   * - sky130_fd_sc_hd__a21oi_2 B1
      - fall
-     - 2.038 fF
-     - 1.888 fF
-     - 1.079
-     - 2.797 fF
+     - 3.208
+     - 4.113
+     - 4.106
+     - +0.16 %
+     -
+   * - sky130_fd_sc_hdll__nand2_1 A
+     - rise
+     - 1.797
+     - 2.257
+     - 2.255
+     - +0.06 %
+     - SIGNOFF_NAND
+   * - sky130_fd_sc_hdll__nand2_1 A
+     - fall
+     - 1.815
+     - 2.256
+     - 2.254
+     - +0.09 %
+     -
+   * - sg13g2_inv_4 A
+     - rise
+     - 10.307
+     - 12.627
+     - 12.660
+     - −0.27 %
+     - 12.66
+   * - sg13g2_inv_4 A
+     - fall
+     - 9.975
+     - 12.650
+     - 12.653
+     - −0.03 %
+     -
 
-A driver of sg13g2_inv_4 size gives 1.78 fF to 1.99 fF at input ramps of 20 ps to 300 ps, so no choice of driver brings the effective load near sign-off's value. The sign-off item stands in ``signoff/pending`` as a ``tool:`` row.
+A deliberate-bug patch, ``tests/faults/windowed_capacitance.patch``, writes the windowed charge of the first release again. ``test_windowed_charge_fails_the_current_drive`` applies it to a copy of the package, measures the first grid point of sg13g2_inv_4 A there and compares it with the drive, which it must miss by more than 10 %. A doubled value, a drive that reaches the rail before the output settles and a missing or garbled result each fail in ``tests/test_capacitance.py``.
+
+The first release also held sg13g2_buf_1 A to the load it puts on a buffer of its kit (``loadcheck``), because sign-off's charge over the whole swing (2.797 fF) was 1.362 times the windowed value then written. Sign-off was right. The pin is now written at 2.797 and 2.798 fF, and the effective-load check is retired (review X3).
 
 Off-grid check
 --------------
@@ -300,15 +328,15 @@ Case analysis
      - group without a condition, B free
      - ngspice worst state (B=0)
    * - rise
-     - 104.495 ps
-     - 104.980 ps (−0.46 %)
+     - 109.006 ps
+     - 109.006 ps (0.00 %)
      - 126.468 ps
      - 126.467 ps (0.00 %)
    * - fall
      - 89.618 ps
      - 89.618 ps (0.00 %)
-     - 125.287 ps
-     - 125.519 ps (−0.19 %)
+     - 128.222 ps
+     - 128.222 ps (0.00 %)
 
 Mapping
 -------
@@ -387,7 +415,7 @@ The kits all declare 50 % delay trip points, so two variant headers in ``tests/c
      - 0.75
      - inv_1, nand2_1, buf_1
 
-No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Each sets ``unlike_kit``, because the kit's own tables are measured at 50 % and 20-80 %, so sign-off compares no variant table with the kit's. The variant tables are held to ngspice by the off-grid check and by sign-off's arcs check. Note that the run length of a point assumes a slew that covers most of the swing. Under 30-70 % falling slew thresholds many points end before the output settles, and retry passes take the hd variant's nand2_1 to 13 sessions where 3 serve a 20-80 % library.
+No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Each sets ``unlike_kit``, because the kit's own tables are measured at 50 % and 20-80 %, so sign-off compares no variant table with the kit's. The variant tables are held to ngspice by the off-grid check and by sign-off's arcs check. The run length of a point scales its slew term by 60 / (upper − lower), so a 30-70 % falling edge runs as far past its slew window as a 20-80 % one, and the hd variant cells need no retry pass (review W11).
 
 Mixed chains
 ~~~~~~~~~~~~

@@ -1,25 +1,26 @@
 import io
+import re
 from pathlib import Path
 
 import pytest
 
+from buoytrip import capacitance
 from buoytrip.capacitance import (
-    EFFECTIVE_FACTOR,
+    SPLIT_PCT,
     TOLERANCE_PCT,
     CapacitanceError,
     CurrentDrive,
-    EffectiveLoad,
+    Split,
     compare,
-    effective_check,
-    effective_value,
-    within_factor,
+    library_splits,
+    split_findings,
     written_capacitance,
 )
+from buoytrip.cli import main
 from buoytrip.libparse import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 HD_SAMPLE = ROOT / "liberty" / "buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib"
-SG13G2_SAMPLE = ROOT / "liberty" / "buoytrip_sg13g2_stdcell__typ_1p20V_25C.lib"
 BUF = "sky130_fd_sc_hd__buf_8"
 
 
@@ -74,11 +75,125 @@ def test_written_values_are_read_by_pin(tmp_path):
         written_capacitance(tmp_path / "absent.lib", BUF, "A")
 
 
+LIBRARY = """library (split) {
+  cell (sky130_fd_sc_hd__nand2_1) {
+    pin (A) {
+      direction : input;
+%s
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      rise_capacitance : 0.002;
+      fall_capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+    }
+  }
+}
+"""
+
+
+def split_library(folder, rise, fall, name="split.lib", **changes):
+    values = {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall, **changes}
+    path = folder / name
+    path.write_text(LIBRARY % "\n".join(f"      {key} : {value};" for key, value in values.items() if value is not None))
+    return path
+
+
+def edges(split_pct, rise_above):
+    # a mean of 2 with rise and fall half the split either side of it
+    high, low = 2.0 * (1 + split_pct / 200), 2.0 * (1 - split_pct / 200)
+    return (high, low) if rise_above else (low, high)
+
+
+@pytest.mark.parametrize("rise_above", [True, False])
+def test_split_just_inside_and_just_past(tmp_path, rise_above):
+    rows, passes = library_splits(split_library(tmp_path, *edges(0.4999, rise_above)))
+    assert passes
+    assert [(row.pin, row.split_pct) for row in rows] == [("A", pytest.approx(0.4999)), ("B", 0.0)]
+    rows, passes = library_splits(split_library(tmp_path, *edges(0.5001, rise_above)))
+    assert not passes
+    assert [row.passes(SPLIT_PCT) for row in rows] == [False, True]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"rise_capacitance": "abc"}, "rise_capacitance is not a number"),
+    ({"fall_capacitance": -2.0}, "fall_capacitance is not a positive capacitance"),
+    ({"rise_capacitance": None}, "no rise_capacitance"),
+    ({"fall_capacitance": None}, "no fall_capacitance"),
+])
+def test_garbled_or_missing_split_value_fails(tmp_path, changes, message):
+    with pytest.raises(CapacitanceError, match=message):
+        library_splits(split_library(tmp_path, 2.0, 2.0, **changes))
+
+
+def test_library_without_input_capacitance_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="nand2_1 pin A has no rise_capacitance"):
+        library_splits(split_library(tmp_path, 2.0, 2.0, capacitance=None, rise_capacitance=None, fall_capacitance=None))
+    outputs = tmp_path / "outputs.lib"
+    outputs.write_text("library (outputs) {\n  cell (sky130_fd_sc_hd__conb_1) {\n"
+                       "    pin (HI) {\n      direction : output;\n      function : \"1\";\n    }\n  }\n}\n")
+    with pytest.raises(CapacitanceError, match="no input pin"):
+        library_splits(outputs)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text((LIBRARY % "")[:60])
+    with pytest.raises(LibertyError):
+        library_splits(garbled)
+
+
+def test_split_command_exits_on_an_unlisted_miss(tmp_path, capsys):
+    empty = tmp_path / "pending"
+    empty.write_text("# key  reason\n")
+    good = split_library(tmp_path, *edges(0.4, True), name="good.lib")
+    main(["capsplit", "--library", str(good), "--pending", str(empty)])
+    assert capsys.readouterr().out.count("passes") == 2
+    wide = split_library(tmp_path, *edges(0.6, False), name="wide.lib")
+    with pytest.raises(SystemExit):
+        main(["capsplit", "--library", str(good), str(wide), "--pending", str(empty)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].startswith("wide.lib sky130_fd_sc_hd__nand2_1 A") and lines[2].endswith("misses")
+    assert lines[-1].startswith("capsplit FAILS: sky130_fd_sc_hd__nand2_1 A splits 0.600 %")
+    with pytest.raises(SystemExit):
+        main(["capsplit", "--library", str(tmp_path / "absent.lib"), "--pending", str(empty)])
+
+
+def test_listed_miss_passes_and_a_stale_row_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("spec:capacitance:split:sky130_fd_sc_hd__nand2_1/A  a stacked node settles after the run\n")
+    wide = split_library(tmp_path, *edges(0.6, True), name="wide.lib")
+    main(["capsplit", "--library", str(wide), "--pending", str(pending)])
+    assert capsys.readouterr().out.splitlines()[-1].startswith("every pin that misses the split is listed")
+    good = split_library(tmp_path, *edges(0.4, False), name="good.lib")
+    with pytest.raises(SystemExit):
+        main(["capsplit", "--library", str(good), "--pending", str(pending)])
+    assert "stands on the pending list, but no library given has a pin that misses" in capsys.readouterr().out
+
+
+def test_split_findings_by_hand():
+    rows = [Split("cell_a", "A", 2.0, 2.02, 2.01), Split("cell_a", "B", 2.0, 2.0, 2.0)]
+    key = "spec:capacitance:split:cell_a/A"
+    assert rows[0].split_pct == pytest.approx(100 * 0.02 / 2.01)
+    assert split_findings(rows, {key}) == []
+    assert split_findings(rows, set()) == [f"cell_a A splits 0.995 % and is not listed as {key}"]
+    assert split_findings(rows, {key, "spec:capacitance:split:cell_a/B"}) == [
+        "spec:capacitance:split:cell_a/B stands on the pending list, but no library given has a pin that misses"
+    ]
+
+
 @pytest.fixture(scope="module")
 def buf8_drive(tmp_path_factory):
     folder = tmp_path_factory.mktemp("capacitance")
     drive = CurrentDrive("sky130_fd_sc_hd", "tt_025C_1v80", "buf_8", folder / "build", folder / "cache", log=io.StringIO())
     return drive, drive.measure("A")
+
+
+@pytest.fixture(scope="module")
+def buf8_log(buf8_drive):
+    drive, _ = buf8_drive
+    return drive.job.runner.run(drive.render("A"), "capacitance_a", read=drive.read_log)
 
 
 def test_committed_sample_agrees_with_the_current_drive(buf8_drive):
@@ -89,27 +204,48 @@ def test_committed_sample_agrees_with_the_current_drive(buf8_drive):
     assert not compare((2 * rise, 2 * fall), second, TOLERANCE_PCT)[1]
 
 
-@pytest.fixture(scope="module")
-def a21oi_drive(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("capacitance_a21oi")
-    drive = CurrentDrive("sky130_fd_sc_hd", "tt_025C_1v80", "a21oi_2", folder / "build", folder / "cache", log=io.StringIO())
-    return drive.measure("B1")
+def test_drive_edges_agree_within_the_split(buf8_drive):
+    _, (rise, fall) = buf8_drive
+    assert 100 * abs(rise - fall) / (0.5 * (rise + fall)) <= SPLIT_PCT
 
 
-def test_swap_on_the_widest_split_of_the_built_pins(a21oi_drive):
-    # a21oi_2 B1 has the widest rise and fall split of the built pins, 15.6 %, short of twice the bound
-    rise, fall, _ = written_capacitance(HD_SAMPLE, "sky130_fd_sc_hd__a21oi_2", "B1")
-    assert (rise - fall) / fall > 1.5 * TOLERANCE_PCT / 100
-    assert compare((rise, fall), a21oi_drive, TOLERANCE_PCT)[1]
-    rows, passes = compare((fall, rise), a21oi_drive, TOLERANCE_PCT)
-    assert not passes
-    assert [row.passes(TOLERANCE_PCT) for row in rows] == [False, False]
+def test_drive_charge_by_hand(buf8_drive, buf8_log):
+    # C = I t / VDD from the echoed current and time of the last falling run, in pF
+    _, (_, fall) = buf8_drive
+    current = float(re.search(r"^fall1_i = (\S+)$", buf8_log, re.MULTILINE).group(1))
+    duration = float(re.search(r"^fall1_t = (\S+)$", buf8_log, re.MULTILINE).group(1))
+    assert duration >= 2e-9
+    assert fall == pytest.approx(current * duration / 1.8 / 1e-12, rel=1e-12)
+
+
+def test_drive_that_reaches_the_rail_before_the_output_settles_fails(buf8_drive, monkeypatch):
+    drive, _ = buf8_drive
+    monkeypatch.setattr(capacitance, "TARGET_S", 40e-12)
+    with pytest.raises(CapacitanceError, match="rise: output X at .* V as the pin reaches its rail, not within 0.018 V"):
+        drive.measure("A")
 
 
 def test_failed_drive_measurement_fails(buf8_drive, monkeypatch):
     drive, _ = buf8_drive
-    monkeypatch.setattr(drive.job.runner, "run", lambda deck, name, **keywords: "rise3_t1 = 1e-10\n")
-    with pytest.raises(CapacitanceError, match="rise: measurement rise3_t2 failed"):
+    monkeypatch.setattr(drive.job.runner, "run", lambda deck, name, **keywords: "rise1_t = 1e-10\n")
+    with pytest.raises(CapacitanceError, match="rise: measurement rise0_t is missing or failed"):
+        drive.measure("A")
+
+
+@pytest.mark.parametrize("line, replacement, message", [
+    ("fall1_t", "", "fall: measurement fall1_t is missing or failed"),
+    ("fall1_t", "fall1_t = 2.5e-09x", "fall: measurement fall1_t is missing or failed"),
+    ("fall1_out", "fall1_out = -1E+30", "fall: measurement fall1_out is missing or failed"),
+    ("rise0_t", "rise0_t = nan", "rise: measurement rise0_t is missing or failed"),
+    ("rise1_i", "rise1_i = -4.4E-06", "rise: drive current rise1_i is not positive"),
+    ("rise1_t", "rise1_t = 0", "rise: drive time rise1_t is not positive"),
+])
+def test_missing_or_garbled_drive_measurement_fails(buf8_drive, buf8_log, monkeypatch, line, replacement, message):
+    drive, _ = buf8_drive
+    edited = re.sub(rf"^{line} = .*$", replacement, buf8_log, flags=re.MULTILINE)
+    assert edited != buf8_log
+    monkeypatch.setattr(drive.job.runner, "run", lambda deck, name, **keywords: edited)
+    with pytest.raises(CapacitanceError, match=message):
         drive.measure("A")
 
 
@@ -117,100 +253,3 @@ def test_drive_of_an_input_without_arc_fails(buf8_drive):
     drive, _ = buf8_drive
     with pytest.raises(CapacitanceError, match="no arc from X"):
         drive.render("X")
-
-
-SWEEP = [1.0, 2.0, 3.0, 4.0]
-DELAYS = [10.0, 14.0, 20.0, 21.0]
-
-
-@pytest.mark.parametrize("delay, expected", [(12.0, 1.5), (17.0, 2.5), (20.5, 3.5), (21.0, 4.0), (10.0, 1.0)])
-def test_effective_value_between_sweep_points(delay, expected):
-    # hand values: linear between the two capacitors around the delay, the last interval included
-    assert effective_value(delay, SWEEP, DELAYS) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("delay", [9.999, 21.001, None, float("nan")])
-def test_effective_value_outside_the_sweep_fails(delay):
-    with pytest.raises(CapacitanceError):
-        effective_value(delay, SWEEP, DELAYS)
-
-
-@pytest.mark.parametrize("capacitors, delays", [
-    ([1.0, 2.0, 3.0], [10.0, 9.0, 20.0]),
-    ([1.0, 3.0, 2.0], [10.0, 14.0, 20.0]),
-    ([1.0, 2.0], [10.0]),
-    ([1.0], [10.0]),
-])
-def test_effective_value_needs_a_rising_sweep(capacitors, delays):
-    with pytest.raises(CapacitanceError):
-        effective_value(12.0, capacitors, delays)
-
-
-@pytest.mark.parametrize("written, effective, passes", [
-    (1.3499, 1.0, True), (1.3501, 1.0, False), (1.0, 1.3499, True), (1.0, 1.3501, False),
-])
-def test_effective_factor_just_inside_and_just_past(written, effective, passes):
-    assert within_factor(written, effective, EFFECTIVE_FACTOR)[1] is passes
-
-
-@pytest.mark.parametrize("value", [None, "abc", 0.0, -1.0, float("nan")])
-def test_effective_factor_garbled_value_fails(value):
-    with pytest.raises(CapacitanceError):
-        within_factor(value, 1.0, EFFECTIVE_FACTOR)
-    with pytest.raises(CapacitanceError):
-        within_factor(1.0, value, EFFECTIVE_FACTOR)
-
-
-class KnownCapacitor(EffectiveLoad):
-    # a linear capacitor in place of the pin must come back as itself
-    value_f = 2.5e-15
-
-    def load_lines(self, pin):
-        return f"cknown node 0 {self.value_f}"
-
-
-@pytest.fixture(scope="module")
-def sg13g2_load(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("effective")
-    return folder, KnownCapacitor("sg13g2_stdcell", "typ_1p20V_25C", "buf_1", "buf_1", folder / "build", folder / "cache",
-                                  log=io.StringIO())
-
-
-def test_known_capacitor_is_found_again(sg13g2_load):
-    _, load = sg13g2_load
-    rise, fall = load.measure("A", 0.002)
-    assert rise == pytest.approx(0.0025, rel=0.005)
-    assert fall == pytest.approx(0.0025, rel=0.005)
-
-
-def test_sample_buf_1_pin_against_its_effective_load(sg13g2_load):
-    folder, _ = sg13g2_load
-    cell, driver, rows, passes = effective_check(
-        "sg13g2_stdcell", "typ_1p20V_25C", "buf_1", "A", "buf_1", SG13G2_SAMPLE, folder / "build", folder / "cache",
-        log=io.StringIO(),
-    )
-    assert (cell, driver, passes) == ("sg13g2_buf_1", "sg13g2_buf_1", True)
-    assert [row[0] for row in rows] == ["rise", "fall"]
-    # a doubled pin is past the factor on both edges
-    assert not any(within_factor(2 * row[1], row[2], EFFECTIVE_FACTOR)[1] for row in rows)
-
-
-def test_driver_that_is_not_a_buffer_fails(tmp_path):
-    with pytest.raises(CapacitanceError, match="not a buffer"):
-        EffectiveLoad("sg13g2_stdcell", "typ_1p20V_25C", "buf_1", "inv_4", tmp_path / "build", tmp_path / "cache",
-                      log=io.StringIO())
-
-
-def test_missing_effective_measurement_fails(sg13g2_load, monkeypatch):
-    _, load = sg13g2_load
-    monkeypatch.setattr(load.runner, "run", lambda deck, name, **keywords: "c0_rise = 1e-11\nc0_fall = 1e-11\nc0_high = 1.2\n")
-    with pytest.raises(CapacitanceError, match="measurement c0_low failed"):
-        load.delays("A", [], "pin")
-
-
-def test_unsettled_effective_run_fails(sg13g2_load, monkeypatch):
-    _, load = sg13g2_load
-    monkeypatch.setattr(load.runner, "run",
-                        lambda deck, name, **keywords: "c0_rise = 1e-11\nc0_fall = 1e-11\nc0_high = 1.1\nc0_low = 0\n")
-    with pytest.raises(CapacitanceError, match="does not settle"):
-        load.delays("A", [], "pin")

@@ -223,7 +223,7 @@ def test_n1_term_is_thresholdadjust(hdll_hd):
     assert hdll_hd.net_edge("rise", "n1") == "fall"
     assert hdll_hd.net_delay("rise", "n1") == pytest.approx((30 - 45) / 60 * falling, abs=NEAR_S)
     assert hdll_hd.net_delay("fall", "n1") == pytest.approx((50 - 70) / 60 * rising, abs=NEAR_S)
-    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-131.1983 * PS, abs=0.001 * PS)
+    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-132.4039 * PS, abs=0.001 * PS)
 
     # hd variant slews are the 30 to 70 % time on a falling edge, hdll ones the 20 to 80 % time over 0.75
     assert hdll_hd.load_slew("rise", "n1") == pytest.approx(falling * 0.75 * 40 / (60 * 1.0), abs=NEAR_S)

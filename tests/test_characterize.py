@@ -1,5 +1,7 @@
 import io
+import os
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -28,6 +30,9 @@ from buoytrip.spice import ModelSetup, Runner, measurements, model_setup, sky130
 
 HD = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SAMPLE = ROOT / "liberty" / "buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib"
 BUF = "sky130_fd_sc_hd__buf_8"
 
 
@@ -431,7 +436,7 @@ def test_failed_point_stops_only_what_expects_from_it(broken_session):
     assert outcome["p2"] == "skipped"
     assert "buoytrip unmeasured p1" in output and "buoytrip unmeasured p2" in output
     assert "buoytrip unmeasured p0" not in output and "buoytrip unmeasured p3" not in output
-    assert "p2_e_t2" not in output
+    assert "p2_e_end1" not in output
     assert not [line for line in output.splitlines() if line.startswith("p2_")]
 
 
@@ -458,9 +463,9 @@ def test_control_block_expectation_matches_hand_calculation(broken_session):
         "e_d2": d2 + half_extra,
         "e_s2": s2 + half_extra,
         "e_step": min(s1, s2, ramp) / 20,
-        "e_t2": 50e-12 + ramp + d1 + half_extra + 2.5 * (s1 + half_extra),
+        "e_end1": 50e-12 + ramp + d1 + half_extra + 2.5 * (s1 + half_extra),
+        "e_end2": 50e-12 + ramp + d2 + half_extra + 2.5 * (s2 + half_extra),
     }
-    hand["e_end"] = hand["e_t2"] + ramp + d2 + half_extra + 2.5 * (s2 + half_extra)
     for key, value in hand.items():
         assert values[f"p3_{key}"] == pytest.approx(value, rel=2e-5), key
     python, smallest = evaluate(Expect("row", parents=("p0", "p0"), ramp=2 * half_extra), {"p0": outcome["p0"]})
@@ -551,7 +556,8 @@ def test_characterize_writes_its_files(small_inv4):
     assert "cell (\"sg13g2_inv_4\")" in (out / "sg13g2_inv_4.lib").read_text()
     assert not (out / "sg13g2_inv_4.miss").exists()
     rows = (out / "sg13g2_inv_4.csv").read_text().splitlines()
-    assert len(rows) == 1 + summary["transients"]
+    assert len(rows) == 1 + summary["points"]
+    assert summary["transients"] == 2 * summary["points"]
 
 
 @pytest.mark.parametrize("pair", [(3e-12, 5e-12), (5e-12, 3e-12), (-4e-12, 2e-12), (2e-12, -4e-12)])
@@ -604,3 +610,115 @@ def test_a21oi_2_b1_rising_gives_a_negative_delay(tmp_path):
         assert -100e-12 < cell_fall < -20e-12
         assert cell_rise > 0
     print("a21oi_2 B1 rise at 1.5 ns 0.5 fF, cell_fall ps:", [round(d * 1e12, 2) for d in delays])
+
+
+# every edge from rest (review H1)
+
+A21OI = "sky130_fd_sc_hd__a21oi_2"
+
+
+@pytest.fixture(scope="module")
+def a21oi_a1(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("a21oi_a1")
+    kit = get_kit(HD)
+    text = plain_netlist(kit, A21OI)
+    path = folder / f"{A21OI}.sp"
+    path.write_text(text)
+    header = read_kit_header(HD, CORNER)
+    setup = model_setup(kit, CORNER)
+    deck = ArcDeck(A21OI, path, ports(extract_subckt(text, A21OI)), A21OI, kit.supplies, setup, header,
+                   header.oc_temperature)
+
+    class A1:
+        related_pin = "A1"
+        pin = "Y"
+
+    return deck, setup, folder, State(A1(), {"A2": 1, "B1": 0}, "negative")
+
+
+def a21oi_run(fixture, name, points):
+    deck, setup, folder, _ = fixture
+    runner = Runner(folder / name, setup, folder / "cache")
+    return run_points(deck, runner, points, name, io.StringIO())[0]
+
+
+# expected delays and slews near the first grid point, so that a length factor of 1 settles
+A1_EXPECT = (25e-12, 20e-12, 50e-12, 30e-12)
+
+
+def test_point_alone_and_after_others_agree(a21oi_a1):
+    # the falling input at the first grid slew and load, after three other points and alone
+    state = a21oi_a1[3]
+    expect = Expect("literal", A1_EXPECT, 15e-12)
+    others = [Point(state, slew, load, name=f"p{n}", expect=Expect("literal", A1_EXPECT, 15e-12))
+              for n, (slew, load) in enumerate([(0.0230506, 0.0005), (1.5, 0.128184), (0.01, 0.00317632)])]
+    session = a21oi_run(a21oi_a1, "after", others + [Point(state, 0.01, 0.0005, name="p9", expect=expect)])
+    after = session["p9"]
+    # 43.4 ps was the value 0.1 ns after the opposite edge and 50.1 ps from rest
+    assert 49.5e-12 < session["p0"].delay_2 < 50.7e-12
+    alone = a21oi_run(a21oi_a1, "alone", [Point(state, 0.01, 0.0005, name="p9", expect=expect)])["p9"]
+    assert after.length_factor == alone.length_factor == 1
+    assert abs(after.delay_2 - alone.delay_2) < 0.05e-12
+    assert abs(after.slew_2 - alone.slew_2) < 0.05e-12
+    assert abs(after.delay_1 - alone.delay_1) < 0.05e-12
+
+
+def test_retry_length_does_not_move_the_value(a21oi_a1):
+    state = a21oi_a1[3]
+    expect = Expect("literal", A1_EXPECT, 15e-12)
+    once = a21oi_run(a21oi_a1, "factor1", [Point(state, 0.01, 0.0005, name="p0", expect=expect)])["p0"]
+    twice = a21oi_run(a21oi_a1, "factor2", [Point(state, 0.01, 0.0005, name="p0", expect=expect, factor=2)])["p0"]
+    assert (once.length_factor, twice.length_factor) == (1, 2)
+    assert abs(once.delay_2 - twice.delay_2) < 0.05e-12
+    assert abs(once.slew_2 - twice.slew_2) < 0.05e-12
+
+
+def test_single_edge_deck_agrees_with_the_sample(a21oi_a1, tmp_path):
+    # a deck of its own: a21oi_2 A1 falling from rest at 0.01 ns into 0.5 fF, A2 = 1, B1 = 0
+    from buoytrip.header import read_table
+    from buoytrip.libparse import parse, read_text
+
+    deck, setup, _, _ = a21oi_a1
+    sample = parse(read_text(SAMPLE), str(SAMPLE))
+    timing = [group for group in sample.find("cell", A21OI).find("pin", "Y").find_all("timing")
+              if group.attributes.get("related_pin") == "A1"]
+    assert len(timing) == 1
+    index_1, index_2, rows = read_table(timing[0].find("cell_rise"), str(SAMPLE))
+    assert (index_1[0], index_2[0]) == (0.01, 0.0005)
+    written = rows[0][0] * 1e-9
+
+    ramp = 0.01e-9 * 100 / 60
+    lines = [
+        "* a21oi_2 A1 falling from rest",
+        *setup.deck_lines,
+        f".include {deck.netlist_path}",
+        ".temp 25",
+        "vvpwr VPWR 0 1.8", "vvgnd VGND 0 0", "vvpb VPB 0 1.8", "vvnb VNB 0 0",
+        "va2 A2 0 1.8", "vb1 B1 0 0",
+        f"va1 A1 0 pwl(0 1.8 100p 1.8 {100e-12 + ramp:.6e} 0)",
+        f"x1 {' '.join(deck.ports)} {A21OI}",
+        "cl Y 0 0.5f",
+        ".control",
+        "set num_threads=1",
+        "tran 0.05p 400p 0 0.05p",
+        "meas tran delay trig v(A1) val=0.9 fall=1 targ v(Y) val=0.9 rise=1",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / ".spiceinit").write_text("\n".join(setup.init_lines) + "\n")
+    (tmp_path / "edge.sp").write_text("\n".join(lines) + "\n")
+    output = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
+    measured = measurements(output)["delay"]
+    print(f"a21oi_2 A1 fall, 0.01 ns 0.5 fF: own deck {measured * 1e12:.3f} ps, sample {written * 1e12:.3f} ps")
+    assert abs(measured - written) < 0.1e-12
+
+
+def test_run_length_scales_with_the_slew_window():
+    from buoytrip.header import read_header
+
+    thresholds = Thresholds.from_header(read_header(CASES / "headers" / "hd_r30f70.lib"))
+    # 10-90 % rising and 30-70 % falling against the 60 points of a 20-80 % library
+    assert thresholds.slew_margin("rise") == pytest.approx(2.5 * 60 / 80)
+    assert thresholds.slew_margin("fall") == pytest.approx(2.5 * 60 / 40)
+    assert flat_thresholds().slew_margin("rise") == pytest.approx(2.5)

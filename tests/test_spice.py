@@ -9,6 +9,11 @@ def test_measurement_lines_are_read():
     assert measurements(output) == {"p0_d1": pytest.approx(8.672481e-11), "p0_v0": pytest.approx(-4.6e-9)}
 
 
+@pytest.mark.parametrize("line", ["p0_d1 = 2.5e-09x", "p0_d1 = 2.5e-09,", "p0_d1 = 1.8.0", "p0_d1 = nan"])
+def test_garbled_value_is_not_read_in_part(line):
+    assert measurements(line + "\n") == {}
+
+
 def test_failed_measurement_is_a_fault_outside_a_session():
     # only an arc session may excuse it, for a point it reports unmeasured
     output = "Error: measure  p2_d1  trig(TARG) : out of interval\n meas tran p2_d1 trig v(a) val=0.9 rise=1 failed!\n"

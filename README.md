@@ -18,7 +18,7 @@ Pass the tests (characterisation, sign-off of every library, the pin capacitance
 
 ## Sign-off
 
-The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, and on the variant libraries' `signoff/hd_r30f70.toml` and `signoff/hdll_r70f30.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds one input of each library to a constant-current simulation of its own (see the manual). Sign-off's capacitance item of sg13g2_buf_1 A is open as a `tool:` row in `signoff/pending`, so the sg13g2 run ends in SIGNOFF OPEN, and `make capacitance` holds that pin to the load it puts on a buffer instead. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, and on the variant libraries' `signoff/hd_r30f70.toml` and `signoff/hdll_r70f30.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds four input pins to a constant-current simulation of its own that drives each pin from rail to rail, and checks that rise and fall capacitance agree within 0.5 % on every written pin (see the manual). The pins that miss that split stand in `signoff/pending` with their figures. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
 
 Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
 
