@@ -41,17 +41,21 @@ class Arc:
     pin = "X"
 
 
-@pytest.fixture(scope="module")
-def buf8(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("buf8")
+def hd_deck(folder, cell):
     kit = get_kit(HD)
-    text = plain_netlist(kit, BUF)
-    path = folder / f"{BUF}.sp"
+    text = plain_netlist(kit, cell)
+    path = folder / f"{cell}.sp"
     path.write_text(text)
     header = read_kit_header(HD, CORNER)
     setup = model_setup(kit, CORNER)
-    deck = ArcDeck(BUF, path, ports(extract_subckt(text, BUF)), BUF, kit.supplies, setup, header, header.oc_temperature)
-    return deck, setup, folder
+    deck = ArcDeck(cell, path, ports(extract_subckt(text, cell)), cell, kit.supplies, setup, header, header.oc_temperature)
+    return deck, setup
+
+
+@pytest.fixture(scope="module")
+def buf8(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("buf8")
+    return (*hd_deck(folder, BUF), folder)
 
 
 def literal(deck, slew, expect=None, smallest=None):
@@ -620,14 +624,7 @@ A21OI = "sky130_fd_sc_hd__a21oi_2"
 @pytest.fixture(scope="module")
 def a21oi_a1(tmp_path_factory):
     folder = tmp_path_factory.mktemp("a21oi_a1")
-    kit = get_kit(HD)
-    text = plain_netlist(kit, A21OI)
-    path = folder / f"{A21OI}.sp"
-    path.write_text(text)
-    header = read_kit_header(HD, CORNER)
-    setup = model_setup(kit, CORNER)
-    deck = ArcDeck(A21OI, path, ports(extract_subckt(text, A21OI)), A21OI, kit.supplies, setup, header,
-                   header.oc_temperature)
+    deck, setup = hd_deck(folder, A21OI)
 
     class A1:
         related_pin = "A1"
