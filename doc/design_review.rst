@@ -70,7 +70,7 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
-     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 393.60 ps the project's term is −98.40 ps and OpenSTA's −131.20 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within −0.89 % of ngspice, where OpenSTA's own arrival is −9.57 % off. INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
+     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 397.21 ps the project's term is −99.30 ps and OpenSTA's −132.40 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within +0.36 % of ngspice, where OpenSTA's own arrival is −8.40 % off (``make chains`` with every edge from rest and the whole-edge capacitance). INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
      - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (hand calculation of −0.100 ns and −0.133 ns at 0.40 ns), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
@@ -100,7 +100,7 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - T1
      - With the project's extension in INTERCONNECT, OpenSTA's path before and after ``read_sdf`` cannot agree. An hdll-like driver (derate 0.75, 70 % rising trip point, 0.4 ns) into a 50 % load moved the arrival from 0.0667 ns to 0.1000 ns.
      - high
-     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −32.80 ps at S = 393.60 ps. On a falling edge the share is (p − q) / (upper − lower) (W1). The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
+     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −33.10 ps at S = 397.21 ps. On a falling edge the share is (p − q) / (upper − lower) (W1). The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
      - ``make chains``, ``test_opensta_term_off_by_more_than_its_rounding_fails``, ``test_opensta_nets_match_the_extension``.
    * - T2
      - A port takes the trip points of the library read first, so a chain that ends in another library gets a threshold term at its output port that no net has (−0.067 ns rise, +0.067 ns fall for a 30 % library read first and a 70 % library with derate 0.75 into ``out``).
@@ -150,7 +150,7 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - W5
      - A net between two cells of one library whose input and output trip points differ has a real threshold term, and OpenSTA adds none (three hd variant inv_1 in series: 0.0 ps in OpenSTA against +35.7 ps and +64.1 ps by the extension).
      - medium
-     - The project's term applies to every net, and OpenSTA's term must be zero where driver and load share a library. Chain ``variant_hd_same`` joins two hd variant inv_1. Its n1 is +50.75 ps by the extension and +38.98 ps in ngspice (falling start), where OpenSTA has 0, and the path figure is within −1.99 % of ngspice.
+     - The project's term applies to every net, and OpenSTA's term must be zero where driver and load share a library. Chain ``variant_hd_same`` joins two hd variant inv_1. Its n1 is +51.74 ps by the extension and +38.98 ps in ngspice (falling start), where OpenSTA has 0, and the path figure is within −0.49 % of ngspice.
      - ``make chains``.
    * - W6
      - With a resistive wire OpenSTA's net delay holds wire delay as well as its threshold term, so taking off its whole net delay would drop the wire delay (2 kΩ and 20 fF: −8.8 % on the path). The term must then come from the slew at the load pin, and ngspice must measure from the driver pin at p to the load pin at q.

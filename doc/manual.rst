@@ -145,6 +145,8 @@ The ramp bound on the step matters at large loads. At 0.63 ns and 5 pF a twentie
 
 A point is accepted only when every measurement exists, the output lies within 1 % of its rail at the start of the ramp and at the end of each run, and the first and last crossings of the delay trip point in each run are the same crossing. The control block checks all but the last of these itself. Before a point runs, the four values that later points expect from it are set to a sentinel (−1e30), and they take the measured values only when the point passes. A point whose parent still holds the sentinel does not run, so no point ever runs on a stale expectation. At the end of the session every point that still holds the sentinel is named, and the session exits with status 3. A failed ``meas`` in a control loop does not stop ngspice, so the log is read as well. Python rejects the session when a point named measured lacks a ``meas`` line, when a point named unmeasured has a complete log, when the exit status and the list disagree, or when any ``Error:`` line is not the failed measurement of an unmeasured point. Every rejection names the arc, side state, slew and load of the point.
 
+A cell with a stacked internal node switches faster shortly after an opposite edge than from rest, because the node has not settled. sky130_fd_sc_hd__a21oi_2 A1 falling at 0.023 ns into 0.5 fF gave 43.4 ps 0.1 ns after the rising edge and 50.1 ps from the operating point, and the first release, which ran the falling edge a few expected slews after the rising one in the same transient, wrote 46.54 ps. Every edge now starts from rest, as each stage of a ``write_path_spice`` run does, and the table holds 50.11 ps. The same point run alone or after other points, and at twice its run length, gives the same value within 0.05 ps (``test_point_alone_and_after_others_agree``, ``test_retry_length_does_not_move_the_value``), and a single-edge deck written in the test agrees with the committed table within 0.1 ps (``test_single_edge_deck_agrees_with_the_sample``).
+
 A point that does not cross or does not settle runs again at double length in a retry pass, together with the points that expected from it, at most three doublings. A point that still fails, an output that does not start at its rail, more than one crossing or any other ngspice error fails the cell. No value is ever substituted.
 
 The starting grid and its off-grid points run in the first session, and each refinement round of the off-grid check runs one more, so a cell takes one session for its truth table, one for its grid and one for each refinement round and retry pass. Every session runs in the cell's folder under ``build/run`` with one thread (``OMP_NUM_THREADS=1``, ``set num_threads=1``) and writes its log with ``-o``, which keeps the echo, measurement and error lines in order. Output is cached in ``build/cache`` with its exit status, under the SHA-256 of the rendered deck, the ``.spiceinit`` lines, the contents of every included model and netlist file and the ngspice version string. Only a log that has been read and accepted is cached.
@@ -196,7 +198,7 @@ Rise and fall capacitance of an input is the charge that its source delivers ove
 
 By charge conservation the two edges carry the same charge once every node of the cell has settled. ``python3 -m buoytrip capsplit``, run by ``make capacitance`` on every written library, requires rise and fall within 0.5 % of their mean on every input pin. A pin whose internal node settles below threshold long after the output misses it, because one edge still gains or loses charge when the run ends. These pins stand in ``signoff/pending`` under ``spec:capacitance:split:CELL/PIN`` with their figures, and ``capsplit`` fails when a pin misses without such a row or a row stands for a pin that no longer misses.
 
-.. list-table:: Pins that miss the 0.5 % split (``make capacitance`` of the local build described in the closing section of Results)
+.. list-table:: Pins that miss the 0.5 % split (``make capacitance`` in the run of the Results section)
    :header-rows: 1
 
    * - pin
@@ -232,7 +234,7 @@ On sky130_fd_sc_hd__a21oi_2 A1 the rising edge reaches 4.0576 fF only after 64 t
 
 Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds four input pins to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch and released into a constant current I, and C = I·t/VDD, where t is the time the pin takes to reach the far rail, Miller plateau included. The side inputs and the load are those of the first simulation. A first run from a 5 fF guess sets the current of the second, so that t lands near 2.5 ns, and the second decides. It fails when t is under 2 ns, or when the output is more than 1 % of the supply from its final rail as the pin arrives, because a faster drive stops counting while Miller charge is still arriving (sky130_fd_sc_hd__buf_8 A gave 5.34 fF in 39 ps against 6.17 fF for the whole edge). Clamps 10 % beyond each rail hold the pin once it has crossed, so that the first run stays in range. Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
 
-.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` of the local build described in the closing section of Results)
+.. list-table:: Written capacitance against the constant-current drive (``make capacitance`` and ``build/signoff/NAME/report.json`` in the run of the Results section)
    :header-rows: 1
 
    * - pin
@@ -248,7 +250,7 @@ Sign-off compares pin capacitance only within a factor of 1.35, so ``make capaci
      - 6.168
      - 6.168
      - −0.00 %
-     - SIGNOFF_BUF8
+     - 6.166 to 6.168
    * - sky130_fd_sc_hd__buf_8 A
      - fall
      - 5.213
@@ -262,7 +264,7 @@ Sign-off compares pin capacitance only within a factor of 1.35, so ``make capaci
      - 4.112
      - 4.112
      - −0.02 %
-     - SIGNOFF_B1
+     - 2.567 to 4.111
    * - sky130_fd_sc_hd__a21oi_2 B1
      - fall
      - 3.208
@@ -276,7 +278,7 @@ Sign-off compares pin capacitance only within a factor of 1.35, so ``make capaci
      - 2.257
      - 2.255
      - +0.06 %
-     - SIGNOFF_NAND
+     - 1.633 to 2.256
    * - sky130_fd_sc_hdll__nand2_1 A
      - fall
      - 1.815
@@ -462,7 +464,7 @@ The check fails when, on any chain and start edge:
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
-.. list-table:: Whole chains (``make chains`` in the run at d02e3ca, see Results)
+.. list-table:: Whole chains (``make chains`` in the run of the Results section), with the error of the first release's run at d02e3ca, whose pin capacitance was the windowed charge
    :header-rows: 1
 
    * - chain
@@ -471,82 +473,95 @@ The check fails when, on any chain and start edge:
      - project's path figure
      - ngspice
      - error
+     - error at d02e3ca
    * - kit_hd_hdll
      - rise
-     - 200.98 ps
-     - 200.98 ps
-     - 207.12 ps
+     - 204.72 ps
+     - 204.72 ps
+     - 207.13 ps
+     - −1.16 %
      - −2.96 %
    * - kit_hd_hdll
      - fall
-     - 238.73 ps
-     - 238.73 ps
+     - 243.80 ps
+     - 243.80 ps
      - 249.48 ps
+     - −2.28 %
      - −4.31 %
    * - kit_hdll_hd
      - rise
-     - 201.16 ps
-     - 201.16 ps
-     - 209.21 ps
+     - 205.67 ps
+     - 205.67 ps
+     - 209.20 ps
+     - −1.69 %
      - −3.85 %
    * - kit_hdll_hd
      - fall
-     - 214.93 ps
-     - 214.93 ps
+     - 218.52 ps
+     - 218.52 ps
      - 221.30 ps
+     - −1.26 %
      - −2.88 %
    * - kit_mixed
      - rise
-     - 200.06 ps
-     - 200.06 ps
+     - 204.41 ps
+     - 204.41 ps
      - 206.28 ps
+     - −0.91 %
      - −3.02 %
    * - kit_mixed
      - fall
-     - 245.72 ps
-     - 245.72 ps
+     - 250.66 ps
+     - 250.66 ps
      - 250.59 ps
+     - +0.03 %
      - −1.95 %
    * - variant_hd_hdll
      - rise
-     - 286.67 ps
-     - 310.84 ps
-     - 325.07 ps
+     - 290.66 ps
+     - 315.14 ps
+     - 325.06 ps
+     - −3.05 %
      - −4.38 %
    * - variant_hd_hdll
      - fall
-     - 419.98 ps
-     - 430.76 ps
-     - 425.01 ps
+     - 425.02 ps
+     - 435.97 ps
+     - 425.02 ps
+     - +2.58 %
      - +1.35 %
    * - variant_hdll_hd
      - rise
-     - 286.58 ps
-     - 297.94 ps
+     - 290.47 ps
+     - 301.94 ps
      - 304.49 ps
+     - −0.84 %
      - −2.15 %
    * - variant_hdll_hd
      - fall
-     - 341.49 ps
-     - 374.29 ps
+     - 345.90 ps
+     - 379.00 ps
      - 377.64 ps
+     - +0.36 %
      - −0.89 %
    * - variant_hd_same
      - rise
-     - 434.81 ps
-     - 467.72 ps
+     - 441.74 ps
+     - 475.32 ps
      - 471.49 ps
+     - +0.81 %
      - −0.80 %
    * - variant_hd_same
      - fall
-     - 432.04 ps
-     - 506.97 ps
+     - 438.50 ps
+     - 514.73 ps
      - 517.25 ps
+     - −0.49 %
      - −1.99 %
 
 Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
 
-.. list-table:: Nets between unequal trip points (the run at d02e3ca). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
+.. list-table:: Nets between unequal trip points (the run of the Results section). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
    :header-rows: 1
 
    * - chain, start edge
@@ -559,118 +574,118 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - OpenSTA's form at ngspice's slew
    * - variant_hd_hdll, rise
      - n1 fall, hd into hdll
-     - 61.75 ps
-     - +15.44 ps
-     - +15.44 ps
+     - 62.98 ps
+     - +15.75 ps
+     - +15.75 ps
      - +14.66 ps
      - +15.53 ps
      - +15.53 ps
    * - variant_hd_hdll, rise
      - n2 rise, hdll into hd
-     - 290.06 ps
-     - −72.51 ps
-     - −96.69 ps
+     - 293.70 ps
+     - −73.43 ps
+     - −97.90 ps
      - −77.12 ps
      - −75.07 ps
      - −100.09 ps
    * - variant_hd_hdll, fall
      - n1 rise, hd into hdll
-     - 350.95 ps
-     - +43.87 ps
-     - +43.87 ps
+     - 356.02 ps
+     - +44.50 ps
+     - +44.50 ps
      - +34.52 ps
      - +44.13 ps
      - +44.13 ps
    * - variant_hd_hdll, fall
      - n2 fall, hdll into hd
-     - 172.39 ps
-     - −32.32 ps
-     - −43.10 ps
-     - −34.13 ps
+     - 175.15 ps
+     - −32.84 ps
+     - −43.79 ps
+     - −34.12 ps
      - −36.29 ps
      - −48.39 ps
    * - variant_hdll_hd, rise
      - n1 fall, hdll into hd
-     - 181.68 ps
-     - −34.07 ps
-     - −45.42 ps
+     - 183.63 ps
+     - −34.43 ps
+     - −45.91 ps
      - −35.10 ps
      - −34.04 ps
      - −45.39 ps
    * - variant_hdll_hd, rise
      - n2 rise, hd into hdll
-     - 202.85 ps
-     - +25.36 ps
-     - +25.36 ps
+     - 208.00 ps
+     - +26.00 ps
+     - +26.00 ps
      - +22.33 ps
      - +27.69 ps
      - +27.69 ps
    * - variant_hdll_hd, fall
      - n1 rise, hdll into hd (review S2)
-     - 393.60 ps
-     - −98.40 ps
-     - −131.20 ps
+     - 397.21 ps
+     - −99.30 ps
+     - −132.40 ps
      - −101.44 ps
      - −99.49 ps
      - −132.65 ps
    * - variant_hdll_hd, fall
      - n2 fall, hd into hdll
-     - 65.39 ps
-     - +16.35 ps
-     - +16.35 ps
+     - 66.80 ps
+     - +16.70 ps
+     - +16.70 ps
      - +19.53 ps
      - +17.99 ps
      - +17.99 ps
    * - variant_hd_same, rise
      - n1 fall, hd into hd
-     - 35.52 ps
-     - +22.20 ps
+     - 36.31 ps
+     - +22.69 ps
      - +0.00 ps
      - +21.27 ps
      - +21.70 ps
      - 0 (one library)
    * - variant_hd_same, rise
      - n2 rise, hd into hdll
-     - 346.24 ps
-     - +43.28 ps
-     - +43.28 ps
+     - 351.48 ps
+     - +43.94 ps
+     - +43.94 ps
      - +34.63 ps
      - +44.06 ps
      - +44.06 ps
    * - variant_hd_same, rise
      - n3 fall, hdll into hd
-     - 171.35 ps
-     - −32.13 ps
-     - −42.84 ps
+     - 174.15 ps
+     - −32.65 ps
+     - −43.54 ps
      - −34.14 ps
      - −36.31 ps
      - −48.41 ps
    * - variant_hd_same, fall
      - n1 rise, hd into hd
-     - 202.99 ps
-     - +50.75 ps
+     - 206.96 ps
+     - +51.74 ps
      - +0.00 ps
      - +38.98 ps
      - +50.67 ps
      - 0 (one library)
    * - variant_hd_same, fall
      - n2 fall, hd into hdll
-     - 67.23 ps
-     - +16.81 ps
-     - +16.81 ps
+     - 68.50 ps
+     - +17.13 ps
+     - +17.13 ps
      - +19.18 ps
      - +18.51 ps
      - +18.51 ps
    * - variant_hd_same, fall
      - n3 rise, hdll into hd
-     - 290.19 ps
-     - −72.55 ps
-     - −96.73 ps
+     - 293.83 ps
+     - −73.46 ps
+     - −97.94 ps
      - −77.13 ps
      - −75.16 ps
      - −100.22 ps
 
-The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well). On the S2 net it misses by 1.95 ps where OpenSTA's form misses by 31.2 ps. At that crossing OpenSTA's term less the project's is −32.80 ps, which is (1 − 0.75) × 393.60 ps × (50 − 70) / 60 (review T1).
+The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well). On the S2 net it misses by 1.95 ps where OpenSTA's form misses by 31.2 ps. At that crossing OpenSTA's term less the project's is −33.10 ps, which is (1 − 0.75) × 397.21 ps × (50 − 70) / 60 (review T1).
 
 Sign-off and CI
 ---------------
@@ -691,7 +706,7 @@ Sign-off and CI
    * - extension_sign
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
-     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 538.39 ps against 377.64 ps in ngspice (+42.57 %), two more paths miss the 10 % bound (``variant_hd_hdll`` rising +30.74 %, ``variant_hd_same`` rising −14.95 %), and every net between unequal trip points fails its sign check
+     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 544.20 ps against 377.64 ps in ngspice (+44.11 %), two more paths miss the 10 % bound (``variant_hd_hdll`` rising +32.43 %, ``variant_hd_same`` rising −13.60 %), and every net between unequal trip points fails its sign check
 
 Results
 -------
