@@ -82,10 +82,6 @@ class Thresholds:
         start, middle = (0.0, self.vdd) if edge_1 == "rise" else (self.vdd, 0.0)
         return start, middle, SETTLE_FRACTION * self.vdd
 
-    def swing(self, edge):
-        lower, upper = self.slew_thresholds(edge)
-        return self.volts(upper - lower)
-
     def slew_margin(self, edge):
         # expected output slews to run past the delay: a narrow slew window covers less of the edge
         lower, upper = self.slew_thresholds(edge)
