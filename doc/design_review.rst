@@ -185,7 +185,7 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - C1
      - Pin capacitance as the charge between the input's slew thresholds at the first grid slew is 10 to 25 % below the charge of the whole edge on every pin (sg13g2_inv_4 A 10.14 against 12.66 fF, sky130_fd_sc_hd__a21oi_2 A1 3.42 against 4.05 fF). Five-stage chains of one cell with one extra load on each output and no wire were predicted 7.7 to 13.4 % short by OpenSTA, their rings 7.4 to 16.9 % short. The mixed chains hid it, because their 10 fF wires make the pin a small part of each load.
      - high
-     - Rise and fall capacitance are the charge that the input source delivers from the start of the ramp to the end of the run, when the output has settled within 1 % of its rail, over the supply voltage, each edge measured at the first grid slew and load. ``capacitance`` is their mean. The written values rose by 13 to 43 % (sg13g2_inv_4 A 12.63 and 12.65 fF).
+     - Rise and fall capacitance are the charge that the input source delivers from the start of the ramp to the end of the run, when the output has settled within 1 % of its rail, over the supply voltage, each edge measured at the first grid slew and load. ``capacitance`` is their mean. The written means rose by 5.5 % (sg13g2_xor2_1 B) to 39.3 % (sg13g2_nand2_1 A), and sg13g2_inv_4 A is now 12.63 fF rising and 12.65 fF falling.
      - ``make capacitance`` (four pins within 0.3 % of a rail-to-rail constant-current drive), ``test_whole_edge_charge_passes_the_current_drive``, ``test_windowed_charge_fails_the_current_drive`` (the windowed charge of ``tests/faults/windowed_capacitance.patch`` misses the drive by about −20 %), ``make chains`` (ten of the twelve paths nearer to ngspice, the largest error 3.05 % where it was 4.38 %, see the manual). The fanout-4 rings that show pin capacitance best belong to the rings (pending ``spec:rings:sta_and_path_spice``).
    * - H1
      - The second edge of a two-edge transient followed the first by a few expected slews, before a stacked node had settled. sky130_fd_sc_hd__a21oi_2 A1 falling at 0.023 ns and 0.5 fF gave 43.4 ps 0.1 ns after the first edge and 50.1 ps from rest, and the table held 46.54 ps. At 0.01 ns and 1.26 fF sign-off's run gave 52.39 ps against 50.19 ps in the table.

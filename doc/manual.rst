@@ -194,7 +194,7 @@ OpenSTA times a design whose side inputs are constants, tied in the netlist or s
 
 The grid of an arc starts from the index values of the kit's own table for that cell (axes only), plus the midpoint of the last interval of each axis.
 
-Rise and fall capacitance of an input is the charge that its source delivers over the whole edge, from the start of the ramp to the end of the run, divided by the supply voltage. The run ends when the output has settled within 1 % of its rail, so the charge includes the gate-drain (Miller) charge of the switching output, which a driver in a chain must deliver. It is taken at the first grid slew and the smallest grid load, in the first sensitising state of the input's first arc, and ``capacitance`` is the mean of the two edges. The first release wrote the charge between the input's slew thresholds over the voltage between them, which left out most of the Miller charge and was 10 to 25 % low on every pin. Chains of identical stages with no wire were then predicted 7.7 to 13.4 % short by OpenSTA (review C1).
+Rise and fall capacitance of an input is the charge that its source delivers over the whole edge, from the start of the ramp to the end of the run, divided by the supply voltage. The run ends when the output has settled within 1 % of its rail, so the charge includes the gate-drain (Miller) charge of the switching output, which a driver in a chain must deliver. It is taken at the first grid slew and the smallest grid load, in the first sensitising state of the input's first arc, and ``capacitance`` is the mean of the two edges. The first release wrote the charge between the input's slew thresholds over the voltage between them, which left out most of the Miller charge and was 5.2 % (sg13g2_xor2_1 B) to 28.2 % (sg13g2_nand2_1 A) below the charge of the whole edge, comparing the means of the committed samples before and after. Chains of identical stages with no wire were then predicted 7.7 to 13.4 % short by OpenSTA (review C1).
 
 By charge conservation the two edges carry the same charge once every node of the cell has settled. ``python3 -m buoytrip capsplit``, run by ``make capacitance`` on every written library, requires rise and fall within 0.5 % of their mean on every input pin. A pin whose internal node settles below threshold long after the output misses it, because one edge still gains or loses charge when the run ends. These pins stand in ``signoff/pending`` under ``spec:capacitance:split:CELL/PIN`` with their figures, and ``capsplit`` fails when a pin misses without such a row or a row stands for a pin that no longer misses.
 
