@@ -99,7 +99,7 @@ Each cell and corner is one job, ``python3 -m buoytrip characterize --kit KIT --
    * - CELL.offgrid.csv
      - every off-grid comparison: timing group (its ``when``, or ``-``), table, point, table value, ngspice value, error and allowance
    * - CELL.json
-     - summary: grids, refinement rounds, worst off-grid error per arc, transients, sessions (started, cached, and of the transient runs), retry passes and ngspice CPU seconds
+     - summary: grids, refinement rounds, worst off-grid error per arc, points and transients (two per point), sessions (started, cached, and of the transient runs), retry passes and ngspice CPU seconds
 
 The merge target of each library (``python3 -m buoytrip merge``) writes the kit header's units, the eight thresholds and the derate exactly as read, the operating conditions, the voltage map and one table template per table size, followed by the passing cells. A cell with a ``.miss`` file is left out and named on the console. The sg13g2 header has no ``voltage_map``, so the written library maps VDD to the operating voltage and VSS to 0 V.
 
@@ -711,23 +711,37 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 77b27cd, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1`` (16 min 57 s wall). The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. Sessions include the truth table. The worst off-grid error is the check nearest to or furthest past its allowance over every timing group of the cell, and ``when`` names the group where it is conditional.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 7e4618d, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 24 min 42 s and ended with status 0, and pytest gave 560 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries, chain figures and capacitance figures of this run are the same to the digit as those of the local build from which the committed samples were copied. Commits after 7e4618d change the documents, the tests and the Python layout of the threshold values only, not a deck.
 
 .. list-table::
    :header-rows: 1
 
-   * - library
-     - sign-off
+   * - configuration
+     - last line
      - kit median error
-   * - sky130_fd_sc_hd tt_025C_1v80
-     - SIGNOFF PASS (the slew_lower_delay fault caught in 271 s)
-     - 13.6 %
-   * - sky130_fd_sc_hdll tt_025C_1v80
-     - SIGNOFF PASS
+     - deliberate-bug fault
+   * - ``signoff/hd.toml``
+     - SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
+     - 13.5 %
+     - slew_lower_delay caught in 310 s
+   * - ``signoff/hdll.toml``
+     - SIGNOFF PASS hdll: 6 passed; not applicable: lock, spec, goals
      - 8.1 %
-   * - sg13g2_stdcell typ_1p20V_25C
-     - SIGNOFF OPEN, on the ``tool:`` row of sg13g2_buf_1 A capacitance alone
-     - 2.5 %
+     - extension_sign caught in 19 s
+   * - ``signoff/sg13g2.toml``
+     - SIGNOFF PASS sg13g2: 5 passed; not applicable: lock, spec, goals, faults
+     - 2.4 %
+     - none
+   * - ``signoff/hd_r30f70.toml``
+     - SIGNOFF PASS hd_r30f70: 4 passed; not applicable: lock, reference, spec, goals, faults
+     - not compared (``unlike_kit``)
+     - none
+   * - ``signoff/hdll_r70f30.toml``
+     - SIGNOFF PASS hdll_r70f30: 4 passed; not applicable: lock, reference, spec, goals, faults
+     - not compared (``unlike_kit``)
+     - none
+
+The lock check is not applicable in a clean clone, which has no shared lock folder beside it. Sessions include the truth table, and a cell whose truth table another job left in the cache counts it as a cached session. Each grid point is two transients, one for each input edge. The worst off-grid error is the check nearest to or furthest past its allowance over every timing group of the cell, and ``when`` names the group where it is conditional.
 
 .. list-table::
    :header-rows: 1
@@ -737,190 +751,171 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 77b27cd,
      - grids
      - transients
      - sessions
+     - retry passes
      - ngspice CPU
      - worst off-grid error (allowed)
      - at slew, load
    * - sky130_fd_sc_hd__a21oi_2
      - A1 1, A2 1, B1 3
      - 8 × 8, 8 × 8, 9 × 11
-     - 1692
+     - 3,384
      - 3
-     - 223 s
+     - 0
+     - 414 s
      - cell_fall, A1 to Y, −12.04 ps (13.21 ps)
      - 0.467 ns, 35.5 fF
    * - sky130_fd_sc_hd__mux2_1
      - A0 2, A1 2, S 2
      - 8 × 8, 8 × 8, 8 × 8
-     - 1350
+     - 2,700
      - 2
-     - 267 s
-     - cell_rise when A0&!A1, S to X, +4.10 ps (5.39 ps)
-     - 0.01 ns, 0.912 fF
+     - 0
+     - 464 s
+     - cell_rise when A1&!S, A0 to X, −4.50 ps (7.53 ps)
+     - 0.467 ns, 0.912 fF
    * - sky130_fd_sc_hd__buf_8
      - A 1
      - 11 × 11
-     - 522
+     - 1,044
      - 3
-     - 193 s
+     - 0
+     - 229 s
      - cell_rise, A to X, −5.28 ps (6.13 ps)
      - 0.427 ns, 1.41 fF
    * - sky130_fd_sc_hd__inv_1
      - A 1
      - 9 × 11
-     - 414
+     - 828
      - 3
-     - 15 s
+     - 0
+     - 26 s
      - cell_fall, A to Y, −11.83 ps (12.11 ps)
      - 0.863 ns, 17.5 fF
    * - sky130_fd_sc_hd__nand2_1
      - A 1, B 1
      - 9 × 10, 10 × 9
-     - 732
+     - 1,464
      - 3
-     - 40 s
+     - 0
+     - 66 s
      - cell_fall, A to Y, −5.05 ps (5.21 ps)
      - 0.202 ns, 6.3 fF
    * - sky130_fd_sc_hdll__nand2_1
      - A 1, B 1
      - 8 × 8, 8 × 8
-     - 450
+     - 900
      - 2
-     - 25 s
+     - 0
+     - 35 s
      - cell_fall, A to Y, −5.92 ps (6.48 ps)
      - 0.467 ns, 5.32 fF
    * - sky130_fd_sc_hdll__inv_1
      - A 1
      - 9 × 9
-     - 318
+     - 636
      - 3
-     - 10 s
+     - 0
+     - 14 s
      - cell_fall, A to Y, −3.35 ps (3.67 ps)
      - 0.202 ns, 5.54 fF
    * - sky130_fd_sc_hdll__buf_1
      - A 1
      - 8 × 8
-     - 225
+     - 450
      - 2
-     - 14 s
+     - 0
+     - 16 s
      - cell_rise, A to X, −2.57 ps (4.95 ps)
      - 0.467 ns, 0.843 fF
    * - sg13g2_xor2_1
      - A 2, B 2
      - 8 × 10, 9 × 10
-     - 1368
+     - 2,736
      - 4
-     - 198 s
-     - rise_transition, B to X, +2.51 ps (2.79 ps)
-     - 0.135 ns, 2.92 fF
+     - 0
+     - 288 s
+     - rise_transition, B to X, +1.98 ps (2.01 ps)
+     - 0.135 ns, 1 fF
    * - sg13g2_inv_4
      - A 1
      - 10 × 11
-     - 480
+     - 960
      - 5
-     - 14 s
+     - 0
+     - 19 s
      - cell_rise, A to Y, −3.89 ps (4.08 ps)
      - 0.952 ns, 5.34 fF
    * - sg13g2_nand2_1
      - A 1, B 1
      - 9 × 10, 10 × 10
-     - 792
+     - 1,584
      - 4
-     - 39 s
+     - 0
+     - 56 s
      - cell_rise, A to Y, −5.15 ps (6.67 ps)
      - 0.952 ns, 2.92 fF
    * - sg13g2_buf_1
      - A 1
      - 8 × 9
-     - 270
+     - 540
      - 3
-     - 16 s
+     - 0
+     - 22 s
      - rise_transition, A to X, +2.82 ps (3.41 ps)
      - 0.641 ns, 12.2 fF
-
-The twelve cells took 8,613 transients and 1,052 s of ngspice CPU. In the same run the capacitance and load checks passed with the figures of the tables above, the mapping check with the cell counts of the mapping table, and pytest gave 445 passed.
-
-The variant libraries and the mixed chains were added later. The clean-clone ``bash .ci/run`` at commit d02e3ca, with an empty HOME, ``TERM`` unset and ``taskset -c 0,1``, took 19 min 49 s and ended with status 0. The kit cells took the same 8,613 transients there (952 s of ngspice CPU on a busier machine), the kit verdicts and medians are those of the table above, and pytest gave 558 passed. The chain figures of the section "Threshold extension" are from ``build/chains`` of this run.
-
-.. list-table:: Sign-off in the run at d02e3ca
-   :header-rows: 1
-
-   * - configuration
-     - last line
-     - deliberate-bug fault
-   * - ``signoff/hd.toml``
-     - SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
-     - slew_lower_delay caught in 273 s
-   * - ``signoff/hdll.toml``
-     - SIGNOFF PASS hdll: 6 passed; not applicable: lock, spec, goals
-     - extension_sign caught in 14 s
-   * - ``signoff/sg13g2.toml``
-     - SIGNOFF OPEN sg13g2 (not signed off): 4 passed; open: arcs; not applicable: lock, spec, goals, faults
-     - none
-   * - ``signoff/hd_r30f70.toml``
-     - SIGNOFF PASS hd_r30f70: 4 passed; not applicable: lock, reference, spec, goals, faults
-     - none
-   * - ``signoff/hdll_r70f30.toml``
-     - SIGNOFF PASS hdll_r70f30: 4 passed; not applicable: lock, reference, spec, goals, faults
-     - none
-
-.. list-table:: Variant cells in the run at d02e3ca
-   :header-rows: 1
-
-   * - cell
-     - side states per input
-     - grids
-     - transients
-     - sessions
-     - ngspice CPU
-     - worst off-grid error (allowed)
-     - at slew, load
    * - sky130_fd_sc_hd__inv_1, variant r30f70
      - A 1
      - 9 × 12
-     - 462
-     - 10
-     - 22 s
+     - 924
+     - 2
+     - 0
+     - 30 s
      - fall_transition, A to Y, +2.81 ps (3.07 ps)
      - 0.202 ns, 20.5 fF
    * - sky130_fd_sc_hd__nand2_1, variant r30f70
      - A 1, B 1
      - 9 × 11, 9 × 10
-     - 780
-     - 13
-     - 56 s
+     - 1,560
+     - 2
+     - 0
+     - 82 s
      - cell_fall, B to Y, −5.19 ps (5.35 ps)
      - 1.29 ns, 6.3 fF
    * - sky130_fd_sc_hd__buf_1, variant r30f70
      - A 1
      - 8 × 8
-     - 225
-     - 7
-     - 19 s
+     - 450
+     - 2
+     - 0
+     - 26 s
      - cell_rise, A to X, −2.51 ps (3.88 ps)
      - 0.467 ns, 0.882 fF
    * - sky130_fd_sc_hdll__inv_1, variant r70f30
      - A 1
      - 8 × 8
-     - 225
+     - 450
      - 1
-     - 6 s
+     - 0
+     - 15 s
      - rise_transition, A to Y, +1.54 ps (2.09 ps)
      - 0.0878 ns, 2.21 fF
    * - sky130_fd_sc_hdll__nand2_1, variant r70f30
      - A 1, B 1
      - 8 × 8, 8 × 8
-     - 450
+     - 900
      - 1
-     - 21 s
+     - 0
+     - 48 s
      - rise_transition, A to Y, +1.77 ps (2.17 ps)
      - 0.0878 ns, 2.15 fF
    * - sky130_fd_sc_hdll__buf_1, variant r70f30
      - A 1
      - 8 × 8
-     - 225
+     - 450
      - 1
-     - 11 s
+     - 0
+     - 24 s
      - cell_fall, A to X, −2.33 ps (7.57 ps)
      - 0.202 ns, 2 fF
 
-The six variant cells took 2,367 transients and 134 s of ngspice CPU. Sessions are those of ``CELL.json``, where a variant cell whose kit cell ran first finds its truth table in the cache. The hd variant cells took 5 to 11 retry passes each (review W11), and the hdll variant cells none.
+The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,651 s of ngspice CPU, against 952 to 1,052 s for the two-edge transients of the first release, and the six variant cells 4,734 transients and 225 s against 134 s. The grids, refinement rounds and point counts are those of the first release. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, and the chain check with the figures of the section "Threshold extension".
