@@ -5,9 +5,9 @@ from pathlib import Path
 from string import Template
 
 from .cell import CellCharacterizer
-from .characterize import _MEAS_FAILURE, DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, _si
+from .characterize import DECKS, LEAD_S, SENTINEL, SENTINEL_FLOOR, _si
 from .libparse import parse, read_text
-from .spice import SpiceError, measurements, simulator_faults
+from .spice import MEAS_FAILURE, SpiceError, measurements, simulator_faults
 
 # a faster drive reaches the far rail while Miller charge is still arriving, and reads low
 SHORTEST_S = 2e-9
@@ -23,6 +23,7 @@ STOP_TARGETS = 20.0
 STEPS_PER_TARGET = 500.0
 RELEASE_S = 1e-12
 CLAMP_FRACTION = 0.1
+
 
 class CapacitanceError(Exception):
     pass
@@ -233,7 +234,7 @@ class CurrentDrive:
         return f"${last}_i * ${last}_t / {_si(TARGET_S)}"
 
     def read_log(self, output, code):
-        faults = [line for line in simulator_faults(output) if not _MEAS_FAILURE.match(line)]
+        faults = [line for line in simulator_faults(output) if not MEAS_FAILURE.match(line)]
         if faults:
             raise CapacitanceError(f"{self.job.cell}: ngspice reported {faults[:3]}")
         return output

@@ -450,6 +450,7 @@ class CellCharacterizer:
                                      error.reference_s, error.error_s, error.error_pct, error.allowance_s, error.passes])
 
     def summary(self, misses):
+        points = sum(len(grid.results) for grid in self.grids)
         arcs = []
         for grid in self.grids:
             where = worst_check(grid.offgrid)
@@ -488,9 +489,9 @@ class CellCharacterizer:
             "refinement_rounds": self.rounds,
             "retry_passes": self.retry_passes,
             "ngspice_cpu_s": round(self.runner.cpu_seconds, 2),
-            "points": sum(len(grid.results) for grid in self.grids),
+            "points": points,
             # one transient for each input edge of a point
-            "transients": 2 * sum(len(grid.results) for grid in self.grids),
+            "transients": 2 * points,
         }
 
 

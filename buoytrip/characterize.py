@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .spice import SpiceError, measurements, simulator_faults
+from .spice import MEAS_FAILURE, SpiceError, measurements, simulator_faults
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -356,7 +356,6 @@ class ArcDeck:
             return t.volts(t.upper_fall), t.volts(t.lower_fall)
 
         alter = [f"alterparam cl_{pin.lower()}={_si(point.load * t.cap_scale) if pin == arc.pin else _si(0.0)}" for pin in outputs]
-        levels = {}
         for pin in inputs:
             if pin == arc.related_pin:
                 continue
@@ -464,7 +463,6 @@ class ArcDeck:
 _START = re.compile(r"^buoytrip start (\w+)\s*$", re.MULTILINE)
 _SKIPPED = re.compile(r"^buoytrip skipped (\w+)\s*$")
 _UNMEASURED = re.compile(r"^buoytrip unmeasured (\w+)\s*$")
-_MEAS_FAILURE = re.compile(r"^\s*(Error: measure\s+(\w+)\s|meas tran (\w+)\s.*failed!)", re.IGNORECASE)
 
 
 def read_session(deck, points, output, code):
@@ -496,7 +494,7 @@ def read_session(deck, points, output, code):
     # every error line must be the failed measurement of a point that the session left unmeasured
     for name, lines in sections.items():
         for line in simulator_faults("\n".join(lines)):
-            failure = _MEAS_FAILURE.match(line)
+            failure = MEAS_FAILURE.match(line)
             failed = failure and (failure.group(2) or failure.group(3)).lower()
             owner = failed.rsplit("_", 1)[0] if failed else None
             if owner != name or name not in unmeasured:

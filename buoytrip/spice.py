@@ -132,6 +132,8 @@ def deck_key(deck, setup, extra_files=()):
     return digest.hexdigest()
 
 
+# the lines of a meas that found nothing; a session may excuse them where a sentinel stands
+MEAS_FAILURE = re.compile(r"^\s*(Error: measure\s+(\w+)\s|meas tran (\w+)\s.*failed!)", re.IGNORECASE)
 _FAULT = re.compile(r"(\berror\b|fatal|aborted|timestep too small|singular matrix|no convergence)", re.IGNORECASE)
 
 
