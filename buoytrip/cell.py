@@ -109,7 +109,8 @@ def group_name(grid, group):
 
 
 class CellCharacterizer:
-    def __init__(self, kit_name, corner, cell, build, cache, header_path=None, log=sys.stderr, axes=None):
+    def __init__(self, kit_name, corner, cell, build, cache, header_path=None, log=sys.stderr, axes=None,
+                 variant=None):
         self.kit = get_kit(kit_name)
         self.corner = corner
         self.cell = self.kit.full_name(cell)
@@ -127,7 +128,9 @@ class CellCharacterizer:
         self.block = netlist.extract_subckt(text, self.cell)
         self.ports = netlist.ports(self.block)
 
-        run_dir = self.build / "run" / self.kit.name / corner / self.cell
+        # a variant measures the kit's cells, so its run folder must differ from the kit's: make runs both at once
+        folder = f"{corner}__variant_{variant}" if variant else corner
+        run_dir = self.build / "run" / self.kit.name / folder / self.cell
         if run_dir.is_dir():
             shutil.rmtree(run_dir)
         self.runner = Runner(run_dir, self.setup, cache, extra_files=(self.netlist_path,))
@@ -497,7 +500,7 @@ class CellCharacterizer:
 
 def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None,
                  variant=None):
-    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes)
+    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes, variant=variant)
     misses = job.run()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -719,3 +719,14 @@ def test_run_length_scales_with_the_slew_window():
     assert thresholds.slew_margin("rise") == pytest.approx(2.5 * 60 / 80)
     assert thresholds.slew_margin("fall") == pytest.approx(2.5 * 60 / 40)
     assert flat_thresholds().slew_margin("rise") == pytest.approx(2.5)
+
+
+def test_variant_job_has_a_run_folder_of_its_own(tmp_path):
+    # make runs the kit job and the variant job of one cell at once, and each empties its folder first
+    header = ROOT / "tests" / "cases" / "headers" / "hdll_r70f30.lib"
+    kit = CellCharacterizer("sky130_fd_sc_hdll", CORNER, "nand2_1", tmp_path / "build", tmp_path / "cache", log=io.StringIO())
+    variant = CellCharacterizer("sky130_fd_sc_hdll", CORNER, "nand2_1", tmp_path / "build", tmp_path / "cache",
+                                header_path=header, log=io.StringIO(), variant="r70f30")
+    assert kit.runner.run_dir == tmp_path / "build" / "run" / "sky130_fd_sc_hdll" / CORNER / "sky130_fd_sc_hdll__nand2_1"
+    assert variant.runner.run_dir == (tmp_path / "build" / "run" / "sky130_fd_sc_hdll" / f"{CORNER}__variant_r70f30"
+                                      / "sky130_fd_sc_hdll__nand2_1")
