@@ -314,7 +314,8 @@ class ChainDeck:
             instances="\n".join(instances),
             wires="\n".join(wires),
             step=_si(self.step_s),
-            stop=_si(self.stop_s),
+            # two steps past the last measurement, which ngspice can miss by a rounding at the run's end
+            stop=_si(self.stop_s + 2.0 * self.step_s),
             measures="\n".join(self.measures()),
         )
 

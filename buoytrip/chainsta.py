@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .chain import INPUT_PORT, ChainError
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
 from .extension import EDGES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -275,9 +275,9 @@ class ChainTiming:
                     raise ChainStaError(f"{where}: report_dcalc has {len(arcs)} arcs {stage.input} {from_edge} "
                                         f"to {stage.output} {to_edge}")
                 arc = arcs[0]
-                if (arc.library, arc.cell) != (expected_library, stage.cell):
+                if (arc.library, arc.cell) != (expected_library, chain.model_name(stage)):
                     raise ChainStaError(f"{where}: report_dcalc times {arc.library} {arc.cell}, not "
-                                        f"{expected_library} {stage.cell}")
+                                        f"{expected_library} {chain.model_name(stage)}")
                 self._check(where, start, "delay", self.stage_delay(start, stage.instance), arc.delay)
                 self._check(where, start, "output slew", self.point(start, f"{stage.instance}/{stage.output}").slew_s,
                             arc.slew)
@@ -386,21 +386,17 @@ def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_T
     verilog_path = Path(verilog_path)
     if not verilog_path.is_file():
         raise ChainStaError(f"no netlist {verilog_path}")
-    paths = []
-    for ref in chain.libraries:
-        path = _library(chain, libraries, ref).path
-        if not Path(path).is_file():
-            raise ChainStaError(f"{chain.name}: library {ref} is missing: {path}")
-        paths.append(str(Path(path).absolute()))
-    if chain.load.wire_ff:
-        raise ChainStaError(f"{chain.name}: the load cell's output is open and carries no wire")
+    run_dir = Path(run_dir)
+    try:
+        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, run_dir / "liberty")]
+    except ChainError as error:
+        raise ChainStaError(str(error)) from None
     header = _first_header(chain, libraries)
 
     # loads in the units of the library read first, which OpenSTA takes as its own
     loads = []
-    for index, stage in enumerate(chain.stages[:-1]):
-        loads += [chain.output_net(index), f"{stage.wire_ff * 1e-15 / header.cap_scale:.12g}"]
-    run_dir = Path(run_dir)
+    for index, stage in enumerate(chain.stages):
+        loads += [chain.output_net(index) or OUTPUT_PORT, f"{stage.wire_ff * 1e-15 / header.cap_scale:.12g}"]
     run_dir.mkdir(parents=True, exist_ok=True)
     dcalc_path = run_dir / DCALC_REPORT
     dcalc_path.unlink(missing_ok=True)

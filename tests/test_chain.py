@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import ChainError, chain_from, library, load_chains, verilog
+from buoytrip.chain import ChainError, chain_from, liberty_paths, library, load_chains, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"
@@ -17,7 +17,8 @@ def entries():
 
 def test_the_chains_of_the_extension():
     chains = {chain.name: chain for chain in load_chains(SPEC)}
-    assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same"}
+    assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same",
+                           "threshold_sg13g2"}
     s2 = chains["variant_hdll_hd"]
     assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
     assert s2.load_pin == "u3/A"
@@ -26,15 +27,43 @@ def test_the_chains_of_the_extension():
 
 
 def test_committed_netlists_are_the_generated_ones():
-    for chain in load_chains(SPEC):
-        assert (ROOT / "rings" / f"{chain.name}.v").read_text() == verilog(chain, "rings/chains.toml"), chain.name
+    for spec in (SPEC, ROOT / "rings" / "sdf_chains.toml"):
+        for chain in load_chains(spec):
+            assert (ROOT / "rings" / f"{chain.name}.v").read_text() == verilog(chain, f"rings/{spec.name}"), chain.name
 
 
-def test_netlist_ties_and_open_output():
+def test_variant_read_with_its_kit_is_renamed(tmp_path):
+    chain = {chain.name: chain for chain in load_chains(SPEC)}["threshold_sg13g2"]
+    assert [chain.model_name(stage) for stage in chain.stages] == [
+        "sg13g2_inv_4__variant_r70f30", "sg13g2_inv_4", "sg13g2_inv_4", "sg13g2_inv_4__variant_r70f30"]
+    assert "sg13g2_inv_4__variant_r70f30 u1 (.A(in), .Y(n1));" in verilog(chain, "rings/chains.toml")
+
+    # a variant read without its kit keeps the kit's names
+    other = {chain.name: chain for chain in load_chains(SPEC)}["variant_hd_hdll"]
+    assert {other.model_name(stage) for stage in other.stages} == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hdll__inv_1"}
+
+    # the copy that OpenSTA reads holds the new names only
+    build = tmp_path / "build"
+    (build / "liberty").mkdir(parents=True)
+    libraries = {ref: library(ref, build) for ref in chain.libraries}
+    for found in libraries.values():
+        found.path.write_text((ROOT / "liberty" / found.path.name).read_text())
+    paths = liberty_paths(chain, libraries, tmp_path / "copies")
+    assert paths[1] == libraries["sg13g2_stdcell"].path
+    text = paths[0].read_text()
+    assert 'cell ("sg13g2_inv_4__variant_r70f30")' in text and 'cell ("sg13g2_inv_4")' not in text
+
+    # a copy of a library without cells fails
+    libraries["sg13g2_stdcell:r70f30"].path.write_text("library (empty) {\n}\n")
+    with pytest.raises(ChainError, match="no cell group"):
+        liberty_paths(chain, libraries, tmp_path / "copies")
+
+
+def test_netlist_ties_and_output_port():
     chain = {chain.name: chain for chain in load_chains(SPEC)}["kit_mixed"]
     text = verilog(chain, "rings/chains.toml")
     assert "sky130_fd_sc_hdll__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
-    assert "sky130_fd_sc_hd__a21oi_2 u3 (.A1(n2), .A2(1'b1), .B1(1'b0), .Y());" in text
+    assert "sky130_fd_sc_hd__a21oi_2 u3 (.A1(n2), .A2(1'b1), .B1(1'b0), .Y(out));" in text
 
 
 def test_load_cell_of_another_library_fails(entries):
