@@ -1,0 +1,7 @@
+module small_chain (in, out);
+  input in;
+  output out;
+  wire n1;
+  small_inv u1 (.A(in), .Y(n1));
+  small_xor2 u2 (.A(n1), .B(1'b1), .X(out));
+endmodule
