@@ -23,25 +23,31 @@ SG13G2_JOBS = $(foreach cell,$(SG13G2_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG1
 # variant libraries: cells measured under a variant header of tests/cases/headers (cells/*.toml)
 HD_VARIANT = r30f70
 HDLL_VARIANT = r70f30
+SG13G2_VARIANT = r70f30
 HD_VARIANT_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hd --variant $(HD_VARIANT))
 HDLL_VARIANT_CELLS ?= $(shell $(BUOYTRIP) cells sky130_fd_sc_hdll --variant $(HDLL_VARIANT))
+SG13G2_VARIANT_CELLS ?= $(shell $(BUOYTRIP) cells sg13g2_stdcell --variant $(SG13G2_VARIANT))
 HD_VARIANT_DIR = $(HD_CORNER)__variant_$(HD_VARIANT)
 HDLL_VARIANT_DIR = $(HDLL_CORNER)__variant_$(HDLL_VARIANT)
+SG13G2_VARIANT_DIR = $(SG13G2_CORNER)__variant_$(SG13G2_VARIANT)
 HD_VARIANT_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hd__$(HD_VARIANT_DIR).lib
 HDLL_VARIANT_LIB = $(BUILD)/liberty/buoytrip_sky130_fd_sc_hdll__$(HDLL_VARIANT_DIR).lib
+SG13G2_VARIANT_LIB = $(BUILD)/liberty/buoytrip_sg13g2_stdcell__$(SG13G2_VARIANT_DIR).lib
 HD_VARIANT_JOBS = $(foreach cell,$(HD_VARIANT_CELLS),$(BUILD)/cells/sky130_fd_sc_hd/$(HD_VARIANT_DIR)/$(cell).json)
 HDLL_VARIANT_JOBS = $(foreach cell,$(HDLL_VARIANT_CELLS),$(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_VARIANT_DIR)/$(cell).json)
+SG13G2_VARIANT_JOBS = $(foreach cell,$(SG13G2_VARIANT_CELLS),$(BUILD)/cells/sg13g2_stdcell/$(SG13G2_VARIANT_DIR)/$(cell).json)
 
 KIT_LIBRARIES = $(HD_LIB) $(HDLL_LIB) $(SG13G2_LIB)
-VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB)
+VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB) $(SG13G2_VARIANT_LIB)
 LIBRARIES = $(KIT_LIBRARIES) $(VARIANT_LIBRARIES)
+VERILOG = $(patsubst $(BUILD)/liberty/%.lib,$(BUILD)/verilog/%.v,$(LIBRARIES))
 
-.PHONY: all models signoff capacitance mapping chains pytest test pending samples clean
+.PHONY: all models signoff capacitance mapping chains sdf pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
 
-models: $(LIBRARIES)
+models: $(LIBRARIES) $(VERILOG)
 
 # one job per cell and corner; a variant's folder is CORNER__variant_NAME
 job_kit = $(word 1,$(subst /, ,$*))
@@ -72,6 +78,14 @@ $(HDLL_VARIANT_LIB): $(HDLL_VARIANT_JOBS)
 	$(BUOYTRIP) merge --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) --variant $(HDLL_VARIANT) \
 		--cells $(BUILD)/cells/sky130_fd_sc_hdll/$(HDLL_VARIANT_DIR) --out $@ $(HDLL_VARIANT_CELLS)
 
+$(SG13G2_VARIANT_LIB): $(SG13G2_VARIANT_JOBS)
+	$(BUOYTRIP) merge --kit sg13g2_stdcell --corner $(SG13G2_CORNER) --variant $(SG13G2_VARIANT) \
+		--cells $(BUILD)/cells/sg13g2_stdcell/$(SG13G2_VARIANT_DIR) --out $@ $(SG13G2_VARIANT_CELLS)
+
+# one Verilog model file per library, with its specify delays
+$(BUILD)/verilog/%.v: $(BUILD)/liberty/%.lib $(SOURCES)
+	$(BUOYTRIP) verilog --library $< --out $@
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
@@ -79,7 +93,7 @@ pending:
 signoff: models
 	$(BUOYTRIP) misses --build $(BUILD)
 	status=0; \
-	for config in hd hdll sg13g2 hd_$(HD_VARIANT) hdll_$(HDLL_VARIANT); do \
+	for config in hd hdll sg13g2 hd_$(HD_VARIANT) hdll_$(HDLL_VARIANT) sg13g2_$(SG13G2_VARIANT); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
@@ -112,6 +126,10 @@ mapping: models
 chains: models
 	$(BUOYTRIP) chains --spec rings/chains.toml --build $(BUILD) --cache $(BUILD)/cache
 
+# every chain's SDF: written by OpenSTA, folded, read back by OpenSTA and run in Icarus
+sdf: models
+	$(BUOYTRIP) sdf --spec rings/chains.toml rings/sdf_chains.toml --build $(BUILD)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -121,6 +139,7 @@ test: models
 	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory mapping || status=1; \
 	$(MAKE) --no-print-directory chains || status=1; \
+	$(MAKE) --no-print-directory sdf || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -207,6 +207,17 @@ def command_mapcheck(arguments):
         print(f"  {name:<{width}}  {count:>5}")
 
 
+def command_verilog(arguments):
+    from .verilog import VerilogError, compile_check, write_verilog
+
+    try:
+        count = write_verilog(arguments.library, arguments.out)
+        compile_check(arguments.out)
+    except VerilogError as error:
+        raise SystemExit(f"verilog FAILS: {error}") from None
+    print(f"{arguments.out}: {count} module{'s' * (count != 1)} from {Path(arguments.library).name}, compiled by iverilog -gspecify")
+
+
 def command_chains(rest):
     from .chaincheck import main as chains_main
 
@@ -215,10 +226,20 @@ def command_chains(rest):
         raise SystemExit(status)
 
 
+def command_sdf(rest):
+    from .sdfcheck import main as sdf_main
+
+    status = sdf_main(rest)
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["chains"]:
         return command_chains(argv[1:])
+    if argv[:1] == ["sdf"]:
+        return command_sdf(argv[1:])
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -268,6 +289,7 @@ def main(argv=None):
 
     # chains has options of its own (python3 -m buoytrip chains --help)
     sub.add_parser("chains", add_help=False, help="mixed chains: OpenSTA and the extension against ngspice")
+    sub.add_parser("sdf", add_help=False, help="folded SDF of every chain, read back by OpenSTA and run in Icarus")
 
     mapcheck = sub.add_parser("mapcheck", help="yosys mapping of a design onto a written library, proven equal")
     mapcheck.add_argument("--library", required=True)
@@ -275,6 +297,11 @@ def main(argv=None):
     mapcheck.add_argument("--top", required=True)
     mapcheck.add_argument("--build", default="build")
     mapcheck.set_defaults(run=command_mapcheck)
+
+    verilog = sub.add_parser("verilog", help="a Verilog model with a specify block for each cell of a written library")
+    verilog.add_argument("--library", required=True)
+    verilog.add_argument("--out", required=True)
+    verilog.set_defaults(run=command_verilog)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
