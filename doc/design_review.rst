@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed six times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed seven times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,18 +35,18 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - R5
      - All three kits use 50 % delay trip points, so no planned chain has a negative INTERCONNECT and the zeroing fault changes nothing.
      - high
-     - A threshold chain from a variant header (70 % rise, 30 % fall output trip points) is added.
-     - Not built yet (pending ``spec:sdf:write_and_fold`` and ``spec:fault:zeroed_interconnect``).
+     - The threshold chain ``threshold_sg13g2``: the sg13g2 variant r70f30 inv_4 (70 % rising and 30 % falling output trip points) with 250 fF drives kit inv_4 stages. Its first net is −103.925 ps rising and −83.225 ps falling at OpenSTA's slews, both folded into u2, whose entries (191.2 and 200.5 ps) are larger. The folded amount is 12.4 % and 14.7 % of the two paths. The patch that zeroes the value without folding it moves the read_sdf path by +83.22 ps and +103.92 ps against the Liberty path.
+     - ``make sdf``; ``[[fault]]`` ``zeroed_interconnect`` of ``signoff/sg13g2_r70f30.toml``; ``make chains`` (the chain within −0.16 % and −0.45 % of ngspice).
    * - R6
      - Folding both interconnect amounts into the one non-unate IOPATH of xor2_1 lowers each edge by the sum.
      - high
-     - Non-unate IOPATHs are split into posedge and negedge entries, each folded with its own edge.
-     - Not built yet (pending ``spec:sdf:write_and_fold``).
+     - Non-unate IOPATHs, unconditional or under a COND, are split into posedge and negedge entries, each folded with its own edge. The Verilog models carry the matching edge-sensitive paths. ``kit_sg13g2`` holds xor2_1 with B at 1, whose split entries Icarus annotates as written.
+     - ``test_non_unate_split_takes_each_amount_on_its_own_edge`` (unequal amounts in both orders), ``tests/test_icarus.py``, ``make sdf``.
    * - R7
      - ``write_sdf`` leaves typ empty and Icarus reads only typ, so nothing is annotated and no error is printed.
      - high
-     - ``write_sdf -include_typ``, ``-gspecify -ginterconnect``, completed VOLTAGE and TEMPERATURE triples, and a test that the annotated delay differs from an unannotated run.
-     - Not built yet (pending ``spec:verilog:specify``).
+     - ``write_sdf -include_typ``, ``-gspecify -ginterconnect``, completed VOLTAGE, PROCESS and TEMPERATURE triples, and a check that the annotated delay differs from an unannotated run. Icarus 13 prints ``SDF ERROR: ... Chosen value not defined.`` for a ``1.200::1.200`` VOLTAGE, and drops a delay value without a typical element without a word, so the Icarus run fails on both.
+     - ``make sdf`` (every chain within 1 fs of the SDF's typical sum, and away from the plain run), ``tests/test_icarus.py``.
    * - R8
      - ``write_path_spice`` reads the last token of every X line as a subcircuit, and every kit cell is built of X lines.
      - high
@@ -70,13 +70,13 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
-     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 397.21 ps the project's term is −99.30 ps and OpenSTA's −132.40 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within +0.36 % of ngspice, where OpenSTA's own arrival is −8.40 % off (``make chains`` with every edge from rest and the whole-edge capacitance). INTERCONNECT values carry the same figure once SDF is written (pending ``spec:sdf:write_and_fold``).
+     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 397.21 ps the project's term is −99.30 ps and OpenSTA's −132.40 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within +0.36 % of ngspice, where OpenSTA's own arrival is −8.40 % off (``make chains`` with every edge from rest and the whole-edge capacitance). The INTERCONNECT values of the SDF carry the same figure, at the driver's min and max slew for the min and max element.
      - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (hand calculation of −0.100 ns and −0.133 ns at 0.40 ns), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
      - high
-     - Not built yet. The rule for that part: fold into the driving cell's IOPATH where the port is its only load, and report an error otherwise. A chain that ends in such a port is a test case.
-     - Pending ``spec:review:port_interconnect_fold``.
+     - A nonzero INTERCONNECT at an output port is an error, except at a broken ring's ``loop_out``, whose negative value is folded into the driving cell's IOPATH entries where the port is its only load, and is an error otherwise. On a two-stage chain whose hdll variant stage drives ``out`` with the hd variant read first, OpenSTA writes a port term and the SDF is refused. Taken as a ``loop_out``, the same port's rising and falling terms fold into the last stage and the read_sdf path equals the Liberty path.
+     - ``test_term_at_an_output_port_is_an_error``, ``test_loop_out_folds_into_the_last_stage`` (OpenSTA runs), ``test_term_at_an_output_port_fails``, ``test_loop_out_folds_into_its_driver``, ``test_loop_out_with_a_second_load_fails``.
    * - V1
      - Only grid-cell centres were checked, and side midpoints only where a centre failed. On buf_8 the centre at 4.1 to 5 ns and 50 to 232 fF passed at −10.08 ps of 11.20 ps allowed, while the side midpoint at 5 ns and 141 fF missed (−10.80 ps of 10.23 ps allowed).
      - high
@@ -100,12 +100,12 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - T1
      - With the project's extension in INTERCONNECT, OpenSTA's path before and after ``read_sdf`` cannot agree. An hdll-like driver (derate 0.75, 70 % rising trip point, 0.4 ns) into a 50 % load moved the arrival from 0.0667 ns to 0.1000 ns.
      - high
-     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −33.10 ps at S = 397.21 ps. On a falling edge the share is (p − q) / (upper − lower) (W1). The ``read_sdf`` total is compared with the same path figure once SDF is written (pending ``spec:sdf:read_sdf``).
+     - The chains are held to the project's path figure (OpenSTA's arrival less its net delays plus the project's terms), never to OpenSTA's arrival. At every net between two libraries OpenSTA's net delay less the project's term must be (1 − derate) × (q − p) / (upper − lower) × S within 0.01 ps. At the S2 crossing it is −33.10 ps at S = 397.21 ps. On a falling edge the share is (p − q) / (upper − lower) (W1). ``make sdf`` compares OpenSTA's arrival after ``read_sdf`` with the same path figure, carried to the load cell's output pin, within the SDF's rounding.
      - ``make chains``, ``test_opensta_term_off_by_more_than_its_rounding_fails``, ``test_opensta_nets_match_the_extension``.
    * - T2
      - A port takes the trip points of the library read first, so a chain that ends in another library gets a threshold term at its output port that no net has (−0.067 ns rise, +0.067 ns fall for a 30 % library read first and a 70 % library with derate 0.75 into ``out``).
      - medium
-     - A chain names its libraries in read order, and its first stage and its load cell must belong to the first. It is timed to the load cell's input pin and has no output port. The chain check fails if OpenSTA gives the input port's net a term. With the libraries of ``variant_hdll_hd`` read the other way round, OpenSTA gives that net +12.50 ps rising ((40 − 30) / 80 × 100 ps) and +25.00 ps falling ((70 − 60) / 40 × 100 ps), and no warning. The rule for output ports in SDF is the fold's (pending ``spec:review:port_interconnect_fold``).
+     - A chain names its libraries in read order, and its first stage and its load cell must belong to the first. It is timed to the load cell's input pin and has no output port. The chain check fails if OpenSTA gives the input port's net a term. With the libraries of ``variant_hdll_hd`` read the other way round, OpenSTA gives that net +12.50 ps rising ((40 − 30) / 80 × 100 ps) and +25.00 ps falling ((70 − 60) / 40 × 100 ps), and no warning. In SDF a nonzero term at an output port is an error (S3).
      - ``test_load_cell_of_another_library_fails``, ``test_first_stage_of_another_library_fails``, ``test_other_read_order_moves_the_port``, ``make chains``.
    * - T3
      - A failed ``meas`` in a control loop leaves a vector copied by ``let`` at the previous point's value, and ngspice exits 0 (sky130_fd_sc_hd__inv_1, a point too short to cross, carried the old 330 ps on).
@@ -140,8 +140,8 @@ The plan was reviewed six times by reviewers who saw only the specification and 
    * - W3
      - The SDF fold of a chain's last net lands in the load cell's IOPATH, and the load cell drives nothing, so its IOPATH can be smaller than the fold (``variant_hd_hdll`` n2 rising, −72.8 ps against an estimated 27 ps IOPATH). The fold would also lie past the chain's end point.
      - high
-     - Not built yet. The rule for that part: the SDF check gives each load cell an output load and times through it, or names the chain as a case of the over-IOPATH error.
-     - Pending ``spec:review:load_cell_fold``.
+     - The load cell drives port ``out`` with 20 fF in every chain, and the SDF check times through it to its output pin. ``variant_hd_hdll`` n2 rising now folds −73.43 ps into a falling entry of 112.19 ps. Without the wire the fold is refused (4.32 ps entry).
+     - ``make sdf``.
    * - W4
      - With every input trip point at 50 % and the variants' output trip points mirror images, a swap of the driver's output trip point with the load's input trip point gives the same value on every net, so no chain check could see it. With 20/80 % slew thresholds everywhere, a swap of driver and load spans is invisible too.
      - high
@@ -217,3 +217,58 @@ The plan was reviewed six times by reviewers who saw only the specification and 
      - low
      - No change to the method. The ring correlation gives the offset of each ring.
      - Pending ``spec:rings:sta_and_path_spice``.
+   * - Y1
+     - OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. The threshold chain reads the sg13g2 variant and the kit, which share every cell name, so its variant inv_4 (u1) was timed with the kit's table: 372.5 ps at 0.5 ns and 0.263 pF where its own table gives 447.1 ps and ngspice 447.6 ps, and the chain missed ngspice by −12.1 % and −14.9 %.
+     - high
+     - A variant read in one chain with its own kit is renamed ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model. The threshold chain is then within −0.16 % and −0.45 % of ngspice.
+     - ``test_variant_read_with_its_kit_is_renamed``, ``make chains``, ``make sdf``.
+   * - Y2
+     - A variant job and the kit job of the same cell shared the run folder ``build/run/KIT/CORNER/CELL``, and ``make -j`` runs them at once. Each job empties the folder at its start and writes decks and logs of the same names. The libraries rebuilt with an empty cache were equal to the committed samples, so no written number was changed by it.
+     - medium
+     - A variant job runs in ``build/run/KIT/CORNER__variant_NAME/CELL``.
+     - ``test_variant_job_has_a_run_folder_of_its_own``.
+   * - Y3
+     - With 10 fF on u2 of ``variant_hdll_hd``, the fold of n1 rising (−99.30 ps) exceeded u2's falling entry (95.14 ps at the min slew), so the SDF of that chain was refused. The load's output reaches its own trip point (70 % falling on the hd variant) before the driver's output reaches its (70 % rising on the hdll variant), so the stage and net together are negative and no fold can keep the total.
+     - medium
+     - The refusal is right, and stands as the over-IOPATH case of the unit tests. The chain's u2 carries 20 fF, where its falling entry is 134.26 ps. The chain stays within −0.71 % and −0.64 % of ngspice.
+     - ``test_negative_larger_than_the_entry_fails``, ``make sdf``, ``make chains``.
+   * - Y4
+     - With a wire on the load cell, ngspice ended the chain run of ``kit_hdll_hd`` a rounding short of its stop time, so the end-of-run level measurements found no value (``find(AT) : out of interval``).
+     - low
+     - The run goes two time steps past the last measurement.
+     - ``make chains``.
+   * - Z1
+     - The min and typ elements of the folded SDF were held to nothing but themselves: ``read_sdf`` was compared on the max path only, and Icarus with the typ sum of the very SDF it read. With u2's fold of the threshold chain undone in the typ element only, OpenSTA still gave 671.005 and 707.762 ps and Icarus 754.230 and 811.687 ps, equal to that file's typ sum, so every check passed with Icarus 12 to 15 % late.
+     - high
+     - OpenSTA prints the min path too, and ``read_sdf`` must give the project's min figure as well as the max. Icarus runs with ``-Tmin`` and ``-Tmax`` and must give the project's min and max figures of the first OpenSTA run. For every element the folded path's sum must equal the sum of OpenSTA's own SDF with the held state's IOPATH and the project's nets, exactly. Icarus at typ is still held to the folded typ sum.
+     - ``test_fold_that_moves_one_element_fails``, ``test_icarus_max_just_past_the_liberty_path_fails``, ``make sdf``.
+   * - Z2
+     - Icarus is not limited to typ: ``iverilog -Tmin`` and ``-Tmax`` pick the SDF's min and max elements. The typ element is the mean of min and max, which is no path of OpenSTA's (``kit_sg13g2`` falling: 193.401 ps at typ against 197.588 ps on the max path and 189.215 ps on the min path).
+     - medium
+     - The Icarus runs at min and max are held to OpenSTA's min and max figures (Z1). The manual gives typ as the mean of the two, not as a sign-off figure.
+     - ``make sdf``.
+   * - Z3
+     - The ``loop_out`` fold went into every IOPATH entry that ends at the driver pin, also those of tied inputs, which OpenSTA writes as zero (the B entries of an hdll nand2_1 ring stage, the A2 and B1 entries of an a21oi_2 stage), so any negative ``loop_out`` on those rings would be refused.
+     - medium
+     - Entries from a tied input and COND entries ruled out by the ties take no ``loop_out`` fold, as at a load pin.
+     - ``test_loop_out_skips_the_entries_of_a_tied_input``.
+   * - Z4
+     - The check compared the arrival at the load cell's output pin, upstream of the port net, so a ``loop_out`` fold that moves delay across that pin would fail the comparison, and a positive value left on the port net would never be compared.
+     - medium
+     - Both OpenSTA runs and Icarus are compared at port ``out``. Away from ``loop_out`` the port net must carry no delay in OpenSTA, and the check fails otherwise.
+     - ``test_loop_out_folds_into_the_last_stage``, ``make sdf``.
+   * - Z5
+     - The project's term at a plain output port was not defined. Taken with the trip points of the library read first, as at ``loop_out``, ``variant_hd_same`` would get +80.3 ps rising at ``u4/Y`` to ``out``, where the SDF holds zero.
+     - low
+     - A chain's ``out`` takes the trip points of its driver, so its term is zero, and OpenSTA's own value there must be zero (S3). Only ``loop_out`` takes the trip points of the stage it feeds.
+     - ``test_term_at_an_output_port_is_an_error``, ``make sdf``.
+   * - Z6
+     - A wired net cannot pass the SDF flow. With a 1 kΩ π network on n1 of the threshold chain OpenSTA wrote +21.549 ps rising and −52.440 ps falling, which is no threshold term at the driver's slew (−96.981 ps) and so is refused as holding wire delay.
+     - low
+     - None yet. The check refuses every net whose INTERCONNECT is not OpenSTA's threshold term, so a wired net fails loudly, and SDF is written for lumped nets only until SPEF wires exist (``spec:review:resistive_net_term``).
+     - ``make sdf`` (every chain net is lumped).
+   * - Z7
+     - Every fold of the built chains went into an inverter's single-state entry with min, typ and max equal, so the split, COND and decided-false rules and min different from max were never exercised on an OpenSTA SDF.
+     - low
+     - ``threshold_xor_sg13g2`` in ``rings/sdf_chains.toml``: the sg13g2 variant inv_4 into xor2_1 with B at 1. n1 folds −14.735 ps rising and −12.190 ps falling into the split entries and the held state's COND entry, the decided-false entry takes none, and the min and max paths differ downstream (344.610 and 347.533 ps rising).
+     - ``make sdf``.

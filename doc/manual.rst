@@ -393,7 +393,7 @@ OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place o
 Variant libraries
 ~~~~~~~~~~~~~~~~~
 
-The kits all declare 50 % delay trip points, so two variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions and derate (a test compares them with the kit header). The trip points and slew thresholds are chosen so that none of one variant mirrors one of the other: a swap of a driver's output trip point with a load's input trip point moves every term by at least 5 points of the swing, and the slew spans of the two differ by more than 25 % on each edge. The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``. Each variant holds an inverter, a NAND2 and a buffer, so that ``make mapping`` maps the small design onto it as onto the kit libraries.
+The kits all declare 50 % delay trip points, so three variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions and derate (a test compares them with the kit header). The trip points and slew thresholds of the hd and hdll variants are chosen so that none of one mirrors one of the other: a swap of a driver's output trip point with a load's input trip point moves every term by at least 5 points of the swing, and the slew spans of the two differ by more than 25 % on each edge. The sg13g2 variant moves only the output trip points, so that its inv_4 driving kit stages gives the negative net delay of the threshold chain. The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``. Each variant holds an inverter, a NAND2 and a buffer, so that ``make mapping`` maps the small design onto it as onto the kit libraries.
 
 .. list-table:: Variant libraries
    :header-rows: 1
@@ -416,13 +416,19 @@ The kits all declare 50 % delay trip points, so two variant headers in ``tests/c
      - 20-80 % on both edges
      - 0.75
      - inv_1, nand2_1, buf_1
+   * - sg13g2_stdcell, variant r70f30 (``signoff/sg13g2_r70f30.toml``)
+     - 70 % and 30 %
+     - 50 % and 50 %
+     - 20-80 % on both edges
+     - 1.0
+     - inv_4, nand2_1, buf_1
 
 No locked limits file names a variant, so each configuration holds the kind, kit and corner itself. Each sets ``unlike_kit``, because the kit's own tables are measured at 50 % and 20-80 %, so sign-off compares no variant table with the kit's. The variant tables are held to ngspice by the off-grid check and by sign-off's arcs check. The run length of a point scales its slew term by 60 / (upper − lower), so a 30-70 % falling edge runs as far past its slew window as a 20-80 % one, and the hd variant cells need no retry pass (review W11).
 
 Mixed chains
 ~~~~~~~~~~~~
 
-``rings/chains.toml`` specifies the mixed chains. Each starts at port ``in`` with a transition of 0.1 ns, and each net carries a lumped wire capacitance. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. Each chain is timed to the load cell's input pin, never to an output port. The check fails if OpenSTA gives the port net a term.
+``rings/chains.toml`` specifies the mixed chains and the threshold chain. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on the threshold chain), and each net carries a lumped wire capacitance. The load cell drives port ``out``, which carries 20 fF in every chain and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
 
 .. list-table:: Chains
    :header-rows: 1
@@ -444,10 +450,13 @@ Mixed chains
      - hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
    * - variant_hdll_hd
      - hdll r70f30, hd r30f70
-     - hdll inv_1 (28 fF, which sets the S2 slew near 0.40 ns), hd inv_1 (10 fF), hdll inv_1 load
+     - hdll inv_1 (28 fF, which sets the S2 slew near 0.40 ns), hd inv_1 (20 fF, so that its falling IOPATH exceeds the fold of n1), hdll inv_1 load
    * - variant_hd_same
      - hd r30f70, hdll r70f30
      - hd inv_1 (10 fF), hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
+   * - threshold_sg13g2
+     - sg13g2 r70f30, sg13g2
+     - variant inv_4 (250 fF), inv_4 (100 fF), inv_4 (10 fF), variant inv_4 load
 
 For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
@@ -464,7 +473,7 @@ The check fails when, on any chain and start edge:
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
-.. list-table:: Whole chains (``make chains`` in the run of the Results section), with the error of the first release's run at d02e3ca, whose pin capacitance was the windowed charge
+.. list-table:: Whole chains (``make chains`` in the run of the Results section)
    :header-rows: 1
 
    * - chain
@@ -473,91 +482,90 @@ The check fails when, on any chain and start edge:
      - project's path figure
      - ngspice
      - error
-     - error at d02e3ca
    * - kit_hd_hdll
      - rise
      - 204.72 ps
      - 204.72 ps
-     - 207.13 ps
-     - −1.16 %
-     - −2.96 %
+     - 206.55 ps
+     − −0.89 %
    * - kit_hd_hdll
      - fall
      - 243.80 ps
      - 243.80 ps
-     - 249.48 ps
-     - −2.28 %
-     - −4.31 %
+     - 249.54 ps
+     − −2.30 %
    * - kit_hdll_hd
      - rise
      - 205.67 ps
      - 205.67 ps
-     - 209.20 ps
-     - −1.69 %
-     - −3.85 %
+     - 208.81 ps
+     − −1.50 %
    * - kit_hdll_hd
      - fall
      - 218.52 ps
      - 218.52 ps
-     - 221.30 ps
-     - −1.26 %
-     - −2.88 %
+     - 221.38 ps
+     − −1.29 %
    * - kit_mixed
      - rise
      - 204.41 ps
      - 204.41 ps
-     - 206.28 ps
-     - −0.91 %
-     - −3.02 %
+     - 206.34 ps
+     − −0.94 %
    * - kit_mixed
      - fall
      - 250.66 ps
      - 250.66 ps
-     - 250.59 ps
-     - +0.03 %
-     - −1.95 %
+     - 250.48 ps
+     − +0.07 %
    * - variant_hd_hdll
      - rise
      - 290.66 ps
      - 315.14 ps
-     - 325.06 ps
-     - −3.05 %
-     - −4.38 %
+     - 323.92 ps
+     − −2.71 %
    * - variant_hd_hdll
      - fall
      - 425.02 ps
      - 435.97 ps
-     - 425.02 ps
-     - +2.58 %
-     - +1.35 %
+     - 424.99 ps
+     − +2.58 %
    * - variant_hdll_hd
      - rise
-     - 290.47 ps
-     - 301.94 ps
-     - 304.49 ps
-     - −0.84 %
-     - −2.15 %
+     - 352.45 ps
+     - 363.93 ps
+     - 366.53 ps
+     − −0.71 %
    * - variant_hdll_hd
      - fall
-     - 345.90 ps
-     - 379.00 ps
-     - 377.64 ps
-     - +0.36 %
-     - −0.89 %
+     - 390.07 ps
+     - 423.17 ps
+     - 425.88 ps
+     − −0.64 %
    * - variant_hd_same
      - rise
      - 441.74 ps
      - 475.32 ps
-     - 471.49 ps
-     - +0.81 %
-     - −0.80 %
+     - 471.46 ps
+     − +0.82 %
    * - variant_hd_same
      - fall
      - 438.50 ps
      - 514.73 ps
-     - 517.25 ps
-     - −0.49 %
-     - −1.99 %
+     - 516.10 ps
+     − −0.27 %
+   * - threshold_sg13g2
+     - rise
+     - 622.85 ps
+     - 622.85 ps
+     - 623.86 ps
+     − −0.16 %
+   * - threshold_sg13g2
+     - fall
+     - 662.82 ps
+     - 662.82 ps
+     - 665.83 ps
+     − −0.45 %
 
 Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
 
@@ -573,7 +581,7 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - project's term at ngspice's slew
      - OpenSTA's form at ngspice's slew
    * - variant_hd_hdll, rise
-     - n1 fall, hd into hdll
+     - n1 fall, hd r30f70 into hdll r70f30
      - 62.98 ps
      - +15.75 ps
      - +15.75 ps
@@ -581,15 +589,15 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +15.53 ps
      - +15.53 ps
    * - variant_hd_hdll, rise
-     - n2 rise, hdll into hd
+     - n2 rise, hdll r70f30 into hd r30f70
      - 293.70 ps
      - −73.43 ps
      - −97.90 ps
-     - −77.12 ps
-     - −75.07 ps
-     - −100.09 ps
+     - −74.63 ps
+     - −74.07 ps
+     - −98.76 ps
    * - variant_hd_hdll, fall
-     - n1 rise, hd into hdll
+     - n1 rise, hd r30f70 into hdll r70f30
      - 356.02 ps
      - +44.50 ps
      - +44.50 ps
@@ -597,47 +605,47 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +44.13 ps
      - +44.13 ps
    * - variant_hd_hdll, fall
-     - n2 fall, hdll into hd
+     - n2 fall, hdll r70f30 into hd r30f70
      - 175.15 ps
      - −32.84 ps
      - −43.79 ps
-     - −34.12 ps
-     - −36.29 ps
-     - −48.39 ps
+     - −33.03 ps
+     - −35.67 ps
+     - −47.56 ps
    * - variant_hdll_hd, rise
-     - n1 fall, hdll into hd
+     - n1 fall, hdll r70f30 into hd r30f70
      - 183.63 ps
      - −34.43 ps
      - −45.91 ps
-     - −35.10 ps
-     - −34.04 ps
-     - −45.39 ps
+     - −35.07 ps
+     - −34.02 ps
+     - −45.36 ps
    * - variant_hdll_hd, rise
-     - n2 rise, hd into hdll
-     - 208.00 ps
-     - +26.00 ps
-     - +26.00 ps
-     - +22.33 ps
-     - +27.69 ps
-     - +27.69 ps
+     - n2 rise, hd r30f70 into hdll r70f30
+     - 355.23 ps
+     - +44.40 ps
+     - +44.40 ps
+     - +36.10 ps
+     - +45.72 ps
+     - +45.72 ps
    * - variant_hdll_hd, fall
-     - n1 rise, hdll into hd (review S2)
+     - n1 rise, hdll r70f30 into hd r30f70 (review S2)
      - 397.21 ps
      - −99.30 ps
      - −132.40 ps
-     - −101.44 ps
-     - −99.49 ps
-     - −132.65 ps
+     - −100.91 ps
+     - −99.03 ps
+     - −132.03 ps
    * - variant_hdll_hd, fall
-     - n2 fall, hd into hdll
-     - 66.80 ps
-     - +16.70 ps
-     - +16.70 ps
-     - +19.53 ps
-     - +17.99 ps
-     - +17.99 ps
+     - n2 fall, hd r30f70 into hdll r70f30
+     - 87.00 ps
+     - +21.75 ps
+     - +21.75 ps
+     - +26.68 ps
+     - +24.55 ps
+     - +24.55 ps
    * - variant_hd_same, rise
-     - n1 fall, hd into hd
+     - n1 fall, hd r30f70 into hd r30f70
      - 36.31 ps
      - +22.69 ps
      - +0.00 ps
@@ -645,7 +653,7 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +21.70 ps
      - 0 (one library)
    * - variant_hd_same, rise
-     - n2 rise, hd into hdll
+     - n2 rise, hd r30f70 into hdll r70f30
      - 351.48 ps
      - +43.94 ps
      - +43.94 ps
@@ -653,15 +661,15 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +44.06 ps
      - +44.06 ps
    * - variant_hd_same, rise
-     - n3 fall, hdll into hd
+     - n3 fall, hdll r70f30 into hd r30f70
      - 174.15 ps
      - −32.65 ps
      - −43.54 ps
-     - −34.14 ps
-     - −36.31 ps
-     - −48.41 ps
+     - −33.05 ps
+     - −35.69 ps
+     - −47.58 ps
    * - variant_hd_same, fall
-     - n1 rise, hd into hd
+     - n1 rise, hd r30f70 into hd r30f70
      - 206.96 ps
      - +51.74 ps
      - +0.00 ps
@@ -669,7 +677,7 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +50.67 ps
      - 0 (one library)
    * - variant_hd_same, fall
-     - n2 fall, hd into hdll
+     - n2 fall, hd r30f70 into hdll r70f30
      - 68.50 ps
      - +17.13 ps
      - +17.13 ps
@@ -677,20 +685,283 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - +18.51 ps
      - +18.51 ps
    * - variant_hd_same, fall
-     - n3 rise, hdll into hd
+     - n3 rise, hdll r70f30 into hd r30f70
      - 293.83 ps
      - −73.46 ps
      - −97.94 ps
-     - −77.13 ps
-     - −75.16 ps
-     - −100.22 ps
+     - −74.65 ps
+     - −74.17 ps
+     - −98.89 ps
+   * - threshold_sg13g2, rise
+     - n1 fall, sg13g2 r70f30 into sg13g2 kit
+     - 249.68 ps
+     - −83.23 ps
+     - −83.23 ps
+     - −70.14 ps
+     - −81.60 ps
+     - −81.60 ps
+   * - threshold_sg13g2, fall
+     - n1 rise, sg13g2 r70f30 into sg13g2 kit
+     - 311.77 ps
+     - −103.92 ps
+     - −103.92 ps
+     - −92.30 ps
+     - −102.36 ps
+     - −102.36 ps
 
-The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well). On the S2 net it misses by 1.95 ps where OpenSTA's form misses by 31.2 ps. At that crossing OpenSTA's term less the project's is −33.10 ps, which is (1 − 0.75) × 397.21 ps × (50 − 70) / 60 (review T1).
+The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well), and by 11.5 ps on the threshold chain's n1, a slow edge into 250 fF. On the S2 net it misses by 1.88 ps where OpenSTA's form misses by 31.1 ps. At that crossing OpenSTA's term less the project's is −33.10 ps, which is (1 − 0.75) × 397.21 ps × (50 − 70) / 60 (review T1).
+
+SDF and Verilog
+---------------
+
+Verilog models
+~~~~~~~~~~~~~~
+
+``python3 -m buoytrip verilog`` writes one file per written library, ``build/verilog/LIBRARY.v``, and ``make models`` writes them beside the libraries and compiles each with ``iverilog -gspecify``. Each cell is a module whose ports are its signal pins in Liberty order. Each output is a continuous assignment of its Liberty function, and a function that holds anything but pins, constants, ``!``, ``&``, ``|``, ``^`` and parentheses fails, as does ``^`` mixed with ``&`` or ``|`` without parentheses. The timescale is 1 ns with a precision of 1 fs, the resolution of the SDF's six decimals.
+
+The specify block holds one path per input and output of each arc. Its delays are the entries at the second slew index and the second load index of ``cell_rise`` and ``cell_fall`` of the arc's timing group without a ``when``, which every arc of these libraries has (the worst side state). An arc without such a group fails.
+
+.. list-table:: Specify paths
+   :header-rows: 1
+
+   * - timing sense
+     - path
+   * - positive_unate, negative_unate
+     - ``(A => Y) = (rise, fall);``
+   * - non_unate
+     - ``(posedge A => (X : A)) = (rise, fall);`` and ``(negedge A => (X : A)) = (rise, fall);`` with the same values, so that the split IOPATH entries of the SDF find their path
+
+Each sign-off configuration names its library's file (``verilog`` in ``[library]``), so ``signoff run`` checks every module's logic against the transistors and every specify delay against the range of its tables. Which table entry each delay is, is checked by ``tests/test_verilog.py`` on a library whose entries all differ.
+
+SDF of the chains
+~~~~~~~~~~~~~~~~~
+
+Every chain of ``rings/chains.toml`` and ``rings/sdf_chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. ``rings/sdf_chains.toml`` holds ``kit_sg13g2`` (sg13g2 inv_4, xor2_1 with B at 1, nand2_1 with B at 1), whose non-unate stage exercises the edge split and the COND resolution. It is not held to ngspice yet (``spec:review:held_state_output_slew``).
+
+OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. A variant read in one chain with its own kit is therefore renamed: its cells become ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model (review Y1). A variant read without its kit keeps the kit's names.
+
+``sta/sdf.tcl`` reads the libraries in the chain's order, the netlist, the input transition and the loads, prints every point of the max and the min path from each edge at ``in`` to port ``out`` with its arrival and its max and min slew, and writes ``build/sdf/NAME/opensta.sdf`` with ``write_sdf -include_typ -digits 6``. ``buoytrip/sdf.py`` then makes ``build/sdf/NAME/NAME.sdf`` in these steps:
+
+#. VOLTAGE, PROCESS and TEMPERATURE get their typical value, which ``write_sdf`` leaves out and Icarus needs.
+#. Each COND entry that the netlist's tied inputs decide true gives its values to the unconditional IOPATH between the same pins, because Icarus ignores COND entries. COND entries stay in the file for OpenSTA, which annotates the arc of the matching ``when`` group.
+#. Each IOPATH of a non-unate arc, unconditional or under a COND, is split into a ``(posedge A)`` and a ``(negedge A)`` entry with the same values (review R6).
+#. Every INTERCONNECT between two instances takes the project's value: OpenSTA's value less OpenSTA's threshold term plus the project's extension, each at the driver's min slew for the min element and at its max slew for the max element. The typical element is the mean of the two, as ``write_sdf`` makes it. The chains carry lumped wires, so OpenSTA's value must equal its threshold term within twice the SDF's rounding, and a difference fails.
+#. Each negative element is added to the same element of every IOPATH entry of the load instance that starts at the load pin and is not ruled out by a tied input. A unate entry takes the rising amount in its rising output triple when positive-unate and in its falling one when negative-unate. A split entry takes the rising amount in both triples of its posedge entry and the falling amount in both triples of its negedge entry. The INTERCONNECT element becomes zero. An entry that would go below zero is an error, and no SDF is written.
+#. A chain's ``out`` takes the trip points of its driver, so its term is zero, and an output port whose INTERCONNECT is not zero is an error, because OpenSTA takes the port's trip points from the library read first and the term is no net's. The one exception is a broken ring's ``loop_out``, whose value uses the trip points of the stage it feeds in the closed ring. A negative element there is added to the output triple of its edge in every IOPATH entry of the driving instance that ends at that pin, except those of tied inputs and those ruled out by them, and the port must be the net's only load. A positive element stays on the INTERCONNECT.
+
+Every fold and every resolution is listed in ``build/sdf/NAME/NAME.folds.csv``, one row per element.
+
+.. list-table:: Fold list
+   :header-rows: 1
+
+   * - column
+     - content
+   * - kind
+     - ``fold`` (a net between instances), ``loop_out`` (the port of a broken ring) or ``resolve`` (a COND decided by tied inputs)
+   * - instance
+     - the instance whose IOPATH entry changes
+   * - pin
+     - the load pin of the net, the driver pin at ``loop_out``, or the input pin of the resolved entry
+   * - edge
+     - the edge of the net, or the output edge of the resolved triple
+   * - element
+     - min, typ or max
+   * - amount_ns
+     - the negative value folded, empty for a resolution
+   * - entry
+     - the IOPATH entry and its output triple, for example ``IOPATH A Y fall`` or ``COND B == 1'b1 IOPATH A X into IOPATH A X``
+   * - before_ns, after_ns
+     - the entry's element before and after
+
+The fold of the threshold chain's first net can be checked by hand. OpenSTA's slew at u1/Y is 311.774 ps rising and 249.675 ps falling, so the terms are (50 − 70) / 60 × 311.774 = −103.925 ps and −(50 − 30) / 60 × 249.675 = −83.225 ps. u2 is an inverter, so the rising amount lands in its falling entry (200.485 ps to 96.560 ps) and the falling amount in its rising entry (191.214 ps to 107.989 ps).
+
+The check
+~~~~~~~~~
+
+``make sdf`` (``python3 -m buoytrip sdf``) runs OpenSTA a second time on each chain, reads the folded SDF with ``read_sdf`` and prints the same paths. Any line that OpenSTA prints beyond the expected ones fails, warnings included. The project's path figure of the first run is OpenSTA's arrival at ``out`` less its net delays on the path plus the project's terms, on the max path with the terms at the max slew and on the min path with those at the min slew. Each comparison below allows half the last digit of every SDF value on the path plus four single-precision steps of the arrival, and 1 fs more where Icarus is compared.
+
+.. list-table:: SDF checks, on each chain and start edge
+   :header-rows: 1
+
+   * - compared
+     - with
+   * - OpenSTA's max and min arrival at ``out`` after ``read_sdf``
+     - the project's max and min path figure
+   * - Icarus with ``-Tmax`` and with ``-Tmin``
+     - the same two figures
+   * - the sum of the min, typ and max elements on the path in the folded SDF, as Icarus reads it
+     - the same sum of OpenSTA's own SDF, with the IOPATH of the state that the ties select and the project's net values, exactly
+   * - Icarus with ``-Ttyp``
+     - the folded SDF's typical sum, within 1 fs
+   * - Icarus with ``-Ttyp``
+     - Icarus without the SDF, which must differ by more than 1 fs
+
+Comparing OpenSTA's arrival before and after ``read_sdf`` would fail on every hdll-driven crossing of unequal trip points, because the SDF carries the project's term and not OpenSTA's (review T1). The typical element is the mean of min and max and is no path of OpenSTA's, so it is held to its own sum only (review Z2).
+
+Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench that calls ``$sdf_annotate`` on the folded SDF, drives ``in`` up at 10 ns and down at 20 ns, and stops at 30 ns. The models are the modules of the chain's cells taken from their libraries' model files. Any line with ``SDF ERROR`` or ``SDF WARNING``, any other complaint, an ``out`` that does not change exactly once after each edge, and an SDF value without a typical element (which Icarus drops without a word) fail. ``make test`` runs ``make sdf``, which writes ``build/sdf/paths.csv``.
+
+.. list-table:: SDF of every chain (``make sdf`` in the run of the Results section). The Liberty figures are the project's path figures to ``out``, on the max and the min path. OpenSTA after ``read_sdf`` and Icarus at ``-Tmax`` and ``-Tmin`` give the same within 1.5 fs on every row.
+   :header-rows: 1
+
+   * - chain
+     - start edge
+     - Liberty max
+     - Liberty min
+     - Icarus typ
+     - Icarus without SDF
+     - folds
+     - largest fold
+   * - kit_hd_hdll
+     - rise
+     - 320.770 ps
+     - 320.770 ps
+     - 320.769 ps
+     - 53.714 ps
+     - 0
+     - none
+   * - kit_hd_hdll
+     - fall
+     - 434.589 ps
+     - 434.589 ps
+     - 434.589 ps
+     - 65.997 ps
+     - 0
+     - none
+   * - kit_hdll_hd
+     - rise
+     - 333.554 ps
+     - 333.554 ps
+     - 333.554 ps
+     - 55.437 ps
+     - 0
+     - none
+   * - kit_hdll_hd
+     - fall
+     - 398.272 ps
+     - 398.272 ps
+     - 398.272 ps
+     - 60.784 ps
+     - 0
+     - none
+   * - kit_mixed
+     - rise
+     - 443.545 ps
+     - 443.545 ps
+     - 443.545 ps
+     - 133.871 ps
+     - 0
+     - none
+   * - kit_mixed
+     - fall
+     - 373.148 ps
+     - 373.148 ps
+     - 373.147 ps
+     - 134.858 ps
+     - 0
+     - none
+   * - variant_hd_hdll
+     - rise
+     - 427.328 ps
+     - 427.328 ps
+     - 427.328 ps
+     - 61.753 ps
+     - 6
+     - 73.426 ps
+   * - variant_hd_hdll
+     - fall
+     - 579.919 ps
+     - 579.919 ps
+     - 579.919 ps
+     - 74.827 ps
+     - 6
+     - 73.426 ps
+   * - variant_hdll_hd
+     - rise
+     - 616.879 ps
+     - 616.879 ps
+     - 616.880 ps
+     - 70.979 ps
+     - 6
+     - 99.303 ps
+   * - variant_hdll_hd
+     - fall
+     - 722.779 ps
+     - 722.779 ps
+     - 722.778 ps
+     - 83.588 ps
+     - 6
+     - 99.303 ps
+   * - variant_hd_same
+     - rise
+     - 618.988 ps
+     - 618.988 ps
+     - 618.987 ps
+     - 88.133 ps
+     - 6
+     - 73.458 ps
+   * - variant_hd_same
+     - fall
+     - 626.938 ps
+     - 626.938 ps
+     - 626.938 ps
+     - 87.978 ps
+     - 6
+     - 73.458 ps
+   * - threshold_sg13g2
+     - rise
+     - 671.005 ps
+     - 671.005 ps
+     - 671.005 ps
+     - 131.132 ps
+     - 6
+     - 103.925 ps
+   * - threshold_sg13g2
+     - fall
+     - 707.762 ps
+     - 707.762 ps
+     - 707.762 ps
+     - 131.132 ps
+     - 6
+     - 103.925 ps
+   * - kit_sg13g2
+     - rise
+     - 243.847 ps
+     - 242.384 ps
+     - 243.116 ps
+     - 210.168 ps
+     - 0
+     - none
+   * - kit_sg13g2
+     - fall
+     - 197.588 ps
+     - 189.215 ps
+     - 193.401 ps
+     - 202.690 ps
+     - 0
+     - none
+   * - threshold_xor_sg13g2
+     - rise
+     - 347.533 ps
+     - 344.610 ps
+     - 346.072 ps
+     - 226.492 ps
+     - 18
+     - 14.735 ps
+   * - threshold_xor_sg13g2
+     - fall
+     - 295.354 ps
+     - 275.573 ps
+     - 285.464 ps
+     - 230.056 ps
+     - 18
+     - 14.735 ps
+
+On the threshold chain the folded amount is 83.225 ps of the 671.005 ps path from a rising edge at ``in`` (12.4 %), where n1 falls, and 103.925 ps of the 707.762 ps path from a falling one (14.7 %). A fold that is zeroed in place of folded therefore moves the path by more than the 10 % bound of timed paths, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells. ``signoff/hd_r30f70.toml`` and ``signoff/hdll_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, runs the misses check and ``signoff run`` on each of the five configurations, runs the capacitance, mapping and chain checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, runs the capacitance, mapping, chain and SDF checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1
@@ -707,6 +978,10 @@ Sign-off and CI
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
      - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 544.20 ps against 377.64 ps in ngspice (+44.11 %), two more paths miss the 10 % bound (``variant_hd_hdll`` rising +32.43 %, ``variant_hd_same`` rising −13.60 %), and every net between unequal trip points fails its sign check
+   * - zeroed_interconnect
+     - ``tests/faults/zeroed_interconnect.patch`` sets every negative INTERCONNECT element between two instances to zero and folds nothing
+     - none; the check reads the copied libraries and models
+     - ``python3 -m buoytrip sdf``: OpenSTA's path after ``read_sdf`` exceeds the Liberty path by the dropped amount on every chain with a negative net, on the threshold chain by +83.22 ps of 671.01 ps rising and +103.92 ps of 707.76 ps falling
 
 Results
 -------

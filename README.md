@@ -4,21 +4,21 @@ buoy-trip characterises standard cells of sky130_fd_sc_hd, sky130_fd_sc_hdll and
 
 ## Set-up on a fresh machine
 
-The machine must carry ngspice 45, OpenSTA (`sta`), Yosys 0.69 and the sign-off command `signoff` on PATH, and `PDK_ROOT` must name the folder that holds `sky130A`, `sky130_fd_sc_hdll` and `ihp-sg13g2`.
+The machine must carry ngspice 45, OpenSTA (`sta`), Yosys 0.69, Icarus Verilog 13 (`iverilog` and `vvp`) and the sign-off command `signoff` on PATH, and `PDK_ROOT` must name the folder that holds `sky130A`, `sky130_fd_sc_hdll` and `ihp-sg13g2`.
 
-Characterise the default cells and write the three libraries:
+Characterise the default cells and write the libraries and their Verilog models:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library, the pin capacitance checks, the Yosys mapping check, the mixed hd/hdll chains of the threshold extension against ngspice, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library and its Verilog models, the pin capacitance checks, the Yosys mapping check, the chains of the threshold extension against ngspice, the SDF of every chain read back by OpenSTA and run in Icarus, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
-`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice.
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` and `rings/sdf_chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`.
 
 ## Sign-off
 
-The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, and on the variant libraries' `signoff/hd_r30f70.toml` and `signoff/hdll_r70f30.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds four input pins to a constant-current simulation of its own that drives each pin from rail to rail, and checks that rise and fall capacitance agree within 0.5 % on every written pin (see the manual). The pins that miss that split stand in `signoff/pending` with their figures. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
+The project needs the installed `signoff` command. `make test` runs `signoff run` on `signoff/hd.toml`, `signoff/hdll.toml` and `signoff/sg13g2.toml`, and on the variant libraries' `signoff/hd_r30f70.toml`, `signoff/hdll_r70f30.toml` and `signoff/sg13g2_r70f30.toml`, each whole. Only a last line of `SIGNOFF PASS` is signed off. Sign-off compares pin capacitance only roughly, so `make capacitance` holds four input pins to a constant-current simulation of its own that drives each pin from rail to rail, and checks that rise and fall capacitance agree within 0.5 % on every written pin (see the manual). The pins that miss that split stand in `signoff/pending` with their figures. The specification's limits are the locked `signoff/*.limits.toml` files, copied unchanged, which `signoff lock` compares.
 
 Everything that the specification asks for and that is not built or not met yet stands in `signoff/pending`, one row each with its reason. `make pending` prints it, and `make test` prints it last.
 
