@@ -81,7 +81,7 @@ def _number(text, what):
     return value
 
 
-def _float_ulp(value):
+def float_ulp(value):
     """spacing of single-precision numbers at value, the precision of OpenSTA's arrivals"""
     if value == 0.0:
         return 0.0
@@ -265,7 +265,7 @@ class ChainTiming:
             if len(live) != 1:
                 raise ChainStaError(f"{where}: {len(live)} timing groups of {stage.input} to {stage.output} "
                                     f"are enabled; the side inputs must select one")
-            expected_library = _library(chain, libraries, stage.library).name
+            expected_library = chain_library(chain, libraries, stage.library).name
             for start in EDGES:
                 from_edge = self.point(start, f"{stage.instance}/{stage.input}").edge
                 to_edge = self.point(start, f"{stage.instance}/{stage.output}").edge
@@ -290,7 +290,7 @@ class ChainTiming:
     def _check(self, where, start, what, value_s, printed):
         # half a unit of the last printed digit, plus the single-precision spacing of the arrivals
         bound = 0.5 * 10.0 ** -self.report.digits * self.time_scale
-        bound += 2.0 * _float_ulp(max(abs(point.arrival_s) for point in self.paths[start]))
+        bound += 2.0 * float_ulp(max(abs(point.arrival_s) for point in self.paths[start]))
         if abs(value_s - printed * self.time_scale) > bound:
             raise ChainStaError(f"{where}: {start} path {what} {value_s * 1e12:.6f} ps, report_dcalc "
                                 f"{printed * self.time_scale * 1e12:.6f} ps")
@@ -362,12 +362,12 @@ def _first_header(chain, libraries):
 
 def _header(chain, libraries, ref):
     try:
-        return _library(chain, libraries, ref).header()
+        return chain_library(chain, libraries, ref).header()
     except ChainError as error:
         raise ChainStaError(str(error)) from None
 
 
-def _library(chain, libraries, ref):
+def chain_library(chain, libraries, ref):
     if ref not in libraries:
         raise ChainStaError(f"{chain.name}: library {ref} is not given")
     return libraries[ref]
@@ -378,17 +378,13 @@ def chain_timing(chain, libraries, report_text, dcalc_text, run_dir=None):
     return ChainTiming(chain, libraries, parse_report(report_text), parse_dcalc(dcalc_text), run_dir)
 
 
-def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_TIMEOUT_S):
-    """ChainTiming of one chain from OpenSTA, the libraries read in the chain's order"""
-    executable = shutil.which(sta)
-    if executable is None:
-        raise ChainStaError(f"{sta} is not on PATH")
-    verilog_path = Path(verilog_path)
-    if not verilog_path.is_file():
-        raise ChainStaError(f"no netlist {verilog_path}")
-    run_dir = Path(run_dir)
+def setup_environment(chain, libraries, netlist, run_dir):
+    """the variables of sta/chain_setup.tcl: the libraries in the chain's order, netlist, input slew and loads"""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ChainStaError(f"no netlist {netlist}")
     try:
-        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, run_dir / "liberty")]
+        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, Path(run_dir) / "liberty")]
     except ChainError as error:
         raise ChainStaError(str(error)) from None
     header = _first_header(chain, libraries)
@@ -397,20 +393,27 @@ def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_T
     loads = []
     for index, stage in enumerate(chain.stages):
         loads += [chain.output_net(index) or OUTPUT_PORT, f"{stage.wire_ff * 1e-15 / header.cap_scale:.12g}"]
+    return dict(
+        CHAIN_LIBERTY=_tcl_list(paths),
+        CHAIN_NETLIST=str(netlist.absolute()),
+        CHAIN_TOP=chain.name,
+        CHAIN_INPUT=INPUT_PORT,
+        CHAIN_SLEW=f"{chain.input_slew_ns * 1e-9 / header.time_scale:.12g}",
+        CHAIN_LOADS=" ".join(loads),
+    )
+
+
+def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_TIMEOUT_S):
+    """ChainTiming of one chain from OpenSTA, the libraries read in the chain's order"""
+    executable = shutil.which(sta)
+    if executable is None:
+        raise ChainStaError(f"{sta} is not on PATH")
+    run_dir = Path(run_dir)
+    setup = setup_environment(chain, libraries, verilog_path, run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     dcalc_path = run_dir / DCALC_REPORT
     dcalc_path.unlink(missing_ok=True)
-    environment = dict(
-        os.environ,
-        CHAIN_LIBERTY=_tcl_list(paths),
-        CHAIN_NETLIST=str(verilog_path.absolute()),
-        CHAIN_TOP=chain.name,
-        CHAIN_INPUT=INPUT_PORT,
-        CHAIN_LOAD_PIN=chain.load_pin,
-        CHAIN_SLEW=f"{chain.input_slew_ns * 1e-9 / header.time_scale:.12g}",
-        CHAIN_LOADS=" ".join(loads),
-        CHAIN_DCALC=str(dcalc_path.absolute()),
-    )
+    environment = dict(os.environ, **setup, CHAIN_LOAD_PIN=chain.load_pin, CHAIN_DCALC=str(dcalc_path.absolute()))
     command = [executable, "-exit", "-no_init", "-no_splash", str(STA_SCRIPT)]
     where = f"sta on {chain.name}"
     try:

@@ -12,8 +12,8 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
-from .chainsta import _first_header, _library, _tcl_list
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
+from .chainsta import ChainStaError, chain_library, float_ulp, setup_environment
 from .extension import EDGES, ExtensionError, net_term
 from .libparse import LibertyError, parse, read_text
 from .sdf import (ELEMENTS, Design, Instance, SdfError, fold, instance_entries, interconnect_value, unconditional,
@@ -108,22 +108,16 @@ def run_sta(chain, libraries, netlist, run_dir, write=None, read=None, sta="sta"
     executable = shutil.which(sta)
     if executable is None:
         raise SdfCheckError(f"{sta} is not on PATH")
-    header = _first_header(chain, libraries)
     run_dir = Path(run_dir)
-    paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, run_dir / "liberty")]
-    loads = []
-    for index, stage in enumerate(chain.stages):
-        loads += [chain.output_net(index) or OUTPUT_PORT, f"{stage.wire_ff * 1e-15 / header.cap_scale:.12g}"]
+    try:
+        setup = setup_environment(chain, libraries, netlist, run_dir)
+    except ChainStaError as error:
+        raise SdfCheckError(str(error)) from None
     run_dir.mkdir(parents=True, exist_ok=True)
     environment = dict(
         os.environ,
-        SDF_LIBERTY=_tcl_list(paths),
-        SDF_NETLIST=str(Path(netlist).absolute()),
-        SDF_TOP=chain.name,
-        SDF_INPUT=INPUT_PORT,
+        **setup,
         SDF_OUTPUT=OUTPUT_PORT,
-        SDF_SLEW=f"{chain.input_slew_ns * 1e-9 / header.time_scale:.12g}",
-        SDF_LOADS=" ".join(loads),
         SDF_WRITE=str(Path(write).absolute()) if write else "",
         SDF_READ=str(Path(read).absolute()) if read else "",
     )
@@ -174,7 +168,7 @@ def chain_design(chain, libraries, loop_out=False):
     arcs = {}
     instances = {}
     for stage in chain.stages:
-        library = _library(chain, libraries, stage.library)
+        library = chain_library(chain, libraries, stage.library)
         if library.ref not in arcs:
             arcs[library.ref] = library_arcs(library.path)
         if stage.cell not in arcs[library.ref]:
@@ -236,8 +230,8 @@ def net_terms(chain, libraries, timing, written_tree, rounding_s, loop_out=False
     for start in EDGES:
         for net, driver_stage, driver_pin, load_library, load_pin in chain_nets(chain, loop_out):
             point = timing.point(start, driver_pin)
-            driver_header = _library(chain, libraries, driver_stage.library).header()
-            load_header = _library(chain, libraries, load_library).header()
+            driver_header = chain_library(chain, libraries, driver_stage.library).header()
+            load_header = chain_library(chain, libraries, load_library).header()
             # OpenSTA takes a port's trip points from the library read first
             same = driver_stage.library == (chain.libraries[0] if load_pin == OUTPUT_PORT else load_library)
             project, opensta = _terms(driver_header, load_header, point.edge, (point.slew_min_s, point.slew_max_s),
@@ -329,7 +323,7 @@ def chain_models(chain, libraries, models_dir, out_path):
         name = chain.model_name(stage)
         if name in modules:
             continue
-        library = _library(chain, libraries, stage.library)
+        library = chain_library(chain, libraries, stage.library)
         path = Path(models_dir) / f"{library.name}.v"
         if not path.is_file():
             raise SdfCheckError(f"no Verilog models {path} (make models)")
@@ -463,7 +457,7 @@ def check_chain(chain, libraries, netlist, build, loop_out=False):
                                     f"{timing.point(start, OUTPUT_PORT).edge} in OpenSTA on the {start} path")
 
         # each SDF value is rounded to its last digit, and OpenSTA keeps arrivals in single precision
-        rounding = count * rounding_entry_s + 4 * _float_ulp(liberty["max"])
+        rounding = count * rounding_entry_s + 4 * float_ulp(liberty["max"])
         results.append(compare(ChainResult(
             chain.name, start, liberty,
             {delay: reread.point(start, OUTPUT_PORT, delay).arrival_s for delay in ("max", "min")},
@@ -478,12 +472,6 @@ def _icarus_edge(result, start):
     if start not in result:
         raise SdfCheckError(f"Icarus gave no {start} start edge")
     return result[start].edge, result[start].delay
-
-
-def _float_ulp(value):
-    if value == 0.0:
-        return 0.0
-    return 2.0 ** (math.frexp(abs(value))[1] - 24)
 
 
 def write_results(results, path):
@@ -538,7 +526,7 @@ def main(argv=None):
                 libraries = {ref: library(ref, arguments.build) for ref in chain.libraries}
                 found_results, _ = check_chain(chain, libraries, netlist, arguments.build)
                 results += found_results
-            except (ChainError, SdfError, SdfCheckError, ExtensionError, IcarusError) as error:
+            except (ChainError, ChainStaError, SdfError, SdfCheckError, ExtensionError, IcarusError) as error:
                 errors.append(f"chain {chain.name}: {error}")
     if results:
         print_results(results)

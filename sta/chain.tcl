@@ -1,46 +1,9 @@
-# parameters from buoytrip.chainsta
-set libraries $::env(CHAIN_LIBERTY)
-set netlist $::env(CHAIN_NETLIST)
-set top $::env(CHAIN_TOP)
-set input_port $::env(CHAIN_INPUT)
+source [file join [file dirname [info script]] chain_setup.tcl]
 set load_pin $::env(CHAIN_LOAD_PIN)
-set slew $::env(CHAIN_SLEW)
-set loads $::env(CHAIN_LOADS)
 set dcalc_path $::env(CHAIN_DCALC)
 set digits 6
-
-# the first library read sets the trip points of every port, so the order is the chain's
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
 puts [format "units time %.9e capacitance %.9e digits %d" \
   [sta::unit_scale time] [sta::unit_scale capacitance] $digits]
-
-set_input_transition $slew [get_ports $input_port]
-foreach {net capacitance} $loads {
-  if {[llength [get_nets -quiet $net]] != 1} {
-    error "no net $net to load with $capacitance"
-  }
-  set_load $capacitance [get_nets $net]
-}
-
-proc edge_name {symbol} {
-  switch -- $symbol {
-    "^" { return rise }
-    "v" { return fall }
-  }
-  error "unknown path edge $symbol"
-}
-
-proc pin_slew {pin edge} {
-  set vertices [$pin vertices]
-  if {[llength $vertices] != 1} {
-    error "[get_full_name $pin] has [llength $vertices] timing vertices"
-  }
-  return [[lindex $vertices 0] slew $edge max]
-}
 
 # one path per start edge, cut at the load pin
 set path_pins {}
@@ -56,7 +19,7 @@ foreach start {rise fall} {
     set pin [$point pin]
     set name [get_full_name $pin]
     set edge [edge_name [$point edge]]
-    puts [format "point %s %s %s %.9e %.9e" $start $name $edge [$point arrival] [pin_slew $pin $edge]]
+    puts [format "point %s %s %s %.9e %.9e" $start $name $edge [$point arrival] [pin_slew $pin $edge max]]
     lappend pins $pin
     if {$name eq $load_pin} {
       set reached 1

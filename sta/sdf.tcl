@@ -1,51 +1,13 @@
-# parameters from buoytrip.sdfcheck
-set libraries $::env(SDF_LIBERTY)
-set netlist $::env(SDF_NETLIST)
-set top $::env(SDF_TOP)
-set input_port $::env(SDF_INPUT)
+source [file join [file dirname [info script]] chain_setup.tcl]
 set output_port $::env(SDF_OUTPUT)
-set slew $::env(SDF_SLEW)
-set loads $::env(SDF_LOADS)
 set write_path $::env(SDF_WRITE)
 set read_path $::env(SDF_READ)
 set digits 6
-
-# the first library read sets the trip points of every port, so the order is the chain's
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
-
 puts [format "units time %.9e digits %d" [sta::unit_scale time] $digits]
-
-set_input_transition $slew [get_ports $input_port]
-foreach {net capacitance} $loads {
-  if {[llength [get_nets -quiet $net]] != 1} {
-    error "no net $net to load with $capacitance"
-  }
-  set_load $capacitance [get_nets $net]
-}
 
 if {$read_path ne ""} {
   read_sdf $read_path
   puts "sdf read $read_path"
-}
-
-proc edge_name {symbol} {
-  switch -- $symbol {
-    "^" { return rise }
-    "v" { return fall }
-  }
-  error "unknown path edge $symbol"
-}
-
-proc pin_slew {pin edge min_max} {
-  set vertices [$pin vertices]
-  if {[llength $vertices] != 1} {
-    error "[get_full_name $pin] has [llength $vertices] timing vertices"
-  }
-  return [[lindex $vertices 0] slew $edge $min_max]
 }
 
 # the max and min path of each start edge, through the load cell to the output port
