@@ -221,7 +221,7 @@ By charge conservation the two edges carry the same charge once every node of th
      - 2.2196
      - 2.1935
      - 1.181 %
-   * - sg13g2_nand2_1 B
+   * - sg13g2_nand2_1 B (the r70f30 variant the same)
      - 3.6918
      - 3.6102
      - 2.234 %
@@ -366,6 +366,9 @@ Mapping
    * - sky130_fd_sc_hdll tt_025C_1v80, variant r70f30
      - inv_1 ×4, nand2_1 ×9
      - 13
+   * - sg13g2_stdcell typ_1p20V_25C, variant r70f30
+     - inv_4 ×4, nand2_1 ×9
+     - 13
 
 A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
 
@@ -393,7 +396,7 @@ OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place o
 Variant libraries
 ~~~~~~~~~~~~~~~~~
 
-The kits all declare 50 % delay trip points, so three variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions and derate (a test compares them with the kit header). The trip points and slew thresholds of the hd and hdll variants are chosen so that none of one mirrors one of the other: a swap of a driver's output trip point with a load's input trip point moves every term by at least 5 points of the swing, and the slew spans of the two differ by more than 25 % on each edge. The sg13g2 variant moves only the output trip points, so that its inv_4 driving kit stages gives the negative net delay of the threshold chain. The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME``, and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``. Each variant holds an inverter, a NAND2 and a buffer, so that ``make mapping`` maps the small design onto it as onto the kit libraries.
+The kits all declare 50 % delay trip points, so three variant headers in ``tests/cases/headers`` move them. Each holds its kit header's units, operating conditions and derate (a test compares them with the kit header). The trip points and slew thresholds of the hd and hdll variants are chosen so that none of one mirrors one of the other: a swap of a driver's output trip point with a load's input trip point moves every term by at least 5 points of the swing, and the slew spans of the two differ by more than 25 % on each edge. The sg13g2 variant moves only the output trip points, so that its inv_4 driving kit stages gives the negative net delay of the threshold chain. The variant's cells, named in the ``[variants.NAME]`` table of ``cells/KIT.toml``, are characterised by the same flow (``python3 -m buoytrip characterize --variant NAME``), checked off the grid in the same way and merged into a library of their own, ``buoytrip_KIT__CORNER__variant_NAME``. Their results go to ``build/cells/KIT/CORNER__variant_NAME`` and their runs to ``build/run/KIT/CORNER__variant_NAME``, apart from the kit job of the same cell, which make runs at the same time (review Y2), and a left-out cell is listed under the key ``SHORT_NAME:liberty:CELL/CORNER/present``. Each variant holds an inverter, a NAND2 and a buffer, so that ``make mapping`` maps the small design onto it as onto the kit libraries.
 
 .. list-table:: Variant libraries
    :header-rows: 1
@@ -977,7 +980,7 @@ Sign-off and CI
    * - extension_sign
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
-     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 544.20 ps against 377.64 ps in ngspice (+44.11 %), two more paths miss the 10 % bound (``variant_hd_hdll`` rising +32.43 %, ``variant_hd_same`` rising −13.60 %), and every net between unequal trip points fails its sign check
+     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 578.28 ps against 425.88 ps in ngspice (+35.78 %), four more paths miss the 10 % bound (``variant_hd_hdll`` rising +32.90 %, ``variant_hd_same`` rising −13.59 %, ``threshold_sg13g2`` rising +26.52 % and falling +30.76 %), and every net between unequal trip points fails its sign check
    * - zeroed_interconnect
      - ``tests/faults/zeroed_interconnect.patch`` sets every negative INTERCONNECT element between two instances to zero and folds nothing
      - none; the check reads the copied libraries and models
@@ -986,7 +989,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 7e4618d, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 24 min 42 s and ended with status 0, and pytest gave 560 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries, chain figures and capacitance figures of this run are the same to the digit as those of the local build from which the committed samples were copied. Commits after 7e4618d change the documents, the tests and the Python layout of the threshold values only, not a deck.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 4bf512b, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 25 min 49 s and ended with status 0, and pytest gave 688 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries, chain figures and SDF figures of this run are the same to the digit as those of the local build from which the committed samples were copied. Commits after 4bf512b move the set-up of the chain and SDF runs of OpenSTA into one script and change the documents, not a deck or a compared figure.
 
 .. list-table::
    :header-rows: 1
@@ -998,11 +1001,11 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 7e4618d,
    * - ``signoff/hd.toml``
      - SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
      - 13.5 %
-     - slew_lower_delay caught in 310 s
+     - slew_lower_delay caught in 340 s
    * - ``signoff/hdll.toml``
      - SIGNOFF PASS hdll: 6 passed; not applicable: lock, spec, goals
      - 8.1 %
-     - extension_sign caught in 19 s
+     - extension_sign caught in 24 s
    * - ``signoff/sg13g2.toml``
      - SIGNOFF PASS sg13g2: 5 passed; not applicable: lock, spec, goals, faults
      - 2.4 %
@@ -1015,6 +1018,10 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 7e4618d,
      - SIGNOFF PASS hdll_r70f30: 4 passed; not applicable: lock, reference, spec, goals, faults
      - not compared (``unlike_kit``)
      - none
+   * - ``signoff/sg13g2_r70f30.toml``
+     - SIGNOFF PASS sg13g2_r70f30: 5 passed; not applicable: lock, reference, spec, goals
+     - not compared (``unlike_kit``)
+     - zeroed_interconnect caught in 5 s
 
 The lock check is not applicable in a clean clone, which has no shared lock folder beside it. Sessions include the truth table, and a cell whose truth table another job left in the cache counts it as a cached session. Each grid point is two transients, one for each input edge. The worst off-grid error is the check nearest to or furthest past its allowance over every timing group of the cell, and ``when`` names the group where it is conditional.
 
@@ -1036,7 +1043,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 3,384
      - 3
      - 0
-     - 414 s
+     - 369 s
      - cell_fall, A1 to Y, −12.04 ps (13.21 ps)
      - 0.467 ns, 35.5 fF
    * - sky130_fd_sc_hd__mux2_1
@@ -1045,7 +1052,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 2,700
      - 2
      - 0
-     - 464 s
+     - 409 s
      - cell_rise when A1&!S, A0 to X, −4.50 ps (7.53 ps)
      - 0.467 ns, 0.912 fF
    * - sky130_fd_sc_hd__buf_8
@@ -1054,7 +1061,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,044
      - 3
      - 0
-     - 229 s
+     - 245 s
      - cell_rise, A to X, −5.28 ps (6.13 ps)
      - 0.427 ns, 1.41 fF
    * - sky130_fd_sc_hd__inv_1
@@ -1063,7 +1070,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 828
      - 3
      - 0
-     - 26 s
+     - 32 s
      - cell_fall, A to Y, −11.83 ps (12.11 ps)
      - 0.863 ns, 17.5 fF
    * - sky130_fd_sc_hd__nand2_1
@@ -1072,7 +1079,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,464
      - 3
      - 0
-     - 66 s
+     - 72 s
      - cell_fall, A to Y, −5.05 ps (5.21 ps)
      - 0.202 ns, 6.3 fF
    * - sky130_fd_sc_hdll__nand2_1
@@ -1081,7 +1088,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 900
      - 2
      - 0
-     - 35 s
+     - 42 s
      - cell_fall, A to Y, −5.92 ps (6.48 ps)
      - 0.467 ns, 5.32 fF
    * - sky130_fd_sc_hdll__inv_1
@@ -1090,7 +1097,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 636
      - 3
      - 0
-     - 14 s
+     - 17 s
      - cell_fall, A to Y, −3.35 ps (3.67 ps)
      - 0.202 ns, 5.54 fF
    * - sky130_fd_sc_hdll__buf_1
@@ -1099,7 +1106,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 16 s
+     - 21 s
      - cell_rise, A to X, −2.57 ps (4.95 ps)
      - 0.467 ns, 0.843 fF
    * - sg13g2_xor2_1
@@ -1108,7 +1115,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 2,736
      - 4
      - 0
-     - 288 s
+     - 298 s
      - rise_transition, B to X, +1.98 ps (2.01 ps)
      - 0.135 ns, 1 fF
    * - sg13g2_inv_4
@@ -1117,7 +1124,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 960
      - 5
      - 0
-     - 19 s
+     - 21 s
      - cell_rise, A to Y, −3.89 ps (4.08 ps)
      - 0.952 ns, 5.34 fF
    * - sg13g2_nand2_1
@@ -1126,7 +1133,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,584
      - 4
      - 0
-     - 56 s
+     - 70 s
      - cell_rise, A to Y, −5.15 ps (6.67 ps)
      - 0.952 ns, 2.92 fF
    * - sg13g2_buf_1
@@ -1135,23 +1142,23 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 540
      - 3
      - 0
-     - 22 s
+     - 28 s
      - rise_transition, A to X, +2.82 ps (3.41 ps)
      - 0.641 ns, 12.2 fF
    * - sky130_fd_sc_hd__inv_1, variant r30f70
      - A 1
      - 9 × 12
      - 924
-     - 2
+     - 3
      - 0
-     - 30 s
+     - 40 s
      - fall_transition, A to Y, +2.81 ps (3.07 ps)
      - 0.202 ns, 20.5 fF
    * - sky130_fd_sc_hd__nand2_1, variant r30f70
      - A 1, B 1
      - 9 × 11, 9 × 10
      - 1,560
-     - 2
+     - 3
      - 0
      - 82 s
      - cell_fall, B to Y, −5.19 ps (5.35 ps)
@@ -1162,35 +1169,62 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 26 s
+     - 22 s
      - cell_rise, A to X, −2.51 ps (3.88 ps)
      - 0.467 ns, 0.882 fF
    * - sky130_fd_sc_hdll__inv_1, variant r70f30
      - A 1
      - 8 × 8
      - 450
-     - 1
+     - 2
      - 0
-     - 15 s
+     - 12 s
      - rise_transition, A to Y, +1.54 ps (2.09 ps)
      - 0.0878 ns, 2.21 fF
    * - sky130_fd_sc_hdll__nand2_1, variant r70f30
      - A 1, B 1
      - 8 × 8, 8 × 8
      - 900
-     - 1
+     - 2
      - 0
-     - 48 s
+     - 40 s
      - rise_transition, A to Y, +1.77 ps (2.17 ps)
      - 0.0878 ns, 2.15 fF
    * - sky130_fd_sc_hdll__buf_1, variant r70f30
      - A 1
      - 8 × 8
      - 450
-     - 1
+     - 2
      - 0
-     - 24 s
+     - 18 s
      - cell_fall, A to X, −2.33 ps (7.57 ps)
      - 0.202 ns, 2 fF
+   * - sg13g2_inv_4, variant r70f30
+     - A 1
+     - 10 × 11
+     - 960
+     - 5
+     - 0
+     - 19 s
+     - cell_rise, A to Y, −3.62 ps (4.43 ps)
+     - 0.485 ns, 5.34 fF
+   * - sg13g2_nand2_1, variant r70f30
+     - A 1, B 1
+     - 9 × 10, 10 × 10
+     - 1,584
+     - 4
+     - 0
+     - 56 s
+     - rise_transition, A to Y, +1.58 ps (2.23 ps)
+     - 0.0695 ns, 7.74 fF
+   * - sg13g2_buf_1, variant r70f30
+     - A 1
+     - 8 × 9
+     - 540
+     - 3
+     - 0
+     - 19 s
+     - rise_transition, A to X, +2.82 ps (3.41 ps)
+     - 0.641 ns, 12.2 fF
 
-The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,651 s of ngspice CPU, against 952 to 1,052 s for the two-edge transients of the first release, and the six variant cells 4,734 transients and 225 s against 134 s. The grids, refinement rounds and point counts are those of the first release. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, and the chain check with the figures of the section "Threshold extension".
+The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,625 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 214 s, and the three sg13g2 variant cells 3,084 transients and 95 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, the chain check with the figures of the section "Threshold extension" and the SDF check with those of the section "SDF and Verilog".
