@@ -462,6 +462,8 @@ def fold(text, design, interconnect):
                 raise SdfError(f"{what}: loop_out is not the only load of {driver}, so its negative term has no "
                                f"single driver path to fold into")
             instance, pin = driver.split("/")
+            if instance not in design.instances:
+                raise SdfError(f"{what}: {instance} is not in the design")
             # a tied input never switches, so its entries (zero where OpenSTA disables them) take no fold
             tied = design.instances[instance].ties
             targets = [entry for entry in entries.get(instance, [])

@@ -251,3 +251,10 @@ def test_loop_out_skips_the_entries_of_a_tied_input():
     assert {record.entry for record in folded.folds} == {
         "IOPATH (posedge A) X rise", "IOPATH (posedge A) X fall", "IOPATH (negedge A) X rise",
         "IOPATH (negedge A) X fall", "COND B == 1'b1 IOPATH A X rise", "COND B == 1'b1 IOPATH A X fall"}
+
+
+def test_loop_out_of_an_unknown_driver_fails():
+    text = CASE.read_text().replace("(INTERCONNECT u4/X out (0.000000:0.000000:0.000000))",
+                                    "(INTERCONNECT u9/X out (-0.010000:-0.010000:-0.010000))")
+    with pytest.raises(SdfError, match="u9 is not in the design"):
+        fold(text, design(loop_out="out"), nets())
