@@ -12,7 +12,7 @@ from typing import NamedTuple
 from . import interp, netlist, truth
 from .characterize import ArcDeck, CharacterizeError, Expect, Point, State, expectation, first_estimate, run_points
 from .header import kit_axes, lef_area, read_header
-from .kits import get_kit
+from .kits import corner_folder, get_kit
 from .liberty import TABLES, Arc, Cell, Pin, PgPin, sdf_cond, when, write_cell
 from .logic import TruthTable, analyse
 from .spice import Runner, model_setup
@@ -129,8 +129,7 @@ class CellCharacterizer:
         self.ports = netlist.ports(self.block)
 
         # a variant measures the kit's cells, so its run folder must differ from the kit's: make runs both at once
-        folder = f"{corner}__variant_{variant}" if variant else corner
-        run_dir = self.build / "run" / self.kit.name / folder / self.cell
+        run_dir = self.build / "run" / self.kit.name / corner_folder(corner, variant) / self.cell
         if run_dir.is_dir():
             shutil.rmtree(run_dir)
         self.runner = Runner(run_dir, self.setup, cache, extra_files=(self.netlist_path,))

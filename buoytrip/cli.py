@@ -33,13 +33,9 @@ def header_argument(arguments):
     return arguments.header
 
 
-def corner_folder(corner, variant):
-    return f"{corner}__variant_{variant}" if variant else corner
-
-
 def command_characterize(arguments):
     from .cell import characterize
-    from .kits import get_kit
+    from .kits import corner_folder, get_kit
 
     kit = get_kit(arguments.kit)
     folder = corner_folder(arguments.corner, arguments.variant)

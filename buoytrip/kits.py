@@ -42,12 +42,16 @@ class Kit:
         return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
 
     def library_name(self, corner, variant=None):
-        name = f"buoytrip_{self.name}__{corner}"
-        return f"{name}__variant_{variant}" if variant else name
+        return f"buoytrip_{self.name}__{corner_folder(corner, variant)}"
 
     def signoff_name(self, variant=None):
         """the name of the sign-off configuration, which opens the keys of signoff/pending"""
         return f"{self.short}_{variant}" if variant else self.short
+
+
+def corner_folder(corner, variant=None):
+    """the folder of a corner's results and runs, CORNER__variant_NAME for a variant"""
+    return f"{corner}__variant_{variant}" if variant else corner
 
 
 def pdk_root():

@@ -200,6 +200,7 @@ class Record:
 class Folded:
     tree: list
     records: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)   # (driver, load) -> {edge: [min, typ, max]}: the project's values in ns
 
     def text(self):
         return write(self.tree)
@@ -425,6 +426,7 @@ def fold(text, design, interconnect):
             raise SdfError(f"unreadable INTERCONNECT {item!r}")
         loads.setdefault(item[1], []).append(item[2])
     used = set()
+    written_nets = {}
     for item in nets:
         driver, load = item[1], item[2]
         what = f"INTERCONNECT {driver} {load}"
@@ -442,6 +444,7 @@ def fold(text, design, interconnect):
                 if edge not in values or len(values[edge]) != 3:
                     raise SdfError(f"{what}: no min, typ and max value of the {edge} edge")
                 triples.append(Triple([_decimal(f"{value * 1e9:.{places}f}", what) for value in values[edge]], places))
+            written_nets[(driver, load)] = {edge: list(triple.values) for edge, triple in zip(EDGES, triples)}
         elif "/" in load:
             raise SdfError(f"{what}: the project gives no value for this net")
         else:
@@ -479,7 +482,7 @@ def fold(text, design, interconnect):
     stale = set(interconnect) - used
     if stale:
         raise SdfError(f"the project gives values for nets that the SDF does not hold: {sorted(stale)}")
-    return Folded(tree, records)
+    return Folded(tree, records, written_nets)
 
 
 def _fold_net(item, triples, targets, kind, pin, records, what, outputs_of):

@@ -429,13 +429,6 @@ def check_chain(chain, libraries, netlist, build, loop_out=False):
     sdf_path.write_text(folded.text())
     write_records(folded.records, folder / f"{chain.name}.folds.csv")
 
-    # the same values as the fold rounds them, for the unfolded sums
-    project = {}
-    for net, edges in values.items():
-        places = max(-value.as_tuple().exponent for value in interconnect_value(written, *net, "rise").values)
-        project[net] = {edge: [Decimal(f"{value * 1e9:.{places}f}") + 0 for value in triple]
-                        for edge, triple in edges.items()}
-
     reread = run_sta(chain, libraries, netlist, folder, read=sdf_path)
     models = chain_models(chain, libraries, Path(build) / "verilog", folder / "models.v")
     icarus = {element: run_chain(netlist, chain.name, [models], sdf=sdf_path, element=element,
@@ -449,7 +442,7 @@ def check_chain(chain, libraries, netlist, build, loop_out=False):
     for start in EDGES:
         liberty = {delay: project_path(chain, timing, terms, start, loop_out, delay) for delay in ("max", "min")}
         folded_ns, count = path_sums(chain, folded.tree, timing, start)
-        written_ns, _ = path_sums(chain, written, timing, start, design, project)
+        written_ns, _ = path_sums(chain, written, timing, start, design, folded.nets)
         for element in ELEMENTS:
             out_edge = _icarus_edge(icarus[element], start)[0]
             if out_edge != timing.point(start, OUTPUT_PORT).edge:

@@ -989,7 +989,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 4bf512b, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 25 min 49 s and ended with status 0, and pytest gave 688 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries, chain figures and SDF figures of this run are the same to the digit as those of the local build from which the committed samples were copied. Commits after 4bf512b move the set-up of the chain and SDF runs of OpenSTA into one script, make a ``loop_out`` driver outside the design an error of the fold where it was a crash, and change the documents, not a deck or a compared figure.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 4bf512b, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 25 min 49 s and ended with status 0, and pytest gave 688 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries, chain figures and SDF figures of this run are the same to the digit as those of the local build from which the committed samples were copied. Commits after 4bf512b move the set-up of the chain and SDF runs of OpenSTA into one script, make a ``loop_out`` driver outside the design an error of the fold where it was a crash, take the variant folder name and the fold's rounded net values from one place each, and change the documents, not a deck or a compared figure.
 
 .. list-table::
    :header-rows: 1

@@ -72,6 +72,8 @@ def test_hand_calculation_of_one_fold():
     zero = interconnect_value(folded.tree, "u1/Y", "u2/A", "rise")
     assert [float(value) for value in zero.values] == [0.0, 0.0, 0.0]
     assert [float(value) for value in interconnect_value(folded.tree, "u1/Y", "u2/A", "fall").values] == [0.0, 0.0, 0.0]
+    assert folded.nets[("u1/Y", "u2/A")] == {"rise": [Decimal("-0.030000"), Decimal("-0.035000"), Decimal("-0.040000")],
+                                             "fall": [Decimal("-0.010000"), Decimal("-0.015000"), Decimal("-0.020000")]}
     assert len(folded.folds) == 6
     assert {(record.edge, record.element, record.amount, record.after) for record in folded.folds
             if record.element == "max"} == {("rise", "max", Decimal("-0.040000"), Decimal("0.130000")),
