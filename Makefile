@@ -42,7 +42,7 @@ VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB) $(SG13G2_VARIANT_LIB)
 LIBRARIES = $(KIT_LIBRARIES) $(VARIANT_LIBRARIES)
 VERILOG = $(patsubst $(BUILD)/liberty/%.lib,$(BUILD)/verilog/%.v,$(LIBRARIES))
 
-.PHONY: all models signoff capacitance mapping chains sdf pytest test pending samples clean
+.PHONY: all models signoff capacitance mapping chains sdf rings ring-cases pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -128,7 +128,19 @@ chains: models
 
 # every chain's SDF: written by OpenSTA, folded, read back by OpenSTA and run in Icarus
 sdf: models
-	$(BUOYTRIP) sdf --spec rings/chains.toml rings/sdf_chains.toml --build $(BUILD)
+	$(BUOYTRIP) sdf --spec rings/chains.toml --build $(BUILD)
+
+# rings of each kit: periods from report_dcalc against write_path_spice laps and the closed ring in
+# ngspice, then the closed-ring frequencies read back as a measured CSV
+rings: models
+	$(BUOYTRIP) rings --spec rings/rings.toml --build $(BUILD) --cache $(BUILD)/cache
+	$(BUOYTRIP) correlate --measured $(BUILD)/rings/frequencies.csv --predicted $(BUILD)/rings/rings.csv \
+		--out $(BUILD)/rings/correlation.csv
+
+# the ring results that tests/test_correlate_rings.py reads, from the last make rings
+ring-cases:
+	mkdir -p tests/cases/rings
+	cp $(BUILD)/rings/frequencies.csv $(BUILD)/rings/rings.csv tests/cases/rings/
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -140,6 +152,7 @@ test: models
 	$(MAKE) --no-print-directory mapping || status=1; \
 	$(MAKE) --no-print-directory chains || status=1; \
 	$(MAKE) --no-print-directory sdf || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -9,10 +9,11 @@ check times (review W3).
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .header import HeaderError, read_header
+from .held import HeldError, held_text, holds
 from .kits import KitError, cell_list, get_kit
 
 INPUT_PORT = "in"
@@ -61,13 +62,31 @@ class Stage:
     wire_ff: float    # lumped wire capacitance on the output net, fF
 
 
+class Renaming:
+    """cell names of a netlist whose libraries include a variant read beside its own kit"""
+
+    def renamed(self, ref):
+        """whether the cells of a variant library take another name in the netlist and Liberty copy"""
+        kit, _, variant = ref.partition(":")
+        return bool(variant) and sum(other.partition(":")[0] == kit for other in self.libraries) > 1
+
+    def model_name(self, stage):
+        """the cell name that OpenSTA and Icarus see for a stage"""
+        if self.renamed(stage.library):
+            return f"{stage.cell}__variant_{stage.library.partition(':')[2]}"
+        return stage.cell
+
+
 @dataclass(frozen=True)
-class Chain:
+class Chain(Renaming):
     name: str
     libraries: tuple  # Library.ref in the order OpenSTA reads them
     input_slew_ns: float
     stages: tuple
     about: str = ""
+
+    def instances(self):
+        return self.stages
 
     @property
     def load(self):
@@ -87,17 +106,6 @@ class Chain:
     @property
     def load_pin(self):
         return f"{self.load.instance}/{self.load.input}"
-
-    def renamed(self, ref):
-        """whether the cells of a variant library take another name in the chain's netlist and Liberty copy"""
-        kit, _, variant = ref.partition(":")
-        return bool(variant) and sum(other.partition(":")[0] == kit for other in self.libraries) > 1
-
-    def model_name(self, stage):
-        """the cell name that OpenSTA and Icarus see for a stage"""
-        if self.renamed(stage.library):
-            return f"{stage.cell}__variant_{stage.library.partition(':')[2]}"
-        return stage.cell
 
 
 def _number(value, what):
@@ -141,7 +149,7 @@ def _table(data, allowed, required, where):
             raise ChainError(f"{where} has no {key}")
 
 
-def _stage(index, data, refs, where):
+def stage_from(index, data, refs, where):
     _table(data, _STAGE_KEYS, ("cell", "library", "input", "output"), f"{where}: stage {index + 1}")
     if data["library"] not in refs:
         raise ChainError(f"{where}: stage {index + 1} library {data['library']!r} is not in the chain's libraries")
@@ -181,7 +189,7 @@ def chain_from(data, where):
         raise ChainError(f"{where}: input_slew_ns must be greater than 0")
     if not isinstance(data["stage"], list) or len(data["stage"]) < 2:
         raise ChainError(f"{where}: a chain needs at least a driving stage and a load cell")
-    stages = tuple(_stage(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
+    stages = tuple(stage_from(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
     # the port takes the trip points of the library read first: its stage and the load cell belong to it
     for stage, role in ((stages[0], "first stage"), (stages[-1], "load cell")):
         if stage.library != refs[0]:
@@ -235,12 +243,19 @@ def verilog(chain, source):
 _CELL = re.compile(r'^(\s*cell\s*\(\s*)"?([A-Za-z_][A-Za-z0-9_]*)"?(\s*\))', re.MULTILINE)
 
 
-def liberty_paths(chain, libraries, folder):
-    """the Liberty files that OpenSTA reads for a chain, in its order
+def liberty_paths(chain, libraries, folder, held=False):
+    """the Liberty files that OpenSTA reads for a chain or ring, in its order
 
     OpenSTA times every cell of a corner with the tables of the last library read that holds its
     name, whatever library the instance was linked to, so a variant read with its own kit would
-    be timed as the other. Its cells are renamed in a copy under folder."""
+    be timed as the other. Its cells are renamed in a copy under folder. With held, a cell held in a
+    side state keeps only that state's timing groups in the copy (buoytrip.held)."""
+    holding = {}
+    if held:
+        try:
+            holding = holds([replace(stage, cell=chain.model_name(stage)) for stage in chain.instances()], chain.name)
+        except HeldError as error:
+            raise ChainError(str(error)) from None
     paths = []
     for ref in chain.libraries:
         if ref not in libraries:
@@ -248,17 +263,26 @@ def liberty_paths(chain, libraries, folder):
         path = Path(libraries[ref].path)
         if not path.is_file():
             raise ChainError(f"{chain.name}: library {ref} is missing: {path}")
-        if not chain.renamed(ref):
+        text = original = path.read_text()
+        if chain.renamed(ref):
+            variant = ref.partition(":")[2]
+            text, count = _CELL.subn(lambda match: f'{match.group(1)}"{match.group(2)}__variant_{variant}"{match.group(3)}',
+                                     text)
+            if not count:
+                raise ChainError(f"{chain.name}: {path} holds no cell group to rename")
+            text = (f"/* {path.name} with every cell renamed CELL__variant_{variant} for {chain.name}, "
+                    f"written by buoytrip.chain */\n" + text)
+        mine = [hold for (library_ref, _), hold in holding.items() if library_ref == ref]
+        if mine:
+            try:
+                text = held_text(text, mine, str(path))
+            except HeldError as error:
+                raise ChainError(f"{chain.name}: {error}") from None
+        if text == original:
             paths.append(path)
             continue
-        variant = ref.partition(":")[2]
-        text, count = _CELL.subn(lambda match: f'{match.group(1)}"{match.group(2)}__variant_{variant}"{match.group(3)}',
-                                 path.read_text())
-        if not count:
-            raise ChainError(f"{chain.name}: {path} holds no cell group to rename")
         copy = Path(folder) / path.name
         copy.parent.mkdir(parents=True, exist_ok=True)
-        copy.write_text(f"/* {path.name} with every cell renamed CELL__variant_{variant} for chain {chain.name}, "
-                        f"written by buoytrip.chain */\n" + text)
+        copy.write_text(text)
         paths.append(copy)
     return paths

@@ -7,10 +7,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .chain import INPUT_PORT
 from .extension import EDGES, ExtensionError, net_term
 
 # the specification's bound on whole timed paths
 PATH_LIMIT_PCT = 10.0
+
+# the write_path_spice deck and the chain deck are two simulations of one path
+SAME_PATH_PCT = 1.0
 
 # OpenSTA keeps times in single precision and prints them to 1e-6 ps
 SAME_TERM_S = 0.01e-12
@@ -68,10 +72,34 @@ class PathResult:
     spice_s: float
     nets: list
     failures: list = field(default_factory=list)
+    path_spice_s: float = math.nan     # the write_path_spice deck of the same path
+    unheld_s: float = math.nan         # the prediction with held cells read from their own library
 
     @property
     def error_pct(self):
         return (self.predicted_s - self.spice_s) / abs(self.spice_s) * 100.0
+
+    @property
+    def path_spice_error_pct(self):
+        return (self.predicted_s - self.path_spice_s) / abs(self.path_spice_s) * 100.0
+
+    def check_path_spice(self, path_spice_s, limit_pct=PATH_LIMIT_PCT):
+        self.path_spice_s = _finite(path_spice_s, f"chain {self.chain}, {self.start} at in: write_path_spice delay")
+        if not self.path_spice_s > 0.0:
+            raise ChainCheckError(f"chain {self.chain}, {self.start} at in: write_path_spice delay {path_spice_s!r} "
+                                  f"is not positive")
+        between = (self.path_spice_s - self.spice_s) / abs(self.spice_s) * 100.0
+        if not abs(between) <= SAME_PATH_PCT:
+            self.failures.append(
+                f"chain {self.chain}, {self.start} at in: the write_path_spice deck gives {self.path_spice_s * 1e12:.2f} ps "
+                f"and the chain deck {self.spice_s * 1e12:.2f} ps, {between:+.2f} % apart (allowed {SAME_PATH_PCT:g} %)"
+            )
+        if not abs(self.path_spice_error_pct) <= limit_pct:
+            self.failures.append(
+                f"chain {self.chain}, {self.start} at in: predicted {self.predicted_s * 1e12:.2f} ps against "
+                f"write_path_spice {self.path_spice_s * 1e12:.2f} ps, {self.path_spice_error_pct:+.2f} % "
+                f"(allowed {limit_pct:g} %)"
+            )
 
     @property
     def passes(self):
@@ -159,7 +187,8 @@ def check_path(chain, start, sta_arrival_s, spice_s, nets, limit_pct=PATH_LIMIT_
     return path
 
 
-PATH_COLUMNS = ("chain", "start", "opensta_arrival_ps", "predicted_ps", "ngspice_ps", "error_pct", "passes")
+PATH_COLUMNS = ("chain", "start", "opensta_arrival_ps", "predicted_ps", "ngspice_ps", "error_pct", "path_spice_ps",
+                "path_spice_error_pct", "predicted_without_copy_ps", "passes")
 NET_COLUMNS = (
     "chain", "start", "net", "driver", "load", "edge", "opensta_driver_slew_ps", "project_term_ps",
     "opensta_term_ps", "omitted_ps", "ngspice_driver_slew_ps", "extension_at_ngspice_slew_ps",
@@ -176,7 +205,8 @@ def write_reports(paths, folder):
         for path in paths:
             writer.writerow([
                 path.chain, path.start, f"{path.sta_arrival_s * 1e12:.4f}", f"{path.predicted_s * 1e12:.4f}",
-                f"{path.spice_s * 1e12:.4f}", f"{path.error_pct:.3f}", path.passes,
+                f"{path.spice_s * 1e12:.4f}", f"{path.error_pct:.3f}", f"{path.path_spice_s * 1e12:.4f}",
+                f"{path.path_spice_error_pct:.3f}", f"{path.unheld_s * 1e12:.4f}", path.passes,
             ])
     with open(folder / "nets.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -238,18 +268,63 @@ def chain_paths(chain, libraries, timing, run):
     return paths
 
 
+def chain_path_spec(chain, environment, timing, start, folder):
+    """the PathSpec of one chain path: port in at the first library's input trip point to the load pin at its own"""
+    from .pathspice import Crossing, PathSpec, ramp_for, step_for
+
+    vdd = environment.vdd
+    first = environment.headers[chain.libraries[0]]
+    load = environment.headers[chain.load.library]
+    end_edge = timing.point(start, chain.load_pin).edge
+    crossings = (
+        Crossing("start", INPUT_PORT, start, vdd * getattr(first, f"input_threshold_pct_{start}") / 100.0),
+        Crossing("end", chain.load_pin, end_edge, vdd * getattr(load, f"input_threshold_pct_{end_edge}") / 100.0),
+    )
+    ties = {stage.instance: dict(stage.ties) for stage in chain.stages}
+    wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in chain.stages)
+    by_instance = {stage.instance: environment.headers[stage.library] for stage in chain.stages}
+    step = step_for(timing.paths[start], lambda pin: by_instance.get(pin.split("/")[0], first), timing.time_scale)
+    names = {chain.model_name(stage): stage.cell for stage in chain.stages}
+    ramp = ramp_for(timing.paths[start][0], first)
+    return PathSpec(f"{chain.name}_{start}", environment, names, ties, wires, (), crossings, step, Path(folder) / start,
+                    ramp)
+
+
+def path_spice(chain, libraries, timing, netlist, run_dir, build, cache):
+    """({start edge: delay}, ngspice CPU seconds) of the chain's path exported by write_path_spice"""
+    from .chainspice import Environment
+    from .chainsta import setup_environment
+    from .pathspice import export, simulate, stub_text
+
+    environment = Environment(f"chain {chain.name}", chain.libraries, libraries,
+                              [(stage.library, stage.cell) for stage in chain.stages], build)
+    variables = setup_environment(chain, libraries, netlist, Path(run_dir) / "paths", held=True)
+    variables["CHAIN_LOAD_PIN"] = chain.load_pin
+    names = {chain.model_name(stage): stage.cell for stage in chain.stages}
+    exported = export(variables, netlist, stub_text(environment, names), Path(run_dir) / "paths", environment.rails)
+    delays, cpu = {}, 0.0
+    for start in EDGES:
+        spec = chain_path_spec(chain, environment, timing, start, Path(run_dir) / "paths")
+        times, seconds, _ = simulate(spec, *exported[start], cache)
+        delays[start] = times["end"] - times["start"]
+        cpu += seconds
+    return delays, cpu
+
+
 def print_paths(paths, out=sys.stdout):
-    print(f"{'chain':<16} {'start':<5} {'OpenSTA ps':>11} {'predicted ps':>13} {'ngspice ps':>11} {'error %':>8}", file=out)
+    print(f"{'chain':<20} {'start':<5} {'OpenSTA ps':>11} {'predicted ps':>13} {'ngspice ps':>11} {'error %':>8} "
+          f"{'path deck ps':>13} {'error %':>8} {'no copy ps':>11}", file=out)
     for path in paths:
-        print(f"{path.chain:<16} {path.start:<5} {path.sta_arrival_s * 1e12:>11.3f} {path.predicted_s * 1e12:>13.3f} "
-              f"{path.spice_s * 1e12:>11.3f} {path.error_pct:>+8.2f}{'' if path.passes else '  FAILS'}", file=out)
+        print(f"{path.chain:<20} {path.start:<5} {path.sta_arrival_s * 1e12:>11.3f} {path.predicted_s * 1e12:>13.3f} "
+              f"{path.spice_s * 1e12:>11.3f} {path.error_pct:>+8.2f} {path.path_spice_s * 1e12:>13.3f} "
+              f"{path.path_spice_error_pct:>+8.2f} {path.unheld_s * 1e12:>11.3f}{'' if path.passes else '  FAILS'}", file=out)
     print(file=out)
-    print(f"{'chain':<16} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
+    print(f"{'chain':<20} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
           f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14} {'OpenSTA form error ps':>22}", file=out)
     for path in paths:
         for result in path.nets:
             net = result.net
-            print(f"{path.chain:<16} {path.start:<5} {net.name:<4} {net.edge:<5} {net.sta_driver_slew_s * 1e12:>9.3f} "
+            print(f"{path.chain:<20} {path.start:<5} {net.name:<4} {net.edge:<5} {net.sta_driver_slew_s * 1e12:>9.3f} "
                   f"{result.project_s * 1e12:>+11.3f} {result.opensta_s * 1e12:>+11.3f} {net.spice_delay_s * 1e12:>+11.3f} "
                   f"{result.spice_term_s * 1e12:>+18.3f} {result.extension_error_s * 1e12:>+14.3f} "
                   f"{result.opensta_error_s * 1e12:>+22.3f}", file=out)
@@ -259,6 +334,8 @@ def main(argv=None):
     from .chain import ChainError, library, load_chains, verilog
     from .chainspice import ChainSpiceError, simulate_chain
     from .chainsta import ChainStaError, time_chain
+    from .pathspice import PathSpiceError
+    from .spice import SpiceError
 
     parser = argparse.ArgumentParser(prog="python3 -m buoytrip chains")
     parser.add_argument("--spec", default="rings/chains.toml")
@@ -279,6 +356,7 @@ def main(argv=None):
         return 0
 
     paths, errors = [], []
+    cpu = {"chain": 0.0, "path": 0.0}
     for chain in chains:
         netlist = spec.parent / f"{chain.name}.v"
         try:
@@ -286,20 +364,36 @@ def main(argv=None):
                 raise ChainError(f"{netlist} is not the netlist that {spec} gives (python3 -m buoytrip chains --verilog)")
             libraries = {ref: library(ref, arguments.build) for ref in chain.libraries}
             run_dir = Path(arguments.build) / "chains" / chain.name
-            timing = time_chain(chain, libraries, netlist, run_dir / "sta")
+            timing = time_chain(chain, libraries, netlist, run_dir / "sta", held=True)
             run = simulate_chain(chain, libraries, arguments.build, arguments.cache)
-            paths += chain_paths(chain, libraries, timing, run)
-        except (ChainError, ChainStaError, ChainSpiceError, ChainCheckError, ExtensionError) as error:
+            cpu["chain"] += run.cpu_s
+            found = chain_paths(chain, libraries, timing, run)
+
+            # the same prediction with every held cell read from its own library (review X2)
+            unheld = time_chain(chain, libraries, netlist, run_dir / "sta_without_copy", slew_check=False)
+            for path, other in zip(found, chain_paths(chain, libraries, unheld, run)):
+                path.unheld_s = other.predicted_s
+
+            delays, seconds = path_spice(chain, libraries, timing, netlist, run_dir, arguments.build,
+                                         arguments.cache)
+            cpu["path"] += seconds
+            for path in found:
+                path.check_path_spice(delays[path.start])
+            paths += found
+        except (ChainError, ChainStaError, ChainSpiceError, ChainCheckError, ExtensionError, PathSpiceError,
+                SpiceError) as error:
             errors.append(f"chain {chain.name}: {error}")
     if paths:
         print_paths(paths)
         write_reports(paths, Path(arguments.build) / "chains")
+        print(f"ngspice CPU: {cpu['chain']:.1f} s in chain decks, {cpu['path']:.1f} s in path decks (cached runs count 0)")
     failures = errors + [line for path in paths for line in path.failures + [f for n in path.nets for f in n.failures]]
     for line in failures:
         print(f"FAILS: {line}")
     if failures:
         return 1
-    print(f"chains: {len(paths)} paths of {len(chains)} chains within {PATH_LIMIT_PCT:g} % of ngspice")
+    print(f"chains: {len(paths)} paths of {len(chains)} chains within {PATH_LIMIT_PCT:g} % of ngspice and of "
+          f"their write_path_spice decks")
     return 0
 
 

@@ -118,22 +118,22 @@ def _same(values, what):
     return values.pop()
 
 
-class ChainDeck:
-    def __init__(self, chain, libraries, build):
-        self.chain = chain
+class Environment:
+    """one supply, temperature, kit set-up and model set for cells of several libraries, and their netlists"""
+
+    def __init__(self, name, refs, libraries, cells, build):
+        self.name = name
         self.build = Path(build)
-        self.run_dir = self.build / "chains" / chain.name / "spice"
-        missing = [ref for ref in chain.libraries if ref not in libraries]
+        missing = [ref for ref in refs if ref not in libraries]
         if missing:
-            raise ChainSpiceError(f"chain {chain.name}: no library given for {', '.join(missing)}")
-        self.libraries = {ref: libraries[ref] for ref in chain.libraries}
+            raise ChainSpiceError(f"{name}: no library given for {', '.join(missing)}")
+        self.libraries = {ref: libraries[ref] for ref in refs}
         try:
             self.headers = {ref: library.header() for ref, library in self.libraries.items()}
         except ChainError as error:
-            raise ChainSpiceError(f"chain {chain.name}: {error}") from None
-        self.first = self.headers[chain.libraries[0]]
+            raise ChainSpiceError(f"{name}: {error}") from None
+        self.first = self.headers[refs[0]]
 
-        # one supply, temperature, kit set-up and model set for the whole chain
         self.vdd = _same((header.oc_voltage for header in self.headers.values()), "oc_voltage")
         self.temperature = _same((header.oc_temperature for header in self.headers.values()), "oc_temperature")
         kits = {ref: get_kit(library.kit) for ref, library in self.libraries.items()}
@@ -145,20 +145,71 @@ class ChainDeck:
             if role in ("power", "ground"):
                 self.rails.setdefault(role, port)
         if set(self.rails) != {"power", "ground"}:
-            raise ChainSpiceError(f"chain {chain.name}: supplies {self.supplies} name no power and ground rail")
+            raise ChainSpiceError(f"{name}: supplies {self.supplies} name no power and ground rail")
 
         # netlists and pin order
         self.netlists, self.ports = {}, {}
-        for stage in chain.stages:
-            kit = kits[stage.library]
-            path = self.build / "netlist" / kit.name / f"{stage.cell}.sp"
+        for ref, cell in cells:
+            kit = kits[ref]
+            path = self.build / "netlist" / kit.name / f"{cell}.sp"
             if not path.is_file():
-                raise ChainSpiceError(f"chain {chain.name}: netlist {path} is missing (make models writes it)")
+                raise ChainSpiceError(f"{name}: netlist {path} is missing (make models writes it)")
             try:
-                self.ports[stage.cell] = ports(extract_subckt(path.read_text(), stage.cell))
+                self.ports[cell] = ports(extract_subckt(path.read_text(), cell))
             except NetlistError as error:
-                raise ChainSpiceError(f"chain {chain.name}: {path}: {error}") from None
-            self.netlists[stage.cell] = path
+                raise ChainSpiceError(f"{name}: {path}: {error}") from None
+            self.netlists[cell] = path
+
+    def supply_lines(self):
+        return [f"v{port.lower()} {port} 0 {self.vdd if role in ('power', 'nwell') else 0.0:g}"
+                for port, role in self.supplies]
+
+    def include_lines(self, run_dir):
+        lines = []
+        for path in self.netlists.values():
+            line = f".include {os.path.relpath(path, run_dir)}"
+            if line not in lines:
+                lines.append(line)
+        return lines
+
+    def nodes(self, cell, pins, where):
+        """the instance's nodes in the cell's port order: pins {pin: node}, ties {pin: 0 or 1}, supplies by name"""
+        pins = dict(pins)
+        supply_ports = {port for port, _ in self.supplies}
+        nodes = []
+        for port in self.ports[cell]:
+            if port in pins:
+                nodes.append(pins.pop(port))
+            elif port in supply_ports:
+                nodes.append(port)
+            else:
+                raise ChainSpiceError(f"{where}: port {port} is not connected")
+        if pins:
+            raise ChainSpiceError(f"{where}: the cell has no port {', '.join(sorted(pins))}")
+        return nodes
+
+    def tie_node(self, value):
+        return self.rails["power" if value else "ground"]
+
+
+class ChainDeck:
+    def __init__(self, chain, libraries, build):
+        self.chain = chain
+        self.build = Path(build)
+        self.run_dir = self.build / "chains" / chain.name / "spice"
+        self.environment = Environment(f"chain {chain.name}", chain.libraries, libraries,
+                                       [(stage.library, stage.cell) for stage in chain.stages], build)
+        environment = self.environment
+        self.libraries = environment.libraries
+        self.headers = environment.headers
+        self.first = environment.first
+        self.vdd = environment.vdd
+        self.temperature = environment.temperature
+        self.supplies = environment.supplies
+        self.setup = environment.setup
+        self.rails = environment.rails
+        self.netlists = environment.netlists
+        self.ports = environment.ports
 
         last = len(chain.stages) - 1
         self.nets = [_Net(net, driver, load) for net, driver, load in chain.nets()]
@@ -272,33 +323,19 @@ class ChainDeck:
 
     def render(self):
         chain = self.chain
-        supplies = [f"v{port.lower()} {port} 0 {self.vdd if role in ('power', 'nwell') else 0.0:g}"
-                    for port, role in self.supplies]
-        includes = []
-        for path in self.netlists.values():
-            line = f".include {os.path.relpath(path, self.run_dir)}"
-            if line not in includes:
-                includes.append(line)
+        environment = self.environment
         instances, wires = [], []
-        supply_ports = {port for port, _ in self.supplies}
         for index, stage in enumerate(chain.stages):
             pins = {stage.input: chain.input_net(index), stage.output: chain.output_net(index) or self.open_net}
             for pin, value in stage.ties:
-                pins[pin] = self.rails["power" if value else "ground"]
-            nodes = []
-            for port in self.ports[stage.cell]:
-                if port in pins:
-                    nodes.append(pins.pop(port))
-                elif port in supply_ports:
-                    nodes.append(port)
-                else:
-                    raise ChainSpiceError(f"{self.where(stage)}: port {port} is not connected")
-            if pins:
-                raise ChainSpiceError(f"{self.where(stage)}: the cell has no port {', '.join(sorted(pins))}")
+                pins[pin] = environment.tie_node(value)
+            nodes = environment.nodes(stage.cell, pins, self.where(stage))
             instances.append(f"x{stage.instance} {' '.join(nodes)} {stage.cell}")
             if stage.wire_ff > 0.0:
                 output = chain.output_net(index) or self.open_net
                 wires.append(f"cwire_{output} {output} 0 {_si(stage.wire_ff * 1e-15)}")
+        supplies = environment.supply_lines()
+        includes = environment.include_lines(self.run_dir)
         return Template((DECKS / "chain.sp").read_text()).substitute(
             chain=chain.name,
             stages=", ".join(f"{stage.instance} {stage.cell}" for stage in chain.stages),

@@ -221,7 +221,7 @@ def _section(kind, from_pin, to_pin, edges, lines):
 class ChainTiming:
     """OpenSTA's path of each start edge at port `in`, cut at the load pin"""
 
-    def __init__(self, chain, libraries, report, sections, run_dir=None):
+    def __init__(self, chain, libraries, report, sections, run_dir=None, slew_check=True):
         self.chain = chain
         self.run_dir = run_dir
         self.report = report
@@ -279,8 +279,10 @@ class ChainTiming:
                     raise ChainStaError(f"{where}: report_dcalc times {arc.library} {arc.cell}, not "
                                         f"{expected_library} {chain.model_name(stage)}")
                 self._check(where, start, "delay", self.stage_delay(start, stage.instance), arc.delay)
-                self._check(where, start, "output slew", self.point(start, f"{stage.instance}/{stage.output}").slew_s,
-                            arc.slew)
+                # a held stage read from its own library takes the worst group's slew (review X2)
+                if slew_check:
+                    self._check(where, start, "output slew", self.point(start, f"{stage.instance}/{stage.output}").slew_s,
+                                arc.slew)
                 self.dcalc[(start, stage.instance)] = arc
         for net, _, _ in chain.nets():
             section = by_pins.get((self.driver_pin(net), self.load_pin(net)))
@@ -378,13 +380,16 @@ def chain_timing(chain, libraries, report_text, dcalc_text, run_dir=None):
     return ChainTiming(chain, libraries, parse_report(report_text), parse_dcalc(dcalc_text), run_dir)
 
 
-def setup_environment(chain, libraries, netlist, run_dir):
-    """the variables of sta/chain_setup.tcl: the libraries in the chain's order, netlist, input slew and loads"""
+def setup_environment(chain, libraries, netlist, run_dir, held=False):
+    """the variables of sta/chain_setup.tcl: the libraries in the chain's order, netlist, input slew and loads
+
+    With held, a cell held in a side state is read from a chain-only copy that keeps only that
+    state's timing groups (review X2)."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ChainStaError(f"no netlist {netlist}")
     try:
-        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, Path(run_dir) / "liberty")]
+        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, Path(run_dir) / "liberty", held)]
     except ChainError as error:
         raise ChainStaError(str(error)) from None
     header = _first_header(chain, libraries)
@@ -403,13 +408,13 @@ def setup_environment(chain, libraries, netlist, run_dir):
     )
 
 
-def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_TIMEOUT_S):
+def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_TIMEOUT_S, held=False, slew_check=True):
     """ChainTiming of one chain from OpenSTA, the libraries read in the chain's order"""
     executable = shutil.which(sta)
     if executable is None:
         raise ChainStaError(f"{sta} is not on PATH")
     run_dir = Path(run_dir)
-    setup = setup_environment(chain, libraries, verilog_path, run_dir)
+    setup = setup_environment(chain, libraries, verilog_path, run_dir, held)
     run_dir.mkdir(parents=True, exist_ok=True)
     dcalc_path = run_dir / DCALC_REPORT
     dcalc_path.unlink(missing_ok=True)
@@ -430,7 +435,7 @@ def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_T
         report = parse_report(result.stdout)
         if Path(report.dcalc_path) != dcalc_path.absolute() or not dcalc_path.is_file():
             raise ChainStaError(f"no dcalc report {dcalc_path}")
-        return ChainTiming(chain, libraries, report, parse_dcalc(dcalc_path.read_text()), run_dir)
+        return ChainTiming(chain, libraries, report, parse_dcalc(dcalc_path.read_text()), run_dir, slew_check)
     except ChainStaError as error:
         raise ChainStaError(f"{where}: {error}") from None
 

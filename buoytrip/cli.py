@@ -230,12 +230,32 @@ def command_sdf(rest):
         raise SystemExit(status)
 
 
+def command_rings(rest):
+    from .ringcheck import main as rings_main
+
+    status = rings_main(rest)
+    if status:
+        raise SystemExit(status)
+
+
+def command_correlate(rest):
+    from .correlate import main as correlate_main
+
+    status = correlate_main(rest)
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["chains"]:
         return command_chains(argv[1:])
     if argv[:1] == ["sdf"]:
         return command_sdf(argv[1:])
+    if argv[:1] == ["rings"]:
+        return command_rings(argv[1:])
+    if argv[:1] == ["correlate"]:
+        return command_correlate(argv[1:])
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -286,6 +306,8 @@ def main(argv=None):
     # chains has options of its own (python3 -m buoytrip chains --help)
     sub.add_parser("chains", add_help=False, help="mixed chains: OpenSTA and the extension against ngspice")
     sub.add_parser("sdf", add_help=False, help="folded SDF of every chain, read back by OpenSTA and run in Icarus")
+    sub.add_parser("rings", add_help=False, help="ring periods from report_dcalc against write_path_spice and the closed ring")
+    sub.add_parser("correlate", add_help=False, help="measured ring frequencies against the predicted periods")
 
     mapcheck = sub.add_parser("mapcheck", help="yosys mapping of a design onto a written library, proven equal")
     mapcheck.add_argument("--library", required=True)

@@ -50,8 +50,8 @@ The plan was reviewed seven times by reviewers who saw only the specification an
    * - R8
      - ``write_path_spice`` reads the last token of every X line as a subcircuit, and every kit cell is built of X lines.
      - high
-     - Stub subcircuits for write_path_spice, replaced by the plain netlists before ngspice runs.
-     - Not built yet (pending ``spec:rings:sta_and_path_spice``).
+     - Stub subcircuits for write_path_spice, replaced by the plain netlists before ngspice runs. The converted deck also takes the derated input ramp, the wires and a 0.01 Ω short in place of 1e-4 Ω (manual, Path decks).
+     - ``test_stub_file_holds_no_x_line_and_the_netlists_pin_order``, ``test_stub_in_another_pin_order_fails`` and the other tests of ``tests/test_path_spice.py``; ``make chains`` (every chain's path deck within 1 % of its chain deck) and ``make rings`` (both laps of every ring).
    * - R9
      - A deck-level fault patch misses the cache for every cell, so the fault copy repeats the whole build.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed seven times by reviewers who saw only the specification an
    * - S1
      - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
      - high
-     - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (109.006 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 128.222 ps). A direct ngspice run at that point gives 109.006 ps and 89.618 ps at B=1, and 126.467 ps and 128.222 ps in the worst state (B=0), all within 5 % or 2 ps (the committed sample, every edge from rest). Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held (pending ``spec:review:held_state_output_slew`` until the chains allow for it).
+     - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (109.006 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 128.222 ps). A direct ngspice run at that point gives 109.006 ps and 89.618 ps at B=1, and 126.467 ps and 128.222 ps in the worst state (B=0), all within 5 % or 2 ps (the committed sample, every edge from rest). Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held. The chains and rings allow for that with a chain-only copy of the held cell (X2).
      - ``tests/test_case_analysis.py`` (``python3 -m buoytrip.caseanalysis`` runs the same check on any written sg13g2 library), ``tests/test_conditional.py``.
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
@@ -186,7 +186,7 @@ The plan was reviewed seven times by reviewers who saw only the specification an
      - Pin capacitance as the charge between the input's slew thresholds at the first grid slew is 10 to 25 % below the charge of the whole edge on every pin (sg13g2_inv_4 A 10.14 against 12.66 fF, sky130_fd_sc_hd__a21oi_2 A1 3.42 against 4.05 fF). Five-stage chains of one cell with one extra load on each output and no wire were predicted 7.7 to 13.4 % short by OpenSTA, their rings 7.4 to 16.9 % short. The mixed chains hid it, because their 10 fF wires make the pin a small part of each load.
      - high
      - Rise and fall capacitance are the charge that the input source delivers from the start of the ramp to the end of the run, when the output has settled within 1 % of its rail, over the supply voltage, each edge measured at the first grid slew and load. ``capacitance`` is their mean. The written means rose by 5.5 % (sg13g2_xor2_1 B) to 39.3 % (sg13g2_nand2_1 A), and sg13g2_inv_4 A is now 12.63 fF rising and 12.65 fF falling.
-     - ``make capacitance`` (four pins within 0.3 % of a rail-to-rail constant-current drive), ``test_whole_edge_charge_passes_the_current_drive``, ``test_windowed_charge_fails_the_current_drive`` (the windowed charge of ``tests/faults/windowed_capacitance.patch`` misses the drive by about −20 %), ``make chains`` (ten of the twelve paths nearer to ngspice, the largest error 3.05 % where it was 4.38 %, see the manual). The fanout-4 rings that show pin capacitance best belong to the rings (pending ``spec:rings:sta_and_path_spice``).
+     - ``make capacitance`` (four pins within 0.3 % of a rail-to-rail constant-current drive), ``test_whole_edge_charge_passes_the_current_drive``, ``test_windowed_charge_fails_the_current_drive`` (the windowed charge of ``tests/faults/windowed_capacitance.patch`` misses the drive by about −20 %), ``make chains`` (ten of the twelve paths nearer to ngspice, the largest error 3.05 % where it was 4.38 %, see the manual). ``make rings``: the fanout-4 rings, whose load is mostly pins, are predicted within 10 % of their write_path_spice laps and closed rings (the manual's Rings table).
    * - H1
      - The second edge of a two-edge transient followed the first by a few expected slews, before a stacked node had settled. sky130_fd_sc_hd__a21oi_2 A1 falling at 0.023 ns and 0.5 fF gave 43.4 ps 0.1 ns after the first edge and 50.1 ps from rest, and the table held 46.54 ps. At 0.01 ns and 1.26 fF sign-off's run gave 52.39 ps against 50.19 ps in the table.
      - medium
@@ -200,13 +200,13 @@ The plan was reviewed seven times by reviewers who saw only the specification an
    * - X2
      - ``set_assigned_transition`` with the held group's slew overwrites the wire's slew on a resistive net (hd chain with 1 mm of met1 after mux2_1: inv_1 moved from −1.5 % to −8.0 % against ngspice).
      - medium
-     - Not built yet. The rule for that part: a held instance is timed with a chain-only copy of its cell that holds only the held state's groups.
-     - Pending ``spec:review:held_state_output_slew``.
+     - A held instance is timed with a chain-only copy of its library in which the held cell's switching arc keeps only the group of the held state (``buoytrip/held.py``). With the lumped wires built so far the copy moves the predictions by 0.15 ps at most (``kit_hd`` falling), and the xor chains are held to ngspice. The resistive wire of the failing case comes with SPEF (pending ``spec:review:resistive_net_term``).
+     - ``tests/test_held.py`` (the copy read by OpenSTA gives xor2_1 X the held group's 142.187 ps where the library gives 142.192 ps), ``make chains`` (the prediction with and without the copy).
    * - X3
      - The effective-load check fails the whole-edge values (sg13g2_buf_1 A 2.798 fF against effective loads of 1.92 and 1.89 fF, 1.46 and 1.48 where 1.35 is allowed), yet six buf_1 at fanout 1 were predicted within −1.8 and +0.9 % with 2.798 fF and −7.8 and −4.4 % with 2.053 fF, and six inv_4 within +3.5 and +2.7 % with 12.66 fF against −7.3 and −8.0 % with 10.14 fF.
      - low
      - The effective-load check, its decks and its tests are removed. Timed paths against ngspice are the proof that a capacitance serves timing.
-     - ``make chains``; the rings and chains of each kit once built (pending ``spec:rings:sta_and_path_spice``).
+     - ``make chains`` and ``make rings``.
    * - X4
      - Whole-edge rise and fall agreed within 0.1 % on the pins the reviewer tried (buf_1 A, inv_4 A), so a swap of the two cannot be caught and the swap test's 15.6 % split no longer exists.
      - low
@@ -215,8 +215,8 @@ The plan was reviewed seven times by reviewers who saw only the specification an
    * - X5
      - Tables from rest are slow for a running ring with a stacked node (5 × a21oi_2 closed ring 646.0 ps against 657.3 ps for the same stages from rest, +1.75 %).
      - low
-     - No change to the method. The ring correlation gives the offset of each ring.
-     - Pending ``spec:rings:sta_and_path_spice``.
+     - No change to the method. The manual's Rings table gives the rest-against-running offset of each ring, the write_path_spice lap sum against the closed ring: +0.89 % for ``ring_hd`` and −0.12 % for ``ring_hd_fo4``, −1.5 to −5.0 % for the others, whose closed rings run slower than their laps.
+     - ``make rings``.
    * - Y1
      - OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. The threshold chain reads the sg13g2 variant and the kit, which share every cell name, so its variant inv_4 (u1) was timed with the kit's table: 372.5 ps at 0.5 ns and 0.263 pF where its own table gives 447.1 ps and ngspice 447.6 ps, and the chain missed ngspice by −12.1 % and −14.9 %.
      - high
@@ -270,5 +270,5 @@ The plan was reviewed seven times by reviewers who saw only the specification an
    * - Z7
      - Every fold of the built chains went into an inverter's single-state entry with min, typ and max equal, so the split, COND and decided-false rules and min different from max were never exercised on an OpenSTA SDF.
      - low
-     - ``threshold_xor_sg13g2`` in ``rings/sdf_chains.toml``: the sg13g2 variant inv_4 into xor2_1 with B at 1. n1 folds −14.735 ps rising and −12.190 ps falling into the split entries and the held state's COND entry, the decided-false entry takes none, and the min and max paths differ downstream (344.610 and 347.533 ps rising).
+     - ``threshold_xor_sg13g2`` in ``rings/chains.toml`` (timed for the SDF check only until the held copy of X2, and held to ngspice since): the sg13g2 variant inv_4 into xor2_1 with B at 1. n1 folds −14.735 ps rising and −12.190 ps falling into the split entries and the held state's COND entry, the decided-false entry takes none, and the min and max paths differ downstream (344.610 and 347.533 ps rising).
      - ``make sdf``.

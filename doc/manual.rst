@@ -431,7 +431,7 @@ No locked limits file names a variant, so each configuration holds the kind, kit
 Mixed chains
 ~~~~~~~~~~~~
 
-``rings/chains.toml`` specifies the mixed chains and the threshold chain. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on the threshold chain), and each net carries a lumped wire capacitance. The load cell drives port ``out``, which carries 20 fF in every chain and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
+``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``), and each net carries a lumped wire capacitance. The load cell drives port ``out``, which carries 20 fF in every chain and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
 
 .. list-table:: Chains
    :header-rows: 1
@@ -460,6 +460,9 @@ Mixed chains
    * - threshold_sg13g2
      - sg13g2 r70f30, sg13g2
      - variant inv_4 (250 fF), inv_4 (100 fF), inv_4 (10 fF), variant inv_4 load
+   * - threshold_xor_sg13g2
+     - sg13g2 r70f30, sg13g2
+     - variant inv_4 (20 fF), xor2_1 with B at 1 (5 fF), inv_4 (10 fF), variant inv_4 load
 
 For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
@@ -476,101 +479,195 @@ The check fails when, on any chain and start edge:
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
-.. list-table:: Whole chains (``make chains`` in the run of the Results section)
+.. list-table:: Whole chains (``make chains`` in the run of the Results section). The chain deck is the project's own, the path deck the one that write_path_spice exports.
    :header-rows: 1
 
    * - chain
      - start edge
      - OpenSTA arrival
      - project's path figure
-     - ngspice
+     - chain deck
+     - error
+     - path deck
      - error
    * - kit_hd_hdll
      - rise
      - 204.72 ps
      - 204.72 ps
      - 206.55 ps
-     − −0.89 %
+     - −0.89 %
+     - 206.57 ps
+     - −0.89 %
    * - kit_hd_hdll
      - fall
      - 243.80 ps
      - 243.80 ps
      - 249.54 ps
-     − −2.30 %
+     - −2.30 %
+     - 249.51 ps
+     - −2.29 %
    * - kit_hdll_hd
      - rise
      - 205.67 ps
      - 205.67 ps
      - 208.81 ps
-     − −1.50 %
+     - −1.50 %
+     - 208.81 ps
+     - −1.50 %
    * - kit_hdll_hd
      - fall
      - 218.52 ps
      - 218.52 ps
      - 221.38 ps
-     − −1.29 %
+     - −1.29 %
+     - 221.34 ps
+     - −1.28 %
    * - kit_mixed
      - rise
      - 204.41 ps
      - 204.41 ps
      - 206.34 ps
-     − −0.94 %
+     - −0.94 %
+     - 206.36 ps
+     - −0.95 %
    * - kit_mixed
      - fall
      - 250.66 ps
      - 250.66 ps
      - 250.48 ps
-     − +0.07 %
+     - +0.07 %
+     - 250.49 ps
+     - +0.07 %
    * - variant_hd_hdll
      - rise
      - 290.66 ps
      - 315.14 ps
      - 323.92 ps
-     − −2.71 %
+     - −2.71 %
+     - 323.91 ps
+     - −2.71 %
    * - variant_hd_hdll
      - fall
      - 425.02 ps
      - 435.97 ps
      - 424.99 ps
-     − +2.58 %
+     - +2.58 %
+     - 424.93 ps
+     - +2.60 %
    * - variant_hdll_hd
      - rise
      - 352.45 ps
      - 363.93 ps
      - 366.53 ps
-     − −0.71 %
+     - −0.71 %
+     - 366.50 ps
+     - −0.70 %
    * - variant_hdll_hd
      - fall
      - 390.07 ps
      - 423.17 ps
      - 425.88 ps
-     − −0.64 %
+     - −0.64 %
+     - 425.81 ps
+     - −0.62 %
    * - variant_hd_same
      - rise
      - 441.74 ps
      - 475.32 ps
      - 471.46 ps
-     − +0.82 %
+     - +0.82 %
+     - 471.46 ps
+     - +0.82 %
    * - variant_hd_same
      - fall
      - 438.50 ps
      - 514.73 ps
      - 516.10 ps
-     − −0.27 %
+     - −0.27 %
+     - 516.13 ps
+     - −0.27 %
    * - threshold_sg13g2
      - rise
      - 622.85 ps
      - 622.85 ps
      - 623.86 ps
-     − −0.16 %
+     - −0.16 %
+     - 623.84 ps
+     - −0.16 %
    * - threshold_sg13g2
      - fall
      - 662.82 ps
      - 662.82 ps
      - 665.83 ps
-     − −0.45 %
+     - −0.45 %
+     - 665.84 ps
+     - −0.46 %
+   * - kit_hd
+     - rise
+     - 522.89 ps
+     - 522.89 ps
+     - 535.25 ps
+     - −2.31 %
+     - 535.28 ps
+     - −2.31 %
+   * - kit_hd
+     - fall
+     - 544.02 ps
+     - 544.02 ps
+     - 549.82 ps
+     - −1.06 %
+     - 551.11 ps
+     - −1.29 %
+   * - kit_hdll
+     - rise
+     - 299.05 ps
+     - 299.05 ps
+     - 309.53 ps
+     - −3.38 %
+     - 309.52 ps
+     - −3.38 %
+   * - kit_hdll
+     - fall
+     - 402.06 ps
+     - 402.06 ps
+     - 423.65 ps
+     - −5.10 %
+     - 423.64 ps
+     - −5.09 %
+   * - kit_sg13g2
+     - rise
+     - 355.47 ps
+     - 355.47 ps
+     - 348.39 ps
+     - +2.03 %
+     - 348.41 ps
+     - +2.03 %
+   * - kit_sg13g2
+     - fall
+     - 274.87 ps
+     - 274.87 ps
+     - 269.90 ps
+     - +1.84 %
+     - 271.09 ps
+     - +1.40 %
+   * - threshold_xor_sg13g2
+     - rise
+     - 296.80 ps
+     - 296.80 ps
+     - 282.16 ps
+     - +5.19 %
+     - 282.20 ps
+     - +5.17 %
+   * - threshold_xor_sg13g2
+     - fall
+     - 251.28 ps
+     - 251.28 ps
+     - 238.30 ps
+     - +5.45 %
+     - 239.53 ps
+     - +4.91 %
 
-Every net of the kit chains has a term of exactly zero in OpenSTA, in the extension and in ngspice, so the kit chains test the slew conversion alone.
+Every net of the chains whose names start with ``kit_`` has a term of exactly zero in OpenSTA, in the extension and in ngspice, so these chains test the slew conversion and the cells alone.
 
 .. list-table:: Nets between unequal trip points (the run of the Results section). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
    :header-rows: 1
@@ -711,8 +808,251 @@ Every net of the kit chains has a term of exactly zero in OpenSTA, in the extens
      - −92.30 ps
      - −102.36 ps
      - −102.36 ps
+   * - threshold_xor_sg13g2, rise
+     - n1 fall, sg13g2 r70f30 into sg13g2 kit
+     - 36.57 ps
+     - −12.19 ps
+     - −12.19 ps
+     - −10.83 ps
+     - −12.36 ps
+     - −12.36 ps
+   * - threshold_xor_sg13g2, fall
+     - n1 rise, sg13g2 r70f30 into sg13g2 kit
+     - 44.21 ps
+     - −14.74 ps
+     - −14.74 ps
+     - −13.32 ps
+     - −14.91 ps
+     - −14.91 ps
 
 The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well), and by 11.5 ps on the threshold chain's n1, a slow edge into 250 fF. On the S2 net it misses by 1.88 ps where OpenSTA's form misses by 31.1 ps. At that crossing OpenSTA's term less the project's is −33.10 ps, which is (1 − 0.75) × 397.21 ps × (50 − 70) / 60 (review T1).
+
+Chains and rings
+----------------
+
+Kit chains
+~~~~~~~~~~
+
+Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell is a timed stage, and the chain ends on a load cell of the kit, so the stage after each held cell is timed with the slew that the held cell gives. Every timed stage carries 10 fF on its output net and the load cell 20 fF on ``out``. The kit chains run through ``make chains`` and ``make sdf`` like the mixed ones.
+
+.. list-table:: Kit chains
+   :header-rows: 1
+
+   * - chain
+     - stages (switching pin, side inputs)
+     - load cell
+   * - kit_hd
+     - buf_8 (A), a21oi_2 (A1, A2 at 1, B1 at 0), mux2_1 (A0, S at 0, A1 at 0), inv_1 (A)
+     - inv_1
+   * - kit_hdll
+     - inv_1 (A), nand2_1 (A, B at 1), inv_1 (A)
+     - inv_1
+   * - kit_sg13g2
+     - inv_4 (A), xor2_1 (A, B at 1), nand2_1 (A, B at 1)
+     - inv_4
+   * - mixed hd/hdll
+     - kit_mixed of the mixed chains
+     - a21oi_2
+
+Held cells
+~~~~~~~~~~
+
+OpenSTA 3.1 gives an output pin the largest transition of every timing group of an arc, even when the tied inputs disable all but one group, so the stage after a held cell would see the slew of the worst side state. A chain or ring therefore reads each library that holds a held cell from a chain-only copy under its run folder (``build/chains/NAME/sta/liberty``, ``build/rings/NAME/sta/liberty``), in which the held cell keeps its name and the arc of its switching pin keeps only the timing group whose ``when`` the ties decide true (``buoytrip/held.py``). The worst-state group and the groups of other states are removed, and every other byte of the library is kept. OpenSTA's own effective capacitance, driver waveform and wire slew still apply, which a slew set with ``set_assigned_transition`` would overwrite on a resistive net (review X2). A cell may be held in one state only in one netlist, and never held in one instance and free in another. An arc with a single group, such as nand2_1 A with B at 1 or a21oi_2 A1 with A2 at 1 and B1 at 0, is left as it is. The SDF check reads the plain libraries.
+
+``make chains`` also times each chain with the plain libraries and reports that prediction beside the gated one (``predicted_without_copy_ps`` in ``build/chains/paths.csv``). The output slew of the held stage is not checked against ``report_dcalc`` in that run, because it is the worst group's.
+
+.. list-table:: Chains with a held cell that has more than one side state (``make chains`` in the run of the Results section)
+   :header-rows: 1
+
+   * - chain
+     - start edge
+     - with the held copy
+     - without it
+     - difference
+     - chain deck
+   * - kit_hd
+     - rise
+     - 522.893 ps
+     - 522.893 ps
+     - +0.000 ps
+     - 535.251 ps
+   * - kit_hd
+     - fall
+     - 544.018 ps
+     - 544.167 ps
+     - −0.149 ps
+     - 549.824 ps
+   * - kit_sg13g2
+     - rise
+     - 355.474 ps
+     - 355.476 ps
+     - −0.002 ps
+     - 348.389 ps
+   * - kit_sg13g2
+     - fall
+     - 274.868 ps
+     - 274.868 ps
+     - +0.000 ps
+     - 269.903 ps
+   * - threshold_xor_sg13g2
+     - rise
+     - 296.797 ps
+     - 296.798 ps
+     - −0.001 ps
+     - 282.158 ps
+   * - threshold_xor_sg13g2
+     - fall
+     - 251.283 ps
+     - 251.283 ps
+     - +0.000 ps
+     - 238.301 ps
+
+The copies change the predictions by 0.15 ps at most, because the transition tables of the held state and the worst state of mux2_1 and xor2_1 are nearly equal. The xor chains are held to ngspice now where they were timed for the SDF check only.
+
+Path decks
+~~~~~~~~~~
+
+``sta/path_spice.tcl`` exports the path of each chain, from ``in`` through the load pin, and the two laps of each ring with ``write_path_spice``. OpenSTA takes the last token of every X line of the subcircuit file as a subcircuit name, so it is given a stub file with one ``.subckt`` line and ``.ends`` per cell, in the pin order of the plain netlist (review R8). ``buoytrip/pathspice.py`` then makes the deck that ngspice runs:
+
+#. The model include becomes the kit's model set-up and the stub include becomes the plain cell netlists. Every stub that OpenSTA copied must match a netlist's pins in order.
+#. Every side input that write_path_spice sets must be the netlist's tie.
+#. OpenSTA 3.1 writes the input ramp as the slew over the span of the slew thresholds and leaves out ``slew_derate_from_library``. The ramp is checked against that form and set to the derated one (0.1667 ns becomes 0.125 ns for the hdll kit, derate 0.75). Without this the hdll chains ran 5 to 6 % slower in the path deck than in the chain deck.
+#. write_path_spice joins the pins of a net without parasitics by 1e-4 Ω. Under these the operating point of the fanout-4 decks needed gmin stepping, which the log check refuses, so they are raised to 0.01 Ω, whose time constant with the pin loads is under 1 fs.
+#. write_path_spice writes no ``set_load``, so each net's lumped wire goes in as a capacitor at its driver pin. A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input.
+#. The run is three times OpenSTA's stop time, with a step of one twentieth of the fastest full-swing edge on the path. The start port and the end pin (the load pin of a chain, ``loop_out`` of a lap) are measured at the input trip point of the library whose cell they feed, each crossed exactly once and settled within 1 % of its rail at the end.
+
+The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the run of the Results section is 0.51 % (``threshold_xor_sg13g2`` falling). The three paths that differ by more than 0.02 % all start with a falling edge through xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest.
+
+Rings
+~~~~~
+
+``rings/rings.toml`` specifies one ring per kit and a mixed one, each of five stages with 5 fF on every net. Every ring is built twice: ``NAME`` with its wire, and ``NAME_fo4`` with no wire and three extra loads on every stage output. An extra load is a copy of the next stage's cell with its ties, its switching pin on the net and its output open, so that pin capacitance sets most of each stage's load. ``python3 -m buoytrip rings --verilog`` writes the netlists ``rings/NAME.v``, and the check fails when a committed one differs.
+
+.. list-table:: Rings
+   :header-rows: 1
+
+   * - ring
+     - stages
+   * - ring_hd
+     - 5 × sky130_fd_sc_hd__a21oi_2, A1 switching, A2 at 1, B1 at 0
+   * - ring_hdll
+     - 5 × sky130_fd_sc_hdll__nand2_1, A switching, B at 1
+   * - ring_sg13g2
+     - 5 × sg13g2_inv_4
+   * - ring_mixed
+     - sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hdll__inv_1 alternated, hd first and last
+
+The ring is broken at the input of stage 1. Port ``loop_in`` drives stage 1, and port ``loop_out`` is the last stage's output, loaded with stage 1's ``rise_capacitance`` and ``fall_capacitance`` (``set_load -pin_load -rise`` and ``-fall``) beside the ring's wire. Stage 1 belongs to the library that OpenSTA reads first, whose trip points both ports take. ``loop_in`` starts at 0.1 ns on both edges. Each OpenSTA run times the lap from a rising and a falling edge at ``loop_in`` to ``loop_out`` (``sta/chain.tcl``), and the next run gives ``loop_in`` the rising and falling slews that ``loop_out`` produced. A lap inverts the edge, so each comes from the lap that ends on that edge. The laps are accepted when neither slew changes by 1 % or more, and five runs without that are an error. Every ring in the run of the Results section is accepted at the second run, because five stages wash out the slew at ``loop_in``.
+
+The predicted period is the lap delay from a rising start plus the lap delay from a falling start. Each lap is the sum of the ``report_dcalc`` delays of its five stages, each checked against the path, plus the project's net term of every net, the closing net from the last stage into stage 1 included. Every net of these rings joins trip points of 50 %, so the terms are zero, and OpenSTA must give ``loop_in`` no term.
+
+Both laps are exported and run as path decks. The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/ringspice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
+
+.. list-table:: Rings (``make rings`` in the run of the Results section)
+   :header-rows: 1
+
+   * - ring
+     - fanout
+     - predicted period
+     - write_path_spice laps, rising and falling start
+     - error
+     - closed ring
+     - error
+     - rest against running
+     - ngspice CPU
+   * - ring_hd
+     - 1
+     - 1072.10 ps
+     - 506.94 + 560.18 ps
+     - +0.47 %
+     - 1057.68 ps
+     - +1.36 %
+     - +0.89 %
+     - 1.0 s
+   * - ring_hd_fo4
+     - 4
+     - 1621.57 ps
+     - 764.50 + 848.84 ps
+     - +0.51 %
+     - 1615.26 ps
+     - +0.39 %
+     - −0.12 %
+     - 2.8 s
+   * - ring_hdll
+     - 1
+     - 877.27 ps
+     - 454.15 + 468.34 ps
+     - −4.90 %
+     - 943.02 ps
+     - −6.97 %
+     - −2.18 %
+     - 0.5 s
+   * - ring_hdll_fo4
+     - 4
+     - 1053.31 ps
+     - 537.79 + 561.50 ps
+     - −4.18 %
+     - 1136.11 ps
+     - −7.29 %
+     - −3.24 %
+     - 1.0 s
+   * - ring_sg13g2
+     - 1
+     - 263.07 ps
+     - 130.49 + 131.72 ps
+     - +0.33 %
+     - 270.96 ps
+     - −2.91 %
+     - −3.23 %
+     - 0.4 s
+   * - ring_sg13g2_fo4
+     - 4
+     - 600.54 ps
+     - 308.83 + 311.67 ps
+     - −3.22 %
+     - 652.82 ps
+     - −8.01 %
+     - −4.95 %
+     - 0.8 s
+   * - ring_mixed
+     - 1
+     - 692.68 ps
+     - 331.87 + 381.30 ps
+     - −2.87 %
+     - 723.67 ps
+     - −4.28 %
+     - −1.45 %
+     - 0.5 s
+   * - ring_mixed_fo4
+     - 4
+     - 812.98 ps
+     - 384.61 + 454.49 ps
+     - −3.11 %
+     - 859.50 ps
+     - −5.41 %
+     - −2.37 %
+     - 0.8 s
+
+Every ring meets the gate. The hdll rings are predicted 4.2 to 7.3 % fast against both references, as is ``kit_hdll`` (−3.4 % and −5.1 %). Every ring but ``ring_hd`` runs slower closed than its laps from rest, by 0.1 to 5.0 %, and ``ring_hd`` runs 0.9 % faster (the direction of review X5). ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
+
+Measured frequencies
+~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m buoytrip correlate --measured FILE`` reads measured ring frequencies and writes the correlation table ``build/rings/correlation.csv`` against the predicted periods of ``build/rings/rings.csv`` (``--predicted``).
+
+.. list-table:: Measured frequencies file
+   :header-rows: 1
+
+   * - column
+     - content
+   * - ``ring``
+     - a ring of ``rings/rings.toml``, for example ``ring_hd_fo4``
+   * - ``corner``
+     - the corner of the ring's libraries, for example ``tt_025C_1v80``
+   * - ``frequency_mhz``
+     - the measured frequency in MHz, greater than zero
+
+Other columns are ignored, and blank lines and lines starting with ``#`` are skipped. A missing column, an unknown ring or corner, a ring and corner given twice, a row of the wrong length, or a frequency that is not a positive finite number fails with the file and line, and nothing is written. The table has the columns ``ring``, ``corner``, ``predicted_mhz``, ``measured_mhz``, ``ratio`` (measured over predicted) and ``error_pct`` ((predicted − measured) / measured). ``make rings`` reads its own closed-ring frequencies back this way, and ``make ring-cases`` copies them with the predictions into ``tests/cases/rings``, where a test holds each error to the ring check's.
 
 SDF and Verilog
 ---------------
@@ -739,7 +1079,7 @@ Each sign-off configuration names its library's file (``verilog`` in ``[library]
 SDF of the chains
 ~~~~~~~~~~~~~~~~~
 
-Every chain of ``rings/chains.toml`` and ``rings/sdf_chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. ``rings/sdf_chains.toml`` holds ``kit_sg13g2`` (sg13g2 inv_4, xor2_1 with B at 1, nand2_1 with B at 1), whose non-unate stage exercises the edge split and the COND resolution. It is not held to ngspice yet (``spec:review:held_state_output_slew``).
+Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. The non-unate xor2_1 of ``kit_sg13g2`` and ``threshold_xor_sg13g2`` exercises the edge split and the COND resolution, and mux2_1 of ``kit_hd`` a COND resolution of a unate arc.
 
 OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. A variant read in one chain with its own kit is therefore renamed: its cells become ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model (review Y1). A variant read without its kit keeps the kit's names.
 
@@ -964,7 +1304,7 @@ On the threshold chain the folded amount is 83.225 ps of the 671.005 ps path fro
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, runs the capacitance, mapping, chain and SDF checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1

@@ -7,9 +7,14 @@ puts [format "units time %.9e capacitance %.9e digits %d" \
 
 # one path per start edge, cut at the load pin
 set path_pins {}
+# a broken ring's lap ends at port loop_out, a chain at its load cell's input pin
+if {[llength [get_ports -quiet $load_pin]] == 1} {
+  set end_args [list -to [get_ports $load_pin]]
+} else {
+  set end_args [list -through [get_pins $load_pin]]
+}
 foreach start {rise fall} {
-  set ends [find_timing_paths -${start}_from [get_ports $input_port] -through [get_pins $load_pin] \
-    -unconstrained -path_delay max]
+  set ends [find_timing_paths -${start}_from [get_ports $input_port] {*}$end_args -unconstrained -path_delay max]
   if {[llength $ends] != 1} {
     error "[llength $ends] paths from $start $input_port through $load_pin"
   }

@@ -13,12 +13,26 @@ foreach library $libraries {
 read_verilog $netlist
 link_design $top
 
-set_input_transition $slew [get_ports $input_port]
+# one slew, or the rising and the falling one
+if {[llength $slew] == 2} {
+  set_input_transition -rise [lindex $slew 0] [get_ports $input_port]
+  set_input_transition -fall [lindex $slew 1] [get_ports $input_port]
+} else {
+  set_input_transition $slew [get_ports $input_port]
+}
 foreach {net capacitance} $loads {
   if {[llength [get_nets -quiet $net]] != 1} {
     error "no net $net to load with $capacitance"
   }
   set_load $capacitance [get_nets $net]
+}
+
+# pin loads of output ports by edge: port, rise, fall
+if {[info exists ::env(CHAIN_PORT_LOADS)]} {
+  foreach {port rise fall} $::env(CHAIN_PORT_LOADS) {
+    set_load -pin_load -rise $rise [get_ports $port]
+    set_load -pin_load -fall $fall [get_ports $port]
+  }
 }
 
 proc edge_name {symbol} {

@@ -18,7 +18,7 @@ def entries():
 def test_the_chains_of_the_extension():
     chains = {chain.name: chain for chain in load_chains(SPEC)}
     assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same",
-                           "threshold_sg13g2"}
+                           "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2"}
     s2 = chains["variant_hdll_hd"]
     assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
     assert s2.load_pin == "u3/A"
@@ -27,9 +27,8 @@ def test_the_chains_of_the_extension():
 
 
 def test_committed_netlists_are_the_generated_ones():
-    for spec in (SPEC, ROOT / "rings" / "sdf_chains.toml"):
-        for chain in load_chains(spec):
-            assert (ROOT / "rings" / f"{chain.name}.v").read_text() == verilog(chain, f"rings/{spec.name}"), chain.name
+    for chain in load_chains(SPEC):
+        assert (ROOT / "rings" / f"{chain.name}.v").read_text() == verilog(chain, "rings/chains.toml"), chain.name
 
 
 def test_variant_read_with_its_kit_is_renamed(tmp_path):

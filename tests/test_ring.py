@@ -1,0 +1,118 @@
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from buoytrip.chain import ChainError
+from buoytrip.ring import FANOUT, LOOP_OUT, load_rings, ring_from, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "rings" / "rings.toml"
+BASES = ("ring_hd", "ring_hdll", "ring_sg13g2", "ring_mixed")
+
+
+def rings():
+    return {ring.name: ring for ring in load_rings(SPEC)}
+
+
+def mixed_entry():
+    entry, = [entry for entry in tomllib.loads(SPEC.read_text())["ring"] if entry["name"] == "ring_mixed"]
+    return copy.deepcopy(entry)
+
+
+def test_the_rings_of_the_specification():
+    found = rings()
+    assert len(found) == 8
+    assert set(found) == {name for base in BASES for name in (base, f"{base}_fo{FANOUT}")}
+    for base in BASES:
+        wired, bare = found[base], found[f"{base}_fo4"]
+        assert wired.base == bare.base == base
+        assert (wired.fanout, bare.fanout) == (1, 4)
+        assert [stage.wire_ff for stage in wired.stages] == [5.0] * 5
+        assert [stage.wire_ff for stage in bare.stages] == [0.0] * 5
+        assert [(stage.cell, stage.input, stage.ties) for stage in wired.stages] == \
+            [(stage.cell, stage.input, stage.ties) for stage in bare.stages]
+        assert wired.instances() == wired.stages
+        assert all(wired.loads(index) == () for index in range(5))
+        assert wired.start_slew_ns == 0.1
+
+
+def test_fo4_loads_copy_the_next_stage():
+    for base in BASES:
+        ring = rings()[f"{base}_fo4"]
+        loads = ring.instances()[len(ring.stages):]
+        assert len(loads) == 15
+        assert len({load.instance for load in loads}) == 15
+        for index in range(5):
+            following = ring.stages[(index + 1) % 5]
+            assert [load.instance for load in ring.loads(index)] == [f"f{index + 1}_{number}" for number in (1, 2, 3)]
+            for load in ring.loads(index):
+                assert (load.cell, load.library, load.input, load.output, load.ties) == \
+                    (following.cell, following.library, following.input, following.output, following.ties)
+    assert rings()["ring_hd_fo4"].loads(2)[0].ties == (("A2", 1), ("B1", 0))
+
+
+def test_mixed_fo4_loads_alternate_libraries():
+    ring = rings()["ring_mixed_fo4"]
+    hd, hdll = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+    assert [stage.library for stage in ring.stages] == [hd, hdll, hd, hdll, hd]
+    assert {(load.cell, load.library) for load in ring.loads(0)} == {("sky130_fd_sc_hdll__inv_1", hdll)}
+    assert ring.output_net(4) == LOOP_OUT
+    assert {(load.cell, load.library) for load in ring.loads(4)} == {("sky130_fd_sc_hd__inv_1", hd)}
+    text = verilog(ring, "rings/rings.toml")
+    assert "sky130_fd_sc_hdll__inv_1 f1_1 (.A(n1), .Y());" in text
+    assert "sky130_fd_sc_hd__inv_1 f5_3 (.A(loop_out), .Y());" in text
+
+
+def test_ring_nets_and_path():
+    ring = rings()["ring_sg13g2"]
+    assert ring.nets() == [("n1", 0, 1), ("n2", 1, 2), ("n3", 2, 3), ("n4", 3, 4), ("loop_out", 4, 0)]
+    assert ring.path_pins() == ["loop_in", "u1/A", "u1/Y", "u2/A", "u2/Y", "u3/A", "u3/Y", "u4/A", "u4/Y",
+                                "u5/A", "u5/Y", "loop_out"]
+
+
+def test_committed_netlists_are_the_generated_ones():
+    for ring in load_rings(SPEC):
+        assert (ROOT / "rings" / f"{ring.name}.v").read_text() == verilog(ring, "rings/rings.toml"), ring.name
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda entry: entry["stage"].pop(), "odd number of stages"),
+        (lambda entry: entry.update(stage=entry["stage"][:1]), "at least 3"),
+        (lambda entry: entry.update(libraries=entry["libraries"][::-1]), "stage 1 belongs to sky130_fd_sc_hd, not to"),
+        (lambda entry: entry["stage"][2].update(wire_ff=1.0), "stage 3 gives wire_ff"),
+        (lambda entry: entry.update(wire_ff=-0.5), "wire_ff is negative"),
+        (lambda entry: entry.update(start_slew_ns=0.0), "start_slew_ns must be greater than 0"),
+        (lambda entry: entry.update(start_slew_ns=-0.1), "start_slew_ns must be greater than 0"),
+        (lambda entry: entry.update(colour="red"), "unknown keys"),
+        (lambda entry: entry["libraries"].append("sg13g2_stdcell"), "hold no stage"),
+    ],
+)
+def test_garbled_ring_fails(change, message):
+    entry = mixed_entry()
+    change(entry)
+    with pytest.raises(ChainError, match=message):
+        ring_from(entry, "case")
+
+
+def test_the_mixed_entry_itself_passes():
+    assert [ring.name for ring in ring_from(mixed_entry(), "case")] == ["ring_mixed", "ring_mixed_fo4"]
+
+
+@pytest.mark.parametrize("second", ["ring_sg13g2", "ring_sg13g2_fo4"])
+def test_a_ring_name_twice_fails(tmp_path, second):
+    # a ring named like another's fanout-4 build collides as well
+    text = SPEC.read_text()
+    block = text[text.index('[[ring]]\nname = "ring_sg13g2"'):text.index('[[ring]]\nname = "ring_mixed"')]
+    twice = tmp_path / "twice.toml"
+    twice.write_text(text + "\n" + block.replace('name = "ring_sg13g2"', f'name = "{second}"'))
+    with pytest.raises(ChainError, match="used twice"):
+        load_rings(twice)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ChainError, match="no ring specification"):
+        load_rings(tmp_path / "none.toml")

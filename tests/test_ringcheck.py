@@ -1,0 +1,103 @@
+import csv
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from buoytrip.chain import library
+from buoytrip.chainspice import Environment
+from buoytrip.correlate import main as correlate_main
+from buoytrip.pathspice import convert
+from buoytrip.ring import load_rings
+from buoytrip.ringcheck import LOOP_LOAD, RingResult, lap_spec
+from buoytrip.ringsta import ring_timing
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases"
+RINGS = {ring.name: ring for ring in load_rings(ROOT / "rings" / "rings.toml")}
+
+
+def samples(ring):
+    found = {}
+    for ref in ring.libraries:
+        written = library(ref, BUILD)
+        found[ref] = dataclasses.replace(written, path=ROOT / "liberty" / written.path.name)
+    return found
+
+
+def result(predicted_ps, rise_ps, fall_ps, closed_ps):
+    return RingResult("ring_hd", "ring_hd", "tt_025C_1v80", 1, predicted_ps * 1e-12,
+                      {"rise": rise_ps * 1e-12, "fall": fall_ps * 1e-12}, closed_ps * 1e-12, 2, 1.0)
+
+
+# period figures
+
+def test_errors_and_offset_by_hand():
+    found = result(1000.0, 450.0, 550.0, 1050.0).check()
+    assert math.isclose(found.path_spice_s, 1000.0e-12)
+    assert math.isclose(found.path_spice_error_pct, 0.0, abs_tol=1e-12)
+    assert math.isclose(found.closed_error_pct, -50.0 / 1050.0 * 100.0)
+    assert math.isclose(found.offset_pct, -50.0 / 1050.0 * 100.0)
+    assert not found.failures
+
+
+def test_period_limits_just_inside_and_just_past_for_each_reference():
+    assert not result(1099.0, 500.0, 500.0, 1000.0).check().failures
+    assert not result(901.0, 500.0, 500.0, 1000.0).check().failures
+
+    # the laps miss and the closed ring passes, then the other way round
+    laps = result(1000.0, 450.0, 450.0, 1000.0).check()
+    assert len(laps.failures) == 1 and "write_path_spice laps 900.00 ps, +11.11 %" in laps.failures[0]
+    assert not result(1000.0, 500.0, 500.0, 1110.0).check().failures
+    closed = result(1000.0, 500.0, 500.0, 1112.0).check()
+    assert len(closed.failures) == 1 and "closed ring 1112.00 ps, -10.07 %" in closed.failures[0]
+
+
+# a lap deck
+
+def test_lap_deck_drives_a_copy_of_stage_one_at_loop_out(tmp_path):
+    ring = RINGS["ring_sg13g2"]
+    libraries = samples(ring)
+    log = (CASES / "rings" / "sta" / "ring_sg13g2.log").read_text()
+    dcalc = (CASES / "rings" / "sta" / "ring_sg13g2.dcalc").read_text()
+    timing = ring_timing(ring, libraries, log, dcalc)
+    environment = Environment("ring ring_sg13g2", ring.libraries, libraries,
+                              [(stage.library, stage.cell) for stage in ring.stages], BUILD)
+    spec = lap_spec(ring, environment, timing, "rise", tmp_path)
+    assert [(crossing.name, crossing.node, crossing.edge) for crossing in spec.crossings] == [
+        ("start", "loop_in", "rise"), ("end", "loop_out", "fall")]
+    assert all(math.isclose(crossing.level_v, 0.6) for crossing in spec.crossings)
+
+    # the converged slew at loop_in, 22.277 ps between 20 % and 80 %, is a 37.13 ps ramp from rail to rail
+    assert math.isclose(spec.ramp_s[0], 22.277e-12 / 0.6, rel_tol=1e-4)
+    assert math.isclose(spec.ramp_s[1], spec.ramp_s[0])
+
+    deck, _ = convert(spec, (CASES / "paths" / "ring_sg13g2_rise.sp").read_text(),
+                      (CASES / "paths" / "ring_sg13g2_rise.subckt").read_text())
+    assert f"x{LOOP_LOAD} {LOOP_LOAD}_out loop_out VDD VSS sg13g2_inv_4" in deck
+    assert "vvdd VDD 0 1.2" in deck and "vvss VSS 0 0" in deck
+    assert [line for line in deck.splitlines() if line.startswith("cwire")] == [
+        f"cwire{index} u{index}/Y 0 5.000000e-15" for index in range(1, 6)]
+    assert "meas tran end_first when v(loop_out)=6.000000e-01 fall=1" in deck
+
+
+# measured frequencies read back
+
+def test_ngspice_frequencies_correlate_as_the_ring_check_gives(tmp_path):
+    """the closed-ring frequencies of tests/cases/rings, written by make rings and copied by make ring-cases"""
+    out = tmp_path / "correlation.csv"
+    assert correlate_main(["--measured", str(CASES / "rings" / "frequencies.csv"),
+                           "--predicted", str(CASES / "rings" / "rings.csv"), "--out", str(out)]) == 0
+    with open(CASES / "rings" / "rings.csv") as handle:
+        rings = {row["ring"]: row for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+    with open(out) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["ring"] for row in rows] == list(rings)
+    for row in rows:
+        period_error = float(rings[row["ring"]]["closed_error_pct"]) / 100.0
+        # a period error e is a frequency error 1 / (1 + e) - 1
+        assert math.isclose(float(row["error_pct"]), (1.0 / (1.0 + period_error) - 1.0) * 100.0, abs_tol=2e-3)
+        assert math.isclose(float(row["predicted_mhz"]), 1e6 / float(rings[row["ring"]]["predicted_period_ps"]),
+                            rel_tol=1e-6)

@@ -10,11 +10,17 @@ Characterise the default cells and write the libraries and their Verilog models:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library and its Verilog models, the pin capacitance checks, the Yosys mapping check, the chains of the threshold extension against ngspice, the SDF of every chain read back by OpenSTA and run in Icarus, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library and its Verilog models, the pin capacitance checks, the Yosys mapping check, the chains of the threshold extension against ngspice, the SDF of every chain read back by OpenSTA and run in Icarus, the rings against write_path_spice and the closed ring in ngspice, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
-`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` and `rings/sdf_chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`.
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`).
+
+Measured ring frequencies are compared with the predictions by
+
+    python3 -m buoytrip correlate --measured FREQUENCIES.csv
+
+where the file has the columns `ring`, `corner` and `frequency_mhz`. It writes `build/rings/correlation.csv` (see the manual, Measured frequencies).
 
 ## Sign-off
 
