@@ -98,13 +98,15 @@ signoff: models
 	done; \
 	exit $$status
 
-# four input pins against a constant-current drive from rail to rail, and the rise and fall split
-# of every input pin of every library
+# five input pins (the rings' switching pins among them) against a constant-current drive from rail
+# to rail, and the rise and fall split of every input pin of every library
 capacitance: models
 	status=0; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell buf_8 --pin A \
 		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell a21oi_2 --pin B1 \
+		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
+	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hd --corner $(HD_CORNER) --cell a21oi_2 --pin A1 \
 		--library $(HD_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \
 	$(BUOYTRIP) capcheck --kit sky130_fd_sc_hdll --corner $(HDLL_CORNER) --cell nand2_1 --pin A \
 		--library $(HDLL_LIB) --build $(BUILD) --cache $(BUILD)/cache || status=1; \

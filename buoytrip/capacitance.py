@@ -13,7 +13,8 @@ from .spice import MEAS_FAILURE, SpiceError, measurements, simulator_faults
 SHORTEST_S = 2e-9
 TARGET_S = 2.5e-9
 
-TOLERANCE_PCT = 10.0
+# the two simulations agree within 0.3 % on every pin checked, so a pin off by a few percent must fail
+TOLERANCE_PCT = 1.0
 SPLIT_PCT = 0.5
 
 # drive runs

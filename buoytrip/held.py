@@ -75,6 +75,7 @@ class _Span:
     end: int          # one past its closing brace
     attributes: dict
     children: list
+    spans: dict = None   # attribute -> (start, end) of its statement, semicolon included
 
 
 def _unquote(kind, text):
@@ -84,20 +85,20 @@ def _unquote(kind, text):
 def _tokens(text):
     for match in _TOKEN.finditer(text):
         if match.lastgroup != "space":
-            yield match.lastgroup, match.group(), match.start()
+            yield match.lastgroup, match.group(), match.start(), match.end()
 
 
 def _structure(text):
     """the group tree of a library that libparse has accepted, with the character span of each group"""
-    root = _Span("", "", 0, len(text), {}, [])
+    root = _Span("", "", 0, len(text), {}, [], {})
     stack = [root]
     statement = []
     for token in _tokens(text):
-        kind, value, position = token
+        kind, value, position, _ = token
         if (kind, value) == ("punct", "{"):
             head = statement[0]
             name = statement[2] if len(statement) >= 4 else None
-            group = _Span(head[1], _unquote(*name[:2]) if name else "", head[2], 0, {}, [])
+            group = _Span(head[1], _unquote(*name[:2]) if name else "", head[2], 0, {}, [], {})
             stack[-1].children.append(group)
             stack.append(group)
             statement = []
@@ -113,6 +114,9 @@ def _structure(text):
             statement.append(token)
             if len(statement) == 3 and statement[1][:2] == ("punct", ":"):
                 stack[-1].attributes[statement[0][1]] = _unquote(*statement[2][:2])
+                end = statement[2][3]
+                semicolon = re.match(r"[ \t]*;", text[end:])
+                stack[-1].spans[statement[0][1]] = (statement[0][2], end + (semicolon.end() if semicolon else 0))
                 statement = []
     return root
 
@@ -130,7 +134,10 @@ def _cut(text, start, end):
 
 
 def _removed(hold, library, source):
-    """spans of the timing groups of hold's arc that the held state rules out"""
+    """spans of the timing groups of hold's arc that the held state rules out, and of the kept group's condition
+
+    The kept group loses its when and sdf_cond, so that it is the arc's one unconditional group and the
+    SDF carries it as a plain IOPATH, which Icarus reads."""
     where = f"{source}: {hold.cell} {hold.describe()}"
     cells = [group for group in library.children if group.kind == "cell" and group.name == hold.cell]
     if len(cells) != 1:
@@ -163,7 +170,8 @@ def _removed(hold, library, source):
     if len(kept) != 1:
         whens = ", ".join(repr(group.attributes["when"]) for group in kept)
         raise HeldError(f"{where}: {len(kept)} timing groups hold in this state{': ' + whens if kept else ''}")
-    return [(group.start, group.end) for group in removed]
+    conditions = [kept[0].spans[name] for name in ("when", "sdf_cond") if name in kept[0].spans]
+    return [(group.start, group.end) for group in removed] + conditions
 
 
 def held_text(text, holds, source):
@@ -189,8 +197,8 @@ def held_text(text, holds, source):
         removed = _removed(hold, structure[0], source)
         if removed:
             spans += [_cut(text, start, end) for start, end in removed]
-            notes.append(f"/* chain-only copy of {library.name}: {hold.cell} holds only the timing groups of "
-                         f"{hold.input} at {hold.state}, written by buoytrip.held */\n")
+            notes.append(f"/* chain-only copy of {library.name}: {hold.cell} holds only the timing group of "
+                         f"{hold.input} at {hold.state}, without its condition, written by buoytrip.held */\n")
     if not spans:
         return text
 

@@ -65,6 +65,7 @@ class PathSpec:
     step_s: float
     folder: Path              # the ngspice run folder
     ramp_s: tuple             # (0-100 % input ramp that write_path_spice writes, the ramp the library means)
+    source: tuple = None      # (node, edge): the ramp moved onto another node with that edge, None to keep it
 
 
 def stub_text(environment, model_names):
@@ -252,8 +253,15 @@ def _ramp(body, spec, where):
                              f"{written:.4g} s (the slew over the span of the slew thresholds)")
     if not points[2][0] > wanted:
         raise PathSpiceError(f"{where}: the input source ends at {points[2][0]:.4g} s, within its ramp")
-    lines = [f"+{0.0:.6e} {points[0][1]:.6e}", f"+{wanted:.6e} {points[1][1]:.6e}", f"+{points[2][0]:.6e} {points[2][1]:.6e}"]
-    return body[:start + 1] + lines + body[index:]
+    levels = [point[1] for point in points]
+    head = body[start]
+    if spec.source is not None:
+        node, edge = spec.source
+        vdd = spec.environment.vdd
+        levels = [0.0, vdd, vdd] if edge == "rise" else [vdd, 0.0, 0.0]
+        head = f"v1 {node} 0 pwl("
+    lines = [f"+{0.0:.6e} {levels[0]:.6e}", f"+{wanted:.6e} {levels[1]:.6e}", f"+{points[2][0]:.6e} {levels[2]:.6e}"]
+    return body[:start] + [head] + lines + body[index:]
 
 
 def _plain_cell(line, spec):

@@ -16,6 +16,8 @@ from .ringsta import RingStaError, ring_environment, slew_variable, time_ring
 from .spice import SpiceError
 
 LOOP_LOAD = "loop_load"
+LOOP_DRIVER = "loop_driver"
+LOOP_SOURCE = "loop_source"
 
 
 @dataclass
@@ -29,7 +31,11 @@ class RingResult:
     closed_s: float
     slew_steps: int
     cpu_s: float
+    predicted_laps_s: dict = field(default_factory=dict)   # start edge -> report_dcalc lap
     failures: list = field(default_factory=list)
+
+    def lap_error_pct(self, start):
+        return (self.predicted_laps_s[start] - self.laps_s[start]) / self.laps_s[start] * 100.0
 
     @property
     def path_spice_s(self):
@@ -49,6 +55,12 @@ class RingResult:
         return (self.path_spice_s - self.closed_s) / self.closed_s * 100.0
 
     def check(self, limit_pct=PATH_LIMIT_PCT):
+        # each lap on its own, because a swapped edge cancels in the period (review AA6)
+        for start in EDGES:
+            if not abs(self.lap_error_pct(start)) <= limit_pct:
+                self.failures.append(f"ring {self.ring}: predicted {start} lap {self.predicted_laps_s[start] * 1e12:.2f} ps "
+                                     f"against write_path_spice {self.laps_s[start] * 1e12:.2f} ps, "
+                                     f"{self.lap_error_pct(start):+.2f} % (allowed {limit_pct:g} %)")
         for what, error in (("write_path_spice laps", self.path_spice_error_pct), ("closed ring", self.closed_error_pct)):
             if not abs(error) <= limit_pct:
                 self.failures.append(f"ring {self.ring}: predicted period {self.predicted_s * 1e12:.2f} ps against the "
@@ -62,7 +74,10 @@ def model_names(design):
 
 
 def lap_spec(ring, environment, timing, start, folder):
-    """the PathSpec of one lap: loop_in at stage 1's input trip point to loop_out at the same"""
+    """the PathSpec of one lap: loop_in at stage 1's input trip point to loop_out at the same
+
+    loop_in is driven by a copy of the last stage with its loads, as in the closed ring, so that
+    stage 1 sees a real edge. The copy's input ramp has OpenSTA's slew at the last stage's input."""
     first = environment.headers[ring.first.library]
     vdd = environment.vdd
     ties = {stage.instance: dict(stage.ties) for stage in ring.stages}
@@ -74,19 +89,31 @@ def lap_spec(ring, environment, timing, start, folder):
         Crossing("start", LOOP_IN, start, vdd * getattr(first, f"input_threshold_pct_{start}") / 100.0),
         Crossing("end", LOOP_OUT, end_edge, vdd * getattr(first, f"input_threshold_pct_{end_edge}") / 100.0),
     )
+    last = ring.last
     wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in ring.stages)
+    wires += ((LOOP_IN, last.wire_ff * 1e-15),)
 
-    # loop_out stands for stage 1's input, so the lap drives a copy of stage 1 there
-    extra = ((LOOP_LOAD, ring.first.cell, {ring.first.input: LOOP_OUT, ring.first.output: f"{LOOP_LOAD}_out"},
-              dict(ring.first.ties)),)
+    # the driver of loop_in, its other loads, and loop_out's load, which in the closed ring is stage 1's input
+    input_pin, output_pin = f"{last.instance}/{last.input}", f"{last.instance}/{last.output}"
+    inverting = timing.point(start, input_pin).edge != timing.point(start, output_pin).edge
+    driver_edge = ("fall" if start == "rise" else "rise") if inverting else start
+    laps = [lap for lap in EDGES if timing.point(lap, input_pin).edge == driver_edge]
+    driver_point = timing.point(laps[0], input_pin)
+    extra = [(LOOP_DRIVER, last.cell, {last.input: LOOP_SOURCE, last.output: LOOP_IN}, dict(last.ties))]
+    extra += [(f"{LOOP_IN}_{load.instance}", load.cell, {load.input: LOOP_IN, load.output: f"{LOOP_IN}_{load.instance}_out"},
+               dict(load.ties)) for load in ring.loads(len(ring.stages) - 1)]
+    extra.append((LOOP_LOAD, ring.first.cell, {ring.first.input: LOOP_OUT, ring.first.output: f"{LOOP_LOAD}_out"},
+                  dict(ring.first.ties)))
     by_instance = {stage.instance: environment.headers[stage.library] for stage in ring.stages}
 
     def header_of(pin):
         return by_instance.get(pin.split("/")[0], first)
 
     step = step_for(timing.paths[start], header_of, timing.time_scale)
-    return PathSpec(f"{ring.name}_{start}", environment, model_names(ring), ties, wires, extra, crossings, step,
-                    Path(folder) / start, ramp_for(timing.paths[start][0], first))
+    written, _ = ramp_for(timing.paths[start][0], first)
+    _, wanted = ramp_for(driver_point, environment.headers[last.library])
+    return PathSpec(f"{ring.name}_{start}", environment, model_names(ring), ties, wires, tuple(extra), crossings, step,
+                    Path(folder) / start, (written, wanted), (LOOP_SOURCE, driver_edge))
 
 
 def check_ring(ring, build, cache, spec):
@@ -117,11 +144,12 @@ def check_ring(ring, build, cache, spec):
     closed = simulate_ring(ring, libraries, build, cache, predicted)
     cpu += closed.cpu_s
     result = RingResult(ring.name, ring.base, libraries[ring.libraries[0]].corner, ring.fanout, predicted, laps,
-                        closed.period_s, len(steps), cpu)
+                        closed.period_s, len(steps), cpu, {start: timing.lap_s(start) for start in EDGES})
     return result.check(), timing
 
 
-RING_COLUMNS = ("ring", "base", "corner", "fanout", "predicted_period_ps", "rise_lap_ps", "fall_lap_ps",
+RING_COLUMNS = ("ring", "base", "corner", "fanout", "predicted_period_ps", "predicted_rise_lap_ps",
+                "predicted_fall_lap_ps", "rise_lap_ps", "fall_lap_ps",
                 "path_spice_period_ps", "path_spice_error_pct", "closed_period_ps", "closed_error_pct",
                 "offset_pct", "slew_steps", "ngspice_cpu_s", "passes")
 
@@ -136,6 +164,7 @@ def write_results(results, folder):
         for result in results:
             writer.writerow([
                 result.ring, result.base, result.corner, result.fanout, f"{result.predicted_s * 1e12:.4f}",
+                f"{result.predicted_laps_s['rise'] * 1e12:.4f}", f"{result.predicted_laps_s['fall'] * 1e12:.4f}",
                 f"{result.laps_s['rise'] * 1e12:.4f}", f"{result.laps_s['fall'] * 1e12:.4f}",
                 f"{result.path_spice_s * 1e12:.4f}", f"{result.path_spice_error_pct:.3f}",
                 f"{result.closed_s * 1e12:.4f}", f"{result.closed_error_pct:.3f}", f"{result.offset_pct:.3f}",

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
 from .chainsta import ChainStaError, chain_library, float_ulp, setup_environment
 from .extension import EDGES, ExtensionError, net_term
 from .libparse import LibertyError, parse, read_text
@@ -103,14 +103,17 @@ def parse_timing(text, mode):
     return Timing(units[0], units[1], {key: tuple(points) for key, points in paths.items()}, sdf)
 
 
-def run_sta(chain, libraries, netlist, run_dir, write=None, read=None, sta="sta", timeout=STA_TIMEOUT_S):
-    """Timing of one chain through its load cell to port out, writing or reading its SDF"""
+def run_sta(chain, libraries, netlist, run_dir, write=None, read=None, sta="sta", timeout=STA_TIMEOUT_S, held=True):
+    """Timing of one chain through its load cell to port out, writing or reading its SDF
+
+    A held cell is read from its chain-only copy, so that the SDF carries the held state's entries and
+    the slew that the held state gives the next stage (review AA4)."""
     executable = shutil.which(sta)
     if executable is None:
         raise SdfCheckError(f"{sta} is not on PATH")
     run_dir = Path(run_dir)
     try:
-        setup = setup_environment(chain, libraries, netlist, run_dir)
+        setup = setup_environment(chain, libraries, netlist, run_dir, held=held)
     except ChainStaError as error:
         raise SdfCheckError(str(error)) from None
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -164,16 +167,19 @@ def library_arcs(path):
     return arcs
 
 
-def chain_design(chain, libraries, loop_out=False):
+def chain_design(chain, libraries, loop_out=False, paths=None):
+    """the design that the fold works on; paths are the Liberty files that OpenSTA read, by library, whose
+    cells carry the netlist's names, and without them the written libraries"""
     arcs = {}
     instances = {}
     for stage in chain.stages:
         library = chain_library(chain, libraries, stage.library)
         if library.ref not in arcs:
-            arcs[library.ref] = library_arcs(library.path)
-        if stage.cell not in arcs[library.ref]:
-            raise SdfCheckError(f"{chain.name} {stage.instance}: {library.name} has no cell {stage.cell}")
-        instances[stage.instance] = Instance(stage.instance, chain.model_name(stage), arcs[library.ref][stage.cell],
+            arcs[library.ref] = library_arcs(paths[library.ref] if paths else library.path)
+        cell = chain.model_name(stage) if paths else stage.cell
+        if cell not in arcs[library.ref]:
+            raise SdfCheckError(f"{chain.name} {stage.instance}: {library.name} has no cell {cell}")
+        instances[stage.instance] = Instance(stage.instance, chain.model_name(stage), arcs[library.ref][cell],
                                              dict(stage.ties))
     return Design(chain.name, instances, frozenset({INPUT_PORT}), frozenset({OUTPUT_PORT}),
                   OUTPUT_PORT if loop_out else None)
@@ -402,7 +408,7 @@ def compare(result):
     return result
 
 
-def check_chain(chain, libraries, netlist, build, loop_out=False):
+def check_chain(chain, libraries, netlist, build, loop_out=False, held=True):
     from .icarus import run_chain
     from .sdf import parse as parse_sdf
 
@@ -411,7 +417,7 @@ def check_chain(chain, libraries, netlist, build, loop_out=False):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     written_path = folder / "opensta.sdf"
-    timing = run_sta(chain, libraries, netlist, folder, write=written_path)
+    timing = run_sta(chain, libraries, netlist, folder, write=written_path, held=held)
     if Path(timing.sdf) != written_path.absolute() or not written_path.is_file():
         raise SdfCheckError(f"write_sdf wrote no {written_path}")
     text = written_path.read_text()
@@ -423,13 +429,14 @@ def check_chain(chain, libraries, netlist, build, loop_out=False):
     values = {}
     for term in terms:
         values.setdefault((term.driver, term.load), {})[term.edge] = term.value
-    design = chain_design(chain, libraries, loop_out)
+    read = dict(zip(chain.libraries, liberty_paths(chain, libraries, folder / "liberty", held)))
+    design = chain_design(chain, libraries, loop_out, read)
     folded = fold(text, design, values)
     sdf_path = folder / f"{chain.name}.sdf"
     sdf_path.write_text(folded.text())
     write_records(folded.records, folder / f"{chain.name}.folds.csv")
 
-    reread = run_sta(chain, libraries, netlist, folder, read=sdf_path)
+    reread = run_sta(chain, libraries, netlist, folder, read=sdf_path, held=held)
     models = chain_models(chain, libraries, Path(build) / "verilog", folder / "models.v")
     icarus = {element: run_chain(netlist, chain.name, [models], sdf=sdf_path, element=element,
                                  run_dir=folder / f"icarus_{element}") for element in ELEMENTS}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed seven times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed eight times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,38 @@ The plan was reviewed seven times by reviewers who saw only the specification an
      - low
      - ``threshold_xor_sg13g2`` in ``rings/chains.toml`` (timed for the SDF check only until the held copy of X2, and held to ngspice since): the sg13g2 variant inv_4 into xor2_1 with B at 1. n1 folds −14.735 ps rising and −12.190 ps falling into the split entries and the held state's COND entry, the decided-false entry takes none, and the min and max paths differ downstream (344.610 and 347.533 ps rising).
      - ``make sdf``.
+   * - AA1
+     - The write_path_spice laps drove stage 1 with a straight ramp at OpenSTA's converged ``loop_in`` slew (``ring_sg13g2_fo4``: 55.5 ps rising and 42.9 ps falling, where the closed ring runs at 69.3 and 58.2 ps). Stages 3 to 5 of the laps matched the closed ring within 0.15 ps, so the reported rest-against-running offsets of −2.2 to −5.0 % came from stages 1 and 2.
+     - medium
+     - A copy of the last stage with its wire and extra loads drives ``loop_in`` in each lap deck, its input ramp at OpenSTA's slew at the last stage's input. The lap sum of ``ring_sg13g2_fo4`` went from 620.49 to 648.91 ps (closed ring 652.82 ps), and the offsets are now +1.35 % (``ring_hd``), +0.87 % (``ring_hd_fo4``) and −0.3 to −0.9 % for the others.
+     - ``test_lap_deck_drives_a_copy_of_stage_one_at_loop_out``, ``make rings``.
+   * - AA2
+     - The predictions run 2 to 8 % fast against the closed rings (``ring_hdll`` −6.97 %, ``ring_hdll_fo4`` −7.29 %, ``ring_sg13g2_fo4`` −8.01 %), which leaves about 2 % of the 10 % gate. The tables are right at their own conditions (hdll nand2_1 A falling into 9.026 fF: 112.7 ps with a ramp into a capacitor against 112.1 ps in the table), but a real cell's edge into a real gate load is slower (inv_4 at an equal 20-80 % slew of 69.3 ps: 57.2 ps with a ramp, 66.9 ps with the ring's edge).
+     - medium
+     - None yet. Characterising with the edge of a driver cell in place of a straight ramp would change every table and the sign-off comparison with the kit's tables, which are measured with ramps, so it is left for a later change, and whether OpenSTA 3.1 reads a ``normalized_driver_waveform`` would have to be checked first. The bound is not widened, and the manual's Rings table gives the error of each ring and lap.
+     - ``make rings`` (every ring and lap within 10 %).
+   * - AA3
+     - A wrong pin capacitance passed the ring gate: sg13g2_inv_4 A scaled by 1.15 left the fo4 ring +4.14 % against its closed ring and +8.47 % against its laps, where 0.97 failed, because of AA2's bias. The constant-current comparison allowed 10 % although the two simulations agreed within 0.27 %, and a21oi_2 A1, the hd ring's switching pin, had no second simulation.
+     - medium
+     - The constant-current comparison allows 1 %, and a21oi_2 A1 is checked too (+0.07 % rising, +0.08 % falling).
+     - ``make capacitance``, ``test_bound_just_inside_and_just_past``.
+   * - AA4
+     - The SDF was written from the plain libraries, so a held cell in its faster state passed the worst state's slew on. xor2_1 at B = 0 into nand2_1: u3's IOPATH A Y rising was 0.136918 : 0.159114 : 0.181310 ns, where the held copy gives 0.136918 ns, and Icarus reads the typical element, +22 ps on a 383.43 ps path.
+     - medium
+     - The SDF check writes and reads the SDF with the held copies, whose kept group has no condition, so the held arc is one unconditional IOPATH that Icarus reads. The COND resolution, the edge split and a decided-false entry are still exercised on OpenSTA's SDF of ``threshold_xor_sg13g2`` from the plain libraries.
+     - ``test_held_xor_sdf_has_one_state``, ``test_plain_xor_sdf_resolves_splits_and_folds_into_cond_entries``, ``make sdf`` (``held_xor_sg13g2``).
+   * - AA5
+     - No chain exercised the held copy: xor2_1 at B = 1 and mux2_1 at S = 0, A1 = 0 are the worst-transition states already, so the copy moved the predictions by 0.15 ps at most.
+     - low
+     - ``held_xor_sg13g2`` holds xor2_1 at B = 0. From a rising edge the copy gives 279.63 ps and the plain library 296.94 ps, against 273.56 ps in the chain deck (+2.2 % against +8.5 %).
+     - ``make chains``.
+   * - AA6
+     - A swapped edge cancels in the period: swapping ``loop_in``'s rising and falling slews moved the predicted periods by −0.04 to +0.40 %, and the laps were never compared one at a time (``ring_hd``: 510.8 and 561.3 ps against laps of 506.9 and 560.2 ps, so a swap would be +10.7 % on one lap).
+     - low
+     - Each predicted lap must lie within 10 % of its own write_path_spice lap.
+     - ``test_swapped_laps_fail_where_the_period_passes``, ``make rings``.
+   * - AA7
+     - No chain or ring has a resistive wire yet, so OpenSTA's RC delay calculation, write_path_spice's parasitic export and the case of review X2 have no run, and the converter's lumped capacitor at each driver pin would count a SPEF net's capacitance twice.
+     - low
+     - Left for the SPEF wires. The converter must then add no capacitor on a net that has parasitics.
+     - Pending ``spec:ci:spef``.

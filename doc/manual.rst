@@ -232,7 +232,7 @@ By charge conservation the two edges carry the same charge once every node of th
 
 On sky130_fd_sc_hd__a21oi_2 A1 the rising edge reaches 4.0576 fF only after 64 times its run length and 4.0688 fF after 744 ns, as node a_27_297# of the pmos stack falls towards its operating point. Such a tail arrives long after the driver's edge, so it does not load the driver and is not written.
 
-Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds four input pins to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch and released into a constant current I, and C = I·t/VDD, where t is the time the pin takes to reach the far rail, Miller plateau included. The side inputs and the load are those of the first simulation. A first run from a 5 fF guess sets the current of the second, so that t lands near 2.5 ns, and the second decides. It fails when t is under 2 ns, or when the output is more than 1 % of the supply from its final rail as the pin arrives, because a faster drive stops counting while Miller charge is still arriving (sky130_fd_sc_hd__buf_8 A gave 5.34 fF in 39 ps against 6.17 fF for the whole edge). Clamps 10 % beyond each rail hold the pin once it has crossed, so that the first run stays in range. Each edge must agree with the written value within 10 % of the second simulation's value, or the check fails.
+Sign-off compares pin capacitance only within a factor of 1.35, so ``make capacitance`` holds five input pins to a second simulation of another kind (``python3 -m buoytrip capcheck``, ``decks/capacitance.sp``). The pin is held at its starting rail by a switch and released into a constant current I, and C = I·t/VDD, where t is the time the pin takes to reach the far rail, Miller plateau included. The side inputs and the load are those of the first simulation. A first run from a 5 fF guess sets the current of the second, so that t lands near 2.5 ns, and the second decides. It fails when t is under 2 ns, or when the output is more than 1 % of the supply from its final rail as the pin arrives, because a faster drive stops counting while Miller charge is still arriving (sky130_fd_sc_hd__buf_8 A gave 5.34 fF in 39 ps against 6.17 fF for the whole edge). Clamps 10 % beyond each rail hold the pin once it has crossed, so that the first run stays in range. Each edge must agree with the written value within 1 % of the second simulation's value, or the check fails. The two agree within 0.3 % on every pin checked, and a pin capacitance 15 % high still lets the sg13g2 rings pass their 10 % gate (review AA3), so the bound is far tighter than that gate.
 
 .. list-table:: Written capacitance against the constant-current drive (``make capacitance`` and ``build/signoff/NAME/report.json`` in the run of the Results section)
    :header-rows: 1
@@ -301,7 +301,7 @@ Sign-off compares pin capacitance only within a factor of 1.35, so ``make capaci
      - −0.03 %
      -
 
-A deliberate-bug patch, ``tests/faults/windowed_capacitance.patch``, writes the windowed charge of the first release again. ``test_windowed_charge_fails_the_current_drive`` applies it to a copy of the package, measures the first grid point of sg13g2_inv_4 A there and compares it with the drive, which it must miss by more than 10 %. A doubled value, a drive that reaches the rail before the output settles and a missing or garbled result each fail in ``tests/test_capacitance.py``.
+A deliberate-bug patch, ``tests/faults/windowed_capacitance.patch``, writes the windowed charge of the first release again. ``test_windowed_charge_fails_the_current_drive`` applies it to a copy of the package, measures the first grid point of sg13g2_inv_4 A there and compares it with the drive, which it must miss by more than 1 % (it misses by about −20 %). A doubled value, a drive that reaches the rail before the output settles and a missing or garbled result each fail in ``tests/test_capacitance.py``.
 
 The first release also held sg13g2_buf_1 A to the load it puts on a buffer of its kit (``loadcheck``), because sign-off's charge over the whole swing (2.797 fF) was 1.362 times the windowed value then written. Sign-off was right. The pin is now written at 2.797 and 2.798 fF, and the effective-load check is retired (review X3).
 
@@ -857,7 +857,7 @@ Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell i
 Held cells
 ~~~~~~~~~~
 
-OpenSTA 3.1 gives an output pin the largest transition of every timing group of an arc, even when the tied inputs disable all but one group, so the stage after a held cell would see the slew of the worst side state. A chain or ring therefore reads each library that holds a held cell from a chain-only copy under its run folder (``build/chains/NAME/sta/liberty``, ``build/rings/NAME/sta/liberty``), in which the held cell keeps its name and the arc of its switching pin keeps only the timing group whose ``when`` the ties decide true (``buoytrip/held.py``). The worst-state group and the groups of other states are removed, and every other byte of the library is kept. OpenSTA's own effective capacitance, driver waveform and wire slew still apply, which a slew set with ``set_assigned_transition`` would overwrite on a resistive net (review X2). A cell may be held in one state only in one netlist, and never held in one instance and free in another. An arc with a single group, such as nand2_1 A with B at 1 or a21oi_2 A1 with A2 at 1 and B1 at 0, is left as it is. The SDF check reads the plain libraries.
+OpenSTA 3.1 gives an output pin the largest transition of every timing group of an arc, even when the tied inputs disable all but one group, so the stage after a held cell would see the slew of the worst side state. A chain or ring therefore reads each library that holds a held cell from a chain-only copy under its run folder (``build/chains/NAME/sta/liberty``, ``build/rings/NAME/sta/liberty``, ``build/sdf/NAME/liberty``), in which the held cell keeps its name and the arc of its switching pin keeps only the timing group whose ``when`` the ties decide true (``buoytrip/held.py``). The worst-state group and the groups of other states are removed, the kept group loses its ``when`` and ``sdf_cond``, so that the SDF carries it as a plain IOPATH that Icarus reads, and every other byte of the library is kept. OpenSTA's own effective capacitance, driver waveform and wire slew still apply, which a slew set with ``set_assigned_transition`` would overwrite on a resistive net (review X2). A cell may be held in one state only in one netlist, and never held in one instance and free in another. An arc with a single group, such as nand2_1 A with B at 1 or a21oi_2 A1 with A2 at 1 and B1 at 0, is left as it is. The SDF is written from the copies too, because with the plain library a held cell in its faster state would pass the worst state's slew into the next IOPATH (review AA4).
 
 ``make chains`` also times each chain with the plain libraries and reports that prediction beside the gated one (``predicted_without_copy_ps`` in ``build/chains/paths.csv``). The output slew of the held stage is not checked against ``report_dcalc`` in that run, because it is the worst group's.
 
@@ -906,8 +906,20 @@ OpenSTA 3.1 gives an output pin the largest transition of every timing group of 
      - 251.283 ps
      - +0.000 ps
      - 238.301 ps
+   * - held_xor_sg13g2
+     - rise
+     - 279.630 ps
+     - 296.940 ps
+     - −17.310 ps
+     - 273.564 ps
+   * - held_xor_sg13g2
+     - fall
+     - 370.260 ps
+     - 373.729 ps
+     - −3.470 ps
+     - 365.835 ps
 
-The copies change the predictions by 0.15 ps at most, because the transition tables of the held state and the worst state of mux2_1 and xor2_1 are nearly equal. The xor chains are held to ngspice now where they were timed for the SDF check only.
+In ``kit_hd``, ``kit_sg13g2`` and ``threshold_xor_sg13g2`` the held state is the worst one, whose transitions the group without a condition repeats, so the copy moves the predictions by 0.15 ps at most. ``held_xor_sg13g2`` holds xor2_1 at B = 0, its faster state (review AA5), and there the plain library gives nand2_1 the worst state's slew and the prediction from a rising edge 17.3 ps more, +8.5 % against the chain deck where the copy gives +2.2 %. The xor chains are held to ngspice now where they were timed for the SDF check only.
 
 Path decks
 ~~~~~~~~~~
@@ -918,7 +930,7 @@ Path decks
 #. Every side input that write_path_spice sets must be the netlist's tie.
 #. OpenSTA 3.1 writes the input ramp as the slew over the span of the slew thresholds and leaves out ``slew_derate_from_library``. The ramp is checked against that form and set to the derated one (0.1667 ns becomes 0.125 ns for the hdll kit, derate 0.75). Without this the hdll chains ran 5 to 6 % slower in the path deck than in the chain deck.
 #. write_path_spice joins the pins of a net without parasitics by 1e-4 Ω. Under these the operating point of the fanout-4 decks needed gmin stepping, which the log check refuses, so they are raised to 0.01 Ω, whose time constant with the pin loads is under 1 fs.
-#. write_path_spice writes no ``set_load``, so each net's lumped wire goes in as a capacitor at its driver pin. A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input.
+#. write_path_spice writes no ``set_load``, so each net's lumped wire goes in as a capacitor at its driver pin. A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input, and a copy of the last stage drives ``loop_in`` (see Rings).
 #. The run is three times OpenSTA's stop time, with a step of one twentieth of the fastest full-swing edge on the path. The start port and the end pin (the load pin of a chain, ``loop_out`` of a lap) are measured at the input trip point of the library whose cell they feed, each crossed exactly once and settled within 1 % of its rail at the end.
 
 The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the run of the Results section is 0.51 % (``threshold_xor_sg13g2`` falling). The three paths that differ by more than 0.02 % all start with a falling edge through xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest.
@@ -946,7 +958,7 @@ The ring is broken at the input of stage 1. Port ``loop_in`` drives stage 1, and
 
 The predicted period is the lap delay from a rising start plus the lap delay from a falling start. Each lap is the sum of the ``report_dcalc`` delays of its five stages, each checked against the path, plus the project's net term of every net, the closing net from the last stage into stage 1 included. Every net of these rings joins trip points of 50 %, so the terms are zero, and OpenSTA must give ``loop_in`` no term.
 
-Both laps are exported and run as path decks. The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/ringspice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
+Both laps are exported and run as path decks. In each, the ramp that write_path_spice puts on ``loop_in`` is moved to the input of a copy of the last stage, which drives ``loop_in`` with the last stage's wire and extra loads, so that stage 1 sees the edge of a real cell as in the closed ring. The ramp takes OpenSTA's slew at the last stage's input on the needed edge. With the ramp straight on ``loop_in``, the lap sums were up to 4.4 % shorter (``ring_sg13g2_fo4``, 620.49 ps against 648.91 ps), nearly all of it in stages 1 and 2, and the difference was reported as rest against running (review AA1). The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/ringspice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. Each predicted lap must also lie within 10 % of its own write_path_spice lap, because laps swapped between the edges would cancel in the period (review AA6). The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
 
 .. list-table:: Rings (``make rings`` in the run of the Results section)
    :header-rows: 1
@@ -954,7 +966,8 @@ Both laps are exported and run as path decks. The ring is also closed in ngspice
    * - ring
      - fanout
      - predicted period
-     - write_path_spice laps, rising and falling start
+     - predicted laps, rising and falling start
+     - write_path_spice laps
      - error
      - closed ring
      - error
@@ -963,77 +976,85 @@ Both laps are exported and run as path decks. The ring is also closed in ngspice
    * - ring_hd
      - 1
      - 1072.10 ps
-     - 506.94 + 560.18 ps
-     - +0.47 %
+     - 510.81 + 561.29 ps
+     - 511.90 + 560.03 ps
+     - +0.02 %
      - 1057.68 ps
      - +1.36 %
-     - +0.89 %
-     - 1.0 s
+     - +1.35 %
+     - 0.0 s
    * - ring_hd_fo4
      - 4
      - 1621.57 ps
-     - 764.50 + 848.84 ps
-     - +0.51 %
+     - 771.71 + 849.86 ps
+     - 778.33 + 851.00 ps
+     - −0.48 %
      - 1615.26 ps
      - +0.39 %
-     - −0.12 %
-     - 2.8 s
+     - +0.87 %
+     - 0.0 s
    * - ring_hdll
      - 1
      - 877.27 ps
-     - 454.15 + 468.34 ps
-     - −4.90 %
+     - 433.15 + 444.12 ps
+     - 462.53 + 477.44 ps
+     - −6.67 %
      - 943.02 ps
      - −6.97 %
-     - −2.18 %
-     - 0.5 s
+     - −0.32 %
+     - 0.0 s
    * - ring_hdll_fo4
      - 4
      - 1053.31 ps
-     - 537.79 + 561.50 ps
-     - −4.18 %
+     - 519.87 + 533.43 ps
+     - 552.67 + 579.51 ps
+     - −6.97 %
      - 1136.11 ps
      - −7.29 %
-     - −3.24 %
-     - 1.0 s
+     - −0.35 %
+     - 0.0 s
    * - ring_sg13g2
      - 1
      - 263.07 ps
-     - 130.49 + 131.72 ps
-     - +0.33 %
+     - 131.10 + 131.97 ps
+     - 134.92 + 133.72 ps
+     - −2.07 %
      - 270.96 ps
      - −2.91 %
-     - −3.23 %
-     - 0.4 s
+     - −0.85 %
+     - 0.0 s
    * - ring_sg13g2_fo4
      - 4
      - 600.54 ps
-     - 308.83 + 311.67 ps
-     - −3.22 %
+     - 299.54 + 301.00 ps
+     - 327.22 + 321.69 ps
+     - −7.45 %
      - 652.82 ps
      - −8.01 %
-     - −4.95 %
-     - 0.8 s
+     - −0.60 %
+     - 0.0 s
    * - ring_mixed
      - 1
      - 692.68 ps
-     - 331.87 + 381.30 ps
-     - −2.87 %
+     - 323.26 + 369.42 ps
+     - 337.95 + 382.67 ps
+     - −3.88 %
      - 723.67 ps
      - −4.28 %
-     - −1.45 %
-     - 0.5 s
+     - −0.42 %
+     - 0.0 s
    * - ring_mixed_fo4
      - 4
      - 812.98 ps
-     - 384.61 + 454.49 ps
-     - −3.11 %
+     - 376.64 + 436.34 ps
+     - 397.08 + 459.52 ps
+     - −5.09 %
      - 859.50 ps
      - −5.41 %
-     - −2.37 %
-     - 0.8 s
+     - −0.34 %
+     - 0.0 s
 
-Every ring meets the gate. The hdll rings are predicted 4.2 to 7.3 % fast against both references, as is ``kit_hdll`` (−3.4 % and −5.1 %). Every ring but ``ring_hd`` runs slower closed than its laps from rest, by 0.1 to 5.0 %, and ``ring_hd`` runs 0.9 % faster (the direction of review X5). ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
+Every ring meets the gate, but every ring other than the hd ones is predicted 2 to 8 % fast, ``ring_sg13g2_fo4`` by 8.0 % against its closed ring and by 8.5 % on its rising lap. The tables are right at their own conditions (a straight ramp into a capacitor), and the difference comes from the edge of a real cell into a real gate load, which is slower than the ramp of characterisation (review AA2). The rest-against-running offsets are small beside it: the hd rings run 0.9 and 1.4 % faster closed than their laps from rest, in the direction of review X5, and the others 0.3 to 0.9 % slower. ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
 
 Measured frequencies
 ~~~~~~~~~~~~~~~~~~~~
@@ -1079,7 +1100,7 @@ Each sign-off configuration names its library's file (``verilog`` in ``[library]
 SDF of the chains
 ~~~~~~~~~~~~~~~~~
 
-Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. The non-unate xor2_1 of ``kit_sg13g2`` and ``threshold_xor_sg13g2`` exercises the edge split and the COND resolution, and mux2_1 of ``kit_hd`` a COND resolution of a unate arc.
+Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. A held cell is read from its chain-only copy (see Held cells), so its switching arc is one unconditional IOPATH of the held state. The edge split, the COND resolution and a decided-false COND entry are therefore exercised on the SDF that OpenSTA writes for ``threshold_xor_sg13g2`` from the plain libraries, in ``tests/test_sdfcheck.py``.
 
 OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. A variant read in one chain with its own kit is therefore renamed: its cells become ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model (review Y1). A variant read without its kit keeps the kit's names.
 
@@ -1161,7 +1182,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 320.769 ps
      - 53.714 ps
      - 0
-     - none
+     - –
    * - kit_hd_hdll
      - fall
      - 434.589 ps
@@ -1169,7 +1190,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 434.589 ps
      - 65.997 ps
      - 0
-     - none
+     - –
    * - kit_hdll_hd
      - rise
      - 333.554 ps
@@ -1177,7 +1198,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 333.554 ps
      - 55.437 ps
      - 0
-     - none
+     - –
    * - kit_hdll_hd
      - fall
      - 398.272 ps
@@ -1185,7 +1206,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 398.272 ps
      - 60.784 ps
      - 0
-     - none
+     - –
    * - kit_mixed
      - rise
      - 443.545 ps
@@ -1193,7 +1214,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 443.545 ps
      - 133.871 ps
      - 0
-     - none
+     - –
    * - kit_mixed
      - fall
      - 373.148 ps
@@ -1201,7 +1222,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 373.147 ps
      - 134.858 ps
      - 0
-     - none
+     - –
    * - variant_hd_hdll
      - rise
      - 427.328 ps
@@ -1266,38 +1287,86 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 131.132 ps
      - 6
      - 103.925 ps
+   * - kit_hd
+     - rise
+     - 641.975 ps
+     - 641.975 ps
+     - 641.976 ps
+     - 307.663 ps
+     - 0
+     - –
+   * - kit_hd
+     - fall
+     - 733.986 ps
+     - 733.986 ps
+     - 733.986 ps
+     - 251.856 ps
+     - 0
+     - –
+   * - kit_hdll
+     - rise
+     - 480.116 ps
+     - 480.116 ps
+     - 480.116 ps
+     - 80.929 ps
+     - 0
+     - –
+   * - kit_hdll
+     - fall
+     - 526.853 ps
+     - 526.853 ps
+     - 526.854 ps
+     - 84.742 ps
+     - 0
+     - –
    * - kit_sg13g2
      - rise
-     - 243.847 ps
-     - 242.384 ps
-     - 243.116 ps
-     - 210.168 ps
+     - 421.615 ps
+     - 421.615 ps
+     - 421.617 ps
+     - 241.276 ps
      - 0
-     - none
+     - –
    * - kit_sg13g2
      - fall
-     - 197.588 ps
-     - 189.215 ps
-     - 193.401 ps
-     - 202.690 ps
+     - 329.945 ps
+     - 329.945 ps
+     - 329.945 ps
+     - 231.988 ps
      - 0
-     - none
+     - –
    * - threshold_xor_sg13g2
      - rise
-     - 347.533 ps
-     - 344.610 ps
-     - 346.072 ps
+     - 347.531 ps
+     - 347.531 ps
+     - 347.531 ps
      - 226.492 ps
-     - 18
+     - 6
      - 14.735 ps
    * - threshold_xor_sg13g2
      - fall
      - 295.354 ps
-     - 275.573 ps
-     - 285.464 ps
+     - 295.354 ps
+     - 295.355 ps
      - 230.056 ps
-     - 18
+     - 6
      - 14.735 ps
+   * - held_xor_sg13g2
+     - rise
+     - 334.470 ps
+     - 334.470 ps
+     - 334.470 ps
+     - 230.178 ps
+     - 0
+     - –
+   * - held_xor_sg13g2
+     - fall
+     - 436.282 ps
+     - 436.282 ps
+     - 436.283 ps
+     - 243.086 ps
+     - 0
+     - –
 
 On the threshold chain the folded amount is 83.225 ps of the 671.005 ps path from a rising edge at ``in`` (12.4 %), where n1 falls, and 103.925 ps of the 707.762 ps path from a falling one (14.7 %). A fold that is zeroed in place of folded therefore moves the path by more than the 10 % bound of timed paths, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 

@@ -27,13 +27,13 @@ BUF = "sky130_fd_sc_hd__buf_8"
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bound_just_inside_and_just_past(sign):
     second = (2.0, 3.0)
-    inside = (2.0 * (1 + sign * 0.0999), 3.0)
-    past = (2.0, 3.0 * (1 + sign * 0.1001))
+    inside = (2.0 * (1 + sign * 0.999 * TOLERANCE_PCT / 100.0), 3.0)
+    past = (2.0, 3.0 * (1 + sign * 1.001 * TOLERANCE_PCT / 100.0))
     assert compare(inside, second, TOLERANCE_PCT)[1]
     rows, passes = compare(past, second, TOLERANCE_PCT)
     assert not passes
     assert [row.passes(TOLERANCE_PCT) for row in rows] == [True, False]
-    assert rows[1].error_pct == pytest.approx(sign * 10.01)
+    assert rows[1].error_pct == pytest.approx(sign * 1.001 * TOLERANCE_PCT)
 
 
 def test_doubled_capacitance_fails():
@@ -43,7 +43,7 @@ def test_doubled_capacitance_fails():
 
 @pytest.mark.parametrize("second", [(1.0, 1.3), (1.3, 1.0)])
 def test_swapped_rise_and_fall_fail_on_a_wide_split(second):
-    # a 30 % split is three times the bound, so a swap moves each edge past it
+    # a 30 % split is far past the bound, so a swap moves each edge past it
     assert compare(second, second, TOLERANCE_PCT)[1]
     assert not compare((second[1], second[0]), second, TOLERANCE_PCT)[1]
 

@@ -18,7 +18,7 @@ def entries():
 def test_the_chains_of_the_extension():
     chains = {chain.name: chain for chain in load_chains(SPEC)}
     assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same",
-                           "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2"}
+                           "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2", "held_xor_sg13g2"}
     s2 = chains["variant_hdll_hd"]
     assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
     assert s2.load_pin == "u3/A"

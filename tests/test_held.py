@@ -34,8 +34,16 @@ def timings(text, cell, related_pin):
 
 
 def note(library, cell, input_pin, state):
-    return (f"/* chain-only copy of {library}: {cell} holds only the timing groups of {input_pin} at {state}, "
-            f"written by buoytrip.held */\n")
+    return (f"/* chain-only copy of {library}: {cell} holds only the timing group of {input_pin} at {state}, "
+            f"without its condition, written by buoytrip.held */\n")
+
+
+def unconditioned(text, block):
+    """the library with one timing group's when and sdf_cond lines taken out"""
+    assert text.count(block) == 1
+    plain = re.sub(r'^        (when|sdf_cond) : "[^"]*";\n', "", block, flags=re.MULTILINE)
+    assert plain.count("\n") == block.count("\n") - 2
+    return text.replace(block, plain)
 
 
 def without(text, *blocks):
@@ -71,8 +79,8 @@ def test_mux_keeps_the_held_group_only(order, a1, kept, dropped):
     result = held_text(text, [hold], str(SKY))
 
     expected = note("buoytrip_sky130_fd_sc_hd__tt_025C_1v80", MUX, "A0", f"A1={a1} S=0")
-    assert result == expected + without(text, groups[dropped], groups[None])
-    assert list(timings(result, MUX, "A0")) == [kept]
+    assert result == expected + unconditioned(without(text, groups[dropped], groups[None]), groups[kept])
+    assert list(timings(result, MUX, "A0")) == [None]
     parse(result, "held copy")
 
 
@@ -113,8 +121,8 @@ def test_xor_keeps_the_held_group_only(b, kept, dropped):
     groups = timings(text, XOR, "A")
     result = held_text(text, [Hold(XOR, "A", "X", (("B", b),))], str(IHP))
     expected = note("buoytrip_sg13g2_stdcell__typ_1p20V_25C", XOR, "A", f"B={b}")
-    assert result == expected + without(text, groups[dropped], groups[None])
-    assert list(timings(result, XOR, "A")) == [kept]
+    assert result == expected + unconditioned(without(text, groups[dropped], groups[None]), groups[kept])
+    assert list(timings(result, XOR, "A")) == [None]
     assert timings(result, XOR, "B") == timings(text, XOR, "B")
 
 
@@ -126,7 +134,7 @@ def test_braces_in_comments_and_strings():
     text = text.replace(groups["!B"], dropped).replace(groups["B"], kept)
     result = held_text(text, [Hold(XOR, "A", "X", (("B", 1),))], "braces.lib")
     expected = note("buoytrip_sg13g2_stdcell__typ_1p20V_25C", XOR, "A", "B=1")
-    assert result == expected + without(text, dropped, groups[None])
+    assert result == expected + unconditioned(without(text, dropped, groups[None]), kept)
 
 
 # the copy in OpenSTA

@@ -27,9 +27,13 @@ def samples(ring):
     return found
 
 
-def result(predicted_ps, rise_ps, fall_ps, closed_ps):
+def result(predicted_ps, rise_ps, fall_ps, closed_ps, laps_ps=None):
+    """laps_ps are the predicted laps, by default in the ratio of the write_path_spice laps"""
+    if laps_ps is None:
+        laps_ps = (predicted_ps * rise_ps / (rise_ps + fall_ps), predicted_ps * fall_ps / (rise_ps + fall_ps))
     return RingResult("ring_hd", "ring_hd", "tt_025C_1v80", 1, predicted_ps * 1e-12,
-                      {"rise": rise_ps * 1e-12, "fall": fall_ps * 1e-12}, closed_ps * 1e-12, 2, 1.0)
+                      {"rise": rise_ps * 1e-12, "fall": fall_ps * 1e-12}, closed_ps * 1e-12, 2, 1.0,
+                      {"rise": laps_ps[0] * 1e-12, "fall": laps_ps[1] * 1e-12})
 
 
 # period figures
@@ -49,10 +53,26 @@ def test_period_limits_just_inside_and_just_past_for_each_reference():
 
     # the laps miss and the closed ring passes, then the other way round
     laps = result(1000.0, 450.0, 450.0, 1000.0).check()
-    assert len(laps.failures) == 1 and "write_path_spice laps 900.00 ps, +11.11 %" in laps.failures[0]
+    assert len(laps.failures) == 3 and "write_path_spice laps 900.00 ps, +11.11 %" in laps.failures[2]
     assert not result(1000.0, 500.0, 500.0, 1110.0).check().failures
     closed = result(1000.0, 500.0, 500.0, 1112.0).check()
     assert len(closed.failures) == 1 and "closed ring 1112.00 ps, -10.07 %" in closed.failures[0]
+
+
+def test_swapped_laps_fail_where_the_period_passes():
+    # ring_hd's laps, 506.94 and 560.18 ps, predicted the other way round: the period is right
+    swapped = result(1067.12, 506.94, 560.18, 1067.12, (560.18, 506.94)).check()
+    assert len(swapped.failures) == 1 and "rise lap 560.18 ps" in swapped.failures[0] and "+10.50 %" in swapped.failures[0]
+
+    # each lap just inside and just past, on the rise lap and on the fall lap
+    assert not result(1067.12, 506.94, 560.18, 1067.12, (506.94 * 1.099, 1067.12 - 506.94 * 1.099)).check().failures
+    low = result(1067.12, 506.94, 560.18, 1067.12, (506.94 * 0.899, 1067.12 - 506.94 * 0.899)).check()
+    assert len(low.failures) == 1 and "rise lap" in low.failures[0] and "-10.10 %" in low.failures[0]
+    inside = 506.94 + 560.18 * 0.901
+    assert not result(inside, 506.94, 560.18, inside, (506.94, 560.18 * 0.901)).check().failures
+    past = 506.94 + 560.18 * 0.899
+    fall = result(past, 506.94, 560.18, past, (506.94, 560.18 * 0.899)).check()
+    assert len(fall.failures) == 1 and "fall lap" in fall.failures[0] and "-10.10 %" in fall.failures[0]
 
 
 # a lap deck
@@ -70,16 +90,20 @@ def test_lap_deck_drives_a_copy_of_stage_one_at_loop_out(tmp_path):
         ("start", "loop_in", "rise"), ("end", "loop_out", "fall")]
     assert all(math.isclose(crossing.level_v, 0.6) for crossing in spec.crossings)
 
-    # the converged slew at loop_in, 22.277 ps between 20 % and 80 %, is a 37.13 ps ramp from rail to rail
+    # OpenSTA writes loop_in's converged slew, 22.277 ps between 20 % and 80 %, as a 37.13 ps ramp, and the
+    # copy of u5 that drives loop_in takes u5/A's falling slew of the fall lap, 17.167 ps, as a 28.61 ps ramp
     assert math.isclose(spec.ramp_s[0], 22.277e-12 / 0.6, rel_tol=1e-4)
-    assert math.isclose(spec.ramp_s[1], spec.ramp_s[0])
+    assert math.isclose(spec.ramp_s[1], 17.16677321e-12 / 0.6, rel_tol=1e-6)
+    assert spec.source == ("loop_source", "fall")
 
     deck, _ = convert(spec, (CASES / "paths" / "ring_sg13g2_rise.sp").read_text(),
                       (CASES / "paths" / "ring_sg13g2_rise.subckt").read_text())
     assert f"x{LOOP_LOAD} {LOOP_LOAD}_out loop_out VDD VSS sg13g2_inv_4" in deck
+    assert "xloop_driver loop_in loop_source VDD VSS sg13g2_inv_4" in deck
+    assert "v1 loop_source 0 pwl(\n+0.000000e+00 1.200000e+00\n+2.861129e-11 0.000000e+00\n" in deck
     assert "vvdd VDD 0 1.2" in deck and "vvss VSS 0 0" in deck
     assert [line for line in deck.splitlines() if line.startswith("cwire")] == [
-        f"cwire{index} u{index}/Y 0 5.000000e-15" for index in range(1, 6)]
+        f"cwire{index} u{index}/Y 0 5.000000e-15" for index in range(1, 6)] + ["cwire6 loop_in 0 5.000000e-15"]
     assert "meas tran end_first when v(loop_out)=6.000000e-01 fall=1" in deck
 
 

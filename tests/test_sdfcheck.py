@@ -175,3 +175,38 @@ def test_loop_out_folds_into_the_last_stage(build, tmp_path):
     # both edges are negative: 70 % rising into 50 %, and 30 % falling into 45 %
     assert {record.edge for record in folded.folds} == {"rise", "fall"}
     assert "(INTERCONNECT u2/Y out (0.000000:0.000000:0.000000) (0.000000:0.000000:0.000000))" in folded.text()
+
+
+def xor_chain(build):
+    from buoytrip.chain import load_chains
+
+    chain = {found.name: found for found in load_chains(ROOT / "rings" / "chains.toml")}["threshold_xor_sg13g2"]
+    return chain, {ref: library(ref, build) for ref in chain.libraries}, ROOT / "rings" / f"{chain.name}.v"
+
+
+def test_plain_xor_sdf_resolves_splits_and_folds_into_cond_entries(build):
+    """with the plain library OpenSTA writes every state's COND entry and a non-unate worst-state entry"""
+    chain, libraries, netlist = xor_chain(build)
+    results, folded = check_chain(chain, libraries, netlist, build, held=False)
+    assert [result.failures for result in results] == [[], []]
+    assert {record.kind for record in folded.records} == {"fold", "resolve"}
+    assert {(record.instance, record.pin) for record in folded.folds} == {("u2", "u2/A")}
+
+    # the split entries and the held state's COND entry take the folds, the decided-false entry none
+    entries = {record.entry for record in folded.folds}
+    assert any("posedge" in entry for entry in entries) and any("negedge" in entry for entry in entries)
+    assert any("B == 1'b1" in entry for entry in entries)
+    assert not any("B == 1'b0" in entry for entry in entries)
+
+    # the worst state's slew reaches u3, so the min and max paths differ downstream
+    rise = [result for result in results if result.start == "rise"][0]
+    assert rise.liberty_s["min"] < rise.liberty_s["max"]
+
+
+def test_held_xor_sdf_has_one_state(build):
+    chain, libraries, netlist = xor_chain(build)
+    results, folded = check_chain(chain, libraries, netlist, build)
+    assert [result.failures for result in results] == [[], []]
+    assert {record.kind for record in folded.records} == {"fold"}
+    assert not any("posedge" in record.entry or "COND" in record.entry for record in folded.folds)
+    assert all(result.liberty_s["min"] == result.liberty_s["max"] for result in results)
