@@ -202,22 +202,30 @@ def chain_from(data, where):
     return Chain(name, tuple(refs), slew, stages, data.get("about", ""))
 
 
-def load_chains(path):
+def spec_tables(path, key, what):
+    """the [[key]] tables of a specification file, which holds nothing else"""
     path = Path(path)
     if not path.is_file():
-        raise ChainError(f"no chain specification {path}")
+        raise ChainError(f"no {what} specification {path}")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ChainError(f"{path}: {error}") from None
-    entries = data.get("chain")
-    if set(data) - {"chain"} or not isinstance(entries, list) or not entries:
-        raise ChainError(f"{path}: holds no [[chain]] tables, or other keys")
-    chains = [chain_from(entry, str(path)) for entry in entries]
-    names = [chain.name for chain in chains]
+    entries = data.get(key)
+    if set(data) - {key} or not isinstance(entries, list) or not entries:
+        raise ChainError(f"{path}: holds no [[{key}]] tables, or other keys")
+    return entries
+
+
+def distinct(items, path, what):
+    names = [item.name for item in items]
     if len(set(names)) != len(names):
-        raise ChainError(f"{path}: a chain name is used twice")
-    return chains
+        raise ChainError(f"{path}: a {what} name is used twice")
+    return items
+
+
+def load_chains(path):
+    return distinct([chain_from(entry, str(path)) for entry in spec_tables(path, "chain", "chain")], path, "chain")
 
 
 def verilog(chain, source):

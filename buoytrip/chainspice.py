@@ -107,6 +107,38 @@ class _Net:
     load: int
 
 
+def logged_values(output, names, done, where, error=ChainSpiceError):
+    """{name: value} of every expected measurement in an ngspice log, names in lower case
+
+    A fault or refused line, a control block that does not end once with done, a value missing,
+    given twice, not a number or not finite raises error."""
+    faults = simulator_faults(output) + [line.strip() for line in output.splitlines() if _REFUSED.search(line)]
+    if faults:
+        raise error(f"{where}: ngspice reported {faults[:3]}")
+    if sum(line.strip() == done for line in output.splitlines()) != 1:
+        raise error(f"{where}: the log does not end its control block once ({done!r})")
+    expected = {name.lower() for name in names}
+    found = {}
+    for line in output.splitlines():
+        match = _VALUE.match(line)
+        if not match or match.group(1).lower() not in expected:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise error(f"{where}: {name} is in the log twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise error(f"{where}: {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise error(f"{where}: {name} is not finite: {line.strip()!r}")
+        found[name] = value
+    missing = sorted(expected - set(found))
+    if missing:
+        raise error(f"{where}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''} in the log")
+    return found
+
+
 def _span(header, edge):
     return getattr(header, f"slew_upper_threshold_pct_{edge}") - getattr(header, f"slew_lower_threshold_pct_{edge}")
 
@@ -359,33 +391,8 @@ class ChainDeck:
     # log
     def values(self, output):
         """{name: value} of every expected measurement; any fault, failure or missing line raises"""
-        where = f"chain {self.chain.name}"
-        faults = simulator_faults(output) + [line.strip() for line in output.splitlines() if _REFUSED.search(line)]
-        if faults:
-            raise ChainSpiceError(f"{where}: ngspice reported {faults[:3]}")
-        done = f"buoytrip chain {self.chain.name} done"
-        if sum(line.strip() == done for line in output.splitlines()) != 1:
-            raise ChainSpiceError(f"{where}: the log does not end its control block once ({done!r})")
-        expected = set(self.names())
-        found = {}
-        for line in output.splitlines():
-            match = _VALUE.match(line)
-            if not match or match.group(1).lower() not in expected:
-                continue
-            name = match.group(1).lower()
-            if name in found:
-                raise ChainSpiceError(f"{where}: {name} is in the log twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ChainSpiceError(f"{where}: {name} is not a number: {line.strip()!r}") from None
-            if not math.isfinite(value):
-                raise ChainSpiceError(f"{where}: {name} is not finite: {line.strip()!r}")
-            found[name] = value
-        missing = sorted(expected - set(found))
-        if missing:
-            raise ChainSpiceError(f"{where}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''} in the log")
-        return found
+        name = self.chain.name
+        return logged_values(output, self.names(), f"buoytrip chain {name} done", f"chain {name}")
 
     def read(self, output, code):
         values = self.values(output)

@@ -218,6 +218,30 @@ def _section(kind, from_pin, to_pin, edges, lines):
     return DcalcSection(kind, from_pin, to_pin, tuple(edges), groups)
 
 
+def live_group(by_pins, stage, where, error=ChainStaError):
+    """the arcs of the one timing group of a stage's switching arc that its tied inputs leave enabled"""
+    section = by_pins.get((f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"))
+    if section is None or section.kind != "stage":
+        raise error(f"{where}: no report_dcalc of {stage.input} to {stage.output}")
+    live = [group for group, (_, disabled, _) in zip(section.groups, section.edges) if not disabled]
+    if len(live) != 1:
+        raise error(f"{where}: {len(live)} timing groups of {stage.input} to {stage.output} are enabled; "
+                    f"the side inputs must select one")
+    return live[0]
+
+
+def dcalc_arc(group, stage, from_edge, to_edge, expected, where, error=ChainStaError):
+    """the arc of one edge in a report_dcalc group, which must time the expected (library, cell)"""
+    arcs = [arc for arc in group if (arc.from_pin, arc.from_edge, arc.to_pin, arc.to_edge)
+            == (stage.input, from_edge, stage.output, to_edge)]
+    if len(arcs) != 1:
+        raise error(f"{where}: report_dcalc has {len(arcs)} arcs {stage.input} {from_edge} to {stage.output} {to_edge}")
+    arc = arcs[0]
+    if (arc.library, arc.cell) != expected:
+        raise error(f"{where}: report_dcalc times {arc.library} {arc.cell}, not {expected[0]} {expected[1]}")
+    return arc
+
+
 class ChainTiming:
     """OpenSTA's path of each start edge at port `in`, cut at the load pin"""
 
@@ -258,26 +282,12 @@ class ChainTiming:
         by_pins = {(section.from_pin, section.to_pin): section for section in sections}
         for stage in chain.stages[:-1]:
             where = f"{chain.name} {stage.instance}"
-            section = by_pins.get((f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"))
-            if section is None or section.kind != "stage":
-                raise ChainStaError(f"{where}: no report_dcalc of {stage.input} to {stage.output}")
-            live = [group for group, (_, disabled, _) in zip(section.groups, section.edges) if not disabled]
-            if len(live) != 1:
-                raise ChainStaError(f"{where}: {len(live)} timing groups of {stage.input} to {stage.output} "
-                                    f"are enabled; the side inputs must select one")
+            group = live_group(by_pins, stage, where)
             expected_library = chain_library(chain, libraries, stage.library).name
             for start in EDGES:
                 from_edge = self.point(start, f"{stage.instance}/{stage.input}").edge
                 to_edge = self.point(start, f"{stage.instance}/{stage.output}").edge
-                arcs = [arc for arc in live[0] if (arc.from_pin, arc.from_edge, arc.to_pin, arc.to_edge)
-                        == (stage.input, from_edge, stage.output, to_edge)]
-                if len(arcs) != 1:
-                    raise ChainStaError(f"{where}: report_dcalc has {len(arcs)} arcs {stage.input} {from_edge} "
-                                        f"to {stage.output} {to_edge}")
-                arc = arcs[0]
-                if (arc.library, arc.cell) != (expected_library, chain.model_name(stage)):
-                    raise ChainStaError(f"{where}: report_dcalc times {arc.library} {arc.cell}, not "
-                                        f"{expected_library} {chain.model_name(stage)}")
+                arc = dcalc_arc(group, stage, from_edge, to_edge, (expected_library, chain.model_name(stage)), where)
                 self._check(where, start, "delay", self.stage_delay(start, stage.instance), arc.delay)
                 # a held stage read from its own library takes the worst group's slew (review X2)
                 if slew_check:

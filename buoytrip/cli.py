@@ -214,48 +214,20 @@ def command_verilog(arguments):
     print(f"{arguments.out}: {count} module{'s' * (count != 1)} from {Path(arguments.library).name}, compiled by iverilog -gspecify")
 
 
-def command_chains(rest):
-    from .chaincheck import main as chains_main
+def delegate(module, rest):
+    """a subcommand with options of its own, run by the main function of its module"""
+    from importlib import import_module
 
-    status = chains_main(rest)
-    if status:
-        raise SystemExit(status)
-
-
-def command_sdf(rest):
-    from .sdfcheck import main as sdf_main
-
-    status = sdf_main(rest)
-    if status:
-        raise SystemExit(status)
-
-
-def command_rings(rest):
-    from .ringcheck import main as rings_main
-
-    status = rings_main(rest)
-    if status:
-        raise SystemExit(status)
-
-
-def command_correlate(rest):
-    from .correlate import main as correlate_main
-
-    status = correlate_main(rest)
+    status = import_module(f"buoytrip.{module}").main(rest)
     if status:
         raise SystemExit(status)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["chains"]:
-        return command_chains(argv[1:])
-    if argv[:1] == ["sdf"]:
-        return command_sdf(argv[1:])
-    if argv[:1] == ["rings"]:
-        return command_rings(argv[1:])
-    if argv[:1] == ["correlate"]:
-        return command_correlate(argv[1:])
+    modules = {"chains": "chaincheck", "sdf": "sdfcheck", "rings": "ringcheck", "correlate": "correlate"}
+    if argv[:1] and argv[0] in modules:
+        return delegate(modules[argv[0]], argv[1:])
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
 

@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterize import SETTLE_FRACTION, STEP_DIVISOR, _si
-from .chainspice import _REFUSED, _VALUE
-from .spice import Runner, simulator_faults
+from .chainspice import logged_values
+from .spice import Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "path_spice.tcl"
@@ -276,31 +276,8 @@ def _plain_cell(line, spec):
 def read(spec, output, vdd):
     """{crossing name: time} of every crossing, each passed exactly once, its node settled at the end"""
     where = f"path {spec.name}"
-    faults = simulator_faults(output) + [line.strip() for line in output.splitlines() if _REFUSED.search(line)]
-    if faults:
-        raise PathSpiceError(f"{where}: ngspice reported {faults[:3]}")
-    done = f"buoytrip path {spec.name} done"
-    if sum(line.strip() == done for line in output.splitlines()) != 1:
-        raise PathSpiceError(f"{where}: the log does not end its control block once ({done!r})")
-    expected = {f"{crossing.name}_{which}".lower() for crossing in spec.crossings for which in ("first", "last", "final")}
-    values = {}
-    for line in output.splitlines():
-        match = _VALUE.match(line)
-        if not match or match.group(1).lower() not in expected:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise PathSpiceError(f"{where}: {name} is in the log twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise PathSpiceError(f"{where}: {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise PathSpiceError(f"{where}: {name} is not finite: {line.strip()!r}")
-        values[name] = value
-    missing = sorted(expected - set(values))
-    if missing:
-        raise PathSpiceError(f"{where}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''} in the log")
+    names = [f"{crossing.name}_{which}" for crossing in spec.crossings for which in ("first", "last", "final")]
+    values = logged_values(output, names, f"buoytrip path {spec.name} done", where, PathSpiceError)
     times = {}
     for crossing in spec.crossings:
         name = crossing.name.lower()

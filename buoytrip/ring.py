@@ -7,11 +7,9 @@ and with no wire and three extra loads of the next stage's switching pin on ever
 (fanout 4), so that pin capacitance sets most of each stage's load.
 """
 
-import tomllib
 from dataclasses import dataclass, replace
-from pathlib import Path
 
-from .chain import ChainError, Renaming, _name, _number, _table, stage_from
+from .chain import ChainError, Renaming, _name, _number, _table, distinct, spec_tables, stage_from
 
 LOOP_IN = "loop_in"
 LOOP_OUT = "loop_out"
@@ -125,21 +123,8 @@ def ring_from(data, where):
 
 
 def load_rings(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no ring specification {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ChainError(f"{path}: {error}") from None
-    entries = data.get("ring")
-    if set(data) - {"ring"} or not isinstance(entries, list) or not entries:
-        raise ChainError(f"{path}: holds no [[ring]] tables, or other keys")
-    rings = [ring for entry in entries for ring in ring_from(entry, str(path))]
-    names = [ring.name for ring in rings]
-    if len(set(names)) != len(names):
-        raise ChainError(f"{path}: a ring name is used twice")
-    return rings
+    entries = spec_tables(path, "ring", "ring")
+    return distinct([ring for entry in entries for ring in ring_from(entry, str(path))], path, "ring")
 
 
 def _instance(cell_name, instance, input_net, output_net, input_pin, output_pin, ties):

@@ -1,12 +1,11 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .chainspice import _REFUSED, _VALUE, ChainSpiceError, Environment
+from .chainspice import ChainSpiceError, Environment, logged_values
 from .characterize import DECKS, SETTLE_FRACTION, _si
 from .ring import LOOP_OUT
-from .spice import Runner, simulator_faults
+from .spice import Runner
 
 SESSION = "ring"
 
@@ -154,33 +153,8 @@ class RingDeck:
     # log
     def values(self, output):
         """{name: value} of every expected measurement; any fault, failure or missing line raises"""
-        where = f"ring {self.ring.name}"
-        faults = simulator_faults(output) + [line.strip() for line in output.splitlines() if _REFUSED.search(line)]
-        if faults:
-            raise RingSpiceError(f"{where}: ngspice reported {faults[:3]}")
-        done = f"buoytrip ring {self.ring.name} done"
-        if sum(line.strip() == done for line in output.splitlines()) != 1:
-            raise RingSpiceError(f"{where}: the log does not end its control block once ({done!r})")
-        expected = set(self.names())
-        found = {}
-        for line in output.splitlines():
-            match = _VALUE.match(line)
-            if not match or match.group(1).lower() not in expected:
-                continue
-            name = match.group(1).lower()
-            if name in found:
-                raise RingSpiceError(f"{where}: {name} is in the log twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise RingSpiceError(f"{where}: {name} is not a number: {line.strip()!r}") from None
-            if not math.isfinite(value):
-                raise RingSpiceError(f"{where}: {name} is not finite: {line.strip()!r}")
-            found[name] = value
-        missing = sorted(expected - set(found))
-        if missing:
-            raise RingSpiceError(f"{where}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''} in the log")
-        return found
+        name = self.ring.name
+        return logged_values(output, self.names(), f"buoytrip ring {name} done", f"ring {name}", RingSpiceError)
 
     def periods(self, values, node, edge):
         times = [values[f"{node}_{edge}{number}"] for number in CROSSINGS]

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .capacitance import CapacitanceError, written_capacitance
 from .chain import ChainError
-from .chainsta import (DCALC_REPORT, STA_LOG, STA_SCRIPT, STA_TIMEOUT_S, ChainStaError, float_ulp, parse_dcalc,
-                       parse_report, setup_environment)
+from .chainsta import (DCALC_REPORT, STA_LOG, STA_SCRIPT, STA_TIMEOUT_S, ChainStaError, dcalc_arc, float_ulp,
+                       live_group, parse_dcalc, parse_report, setup_environment)
 from .extension import EDGES, ExtensionError, net_term
 from .ring import LOOP_IN, LOOP_OUT
 
@@ -102,26 +102,12 @@ class RingTiming:
         by_pins = {(section.from_pin, section.to_pin): section for section in sections}
         for stage in ring.stages:
             where = f"{ring.name} {stage.instance}"
-            section = by_pins.get((f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"))
-            if section is None or section.kind != "stage":
-                raise RingStaError(f"{where}: no report_dcalc of {stage.input} to {stage.output}")
-            live = [group for group, (_, disabled, _) in zip(section.groups, section.edges) if not disabled]
-            if len(live) != 1:
-                raise RingStaError(f"{where}: {len(live)} timing groups of {stage.input} to {stage.output} are "
-                                   f"enabled; the side inputs must select one")
-            expected = libraries[stage.library].name
+            group = live_group(by_pins, stage, where, RingStaError)
+            expected = (libraries[stage.library].name, ring.model_name(stage))
             for start in EDGES:
                 from_edge = self.point(start, f"{stage.instance}/{stage.input}").edge
                 to_edge = self.point(start, f"{stage.instance}/{stage.output}").edge
-                arcs = [arc for arc in live[0] if (arc.from_pin, arc.from_edge, arc.to_pin, arc.to_edge)
-                        == (stage.input, from_edge, stage.output, to_edge)]
-                if len(arcs) != 1:
-                    raise RingStaError(f"{where}: report_dcalc has {len(arcs)} arcs {stage.input} {from_edge} to "
-                                       f"{stage.output} {to_edge}")
-                arc = arcs[0]
-                if (arc.library, arc.cell) != (expected, ring.model_name(stage)):
-                    raise RingStaError(f"{where}: report_dcalc times {arc.library} {arc.cell}, not {expected} "
-                                       f"{ring.model_name(stage)}")
+                arc = dcalc_arc(group, stage, from_edge, to_edge, expected, where, RingStaError)
                 path_delay = self.point(start, f"{stage.instance}/{stage.output}").arrival_s \
                     - self.point(start, f"{stage.instance}/{stage.input}").arrival_s
                 bound = 0.5 * 10.0 ** -report.digits * self.time_scale

@@ -3,7 +3,6 @@ import dataclasses
 import math
 from pathlib import Path
 
-import pytest
 
 from buoytrip.chain import library
 from buoytrip.chainspice import Environment
