@@ -33,7 +33,7 @@ def environment(name="kit_hdll"):
 
 
 def spec(tmp_path, ties=None, ramp=None):
-    """the kit_hdll rise path as chaincheck gives it, written out by hand"""
+    """the kit_hdll rise path as chaincheck gives it, its values given here"""
     chain = CHAINS["kit_hdll"]
     crossings = (Crossing("start", "in", "rise", 0.9), Crossing("end", "u4/A", "fall", 0.9))
     wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in chain.stages)

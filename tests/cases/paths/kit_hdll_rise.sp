@@ -1,5 +1,5 @@
 * Path from in ^ to out ^
-.include "/work/main/build/chains/kit_hdll/paths/models.sp"
+.include "models.sp"
 .include "rise_1.subckt"
 .tran 1e-13 1.37e-09
 

@@ -1,5 +1,5 @@
 * Path from loop_in ^ to loop_out v
-.include "/work/main/build/rings/ring_sg13g2/paths/models.sp"
+.include "models.sp"
 .include "rise_1.subckt"
 .tran 1e-13 1.88e-10
 

@@ -1,0 +1,11 @@
+# Exported path decks
+
+OpenSTA's `write_path_spice` output of one path each, as `make chains` and `make rings` write it
+under `build/chains/NAME/paths` and `build/rings/NAME/paths`, with the stub file that OpenSTA was
+given. The absolute folder of the model include is cut to the file name, which is all that
+`buoytrip.pathspice` reads.
+
+| file | path |
+|---|---|
+| `kit_hdll_rise.sp`, `kit_hdll_rise.subckt`, `kit_hdll_stubs.sp` | `kit_hdll` from a rising edge at `in` |
+| `ring_sg13g2_rise.sp`, `ring_sg13g2_rise.subckt` | the rising lap of `ring_sg13g2` |
