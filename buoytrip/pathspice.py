@@ -170,9 +170,12 @@ def convert(spec, exported, subckt):
             continue
         if stripped.lower().startswith(".tran"):
             fields = stripped.split()
-            if len(fields) != 3:
-                raise PathSpiceError(f"{where}: unparsed {stripped!r}")
-            tran = float(fields[2])
+            try:
+                if len(fields) != 3:
+                    raise ValueError
+                tran = float(fields[2])
+            except ValueError:
+                raise PathSpiceError(f"{where}: unparsed {stripped!r}") from None
             continue
         if stripped.lower().startswith(".print") or stripped.lower() == ".end":
             continue
@@ -188,7 +191,10 @@ def convert(spec, exported, subckt):
         match = _SOURCE.match(line.strip())
         if match:
             instance, pin, value = match.groups()
-            held[(instance, pin)] = float(value)
+            try:
+                held[(instance, pin)] = float(value)
+            except ValueError:
+                raise PathSpiceError(f"{where}: unparsed source {line.strip()!r}") from None
     named = {line.split()[0][1:] for line in lines if _STAGE_INSTANCE.match(line.strip())
              and "/" in line.split()[1] and line.split()[0][1:] in spec.ties}
     if not named:

@@ -12,6 +12,7 @@ from .chainspice import ChainSpiceError, Environment
 from .extension import EDGES
 from .pathspice import Crossing, PathSpec, PathSpiceError, export, ramp_for, simulate, step_for, stub_text
 from .ring import LOOP_IN, LOOP_OUT, load_rings, verilog
+from .ringspice import RingSpiceError, simulate_ring
 from .ringsta import RingStaError, ring_environment, slew_variable, time_ring
 from .spice import SpiceError
 
@@ -98,6 +99,8 @@ def lap_spec(ring, environment, timing, start, folder):
     inverting = timing.point(start, input_pin).edge != timing.point(start, output_pin).edge
     driver_edge = ("fall" if start == "rise" else "rise") if inverting else start
     laps = [lap for lap in EDGES if timing.point(lap, input_pin).edge == driver_edge]
+    if not laps:
+        raise RingStaError(f"{ring.name}: no lap passes {input_pin} on a {driver_edge} edge")
     driver_point = timing.point(laps[0], input_pin)
     extra = [(LOOP_DRIVER, last.cell, {last.input: LOOP_SOURCE, last.output: LOOP_IN}, dict(last.ties))]
     extra += [(f"{LOOP_IN}_{load.instance}", load.cell, {load.input: LOOP_IN, load.output: f"{LOOP_IN}_{load.instance}_out"},
@@ -140,7 +143,6 @@ def check_ring(ring, build, cache, spec):
         cpu += seconds
 
     # the closed ring from a start-up kick
-    from .ringspice import simulate_ring
     closed = simulate_ring(ring, libraries, build, cache, predicted)
     cpu += closed.cpu_s
     result = RingResult(ring.name, ring.base, libraries[ring.libraries[0]].corner, ring.fanout, predicted, laps,
@@ -212,7 +214,7 @@ def main(argv=None):
         try:
             result, _ = check_ring(ring, arguments.build, arguments.cache, spec)
             results.append(result)
-        except (ChainError, ChainSpiceError, PathSpiceError, RingStaError, SpiceError) as error:
+        except (ChainError, ChainSpiceError, PathSpiceError, RingSpiceError, RingStaError, SpiceError) as error:
             errors.append(f"ring {ring.name}: {error}")
     if results:
         print_results(results)

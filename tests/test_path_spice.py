@@ -135,6 +135,10 @@ def test_garbled_exported_decks_fail(tmp_path):
         convert(spec(tmp_path), text.replace("+1.667e-10 1.800e+00", "+1.667e-10 high"), subckt)
     with pytest.raises(PathSpiceError, match="two includes or its .tran"):
         convert(spec(tmp_path), text.replace(".tran 1e-13 1.37e-09\n", ""), subckt)
+    with pytest.raises(PathSpiceError, match="unparsed '.tran 1e-13 1.37e-x9'"):
+        convert(spec(tmp_path), text.replace(".tran 1e-13 1.37e-09", ".tran 1e-13 1.37e-x9"), subckt)
+    with pytest.raises(PathSpiceError, match="unparsed source"):
+        convert(spec(tmp_path), text.replace("v1 u2/B 0 1.800", "v1 u2/B 0 1.8v0"), subckt)
     with pytest.raises(PathSpiceError, match="path line"):
         convert(spec(tmp_path), text.replace("* Path from", "* Paths from"), subckt)
     with pytest.raises(PathSpiceError, match="2 input sources"):
