@@ -996,7 +996,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 1057.68 ps
      - +1.36 %
      - +1.35 %
-     - 3.1 s
+     - 4.8 s
    * - ring_hd_fo4
      - 4
      - 1621.57 ps
@@ -1006,7 +1006,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 1615.26 ps
      - +0.39 %
      - +0.87 %
-     - 11.7 s
+     - 19.2 s
    * - ring_hdll
      - 1
      - 877.27 ps
@@ -1016,7 +1016,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 943.02 ps
      - −6.97 %
      - −0.32 %
-     - 1.3 s
+     - 1.8 s
    * - ring_hdll_fo4
      - 4
      - 1053.31 ps
@@ -1026,7 +1026,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 1136.11 ps
      - −7.29 %
      - −0.35 %
-     - 3.9 s
+     - 5.8 s
    * - ring_sg13g2
      - 1
      - 263.07 ps
@@ -1036,7 +1036,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 270.96 ps
      - −2.91 %
      - −0.85 %
-     - 1.1 s
+     - 1.6 s
    * - ring_sg13g2_fo4
      - 4
      - 600.54 ps
@@ -1046,7 +1046,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 652.82 ps
      - −8.01 %
      - −0.60 %
-     - 4.0 s
+     - 6.3 s
    * - ring_mixed
      - 1
      - 692.68 ps
@@ -1056,7 +1056,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 723.67 ps
      - −4.28 %
      - −0.42 %
-     - 1.5 s
+     - 1.6 s
    * - ring_mixed_fo4
      - 4
      - 812.98 ps
@@ -1066,7 +1066,7 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 859.50 ps
      - −5.41 %
      - −0.34 %
-     - 2.3 s
+     - 3.4 s
 
 Every ring meets the gate, but every ring other than the hd ones is predicted 2 to 8 % fast, ``ring_sg13g2_fo4`` by 8.0 % against its closed ring and by 8.5 % on its rising lap. The tables are right at their own conditions (a straight ramp into a capacitor), and the difference comes from the edge of a real cell into a real gate load, which is slower than the ramp of characterisation (review AA2). The rest-against-running offsets are small beside it: the hd rings run 0.9 and 1.4 % faster closed than their laps from rest, in the direction of review X5, and the others 0.3 to 0.9 % slower. ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
 
@@ -1412,7 +1412,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 0a900ff, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It ended with status 0, and pytest gave 870 passed. Two earlier runs that had been stopped left processes that shared its two cores for its first 43 minutes, so its wall time (57 min 45 s) is not that of a run alone and its CPU times may read high. The wall time of a run alone is given at the end of this section. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. Commits after 0a900ff cut the absolute folders out of two test fixtures and change the documents, not a deck or a compared figure.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 6dc45a6, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 27 min 32 s and ended with status 0, and pytest gave 870 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. An earlier clean-clone run of commit 0a900ff gave the same libraries and chain, SDF and ring figures. Commits after 6dc45a6 make a garbled ``.tran`` line or side-input source of an exported deck and an error of the closed ring listed failures, and change the documents, not a deck or a compared figure.
 
 .. list-table::
    :header-rows: 1
@@ -1424,11 +1424,11 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 0a900ff,
    * - ``signoff/hd.toml``
      - SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
      - 13.5 %
-     - slew_lower_delay caught in 373 s
+     - slew_lower_delay caught in 360 s
    * - ``signoff/hdll.toml``
      - SIGNOFF PASS hdll: 6 passed; not applicable: lock, spec, goals
      - 8.1 %
-     - extension_sign caught in 79 s
+     - extension_sign caught in 81 s
    * - ``signoff/sg13g2.toml``
      - SIGNOFF PASS sg13g2: 5 passed; not applicable: lock, spec, goals, faults
      - 2.4 %
@@ -1444,7 +1444,7 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit 0a900ff,
    * - ``signoff/sg13g2_r70f30.toml``
      - SIGNOFF PASS sg13g2_r70f30: 5 passed; not applicable: lock, reference, spec, goals
      - not compared (``unlike_kit``)
-     - zeroed_interconnect caught in 8 s
+     - zeroed_interconnect caught in 10 s
 
 The lock check is not applicable in a clean clone, which has no shared lock folder beside it. Sessions include the truth table, and a cell whose truth table another job left in the cache counts it as a cached session. Each grid point is two transients, one for each input edge. The worst off-grid error is the check nearest to or furthest past its allowance over every timing group of the cell, and ``when`` names the group where it is conditional.
 
@@ -1466,7 +1466,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 3,384
      - 3
      - 0
-     - 427 s
+     - 329 s
      - cell_fall, A1 to Y, −12.04 ps (13.21 ps)
      - 0.467 ns, 35.5 fF
    * - sky130_fd_sc_hd__mux2_1
@@ -1475,7 +1475,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 2,700
      - 2
      - 0
-     - 505 s
+     - 374 s
      - cell_rise when A1&!S, A0 to X, −4.50 ps (7.53 ps)
      - 0.467 ns, 0.912 fF
    * - sky130_fd_sc_hd__buf_8
@@ -1484,7 +1484,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,044
      - 3
      - 0
-     - 230 s
+     - 200 s
      - cell_rise, A to X, −5.28 ps (6.13 ps)
      - 0.427 ns, 1.41 fF
    * - sky130_fd_sc_hd__inv_1
@@ -1493,7 +1493,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 828
      - 3
      - 0
-     - 28 s
+     - 21 s
      - cell_fall, A to Y, −11.83 ps (12.11 ps)
      - 0.863 ns, 17.5 fF
    * - sky130_fd_sc_hd__nand2_1
@@ -1502,7 +1502,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,464
      - 3
      - 0
-     - 63 s
+     - 53 s
      - cell_fall, A to Y, −5.05 ps (5.21 ps)
      - 0.202 ns, 6.3 fF
    * - sky130_fd_sc_hdll__nand2_1
@@ -1511,7 +1511,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 900
      - 2
      - 0
-     - 40 s
+     - 39 s
      - cell_fall, A to Y, −5.92 ps (6.48 ps)
      - 0.467 ns, 5.32 fF
    * - sky130_fd_sc_hdll__inv_1
@@ -1520,7 +1520,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 636
      - 3
      - 0
-     - 21 s
+     - 18 s
      - cell_fall, A to Y, −3.35 ps (3.67 ps)
      - 0.202 ns, 5.54 fF
    * - sky130_fd_sc_hdll__buf_1
@@ -1529,7 +1529,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 24 s
+     - 18 s
      - cell_rise, A to X, −2.57 ps (4.95 ps)
      - 0.467 ns, 0.843 fF
    * - sg13g2_xor2_1
@@ -1538,7 +1538,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 2,736
      - 4
      - 0
-     - 315 s
+     - 287 s
      - rise_transition, B to X, +1.98 ps (2.01 ps)
      - 0.135 ns, 1 fF
    * - sg13g2_inv_4
@@ -1547,7 +1547,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 960
      - 5
      - 0
-     - 25 s
+     - 16 s
      - cell_rise, A to Y, −3.89 ps (4.08 ps)
      - 0.952 ns, 5.34 fF
    * - sg13g2_nand2_1
@@ -1556,7 +1556,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,584
      - 4
      - 0
-     - 62 s
+     - 53 s
      - cell_rise, A to Y, −5.15 ps (6.67 ps)
      - 0.952 ns, 2.92 fF
    * - sg13g2_buf_1
@@ -1574,7 +1574,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 924
      - 3
      - 0
-     - 43 s
+     - 34 s
      - fall_transition, A to Y, +2.81 ps (3.07 ps)
      - 0.202 ns, 20.5 fF
    * - sky130_fd_sc_hd__nand2_1, variant r30f70
@@ -1583,7 +1583,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,560
      - 3
      - 0
-     - 95 s
+     - 83 s
      - cell_fall, B to Y, −5.19 ps (5.35 ps)
      - 1.29 ns, 6.3 fF
    * - sky130_fd_sc_hd__buf_1, variant r30f70
@@ -1592,7 +1592,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 33 s
+     - 28 s
      - cell_rise, A to X, −2.51 ps (3.88 ps)
      - 0.467 ns, 0.882 fF
    * - sky130_fd_sc_hdll__inv_1, variant r70f30
@@ -1601,7 +1601,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 17 s
+     - 13 s
      - rise_transition, A to Y, +1.54 ps (2.09 ps)
      - 0.0878 ns, 2.21 fF
    * - sky130_fd_sc_hdll__nand2_1, variant r70f30
@@ -1610,7 +1610,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 900
      - 2
      - 0
-     - 61 s
+     - 44 s
      - rise_transition, A to Y, +1.77 ps (2.17 ps)
      - 0.0878 ns, 2.15 fF
    * - sky130_fd_sc_hdll__buf_1, variant r70f30
@@ -1619,7 +1619,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 450
      - 2
      - 0
-     - 27 s
+     - 18 s
      - cell_fall, A to X, −2.33 ps (7.57 ps)
      - 0.202 ns, 2 fF
    * - sg13g2_inv_4, variant r70f30
@@ -1628,7 +1628,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 960
      - 5
      - 0
-     - 27 s
+     - 18 s
      - cell_rise, A to Y, −3.62 ps (4.43 ps)
      - 0.485 ns, 5.34 fF
    * - sg13g2_nand2_1, variant r70f30
@@ -1637,7 +1637,7 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 1,584
      - 4
      - 0
-     - 77 s
+     - 67 s
      - rise_transition, A to Y, +1.58 ps (2.23 ps)
      - 0.0695 ns, 7.74 fF
    * - sg13g2_buf_1, variant r70f30
@@ -1646,8 +1646,8 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - 540
      - 3
      - 0
-     - 30 s
+     - 23 s
      - rise_transition, A to X, +2.82 ps (3.41 ps)
      - 0.641 ns, 12.2 fF
 
-The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,763 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 275 s, and the three sg13g2 variant cells 3,084 transients and 135 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, the chain check with the figures of the sections "Threshold extension" and "Chains and rings", the ring check with those of "Chains and rings" and the SDF check with those of "SDF and Verilog". The chain check took 19.1 s of ngspice CPU in chain decks and 6.9 s in path decks, and the ring check 28.9 s in lap decks and closed rings.
+The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,432 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 220 s, and the three sg13g2 variant cells 3,084 transients and 108 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, the chain check with the figures of the sections "Threshold extension" and "Chains and rings", the ring check with those of "Chains and rings" and the SDF check with those of "SDF and Verilog". The chain check took 28.5 s of ngspice CPU in chain decks and 9.9 s in path decks, and the ring check 44.5 s in lap decks and closed rings.
