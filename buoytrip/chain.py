@@ -177,13 +177,25 @@ def stage_from(index, data, refs, where):
     )
 
 
+def library_refs(data, where):
+    """the libraries of a chain or ring, in the order OpenSTA reads them"""
+    refs = data["libraries"]
+    if not isinstance(refs, list) or not refs or len(set(refs)) != len(refs):
+        raise ChainError(f"{where}: libraries must be a list of distinct names")
+    return refs
+
+
+def check_used(refs, stages, where):
+    unused = set(refs) - {stage.library for stage in stages}
+    if unused:
+        raise ChainError(f"{where}: libraries {sorted(unused)} hold no stage")
+
+
 def chain_from(data, where):
     _table(data, _CHAIN_KEYS, ("name", "libraries", "input_slew_ns", "stage"), f"{where}: a chain")
     name = _name(data["name"], f"{where}: name")
     where = f"{where}: chain {name}"
-    refs = data["libraries"]
-    if not isinstance(refs, list) or not refs or len(set(refs)) != len(refs):
-        raise ChainError(f"{where}: libraries must be a list of distinct names")
+    refs = library_refs(data, where)
     slew = _number(data["input_slew_ns"], f"{where}: input_slew_ns")
     if not slew > 0.0:
         raise ChainError(f"{where}: input_slew_ns must be greater than 0")
@@ -196,9 +208,7 @@ def chain_from(data, where):
             raise ChainError(
                 f"{where}: the {role} {stage.instance} belongs to {stage.library}, not to {refs[0]}, the library read first"
             )
-    unused = set(refs) - {stage.library for stage in stages}
-    if unused:
-        raise ChainError(f"{where}: libraries {sorted(unused)} hold no stage")
+    check_used(refs, stages, where)
     return Chain(name, tuple(refs), slew, stages, data.get("about", ""))
 
 
@@ -226,6 +236,24 @@ def distinct(items, path, what):
 
 def load_chains(path):
     return distinct([chain_from(entry, str(path)) for entry in spec_tables(path, "chain", "chain")], path, "chain")
+
+
+def write_netlists(items, spec, render):
+    """rings/NAME.v of every chain or ring of a specification, from render(item, source)"""
+    spec = Path(spec)
+    for item in items:
+        path = spec.parent / f"{item.name}.v"
+        path.write_text(render(item, spec.as_posix()))
+        print(f"wrote {path}")
+
+
+def checked_netlist(item, spec, render, command):
+    """the committed netlist of a chain or ring, which must be the one its specification gives"""
+    spec = Path(spec)
+    netlist = spec.parent / f"{item.name}.v"
+    if not netlist.is_file() or netlist.read_text() != render(item, spec.as_posix()):
+        raise ChainError(f"{netlist} is not the netlist that {spec} gives (python3 -m buoytrip {command} --verilog)")
+    return netlist
 
 
 def verilog(chain, source):

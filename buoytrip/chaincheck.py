@@ -331,7 +331,7 @@ def print_paths(paths, out=sys.stdout):
 
 
 def main(argv=None):
-    from .chain import ChainError, library, load_chains, verilog
+    from .chain import ChainError, checked_netlist, library, load_chains, verilog, write_netlists
     from .chainspice import ChainSpiceError, simulate_chain
     from .chainsta import ChainStaError, time_chain
     from .pathspice import PathSpiceError
@@ -350,18 +350,14 @@ def main(argv=None):
     except ChainError as error:
         raise SystemExit(f"chains FAIL: {error}") from None
     if arguments.verilog:
-        for chain in chains:
-            (spec.parent / f"{chain.name}.v").write_text(verilog(chain, spec.as_posix()))
-            print(f"wrote {spec.parent / f'{chain.name}.v'}")
+        write_netlists(chains, spec, verilog)
         return 0
 
     paths, errors = [], []
     cpu = {"chain": 0.0, "path": 0.0}
     for chain in chains:
-        netlist = spec.parent / f"{chain.name}.v"
         try:
-            if not netlist.is_file() or netlist.read_text() != verilog(chain, spec.as_posix()):
-                raise ChainError(f"{netlist} is not the netlist that {spec} gives (python3 -m buoytrip chains --verilog)")
+            netlist = checked_netlist(chain, spec, verilog, "chains")
             libraries = {ref: library(ref, arguments.build) for ref in chain.libraries}
             run_dir = Path(arguments.build) / "chains" / chain.name
             timing = time_chain(chain, libraries, netlist, run_dir / "sta", held=True)

@@ -9,7 +9,8 @@ and with no wire and three extra loads of the next stage's switching pin on ever
 
 from dataclasses import dataclass, replace
 
-from .chain import ChainError, Renaming, _name, _number, _table, distinct, spec_tables, stage_from
+from .chain import (ChainError, Renaming, _name, _number, _table, check_used, distinct, library_refs, spec_tables,
+                    stage_from)
 
 LOOP_IN = "loop_in"
 LOOP_OUT = "loop_out"
@@ -89,9 +90,7 @@ def ring_from(data, where):
     _table(data, _RING_KEYS, ("name", "libraries", "stage", "wire_ff"), f"{where}: a ring")
     name = _name(data["name"], f"{where}: name")
     where = f"{where}: ring {name}"
-    refs = data["libraries"]
-    if not isinstance(refs, list) or not refs or len(set(refs)) != len(refs):
-        raise ChainError(f"{where}: libraries must be a list of distinct names")
+    refs = library_refs(data, where)
     wire = _number(data["wire_ff"], f"{where}: wire_ff")
     if wire < 0.0:
         raise ChainError(f"{where}: wire_ff is negative")
@@ -110,9 +109,7 @@ def ring_from(data, where):
     # loop_in takes the trip points of the library read first, and so does loop_out, which stands for stage 1's input
     if stages[0].library != refs[0]:
         raise ChainError(f"{where}: stage 1 belongs to {stages[0].library}, not to {refs[0]}, the library read first")
-    unused = set(refs) - {stage.library for stage in stages}
-    if unused:
-        raise ChainError(f"{where}: libraries {sorted(unused)} hold no stage")
+    check_used(refs, stages, where)
     about = data.get("about", "")
     wired = tuple(replace(stage, wire_ff=wire) for stage in stages)
     bare = tuple(replace(stage, wire_ff=0.0) for stage in stages)

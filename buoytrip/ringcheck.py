@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .chain import ChainError, library
+from .chain import ChainError, checked_netlist, library, write_netlists
 from .chaincheck import PATH_LIMIT_PCT
 from .chainspice import ChainSpiceError, Environment
 from .extension import EDGES
@@ -120,9 +120,7 @@ def lap_spec(ring, environment, timing, start, folder):
 
 
 def check_ring(ring, build, cache, spec):
-    netlist = Path(spec).parent / f"{ring.name}.v"
-    if not netlist.is_file() or netlist.read_text() != verilog(ring, Path(spec).as_posix()):
-        raise ChainError(f"{netlist} is not the netlist that the ring specification gives (python3 -m buoytrip rings --verilog)")
+    netlist = checked_netlist(ring, spec, verilog, "rings")
     libraries = {ref: library(ref, build) for ref in ring.libraries}
     run_dir = Path(build) / "rings" / ring.name
     timing, steps = time_ring(ring, libraries, netlist, run_dir / "sta")
@@ -204,9 +202,7 @@ def main(argv=None):
         print(f"rings FAILS: {error}")
         return 1
     if arguments.verilog:
-        for ring in rings:
-            (spec.parent / f"{ring.name}.v").write_text(verilog(ring, spec.as_posix()))
-            print(f"wrote {spec.parent / f'{ring.name}.v'}")
+        write_netlists(rings, spec, verilog)
         return 0
 
     results, errors = [], []

@@ -116,3 +116,20 @@ def test_a_ring_name_twice_fails(tmp_path, second):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ChainError, match="no ring specification"):
         load_rings(tmp_path / "none.toml")
+
+
+def test_netlist_other_than_the_specification_fails(tmp_path):
+    from buoytrip.chain import checked_netlist, write_netlists
+
+    spec = tmp_path / "rings.toml"
+    spec.write_text((ROOT / "rings" / "rings.toml").read_text())
+    rings = load_rings(spec)
+    write_netlists(rings, spec, verilog)
+    assert checked_netlist(rings[0], spec, verilog, "rings") == tmp_path / f"{rings[0].name}.v"
+    netlist = tmp_path / f"{rings[0].name}.v"
+    netlist.write_text(netlist.read_text().replace(".A2(1'b1)", ".A2(1'b0)", 1))
+    with pytest.raises(ChainError, match="is not the netlist that .* gives"):
+        checked_netlist(rings[0], spec, verilog, "rings")
+    netlist.unlink()
+    with pytest.raises(ChainError, match="rings --verilog"):
+        checked_netlist(rings[0], spec, verilog, "rings")
