@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 BUOYTRIP = $(PYTHON) -m buoytrip
 
-SOURCES = $(wildcard buoytrip/*.py) $(wildcard decks/*.sp)
+SOURCES = $(wildcard buoytrip/*.py buoytrip/*/*.py) $(wildcard decks/*.sp)
 
 HD_CORNER = tt_025C_1v80
 HDLL_CORNER = tt_025C_1v80

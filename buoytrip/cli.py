@@ -34,7 +34,7 @@ def header_argument(arguments):
 
 
 def command_characterize(arguments):
-    from .cell import characterize
+    from .characterize.cell import characterize
     from .kits import corner_folder, get_kit
 
     kit = get_kit(arguments.kit)
@@ -71,9 +71,9 @@ def template_sizes(texts):
 
 
 def command_merge(arguments):
-    from .header import read_header
+    from .liberty.header import read_header
     from .kits import get_kit
-    from .liberty import write_footer, write_header, write_library
+    from .liberty.writer import write_footer, write_header, write_library
 
     kit = get_kit(arguments.kit)
     header = read_header(header_argument(arguments) or kit.liberty_path(arguments.corner))
@@ -130,7 +130,7 @@ def command_misses(arguments):
 
 
 def command_capcheck(arguments):
-    from .capacitance import TOLERANCE_PCT, CapacitanceError, check
+    from .characterize.capacitance import TOLERANCE_PCT, CapacitanceError, check
 
     report = Path(arguments.build) / "capacitance" / f"{arguments.kit}__{arguments.cell}__{arguments.pin}.csv"
     try:
@@ -157,8 +157,8 @@ def pending_keys(path):
 
 
 def command_capsplit(arguments):
-    from .capacitance import SPLIT_PCT, CapacitanceError, library_splits, split_findings
-    from .libparse import LibertyError
+    from .characterize.capacitance import SPLIT_PCT, CapacitanceError, library_splits, split_findings
+    from .liberty.reader import LibertyError
 
     status, rows = 0, []
     for library in arguments.library:
@@ -184,7 +184,7 @@ def command_capsplit(arguments):
 
 
 def command_mapcheck(arguments):
-    from .mapping import MappingError, map_design
+    from .views.mapping import MappingError, map_design
 
     library, design = Path(arguments.library), Path(arguments.design)
     run_dir = Path(arguments.build) / "mapping" / library.stem / arguments.top
@@ -204,7 +204,7 @@ def command_mapcheck(arguments):
 
 
 def command_verilog(arguments):
-    from .verilog import VerilogError, compile_check, write_verilog
+    from .views.verilog import VerilogError, compile_check, write_verilog
 
     try:
         count = write_verilog(arguments.library, arguments.out)
@@ -214,20 +214,31 @@ def command_verilog(arguments):
     print(f"{arguments.out}: {count} module{'s' * (count != 1)} from {Path(arguments.library).name}, compiled by iverilog -gspecify")
 
 
-def delegate(module, rest):
-    """a subcommand with options of its own, run by the main function of its module"""
-    from importlib import import_module
-
-    status = import_module(f"buoytrip.{module}").main(rest)
-    if status:
-        raise SystemExit(status)
+def delegated(command):
+    """the main function of a subcommand with options of its own"""
+    if command == "chains":
+        from .paths.chain_check import main
+    elif command == "rings":
+        from .paths.ring_check import main
+    elif command == "correlate":
+        from .paths.correlate import main
+    elif command == "sdf":
+        from .views.sdf_check import main
+    elif command == "caseanalysis":
+        from .characterize.caseanalysis import main
+    else:
+        return None
+    return main
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    modules = {"chains": "chaincheck", "sdf": "sdfcheck", "rings": "ringcheck", "correlate": "correlate"}
-    if argv[:1] and argv[0] in modules:
-        return delegate(modules[argv[0]], argv[1:])
+    run = delegated(argv[0]) if argv else None
+    if run:
+        status = run(argv[1:])
+        if status:
+            raise SystemExit(status)
+        return None
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -280,6 +291,7 @@ def main(argv=None):
     sub.add_parser("sdf", add_help=False, help="folded SDF of every chain, read back by OpenSTA and run in Icarus")
     sub.add_parser("rings", add_help=False, help="ring periods from report_dcalc against write_path_spice and the closed ring")
     sub.add_parser("correlate", add_help=False, help="measured ring frequencies against the predicted periods")
+    sub.add_parser("caseanalysis", add_help=False, help="OpenSTA's choice of conditional groups on a written sg13g2 library")
 
     mapcheck = sub.add_parser("mapcheck", help="yosys mapping of a design onto a written library, proven equal")
     mapcheck.add_argument("--library", required=True)

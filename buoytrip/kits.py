@@ -6,8 +6,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-class KitError(Exception):
+class BuoytripError(Exception):
+    """an error in the project's inputs or runs, which the command line reports as one line"""
+
+
+class KitError(BuoytripError):
     pass
+
+
+def read_toml(path, what, error=KitError):
+    """the data of a TOML file of the project, or error naming the file"""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no {what} {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: {reason}") from None
 
 
 @dataclass(frozen=True)
@@ -127,12 +142,7 @@ class CellList:
 def cell_list(name, variant=None):
     kit = get_kit(name)
     path = ROOT / "cells" / f"{kit.name}.toml"
-    if not path.is_file():
-        raise KitError(f"no cell list {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: {error}") from None
+    data = read_toml(path, "cell list")
     for key in ("corners", "cells"):
         if key not in data:
             raise KitError(f"{path} has no {key}")

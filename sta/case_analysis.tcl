@@ -1,4 +1,4 @@
-# parameters from buoytrip.caseanalysis
+# parameters from buoytrip.characterize.caseanalysis
 set liberty $::env(CASE_LIBERTY)
 set netlist $::env(CASE_NETLIST)
 set top $::env(CASE_TOP)

@@ -1,4 +1,4 @@
-# parameters from buoytrip.chainsta
+# parameters from buoytrip.paths.chain_sta
 set libraries $::env(CHAIN_LIBERTY)
 set netlist $::env(CHAIN_NETLIST)
 set top $::env(CHAIN_TOP)

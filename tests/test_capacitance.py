@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip import capacitance
-from buoytrip.capacitance import (
+from buoytrip.characterize import capacitance
+from buoytrip.characterize.capacitance import (
     SPLIT_PCT,
     TOLERANCE_PCT,
     CapacitanceError,
@@ -17,7 +17,7 @@ from buoytrip.capacitance import (
     written_capacitance,
 )
 from buoytrip.cli import main
-from buoytrip.libparse import LibertyError
+from buoytrip.liberty.reader import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 HD_SAMPLE = ROOT / "liberty" / "buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib"

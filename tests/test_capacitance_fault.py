@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.capacitance import TOLERANCE_PCT, CurrentDrive, compare
+from buoytrip.characterize.capacitance import TOLERANCE_PCT, CurrentDrive, compare
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "windowed_capacitance.patch"
@@ -16,8 +16,8 @@ PATCH = ROOT / "tests" / "faults" / "windowed_capacitance.patch"
 # the first grid point of sg13g2_inv_4 A, where the written capacitance is measured
 FIRST_POINT = """
 import json, sys
-from buoytrip.cell import CellCharacterizer
-from buoytrip.header import kit_axes
+from buoytrip.characterize.cell import CellCharacterizer
+from buoytrip.liberty.header import kit_axes
 job = CellCharacterizer("sg13g2_stdcell", "typ_1p20V_25C", "inv_4", sys.argv[1], sys.argv[2])
 slews, loads = kit_axes(job.kit.liberty_path("typ_1p20V_25C"), job.cell)[("Y", "A")]
 job.axes = {("Y", "A"): (slews[:2], loads[:2])}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.caseanalysis import (
+from buoytrip.characterize.caseanalysis import (
     SAME_S,
     TABLE_OF_EDGE,
     CaseAnalysisError,
@@ -17,8 +17,8 @@ from buoytrip.caseanalysis import (
     state_of,
     timing_groups,
 )
-from buoytrip.header import read_header
-from buoytrip.libparse import LibertyError
+from buoytrip.liberty.header import read_header
+from buoytrip.liberty.reader import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "case_analysis"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import ChainError, chain_from, liberty_paths, library, load_chains, verilog
+from buoytrip.paths.chain import ChainError, chain_from, liberty_paths, library, load_chains, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip import interp
-from buoytrip.capacitance import written_capacitance
-from buoytrip.caseanalysis import group_of, timing_groups
-from buoytrip.chain import load_chains, library
-from buoytrip.chainspice import STEP_DIVISOR, ChainDeck, ChainSpiceError, simulate_chain
-from buoytrip.spice import deck_key
+from buoytrip.liberty import interp
+from buoytrip.characterize.capacitance import written_capacitance
+from buoytrip.characterize.caseanalysis import group_of, timing_groups
+from buoytrip.paths.chain import load_chains, library
+from buoytrip.paths.chain_spice import STEP_DIVISOR, ChainDeck, ChainSpiceError, simulate_chain
+from buoytrip.characterize.spice import deck_key
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import library, load_chains, verilog
-from buoytrip.chainsta import ChainStaError, chain_timing, parse_dcalc, parse_report, time_chain
-from buoytrip.extension import net_term
+from buoytrip.paths.chain import library, load_chains, verilog
+from buoytrip.paths.chain_sta import ChainStaError, chain_timing, parse_dcalc, parse_report, time_chain
+from buoytrip.paths.extension import net_term
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAINS = ROOT / "rings" / "chains.toml"

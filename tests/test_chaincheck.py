@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chaincheck import ChainCheckError, Net, check_net, check_path, write_reports
-from buoytrip.header import read_header, read_kit_header
+from buoytrip.paths.chain_check import ChainCheckError, Net, check_net, check_path, write_reports
+from buoytrip.liberty.header import read_header, read_kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = ROOT / "tests" / "cases" / "headers"
@@ -137,7 +137,7 @@ def test_one_library_net_takes_the_project_term_and_no_opensta_term(hd):
 
 
 def test_a_term_at_the_input_port_fails():
-    from buoytrip.chaincheck import port_failures
+    from buoytrip.paths.chain_check import port_failures
 
     class Timing:
         def __init__(self, delay):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.cell import CellCharacterizer, edge_values, worst_over_states
-from buoytrip.characterize import (
+from buoytrip.characterize.cell import CellCharacterizer, edge_values, worst_over_states
+from buoytrip.characterize.session import (
     LEAD_S,
     SLEW_MARGIN,
     UNMEASURED_EXIT,
@@ -23,10 +23,10 @@ from buoytrip.characterize import (
     read_session,
     run_points,
 )
-from buoytrip.header import read_kit_header
+from buoytrip.liberty.header import read_kit_header
 from buoytrip.kits import get_kit
-from buoytrip.netlist import extract_subckt, plain_netlist, ports
-from buoytrip.spice import ModelSetup, Runner, measurements, model_setup, sky130_section
+from buoytrip.characterize.netlist import extract_subckt, plain_netlist, ports
+from buoytrip.characterize.spice import ModelSetup, Runner, measurements, model_setup, sky130_section
 
 HD = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
@@ -253,7 +253,7 @@ class Header:
 
 
 def analytic_job(function):
-    from buoytrip.cell import ArcGrid
+    from buoytrip.characterize.cell import ArcGrid
 
     job = CellCharacterizer.__new__(CellCharacterizer)
     job.cell = "made_up_cell"
@@ -308,7 +308,7 @@ def test_refinement_stops_after_three_rounds_per_axis():
 
 
 def test_split_is_geometric_inside_and_arithmetic_from_zero():
-    from buoytrip.cell import split
+    from buoytrip.characterize.cell import split
 
     assert split(0.001, 0.1) == pytest.approx(0.01)
     assert split(0.0, 0.1) == pytest.approx(0.05)
@@ -327,7 +327,7 @@ def test_truth_table_of_converted_hdll_nand2(tmp_path):
 
 
 def test_output_between_rails_is_unclassified():
-    from buoytrip.truth import classify
+    from buoytrip.characterize.truth import classify
 
     assert classify(0.9 * 1.8, 1.8) == 1
     assert classify(0.9 * 1.8 - 1e-6, 1.8) is None
@@ -336,7 +336,7 @@ def test_output_between_rails_is_unclassified():
 
 
 def test_missing_operating_point_fails():
-    from buoytrip.truth import TruthError, truth_rows
+    from buoytrip.characterize.truth import TruthError, truth_rows
 
     with pytest.raises(TruthError):
         truth_rows("row0_y = 1.8\nrow1_y = 0.0\n", ["A", "B"], ["Y"], 1.8)
@@ -529,7 +529,7 @@ def test_empty_log_is_rejected(broken_session):
 
 @pytest.fixture(scope="module")
 def small_inv4(tmp_path_factory):
-    from buoytrip.cell import characterize
+    from buoytrip.characterize.cell import characterize
 
     folder = tmp_path_factory.mktemp("inv4")
     out = folder / "out"
@@ -566,7 +566,7 @@ def test_characterize_writes_its_files(small_inv4):
 
 @pytest.mark.parametrize("pair", [(3e-12, 5e-12), (5e-12, 3e-12), (-4e-12, 2e-12), (2e-12, -4e-12)])
 def test_control_block_least_and_greatest_in_both_orders(tmp_path, pair):
-    from buoytrip.characterize import _Control, _literal
+    from buoytrip.characterize.session import _Control, _literal
 
     a, b = (_literal(value) for value in pair)
     lines = [
@@ -585,7 +585,7 @@ def test_control_block_least_and_greatest_in_both_orders(tmp_path, pair):
 
 
 def test_ngspice_stopping_mid_loop_names_the_point(buf8):
-    from buoytrip.spice import SpiceError
+    from buoytrip.characterize.spice import SpiceError
 
     deck, _, _ = buf8
 
@@ -672,8 +672,8 @@ def test_retry_length_does_not_move_the_value(a21oi_a1):
 
 def test_single_edge_deck_agrees_with_the_sample(a21oi_a1, tmp_path):
     # a deck of its own: a21oi_2 A1 falling from rest at 0.01 ns into 0.5 fF, A2 = 1, B1 = 0
-    from buoytrip.header import read_table
-    from buoytrip.libparse import parse, read_text
+    from buoytrip.liberty.header import read_table
+    from buoytrip.liberty.reader import parse, read_text
 
     deck, setup, _, _ = a21oi_a1
     sample = parse(read_text(SAMPLE), str(SAMPLE))
@@ -712,7 +712,7 @@ def test_single_edge_deck_agrees_with_the_sample(a21oi_a1, tmp_path):
 
 
 def test_run_length_scales_with_the_slew_window():
-    from buoytrip.header import read_header
+    from buoytrip.liberty.header import read_header
 
     thresholds = Thresholds.from_header(read_header(CASES / "headers" / "hd_r30f70.lib"))
     # 10-90 % rising and 30-70 % falling against the 60 points of a 20-80 % library

@@ -81,7 +81,7 @@ def test_merge_without_cell_result_fails(tmp_path):
 
 
 def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch):
-    import buoytrip.cell
+    import buoytrip.characterize.cell
 
     calls = []
 
@@ -90,13 +90,13 @@ def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch)
         return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
                 "passes": True, "arcs": []}
 
-    monkeypatch.setattr(buoytrip.cell, "characterize", fake)
+    monkeypatch.setattr(buoytrip.characterize.cell, "characterize", fake)
     main(["characterize", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cell", "buf_8", "--build", str(tmp_path)])
     assert calls == [tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80"]
 
 
 def test_characterize_writes_a_variant_to_its_own_folder_with_its_header(tmp_path, monkeypatch):
-    import buoytrip.cell
+    import buoytrip.characterize.cell
 
     calls = []
 
@@ -105,7 +105,7 @@ def test_characterize_writes_a_variant_to_its_own_folder_with_its_header(tmp_pat
         return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
                 "passes": True, "arcs": []}
 
-    monkeypatch.setattr(buoytrip.cell, "characterize", fake)
+    monkeypatch.setattr(buoytrip.characterize.cell, "characterize", fake)
     main(["characterize", "--kit", "sky130_fd_sc_hdll", "--corner", "tt_025C_1v80", "--variant", "r70f30",
           "--cell", "inv_1", "--build", str(tmp_path)])
     assert calls == [(tmp_path / "cells" / "sky130_fd_sc_hdll" / "tt_025C_1v80__variant_r70f30", "hdll_r70f30.lib", "r70f30")]

@@ -3,11 +3,11 @@ import io
 
 import pytest
 
-from buoytrip import interp
-from buoytrip.cell import CellCharacterizer, edge_values, group_values, timing_groups, worst_over_states
-from buoytrip.characterize import Result, State
-from buoytrip.liberty import sdf_cond, when, write_cell
-from buoytrip.libparse import parse
+from buoytrip.liberty import interp
+from buoytrip.characterize.cell import CellCharacterizer, edge_values, group_values, timing_groups, worst_over_states
+from buoytrip.characterize.session import Result, State
+from buoytrip.liberty.writer import sdf_cond, when, write_cell
+from buoytrip.liberty.reader import parse
 
 SLEWS = [0.05, 0.4]
 LOADS = [0.005, 0.1]
@@ -166,7 +166,7 @@ def test_condition_texts():
 
 
 def test_group_without_result_fails():
-    from buoytrip.characterize import CharacterizeError
+    from buoytrip.characterize.session import CharacterizeError
 
     grid = Grid([State(Arc(), {"B": 0}, "positive"), State(Arc(), {"B": 1}, "negative")],
                 {(0, 0.1, 0.01): result(1e-11, 1e-11, 1e-11, 1e-11)})

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from buoytrip.correlate import CorrelateError, correlate, main, read_table
+from buoytrip.paths.correlate import CorrelateError, correlate, main, read_table
 
 PREDICTED = """ring,corner,predicted_period_ps
 ring_hd,tt_025C_1v80,2000

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.extension import ExtensionError, crossing, extend, net_term
-from buoytrip.header import HeaderError, read_header, read_kit_header
+from buoytrip.paths.extension import ExtensionError, crossing, extend, net_term
+from buoytrip.liberty.header import HeaderError, read_header, read_kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = ROOT / "tests" / "cases" / "headers"

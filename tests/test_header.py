@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from buoytrip import kits
-from buoytrip.header import (
+from buoytrip.liberty.header import (
     HeaderError,
     LefError,
     kit_axes,
@@ -13,7 +13,7 @@ from buoytrip.header import (
     read_header,
     read_kit_header,
 )
-from buoytrip.libparse import LibertyError
+from buoytrip.liberty.reader import LibertyError
 
 SMALL = Path(__file__).parent / "cases" / "headers" / "small.lib"
 
@@ -317,7 +317,7 @@ def test_lef_area_errors(tmp_path):
     ("", "needs exactly one values"),
 ])
 def test_read_table(values, message):
-    from buoytrip.libparse import parse
+    from buoytrip.liberty.reader import parse
 
     text = f'library (t) {{ cell_fall (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02, 0.03"); {values} }} }}'
     table = parse(text, "t").find("cell_fall")

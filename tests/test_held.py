@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import Stage
-from buoytrip.held import Hold, HeldError, held_text, holds
-from buoytrip.libparse import parse
+from buoytrip.paths.chain import Stage
+from buoytrip.paths.held import Hold, HeldError, held_text, holds
+from buoytrip.liberty.reader import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 SKY = ROOT / "liberty" / "buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -35,7 +35,7 @@ def timings(text, cell, related_pin):
 
 def note(library, cell, input_pin, state):
     return (f"/* chain-only copy of {library}: {cell} holds only the timing group of {input_pin} at {state}, "
-            f"without its condition, written by buoytrip.held */\n")
+            f"without its condition, written by buoytrip.paths.held */\n")
 
 
 def unconditioned(text, block):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.icarus import IcarusError, bench_text, parse_output, run_chain, transitions, untaken_values
+from buoytrip.views.icarus import IcarusError, bench_text, parse_output, run_chain, transitions, untaken_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from buoytrip.interp import (
+from buoytrip.liberty.interp import (
     allowance,
     bilinear,
     failing_intervals,

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip import liberty
-from buoytrip.header import read_header, read_kit_header
-from buoytrip.libparse import LibertyError, parse, parse_cell, read_text
-from buoytrip.liberty import Arc, Cell, Pin, PgPin
+from buoytrip.liberty import writer as liberty
+from buoytrip.liberty.header import read_header, read_kit_header
+from buoytrip.liberty.reader import LibertyError, parse, parse_cell, read_text
+from buoytrip.liberty.writer import Arc, Cell, Pin, PgPin
 
 CASES = Path(__file__).parent / "cases"
 SYNTAX = CASES / "liberty" / "syntax.lib"

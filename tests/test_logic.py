@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from buoytrip.logic import LogicError, TruthTable, analyse, arcs, directions, function_string
+from buoytrip.characterize.logic import LogicError, TruthTable, analyse, arcs, directions, function_string
 
 
 def table_of(inputs, **outputs):

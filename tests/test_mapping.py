@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip import mapping
+from buoytrip.views import mapping
 from buoytrip.cli import main
-from buoytrip.libparse import parse
-from buoytrip.mapping import MappingError, judge_proof, library_cells, map_design, netlist_counts, prove, run_yosys
+from buoytrip.liberty.reader import parse
+from buoytrip.views.mapping import MappingError, judge_proof, library_cells, map_design, netlist_counts, prove, run_yosys
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mapping"

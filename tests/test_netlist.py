@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from buoytrip import kits
-from buoytrip.netlist import (
+from buoytrip.characterize.netlist import (
     NetlistError,
     cdl_to_spice,
     devices,

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import library, load_chains
-from buoytrip.chaincheck import SAME_PATH_PCT, PathResult
-from buoytrip.chainsta import Point
-from buoytrip.chainspice import Environment
-from buoytrip.pathspice import (Crossing, PathSpec, PathSpiceError, convert, ramp_for, read, step_for,
+from buoytrip.paths.chain import library, load_chains
+from buoytrip.paths.chain_check import SAME_PATH_PCT, PathResult
+from buoytrip.paths.chain_sta import Point
+from buoytrip.paths.chain_spice import Environment
+from buoytrip.paths.path_spice import (Crossing, PathSpec, PathSpiceError, convert, ramp_for, read, step_for,
                                 stub_text)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -245,7 +245,7 @@ def test_the_two_decks_must_agree_in_both_orders():
 
 
 def test_path_spice_delay_that_is_not_a_positive_number_fails():
-    from buoytrip.chaincheck import ChainCheckError
+    from buoytrip.paths.chain_check import ChainCheckError
     for value in (0.0, -1e-12, math.nan, "100"):
         with pytest.raises(ChainCheckError):
             result(100.0, 100.0).check_path_spice(value)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import ChainError
-from buoytrip.ring import FANOUT, LOOP_OUT, load_rings, ring_from, verilog
+from buoytrip.paths.chain import ChainError
+from buoytrip.paths.ring import FANOUT, LOOP_OUT, load_rings, ring_from, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "rings.toml"
@@ -119,7 +119,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_netlist_other_than_the_specification_fails(tmp_path):
-    from buoytrip.chain import checked_netlist, write_netlists
+    from buoytrip.paths.chain import checked_netlist, write_netlists
 
     spec = tmp_path / "rings.toml"
     spec.write_text((ROOT / "rings" / "rings.toml").read_text())

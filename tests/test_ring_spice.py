@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip import interp
-from buoytrip.capacitance import written_capacitance
-from buoytrip.caseanalysis import group_of, timing_groups
-from buoytrip.chain import library
-from buoytrip.ring import load_rings
-from buoytrip.ringspice import CROSSINGS, RingDeck, RingSpiceError, simulate_ring
+from buoytrip.liberty import interp
+from buoytrip.characterize.capacitance import written_capacitance
+from buoytrip.characterize.caseanalysis import group_of, timing_groups
+from buoytrip.paths.chain import library
+from buoytrip.paths.ring import load_rings
+from buoytrip.paths.ring_spice import CROSSINGS, RingDeck, RingSpiceError, simulate_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

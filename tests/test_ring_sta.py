@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import library
-from buoytrip.chainsta import ChainStaError
-from buoytrip.ring import load_rings, verilog
-from buoytrip.ringsta import RingStaError, iterate_slews, ring_timing, time_ring
+from buoytrip.paths.chain import library
+from buoytrip.paths.chain_sta import ChainStaError
+from buoytrip.paths.ring import load_rings, verilog
+from buoytrip.paths.ring_sta import RingStaError, iterate_slews, ring_timing, time_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

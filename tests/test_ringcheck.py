@@ -4,13 +4,13 @@ import math
 from pathlib import Path
 
 
-from buoytrip.chain import library
-from buoytrip.chainspice import Environment
-from buoytrip.correlate import main as correlate_main
-from buoytrip.pathspice import convert
-from buoytrip.ring import load_rings
-from buoytrip.ringcheck import LOOP_LOAD, RingResult, lap_spec
-from buoytrip.ringsta import ring_timing
+from buoytrip.paths.chain import library
+from buoytrip.paths.chain_spice import Environment
+from buoytrip.paths.correlate import main as correlate_main
+from buoytrip.paths.path_spice import convert
+from buoytrip.paths.ring import load_rings
+from buoytrip.paths.ring_check import LOOP_LOAD, RingResult, lap_spec
+from buoytrip.paths.ring_sta import ring_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

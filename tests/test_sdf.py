@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.sdf import (
+from buoytrip.views.sdf import (
     Design, Instance, SdfError, condition_value, fold, interconnect_value, parse, unconditional, write,
     write_records,
 )

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.chain import Chain, Stage, library, verilog
-from buoytrip.header import read_header
-from buoytrip.sdf import SdfError
-from buoytrip.sdfcheck import ChainResult, SdfCheckError, _terms, check_chain, compare, parse_timing
-from buoytrip.verilog import write_verilog
+from buoytrip.paths.chain import Chain, Stage, library, verilog
+from buoytrip.liberty.header import read_header
+from buoytrip.views.sdf import SdfError
+from buoytrip.views.sdf_check import ChainResult, SdfCheckError, _terms, check_chain, compare, parse_timing
+from buoytrip.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = ROOT / "tests" / "cases" / "headers"
@@ -178,7 +178,7 @@ def test_loop_out_folds_into_the_last_stage(build, tmp_path):
 
 
 def xor_chain(build):
-    from buoytrip.chain import load_chains
+    from buoytrip.paths.chain import load_chains
 
     chain = {found.name: found for found in load_chains(ROOT / "rings" / "chains.toml")}["threshold_xor_sg13g2"]
     return chain, {ref: library(ref, build) for ref in chain.libraries}, ROOT / "rings" / f"{chain.name}.v"

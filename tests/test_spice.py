@@ -1,7 +1,7 @@
 import pytest
 
 from buoytrip.kits import get_kit
-from buoytrip.spice import ModelSetup, Runner, SpiceError, deck_key, measurements, model_setup, simulator_faults
+from buoytrip.characterize.spice import ModelSetup, Runner, SpiceError, deck_key, measurements, model_setup, simulator_faults
 
 
 def test_measurement_lines_are_read():

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from buoytrip.cli import main
-from buoytrip.icarus import run_chain
-from buoytrip.verilog import VerilogError, compile_check, library_modules, translate, write_verilog
+from buoytrip.views.icarus import run_chain
+from buoytrip.views.verilog import VerilogError, compile_check, library_modules, translate, write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"

@@ -1,0 +1,318 @@
+"""Chains of cells across libraries: their specification, Verilog netlists and written libraries.
+
+A chain runs from input port `in` through its stages. The last stage is the load cell: it must
+belong to the library that OpenSTA reads first, and the chain check times it to its input pin
+(plan, "Threshold extension"; review T2). The load cell drives port `out`, through which the SDF
+check times (review W3).
+"""
+
+import math
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from ..kits import BuoytripError, KitError, cell_list, get_kit, read_toml
+from ..liberty.header import HeaderError, read_header
+from .held import HeldError, held_text, holds
+
+INPUT_PORT = "in"
+OUTPUT_PORT = "out"
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "about"}
+_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire_ff"}
+
+
+class ChainError(BuoytripError):
+    pass
+
+
+@dataclass(frozen=True)
+class Library:
+    """one written library: a kit's, or a variant's (cells measured under a variant header)"""
+
+    ref: str          # KIT or KIT:VARIANT, as a chain names it
+    kit: str
+    corner: str
+    variant: str
+    path: Path
+
+    @property
+    def name(self):
+        return get_kit(self.kit).library_name(self.corner, self.variant)
+
+    def header(self):
+        """the thresholds that the written library declares, which OpenSTA reads"""
+        if not self.path.is_file():
+            raise ChainError(f"library {self.ref} is not written: {self.path} is missing")
+        try:
+            return read_header(self.path)
+        except HeaderError as error:
+            raise ChainError(f"library {self.ref}: {error}") from None
+
+
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    library: str      # a Library.ref
+    input: str        # the switching input pin
+    output: str
+    ties: tuple       # ((pin, 0 or 1), ...) side inputs tied to a rail
+    wire_ff: float    # lumped wire capacitance on the output net, fF
+
+
+class Renaming:
+    """cell names of a netlist whose libraries include a variant read beside its own kit"""
+
+    def renamed(self, ref):
+        """whether the cells of a variant library take another name in the netlist and Liberty copy"""
+        kit, _, variant = ref.partition(":")
+        return bool(variant) and sum(other.partition(":")[0] == kit for other in self.libraries) > 1
+
+    def model_name(self, stage):
+        """the cell name that OpenSTA and Icarus see for a stage"""
+        if self.renamed(stage.library):
+            return f"{stage.cell}__variant_{stage.library.partition(':')[2]}"
+        return stage.cell
+
+
+@dataclass(frozen=True)
+class Chain(Renaming):
+    name: str
+    libraries: tuple  # Library.ref in the order OpenSTA reads them
+    input_slew_ns: float
+    stages: tuple
+    about: str = ""
+
+    def instances(self):
+        return self.stages
+
+    @property
+    def load(self):
+        """the load cell, timed at its input pin"""
+        return self.stages[-1]
+
+    def input_net(self, index):
+        return INPUT_PORT if index == 0 else f"n{index}"
+
+    def output_net(self, index):
+        return f"n{index + 1}" if index < len(self.stages) - 1 else None
+
+    def nets(self):
+        """(net, driver stage index or None for the port, load stage index) of every net on the path"""
+        return [(self.input_net(index), index - 1 if index else None, index) for index in range(len(self.stages))]
+
+    @property
+    def load_pin(self):
+        return f"{self.load.instance}/{self.load.input}"
+
+
+def checked_number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChainError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def checked_name(value, what):
+    if not isinstance(value, str) or not _NAME.fullmatch(value):
+        raise ChainError(f"{what} is not a name: {value!r}")
+    return value
+
+
+def library(ref, build):
+    """the written library that KIT or KIT:VARIANT names, under build/liberty"""
+    if not isinstance(ref, str) or not ref:
+        raise ChainError(f"library is not named: {ref!r}")
+    kit_name, _, variant = ref.partition(":")
+    if variant:
+        checked_name(variant, f"variant of {ref}")
+    try:
+        found = cell_list(kit_name, variant or None)
+    except KitError as error:
+        raise ChainError(str(error)) from None
+    if len(found.corners) != 1:
+        raise ChainError(f"cells/{found.kit.name}.toml names {len(found.corners)} corners; a chain needs one")
+    corner = found.corners[0]
+    return Library(ref, found.kit.name, corner, variant,
+                   Path(build) / "liberty" / f"{found.kit.library_name(corner, variant)}.lib")
+
+
+def checked_table(data, allowed, required, where):
+    if not isinstance(data, dict):
+        raise ChainError(f"{where} is not a table")
+    unknown = set(data) - allowed
+    if unknown:
+        raise ChainError(f"{where} has unknown keys {sorted(unknown)}")
+    for key in required:
+        if key not in data:
+            raise ChainError(f"{where} has no {key}")
+
+
+def stage_from(index, data, refs, where):
+    checked_table(data, _STAGE_KEYS, ("cell", "library", "input", "output"), f"{where}: stage {index + 1}")
+    if data["library"] not in refs:
+        raise ChainError(f"{where}: stage {index + 1} library {data['library']!r} is not in the chain's libraries")
+    ties = data.get("ties", {})
+    if not isinstance(ties, dict):
+        raise ChainError(f"{where}: stage {index + 1} ties is not a table")
+    for pin, value in ties.items():
+        checked_name(pin, f"{where}: stage {index + 1} tied pin")
+        if value not in (0, 1) or isinstance(value, bool):
+            raise ChainError(f"{where}: stage {index + 1} ties {pin} to {value!r}, not 0 or 1")
+    pins = [data["input"], data["output"], *ties]
+    if len(set(pins)) != len(pins):
+        raise ChainError(f"{where}: stage {index + 1} names a pin twice")
+    wire = checked_number(data.get("wire_ff", 0.0), f"{where}: stage {index + 1} wire_ff")
+    if wire < 0.0:
+        raise ChainError(f"{where}: stage {index + 1} wire_ff is negative")
+    return Stage(
+        instance=f"u{index + 1}",
+        cell=checked_name(data["cell"], f"{where}: stage {index + 1} cell"),
+        library=data["library"],
+        input=checked_name(data["input"], f"{where}: stage {index + 1} input"),
+        output=checked_name(data["output"], f"{where}: stage {index + 1} output"),
+        ties=tuple(sorted(ties.items())),
+        wire_ff=wire,
+    )
+
+
+def library_refs(data, where):
+    """the libraries of a chain or ring, in the order OpenSTA reads them"""
+    refs = data["libraries"]
+    if not isinstance(refs, list) or not refs or len(set(refs)) != len(refs):
+        raise ChainError(f"{where}: libraries must be a list of distinct names")
+    return refs
+
+
+def check_used(refs, stages, where):
+    unused = set(refs) - {stage.library for stage in stages}
+    if unused:
+        raise ChainError(f"{where}: libraries {sorted(unused)} hold no stage")
+
+
+def chain_from(data, where):
+    checked_table(data, _CHAIN_KEYS, ("name", "libraries", "input_slew_ns", "stage"), f"{where}: a chain")
+    name = checked_name(data["name"], f"{where}: name")
+    where = f"{where}: chain {name}"
+    refs = library_refs(data, where)
+    slew = checked_number(data["input_slew_ns"], f"{where}: input_slew_ns")
+    if not slew > 0.0:
+        raise ChainError(f"{where}: input_slew_ns must be greater than 0")
+    if not isinstance(data["stage"], list) or len(data["stage"]) < 2:
+        raise ChainError(f"{where}: a chain needs at least a driving stage and a load cell")
+    stages = tuple(stage_from(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
+    # the port takes the trip points of the library read first: its stage and the load cell belong to it
+    for stage, role in ((stages[0], "first stage"), (stages[-1], "load cell")):
+        if stage.library != refs[0]:
+            raise ChainError(
+                f"{where}: the {role} {stage.instance} belongs to {stage.library}, not to {refs[0]}, the library read first"
+            )
+    check_used(refs, stages, where)
+    return Chain(name, tuple(refs), slew, stages, data.get("about", ""))
+
+
+def spec_tables(path, key, what):
+    """the [[key]] tables of a specification file, which holds nothing else"""
+    path = Path(path)
+    data = read_toml(path, f"{what} specification", ChainError)
+    entries = data.get(key)
+    if set(data) - {key} or not isinstance(entries, list) or not entries:
+        raise ChainError(f"{path}: holds no [[{key}]] tables, or other keys")
+    return entries
+
+
+def distinct(items, path, what):
+    names = [item.name for item in items]
+    if len(set(names)) != len(names):
+        raise ChainError(f"{path}: a {what} name is used twice")
+    return items
+
+
+def load_chains(path):
+    return distinct([chain_from(entry, str(path)) for entry in spec_tables(path, "chain", "chain")], path, "chain")
+
+
+def write_netlists(items, spec, render):
+    """rings/NAME.v of every chain or ring of a specification, from render(item, source)"""
+    spec = Path(spec)
+    for item in items:
+        path = spec.parent / f"{item.name}.v"
+        path.write_text(render(item, spec.as_posix()))
+        print(f"wrote {path}")
+
+
+def checked_netlist(item, spec, render, command):
+    """the committed netlist of a chain or ring, which must be the one its specification gives"""
+    spec = Path(spec)
+    netlist = spec.parent / f"{item.name}.v"
+    if not netlist.is_file() or netlist.read_text() != render(item, spec.as_posix()):
+        raise ChainError(f"{netlist} is not the netlist that {spec} gives (python3 -m buoytrip {command} --verilog)")
+    return netlist
+
+
+def verilog(chain, source):
+    """the structural netlist of a chain: port `in`, nets n1.., the load cell's output on port `out`"""
+    nets = [f"n{index}" for index in range(1, len(chain.stages))]
+    lines = [
+        f"// generated by python3 -m buoytrip chains --verilog from {source}; do not edit",
+        f"module {chain.name} ({INPUT_PORT}, {OUTPUT_PORT});",
+        f"  input {INPUT_PORT};",
+        f"  output {OUTPUT_PORT};",
+        f"  wire {', '.join(nets)};",
+    ]
+    for index, stage in enumerate(chain.stages):
+        output = chain.output_net(index) or OUTPUT_PORT
+        pins = [f".{stage.input}({chain.input_net(index)})"]
+        pins += [f".{pin}(1'b{value})" for pin, value in stage.ties]
+        pins.append(f".{stage.output}({output})")
+        lines.append(f"  {chain.model_name(stage)} {stage.instance} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+_CELL = re.compile(r'^(\s*cell\s*\(\s*)"?([A-Za-z_][A-Za-z0-9_]*)"?(\s*\))', re.MULTILINE)
+
+
+def liberty_paths(chain, libraries, folder, held=False):
+    """the Liberty files that OpenSTA reads for a chain or ring, in its order
+
+    OpenSTA times every cell of a corner with the tables of the last library read that holds its
+    name, whatever library the instance was linked to, so a variant read with its own kit would
+    be timed as the other. Its cells are renamed in a copy under folder. With held, a cell held in a
+    side state keeps only that state's timing groups in the copy (buoytrip.paths.held)."""
+    holding = {}
+    if held:
+        try:
+            holding = holds([replace(stage, cell=chain.model_name(stage)) for stage in chain.instances()], chain.name)
+        except HeldError as error:
+            raise ChainError(str(error)) from None
+    paths = []
+    for ref in chain.libraries:
+        if ref not in libraries:
+            raise ChainError(f"{chain.name}: library {ref} is not given")
+        path = Path(libraries[ref].path)
+        if not path.is_file():
+            raise ChainError(f"{chain.name}: library {ref} is missing: {path}")
+        text = original = path.read_text()
+        if chain.renamed(ref):
+            variant = ref.partition(":")[2]
+            text, count = _CELL.subn(lambda match: f'{match.group(1)}"{match.group(2)}__variant_{variant}"{match.group(3)}',
+                                     text)
+            if not count:
+                raise ChainError(f"{chain.name}: {path} holds no cell group to rename")
+            text = (f"/* {path.name} with every cell renamed CELL__variant_{variant} for {chain.name}, "
+                    f"written by buoytrip.paths.chain */\n" + text)
+        mine = [hold for (library_ref, _), hold in holding.items() if library_ref == ref]
+        if mine:
+            try:
+                text = held_text(text, mine, str(path))
+            except HeldError as error:
+                raise ChainError(f"{chain.name}: {error}") from None
+        if text == original:
+            paths.append(path)
+            continue
+        copy = Path(folder) / path.name
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(text)
+        paths.append(copy)
+    return paths

@@ -1,0 +1,152 @@
+"""Ring oscillators: their specification, the broken netlist for OpenSTA and the closed one for ngspice.
+
+A ring of an odd number of inverting stages is broken for OpenSTA at the input of stage 1: port
+`loop_in` drives stage 1 and port `loop_out` is the last stage's output, which carries stage 1's
+input capacitance. Each ring of the specification is built twice: with its own wire on every net,
+and with no wire and three extra loads of the next stage's switching pin on every stage output
+(fanout 4), so that pin capacitance sets most of each stage's load.
+"""
+
+from dataclasses import dataclass, replace
+
+from .chain import (ChainError, Renaming, check_used, checked_name, checked_number, checked_table, distinct, library_refs,
+                    spec_tables, stage_from)
+
+LOOP_IN = "loop_in"
+LOOP_OUT = "loop_out"
+FANOUT = 4
+_RING_KEYS = {"name", "libraries", "stage", "wire_ff", "start_slew_ns", "about"}
+
+
+@dataclass(frozen=True)
+class Load:
+    """an extra load on a stage output: a copy of the next stage's cell with its ties, output open"""
+
+    instance: str
+    cell: str
+    library: str
+    input: str
+    output: str
+    ties: tuple
+
+
+@dataclass(frozen=True)
+class Ring(Renaming):
+    name: str
+    base: str         # the specification's name, shared by both builds
+    libraries: tuple  # Library.ref in the order OpenSTA reads them
+    stages: tuple     # chain.Stage, wire_ff on each output net
+    fanout: int       # 1, or FANOUT with extra loads and no wire
+    start_slew_ns: float
+    about: str = ""
+
+    @property
+    def input_slew_ns(self):
+        return self.start_slew_ns
+
+    def input_net(self, index):
+        return LOOP_IN if index == 0 else f"n{index}"
+
+    def output_net(self, index):
+        return f"n{index + 1}" if index < len(self.stages) - 1 else LOOP_OUT
+
+    def next_stage(self, index):
+        return self.stages[(index + 1) % len(self.stages)]
+
+    def loads(self, index):
+        """extra loads on the output net of stage index"""
+        following = self.next_stage(index)
+        return tuple(
+            Load(f"f{index + 1}_{number}", following.cell, following.library, following.input, following.output,
+                 following.ties)
+            for number in range(1, self.fanout)
+        )
+
+    def instances(self):
+        """every cell of the netlist: the stages, then the extra loads"""
+        return tuple(self.stages) + tuple(load for index in range(len(self.stages)) for load in self.loads(index))
+
+    def nets(self):
+        """(net, driver stage index, load stage index) of every stage output, the closing net last"""
+        return [(self.output_net(index), index, (index + 1) % len(self.stages)) for index in range(len(self.stages))]
+
+    @property
+    def first(self):
+        return self.stages[0]
+
+    @property
+    def last(self):
+        return self.stages[-1]
+
+    def path_pins(self):
+        """the pins of one lap, as OpenSTA reports them"""
+        pins = [LOOP_IN]
+        for stage in self.stages:
+            pins += [f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"]
+        return pins + [LOOP_OUT]
+
+
+def ring_from(data, where):
+    checked_table(data, _RING_KEYS, ("name", "libraries", "stage", "wire_ff"), f"{where}: a ring")
+    name = checked_name(data["name"], f"{where}: name")
+    where = f"{where}: ring {name}"
+    refs = library_refs(data, where)
+    wire = checked_number(data["wire_ff"], f"{where}: wire_ff")
+    if wire < 0.0:
+        raise ChainError(f"{where}: wire_ff is negative")
+    slew = checked_number(data.get("start_slew_ns", 0.1), f"{where}: start_slew_ns")
+    if not slew > 0.0:
+        raise ChainError(f"{where}: start_slew_ns must be greater than 0")
+    entries = data["stage"]
+    if not isinstance(entries, list) or len(entries) < 3 or len(entries) % 2 == 0:
+        raise ChainError(f"{where}: a ring needs an odd number of stages, at least 3")
+    stages = []
+    for index, entry in enumerate(entries):
+        if isinstance(entry, dict) and "wire_ff" in entry:
+            raise ChainError(f"{where}: stage {index + 1} gives wire_ff; the ring's wire_ff is on every net")
+        stages.append(stage_from(index, entry, refs, where))
+
+    # loop_in takes the trip points of the library read first, and so does loop_out, which stands for stage 1's input
+    if stages[0].library != refs[0]:
+        raise ChainError(f"{where}: stage 1 belongs to {stages[0].library}, not to {refs[0]}, the library read first")
+    check_used(refs, stages, where)
+    about = data.get("about", "")
+    wired = tuple(replace(stage, wire_ff=wire) for stage in stages)
+    bare = tuple(replace(stage, wire_ff=0.0) for stage in stages)
+    return [
+        Ring(name, name, tuple(refs), wired, 1, slew, about),
+        Ring(f"{name}_fo{FANOUT}", name, tuple(refs), bare, FANOUT, slew, about),
+    ]
+
+
+def load_rings(path):
+    entries = spec_tables(path, "ring", "ring")
+    return distinct([ring for entry in entries for ring in ring_from(entry, str(path))], path, "ring")
+
+
+def _instance(cell_name, instance, input_net, output_net, input_pin, output_pin, ties):
+    pins = [f".{input_pin}({input_net})"]
+    pins += [f".{pin}(1'b{value})" for pin, value in ties]
+    pins.append(f".{output_pin}({output_net})")
+    return f"  {cell_name} {instance} ({', '.join(pins)});"
+
+
+def verilog(ring, source):
+    """the broken ring: port loop_in into stage 1, the last stage's output on port loop_out"""
+    nets = [f"n{index}" for index in range(1, len(ring.stages))]
+    lines = [
+        f"// generated by python3 -m buoytrip rings --verilog from {source}; do not edit",
+        f"module {ring.name} ({LOOP_IN}, {LOOP_OUT});",
+        f"  input {LOOP_IN};",
+        f"  output {LOOP_OUT};",
+        f"  wire {', '.join(nets)};",
+    ]
+    for index, stage in enumerate(ring.stages):
+        lines.append(_instance(ring.model_name(stage), stage.instance, ring.input_net(index),
+                               ring.output_net(index), stage.input, stage.output, stage.ties))
+    for index in range(len(ring.stages)):
+        for load in ring.loads(index):
+            lines.append(_instance(ring.model_name(load), load.instance, ring.output_net(index), "",
+                                   load.input, load.output, load.ties))
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

@@ -3,7 +3,7 @@
 OpenSTA's `write_path_spice` output of one path each, as `make chains` and `make rings` write it
 under `build/chains/NAME/paths` and `build/rings/NAME/paths`, with the stub file that OpenSTA was
 given. The absolute folder of the model include is cut to the file name, which is all that
-`buoytrip.pathspice` reads.
+`buoytrip.paths.path_spice` reads.
 
 | file | path |
 |---|---|
