@@ -4,45 +4,92 @@ import re
 import sys
 from pathlib import Path
 
+from .kits import BuoytripError, KitError, cell_list, corner_folder, get_kit
 
 
-def kit_cells(kit_name, variant=None):
-    """the cell list of a kit, or of one of its variants"""
-    from .kits import KitError, cell_list
+class InputError(BuoytripError):
+    """a bad argument or input file, named at the start of the message"""
+
+
+def known_kit(name):
+    try:
+        return get_kit(name)
+    except KitError as error:
+        raise InputError(f"--kit {name}: {error}") from None
+
+
+def known_corner(kit, corner):
+    if corner not in kit.liberty:
+        raise InputError(f"--corner {corner}: kit {kit.name} has no corner {corner}; it has {', '.join(kit.liberty)}")
+    return corner
+
+
+def known_cell(kit, cell):
+    from .characterize.netlist import NetlistError, plain_netlist
 
     try:
-        return cell_list(kit_name, variant)
+        plain_netlist(kit, cell)
+    except NetlistError as error:
+        raise InputError(f"--cell {cell}: {error}") from None
+    return cell
+
+
+def input_file(path, option):
+    if not Path(path).is_file():
+        raise InputError(f"{option} {path}: no such file")
+    return path
+
+
+def input_folder(path, option):
+    if not Path(path).is_dir():
+        raise InputError(f"{option} {path}: no such folder")
+    return path
+
+
+def kit_cells(kit, variant=None):
+    """the cell list of a kit, or of one of its variants"""
+    found = cell_list(kit.name)
+    if variant is None:
+        return found
+    try:
+        return cell_list(kit.name, variant)
     except KitError as error:
-        raise SystemExit(str(error)) from None
+        raise InputError(f"--variant {variant}: {error}") from None
 
 
 def command_cells(arguments):
-    found = kit_cells(arguments.kit, arguments.variant)
+    found = kit_cells(get_kit(arguments.kit), arguments.variant)
     if arguments.corners:
         print(" ".join(found.corners))
     else:
         print(" ".join(found.kit.full_name(cell) for cell in found.cells))
 
 
-def header_argument(arguments):
+def header_argument(arguments, kit):
     """--header, or the header of --variant, or None for the kit's own"""
     if arguments.variant and arguments.header:
-        raise SystemExit("give --header or --variant, not both")
+        raise InputError("give --header or --variant, not both")
     if arguments.variant:
-        return kit_cells(arguments.kit, arguments.variant).header
-    return arguments.header
+        return kit_cells(kit, arguments.variant).header
+    if arguments.header:
+        return input_file(arguments.header, "--header")
+    return None
 
 
 def command_characterize(arguments):
     from .characterize.cell import characterize
-    from .kits import corner_folder, get_kit
 
-    kit = get_kit(arguments.kit)
+    # every argument is checked before the first ngspice run
+    kit = known_kit(arguments.kit)
+    header = header_argument(arguments, kit)
+    known_corner(kit, arguments.corner)
+    known_cell(kit, arguments.cell)
+
     folder = corner_folder(arguments.corner, arguments.variant)
     out_dir = Path(arguments.out or Path(arguments.build) / "cells" / kit.name / folder)
     summary = characterize(
-        kit.name, arguments.corner, arguments.cell, arguments.build, arguments.cache, out_dir,
-        header_argument(arguments), variant=arguments.variant,
+        kit.name, arguments.corner, arguments.cell, arguments.build, arguments.cache, out_dir, header,
+        variant=arguments.variant,
     )
     state = "passes" if summary["passes"] else "MISSES"
     print(
@@ -72,12 +119,13 @@ def template_sizes(texts):
 
 def command_merge(arguments):
     from .liberty.header import read_header
-    from .kits import get_kit
     from .liberty.writer import write_footer, write_header, write_library
 
-    kit = get_kit(arguments.kit)
-    header = read_header(header_argument(arguments) or kit.liberty_path(arguments.corner))
-    cell_dir = Path(arguments.cells)
+    kit = known_kit(arguments.kit)
+    header_path = header_argument(arguments, kit)
+    known_corner(kit, arguments.corner)
+    cell_dir = Path(input_folder(arguments.cells, "--cells"))
+    header = read_header(header_path or kit.liberty_path(arguments.corner))
     names = [kit.full_name(cell) for cell in arguments.cell]
     texts, left_out = [], []
     for name in names:
@@ -88,7 +136,7 @@ def command_merge(arguments):
         elif miss.is_file():
             left_out.append(miss.read_text().strip())
         else:
-            raise SystemExit(f"{name}: neither {lib} nor {miss} exists")
+            raise InputError(f"{name}: neither {lib} nor {miss} exists")
 
     voltage_map = None
     if not header.voltage_map:
@@ -106,16 +154,14 @@ def command_merge(arguments):
 
 def command_misses(arguments):
     """every cell left out of a library must stand on the pending list, and no other cell may"""
-    from .kits import get_kit
-
+    input_folder(arguments.build, "--build")
     keys = pending_keys(arguments.pending)
     summaries = sorted(Path(arguments.build).glob("cells/*/*/*.json"))
     if not summaries:
-        raise SystemExit(f"no cell summary under {arguments.build}/cells, so nothing can be checked")
+        raise InputError(f"no cell summary under {arguments.build}/cells, so nothing can be checked")
     failures = []
     for summary_path in summaries:
-        summary = json.loads(summary_path.read_text())
-        kit = get_kit(summary["kit"])
+        summary, kit = read_summary(summary_path)
         key = f"{kit.signoff_name(summary.get('variant'))}:liberty:{summary['cell']}/{summary['corner']}/present"
         listed = key in keys
         if not summary["passes"] and not listed:
@@ -129,8 +175,32 @@ def command_misses(arguments):
     print("every left-out cell is listed, and every listed cell is left out")
 
 
+def read_summary(path):
+    """the summary that characterize wrote for one cell, and its kit"""
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error})") from None
+    if not isinstance(summary, dict):
+        raise InputError(f"{path}: not a cell summary")
+    missing = [key for key in ("kit", "cell", "corner", "passes") if key not in summary]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    try:
+        return summary, get_kit(summary["kit"])
+    except KitError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
 def command_capcheck(arguments):
-    from .characterize.capacitance import TOLERANCE_PCT, CapacitanceError, check
+    from .characterize.capacitance import TOLERANCE_PCT, CapacitanceError, check, written_capacitance
+
+    # the written library is read ahead of the ngspice runs, so that a bad library, cell or pin ends at once
+    kit = known_kit(arguments.kit)
+    known_corner(kit, arguments.corner)
+    known_cell(kit, arguments.cell)
+    input_file(arguments.library, "--library")
+    written_capacitance(arguments.library, kit.full_name(arguments.cell), arguments.pin)
 
     report = Path(arguments.build) / "capacitance" / f"{arguments.kit}__{arguments.cell}__{arguments.pin}.csv"
     try:
@@ -157,18 +227,16 @@ def pending_keys(path):
 
 
 def command_capsplit(arguments):
-    from .characterize.capacitance import SPLIT_PCT, CapacitanceError, library_splits, split_findings
-    from .liberty.reader import LibertyError
+    from .characterize.capacitance import SPLIT_PCT, library_splits, split_findings
 
-    status, rows = 0, []
+    # every library is read before the first line is printed, because an unreadable one ends the command
     for library in arguments.library:
+        input_file(library, "--library")
+    splits = {library: library_splits(library)[0] for library in arguments.library}
+
+    rows = []
+    for library, found in splits.items():
         name = Path(library).name
-        try:
-            found, _ = library_splits(library)
-        except (CapacitanceError, LibertyError, FileNotFoundError) as error:
-            print(f"{name}: FAILS, {error}")
-            status = 1
-            continue
         for row in found:
             print(
                 f"{name} {row.cell} {row.pin}: rise {row.rise:.6g}, fall {row.fall:.6g}, split {row.split_pct:.3f} % "
@@ -178,7 +246,7 @@ def command_capsplit(arguments):
     findings = split_findings(rows, pending_keys(arguments.pending))
     for line in findings:
         print(f"capsplit FAILS: {line}")
-    if status or findings:
+    if findings:
         raise SystemExit(1)
     print("every pin that misses the split is listed, and every listed pin misses")
 
@@ -235,20 +303,37 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     run = delegated(argv[0]) if argv else None
     if run:
-        status = run(argv[1:])
+        status = one_line(argv[0], run, argv[1:])
         if status:
             raise SystemExit(status)
         return None
+    arguments = command_parser().parse_args(argv)
+    return one_line(arguments.command, arguments.run, arguments)
+
+
+def one_line(command, run, arguments):
+    """run a subcommand, which a project error or an unreadable file ends with one line and status 1"""
+    try:
+        return run(arguments)
+    except BuoytripError as error:
+        raise SystemExit(f"buoytrip {command}: {error}") from None
+    except OSError as error:
+        if error.filename is not None and error.strerror:
+            raise SystemExit(f"buoytrip {command}: {error.filename}: {error.strerror}") from None
+        raise SystemExit(f"buoytrip {command}: {error}") from None
+
+
+def command_parser():
     parser = argparse.ArgumentParser(prog="buoytrip")
     sub = parser.add_subparsers(dest="command", required=True)
 
-    cells = sub.add_parser("cells")
+    cells = sub.add_parser("cells", help="the cells of a kit, or its corners, as make takes them")
     cells.add_argument("kit")
     cells.add_argument("--corners", action="store_true")
     cells.add_argument("--variant", help="the cells of a variant of the kit's cell list")
     cells.set_defaults(run=command_cells)
 
-    characterize = sub.add_parser("characterize")
+    characterize = sub.add_parser("characterize", help="one cell of a kit at one corner in ngspice, written as Liberty")
     characterize.add_argument("--kit", required=True)
     characterize.add_argument("--corner", required=True)
     characterize.add_argument("--cell", required=True)
@@ -259,7 +344,7 @@ def main(argv=None):
     characterize.add_argument("--out")
     characterize.set_defaults(run=command_characterize)
 
-    merge = sub.add_parser("merge")
+    merge = sub.add_parser("merge", help="per-cell Liberty files under one header, as one library")
     merge.add_argument("--kit", required=True)
     merge.add_argument("--corner", required=True)
     merge.add_argument("--header")
@@ -269,7 +354,7 @@ def main(argv=None):
     merge.add_argument("cell", nargs="+")
     merge.set_defaults(run=command_merge)
 
-    misses = sub.add_parser("misses")
+    misses = sub.add_parser("misses", help="cells left out of a library against the pending list")
     misses.add_argument("--build", default="build")
     misses.add_argument("--pending", default="signoff/pending")
     misses.set_defaults(run=command_misses)
@@ -305,8 +390,7 @@ def main(argv=None):
     verilog.add_argument("--out", required=True)
     verilog.set_defaults(run=command_verilog)
 
-    arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
+    return parser
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed eight times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,11 +66,11 @@ The plan was reviewed eight times by reviewers who saw only the specification an
      - The sg13g2 chain holds xor2_1 at B=1, but a non-unate table holds the worse of B=0 and B=1, so the chain prediction can be far slower than ngspice.
      - high
      - An arc with more than one side state is written as one timing group per state, with ``when``, ``sdf_cond`` and the sense of that state, followed by one group without a condition that holds the worst state at every grid point. OpenSTA 3.1 reads the written sg13g2 library and times xor2_1 A to X at 0.0966 ns and 4.84 fF (the second index of each axis). With B tied to 1'b1 in the netlist or held by ``set_case_analysis`` it reports the B=1 group (109.006 ps rise, 89.618 ps fall), and without case analysis the group without a condition (126.468 ps and 128.222 ps). A direct ngspice run at that point gives 109.006 ps and 89.618 ps at B=1, and 126.467 ps and 128.222 ps in the worst state (B=0), all within 5 % or 2 ps (the committed sample, every edge from rest). Note that OpenSTA takes the largest delay of every group whose condition can hold, and gives the output pin the largest transition of every group even when B is held. The chains and rings allow for that with a chain-only copy of the held cell (X2).
-     - ``tests/test_case_analysis.py`` (``python3 -m buoytrip.caseanalysis`` runs the same check on any written sg13g2 library), ``tests/test_conditional.py``.
+     - ``tests/test_case_analysis.py`` (``python3 -m buoytrip caseanalysis`` runs the same check on any written sg13g2 library), ``tests/test_conditional.py``.
    * - S2
      - OpenSTA's threshold term omits the driver's slew derate, so an hdll variant driver (derate 0.75, 70 % rise trip point) into hd at 0.40 ns gets -0.133 ns where -0.100 ns is right, and an OpenSTA-against-OpenSTA SDF check cannot see it.
      - high
-     - Net terms between libraries come from the project's extension (``buoytrip/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 397.21 ps the project's term is −99.30 ps and OpenSTA's −132.40 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within +0.36 % of ngspice, where OpenSTA's own arrival is −8.40 % off (``make chains`` with every edge from rest and the whole-edge capacitance). The INTERCONNECT values of the SDF carry the same figure, at the driver's min and max slew for the min and max element.
+     - Net terms between libraries come from the project's extension (``buoytrip/paths/extension.py``) with the driver's derate, and the path figure is OpenSTA's arrival less its net delays plus the project's terms. The hdll variant r70f30 (derate 0.75, 70 % rising) drives hd variant r30f70 at 50 % on net n1 of chain ``variant_hdll_hd``. At OpenSTA's driver slew of 397.21 ps the project's term is −99.30 ps and OpenSTA's −132.40 ps, and ngspice measures −101.44 ps on the same waveform. The chain's path figure is within +0.36 % of ngspice, where OpenSTA's own arrival is −8.40 % off (``make chains`` with every edge from rest and the whole-edge capacitance). The INTERCONNECT values of the SDF carry the same figure, at the driver's min and max slew for the min and max element.
      - ``test_review_s2_hdll_variant_rising_into_fifty_percent`` (hand calculation of −0.100 ns and −0.133 ns at 0.40 ns), ``make chains`` (``build/chains/nets.csv``).
    * - S3
      - A negative INTERCONNECT that ends at an output port has no IOPATH to fold into, so the fold rule would drop it silently.
@@ -200,7 +200,7 @@ The plan was reviewed eight times by reviewers who saw only the specification an
    * - X2
      - ``set_assigned_transition`` with the held group's slew overwrites the wire's slew on a resistive net (hd chain with 1 mm of met1 after mux2_1: inv_1 moved from −1.5 % to −8.0 % against ngspice).
      - medium
-     - A held instance is timed with a chain-only copy of its library in which the held cell's switching arc keeps only the group of the held state (``buoytrip/held.py``). With the lumped wires built so far the copy moves the predictions by 0.15 ps at most (``kit_hd`` falling), and the xor chains are held to ngspice. The resistive wire of the failing case comes with SPEF (pending ``spec:review:resistive_net_term``).
+     - A held instance is timed with a chain-only copy of its library in which the held cell's switching arc keeps only the group of the held state (``buoytrip/paths/held.py``). With the lumped wires built so far the copy moves the predictions by 0.15 ps at most (``kit_hd`` falling), and the xor chains are held to ngspice. The resistive wire of the failing case comes with SPEF (pending ``spec:review:resistive_net_term``).
      - ``tests/test_held.py`` (the copy read by OpenSTA gives xor2_1 X the held group's 142.187 ps where the library gives 142.192 ps), ``make chains`` (the prediction with and without the copy).
    * - X3
      - The effective-load check fails the whole-edge values (sg13g2_buf_1 A 2.798 fF against effective loads of 1.92 and 1.89 fF, 1.46 and 1.48 where 1.35 is allowed), yet six buf_1 at fanout 1 were predicted within −1.8 and +0.9 % with 2.798 fF and −7.8 and −4.4 % with 2.053 fF, and six inv_4 within +3.5 and +2.7 % with 12.66 fF against −7.3 and −8.0 % with 10.14 fF.
@@ -307,3 +307,8 @@ The plan was reviewed eight times by reviewers who saw only the specification an
      - low
      - Left for the SPEF wires. The converter must then add no capacitor on a net that has parasitics.
      - Pending ``spec:ci:spef``.
+   * - N5
+     - The Makefile's ``SOURCES = $(wildcard buoytrip/*.py)`` misses modules in subpackages, so an edited module would leave stale cells, and the four fault patches name paths that the move changes.
+     - low
+     - SOURCES covers ``buoytrip/*/*.py``, and the patches were regenerated at the new paths in the same change.
+     - ``tests/test_layout.py`` (SOURCES against every module, with the old form shown to miss them; every patch of ``tests/faults`` applies with no offset or fuzz) and the ``[[fault]]`` entries of ``make test``.

@@ -103,10 +103,87 @@ Each cell and corner is one job, ``python3 -m buoytrip characterize --kit KIT --
 
 The merge target of each library (``python3 -m buoytrip merge``) writes the kit header's units, the eight thresholds and the derate exactly as read, the operating conditions, the voltage map and one table template per table size, followed by the passing cells. A cell with a ``.miss`` file is left out and named on the console. The sg13g2 header has no ``voltage_map``, so the written library maps VDD to the operating voltage and VSS to 0 V.
 
+Layout
+------
+
+The package has one subpackage per stage of the data flow. Imports run downward only, in the order of the table: ``kits.py``, then ``liberty``, ``characterize``, ``paths`` and ``views``, with ``cli.py`` on top. The modules of one subpackage may import each other, but no module imports a private name of another module. Every ``__init__.py`` is empty. ``tests/test_layout.py`` checks these rules on the syntax tree of every module with ``ast``. Its cases in ``tests/cases/layout/`` hold one small package for each broken rule, which must fail, and one that imports down and within its own room, which must pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - contents
+   * - buoytrip/kits.py
+     - the base class ``BuoytripError`` of every project error, the TOML reader ``read_toml``, the kit paths relative to ``$PDK_ROOT`` and the cell lists
+   * - buoytrip/liberty/reader.py
+     - Liberty lexer and parser into nested groups, plain or gzipped
+   * - buoytrip/liberty/header.py
+     - the library header and its checks, the index values of a kit table, the cell area from the LEF
+   * - buoytrip/liberty/writer.py
+     - the written library: header, table templates, cell groups with ``when`` and ``sdf_cond``
+   * - buoytrip/liberty/interp.py
+     - bilinear interpolation as OpenSTA applies it, off-grid points and the 5 % or 2 ps allowance
+   * - buoytrip/characterize/netlist.py
+     - the plain per-cell netlist from kit SPICE or converted CDL, its ports, devices and power and ground pins
+   * - buoytrip/characterize/truth.py
+     - the truth-table deck at DC and its reading
+   * - buoytrip/characterize/logic.py
+     - the Liberty function, the arcs, their side states and unateness from the truth table
+   * - buoytrip/characterize/spice.py
+     - model setup per kit and corner, the ngspice runner and its cache, the deck folder ``DECKS``, the SPICE number formatter and the reading of measurements
+   * - buoytrip/characterize/session.py
+     - the thresholds in volts, one ngspice session per arc, expected values, run length and retries
+   * - buoytrip/characterize/cell.py
+     - one cell job: grid refinement, the off-grid check and the files of the job folder
+   * - buoytrip/characterize/capacitance.py
+     - pin capacitance from a constant-current drive, and the rise against fall split
+   * - buoytrip/characterize/caseanalysis.py
+     - OpenSTA's choice of conditional groups against ngspice (``caseanalysis``)
+   * - buoytrip/paths/extension.py
+     - the linear threshold extension and the net term between two libraries
+   * - buoytrip/paths/chain.py
+     - the chain specification, its Verilog netlists and the libraries that it reads
+   * - buoytrip/paths/held.py
+     - chain-only library copies of held cells
+   * - buoytrip/paths/chain_sta.py
+     - the OpenSTA run of a chain, with its path and ``report_dcalc`` read back
+   * - buoytrip/paths/chain_spice.py
+     - the chain deck, run in one ngspice session, and the crossings of every net
+   * - buoytrip/paths/path_spice.py
+     - the stub file, the ``write_path_spice`` export and its conversion into an ngspice deck
+   * - buoytrip/paths/chain_check.py
+     - the path figure and every net term of each chain against ngspice (``chains``)
+   * - buoytrip/paths/ring.py
+     - the ring specification, the broken netlist for OpenSTA and the closed one for ngspice
+   * - buoytrip/paths/ring_sta.py
+     - OpenSTA's two laps of the broken ring and the predicted period from ``report_dcalc``, with the ``loop_in`` slew iterated
+   * - buoytrip/paths/ring_spice.py
+     - the closed ring in ngspice and its measured period
+   * - buoytrip/paths/ring_check.py
+     - the predicted period and each lap against the ``write_path_spice`` laps and the closed ring (``rings``)
+   * - buoytrip/paths/correlate.py
+     - measured ring frequencies against the predicted periods (``correlate``)
+   * - buoytrip/views/verilog.py
+     - the Verilog model of each cell with its specify block, and the compile check
+   * - buoytrip/views/mapping.py
+     - the Yosys mapping of a design onto a written library, proven equal
+   * - buoytrip/views/sdf.py
+     - the SDF reader and writer, the COND resolution, the edge split and the fold of negative net delays
+   * - buoytrip/views/icarus.py
+     - the Icarus testbench of a chain and the transitions of ``out``
+   * - buoytrip/views/sdf_check.py
+     - the SDF of every chain, written and read back by OpenSTA and run in Icarus (``sdf``)
+   * - buoytrip/cli.py
+     - the subcommands of ``python3 -m buoytrip`` and the one-line report of a project error
+   * - buoytrip/__main__.py
+     - the entry point of ``python3 -m buoytrip``
+
+The Makefile's ``SOURCES`` covers the modules of the subpackages (``buoytrip/*/*.py``) as well as those at the top, so an edited module remakes every cell (review N5).
+
 Header
 ------
 
-``buoytrip/header.py`` reads the library group up to the first cell. It requires the eight ``*_threshold_pct_*`` attributes, ``slew_derate_from_library``, ``time_unit``, ``capacitive_load_unit``, ``voltage_unit``, ``nom_voltage``, ``nom_temperature``, ``nom_process`` and the default ``operating_conditions`` group with its voltage, process and temperature. A missing or garbled attribute, a percentage outside 0 to 100, a derate that is not positive or a lower slew threshold that is not below the upper one raises an error that names the attribute and the file, and nothing is written.
+``buoytrip/liberty/header.py`` reads the library group up to the first cell. It requires the eight ``*_threshold_pct_*`` attributes, ``slew_derate_from_library``, ``time_unit``, ``capacitive_load_unit``, ``voltage_unit``, ``nom_voltage``, ``nom_temperature``, ``nom_process`` and the default ``operating_conditions`` group with its voltage, process and temperature. A missing or garbled attribute, a percentage outside 0 to 100, a derate that is not positive or a lower slew threshold that is not below the upper one raises an error that names the attribute and the file, and nothing is written.
 
 Logic
 -----
@@ -322,7 +399,7 @@ The first release also held sg13g2_buf_1 A to the load it puts on a buffer of it
 Off-grid check
 --------------
 
-For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. These points run in the same session as the grid they check, in every side state. The table of a conditional group is compared with the run in its own state, and the table of the group without a condition with the worst over the states, each through the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
+For every written table a direct transient is run at the midpoint of every interval in both axes: the slew midpoints at every grid load, the load midpoints at every grid slew and the centre of every grid cell, the last intervals included. These points run in the same session as the grid they check, in every side state. The table of a conditional group is compared with the run in its own state, and the table of the group without a condition with the worst over the states, each through the bilinear interpolation that OpenSTA applies to the written table (``buoytrip/liberty/interp.py``). The bound is the specification's: 5 % or 2 ps, whichever is larger, on every point.
 
 A failing point that lies off the grid in one axis splits its interval of that axis. A failing point off the grid in both axes splits both of its intervals, unless one of them is split already. Each interval is split at the geometric mean of its ends, and the new rows and columns and the midpoints of the new grid are simulated in one session for all arcs of the cell. The check is then made again on those midpoints and on every earlier off-grid point, at most three rounds per axis.
 
@@ -333,9 +410,9 @@ A table that still misses leaves its cell out of the library and writes ``CELL.m
 Case analysis
 -------------
 
-``python3 -m buoytrip.caseanalysis`` (``sta/case_analysis.tcl``) shows that OpenSTA picks the conditional groups as intended. It reads a written sg13g2 library and times sg13g2_xor2_1 A to X at the second index value of each axis three ways: with B tied to 1'b1 in the netlist, with B a port held by ``set_case_analysis``, and with B free. The first two must give the B=1 group's table value and the third the value of the group without a condition, within 1 fs. A direct ngspice run of the same point in each state must agree with the B=1 figure and with the worst state within 5 % or 2 ps, and the two groups must differ by more than that bound, or the case shows nothing. The delays are read from the path that the search chose, because ``report_dcalc`` lists every group, held or not.
+``python3 -m buoytrip caseanalysis`` (``sta/case_analysis.tcl``) shows that OpenSTA picks the conditional groups as intended. It reads a written sg13g2 library and times sg13g2_xor2_1 A to X at the second index value of each axis three ways: with B tied to 1'b1 in the netlist, with B a port held by ``set_case_analysis``, and with B free. The first two must give the B=1 group's table value and the third the value of the group without a condition, within 1 fs. A direct ngspice run of the same point in each state must agree with the B=1 figure and with the worst state within 5 % or 2 ps, and the two groups must differ by more than that bound, or the case shows nothing. The delays are read from the path that the search chose, because ``report_dcalc`` lists every group, held or not.
 
-.. list-table:: sg13g2_xor2_1 A to X at 0.0966 ns and 4.84 fF (``python3 -m buoytrip.caseanalysis`` on the committed sg13g2 sample)
+.. list-table:: sg13g2_xor2_1 A to X at 0.0966 ns and 4.84 fF (``python3 -m buoytrip caseanalysis`` on the committed sg13g2 sample)
    :header-rows: 1
 
    * - output edge
@@ -389,7 +466,7 @@ A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), an
 Threshold extension
 -------------------
 
-A net between two libraries whose trip points differ is timed with the linear extension of "Trip points in SoC timing analysis", section 8 (``buoytrip/extension.py``). The edge at the driver pin is taken as a straight line, so with S the slew at the driver pin in the driver library's units the time between the driver's slew thresholds is t = S × derate of the driver library. The net term from the driver's output trip point p to the load's input trip point q is (q − p) / (upper − lower) × t on a rising edge and (p − q) / (upper − lower) × t on a falling edge, with p, q and the driver's slew thresholds in percent of the supply. It is negative when the load's trip point is reached first. The slew at the load, in the load library's units, is t × (upper − lower of the load) / ((upper − lower of the driver) × derate of the load). Every value comes from the two written library headers, and a missing, non-numeric or out-of-range value, or a slew threshold pair out of order, fails.
+A net between two libraries whose trip points differ is timed with the linear extension of "Trip points in SoC timing analysis", section 8 (``buoytrip/paths/extension.py``). The edge at the driver pin is taken as a straight line, so with S the slew at the driver pin in the driver library's units the time between the driver's slew thresholds is t = S × derate of the driver library. The net term from the driver's output trip point p to the load's input trip point q is (q − p) / (upper − lower) × t on a rising edge and (p − q) / (upper − lower) × t on a falling edge, with p, q and the driver's slew thresholds in percent of the supply. It is negative when the load's trip point is reached first. The slew at the load, in the load library's units, is t × (upper − lower of the load) / ((upper − lower of the driver) × derate of the load). Every value comes from the two written library headers, and a missing, non-numeric or out-of-range value, or a slew threshold pair out of order, fails.
 
 OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
 
@@ -478,9 +555,9 @@ Mixed chains
      - sg13g2 r70f30, sg13g2
      - variant inv_4 (20 fF), xor2_1 with B at 1 (5 fF), inv_4 (10 fF), variant inv_4 load
 
-For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/chainsta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
-The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/chainspice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the wire capacitors. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured on its one waveform at the driver library's output trip point and at the load library's input trip point, and at both libraries' slew thresholds. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
+The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/paths/chain_spice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the wire capacitors. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured on its one waveform at the driver library's output trip point and at the load library's input trip point, and at both libraries' slew thresholds. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
 
 The check fails when, on any chain and start edge:
 
@@ -871,7 +948,7 @@ Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell i
 Held cells
 ~~~~~~~~~~
 
-OpenSTA 3.1 gives an output pin the largest transition of every timing group of an arc, even when the tied inputs disable all but one group, so the stage after a held cell would see the slew of the worst side state. A chain or ring therefore reads each library that holds a held cell from a chain-only copy under its run folder (``build/chains/NAME/sta/liberty``, ``build/rings/NAME/sta/liberty``, ``build/sdf/NAME/liberty``), in which the held cell keeps its name and the arc of its switching pin keeps only the timing group whose ``when`` the ties decide true (``buoytrip/held.py``). The worst-state group and the groups of other states are removed, the kept group loses its ``when`` and ``sdf_cond``, so that the SDF carries it as a plain IOPATH that Icarus reads, and every other byte of the library is kept. OpenSTA's own effective capacitance, driver waveform and wire slew still apply, which a slew set with ``set_assigned_transition`` would overwrite on a resistive net (review X2). A cell may be held in one state only in one netlist, and never held in one instance and free in another. An arc with a single group, such as nand2_1 A with B at 1 or a21oi_2 A1 with A2 at 1 and B1 at 0, is left as it is. The SDF is written from the copies too, because with the plain library a held cell in its faster state would pass the worst state's slew into the next IOPATH (review AA4).
+OpenSTA 3.1 gives an output pin the largest transition of every timing group of an arc, even when the tied inputs disable all but one group, so the stage after a held cell would see the slew of the worst side state. A chain or ring therefore reads each library that holds a held cell from a chain-only copy under its run folder (``build/chains/NAME/sta/liberty``, ``build/rings/NAME/sta/liberty``, ``build/sdf/NAME/liberty``), in which the held cell keeps its name and the arc of its switching pin keeps only the timing group whose ``when`` the ties decide true (``buoytrip/paths/held.py``). The worst-state group and the groups of other states are removed, the kept group loses its ``when`` and ``sdf_cond``, so that the SDF carries it as a plain IOPATH that Icarus reads, and every other byte of the library is kept. OpenSTA's own effective capacitance, driver waveform and wire slew still apply, which a slew set with ``set_assigned_transition`` would overwrite on a resistive net (review X2). A cell may be held in one state only in one netlist, and never held in one instance and free in another. An arc with a single group, such as nand2_1 A with B at 1 or a21oi_2 A1 with A2 at 1 and B1 at 0, is left as it is. The SDF is written from the copies too, because with the plain library a held cell in its faster state would pass the worst state's slew into the next IOPATH (review AA4).
 
 ``make chains`` also times each chain with the plain libraries and reports that prediction beside the gated one (``predicted_without_copy_ps`` in ``build/chains/paths.csv``). The output slew of the held stage is not checked against ``report_dcalc`` in that run, because it is the worst group's.
 
@@ -938,7 +1015,7 @@ In ``kit_hd``, ``kit_sg13g2`` and ``threshold_xor_sg13g2`` the held state is the
 Path decks
 ~~~~~~~~~~
 
-``sta/path_spice.tcl`` exports the path of each chain, from ``in`` through the load pin, and the two laps of each ring with ``write_path_spice``. OpenSTA takes the last token of every X line of the subcircuit file as a subcircuit name, so it is given a stub file with one ``.subckt`` line and ``.ends`` per cell, in the pin order of the plain netlist (review R8). ``buoytrip/pathspice.py`` then makes the deck that ngspice runs:
+``sta/path_spice.tcl`` exports the path of each chain, from ``in`` through the load pin, and the two laps of each ring with ``write_path_spice``. OpenSTA takes the last token of every X line of the subcircuit file as a subcircuit name, so it is given a stub file with one ``.subckt`` line and ``.ends`` per cell, in the pin order of the plain netlist (review R8). ``buoytrip/paths/path_spice.py`` then makes the deck that ngspice runs:
 
 #. The model include becomes the kit's model set-up and the stub include becomes the plain cell netlists. Every stub that OpenSTA copied must match a netlist's pins in order.
 #. Every side input that write_path_spice sets must be the netlist's tie.
@@ -972,7 +1049,7 @@ The ring is broken at the input of stage 1. Port ``loop_in`` drives stage 1, and
 
 The predicted period is the lap delay from a rising start plus the lap delay from a falling start. Each lap is the sum of the ``report_dcalc`` delays of its five stages, each checked against the path, plus the project's net term of every net, the closing net from the last stage into stage 1 included. Every net of these rings joins trip points of 50 %, so the terms are zero, and OpenSTA must give ``loop_in`` no term.
 
-Both laps are exported and run as path decks. In each, the ramp that write_path_spice puts on ``loop_in`` is moved to the input of a copy of the last stage, which drives ``loop_in`` with the last stage's wire and extra loads, so that stage 1 sees the edge of a real cell as in the closed ring. The ramp takes OpenSTA's slew at the last stage's input on the needed edge. With the ramp straight on ``loop_in``, the lap sums were up to 4.4 % shorter (``ring_sg13g2_fo4``, 620.49 ps against 648.91 ps), nearly all of it in stages 1 and 2, and the difference was reported as rest against running (review AA1). The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/ringspice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. Each predicted lap must also lie within 10 % of its own write_path_spice lap, because laps swapped between the edges would cancel in the period (review AA6). The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
+Both laps are exported and run as path decks. In each, the ramp that write_path_spice puts on ``loop_in`` is moved to the input of a copy of the last stage, which drives ``loop_in`` with the last stage's wire and extra loads, so that stage 1 sees the edge of a real cell as in the closed ring. The ramp takes OpenSTA's slew at the last stage's input on the needed edge. With the ramp straight on ``loop_in``, the lap sums were up to 4.4 % shorter (``ring_sg13g2_fo4``, 620.49 ps against 648.91 ps), nearly all of it in stages 1 and 2, and the difference was reported as rest against running (review AA1). The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/paths/ring_spice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. Each predicted lap must also lie within 10 % of its own write_path_spice lap, because laps swapped between the edges would cancel in the period (review AA6). The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
 
 .. list-table:: Rings (``make rings`` in the run of the Results section)
    :header-rows: 1
@@ -1118,7 +1195,7 @@ Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an out
 
 OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. A variant read in one chain with its own kit is therefore renamed: its cells become ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model (review Y1). A variant read without its kit keeps the kit's names.
 
-``sta/sdf.tcl`` reads the libraries in the chain's order, the netlist, the input transition and the loads, prints every point of the max and the min path from each edge at ``in`` to port ``out`` with its arrival and its max and min slew, and writes ``build/sdf/NAME/opensta.sdf`` with ``write_sdf -include_typ -digits 6``. ``buoytrip/sdf.py`` then makes ``build/sdf/NAME/NAME.sdf`` in these steps:
+``sta/sdf.tcl`` reads the libraries in the chain's order, the netlist, the input transition and the loads, prints every point of the max and the min path from each edge at ``in`` to port ``out`` with its arrival and its max and min slew, and writes ``build/sdf/NAME/opensta.sdf`` with ``write_sdf -include_typ -digits 6``. ``buoytrip/views/sdf.py`` then makes ``build/sdf/NAME/NAME.sdf`` in these steps:
 
 #. VOLTAGE, PROCESS and TEMPERATURE get their typical value, which ``write_sdf`` leaves out and Icarus needs.
 #. Each COND entry that the netlist's tied inputs decide true gives its values to the unconditional IOPATH between the same pins, because Icarus ignores COND entries. COND entries stay in the file for OpenSTA, which annotates the arc of the matching ``when`` group.

@@ -1,4 +1,9 @@
 import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -51,15 +56,13 @@ def test_garbled_summary_fails(tmp_path):
     path = tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80"
     path.mkdir(parents=True)
     (path / "sky130_fd_sc_hd__buf_8.json").write_text("{not json")
-    with pytest.raises(json.JSONDecodeError):
+    with pytest.raises(SystemExit, match=r"sky130_fd_sc_hd__buf_8\.json: not JSON"):
         run_misses(tmp_path, "")
 
 
 def test_nokit_summary_fails(tmp_path):
-    from buoytrip.kits import KitError
-
     summary(tmp_path, "nokit__inv_1", True, kit="nokit")
-    with pytest.raises(KitError):
+    with pytest.raises(SystemExit, match=r"nokit__inv_1\.json: unknown kit 'nokit'"):
         run_misses(tmp_path, "")
 
 
@@ -159,3 +162,135 @@ def test_cell_list_of_a_variant_names_its_header():
         cell_list("sky130_fd_sc_hdll", "nokit")
     with pytest.raises(KitError, match="unknown kit"):
         cell_list("nokit")
+
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = ("--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80")
+COMMANDS = ("cells", "characterize", "merge", "misses", "capcheck", "capsplit", "chains", "sdf", "rings", "correlate",
+            "caseanalysis", "mapcheck", "verilog")
+
+
+def run_command(*arguments):
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return subprocess.run([sys.executable, "-m", "buoytrip", *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def one_line(*arguments):
+    """the one line, stdout and stderr together, of a command that ends with status 1"""
+    result = run_command(*arguments)
+    lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+    assert result.returncode == 1, lines
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+def test_help_lists_every_subcommand_with_a_help_line():
+    result = run_command("--help")
+    assert result.returncode == 0
+    listed = re.findall(r"^    (\w+) +\S", result.stdout, re.MULTILINE)
+    assert sorted(listed) == sorted(COMMANDS)
+
+
+def test_cells_unknown_kit():
+    line = one_line("cells", "nokit")
+    assert line.startswith("buoytrip cells: unknown kit 'nokit'")
+
+
+def test_characterize_unknown_kit(tmp_path):
+    line = one_line("characterize", "--kit", "nokit", "--corner", "tt_025C_1v80", "--cell", "inv_1",
+                    "--build", tmp_path / "build", "--cache", tmp_path / "cache")
+    assert line.startswith("buoytrip characterize: --kit nokit: unknown kit 'nokit'")
+    assert not (tmp_path / "build").exists()
+
+
+def test_characterize_unknown_corner(tmp_path):
+    line = one_line("characterize", "--kit", "sky130_fd_sc_hd", "--corner", "tt_999C", "--cell", "inv_1",
+                    "--build", tmp_path / "build", "--cache", tmp_path / "cache")
+    assert line.startswith("buoytrip characterize: --corner tt_999C: ")
+    assert not (tmp_path / "build").exists()
+
+
+def test_characterize_unknown_cell(tmp_path):
+    line = one_line("characterize", *KIT, "--cell", "nokit_inv", "--build", tmp_path / "build",
+                    "--cache", tmp_path / "cache")
+    assert line.startswith("buoytrip characterize: --cell nokit_inv: ")
+    assert not (tmp_path / "build").exists()
+
+
+def test_characterize_unknown_variant(tmp_path):
+    line = one_line("characterize", *KIT, "--variant", "nokit", "--cell", "inv_1", "--build", tmp_path / "build",
+                    "--cache", tmp_path / "cache")
+    assert line.startswith("buoytrip characterize: --variant nokit: ")
+    assert not (tmp_path / "build").exists()
+
+
+def test_merge_missing_cells_folder(tmp_path):
+    folder, out = tmp_path / "absent", tmp_path / "out.lib"
+    line = one_line("merge", *KIT, "--cells", folder, "--out", out, "inv_1")
+    assert line.startswith(f"buoytrip merge: --cells {folder}: ")
+    assert not out.exists()
+
+
+def test_misses_missing_build_folder(tmp_path):
+    line = one_line("misses", "--build", tmp_path / "absent")
+    assert line.startswith(f"buoytrip misses: --build {tmp_path / 'absent'}: ")
+
+
+def test_capcheck_missing_library(tmp_path):
+    library = tmp_path / "absent.lib"
+    line = one_line("capcheck", *KIT, "--cell", "inv_1", "--pin", "A", "--library", library,
+                    "--build", tmp_path / "build", "--cache", tmp_path / "cache")
+    assert line.startswith(f"buoytrip capcheck: --library {library}: ")
+    assert not (tmp_path / "build").exists()
+
+
+def test_capsplit_garbled_library(tmp_path):
+    library = tmp_path / "garbled.lib"
+    library.write_text("library (garbled) { cell (\n")
+    line = one_line("capsplit", "--library", library)
+    assert line.startswith(f"buoytrip capsplit: {library}:")
+
+
+def test_mapcheck_missing_design(tmp_path):
+    design = tmp_path / "absent.v"
+    line = one_line("mapcheck", "--library", "liberty/buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib", "--design", design,
+                    "--top", "absent", "--build", tmp_path / "build")
+    assert line.startswith("mapcheck FAILS: ") and str(design) in line
+
+
+def test_verilog_missing_library(tmp_path):
+    library, out = tmp_path / "absent.lib", tmp_path / "out.v"
+    line = one_line("verilog", "--library", library, "--out", out)
+    assert line.startswith("verilog FAILS: ") and str(library) in line
+    assert not out.exists()
+
+
+def test_chains_missing_build_folder(tmp_path):
+    line = one_line("chains", "--build", tmp_path / "absent", "--cache", tmp_path / "cache")
+    assert line == f"chains FAIL: --build {tmp_path / 'absent'}: no such folder"
+
+
+def test_rings_missing_build_folder(tmp_path):
+    line = one_line("rings", "--build", tmp_path / "absent", "--cache", tmp_path / "cache")
+    assert line == f"rings FAILS: --build {tmp_path / 'absent'}: no such folder"
+    assert not (tmp_path / "absent").exists()
+
+
+def test_correlate_missing_measured_file(tmp_path):
+    measured = tmp_path / "absent.csv"
+    line = one_line("correlate", "--measured", measured, "--out", tmp_path / "correlation.csv")
+    assert line == f"correlate FAILS: {measured}: no such file"
+
+
+def test_sdf_missing_specification(tmp_path):
+    spec = tmp_path / "absent.toml"
+    line = one_line("sdf", "--spec", "rings/chains.toml", spec, "--build", tmp_path)
+    assert line.startswith("sdf FAILS: ") and str(spec) in line
+    assert not (tmp_path / "sdf").exists()
+
+
+def test_caseanalysis_missing_library(tmp_path):
+    library = tmp_path / "absent.lib"
+    line = one_line("caseanalysis", "--library", library, "--build", tmp_path / "build", "--cache", tmp_path / "cache")
+    assert line.startswith(f"buoytrip caseanalysis: --library {library}: ")

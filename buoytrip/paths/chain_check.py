@@ -353,6 +353,8 @@ def main(argv=None):
     if arguments.verilog:
         write_netlists(chains, spec, verilog)
         return 0
+    if not Path(arguments.build).is_dir():
+        raise SystemExit(f"chains FAIL: --build {arguments.build}: no such folder")
 
     paths, errors = [], []
     cpu = {"chain": 0.0, "path": 0.0}

@@ -204,6 +204,9 @@ def main(argv=None):
     if arguments.verilog:
         write_netlists(rings, spec, verilog)
         return 0
+    if not Path(arguments.build).is_dir():
+        print(f"rings FAILS: --build {arguments.build}: no such folder")
+        return 1
 
     results, errors = [], []
     for ring in rings:

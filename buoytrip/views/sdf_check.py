@@ -510,13 +510,20 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
 
-    results, errors, chains = [], [], 0
+    # every specification is read before OpenSTA runs on the first chain
+    specs = []
     for spec in map(Path, arguments.spec):
         try:
-            found = load_chains(spec)
+            specs.append((spec, load_chains(spec)))
         except ChainError as error:
-            errors.append(str(error))
-            continue
+            print(f"sdf FAILS: {error}")
+            return 1
+    if not Path(arguments.build).is_dir():
+        print(f"sdf FAILS: --build {arguments.build}: no such folder")
+        return 1
+
+    results, errors, chains = [], [], 0
+    for spec, found in specs:
         for chain in found:
             chains += 1
             netlist = spec.parent / f"{chain.name}.v"

@@ -1,0 +1,1 @@
+EDGES = ("rise", "fall")

@@ -1,0 +1,4 @@
+from ..kits import BuoytripError
+
+def load_chains(path:
+    return []

@@ -1,0 +1,3 @@
+def port():
+    from ..paths import chain
+    return chain.INPUT_PORT

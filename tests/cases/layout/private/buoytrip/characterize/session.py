@@ -1,0 +1,6 @@
+def _literal(value):
+    return f"{value:g}"
+
+
+class _Control:
+    pass

@@ -1,0 +1,1 @@
+from ..paths.chain import INPUT_PORT

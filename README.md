@@ -1,6 +1,6 @@
 # buoy-trip
 
-buoy-trip characterises standard cells of sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell with ngspice 45 and writes Liberty (NLDM) whose every number is measured at the trip points that the kit's own Liberty header declares. It serves the correlation of ring-oscillator and cell-chain silicon with sign-off across kits whose thresholds differ. The reference manual is [doc/manual.rst](doc/manual.rst) and the review of the plan is [doc/design_review.rst](doc/design_review.rst).
+buoy-trip characterises standard cells of sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell with ngspice 45 and writes Liberty (NLDM) whose every number is measured at the trip points that the kit's own Liberty header declares. It serves the correlation of ring-oscillator and cell-chain silicon with sign-off across kits whose thresholds differ. The reference manual is [doc/manual.rst](doc/manual.rst) and the review of the plan is [doc/design_review.rst](doc/design_review.rst). The Python package `buoytrip` has one subpackage per stage of the flow, and the manual's section Layout is the reference for what each module holds.
 
 ## Set-up on a fresh machine
 
