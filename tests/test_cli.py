@@ -171,7 +171,7 @@ COMMANDS = ("cells", "characterize", "merge", "misses", "capcheck", "capsplit", 
 
 
 def run_command(*arguments):
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    environment = dict(os.environ)
     return subprocess.run([sys.executable, "-m", "buoytrip", *map(str, arguments)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
