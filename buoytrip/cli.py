@@ -193,14 +193,12 @@ def read_summary(path):
 
 
 def command_capcheck(arguments):
-    from .characterize.capacitance import TOLERANCE_PCT, CapacitanceError, check, written_capacitance
+    from .characterize.capacitance import TOLERANCE_PCT, CapacitanceError, check
 
-    # the written library is read ahead of the ngspice runs, so that a bad library, cell or pin ends at once
     kit = known_kit(arguments.kit)
     known_corner(kit, arguments.corner)
     known_cell(kit, arguments.cell)
     input_file(arguments.library, "--library")
-    written_capacitance(arguments.library, kit.full_name(arguments.cell), arguments.pin)
 
     report = Path(arguments.build) / "capacitance" / f"{arguments.kit}__{arguments.cell}__{arguments.pin}.csv"
     try:

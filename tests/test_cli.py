@@ -294,3 +294,11 @@ def test_caseanalysis_missing_library(tmp_path):
     library = tmp_path / "absent.lib"
     line = one_line("caseanalysis", "--library", library, "--build", tmp_path / "build", "--cache", tmp_path / "cache")
     assert line.startswith(f"buoytrip caseanalysis: --library {library}: ")
+
+
+def test_capcheck_unknown_pin_ends_before_ngspice(tmp_path):
+    line = one_line("capcheck", *KIT, "--cell", "inv_1", "--pin", "Z",
+                    "--library", "liberty/buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib",
+                    "--build", tmp_path / "build", "--cache", tmp_path / "cache")
+    assert line.startswith("capcheck FAILS: ") and " Z" in line
+    assert not list(tmp_path.rglob("*.log")) and not (tmp_path / "cache").exists()

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from ..kits import BuoytripError
+from ..kits import BuoytripError, get_kit
 from ..liberty.reader import parse, read_text
 from .cell import CellCharacterizer
 from .session import LEAD_S, SENTINEL, SENTINEL_FLOOR
@@ -289,9 +289,10 @@ class CurrentDrive:
 
 
 def check(kit_name, corner, cell, pin, library_path, build, cache, report=None, tolerance_pct=TOLERANCE_PCT, log=sys.stderr):
+    # the written values first, so that a wrong library, cell or pin stops before any ngspice run
+    rise, fall, _ = written_capacitance(library_path, get_kit(kit_name).full_name(cell), pin)
     drive = CurrentDrive(kit_name, corner, cell, build, cache, log=log)
     runs = drive.runs(pin)
-    rise, fall, _ = written_capacitance(library_path, drive.job.cell, pin)
     rows, passes = compare((rise, fall), [run.capacitance for run in runs], tolerance_pct)
     if report:
         report = Path(report)
