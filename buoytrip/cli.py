@@ -4,11 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from .kits import BuoytripError, KitError, cell_list, corner_folder, get_kit
-
-
-class InputError(BuoytripError):
-    """a bad argument or input file, named at the start of the message"""
+from .kits import BuoytripError, InputError, KitError, cell_list, corner_folder, get_kit, input_file, input_folder
 
 
 def known_kit(name):
@@ -32,18 +28,6 @@ def known_cell(kit, cell):
     except NetlistError as error:
         raise InputError(f"--cell {cell}: {error}") from None
     return cell
-
-
-def input_file(path, option):
-    if not Path(path).is_file():
-        raise InputError(f"{option} {path}: no such file")
-    return path
-
-
-def input_folder(path, option):
-    if not Path(path).is_dir():
-        raise InputError(f"{option} {path}: no such folder")
-    return path
 
 
 def kit_cells(kit, variant=None):

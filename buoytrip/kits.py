@@ -14,6 +14,22 @@ class KitError(BuoytripError):
     pass
 
 
+class InputError(BuoytripError):
+    """a bad argument or input file, named at the start of the message"""
+
+
+def input_file(path, option):
+    if not Path(path).is_file():
+        raise InputError(f"{option} {path}: no such file")
+    return path
+
+
+def input_folder(path, option):
+    if not Path(path).is_dir():
+        raise InputError(f"{option} {path}: no such folder")
+    return path
+
+
 def read_toml(path, what, error=KitError):
     """the data of a TOML file of the project, or error naming the file"""
     path = Path(path)

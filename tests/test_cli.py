@@ -268,12 +268,12 @@ def test_verilog_missing_library(tmp_path):
 
 def test_chains_missing_build_folder(tmp_path):
     line = one_line("chains", "--build", tmp_path / "absent", "--cache", tmp_path / "cache")
-    assert line == f"chains FAIL: --build {tmp_path / 'absent'}: no such folder"
+    assert line == f"buoytrip chains: --build {tmp_path / 'absent'}: no such folder"
 
 
 def test_rings_missing_build_folder(tmp_path):
     line = one_line("rings", "--build", tmp_path / "absent", "--cache", tmp_path / "cache")
-    assert line == f"rings FAILS: --build {tmp_path / 'absent'}: no such folder"
+    assert line == f"buoytrip rings: --build {tmp_path / 'absent'}: no such folder"
     assert not (tmp_path / "absent").exists()
 
 
@@ -302,3 +302,8 @@ def test_capcheck_unknown_pin_ends_before_ngspice(tmp_path):
                     "--build", tmp_path / "build", "--cache", tmp_path / "cache")
     assert line.startswith("capcheck FAILS: ") and " Z" in line
     assert not list(tmp_path.rglob("*.log")) and not (tmp_path / "cache").exists()
+
+
+def test_sdf_missing_build_folder(tmp_path):
+    line = one_line("sdf", "--build", tmp_path / "absent")
+    assert line == f"buoytrip sdf: --build {tmp_path / 'absent'}: no such folder"

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from ..kits import ROOT, BuoytripError
+from ..kits import ROOT, BuoytripError, input_file
 from ..liberty import interp
 from ..liberty.header import read_header, read_table
 from ..liberty.reader import parse_cell, read_text
@@ -282,8 +282,7 @@ def main(argv=None):
     parser.add_argument("--build", required=True, help="a folder of its own, never the build of the libraries")
     parser.add_argument("--cache", required=True)
     arguments = parser.parse_args(argv)
-    if not os.path.isfile(arguments.library):
-        raise CaseAnalysisError(f"--library {arguments.library}: no such file")
+    input_file(arguments.library, "--library")
 
     slew, load, figures = review(arguments.library, arguments.build, arguments.cache)
     print(f"sg13g2_xor2_1 A->X at slew {slew:g} and load {load:g} in library units, delays in ps")

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kits import BuoytripError
+from ..kits import BuoytripError, input_folder
 from .chain import INPUT_PORT
 from .extension import EDGES, ExtensionError, net_term
 
@@ -353,8 +353,7 @@ def main(argv=None):
     if arguments.verilog:
         write_netlists(chains, spec, verilog)
         return 0
-    if not Path(arguments.build).is_dir():
-        raise SystemExit(f"chains FAIL: --build {arguments.build}: no such folder")
+    input_folder(arguments.build, "--build")
 
     paths, errors = [], []
     cpu = {"chain": 0.0, "path": 0.0}

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..characterize.spice import SpiceError
+from ..kits import input_folder
 from .chain import ChainError, checked_netlist, library, write_netlists
 from .chain_check import PATH_LIMIT_PCT
 from .chain_spice import ChainSpiceError, Environment
@@ -204,9 +205,7 @@ def main(argv=None):
     if arguments.verilog:
         write_netlists(rings, spec, verilog)
         return 0
-    if not Path(arguments.build).is_dir():
-        print(f"rings FAILS: --build {arguments.build}: no such folder")
-        return 1
+    input_folder(arguments.build, "--build")
 
     results, errors = [], []
     for ring in rings:

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from ..kits import ROOT, BuoytripError
+from ..kits import ROOT, BuoytripError, input_folder
 from ..liberty.reader import LibertyError, parse, read_text
 from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
 from ..paths.chain_sta import ChainStaError, chain_library, float_ulp, setup_environment
@@ -518,9 +518,7 @@ def main(argv=None):
         except ChainError as error:
             print(f"sdf FAILS: {error}")
             return 1
-    if not Path(arguments.build).is_dir():
-        print(f"sdf FAILS: --build {arguments.build}: no such folder")
-        return 1
+    input_folder(arguments.build, "--build")
 
     results, errors, chains = [], [], 0
     for spec, found in specs:
