@@ -54,6 +54,7 @@ class Kit:
     models: str
     sections: dict
     supplies: dict = field(default_factory=dict)
+    tech_lef: str = ""
 
     def path(self, template):
         return Path(template.format(pdk_root=pdk_root()))
@@ -68,6 +69,11 @@ class Kit:
 
     def lef_path(self):
         return self.path(self.lef)
+
+    def tech_lef_path(self):
+        if not self.tech_lef:
+            raise KitError(f"kit {self.name} has no technology LEF")
+        return self.path(self.tech_lef)
 
     def full_name(self, cell):
         return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
@@ -95,6 +101,9 @@ def pdk_root():
 # supplies: port name -> role, the value column of the deck
 _SKY130_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
 
+# the hdll LEF holds macros only, and hdll routes on the same metal stack as hd
+_SKY130_TECH_LEF = "{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
 KITS = {
     "sky130_fd_sc_hd": Kit(
         name="sky130_fd_sc_hd",
@@ -108,6 +117,7 @@ KITS = {
         models="sky130",
         sections={"tt_025C_1v80": "tt"},
         supplies=_SKY130_SUPPLIES,
+        tech_lef=_SKY130_TECH_LEF,
     ),
     "sky130_fd_sc_hdll": Kit(
         name="sky130_fd_sc_hdll",
@@ -121,6 +131,7 @@ KITS = {
         models="sky130",
         sections={"tt_025C_1v80": "tt"},
         supplies=_SKY130_SUPPLIES,
+        tech_lef=_SKY130_TECH_LEF,
     ),
     "sg13g2_stdcell": Kit(
         name="sg13g2_stdcell",
@@ -134,6 +145,7 @@ KITS = {
         models="sg13g2",
         sections={"typ_1p20V_25C": "mos_tt"},
         supplies={"VDD": "power", "VSS": "ground"},
+        tech_lef="{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
     ),
 }
 

@@ -4,7 +4,7 @@ set netlist $::env(CHAIN_NETLIST)
 set top $::env(CHAIN_TOP)
 set input_port $::env(CHAIN_INPUT)
 set slew $::env(CHAIN_SLEW)
-set loads $::env(CHAIN_LOADS)
+set spef $::env(CHAIN_SPEF)
 
 # the first library read sets the trip points of every port, so the order is the chain's
 foreach library $libraries {
@@ -13,18 +13,17 @@ foreach library $libraries {
 read_verilog $netlist
 link_design $top
 
+# wires as SPEF, pin capacitance from Liberty
+if {$spef ne ""} {
+  read_spef $spef
+}
+
 # one slew, or the rising and the falling one
 if {[llength $slew] == 2} {
   set_input_transition -rise [lindex $slew 0] [get_ports $input_port]
   set_input_transition -fall [lindex $slew 1] [get_ports $input_port]
 } else {
   set_input_transition $slew [get_ports $input_port]
-}
-foreach {net capacitance} $loads {
-  if {[llength [get_nets -quiet $net]] != 1} {
-    error "no net $net to load with $capacitance"
-  }
-  set_load $capacitance [get_nets $net]
 }
 
 # pin loads of output ports by edge: port, rise, fall

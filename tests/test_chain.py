@@ -87,7 +87,9 @@ def test_first_stage_of_another_library_fails(entries):
         (lambda entry: entry.update(input_slew_ns=0.0), "greater than 0"),
         (lambda entry: entry.update(input_slew_ns="0.1"), "not a number"),
         (lambda entry: entry.update(colour="red"), "unknown keys"),
-        (lambda entry: entry["stage"][0].update(wire_ff=-0.001), "negative"),
+        (lambda entry: entry["stage"][0].update(wire={"layer": "met1", "length_um": -0.001}), "greater than 0"),
+        (lambda entry: entry["stage"][1].pop("wire"), "u2 name no wire"),
+        (lambda entry: entry.update(out_load_ff=-0.001), "out_load_ff is negative"),
         (lambda entry: entry["stage"][0].update(ties={"B": 2}), "not 0 or 1"),
         (lambda entry: entry["stage"][0].update(ties={"A": 1}), "names a pin twice"),
         (lambda entry: entry["stage"][0].pop("output"), "has no output"),
@@ -140,3 +142,34 @@ def test_unknown_library_fails(tmp_path):
         library("sky130_fd_sc_hd:r70f30", "build")
     with pytest.raises(ChainError, match="is missing"):
         library("sky130_fd_sc_hd", tmp_path).header()
+
+
+def test_every_chain_net_carries_its_wire_and_one_of_1_mm():
+    for chain in load_chains(SPEC):
+        lengths = [stage.wire.length_um for stage in chain.stages]
+        assert sorted(lengths) == [50.0] * (len(lengths) - 1) + [1000.0], chain.name
+        layer = "Metal1" if chain.name.endswith("sg13g2") else "met1"
+        assert {stage.wire.layer for stage in chain.stages} == {layer}, chain.name
+        assert chain.out_load_ff == 20.0
+
+
+def test_chain_spef_by_hand():
+    chain = {chain.name: chain for chain in load_chains(SPEC)}["kit_hd_hdll"]
+    nets = chain.parasitics()
+    assert [(net, driver, load) for net, driver, load, _ in nets] == [
+        ("n1", "u1/Y", "u2/A"), ("n2", "u2/Y", "u3/A"), ("out", "u3/Y", "out")]
+    # 1 mm of met1: 0.125 / 0.14 x 1000 ohm and (25.7784e-6 x 0.14 + 2 x 40.567e-6) x 1000 pF
+    assert nets[0][3].resistance_ohm == pytest.approx(892.857, rel=1e-5)
+    assert nets[0][3].capacitance_f == pytest.approx(84.743e-15, rel=1e-4)
+    text = chain.spef()
+    assert "*D_NET n1 84.74" in text and "*D_NET n2 4.237" in text
+    assert "*P out O" in text and "*I u3:Y O" in text and "*I u2:A I" in text
+    assert "*PORTS\nin I\nout O\n" in text
+
+
+def test_wire_on_a_layer_the_lef_lacks_fails(entries):
+    entry = copy.deepcopy(entries[0])
+    entry["stage"][1]["wire"] = {"layer": "met9", "length_um": 50.0}
+    chain = chain_from(entry, "case")
+    with pytest.raises(ChainError, match=r"u2: .*sky130_fd_sc_hd__nom\.tlef: layer met9: not found"):
+        chain.parasitics()

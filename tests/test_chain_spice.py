@@ -9,6 +9,7 @@ from buoytrip.characterize.capacitance import written_capacitance
 from buoytrip.characterize.caseanalysis import group_of, timing_groups
 from buoytrip.paths.chain import load_chains, library
 from buoytrip.paths.chain_spice import STEP_DIVISOR, ChainDeck, ChainSpiceError, simulate_chain
+from buoytrip.paths.spef import elmore_s
 from buoytrip.characterize.spice import deck_key
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,21 +48,62 @@ def test_hdll_variant_levels_and_ramp_by_hand():
     # n1 is driven by hdll r70f30 (70 % rising, 30 % falling) and loaded by hd r30f70 at 50 %
     assert meas_line(text, "n1_rise_out_first").endswith("when v(n1)=1.260000e+00 rise=1")
     assert meas_line(text, "n1_fall_out_first").endswith("when v(n1)=5.400000e-01 fall=1")
-    assert meas_line(text, "n1_rise_in_first").endswith("when v(n1)=9.000000e-01 rise=1")
+    assert meas_line(text, "n1_rise_far_first").endswith("when v(n1_end)=1.260000e+00 rise=1")
+    assert meas_line(text, "n1_rise_in_first").endswith("when v(n1_end)=9.000000e-01 rise=1")
     assert meas_line(text, "n2_rise_out_first").endswith("when v(n2)=5.400000e-01 rise=1")
-    assert meas_line(text, "n1_fall_dslew").endswith(
+    assert meas_line(text, "n1_fall_pslew").endswith(
         "trig v(n1) val=1.440000e+00 fall=1 targ v(n1) val=3.600000e-01 fall=1")
+    assert meas_line(text, "n1_fall_dslew").endswith(
+        "trig v(n1_end) val=1.440000e+00 fall=1 targ v(n1_end) val=3.600000e-01 fall=1")
+    assert meas_line(text, "n1_fall_lslew").endswith(
+        "trig v(n1_end) val=1.260000e+00 fall=1 targ v(n1_end) val=5.400000e-01 fall=1")
 
     # 0.1 ns at derate 0.75 between 20 % and 80 % is a 125 ps ramp from rail to rail
     assert "vin in 0 pwl(0 0 5.000000e-11 0 1.750000e-10 1.8 " in text
     assert "xu1 in VGND VNB VPB VPWR n1 sky130_fd_sc_hdll__inv_1" in text
-    assert "cwire_n1 n1 0 2.800000e-14" in text
+    assert "xu2 n1_end VGND VNB VPB VPWR n2 sky130_fd_sc_hd__inv_1" in text
+
+    # 50 um of met1, 0.125 ohm/sq at 0.14 um wide, in ten sections
+    assert "rwire_n1_1 n1 n1_1 4.464286e+00" in text
+    assert "rwire_n1_10 n1_9 n1_end 4.464286e+00" in text
+
+
+def wire_elements(text, net):
+    """[(node, node, ohms)] and [(node, farads)] of a net's wire in a rendered deck"""
+    resistors = [line.split() for line in text.splitlines() if line.startswith(f"rwire_{net}_")]
+    capacitors = [line.split() for line in text.splitlines() if line.startswith(f"cwire_{net}_")]
+    assert all(ground == "0" for _, _, ground, _ in capacitors)
+    return ([(first, second, float(ohms)) for _, first, second, ohms in resistors],
+            [(node, float(farads)) for _, node, _, farads in capacitors])
+
+
+def test_wired_net_is_an_rc_line_to_its_load():
+    chain = CHAINS["kit_hd_hdll"]
+    text = deck("kit_hd_hdll").render()
+    wire = chain.stage_wire(chain.stages[0])
+
+    # 1 mm of met1 in the sky130 technology LEF
+    assert wire.resistance_ohm == pytest.approx(0.125 / 0.14 * 1000.0)
+    assert wire.capacitance_f == pytest.approx((2.57784e-5 * 0.14 + 2.0 * 4.0567e-5) * 1000.0 * 1e-12)
+
+    resistors, capacitors = wire_elements(text, "n1")
+    nodes = ["n1"] + [f"n1_{number}" for number in range(1, 10)] + ["n1_end"]
+    assert [(first, second) for first, second, _ in resistors] == list(zip(nodes, nodes[1:]))
+    assert sum(ohms for _, _, ohms in resistors) == pytest.approx(wire.resistance_ohm, rel=1e-6)
+    assert sorted(node for node, _ in capacitors) == sorted(nodes)
+    assert sum(farads for _, farads in capacitors) == pytest.approx(wire.capacitance_f, rel=1e-6)
+    assert "xu2 n1_end VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__inv_1" in text
+
+    # the open net after the load cell carries its wire and the pin load of port out at the far end
+    assert "xu3 n2_end VGND VNB VPB VPWR n3 sky130_fd_sc_hd__inv_1" in text
+    assert len(wire_elements(text, "n3")[0]) == 10
+    assert [line for line in text.splitlines() if line.startswith("cload_")] == ["cload_n3 n3_end 0 2.000000e-14"]
 
 
 def test_ties_follow_the_pin_order():
     text = deck("kit_mixed").render()
-    assert "xu2 n1 VPWR VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__nand2_1" in text
-    assert "xu3 n2 VPWR VGND VGND VNB VPB VPWR n3 sky130_fd_sc_hd__a21oi_2" in text
+    assert "xu2 n1_end VPWR VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__nand2_1" in text
+    assert "xu3 n2_end VPWR VGND VGND VNB VPB VPWR n3 sky130_fd_sc_hd__a21oi_2" in text
 
 
 def test_step_is_a_twentieth_of_the_fastest_edge():
@@ -109,8 +151,11 @@ def test_sessions_stay_within_budget(runs):
 
 
 def test_equal_trip_points_give_exactly_zero(runs):
+    # the far crossing and the load's trip point are one measurement at 50 %, so only the wire is left
     for start in runs["kit_hd_hdll"].starts:
-        assert [net.delay_s for net in start.nets] == [0.0, 0.0]
+        assert [net.term_s for net in start.nets] == [0.0, 0.0]
+        assert [net.delay_s for net in start.nets] == [net.wire_s for net in start.nets]
+        assert start.net("n1").wire_s > 10e-12
 
 
 def test_edges_follow_the_inverters(runs):
@@ -124,10 +169,10 @@ def test_edges_follow_the_inverters(runs):
 
 
 def test_slew_in_each_library_units(runs):
-    # hd (derate 1.0) into hdll (derate 0.75) at the same 20 % and 80 %: one time, two numbers
+    # hd (derate 1.0) into hdll (derate 0.75) at the same 20 % and 80 % of the load pin: one time, two numbers
     for start in runs["kit_hd_hdll"].starts:
         net = start.net("n1")
-        assert net.load_slew == pytest.approx(net.driver_slew / 0.75, rel=1e-6)
+        assert net.load_slew == pytest.approx(net.far_slew / 0.75, rel=1e-6)
 
 
 def test_hdll_rising_into_hd_is_negative_by_hand(runs):
@@ -135,30 +180,50 @@ def test_hdll_rising_into_hd_is_negative_by_hand(runs):
     assert net.edge == "rise"
     assert net.delay_s < 0.0
 
-    # straight edge from 70 % down to 50 %: a third of the 20 % to 80 % time, which is 0.75 x the slew
-    hand = -(70.0 - 50.0) / (80.0 - 20.0) * 0.75 * net.driver_slew * 1e-9
-    assert net.delay_s == pytest.approx(hand, rel=0.1)
+    # straight edge at the load pin from 70 % down to 50 %: a third of the 20 % to 80 % time, which is 0.75 x the slew
+    hand = -(70.0 - 50.0) / (80.0 - 20.0) * 0.75 * net.far_slew * 1e-9
+    assert net.term_s == pytest.approx(hand, rel=0.1)
     falling = runs["variant_hdll_hd"].start("rise").net("n1")
     assert falling.edge == "fall"
-    assert falling.delay_s != pytest.approx(hand, rel=0.1)
+    assert falling.term_s != pytest.approx(hand, rel=0.1)
 
 
 def test_first_stage_against_the_written_table(runs):
-    hd, hdll = samples(CHAINS["kit_hd_hdll"]).values()
+    chain = CHAINS["kit_hd_hdll"]
+    hd, hdll = samples(chain).values()
     group = group_of(timing_groups(hd.path, "sky130_fd_sc_hd__inv_1", "Y", "A"), {})
     rise_pin, fall_pin, _ = written_capacitance(hdll.path, "sky130_fd_sc_hdll__inv_1", "A")
+    wire = chain.stage_wire(chain.stages[0])
 
     def table(name, pin):
-        return interp.bilinear(group.index_1, group.index_2, group.tables[name], 0.1, 0.010 + pin)
+        return interp.bilinear(group.index_1, group.index_2, group.tables[name], 0.1, wire.capacitance_f * 1e12 + pin)
 
+    def between_the_ends(start, delay):
+        return start.stage_delay_s(0) * 1e9 < delay < (start.stage_delay_s(0) + start.net("n1").wire_s) * 1e9
+
+    # the 893 ohm of n1 hides part of its 85 fF from u1, so u1/Y crosses before the table's lumped load
+    # would and u2/A after it
     run = runs["kit_hd_hdll"]
     falling, rising = run.start("rise"), run.start("fall")
-    assert falling.stage_delay_s(0) * 1e9 == pytest.approx(table("cell_fall", fall_pin), rel=0.05)
-    assert rising.stage_delay_s(0) * 1e9 == pytest.approx(table("cell_rise", rise_pin), rel=0.05)
+    assert between_the_ends(falling, table("cell_fall", fall_pin))
+    assert between_the_ends(rising, table("cell_rise", rise_pin))
     assert falling.net("n1").driver_slew == pytest.approx(table("fall_transition", fall_pin), rel=0.05)
     assert rising.net("n1").driver_slew == pytest.approx(table("rise_transition", rise_pin), rel=0.05)
-    # a swapped edge is past the tolerance
-    assert falling.stage_delay_s(0) * 1e9 != pytest.approx(table("cell_rise", fall_pin), rel=0.05)
+    # a swapped edge lies outside
+    assert not between_the_ends(falling, table("cell_rise", fall_pin))
+    assert not between_the_ends(rising, table("cell_fall", rise_pin))
+
+
+def test_long_wire_against_elmore(runs):
+    # the edges at u1/Y take several times the wire's RC, so the far end follows about one Elmore delay later
+    chain = CHAINS["kit_hd_hdll"]
+    hdll = samples(chain)["sky130_fd_sc_hdll"]
+    rise_pin, fall_pin, _ = written_capacitance(hdll.path, "sky130_fd_sc_hdll__inv_1", "A")
+    wire = chain.stage_wire(chain.stages[0])
+    for start in runs["kit_hd_hdll"].starts:
+        net = start.net("n1")
+        pin = rise_pin if net.edge == "rise" else fall_pin
+        assert net.wire_s == pytest.approx(elmore_s(wire, pin * 1e-12), rel=0.05)
 
 
 # log checks, on the stored log of a real run
@@ -236,9 +301,69 @@ def test_crossing_outside_its_window_fails(stored):
 @pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
 def test_edge_just_over_and_under_twenty_steps(stored, factor, passes):
     chain_deck, log = stored
-    changed = replaced(log, "n2_rise_dslew", f"n2_rise_dslew = {factor * STEP_DIVISOR * chain_deck.step_s:.9e}")
+    changed = replaced(log, "n2_rise_pslew", f"n2_rise_pslew = {factor * STEP_DIVISOR * chain_deck.step_s:.9e}")
     if passes:
         chain_deck.read(changed, 0)
     else:
         with pytest.raises(ChainSpiceError, match="under 20 steps"):
             chain_deck.read(changed, 0)
+
+
+# log checks, on a hand-written log
+
+NET_GAP_S = 200e-12
+WIRE_S = 40e-12
+TERM_S = 15e-12
+SLEWS_S = {"p": 100e-12, "d": 110e-12, "l": 120e-12}
+
+
+def written_log(chain_deck):
+    """every net edge NET_GAP_S after the one before, its far node WIRE_S after its driver pin and the load's
+    trip point TERM_S after that, for a chain of inverting stages"""
+    vdd = chain_deck.vdd
+    lines = []
+    for index, net in enumerate(chain_deck.nets + [chain_deck.open]):
+        levels = (0.0, vdd, 0.0) if index % 2 == 0 else (vdd, 0.0, vdd)
+        for node in dict.fromkeys((net.name, net.far)):
+            lines += [f"{node}_v{number} = {level:.6e}" for number, level in enumerate(levels)]
+    for index, net in enumerate(chain_deck.nets):
+        for edge in ("rise", "fall"):
+            begin = chain_deck.t0 if (edge == "rise") == (index % 2 == 0) else chain_deck.t2
+            driver = begin + (index + 1) * NET_GAP_S
+            times = {"out": driver, "far": driver + WIRE_S, "in": driver + WIRE_S + TERM_S}
+            for role in chain_deck.levels(net, edge):
+                lines += [f"{net.name}_{edge}_{role}_{which} = {times.get(role, driver):.9e}" for which in ("first", "last")]
+            lines += [f"{net.name}_{edge}_{prefix}slew = {SLEWS_S[prefix]:.6e}" for prefix in chain_deck.slews(net)]
+    lines.append(f"buoytrip chain {chain_deck.chain.name} done")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def written():
+    chain_deck = deck("kit_hd_hdll")
+    return chain_deck, written_log(chain_deck)
+
+
+def test_written_log_splits_each_delay_at_the_far_node(written):
+    chain_deck, log = written
+    starts = chain_deck.read(log, 0)
+    assert [[net.edge for net in start.nets] for start in starts] == [["fall", "rise"], ["rise", "fall"]]
+    for start in starts:
+        for net in start.nets:
+            assert net.wire_s == pytest.approx(WIRE_S, rel=1e-6)
+            assert net.term_s == pytest.approx(TERM_S, rel=1e-6)
+            assert net.wire_s + net.term_s == pytest.approx(net.delay_s, abs=1e-18)
+
+        # hd drives n1 and hdll (derate 0.75) loads it
+        net = start.net("n1")
+        assert (net.driver_slew, net.far_slew, net.load_slew) == pytest.approx((0.1, 0.11, 0.12 / 0.75), rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: replaced(log, "n1_rise_far_first", ""), "no n1_rise_far_first"),
+    (lambda log: replaced(log, "n1_end_v1", "n1_end_v1 = 9.000000e-01"), "n1_end is at 0.9 V"),
+])
+def test_written_log_fails_on_its_far_node(written, change, message):
+    chain_deck, log = written
+    with pytest.raises(ChainSpiceError, match=message):
+        chain_deck.read(change(log), 0)

@@ -87,10 +87,21 @@ def run(chain, folder, libraries=None):
     return time_chain(chain, libraries or samples(chain), netlist, folder / "run")
 
 
+def lumped(chain):
+    """the chain with no wire, its nets loaded by pin capacitance alone"""
+    return replace(chain, stages=tuple(replace(stage, wire=None) for stage in chain.stages))
+
+
 @pytest.fixture(scope="module")
 def hdll_hd(tmp_path_factory):
-    chain = chain_named("variant_hdll_hd")
+    chain = lumped(chain_named("variant_hdll_hd"))
     return run(chain, tmp_path_factory.mktemp("variant_hdll_hd"))
+
+
+@pytest.fixture(scope="module")
+def hdll_hd_wired(tmp_path_factory):
+    chain = chain_named("variant_hdll_hd")
+    return run(chain, tmp_path_factory.mktemp("variant_hdll_hd_wired"))
 
 
 @pytest.fixture(scope="module")
@@ -209,10 +220,39 @@ def test_missing_library_fails(tmp_path):
 
 # OpenSTA on the sample libraries
 
-def test_terms_at_equal_trip_points_are_zero(kit, hdll_hd):
+def test_terms_at_equal_trip_points_are_zero(hdll_hd):
     for start in ("rise", "fall"):
-        assert kit.net_delays(start) == {"in": 0.0, "n1": 0.0, "n2": 0.0}
         assert hdll_hd.net_delay(start, "in") == 0.0
+
+
+# 1 mm of met1 from hd inv_1 into hdll inv_1 A (2.258 fF in the sample library): 0.893 ohm/um and
+# 84.7 aF/um give 893 ohm x (42.35 + 2.258) fF = 39.83 ps by hand
+ELMORE_1MM_S = 892.857 * (42.35 + 2.258) * 1e-15
+
+
+def test_wire_delay_of_1mm_against_elmore_by_hand(kit):
+    for start in ("rise", "fall"):
+        assert kit.net_delay(start, "in") == 0.0
+        # equal trip points, so OpenSTA's net delay is its wire delay alone
+        assert kit.net_delay(start, "n1") == pytest.approx(ELMORE_1MM_S, rel=0.1)
+        assert 0.0 < kit.net_delay(start, "n2") < 0.01 * ELMORE_1MM_S
+        # the wire slows the edge towards the load pin
+        assert kit.load_slew(start, "n1") > kit.driver_slew(start, "n1")
+
+
+def test_wired_term_comes_from_the_load_slew(hdll_hd_wired):
+    # hd r30f70 into hdll r70f30 across the 1 mm of n2: what is left after OpenSTA's term at the load pin's
+    # slew is the wire delay, near the same Elmore figure with the hdll variant's 2.258 fF pin
+    elmore = 892.857 * (42.35 + 2.258) * 1e-15
+    for start in ("rise", "fall"):
+        edge = hdll_hd_wired.net_edge(start, "n2")
+        # hd r30f70: 30 % rising over 10 to 90 %, 70 % falling over 30 to 70 %; hdll r70f30 at 40 and 60 % over
+        # 20 to 80 % with a derate of 0.75
+        share, span = ((40 - 30) / 80, 80) if edge == "rise" else ((70 - 60) / 40, 40)
+        slew = hdll_hd_wired.load_slew(start, "n2") * span / (60 / 0.75)
+        wire = hdll_hd_wired.net_delay(start, "n2") - share * slew
+        assert wire == pytest.approx(elmore, rel=0.1)
+        assert share * slew > 0.5 * elmore
 
 
 def test_n1_term_is_thresholdadjust(hdll_hd):
@@ -223,7 +263,7 @@ def test_n1_term_is_thresholdadjust(hdll_hd):
     assert hdll_hd.net_edge("rise", "n1") == "fall"
     assert hdll_hd.net_delay("rise", "n1") == pytest.approx((30 - 45) / 60 * falling, abs=NEAR_S)
     assert hdll_hd.net_delay("fall", "n1") == pytest.approx((50 - 70) / 60 * rising, abs=NEAR_S)
-    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-132.4039 * PS, abs=0.001 * PS)
+    assert hdll_hd.net_delay("fall", "n1") == pytest.approx(-14.5825 * PS, abs=0.001 * PS)
 
     # hd variant slews are the 30 to 70 % time on a falling edge, hdll ones the 20 to 80 % time over 0.75
     assert hdll_hd.load_slew("rise", "n1") == pytest.approx(falling * 0.75 * 40 / (60 * 1.0), abs=NEAR_S)
@@ -256,3 +296,20 @@ def test_other_read_order_moves_the_port(tmp_path, hdll_hd):
         assert timing.net_delay(start, "in") == pytest.approx(term * 100 * PS, abs=NEAR_S)
         assert timing.load_slew(start, "in") == pytest.approx(100 * PS * 1.0 * 60 / (span * 0.75), abs=NEAR_S)
         assert abs(timing.load_arrival(start) - hdll_hd.load_arrival(start)) > 10 * PS
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("*I u2:A I", "*I u9:A I"),
+        ("*D_NET n1 ", "*D_NET n9 "),
+    ],
+)
+def test_spef_that_opensta_warns_about_fails(tmp_path, monkeypatch, old, new):
+    from buoytrip.paths.chain import Chain
+
+    chain = chain_named("kit_hd_hdll")
+    text = chain.spef()
+    assert text.count(old) == 1
+    monkeypatch.setattr(Chain, "spef", lambda self: text.replace(old, new))
+    with pytest.raises(ChainStaError, match="Warning"):
+        run(chain, tmp_path)

@@ -27,9 +27,11 @@ def s2_net(hdll, hd, **changes):
     values = dict(
         name="n1", driver="u1/Y", load="u2/A", edge="rise", driver_header=hdll, load_header=hd,
         sta_driver_slew_s=400 * PS, sta_load_slew_s=400 * PS, sta_delay_s=-400 / 3 * PS,
-        spice_delay_s=-95 * PS, spice_driver_slew_s=380 * PS,
+        spice_delay_s=-95 * PS, spice_wire_s=0.0, spice_driver_slew_s=380 * PS, spice_far_slew_s=380 * PS,
     )
     values.update(changes)
+    if "spice_driver_slew_s" in changes and "spice_far_slew_s" not in changes:
+        values["spice_far_slew_s"] = changes["spice_driver_slew_s"]
     return Net(**values)
 
 
@@ -63,8 +65,10 @@ def test_the_derate_must_bring_the_term_nearer_to_ngspice(hdll, hd):
 
 
 def test_load_slew_other_than_the_extension_fails(hdll, hd):
-    assert check_net(s2_net(hdll, hd, sta_load_slew_s=400.03 * PS)).failures == []
-    assert "slew at the load" in check_net(s2_net(hdll, hd, sta_load_slew_s=400.05 * PS)).failures[0]
+    # on a lumped net OpenSTA's term follows the slew at the load, which must be the driver's converted
+    assert check_net(s2_net(hdll, hd, sta_load_slew_s=400.03 * PS, sta_delay_s=-400.03 / 3 * PS)).failures == []
+    failures = check_net(s2_net(hdll, hd, sta_load_slew_s=400.05 * PS, sta_delay_s=-400.05 / 3 * PS)).failures
+    assert len(failures) == 1 and "slew at the load" in failures[0]
 
 
 def test_sign_not_reproduced_fails_in_both_orders(hdll, hd):
@@ -118,7 +122,7 @@ def test_reports(tmp_path, hdll, hd):
     path = check_path("case", "fall", 250 * PS, 290 * PS, [s2_net(hdll, hd)])
     write_reports([path], tmp_path)
     lines = (tmp_path / "nets.csv").read_text().splitlines()
-    assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,-100.0000,-133.3333,-33.3333,")
+    assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,400.0000,-100.0000,-133.3333,-33.3333,0.0000,")
     assert (tmp_path / "paths.csv").read_text().splitlines()[1].startswith("case,fall,250.0000,283.3333,290.0000,-2.299")
 
 
@@ -157,3 +161,67 @@ def test_a_term_at_the_input_port_fails():
     assert port_failures(Chain, Timing(0.0), "rise") == []
     assert "+12.5000 ps" in port_failures(Chain, Timing(12.5 * PS), "fall")[0]
     assert port_failures(Chain, Timing(-1e-18), "rise")
+
+
+# review W6: a resistive net, 40 ps of wire, the edge slowed from 400 ps at the driver to 450 ps at the load.
+# hdll r70f30 into hd r30f70 rising: OpenSTA's term (50 - 70) / 60 x 450 = -150 ps, the project's 0.75 of it,
+# -112.5 ps; the slew at the hd thresholds is 450 x 0.75 x 80 / 60 = 450 ps
+
+def wired_net(hdll, hd, **changes):
+    values = dict(sta_load_slew_s=450 * PS, sta_delay_s=(40 - 150) * PS, spice_delay_s=(38 - 110) * PS,
+                  spice_wire_s=38 * PS, spice_far_slew_s=440 * PS, resistance_ohm=893.0)
+    values.update(changes)
+    return s2_net(hdll, hd, **values)
+
+
+def test_resistive_net_takes_off_the_term_at_the_load_slew_by_hand(hdll, hd):
+    result = check_net(wired_net(hdll, hd))
+    assert result.failures == []
+    assert result.opensta_term_s == pytest.approx(-150 * PS, abs=1e-18)
+    assert result.project_s == pytest.approx(-112.5 * PS, abs=1e-18)
+    assert result.wire_s == pytest.approx(40 * PS, abs=1e-18)
+    path = check_path("case", "rise", 300 * PS, 330 * PS, [wired_net(hdll, hd)])
+    assert path.predicted_s == pytest.approx((300 + 150 - 112.5) * PS, abs=1e-18)
+
+    # taking off the whole net delay would lose the wire, and the driver's slew would give another term
+    assert path.predicted_s - (300 + 110 - 112.5) * PS == pytest.approx(40 * PS, abs=1e-18)
+    assert abs(path.predicted_s - (300 + 400 / 3 - 100) * PS) > 4 * PS
+
+
+def test_ngspice_term_is_taken_at_the_load_pin(hdll, hd):
+    # ngspice: 38 ps of wire, then -110 ps from 70 % to 50 % at the load pin; the extension at 440 ps gives -110 ps
+    result = check_net(wired_net(hdll, hd))
+    assert result.net.spice_term_s == pytest.approx(-110 * PS, abs=1e-18)
+    assert result.spice_term_s == pytest.approx(-20 / 60 * 440 * 0.75 * PS, abs=1e-18)
+    assert result.extension_error_s == pytest.approx(0.0, abs=1e-18)
+
+
+def test_negative_wire_delay_fails(hdll, hd):
+    # ngspice's wire is zero here too, so that only the sign of OpenSTA's fails
+    no_wire = dict(spice_wire_s=0.0, spice_delay_s=-110 * PS)
+    assert check_net(wired_net(hdll, hd, sta_delay_s=(-150 - 0.009) * PS, **no_wire)).failures == []
+    failures = check_net(wired_net(hdll, hd, sta_delay_s=(-150 - 0.011) * PS, **no_wire)).failures
+    assert len(failures) == 1 and "wire delay is -0.0110 ps" in failures[0]
+
+
+def test_load_slew_faster_than_the_driver_across_a_wire_fails(hdll, hd):
+    assert check_net(wired_net(hdll, hd, sta_load_slew_s=399.97 * PS, sta_delay_s=(40 - 133.32) * PS)).failures == []
+    failures = check_net(wired_net(hdll, hd, sta_load_slew_s=399.9 * PS, sta_delay_s=(40 - 133.3) * PS)).failures
+    assert len(failures) == 1 and "faster than the driver's" in failures[0]
+
+
+def test_negative_resistance_fails(hdll, hd):
+    with pytest.raises(ChainCheckError, match="resistance is negative"):
+        check_net(wired_net(hdll, hd, resistance_ohm=-1.0))
+
+
+def test_wire_delay_against_ngspice_just_inside_and_past_in_both_orders(hdll, hd):
+    # OpenSTA's wire is 40 ps: ngspice may lie where 40 ps is within 35 % of it plus 0.1 ps
+    low, high = (40 - 0.1) / 1.35, (40 + 0.1) / 0.65
+    for spice_wire in (low + 0.01, high - 0.01):
+        net = wired_net(hdll, hd, spice_wire_s=spice_wire * PS, spice_delay_s=(spice_wire - 110) * PS)
+        assert check_net(net).failures == []
+    for spice_wire in (low - 0.01, high + 0.01):
+        net = wired_net(hdll, hd, spice_wire_s=spice_wire * PS, spice_delay_s=(spice_wire - 110) * PS)
+        failures = check_net(net).failures
+        assert len(failures) == 1 and "wire delay 40.0000 ps and ngspice's" in failures[0]

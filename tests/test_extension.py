@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.extension import ExtensionError, crossing, extend, net_term
+from buoytrip.paths.extension import ExtensionError, crossing, driver_view, extend, net_term
 from buoytrip.liberty.header import HeaderError, read_header, read_kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -186,3 +186,23 @@ def test_variant_headers_keep_the_kit_units_conditions_and_derate():
                 assert getattr(variant, field.name) == getattr(shipped, field.name), field.name
         for supply, volts in variant.voltage_map.items():
             assert shipped.voltage_map[supply] == volts
+
+
+def test_driver_view_by_hand_in_both_orders(hdll_variant, small):
+    # hdll r70f30 (ns, 20-80 %, derate 0.75) into small (ps, 10-90 % rising, derate 0.6): 666.67 ps at the load
+    # pin between small's thresholds is 666.67 x 0.6 x 60 / 80 / 0.75 = 400 ps, 0.40 ns in hdll units
+    forward = crossing(hdll_variant, small, "rise")
+    assert driver_view(forward, 0.30 * 1000 * 80 / (60 * 0.6)) == pytest.approx(0.40, rel=1e-12)
+    # small into hdll r70f30 falling (30-70 % into 20-80 %): 200 ps in small's units is 0.16 ns in hdll's
+    backward = crossing(small, hdll_variant, "fall")
+    assert driver_view(backward, 0.16) == pytest.approx(0.16 * 1000 * 0.75 * 40 / (60 * 0.6), rel=1e-12)
+    for cross in (forward, backward):
+        assert driver_view(cross, extend(cross, 0.37).load_slew) == pytest.approx(0.37, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [-0.1, float("nan"), None, True])
+def test_driver_view_of_a_garbled_slew_fails(hdll_variant, small, slew):
+    with pytest.raises(ExtensionError):
+        driver_view(crossing(hdll_variant, small, "rise"), slew)
+    with pytest.raises(ExtensionError, match="not a crossing"):
+        driver_view(None, 0.1)

@@ -60,8 +60,7 @@ def swapped(text, first, second):
 
 
 def stage(instance, cell, ties=(), input_pin="A0", output_pin="X", library="sky130_fd_sc_hd"):
-    return Stage(instance=instance, cell=cell, library=library, input=input_pin, output=output_pin, ties=tuple(ties),
-                 wire_ff=0.0)
+    return Stage(instance=instance, cell=cell, library=library, input=input_pin, output=output_pin, ties=tuple(ties))
 
 
 # sky130 samples

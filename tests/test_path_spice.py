@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -32,20 +33,26 @@ def environment(name="kit_hdll"):
                        [(stage.library, stage.cell) for stage in chain.stages], BUILD)
 
 
-def spec(tmp_path, ties=None, ramp=None):
+def spec(tmp_path, ties=None, ramp=None, wires=(), networks=()):
     """the kit_hdll rise path as chaincheck gives it, its values given here"""
     chain = CHAINS["kit_hdll"]
     crossings = (Crossing("start", "in", "rise", 0.9), Crossing("end", "u4/A", "fall", 0.9))
-    wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in chain.stages)
     return PathSpec(
         "kit_hdll_rise", environment(), {stage.cell: stage.cell for stage in chain.stages},
         ties or {stage.instance: dict(stage.ties) for stage in chain.stages}, wires, (), crossings, 1e-12,
         tmp_path / "rise", ramp or (0.1e-9 / 0.6, 0.1e-9 * 0.75 / 0.6),
+        pin_loads=(("out", chain.out_load_ff * 1e-15),), networks=networks,
     )
 
 
 def exported():
+    """the path before its nets carried wires, every net a short"""
     return (CASES / "kit_hdll_rise.sp").read_text(), (CASES / "kit_hdll_rise.subckt").read_text()
+
+
+def wired():
+    """the path with the RC line of every wired net from the chain's SPEF"""
+    return (CASES / "kit_hdll_wired_rise.sp").read_text(), (CASES / "kit_hdll_wired_rise.subckt").read_text()
 
 
 # stub file
@@ -95,13 +102,54 @@ def test_converted_deck(tmp_path):
     assert "1.000e-04" not in deck
     assert "R1 u1/Y u2/A 1.000e-02" in deck
 
-    # wires on the driver pins, the measurements
-    assert "cwire1 u1/Y 0 1.000000e-14" in deck
-    assert "cwire4 u4/Y 0 2.000000e-14" in deck
+    # the pin load on port out, the measurements
+    assert "cpin1 out 0 2.000000e-14" in deck
+    assert "cwire" not in deck
     assert "meas tran start_first when v(in)=9.000000e-01 rise=1" in deck
     assert "meas tran end_last when v(u4/A)=9.000000e-01 fall=last" in deck
     assert "meas tran end_final find v(u4/A) at=4.110000e-09" in deck
     assert deck.rstrip().endswith("echo buoytrip path kit_hdll_rise done\n.endc\n.end")
+
+
+def test_converted_deck_keeps_the_parasitics(tmp_path):
+    text, subckt = wired()
+    deck, stop = convert(spec(tmp_path), text, subckt)
+    assert math.isclose(stop, 3 * 2.18e-9)
+
+    # n1, n2, n3 and out each carry ten resistors and eleven capacitors, and in is a short
+    parasitics = [line for line in text.splitlines() if re.match(r"[RC]\d+ ", line) and not line.endswith(" 1.000e-04")]
+    assert len(parasitics) == 4 * 21
+    lines = deck.splitlines()
+    assert all(line in lines for line in parasitics)
+    assert "R1 in u1/A 1.000e-02" in lines
+
+    # n1 is 1 mm of met1
+    assert sum(float(line.split()[3]) for line in parasitics if line.startswith("R") and "n1:" in line) == pytest.approx(
+        0.125 / 0.14 * 1000.0, rel=1e-3)
+    assert "cpin1 out 0 2.000000e-14" in lines
+    assert "cwire" not in deck
+
+
+@pytest.mark.parametrize("node", ["u1/Y", "n2:5", "u4/A", "out"])
+def test_lumped_wire_on_a_net_with_parasitics_fails(tmp_path, node):
+    with pytest.raises(PathSpiceError, match=f"{node} already carry their net's parasitics"):
+        convert(spec(tmp_path, wires=((node, 5e-15),)), *wired())
+
+
+def test_lumped_wire_on_a_net_without_parasitics(tmp_path):
+    deck, _ = convert(spec(tmp_path, wires=(("u1/A", 5e-15),)), *wired())
+    assert "cwire1 u1/A 0 5.000000e-15" in deck
+    deck, _ = convert(spec(tmp_path, wires=(("u1/Y", 10e-15), ("u4/Y", 20e-15))), *exported())
+    assert "cwire1 u1/Y 0 1.000000e-14" in deck
+    assert "cwire2 u4/Y 0 2.000000e-14" in deck
+
+
+def test_networks_are_written_in_order(tmp_path):
+    network = (("R", "out", "sink", 50.0), ("C", "out", None, 1e-15), ("C", "sink", None, 2e-15))
+    deck, _ = convert(spec(tmp_path, networks=network), *wired())
+    lines = deck.splitlines()
+    assert lines[lines.index("rnet1 out sink 5.000000e+01"):][:3] == [
+        "rnet1 out sink 5.000000e+01", "cnet2 out 0 1.000000e-15", "cnet3 sink 0 2.000000e-15"]
 
 
 def test_side_input_must_be_the_netlists_tie(tmp_path):

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -29,8 +30,9 @@ def test_the_rings_of_the_specification():
         wired, bare = found[base], found[f"{base}_fo4"]
         assert wired.base == bare.base == base
         assert (wired.fanout, bare.fanout) == (1, 4)
-        assert [stage.wire_ff for stage in wired.stages] == [5.0] * 5
-        assert [stage.wire_ff for stage in bare.stages] == [0.0] * 5
+        layer = "Metal1" if base == "ring_sg13g2" else "met1"
+        assert [(stage.wire.layer, stage.wire.length_um) for stage in wired.stages] == [(layer, 50.0)] * 5
+        assert [stage.wire for stage in bare.stages] == [None] * 5
         assert [(stage.cell, stage.input, stage.ties) for stage in wired.stages] == \
             [(stage.cell, stage.input, stage.ties) for stage in bare.stages]
         assert wired.instances() == wired.stages
@@ -83,8 +85,14 @@ def test_committed_netlists_are_the_generated_ones():
         (lambda entry: entry["stage"].pop(), "odd number of stages"),
         (lambda entry: entry.update(stage=entry["stage"][:1]), "at least 3"),
         (lambda entry: entry.update(libraries=entry["libraries"][::-1]), "stage 1 belongs to sky130_fd_sc_hd, not to"),
-        (lambda entry: entry["stage"][2].update(wire_ff=1.0), "stage 3 gives wire_ff"),
-        (lambda entry: entry.update(wire_ff=-0.5), "wire_ff is negative"),
+        (lambda entry: entry["stage"][2].update(wire={"layer": "met1", "length_um": 1.0}), "stage 3 gives a wire"),
+        (lambda entry: entry.update(wire={"layer": "met1", "length_um": -0.5}), "length_um must be greater than 0"),
+        (lambda entry: entry.update(wire={"layer": "met1", "length_um": 0.0}), "length_um must be greater than 0"),
+        (lambda entry: entry.update(wire={"layer": "met1"}), "wire has no length_um"),
+        (lambda entry: entry.update(wire={"layer": "met 1", "length_um": 5.0}), "wire layer is not a name"),
+        (lambda entry: entry.update(wire={"layer": "met1", "length_um": "50"}), "length_um is not a number"),
+        (lambda entry: entry.update(wire={"layer": "met1", "length_um": 5.0, "width_um": 1.0}), "unknown keys"),
+        (lambda entry: entry.pop("wire"), "has no wire"),
         (lambda entry: entry.update(start_slew_ns=0.0), "start_slew_ns must be greater than 0"),
         (lambda entry: entry.update(start_slew_ns=-0.1), "start_slew_ns must be greater than 0"),
         (lambda entry: entry.update(colour="red"), "unknown keys"),
@@ -133,3 +141,24 @@ def test_netlist_other_than_the_specification_fails(tmp_path):
     netlist.unlink()
     with pytest.raises(ChainError, match="rings --verilog"):
         checked_netlist(rings[0], spec, verilog, "rings")
+
+
+def test_ring_spef_closes_on_loop_out():
+    ring = rings()["ring_sg13g2"]
+    nets = ring.parasitics()
+    assert [(net, driver, load) for net, driver, load, _ in nets] == [
+        ("n1", "u1/Y", "u2/A"), ("n2", "u2/Y", "u3/A"), ("n3", "u3/Y", "u4/A"), ("n4", "u4/Y", "u5/A"),
+        ("loop_out", "u5/Y", "loop_out")]
+    # 50 um of Metal1: 0.135 / 0.16 x 50 ohm and (3.49e-5 x 0.16 + 2 x 3.16e-5) x 50 pF
+    assert nets[0][3].resistance_ohm == pytest.approx(42.1875, rel=1e-6)
+    assert nets[0][3].capacitance_f == pytest.approx(3.4392e-15, rel=1e-4)
+    assert "*P loop_out O" in ring.spef()
+    assert rings()["ring_sg13g2_fo4"].spef() is None
+
+
+def test_wired_net_with_extra_loads_fails():
+    bare = rings()["ring_hd_fo4"]
+    wired = dataclasses.replace(bare, stages=tuple(dataclasses.replace(stage, wire=rings()["ring_hd"].stages[0].wire)
+                                                    for stage in bare.stages))
+    with pytest.raises(ChainError, match="wired net of u1 has 4 loads, not one"):
+        wired.parasitics()

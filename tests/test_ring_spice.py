@@ -18,7 +18,7 @@ RINGS = {ring.name: ring for ring in load_rings(ROOT / "rings" / "rings.toml")}
 VDD = 1.8
 PERIOD_S = 1e-9
 
-# ngspice gives 271 ps for the sg13g2 ring, so the estimate is set close to it
+# ngspice gives 259 ps for the wired sg13g2 ring, so the estimate is set close to it
 SG13G2_PERIOD_S = 270e-12
 
 
@@ -78,15 +78,29 @@ def test_fo4_ring_closes_through_stage_1_with_its_loads():
     for index in range(5):
         net = RINGS["ring_hd_fo4"].output_net(index)
         assert sorted(name for name, (_, pins) in loads.items() if pins["A1"] == net) == [f"f{index + 1}_{number}" for number in (1, 2, 3)]
-    assert not re.search(r"^c", text, re.MULTILINE)
+    assert not re.search(r"^[rc]", text, re.MULTILINE)
+    assert "_end" not in text
 
 
-def test_wired_ring_has_a_capacitor_on_each_net():
-    text = deck("ring_mixed").render()
-    wires = [line for line in text.splitlines() if line.startswith("cwire_")]
-    assert wires == [f"cwire_{net} {net} 0 5.000000e-15" for net in ("n1", "n2", "n3", "n4", "loop_out")]
-    assert "xu1 loop_out VGND VNB VPB VPWR n1 sky130_fd_sc_hd__inv_1" in text
-    assert "xu2 n1 VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__inv_1" in text
+def test_wired_ring_has_an_rc_line_on_each_net():
+    ring_deck = deck("ring_mixed")
+    text = ring_deck.render()
+    wire = RINGS["ring_mixed"].stage_wire(RINGS["ring_mixed"].stages[0])
+    for net in ("n1", "n2", "n3", "n4", "loop_out"):
+        resistors = [line.split() for line in text.splitlines() if line.startswith(f"rwire_{net}_")]
+        capacitors = [line.split() for line in text.splitlines() if line.startswith(f"cwire_{net}_")]
+        nodes = [net] + [f"{net}_{number}" for number in range(1, 10)] + [f"{net}_end"]
+        assert [fields[1:3] for fields in resistors] == [list(pair) for pair in zip(nodes, nodes[1:])]
+        assert sum(float(fields[3]) for fields in resistors) == pytest.approx(wire.resistance_ohm, rel=1e-6)
+        assert sorted(fields[1] for fields in capacitors) == sorted(nodes)
+        assert sum(float(fields[3]) for fields in capacitors) == pytest.approx(wire.capacitance_f, rel=1e-6)
+        assert f"meas tran {net}_end_max max v({net}_end) from=$&loop_out_rise4 to=$&loop_out_rise9" in text
+
+    # each stage takes its input at the far end of the net before it
+    assert "xu1 loop_out_end VGND VNB VPB VPWR n1 sky130_fd_sc_hd__inv_1" in text
+    assert "xu2 n1_end VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__inv_1" in text
+    assert [pins["A"] for _, pins in instances(ring_deck, text).values()] == [
+        "loop_out_end", "n1_end", "n2_end", "n3_end", "n4_end"]
     assert not re.search(r"^xf", text, re.MULTILINE)
 
 
@@ -246,7 +260,7 @@ def test_period_is_ten_stage_delays_by_hand(sg13g2):
     header = written.header()
     group = group_of(timing_groups(written.path, "sg13g2_inv_4", "Y", "A"), {})
     _, _, pin = written_capacitance(written.path, "sg13g2_inv_4", "A")
-    load = pin + ring.stages[0].wire_ff * 1e-15 / header.cap_scale
+    load = pin + ring.stage_wire(ring.stages[0]).capacitance_f / header.cap_scale
 
     # an output rises on a falling input, so cell_rise takes the falling slew
     rise = interp.bilinear(group.index_1, group.index_2, group.tables["cell_rise"], run.fall_slew, load)

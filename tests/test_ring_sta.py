@@ -19,18 +19,21 @@ DCALC = (CASES / "ring_sg13g2.dcalc").read_text()
 
 # the printed Delay of every stage section of the dcalc fixture, u1 to u5, A rising then A falling, ns
 STAGE_DELAYS_NS = [
-    0.025876, 0.026742,
-    0.025874, 0.026741,
-    0.025873, 0.026740,
-    0.025873, 0.026740,
-    0.025873, 0.026740,
+    0.023622, 0.024584,
+    0.023619, 0.024582,
+    0.023619, 0.024582,
+    0.023619, 0.024582,
+    0.023619, 0.024582,
 ]
 
+# the 50 um of Metal1 on every net, as the log fixture times it, s
+WIRE_DELAY_S = 0.6037e-12
+
 # the loop_out points of the log fixture, s
-RISE_LAP_S = 1.311030590e-10
-FALL_LAP_S = 1.319697129e-10
-FALLING_SLEW_S = 1.716677321e-11
-RISING_SLEW_S = 2.227171399e-11
+RISE_LAP_S = 1.230425345e-10
+FALL_LAP_S = 1.240047509e-10
+FALLING_SLEW_S = 1.535736815e-11
+RISING_SLEW_S = 1.981398205e-11
 
 
 def samples(ring):
@@ -142,12 +145,17 @@ def test_bad_produced_slew_fails(slew, edge):
 
 # the period from the fixtures
 
-def test_period_is_the_sum_of_stage_delays():
+def test_period_is_the_sum_of_stage_and_wire_delays():
     found = timing()
     assert found.time_scale == 1e-9
+    wires = 0.0
     for start in ("rise", "fall"):
         assert list(found.project_terms(start).values()) == [0.0] * 5
-    expected = sum(delay * 1e-9 for delay in STAGE_DELAYS_NS)
+        for delay, opensta, project in found.net_figures(start).values():
+            assert (opensta, project) == (0.0, 0.0)
+            assert delay == pytest.approx(WIRE_DELAY_S, abs=0.0002e-12)
+            wires += delay
+    expected = sum(delay * 1e-9 for delay in STAGE_DELAYS_NS) + wires
     assert found.period_s == pytest.approx(expected, abs=1e-16)
 
 
@@ -207,9 +215,26 @@ def test_loop_in_term_fails(start):
 
 
 def test_dcalc_delay_one_ps_off_fails():
-    assert DCALC.count("Delay = 0.025876") == 1
-    with pytest.raises(RingStaError, match="u1: rise lap delay 25.875555 ps, report_dcalc 24.876000 ps"):
-        timing(dcalc=DCALC.replace("Delay = 0.025876", "Delay = 0.024876"))
+    assert DCALC.count("Delay = 0.023622") == 1
+    with pytest.raises(RingStaError, match="u1: rise lap delay 23.621582 ps, report_dcalc 22.622000 ps"):
+        timing(dcalc=DCALC.replace("Delay = 0.023622", "Delay = 0.022622"))
+
+
+def test_stage_slews_are_the_driver_waveform_slews():
+    # into an RC net the pin takes the waveform's slew, which differs from the table's at Ceff
+    found = timing()
+    for (start, instance), arc in found.arcs.items():
+        slew_s = found.point(start, f"{instance}/Y").slew_s
+        assert arc.waveform_slew is not None and arc.pin_slew == arc.waveform_slew
+        assert slew_s == pytest.approx(arc.waveform_slew * 1e-9, abs=0.5e-15)
+        assert abs(slew_s - arc.slew * 1e-9) > 0.01e-12
+
+
+def test_second_driver_waveform_slew_fails():
+    line = "Driver waveform slew = 0.015321\n"
+    assert DCALC.count(line) == 1
+    with pytest.raises(ChainStaError, match=r"arc A \^ Y v has 1 delays, 1 slews and 2 driver waveform slews"):
+        timing(dcalc=DCALC.replace(line, line + line))
 
 
 def test_unparsed_log_line_fails():

@@ -1,8 +1,10 @@
 import csv
 import dataclasses
 import math
+import re
 from pathlib import Path
 
+import pytest
 
 from buoytrip.paths.chain import library
 from buoytrip.paths.chain_spice import Environment
@@ -89,21 +91,34 @@ def test_lap_deck_drives_a_copy_of_stage_one_at_loop_out(tmp_path):
         ("start", "loop_in", "rise"), ("end", "loop_out", "fall")]
     assert all(math.isclose(crossing.level_v, 0.6) for crossing in spec.crossings)
 
-    # OpenSTA writes loop_in's converged slew, 22.277 ps between 20 % and 80 %, as a 37.13 ps ramp, and the
-    # copy of u5 that drives loop_in takes u5/A's falling slew of the fall lap, 17.167 ps, as a 28.61 ps ramp
-    assert math.isclose(spec.ramp_s[0], 22.277e-12 / 0.6, rel_tol=1e-4)
-    assert math.isclose(spec.ramp_s[1], 17.16677321e-12 / 0.6, rel_tol=1e-6)
+    # OpenSTA writes loop_in's converged slew, 19.820 ps between 20 % and 80 %, as a 33.03 ps ramp, and the
+    # copy of u5 that drives loop_in takes u5/A's falling slew of the fall lap, 15.357 ps, as a 25.60 ps ramp
+    assert math.isclose(spec.ramp_s[0], 19.820e-12 / 0.6, rel_tol=1e-4)
+    assert math.isclose(spec.ramp_s[1], 15.35736989e-12 / 0.6, rel_tol=1e-6)
     assert spec.source == ("loop_source", "fall")
 
-    deck, _ = convert(spec, (CASES / "paths" / "ring_sg13g2_rise.sp").read_text(),
-                      (CASES / "paths" / "ring_sg13g2_rise.subckt").read_text())
-    assert f"x{LOOP_LOAD} {LOOP_LOAD}_out loop_out VDD VSS sg13g2_inv_4" in deck
-    assert "xloop_driver loop_in loop_source VDD VSS sg13g2_inv_4" in deck
-    assert "v1 loop_source 0 pwl(\n+0.000000e+00 1.200000e+00\n+2.861129e-11 0.000000e+00\n" in deck
-    assert "vvdd VDD 0 1.2" in deck and "vvss VSS 0 0" in deck
-    assert [line for line in deck.splitlines() if line.startswith("cwire")] == [
-        f"cwire{index} u{index}/Y 0 5.000000e-15" for index in range(1, 6)] + ["cwire6 loop_in 0 5.000000e-15"]
-    assert "meas tran end_first when v(loop_out)=6.000000e-01 fall=1" in deck
+    text = (CASES / "paths" / "ring_sg13g2_wired_rise.sp").read_text()
+    deck, _ = convert(spec, text, (CASES / "paths" / "ring_sg13g2_wired_rise.subckt").read_text())
+    lines = deck.splitlines()
+    assert f"x{LOOP_LOAD} {LOOP_LOAD}_out loop_out VDD VSS sg13g2_inv_4" in lines
+    assert "xloop_driver loop_driver_out loop_source VDD VSS sg13g2_inv_4" in lines
+    assert "v1 loop_source 0 pwl(\n+0.000000e+00 1.200000e+00\n+2.559562e-11 0.000000e+00\n" in deck
+    assert "vvdd VDD 0 1.2" in lines and "vvss VSS 0 0" in lines
+    assert "meas tran end_first when v(loop_out)=6.000000e-01 fall=1" in lines
+
+    # the ring's nets keep the parasitics of the export, and the copy reaches loop_in through the same wire
+    parasitics = [line for line in text.splitlines() if re.match(r"[RC]\d+ ", line) and not line.endswith(" 1.000e-04")]
+    assert len(parasitics) == 5 * 21
+    assert all(line in lines for line in parasitics)
+    assert not [line for line in lines if line.startswith("cwire")]
+    wire = ring.stage_wire(ring.last)
+    resistors = [line.split() for line in lines if line.startswith("rnet")]
+    capacitors = [line.split() for line in lines if line.startswith("cnet")]
+    nodes = ["loop_driver_out"] + [f"loop_in_{number}" for number in range(1, 10)] + ["loop_in"]
+    assert [fields[1:3] for fields in resistors] == [list(pair) for pair in zip(nodes, nodes[1:])]
+    assert sum(float(fields[3]) for fields in resistors) == pytest.approx(wire.resistance_ohm, rel=1e-6)
+    assert sorted(fields[1] for fields in capacitors) == sorted(nodes)
+    assert sum(float(fields[3]) for fields in capacitors) == pytest.approx(wire.capacitance_f, rel=1e-6)
 
 
 # measured frequencies read back

@@ -156,6 +156,25 @@ def test_term_at_an_output_port_fails():
         fold(text, design(), nets())
 
 
+def test_wire_delay_at_an_output_port_stays():
+    text = CASE.read_text().replace("(INTERCONNECT u4/X out (0.000000:0.000000:0.000000))",
+                                    "(INTERCONNECT u4/X out (0.000900:0.000900:0.000900))")
+    values = nets()
+    values[("u4/X", "out")] = {"rise": ns(0.0009, 0.0009, 0.0009), "fall": ns(0.0, 0.0004, 0.0008)}
+    folded = fold(text, design(), values)
+    for edge, expected in (("rise", [0.0009] * 3), ("fall", [0.0, 0.0004, 0.0008])):
+        assert [float(value) for value in interconnect_value(folded.tree, "u4/X", "out", edge).values] == expected
+    assert entry_values(folded.tree, "u4", "A", "X", None) == [[0.060, 0.061, 0.062], [0.070, 0.071, 0.072]]
+    assert not folded.folds
+
+
+def test_negative_project_value_at_an_output_port_fails():
+    values = nets()
+    values[("u4/X", "out")] = {"rise": ns(0.0009, 0.0009, 0.0009), "fall": ns(0.0009, 0.0009, -0.000001)}
+    with pytest.raises(SdfError, match="at output port out, which no net has"):
+        fold(CASE.read_text(), design(), values)
+
+
 def test_loop_out_folds_into_its_driver():
     text = CASE.read_text().replace("(INTERCONNECT u4/X out (0.000000:0.000000:0.000000))",
                                     "(INTERCONNECT u4/X out (-0.010000:-0.011000:-0.012000) (0.003000:0.003000:0.003000))")

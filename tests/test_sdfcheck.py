@@ -1,13 +1,15 @@
+import dataclasses
 import shutil
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import Chain, Stage, library, verilog
+from buoytrip.paths.chain import Chain, Stage, WireSpec, library, verilog
 from buoytrip.liberty.header import read_header
 from buoytrip.views.sdf import SdfError
-from buoytrip.views.sdf_check import ChainResult, SdfCheckError, _terms, check_chain, compare, parse_timing
+from buoytrip.views.sdf import parse as parse_sdf
+from buoytrip.views.sdf_check import ChainResult, SdfCheckError, _terms, check_chain, compare, net_terms, parse_timing
 from buoytrip.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,16 +75,94 @@ def test_hand_calculation_of_the_net_terms():
         assert project == pytest.approx((-0.1e-9, -0.15e-9, -0.2e-9), abs=1e-18)
         assert opensta == pytest.approx(project, abs=1e-18)
 
-    # the hdll variant (derate 0.75) into the hd kit: the project's term is 0.75 of OpenSTA's
+    # the hdll variant (derate 0.75) into the hd kit: 0.3 ns at the load pin is 20-80 % in both libraries, so the
+    # project's term is -(70 - 50) / 60 x 0.3 ns, and OpenSTA reads the slew as hdll's 0.3 / 0.75 = 0.4 ns
     hd = read_header(ROOT / "liberty" / "buoytrip_sky130_fd_sc_hd__tt_025C_1v80.lib")
     hdll = read_header(HEADERS / "hdll_r70f30.lib")
-    project, opensta = _terms(hdll, hd, "rise", (0.4e-9, 0.4e-9), same_library=False)
+    project, opensta = _terms(hdll, hd, "rise", (0.3e-9, 0.3e-9), same_library=False)
     assert project[2] == pytest.approx(-0.1e-9, abs=1e-18)
     assert opensta[2] == pytest.approx(-0.4e-9 / 3, abs=1e-18)
+
+    # into the hd variant the load pin measures 10-90 % rising and 30-70 % falling: 0.4 ns over 80 % and
+    # 0.2 ns over 40 % are both 0.3 ns over 20-80 %; falling, 30 % into 45 % is -(45 - 30) / 60 of it
+    hd_variant = read_header(HEADERS / "hd_r30f70.lib")
+    project, opensta = _terms(hdll, hd_variant, "rise", (0.4e-9, 0.4e-9), same_library=False)
+    assert (project[2], opensta[2]) == pytest.approx((-0.1e-9, -0.4e-9 / 3), abs=1e-18)
+    project, opensta = _terms(hdll, hd_variant, "fall", (0.2e-9, 0.2e-9), same_library=False)
+    assert (project[2], opensta[2]) == pytest.approx((-0.075e-9, -0.1e-9), abs=1e-18)
 
     # OpenSTA adds no term between two cells of one library
     _, opensta = _terms(variant, variant, "rise", (0.3e-9, 0.3e-9), same_library=True)
     assert opensta == (0.0, 0.0, 0.0)
+
+
+# net_terms on a two-stage chain: the sg13g2 variant drives the kit at 0.02 ns and the load pin sees 0.03 ns,
+# so OpenSTA's term and the project's are -(70 - 50) / 60 x 0.03 ns = -10 ps on either edge
+
+METAL1 = WireSpec("Metal1", 50.0)
+NET_LIBRARIES = {ref: library(ref, ROOT) for ref in ("sg13g2_stdcell", "sg13g2_stdcell:r70f30")}
+NET_TIMING = """units time 1.000000000e-09 digits 6
+point max rise u1/Y fall 2.000000000e-11 2.000000000e-11 2.000000000e-11
+point max rise u2/A fall 2.100000000e-11 3.000000000e-11 3.000000000e-11
+point max rise u2/Y rise 4.000000000e-11 3.000000000e-11 3.000000000e-11
+point max rise out rise 4.100000000e-11 3.000000000e-11 3.000000000e-11
+end max rise
+point max fall u1/Y rise 2.000000000e-11 2.000000000e-11 2.000000000e-11
+point max fall u2/A rise 2.100000000e-11 3.000000000e-11 3.000000000e-11
+point max fall u2/Y fall 4.000000000e-11 3.000000000e-11 3.000000000e-11
+point max fall out fall 4.100000000e-11 3.000000000e-11 3.000000000e-11
+end max fall
+point min rise u1/Y fall 2.000000000e-11 2.000000000e-11 2.000000000e-11
+end min rise
+point min fall u1/Y rise 2.000000000e-11 2.000000000e-11 2.000000000e-11
+end min fall
+sdf written /tmp/wired.sdf
+"""
+
+
+def wired_terms(n1="-0.010000", out="0.000000", first_wire=METAL1, load_wire=None, load="sg13g2_stdcell"):
+    stages = (
+        Stage("u1", "sg13g2_inv_1", "sg13g2_stdcell:r70f30", "A", "Y", (), first_wire),
+        Stage("u2", "sg13g2_inv_1", load, "A", "Y", (), load_wire),
+    )
+    chain = Chain("wired", ("sg13g2_stdcell", "sg13g2_stdcell:r70f30"), 0.1, stages)
+    sdf = (f'(DELAYFILE (CELL (CELLTYPE "wired") (INSTANCE) (DELAY (ABSOLUTE\n'
+           f"  (INTERCONNECT u1/Y u2/A ({n1}:{n1}:{n1}) ({n1}:{n1}:{n1}))\n"
+           f"  (INTERCONNECT u2/Y out ({out}:{out}:{out}) ({out}:{out}:{out}))))))\n")
+    return net_terms(chain, NET_LIBRARIES, parse_timing(NET_TIMING, "written"), parse_sdf(sdf), 0.1 * PS)
+
+
+@pytest.mark.parametrize("n1, resistive, lumped", [
+    ("-0.010110", False, False),
+    ("-0.010090", True, True),
+    ("-0.009910", True, True),
+    ("-0.009890", True, False),
+])
+def test_wire_delay_within_the_rounding(n1, resistive, lumped):
+    # a resistive net may add any delay to OpenSTA's term but not lose more than the rounding; a lumped one neither
+    for wire, passes in ((METAL1, resistive), (None, lumped)):
+        if passes:
+            term, = [term for term in wired_terms(n1, first_wire=wire) if term.edge == "fall"]
+            assert term.opensta == pytest.approx((-10 * PS,) * 3, abs=1e-18)
+            assert term.value == pytest.approx(term.written, abs=1e-18)
+        else:
+            kind = "resistive" if wire else "lumped"
+            with pytest.raises(SdfCheckError, match=rf"a wire delay of [-+]0\.1100 ps on a {kind} net"):
+                wired_terms(n1, first_wire=wire)
+
+
+def test_wired_port_net_keeps_the_written_value():
+    terms = [term for term in wired_terms(out="0.000400", load_wire=METAL1) if term.load == "out"]
+    assert [term.edge for term in terms] == ["rise", "fall"]
+    for term in terms:
+        assert term.opensta == term.project == (0.0, 0.0, 0.0)
+        assert term.value == term.written == pytest.approx((0.4 * PS,) * 3, abs=1e-18)
+
+
+def test_opensta_term_at_a_wired_port_fails():
+    # a variant load cell drives port out, which takes the trip points of the kit read first
+    with pytest.raises(SdfCheckError, match="OpenSTA gives port out a threshold term of -10.0000 ps"):
+        wired_terms("0.000000", "-0.010000", load_wire=METAL1, load="sg13g2_stdcell:r70f30")
 
 
 TIMING = """units time 1.000000000e-09 digits 6
@@ -146,11 +226,11 @@ def build(tmp_path_factory):
     return build
 
 
-def port_chain(build, tmp_path):
+def port_chain(build, tmp_path, wire=WireSpec("met1", 10.0)):
     """an hdll variant stage (70 % rising, derate 0.75) drives port out, which takes the hd variant's trip points"""
     stages = (
-        Stage("u1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd:r30f70", "A", "Y", (), 10.0),
-        Stage("u2", "sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hdll:r70f30", "A", "Y", (), 10.0),
+        Stage("u1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd:r30f70", "A", "Y", (), WireSpec("met1", 10.0)),
+        Stage("u2", "sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hdll:r70f30", "A", "Y", (), wire),
     )
     chain = Chain("port_term", ("sky130_fd_sc_hd:r30f70", "sky130_fd_sc_hdll:r70f30"), 0.1, stages)
     netlist = tmp_path / "port_term.v"
@@ -158,9 +238,13 @@ def port_chain(build, tmp_path):
     return chain, {ref: library(ref, build) for ref in chain.libraries}, netlist
 
 
-def test_term_at_an_output_port_is_an_error(build, tmp_path):
-    chain, libraries, netlist = port_chain(build, tmp_path)
-    with pytest.raises(SdfError, match="at output port out, which no net has"):
+@pytest.mark.parametrize("wire, error, message", [
+    (None, SdfError, "at output port out, which no net has"),
+    (WireSpec("met1", 10.0), SdfCheckError, r"OpenSTA gives port out a threshold term of -\d"),
+])
+def test_term_at_an_output_port_is_an_error(build, tmp_path, wire, error, message):
+    chain, libraries, netlist = port_chain(build, tmp_path, wire)
+    with pytest.raises(error, match=message):
         check_chain(chain, libraries, netlist, build)
     assert (build / "sdf" / "port_term" / "opensta.sdf").is_file()
     assert not (build / "sdf" / "port_term" / "port_term.sdf").exists()
@@ -177,16 +261,20 @@ def test_loop_out_folds_into_the_last_stage(build, tmp_path):
     assert "(INTERCONNECT u2/Y out (0.000000:0.000000:0.000000) (0.000000:0.000000:0.000000))" in folded.text()
 
 
-def xor_chain(build):
+def xor_chain(build, first_wire=None):
     from buoytrip.paths.chain import load_chains
 
     chain = {found.name: found for found in load_chains(ROOT / "rings" / "chains.toml")}["threshold_xor_sg13g2"]
+    if first_wire is not None:
+        chain = dataclasses.replace(chain, stages=(dataclasses.replace(chain.stages[0], wire=first_wire),
+                                                   *chain.stages[1:]))
     return chain, {ref: library(ref, build) for ref in chain.libraries}, ROOT / "rings" / f"{chain.name}.v"
 
 
 def test_plain_xor_sdf_resolves_splits_and_folds_into_cond_entries(build):
     """with the plain library OpenSTA writes every state's COND entry and a non-unate worst-state entry"""
-    chain, libraries, netlist = xor_chain(build)
+    # the 1 mm on n1 outweighs its rising term, and 50 um keeps both edges of the net negative
+    chain, libraries, netlist = xor_chain(build, WireSpec("Metal1", 50.0))
     results, folded = check_chain(chain, libraries, netlist, build, held=False)
     assert [result.failures for result in results] == [[], []]
     assert {record.kind for record in folded.records} == {"fold", "resolve"}

@@ -14,12 +14,14 @@ from pathlib import Path
 from ..kits import BuoytripError, KitError, cell_list, get_kit, read_toml
 from ..liberty.header import HeaderError, read_header
 from .held import HeldError, held_text, holds
+from .spef import SpefError, Wire, kit_layer, spef_text
 
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "about"}
-_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire_ff"}
+_CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "out_load_ff", "about"}
+_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire"}
+_WIRE_KEYS = {"layer", "length_um"}
 
 
 class ChainError(BuoytripError):
@@ -51,6 +53,14 @@ class Library:
 
 
 @dataclass(frozen=True)
+class WireSpec:
+    """a wire as a specification names it: a routing layer of the kit's technology LEF and a length"""
+
+    layer: str
+    length_um: float
+
+
+@dataclass(frozen=True)
 class Stage:
     instance: str
     cell: str
@@ -58,11 +68,12 @@ class Stage:
     input: str        # the switching input pin
     output: str
     ties: tuple       # ((pin, 0 or 1), ...) side inputs tied to a rail
-    wire_ff: float    # lumped wire capacitance on the output net, fF
+    wire: WireSpec = None   # the wire on the output net, None for none
 
 
-class Renaming:
-    """cell names of a netlist whose libraries include a variant read beside its own kit"""
+class PathDesign:
+    """what a chain and a ring share: cell names of a netlist whose libraries include a variant read
+    beside its own kit, and the wires of the nets"""
 
     def renamed(self, ref):
         """whether the cells of a variant library take another name in the netlist and Liberty copy"""
@@ -75,17 +86,64 @@ class Renaming:
             return f"{stage.cell}__variant_{stage.library.partition(':')[2]}"
         return stage.cell
 
+    def stage_wire(self, stage):
+        """the Wire on a stage's output net, on a layer of its own kit's technology LEF, or None"""
+        if stage.wire is None:
+            return None
+        try:
+            layer = kit_layer(stage.library.partition(":")[0], stage.wire.layer)
+        except SpefError as error:
+            raise ChainError(f"{self.name} {stage.instance}: {error}") from None
+        return Wire(layer, stage.wire.length_um)
+
+    def parasitics(self):
+        """(net, driver pin, load pin or port, Wire) of every wired net, its one load at the far end"""
+        found = []
+        for index, stage in enumerate(self.stages):
+            wire = self.stage_wire(stage)
+            if wire is None:
+                continue
+            loads = self.net_loads(index)
+            if len(loads) != 1:
+                raise ChainError(f"{self.name}: the wired net of {stage.instance} has {len(loads)} loads, not one")
+            found.append((self.driven_net(index), f"{stage.instance}/{stage.output}", loads[0], wire))
+        return found
+
+    def spef(self):
+        """the SPEF of the wired nets, pin capacitance left to Liberty"""
+        nets = self.parasitics()
+        if not nets:
+            return None
+        try:
+            return spef_text(self.name, self.ports(), nets)
+        except SpefError as error:
+            raise ChainError(f"{self.name}: {error}") from None
+
 
 @dataclass(frozen=True)
-class Chain(Renaming):
+class Chain(PathDesign):
     name: str
     libraries: tuple  # Library.ref in the order OpenSTA reads them
     input_slew_ns: float
     stages: tuple
     about: str = ""
+    out_load_ff: float = 0.0   # pin load on port out
 
     def instances(self):
         return self.stages
+
+    def ports(self):
+        return [(INPUT_PORT, "I"), (OUTPUT_PORT, "O")]
+
+    def driven_net(self, index):
+        return self.output_net(index) or OUTPUT_PORT
+
+    def net_loads(self, index):
+        """the load pins or ports of the net that a stage drives"""
+        if index + 1 < len(self.stages):
+            following = self.stages[index + 1]
+            return [f"{following.instance}/{following.input}"]
+        return [OUTPUT_PORT]
 
     @property
     def load(self):
@@ -162,9 +220,7 @@ def stage_from(index, data, refs, where):
     pins = [data["input"], data["output"], *ties]
     if len(set(pins)) != len(pins):
         raise ChainError(f"{where}: stage {index + 1} names a pin twice")
-    wire = checked_number(data.get("wire_ff", 0.0), f"{where}: stage {index + 1} wire_ff")
-    if wire < 0.0:
-        raise ChainError(f"{where}: stage {index + 1} wire_ff is negative")
+    wire = wire_from(data["wire"], f"{where}: stage {index + 1}") if "wire" in data else None
     return Stage(
         instance=f"u{index + 1}",
         cell=checked_name(data["cell"], f"{where}: stage {index + 1} cell"),
@@ -172,8 +228,17 @@ def stage_from(index, data, refs, where):
         input=checked_name(data["input"], f"{where}: stage {index + 1} input"),
         output=checked_name(data["output"], f"{where}: stage {index + 1} output"),
         ties=tuple(sorted(ties.items())),
-        wire_ff=wire,
+        wire=wire,
     )
+
+
+def wire_from(data, where):
+    checked_table(data, _WIRE_KEYS, ("layer", "length_um"), f"{where} wire")
+    layer = checked_name(data["layer"], f"{where} wire layer")
+    length = checked_number(data["length_um"], f"{where} wire length_um")
+    if not length > 0.0:
+        raise ChainError(f"{where} wire length_um must be greater than 0")
+    return WireSpec(layer, length)
 
 
 def library_refs(data, where):
@@ -201,6 +266,12 @@ def chain_from(data, where):
     if not isinstance(data["stage"], list) or len(data["stage"]) < 2:
         raise ChainError(f"{where}: a chain needs at least a driving stage and a load cell")
     stages = tuple(stage_from(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
+    unwired = [stage.instance for stage in stages if stage.wire is None]
+    if unwired:
+        raise ChainError(f"{where}: stages {', '.join(unwired)} name no wire on their output net")
+    out_load = checked_number(data.get("out_load_ff", 0.0), f"{where}: out_load_ff")
+    if out_load < 0.0:
+        raise ChainError(f"{where}: out_load_ff is negative")
     # the port takes the trip points of the library read first: its stage and the load cell belong to it
     for stage, role in ((stages[0], "first stage"), (stages[-1], "load cell")):
         if stage.library != refs[0]:
@@ -208,7 +279,7 @@ def chain_from(data, where):
                 f"{where}: the {role} {stage.instance} belongs to {stage.library}, not to {refs[0]}, the library read first"
             )
     check_used(refs, stages, where)
-    return Chain(name, tuple(refs), slew, stages, data.get("about", ""))
+    return Chain(name, tuple(refs), slew, stages, data.get("about", ""), out_load)
 
 
 def spec_tables(path, key, what):

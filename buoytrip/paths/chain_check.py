@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import BuoytripError, input_folder
-from .chain import INPUT_PORT
-from .extension import EDGES, ExtensionError, net_term
+from .chain import INPUT_PORT, OUTPUT_PORT
+from .extension import EDGES, ExtensionError, crossing, driver_view, extend
 
 # the specification's bound on whole timed paths
 PATH_LIMIT_PCT = 10.0
@@ -20,6 +20,12 @@ SAME_PATH_PCT = 1.0
 # OpenSTA keeps times in single precision and prints them to 1e-6 ps
 SAME_TERM_S = 0.01e-12
 SAME_SLEW_REL = 1e-4
+
+# OpenSTA's wire delay against ngspice's, so that a factor of 2 in the resistance or capacitance between
+# the SPEF and the deck shows; the largest measured differences are 16 % across 1 mm and 26 % of 0.48 ps across
+# 50 um, both after the sg13g2 variant (review AB2)
+SAME_WIRE_REL = 0.35
+SAME_WIRE_S = 0.1e-12
 
 
 class ChainCheckError(BuoytripError):
@@ -37,31 +43,48 @@ class Net:
     driver_header: object
     load_header: object
     sta_driver_slew_s: float
-    sta_load_slew_s: float
-    sta_delay_s: float
-    spice_delay_s: float
+    sta_load_slew_s: float     # at the load pin, between the load's slew thresholds
+    sta_delay_s: float         # OpenSTA's net delay: its wire delay and its threshold term
+    spice_delay_s: float       # driver pin at the driver's trip point to load pin at the load's
+    spice_wire_s: float        # driver pin to load pin, both at the driver's trip point
     spice_driver_slew_s: float
+    spice_far_slew_s: float    # at the load pin, between the driver's slew thresholds
     same_library: bool = False
+    resistance_ohm: float = 0.0
+
+    @property
+    def spice_term_s(self):
+        return self.spice_delay_s - self.spice_wire_s
 
 
 @dataclass
 class NetResult:
     net: Net
-    project_s: float       # the extension at OpenSTA's driver slew, which the path figure carries
-    opensta_s: float       # the net delay that OpenSTA reports
+    sta_slew_s: float      # OpenSTA's slew at the load pin between the driver's slew thresholds
+    project_s: float       # the extension at that slew, which the path figure carries
+    opensta_term_s: float  # OpenSTA's threshold term at that slew (thresholdAdjust), zero in one library
     omitted_s: float       # OpenSTA's term less the project's: (1 - derate) x the edge's share x S
-    load_slew_s: float     # the extension's slew at the load, at OpenSTA's driver slew
-    spice_term_s: float    # the extension at ngspice's own driver slew
-    spice_opensta_s: float # OpenSTA's form of the term at ngspice's own driver slew
+    load_slew_s: float     # the extension's slew at the load, from OpenSTA's driver slew
+    spice_term_s: float    # the extension at ngspice's own slew at the load pin
+    spice_opensta_s: float # OpenSTA's form of the term at that slew
     failures: list = field(default_factory=list)
 
     @property
+    def opensta_s(self):
+        return self.net.sta_delay_s
+
+    @property
+    def wire_s(self):
+        """OpenSTA's wire delay: its net delay less its threshold term"""
+        return self.net.sta_delay_s - self.opensta_term_s
+
+    @property
     def extension_error_s(self):
-        return self.spice_term_s - self.net.spice_delay_s
+        return self.spice_term_s - self.net.spice_term_s
 
     @property
     def opensta_error_s(self):
-        return self.spice_opensta_s - self.net.spice_delay_s
+        return self.spice_opensta_s - self.net.spice_term_s
 
 
 @dataclass
@@ -119,11 +142,19 @@ def _sign(value):
 
 def check_net(net, context=""):
     where = f"{context}net {net.name} ({net.driver} to {net.load}, {net.edge})"
-    for name in ("sta_driver_slew_s", "sta_load_slew_s", "sta_delay_s", "spice_delay_s", "spice_driver_slew_s"):
+    for name in ("sta_driver_slew_s", "sta_load_slew_s", "sta_delay_s", "spice_delay_s", "spice_wire_s",
+                 "spice_driver_slew_s", "spice_far_slew_s", "resistance_ohm"):
         _finite(getattr(net, name), f"{where}: {name}")
+    if net.resistance_ohm < 0.0:
+        raise ChainCheckError(f"{where}: the wire resistance is negative")
     scale = net.driver_header.time_scale
-    at_sta = net_term(net.driver_header, net.load_header, net.edge, net.sta_driver_slew_s / scale)
-    at_spice = net_term(net.driver_header, net.load_header, net.edge, net.spice_driver_slew_s / scale)
+    cross = crossing(net.driver_header, net.load_header, net.edge)
+
+    # on a resistive net OpenSTA takes its term from the slew at the load pin (review W6)
+    sta_slew = driver_view(cross, net.sta_load_slew_s / net.load_header.time_scale)
+    at_sta = extend(cross, sta_slew)
+    at_driver = extend(cross, net.sta_driver_slew_s / scale)
+    at_spice = extend(cross, net.spice_far_slew_s / scale)
 
     # OpenSTA adds no term between two cells of one library
     if net.same_library:
@@ -132,25 +163,43 @@ def check_net(net, context=""):
         opensta_at_sta, opensta_at_spice = at_sta.opensta_term_s, at_spice.opensta_term_s
     result = NetResult(
         net=net,
+        sta_slew_s=sta_slew * scale,
         project_s=at_sta.term_s,
-        opensta_s=net.sta_delay_s,
+        opensta_term_s=opensta_at_sta,
         omitted_s=opensta_at_sta - at_sta.term_s,
-        load_slew_s=at_sta.load_slew * net.load_header.time_scale,
+        load_slew_s=at_driver.load_slew * net.load_header.time_scale,
         spice_term_s=at_spice.term_s,
         spice_opensta_s=opensta_at_spice,
     )
 
-    # review T1: OpenSTA's term differs from the project's by the derate's share, and by nothing else
-    if abs((net.sta_delay_s - result.project_s) - result.omitted_s) > SAME_TERM_S:
-        result.failures.append(
-            f"{where}: OpenSTA's term {net.sta_delay_s * 1e12:.4f} ps less the project's {result.project_s * 1e12:.4f} ps "
-            f"is not {result.omitted_s * 1e12:.4f} ps, (1 - derate) x the edge's share x S"
-        )
-    if abs(net.sta_load_slew_s - result.load_slew_s) > SAME_SLEW_REL * abs(result.load_slew_s):
-        result.failures.append(
-            f"{where}: OpenSTA's slew at the load {net.sta_load_slew_s * 1e12:.4f} ps is not the extension's "
-            f"{result.load_slew_s * 1e12:.4f} ps"
-        )
+    if net.resistance_ohm == 0.0:
+        # review T1: OpenSTA's net delay is its term alone, and differs from the project's by the derate's share
+        if abs(result.wire_s) > SAME_TERM_S:
+            result.failures.append(
+                f"{where}: OpenSTA's term {net.sta_delay_s * 1e12:.4f} ps less the project's {result.project_s * 1e12:.4f} ps "
+                f"is not {result.omitted_s * 1e12:.4f} ps, (1 - derate) x the edge's share x S"
+            )
+        if abs(net.sta_load_slew_s - result.load_slew_s) > SAME_SLEW_REL * abs(result.load_slew_s):
+            result.failures.append(
+                f"{where}: OpenSTA's slew at the load {net.sta_load_slew_s * 1e12:.4f} ps is not the extension's "
+                f"{result.load_slew_s * 1e12:.4f} ps"
+            )
+    else:
+        # a wire delays and slows the edge, never the reverse
+        if result.wire_s < -SAME_TERM_S:
+            result.failures.append(f"{where}: OpenSTA's wire delay is {result.wire_s * 1e12:+.4f} ps, its net delay "
+                                   f"{net.sta_delay_s * 1e12:+.4f} ps less its threshold term "
+                                   f"{result.opensta_term_s * 1e12:+.4f} ps")
+        if net.sta_load_slew_s < result.load_slew_s * (1.0 - SAME_SLEW_REL):
+            result.failures.append(
+                f"{where}: OpenSTA's slew at the load {net.sta_load_slew_s * 1e12:.4f} ps is faster than the "
+                f"driver's {result.load_slew_s * 1e12:.4f} ps in the load's thresholds, across a wire"
+            )
+        if abs(result.wire_s - net.spice_wire_s) > SAME_WIRE_REL * abs(net.spice_wire_s) + SAME_WIRE_S:
+            result.failures.append(
+                f"{where}: OpenSTA's wire delay {result.wire_s * 1e12:.4f} ps and ngspice's {net.spice_wire_s * 1e12:.4f} ps "
+                f"differ by more than {SAME_WIRE_REL * 100:g} % and {SAME_WIRE_S * 1e12:g} ps"
+            )
 
     # the driver's derate must bring the term nearer to ngspice than OpenSTA's form of it
     if result.spice_term_s != result.spice_opensta_s and not abs(result.extension_error_s) < abs(result.opensta_error_s):
@@ -160,10 +209,10 @@ def check_net(net, context=""):
         )
 
     # a nonzero term must be found in ngspice with its sign
-    if _sign(result.spice_term_s) != _sign(net.spice_delay_s):
+    if _sign(result.spice_term_s) != _sign(net.spice_term_s):
         result.failures.append(
             f"{where}: the extension gives {result.spice_term_s * 1e12:+.3f} ps at ngspice's slew, and ngspice "
-            f"{net.spice_delay_s * 1e12:+.3f} ps, of another sign"
+            f"{net.spice_term_s * 1e12:+.3f} ps, of another sign"
         )
     return result
 
@@ -178,7 +227,7 @@ def check_path(chain, start, sta_arrival_s, spice_s, nets, limit_pct=PATH_LIMIT_
     if not nets:
         raise ChainCheckError(f"{where}: no nets")
     results = [check_net(net, f"{where}: ") for net in nets]
-    predicted = sta_arrival_s - sum(net.opensta_s for net in results) + sum(net.project_s for net in results)
+    predicted = sta_arrival_s - sum(net.opensta_term_s for net in results) + sum(net.project_s for net in results)
     path = PathResult(chain, start, sta_arrival_s, predicted, spice_s, results)
     if not abs(path.error_pct) <= limit_pct:
         path.failures.append(
@@ -191,10 +240,16 @@ def check_path(chain, start, sta_arrival_s, spice_s, nets, limit_pct=PATH_LIMIT_
 PATH_COLUMNS = ("chain", "start", "opensta_arrival_ps", "predicted_ps", "ngspice_ps", "error_pct", "path_spice_ps",
                 "path_spice_error_pct", "predicted_without_copy_ps", "passes")
 NET_COLUMNS = (
-    "chain", "start", "net", "driver", "load", "edge", "opensta_driver_slew_ps", "project_term_ps",
-    "opensta_term_ps", "omitted_ps", "ngspice_driver_slew_ps", "extension_at_ngspice_slew_ps",
-    "opensta_form_at_ngspice_slew_ps", "ngspice_net_ps", "extension_error_ps", "opensta_form_error_ps", "passes",
+    "chain", "start", "net", "driver", "load", "edge", "opensta_driver_slew_ps", "opensta_load_slew_ps",
+    "project_term_ps", "opensta_term_ps", "omitted_ps", "opensta_wire_ps", "ngspice_driver_slew_ps",
+    "ngspice_load_slew_ps", "extension_at_ngspice_slew_ps", "opensta_form_at_ngspice_slew_ps", "ngspice_term_ps",
+    "ngspice_wire_ps", "extension_error_ps", "opensta_form_error_ps", "passes",
 )
+
+
+def _ps(seconds):
+    # a difference that rounds to zero is written as 0.0000, not -0.0000
+    return f"{round(seconds * 1e12, 4) + 0.0:.4f}"
 
 
 def write_reports(paths, folder):
@@ -217,11 +272,12 @@ def write_reports(paths, folder):
                 net = result.net
                 writer.writerow([
                     path.chain, path.start, net.name, net.driver, net.load, net.edge,
-                    f"{net.sta_driver_slew_s * 1e12:.4f}", f"{result.project_s * 1e12:.4f}",
-                    f"{result.opensta_s * 1e12:.4f}", f"{result.omitted_s * 1e12:.4f}",
-                    f"{net.spice_driver_slew_s * 1e12:.4f}", f"{result.spice_term_s * 1e12:.4f}",
-                    f"{result.spice_opensta_s * 1e12:.4f}", f"{net.spice_delay_s * 1e12:.4f}",
-                    f"{result.extension_error_s * 1e12:.4f}", f"{result.opensta_error_s * 1e12:.4f}", not result.failures,
+                    *(_ps(value) for value in (
+                        net.sta_driver_slew_s, result.sta_slew_s, result.project_s, result.opensta_term_s,
+                        result.omitted_s, result.wire_s, net.spice_driver_slew_s, net.spice_far_slew_s,
+                        result.spice_term_s, result.spice_opensta_s, net.spice_term_s, net.spice_wire_s,
+                        result.extension_error_s, result.opensta_error_s)),
+                    not result.failures,
                 ])
 
 
@@ -243,6 +299,7 @@ def chain_paths(chain, libraries, timing, run):
             if driver is None:
                 continue
             driver_library = libraries[chain.stages[driver].library]
+            wire = chain.stage_wire(chain.stages[driver])
             load_library = libraries[chain.stages[load].library]
             driver_header, load_header = driver_library.header(), load_library.header()
             edge = timing.net_edge(start, net)
@@ -260,8 +317,11 @@ def chain_paths(chain, libraries, timing, run):
                 sta_load_slew_s=timing.load_slew(start, net),
                 sta_delay_s=timing.net_delay(start, net),
                 spice_delay_s=spice.delay_s,
+                spice_wire_s=spice.wire_s,
                 spice_driver_slew_s=spice.driver_slew * driver_header.time_scale,
+                spice_far_slew_s=spice.far_slew * driver_header.time_scale,
                 same_library=chain.stages[driver].library == chain.stages[load].library,
+                resistance_ohm=wire.resistance_ohm if wire is not None else 0.0,
             ))
         path = check_path(chain.name, start, timing.load_arrival(start), measured.chain_delay_s, nets)
         path.failures[:0] = failures
@@ -282,13 +342,13 @@ def chain_path_spec(chain, environment, timing, start, folder):
         Crossing("end", chain.load_pin, end_edge, vdd * getattr(load, f"input_threshold_pct_{end_edge}") / 100.0),
     )
     ties = {stage.instance: dict(stage.ties) for stage in chain.stages}
-    wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in chain.stages)
+    pin_loads = ((OUTPUT_PORT, chain.out_load_ff * 1e-15),) if chain.out_load_ff > 0.0 else ()
     by_instance = {stage.instance: environment.headers[stage.library] for stage in chain.stages}
     step = step_for(timing.paths[start], lambda pin: by_instance.get(pin.split("/")[0], first), timing.time_scale)
     names = {chain.model_name(stage): stage.cell for stage in chain.stages}
     ramp = ramp_for(timing.paths[start][0], first)
-    return PathSpec(f"{chain.name}_{start}", environment, names, ties, wires, (), crossings, step, Path(folder) / start,
-                    ramp)
+    return PathSpec(f"{chain.name}_{start}", environment, names, ties, (), (), crossings, step, Path(folder) / start,
+                    ramp, pin_loads=pin_loads)
 
 
 def path_spice(chain, libraries, timing, netlist, run_dir, build, cache):
@@ -321,14 +381,16 @@ def print_paths(paths, out=sys.stdout):
               f"{path.path_spice_error_pct:>+8.2f} {path.unheld_s * 1e12:>11.3f}{'' if path.passes else '  FAILS'}", file=out)
     print(file=out)
     print(f"{'chain':<20} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
-          f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14} {'OpenSTA form error ps':>22}", file=out)
+          f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14} {'OpenSTA form error ps':>22} "
+          f"{'OpenSTA wire ps':>16} {'ngspice wire ps':>16}", file=out)
     for path in paths:
         for result in path.nets:
             net = result.net
-            print(f"{path.chain:<20} {path.start:<5} {net.name:<4} {net.edge:<5} {net.sta_driver_slew_s * 1e12:>9.3f} "
-                  f"{result.project_s * 1e12:>+11.3f} {result.opensta_s * 1e12:>+11.3f} {net.spice_delay_s * 1e12:>+11.3f} "
-                  f"{result.spice_term_s * 1e12:>+18.3f} {result.extension_error_s * 1e12:>+14.3f} "
-                  f"{result.opensta_error_s * 1e12:>+22.3f}", file=out)
+            print(f"{path.chain:<20} {path.start:<5} {net.name:<4} {net.edge:<5} {result.sta_slew_s * 1e12:>9.3f} "
+                  f"{result.project_s * 1e12:>+11.3f} {result.opensta_term_s * 1e12:>+11.3f} "
+                  f"{net.spice_term_s * 1e12:>+11.3f} {result.spice_term_s * 1e12:>+18.3f} "
+                  f"{result.extension_error_s * 1e12:>+14.3f} {result.opensta_error_s * 1e12:>+22.3f} "
+                  f"{result.wire_s * 1e12:>16.3f} {net.spice_wire_s * 1e12:>16.3f}", file=out)
 
 
 def main(argv=None):

@@ -15,6 +15,7 @@ from ..liberty import interp
 from ..liberty.reader import LibertyError
 from .chain import INPUT_PORT, ChainError
 from .extension import ExtensionError, net_term
+from .spef import elmore_s, rc_line
 
 EDGES = ("rise", "fall")
 SESSION = "chain"
@@ -36,20 +37,32 @@ class ChainSpiceError(BuoytripError):
 
 @dataclass(frozen=True)
 class NetEdge:
-    """one edge of a net, timed on one waveform at the driver's and the load's trip points"""
+    """one edge of a net, timed at the driver pin at its output trip point and at the load pin at the
+    driver's output trip point and the load's input trip point"""
 
     net: str
     edge: str
     driver: str
     load: str
     driver_time_s: float
+    far_time_s: float     # the load pin at the driver's output trip point
     load_time_s: float
-    driver_slew: float    # driver library's units
-    load_slew: float      # load library's units
+    driver_slew: float    # at the driver pin, driver library's units
+    far_slew: float       # at the load pin between the driver's slew thresholds, driver library's units
+    load_slew: float      # at the load pin, load library's units
 
     @property
     def delay_s(self):
         return self.load_time_s - self.driver_time_s
+
+    @property
+    def wire_s(self):
+        return self.far_time_s - self.driver_time_s
+
+    @property
+    def term_s(self):
+        """the threshold term, all of it at the load pin"""
+        return self.load_time_s - self.far_time_s
 
 
 @dataclass(frozen=True)
@@ -104,7 +117,24 @@ class ChainRun:
 class _Net:
     name: str
     driver: int           # stage index, None for the port
-    load: int
+    load: int             # stage index, None for port out
+    wire: object = None   # spef.Wire
+
+    @property
+    def far(self):
+        """the node of the load pin, at the far end of the wire"""
+        return f"{self.name}_end" if self.wire is not None else self.name
+
+
+def wire_lines(net, driver_node, far_node, wire):
+    """the SPICE lines of a wire's RC line, the same sections as its SPEF"""
+    lines = []
+    for number, (kind, node, other, value) in enumerate(rc_line(wire, driver_node, far_node, lambda k: f"{net}_{k}"), 1):
+        if kind == "R":
+            lines.append(f"rwire_{net}_{number} {node} {other} {spice_value(value)}")
+        else:
+            lines.append(f"cwire_{net}_{number} {node} 0 {spice_value(value)}")
+    return lines
 
 
 def logged_values(output, names, done, where, error=ChainSpiceError):
@@ -244,9 +274,19 @@ class ChainDeck:
         self.ports = environment.ports
 
         last = len(chain.stages) - 1
-        self.nets = [_Net(net, driver, load) for net, driver, load in chain.nets()]
-        self.open_net = f"n{last + 1}"
-        self.nodes = [net.name for net in self.nets] + [self.open_net]
+        try:
+            wires = [chain.stage_wire(stage) for stage in chain.stages]
+        except ChainError as error:
+            raise ChainSpiceError(str(error)) from None
+        self.nets = [_Net(net, driver, load, None if driver is None else wires[driver]) for net, driver, load in chain.nets()]
+        self.open = _Net(f"n{last + 1}", last, None, wires[last])
+        self.open_net = self.open.name
+        # every node settles at the rail of its net, the open net's by its level before the first edge
+        self.node_nets = {}
+        for net in self.nets + [self.open]:
+            for node in {net.name, net.far}:
+                self.node_nets[node] = None if net is self.open else net.name
+        self.nodes = sorted(self.node_nets)
 
         # input ramps and run length
         between = chain.input_slew_ns * 1e-9 * self.first.slew_derate_from_library
@@ -273,7 +313,10 @@ class ChainDeck:
             header = self.headers[stage.library]
             path = self.libraries[stage.library].path
             try:
-                load = stage.wire_ff * 1e-15 / header.cap_scale
+                wire = (self.nets[index + 1] if index + 1 < len(stages) else self.open).wire
+                load = wire.capacitance_f / header.cap_scale if wire is not None else 0.0
+                if index + 1 == len(stages):
+                    load += chain.out_load_ff * 1e-15 / header.cap_scale
                 if index + 1 < len(stages):
                     following = stages[index + 1]
                     following_header = self.headers[following.library]
@@ -293,6 +336,8 @@ class ChainDeck:
                 derate = header.slew_derate_from_library
                 longest = max(100.0 / _span(header, edge) for edge in EDGES)
                 total += (max(delay, 0.0) + slow_out * derate * longest) * header.time_scale
+                if wire is not None:
+                    total += elmore_s(wire, load * header.cap_scale - wire.capacitance_f)
                 if index + 1 < len(stages):
                     fastest = min(fastest, EDGE_MARGIN * fast_out * derate * header.time_scale)
                     slow = max(net_term(header, following_header, edge, slow_out).load_slew for edge in EDGES)
@@ -302,24 +347,29 @@ class ChainDeck:
         return fastest, HOLD_FACTOR * total
 
     # deck
-    def sides(self, net):
-        """(prefix, header) of the load and, where the net has one, the driver"""
-        found = [("l", self.headers[self.chain.stages[net.load].library])]
+    def levels(self, net, edge):
+        """{role: (node, percent of the supply)} that a net edge is timed at: the driver pin at the driver's
+        output trip point (out), the load pin at it (far) and at the load's input trip point (in), and the
+        slew thresholds of the load at the load pin (l), of the driver at the load pin (d) and at the
+        driver pin (p)"""
+        load = self.headers[self.chain.stages[net.load].library]
+        found = {
+            "in": (net.far, getattr(load, f"input_threshold_pct_{edge}")),
+            "llower": (net.far, getattr(load, f"slew_lower_threshold_pct_{edge}")),
+            "lupper": (net.far, getattr(load, f"slew_upper_threshold_pct_{edge}")),
+        }
         if net.driver is not None:
-            found.append(("d", self.headers[self.chain.stages[net.driver].library]))
+            driver = self.headers[self.chain.stages[net.driver].library]
+            output = getattr(driver, f"output_threshold_pct_{edge}")
+            lower = getattr(driver, f"slew_lower_threshold_pct_{edge}")
+            upper = getattr(driver, f"slew_upper_threshold_pct_{edge}")
+            found.update({"out": (net.name, output), "far": (net.far, output),
+                          "dlower": (net.far, lower), "dupper": (net.far, upper),
+                          "plower": (net.name, lower), "pupper": (net.name, upper)})
         return found
 
-    def levels(self, net, edge):
-        """{role: percent of the supply} that a net edge is timed at"""
-        found = {}
-        for prefix, header in self.sides(net):
-            if prefix == "l":
-                found["in"] = getattr(header, f"input_threshold_pct_{edge}")
-            else:
-                found["out"] = getattr(header, f"output_threshold_pct_{edge}")
-            found[f"{prefix}lower"] = getattr(header, f"slew_lower_threshold_pct_{edge}")
-            found[f"{prefix}upper"] = getattr(header, f"slew_upper_threshold_pct_{edge}")
-        return found
+    def slews(self, net):
+        return ("l", "d", "p") if net.driver is not None else ("l",)
 
     def names(self):
         """every value the log must hold"""
@@ -327,7 +377,7 @@ class ChainDeck:
         for net in self.nets:
             for edge in EDGES:
                 names += [f"{net.name}_{edge}_{role}_{which}" for role in self.levels(net, edge) for which in ("first", "last")]
-                names += [f"{net.name}_{edge}_{prefix}slew" for prefix, _ in self.sides(net)]
+                names += [f"{net.name}_{edge}_{prefix}slew" for prefix in self.slews(net)]
         return names
 
     def measures(self):
@@ -338,18 +388,18 @@ class ChainDeck:
         for net in self.nets:
             for edge in EDGES:
                 roles = self.levels(net, edge)
-                for role, pct in roles.items():
+                for role, (node, pct) in roles.items():
                     level = spice_value(self.vdd * pct / 100.0)
                     name = f"{net.name}_{edge}_{role}"
-                    lines.append(f"meas tran {name}_first when v({net.name})={level} {edge}=1")
-                    lines.append(f"meas tran {name}_last when v({net.name})={level} {edge}=last")
-                for prefix, _ in self.sides(net):
-                    first, second = roles[f"{prefix}lower"], roles[f"{prefix}upper"]
+                    lines.append(f"meas tran {name}_first when v({node})={level} {edge}=1")
+                    lines.append(f"meas tran {name}_last when v({node})={level} {edge}=last")
+                for prefix in self.slews(net):
+                    (node, first), (_, second) = roles[f"{prefix}lower"], roles[f"{prefix}upper"]
                     if edge == "fall":
                         first, second = second, first
                     lines.append(
-                        f"meas tran {net.name}_{edge}_{prefix}slew trig v({net.name}) val={spice_value(self.vdd * first / 100.0)} "
-                        f"{edge}=1 targ v({net.name}) val={spice_value(self.vdd * second / 100.0)} {edge}=1"
+                        f"meas tran {net.name}_{edge}_{prefix}slew trig v({node}) val={spice_value(self.vdd * first / 100.0)} "
+                        f"{edge}=1 targ v({node}) val={spice_value(self.vdd * second / 100.0)} {edge}=1"
                     )
         return lines
 
@@ -358,14 +408,17 @@ class ChainDeck:
         environment = self.environment
         instances, wires = [], []
         for index, stage in enumerate(chain.stages):
-            pins = {stage.input: chain.input_net(index), stage.output: chain.output_net(index) or self.open_net}
+            output = chain.output_net(index) or self.open_net
+            pins = {stage.input: self.nets[index].far, stage.output: output}
             for pin, value in stage.ties:
                 pins[pin] = environment.tie_node(value)
             nodes = environment.nodes(stage.cell, pins, self.where(stage))
             instances.append(f"x{stage.instance} {' '.join(nodes)} {stage.cell}")
-            if stage.wire_ff > 0.0:
-                output = chain.output_net(index) or self.open_net
-                wires.append(f"cwire_{output} {output} 0 {spice_value(stage.wire_ff * 1e-15)}")
+        for net in self.nets + [self.open]:
+            if net.wire is not None:
+                wires += wire_lines(net.name, net.name, net.far, net.wire)
+        if chain.out_load_ff > 0.0:
+            wires.append(f"cload_{self.open_net} {self.open.far} 0 {spice_value(chain.out_load_ff * 1e-15)}")
         supplies = environment.supply_lines()
         includes = environment.include_lines(self.run_dir)
         return Template((DECKS / "chain.sp").read_text()).substitute(
@@ -393,6 +446,10 @@ class ChainDeck:
         """{name: value} of every expected measurement; any fault, failure or missing line raises"""
         name = self.chain.name
         return logged_values(output, self.names(), f"buoytrip chain {name} done", f"chain {name}")
+
+    def slew(self, values, net, edge, prefix, header):
+        """a measured edge between slew thresholds as the library's slew, in its units"""
+        return values[f"{net.name}_{edge}_{prefix}slew"] / header.slew_derate_from_library / header.time_scale
 
     def read(self, output, code):
         values = self.values(output)
@@ -424,19 +481,20 @@ class ChainDeck:
         # settled at its rail before each input edge and at the end
         for node in self.nodes:
             levels = [values[f"{node}_v{number}"] for number in range(3)]
-            if node == self.open_net:
+            net = self.node_nets[node]
+            if net is None:
                 low = abs(levels[0]) <= tolerance
                 rails = (0.0, self.vdd, 0.0) if low else (self.vdd, 0.0, self.vdd)
             else:
-                rails = (0.0, self.vdd, 0.0) if follows[(node, "rise")] == "rise" else (self.vdd, 0.0, self.vdd)
+                rails = (0.0, self.vdd, 0.0) if follows[(net, "rise")] == "rise" else (self.vdd, 0.0, self.vdd)
             for level, rail, time in zip(levels, rails, (self.t0, self.t2, self.stop_s)):
                 if abs(level - rail) > tolerance:
                     raise ChainSpiceError(f"{where}: {node} is at {level:.4g} V at {time:.4g} s, not within 1 % of {rail:g} V")
 
-        # every net edge slower than twenty steps
+        # every net edge slower than twenty steps, at the driver pin where it is fastest
         for net in self.nets[1:]:
             for edge in EDGES:
-                between = values[f"{net.name}_{edge}_dslew"]
+                between = values[f"{net.name}_{edge}_pslew"]
                 if between < STEP_DIVISOR * self.step_s * (1.0 - 1e-9):
                     raise ChainSpiceError(f"{where}: the {edge} edge of {net.name} takes {between:.4g} s between its slew "
                                           f"thresholds, under {STEP_DIVISOR:g} steps of {self.step_s:.4g} s")
@@ -458,9 +516,11 @@ class ChainDeck:
                     driver=f"{driver.instance}/{driver.output}",
                     load=f"{load.instance}/{load.input}",
                     driver_time_s=times[(net.name, edge, "out")],
+                    far_time_s=times[(net.name, edge, "far")],
                     load_time_s=times[(net.name, edge, "in")],
-                    driver_slew=values[f"{net.name}_{edge}_dslew"] / driver_header.slew_derate_from_library / driver_header.time_scale,
-                    load_slew=values[f"{net.name}_{edge}_lslew"] / load_header.slew_derate_from_library / load_header.time_scale,
+                    driver_slew=self.slew(values, net, edge, "p", driver_header),
+                    far_slew=self.slew(values, net, edge, "d", driver_header),
+                    load_slew=self.slew(values, net, edge, "l", load_header),
                 ))
             if found[-1].load != self.chain.load_pin:
                 raise ChainSpiceError(f"{where}: the last net ends at {found[-1].load}, not at {self.chain.load_pin}")

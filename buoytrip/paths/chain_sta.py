@@ -24,7 +24,7 @@ _DCALC = re.compile(r"dcalc (\S.*)")
 _SECTION = re.compile(r"(stage|net) (\S+) (\S+)")
 _GRAPH_EDGE = re.compile(r"edge (\S+) ([01]) (\S.*)")
 _ARC = re.compile(r"(\S+) ([\^v]) -> (\S+) ([\^v])")
-_RESULT = re.compile(rf"(Delay|Slew) = {_NUMBER}")
+_RESULT = re.compile(rf"(Delay|Slew|Driver waveform slew) = {_NUMBER}")
 _SYMBOL = {"^": "rise", "v": "fall"}
 
 
@@ -59,7 +59,13 @@ class DcalcArc:
     to_pin: str
     to_edge: str
     delay: float       # printed, in the report's time unit
-    slew: float
+    slew: float        # the table's, at the effective capacitance
+    waveform_slew: float = None   # the driver pin's, from the waveform into an RC net
+
+    @property
+    def pin_slew(self):
+        """the slew that the driver pin takes"""
+        return self.slew if self.waveform_slew is None else self.waveform_slew
 
 
 @dataclass(frozen=True)
@@ -154,7 +160,7 @@ def _group(lines, where):
     for line in lines:
         match = _ARC.fullmatch(line)
         if match:
-            current = {"pins": match.groups(), "Delay": [], "Slew": []}
+            current = {"pins": match.groups(), "Delay": [], "Slew": [], "Driver waveform slew": []}
             arcs.append(current)
             continue
         match = _RESULT.fullmatch(line)
@@ -167,11 +173,13 @@ def _group(lines, where):
     result = []
     for arc in arcs:
         from_pin, from_symbol, to_pin, to_symbol = arc["pins"]
-        if len(arc["Delay"]) != 1 or len(arc["Slew"]) != 1:
-            raise ChainStaError(f"{where}: arc {' '.join(arc['pins'])} has {len(arc['Delay'])} delays "
-                                f"and {len(arc['Slew'])} slews")
+        waveform = arc["Driver waveform slew"]
+        if len(arc["Delay"]) != 1 or len(arc["Slew"]) != 1 or len(waveform) > 1:
+            raise ChainStaError(f"{where}: arc {' '.join(arc['pins'])} has {len(arc['Delay'])} delays, "
+                                f"{len(arc['Slew'])} slews and {len(waveform)} driver waveform slews")
         result.append(DcalcArc(heads["Library"], heads["Cell"], heads["Arc sense"], from_pin, _SYMBOL[from_symbol],
-                               to_pin, _SYMBOL[to_symbol], arc["Delay"][0], arc["Slew"][0]))
+                               to_pin, _SYMBOL[to_symbol], arc["Delay"][0], arc["Slew"][0],
+                               waveform[0] if waveform else None))
     return tuple(result)
 
 
@@ -292,7 +300,7 @@ class ChainTiming:
                 # a held stage read from its own library takes the worst group's slew (review X2)
                 if slew_check:
                     self._check(where, start, "output slew", self.point(start, f"{stage.instance}/{stage.output}").slew_s,
-                                arc.slew)
+                                arc.pin_slew)
                 self.dcalc[(start, stage.instance)] = arc
         for net, _, _ in chain.nets():
             section = by_pins.get((self.driver_pin(net), self.load_pin(net)))
@@ -391,31 +399,40 @@ def chain_timing(chain, libraries, report_text, dcalc_text, run_dir=None):
 
 
 def setup_environment(chain, libraries, netlist, run_dir, held=False):
-    """the variables of sta/chain_setup.tcl: the libraries in the chain's order, netlist, input slew and loads
+    """the variables of sta/chain_setup.tcl: the libraries in the chain's order, netlist, input slew, the
+    SPEF of the wires and the pin load on port out
 
     With held, a cell held in a side state is read from a chain-only copy that keeps only that
     state's timing groups (review X2)."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ChainStaError(f"no netlist {netlist}")
+    run_dir = Path(run_dir)
     try:
-        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, Path(run_dir) / "liberty", held)]
+        paths = [str(path.absolute()) for path in liberty_paths(chain, libraries, run_dir / "liberty", held)]
+        spef = chain.spef()
     except ChainError as error:
         raise ChainStaError(str(error)) from None
     header = _first_header(chain, libraries)
+    spef_path = ""
+    if spef is not None:
+        run_dir.mkdir(parents=True, exist_ok=True)
+        spef_path = str((run_dir / f"{chain.name}.spef").absolute())
+        Path(spef_path).write_text(spef)
 
-    # loads in the units of the library read first, which OpenSTA takes as its own
-    loads = []
-    for index, stage in enumerate(chain.stages):
-        loads += [chain.output_net(index) or OUTPUT_PORT, f"{stage.wire_ff * 1e-15 / header.cap_scale:.12g}"]
-    return dict(
+    # pin load on port out in the units of the library read first, which OpenSTA takes as its own
+    variables = dict(
         CHAIN_LIBERTY=_tcl_list(paths),
         CHAIN_NETLIST=str(netlist.absolute()),
         CHAIN_TOP=chain.name,
         CHAIN_INPUT=INPUT_PORT,
         CHAIN_SLEW=f"{chain.input_slew_ns * 1e-9 / header.time_scale:.12g}",
-        CHAIN_LOADS=" ".join(loads),
+        CHAIN_SPEF=spef_path,
     )
+    if chain.out_load_ff > 0.0:
+        load = f"{chain.out_load_ff * 1e-15 / header.cap_scale:.12g}"
+        variables["CHAIN_PORT_LOADS"] = f"{OUTPUT_PORT} {load} {load}"
+    return variables
 
 
 def time_chain(chain, libraries, verilog_path, run_dir, sta="sta", timeout=STA_TIMEOUT_S, held=False, slew_check=True):

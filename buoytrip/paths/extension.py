@@ -90,14 +90,18 @@ def crossing(driver, load, edge):
     return Crossing(edge=edge, **values)
 
 
-def extend(cross, driver_slew):
-    """Extension of a net edge whose driver pin has the slew driver_slew in the driver library's units"""
+def _checked(cross, slew, what):
     if not isinstance(cross, Crossing):
         raise ExtensionError(f"not a crossing: {cross!r}")
-    if not isinstance(driver_slew, (int, float)) or isinstance(driver_slew, bool) or not math.isfinite(driver_slew):
-        raise ExtensionError(f"driver slew is not a number: {driver_slew!r}")
-    if driver_slew < 0.0:
-        raise ExtensionError(f"driver slew is negative: {driver_slew!r}")
+    if not isinstance(slew, (int, float)) or isinstance(slew, bool) or not math.isfinite(slew):
+        raise ExtensionError(f"{what} slew is not a number: {slew!r}")
+    if slew < 0.0:
+        raise ExtensionError(f"{what} slew is negative: {slew!r}")
+
+
+def extend(cross, driver_slew):
+    """Extension of a net edge whose driver pin has the slew driver_slew in the driver library's units"""
+    _checked(cross, driver_slew, "driver")
 
     span = cross.driver_upper - cross.driver_lower
     # rising: the edge climbs from p to q; falling: it comes down from p to q
@@ -115,3 +119,16 @@ def extend(cross, driver_slew):
 def net_term(driver, load, edge, driver_slew):
     """Extension of one net edge, from the two library headers"""
     return extend(crossing(driver, load, edge), driver_slew)
+
+
+def driver_view(cross, load_slew):
+    """the slew at the load pin between the driver's slew thresholds, in the driver library's units, from
+    the slew between the load's own, in the load library's units; the inverse of Extension.load_slew
+
+    OpenSTA's thresholdAdjust takes its term from this slew, so on a resistive net the term follows
+    the edge at the load pin, not at the driver."""
+    _checked(cross, load_slew, "load")
+    span = cross.driver_upper - cross.driver_lower
+    load_span = cross.load_upper - cross.load_lower
+    between = load_slew * cross.load_time_scale * span * cross.load_derate / load_span
+    return between / cross.driver_derate / cross.driver_time_scale

@@ -35,6 +35,7 @@ _SOURCE = re.compile(r"^v\d+\s+(\S+)/(\S+)\s+0\s+(\S+)\s*$", re.IGNORECASE)
 _STAGE_INSTANCE = re.compile(r"^x(\S+)\s+(.*\S)\s*$")
 _PWL = re.compile(r"^v1\s+\S+\s+0\s+pwl\($", re.IGNORECASE)
 _POINT = re.compile(r"^\+\s*(\S+)\s+(\S+)\s*$")
+_ELEMENT = re.compile(r"^([RC])\d+\s+(\S+)\s+(\S+)\s+\S+\s*$")
 
 
 class PathSpiceError(BuoytripError):
@@ -59,13 +60,15 @@ class PathSpec:
     environment: object       # chainspice.Environment
     model_names: dict         # cell name in the netlist -> plain cell
     ties: dict                # instance -> {pin: 0 or 1}, every instance the deck may hold
-    wires: tuple              # (node, farads) on top-level nodes
+    wires: tuple              # lumped wire capacitance (node, farads) on nets without parasitics
     extra: tuple              # further instances: (instance, cell, {pin: node}, {pin: 0 or 1})
     crossings: tuple          # Crossing, timed in the order given
     step_s: float
     folder: Path              # the ngspice run folder
     ramp_s: tuple             # (0-100 % input ramp that write_path_spice writes, the ramp the library means)
     source: tuple = None      # (node, edge): the ramp moved onto another node with that edge, None to keep it
+    pin_loads: tuple = ()     # (node, farads) of port pin loads, which write_path_spice leaves out
+    networks: tuple = ()      # RC lines of further wires: ("R", node, node, ohms) and ("C", node, None, farads)
 
 
 def stub_text(environment, model_names):
@@ -150,15 +153,20 @@ def convert(spec, exported, subckt):
             raise PathSpiceError(f"{where}: stub {model} {' '.join(pins)} is not a cell of the netlist in its pin order")
 
     # models, netlists, run control
-    body, includes, tran, short = [], [], None, False
+    body, includes, tran, short, parasitic = [], [], None, False, set()
+    net = None
     for line in lines[1:]:
         stripped = line.strip()
-        if stripped == "* Net has no parasitics.":
-            short = True
+        if stripped.startswith("* Net ") and stripped != "* Net has no parasitics.":
+            net = stripped[len("* Net "):]
+        elif stripped == "* Net has no parasitics.":
+            short, net = True, None
         elif short and _SHORT.match(stripped):
             line = _SHORT.sub(lambda match: f"{match.group(1)}{SHORT_OHM:.3e}", stripped)
+        elif net is not None and _ELEMENT.match(stripped):
+            parasitic.update(node for node in _ELEMENT.match(stripped).group(2, 3) if node != "0")
         elif not stripped.startswith("R"):
-            short = False
+            short, net = False, None
         match = _INCLUDE.match(stripped)
         if match:
             model = Path(match.group(1)).name == MODEL_FILE
@@ -206,9 +214,20 @@ def convert(spec, exported, subckt):
                 raise PathSpiceError(f"{where}: write_path_spice holds {instance}/{pin} at {found!r} V, "
                                      f"the netlist ties it to {value}")
 
+    # a lumped wire on a net with parasitics would count its capacitance twice (review AA7)
+    doubled = sorted(node for node, farads in spec.wires if farads > 0.0 and node in parasitic)
+    if doubled:
+        raise PathSpiceError(f"{where}: {', '.join(doubled)} already carry their net's parasitics, so no lumped wire "
+                             f"may be added")
+
     # wires, further loads and the measurements
     body += ["", "* wires and further loads, put in by buoytrip.paths.path_spice"]
     body += [f"cwire{index} {node} 0 {spice_value(farads)}" for index, (node, farads) in enumerate(spec.wires, 1) if farads > 0.0]
+    body += [f"cpin{index} {node} 0 {spice_value(farads)}" for index, (node, farads) in enumerate(spec.pin_loads, 1)
+             if farads > 0.0]
+    for index, (kind, node, other, value) in enumerate(spec.networks, 1):
+        body.append(f"rnet{index} {node} {other} {spice_value(value)}" if kind == "R"
+                    else f"cnet{index} {node} 0 {spice_value(value)}")
     if spec.extra:
         body += environment.supply_lines()
     for instance, cell, pins, ties in spec.extra:

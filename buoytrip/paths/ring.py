@@ -9,13 +9,13 @@ and with no wire and three extra loads of the next stage's switching pin on ever
 
 from dataclasses import dataclass, replace
 
-from .chain import (ChainError, Renaming, check_used, checked_name, checked_number, checked_table, distinct, library_refs,
-                    spec_tables, stage_from)
+from .chain import (ChainError, PathDesign, check_used, checked_name, checked_number, checked_table, distinct, library_refs,
+                    spec_tables, stage_from, wire_from)
 
 LOOP_IN = "loop_in"
 LOOP_OUT = "loop_out"
 FANOUT = 4
-_RING_KEYS = {"name", "libraries", "stage", "wire_ff", "start_slew_ns", "about"}
+_RING_KEYS = {"name", "libraries", "stage", "wire", "start_slew_ns", "about"}
 
 
 @dataclass(frozen=True)
@@ -31,14 +31,15 @@ class Load:
 
 
 @dataclass(frozen=True)
-class Ring(Renaming):
+class Ring(PathDesign):
     name: str
     base: str         # the specification's name, shared by both builds
     libraries: tuple  # Library.ref in the order OpenSTA reads them
-    stages: tuple     # chain.Stage, wire_ff on each output net
+    stages: tuple     # chain.Stage, the ring's wire on each output net
     fanout: int       # 1, or FANOUT with extra loads and no wire
     start_slew_ns: float
     about: str = ""
+    out_load_ff = 0.0   # a ring has no port out
 
     @property
     def input_slew_ns(self):
@@ -49,6 +50,20 @@ class Ring(Renaming):
 
     def output_net(self, index):
         return f"n{index + 1}" if index < len(self.stages) - 1 else LOOP_OUT
+
+    def ports(self):
+        return [(LOOP_IN, "I"), (LOOP_OUT, "O")]
+
+    def driven_net(self, index):
+        return self.output_net(index)
+
+    def net_loads(self, index):
+        """the load pins or ports of the net that a stage drives: loop_out stands for stage 1's input"""
+        pins = [f"{load.instance}/{load.input}" for load in self.loads(index)]
+        if index + 1 < len(self.stages):
+            following = self.stages[index + 1]
+            return [f"{following.instance}/{following.input}"] + pins
+        return [LOOP_OUT] + pins
 
     def next_stage(self, index):
         return self.stages[(index + 1) % len(self.stages)]
@@ -87,13 +102,11 @@ class Ring(Renaming):
 
 
 def ring_from(data, where):
-    checked_table(data, _RING_KEYS, ("name", "libraries", "stage", "wire_ff"), f"{where}: a ring")
+    checked_table(data, _RING_KEYS, ("name", "libraries", "stage", "wire"), f"{where}: a ring")
     name = checked_name(data["name"], f"{where}: name")
     where = f"{where}: ring {name}"
     refs = library_refs(data, where)
-    wire = checked_number(data["wire_ff"], f"{where}: wire_ff")
-    if wire < 0.0:
-        raise ChainError(f"{where}: wire_ff is negative")
+    wire = wire_from(data["wire"], where)
     slew = checked_number(data.get("start_slew_ns", 0.1), f"{where}: start_slew_ns")
     if not slew > 0.0:
         raise ChainError(f"{where}: start_slew_ns must be greater than 0")
@@ -102,8 +115,8 @@ def ring_from(data, where):
         raise ChainError(f"{where}: a ring needs an odd number of stages, at least 3")
     stages = []
     for index, entry in enumerate(entries):
-        if isinstance(entry, dict) and "wire_ff" in entry:
-            raise ChainError(f"{where}: stage {index + 1} gives wire_ff; the ring's wire_ff is on every net")
+        if isinstance(entry, dict) and "wire" in entry:
+            raise ChainError(f"{where}: stage {index + 1} gives a wire; the ring's wire is on every net")
         stages.append(stage_from(index, entry, refs, where))
 
     # loop_in takes the trip points of the library read first, and so does loop_out, which stands for stage 1's input
@@ -111,8 +124,8 @@ def ring_from(data, where):
         raise ChainError(f"{where}: stage 1 belongs to {stages[0].library}, not to {refs[0]}, the library read first")
     check_used(refs, stages, where)
     about = data.get("about", "")
-    wired = tuple(replace(stage, wire_ff=wire) for stage in stages)
-    bare = tuple(replace(stage, wire_ff=0.0) for stage in stages)
+    wired = tuple(replace(stage, wire=wire) for stage in stages)
+    bare = tuple(replace(stage, wire=None) for stage in stages)
     return [
         Ring(name, name, tuple(refs), wired, 1, slew, about),
         Ring(f"{name}_fo{FANOUT}", name, tuple(refs), bare, FANOUT, slew, about),

@@ -16,6 +16,7 @@ from .path_spice import Crossing, PathSpec, PathSpiceError, export, ramp_for, si
 from .ring import LOOP_IN, LOOP_OUT, load_rings, verilog
 from .ring_spice import RingSpiceError, simulate_ring
 from .ring_sta import RingStaError, ring_environment, slew_variable, time_ring
+from .spef import rc_line
 
 LOOP_LOAD = "loop_load"
 LOOP_DRIVER = "loop_driver"
@@ -92,8 +93,11 @@ def lap_spec(ring, environment, timing, start, folder):
         Crossing("end", LOOP_OUT, end_edge, vdd * getattr(first, f"input_threshold_pct_{end_edge}") / 100.0),
     )
     last = ring.last
-    wires = tuple((f"{stage.instance}/{stage.output}", stage.wire_ff * 1e-15) for stage in ring.stages)
-    wires += ((LOOP_IN, last.wire_ff * 1e-15),)
+
+    # the copy drives loop_in through the ring's wire, as the last stage drives stage 1 in the closed ring
+    wire = ring.stage_wire(last)
+    driver_output = f"{LOOP_DRIVER}_out" if wire is not None else LOOP_IN
+    networks = tuple(rc_line(wire, driver_output, LOOP_IN, lambda k: f"{LOOP_IN}_{k}")) if wire is not None else ()
 
     # the driver of loop_in, its other loads, and loop_out's load, which in the closed ring is stage 1's input
     input_pin, output_pin = f"{last.instance}/{last.input}", f"{last.instance}/{last.output}"
@@ -103,7 +107,7 @@ def lap_spec(ring, environment, timing, start, folder):
     if not laps:
         raise RingStaError(f"{ring.name}: no lap passes {input_pin} on a {driver_edge} edge")
     driver_point = timing.point(laps[0], input_pin)
-    extra = [(LOOP_DRIVER, last.cell, {last.input: LOOP_SOURCE, last.output: LOOP_IN}, dict(last.ties))]
+    extra = [(LOOP_DRIVER, last.cell, {last.input: LOOP_SOURCE, last.output: driver_output}, dict(last.ties))]
     extra += [(f"{LOOP_IN}_{load.instance}", load.cell, {load.input: LOOP_IN, load.output: f"{LOOP_IN}_{load.instance}_out"},
                dict(load.ties)) for load in ring.loads(len(ring.stages) - 1)]
     extra.append((LOOP_LOAD, ring.first.cell, {ring.first.input: LOOP_OUT, ring.first.output: f"{LOOP_LOAD}_out"},
@@ -116,8 +120,8 @@ def lap_spec(ring, environment, timing, start, folder):
     step = step_for(timing.paths[start], header_of, timing.time_scale)
     written, _ = ramp_for(timing.paths[start][0], first)
     _, wanted = ramp_for(driver_point, environment.headers[last.library])
-    return PathSpec(f"{ring.name}_{start}", environment, model_names(ring), ties, wires, tuple(extra), crossings, step,
-                    Path(folder) / start, (written, wanted), (LOOP_SOURCE, driver_edge))
+    return PathSpec(f"{ring.name}_{start}", environment, model_names(ring), ties, (), tuple(extra), crossings, step,
+                    Path(folder) / start, (written, wanted), (LOOP_SOURCE, driver_edge), networks=networks)
 
 
 def check_ring(ring, build, cache, spec):

@@ -5,7 +5,8 @@ from string import Template
 from ..characterize.session import SETTLE_FRACTION
 from ..characterize.spice import DECKS, Runner, spice_value
 from ..kits import BuoytripError
-from .chain_spice import ChainSpiceError, Environment, logged_values
+from .chain import ChainError
+from .chain_spice import ChainSpiceError, Environment, logged_values, wire_lines
 from .ring import LOOP_OUT
 
 SESSION = "ring"
@@ -70,14 +71,27 @@ class RingDeck:
         self.loop_level = self.first.input_threshold_pct_rise * self.vdd / 100.0
         self.check_level = self.check_header.input_threshold_pct_fall * self.vdd / 100.0
 
+        # a wired net's loads sit at the far end of its RC line
+        try:
+            self.wires = {net: ring.stage_wire(ring.stages[driver]) for net, driver, _ in ring.nets()}
+        except ChainError as error:
+            raise RingSpiceError(str(error)) from None
+        for net, driver, _ in ring.nets():
+            if self.wires[net] is not None and ring.loads(driver):
+                raise RingSpiceError(f"ring {ring.name}: net {net} carries a wire and extra loads")
+        self.far = {net: f"{net}_end" if wire is not None else net for net, wire in self.wires.items()}
+
         self.nodes = [net for net, _, _ in ring.nets()]
+        self.nodes += [far for net, far in self.far.items() if far != net]
         self.nodes += [f"{load.instance}_out" for index in range(len(ring.stages)) for load in ring.loads(index)]
 
     def where(self, stage):
         return f"ring {self.ring.name} {stage.instance} ({stage.cell})"
 
     def input_node(self, index):
-        return LOOP_OUT if index == 0 else self.ring.input_net(index)
+        """stage 1 closes the ring on loop_out, each other stage takes the net before it, at its far end"""
+        ring = self.ring
+        return self.far[ring.output_net((index - 1) % len(ring.stages))]
 
     def instance(self, name, cell, pins, ties, where):
         pins = dict(pins)
@@ -134,8 +148,8 @@ class RingDeck:
                 pins = {load.input: output, load.output: f"{load.instance}_out"}
                 loads.append(self.instance(load.instance, load.cell, pins, load.ties,
                                            f"ring {ring.name} {load.instance} ({load.cell})"))
-            if stage.wire_ff > 0.0:
-                wires.append(f"cwire_{output} {output} 0 {spice_value(stage.wire_ff * 1e-15)}")
+            if self.wires[output] is not None:
+                wires += wire_lines(output, output, self.far[output], self.wires[output])
         return Template((DECKS / "ring.sp").read_text()).substitute(
             ring=ring.name,
             stages=", ".join(f"{stage.instance} {stage.cell}" for stage in ring.stages),

@@ -10,7 +10,7 @@ from ..kits import BuoytripError
 from .chain import ChainError
 from .chain_sta import (DCALC_REPORT, STA_LOG, STA_SCRIPT, STA_TIMEOUT_S, ChainStaError, dcalc_arc, float_ulp,
                        live_group, parse_dcalc, parse_report, setup_environment)
-from .extension import EDGES, ExtensionError, net_term
+from .extension import EDGES, ExtensionError, crossing, driver_view, extend
 from .ring import LOOP_IN, LOOP_OUT
 
 # the loop_in slew is iterated at most this many times, until it changes by less than this share
@@ -155,28 +155,34 @@ class RingTiming:
         return {instance: self.arcs[(start, instance)].delay * self.time_scale
                 for instance in (stage.instance for stage in self.ring.stages)}
 
-    def opensta_terms(self, start):
-        return {(driver, load): self.point(start, load).arrival_s - self.point(start, driver).arrival_s
-                for driver, load in self.net_pins()}
-
-    def project_terms(self, start):
-        """the extension of every net of the closed ring, the closing net from the last stage into stage 1"""
-        terms = {}
+    def net_figures(self, start):
+        """(OpenSTA's net delay, its threshold term, the project's term) of every net of the closed ring, the
+        closing net from the last stage into stage 1; both terms come from OpenSTA's slew at the load pin,
+        which a resistive net slows (review W6)"""
+        figures = {}
         stages = self.ring.stages
         for index, (driver, load) in enumerate(self.net_pins()):
-            driver_header = self.headers[stages[index].library]
-            load_header = self.headers[stages[(index + 1) % len(stages)].library]
-            point = self.point(start, driver)
+            driver_library, load_library = stages[index].library, stages[(index + 1) % len(stages)].library
+            driver_header, load_header = self.headers[driver_library], self.headers[load_library]
+            point = self.point(start, load)
             try:
-                term = net_term(driver_header, load_header, point.edge, point.slew_s / driver_header.time_scale)
+                cross = crossing(driver_header, load_header, point.edge)
+                term = extend(cross, driver_view(cross, point.slew_s / load_header.time_scale))
             except ExtensionError as error:
                 raise RingStaError(f"{self.ring.name}: net {driver} to {load}: {error}") from None
-            terms[(driver, load)] = term.term_s
-        return terms
+            opensta = 0.0 if driver_library == load_library else term.opensta_term_s
+            delay = point.arrival_s - self.point(start, driver).arrival_s
+            figures[(driver, load)] = (delay, opensta, term.term_s)
+        return figures
+
+    def project_terms(self, start):
+        return {pins: project for pins, (_, _, project) in self.net_figures(start).items()}
 
     def lap_s(self, start):
-        """the sum of report_dcalc stage delays and the project's net terms of one lap"""
-        return sum(self.stage_delays(start).values()) + sum(self.project_terms(start).values())
+        """the sum of report_dcalc stage delays and the project's nets of one lap: OpenSTA's net delay with its
+        threshold term replaced by the project's"""
+        nets = self.net_figures(start).values()
+        return sum(self.stage_delays(start).values()) + sum(delay - opensta + project for delay, opensta, project in nets)
 
     def arrival_s(self, start):
         return self.point(start, LOOP_OUT).arrival_s - self.point(start, LOOP_IN).arrival_s

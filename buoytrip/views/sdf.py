@@ -453,11 +453,15 @@ def fold(text, design, interconnect):
             triples = written
         item[3:] = [_triple_item(triple) for triple in triples]
 
-        # an output port: only a broken ring's loop_out may carry a term, and only a negative one folds
+        # an output port: only a broken ring's loop_out may carry a term, and only a negative one folds; the
+        # project's value of a wired port net is its wire delay, which stays where it is
         if "/" not in load:
             if load not in design.output_ports:
                 raise SdfError(f"{what}: {load} is neither an instance pin nor an output port")
             if all(value == 0 for triple in triples for value in triple.values):
+                continue
+            if (load != design.loop_out and (driver, load) in interconnect
+                    and all(value >= 0 for triple in triples for value in triple.values)):
                 continue
             if load != design.loop_out:
                 raise SdfError(f"{what}: a threshold term of "

@@ -16,7 +16,7 @@ from ..kits import ROOT, BuoytripError, input_folder
 from ..liberty.reader import LibertyError, parse, read_text
 from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
 from ..paths.chain_sta import ChainStaError, chain_library, float_ulp, setup_environment
-from ..paths.extension import EDGES, ExtensionError, net_term
+from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend
 from .sdf import (ELEMENTS, Design, Instance, SdfError, fold, instance_entries, interconnect_value, unconditional,
                   write_records)
 
@@ -203,10 +203,12 @@ class NetTerm:
                      in zip(self.written, self.opensta, self.project))
 
 
-def _terms(driver_header, load_header, edge, slews_s, same_library):
+def _terms(driver_header, load_header, edge, load_slews_s, same_library):
+    """the project's and OpenSTA's terms at the min and max slew at the load pin, which a wire slows"""
     project, opensta = [], []
-    for slew in slews_s:
-        term = net_term(driver_header, load_header, edge, slew / driver_header.time_scale)
+    cross = crossing(driver_header, load_header, edge)
+    for slew in load_slews_s:
+        term = extend(cross, driver_view(cross, slew / load_header.time_scale))
         project.append(term.term_s)
         opensta.append(0.0 if same_library else term.opensta_term_s)
     # min, typ, max: write_sdf's typ is the mean of min and max
@@ -216,7 +218,8 @@ def _terms(driver_header, load_header, edge, slews_s, same_library):
 def chain_nets(chain, loop_out=False):
     """(net, driver stage, driver pin, load library, load pin) of every net driven by a stage
 
-    A broken ring's loop_out takes the trip points of the stage that it feeds in the closed ring."""
+    The load cell's net to port out is one of them when it carries a wire, and so is a broken ring's
+    loop_out, which takes the trip points of the stage that it feeds in the closed ring."""
     found = []
     for net, driver, load in chain.nets():
         if driver is None:
@@ -224,34 +227,49 @@ def chain_nets(chain, loop_out=False):
         driver_stage, load_stage = chain.stages[driver], chain.stages[load]
         found.append((net, driver_stage, f"{driver_stage.instance}/{driver_stage.output}", load_stage.library,
                       f"{load_stage.instance}/{load_stage.input}"))
-    if loop_out:
+    if loop_out or chain.load.wire is not None:
         found.append((OUTPUT_PORT, chain.load, f"{chain.load.instance}/{chain.load.output}", chain.stages[0].library,
                       OUTPUT_PORT))
     return found
 
 
 def net_terms(chain, libraries, timing, written_tree, rounding_s, loop_out=False):
-    """NetTerm of every net driven by a stage and edge, from OpenSTA's slews at the driver"""
+    """NetTerm of every net driven by a stage and edge, from OpenSTA's slews at the load pin (review W6)"""
     terms = []
     for start in EDGES:
         for net, driver_stage, driver_pin, load_library, load_pin in chain_nets(chain, loop_out):
             point = timing.point(start, driver_pin)
+            load_point = timing.point(start, load_pin)
             driver_header = chain_library(chain, libraries, driver_stage.library).header()
             load_header = chain_library(chain, libraries, load_library).header()
+            try:
+                wire = chain.stage_wire(driver_stage)
+            except ChainError as error:
+                raise SdfCheckError(str(error)) from None
             # OpenSTA takes a port's trip points from the library read first
             same = driver_stage.library == (chain.libraries[0] if load_pin == OUTPUT_PORT else load_library)
-            project, opensta = _terms(driver_header, load_header, point.edge, (point.slew_min_s, point.slew_max_s),
-                                      same)
+            project, opensta = _terms(driver_header, load_header, point.edge,
+                                      (load_point.slew_min_s, load_point.slew_max_s), same)
+
+            # port out feeds no cell, so its net keeps the wire delay alone and takes no term (review S3)
+            if load_pin == OUTPUT_PORT and not loop_out:
+                if any(opensta):
+                    raise SdfCheckError(f"{chain.name} net {net} {point.edge}: OpenSTA gives port {OUTPUT_PORT} a "
+                                        f"threshold term of {opensta[2] * 1e12:+.4f} ps")
+                project = opensta
             written = tuple(float(value) * 1e-9 for value in
                             interconnect_value(written_tree, driver_pin, load_pin, point.edge).values)
             term = NetTerm(net, driver_pin, load_pin, point.edge, written, opensta, project)
 
-            # a lumped net has no wire delay, so OpenSTA's value is its threshold term alone
+            # what OpenSTA wrote beyond its threshold term is wire delay: none on a lumped net, never negative
+            resistive = wire is not None and wire.resistance_ohm > 0.0
             for element, written_s, opensta_s in zip(ELEMENTS, written, opensta):
-                if abs(written_s - opensta_s) > rounding_s:
+                wire_s = written_s - opensta_s
+                if (not resistive and abs(wire_s) > rounding_s) or wire_s < -rounding_s:
                     raise SdfCheckError(
                         f"{chain.name} net {net} {point.edge} {element}: write_sdf gave {written_s * 1e12:.4f} ps where "
-                        f"OpenSTA's threshold term is {opensta_s * 1e12:.4f} ps; a wire delay is not carried yet"
+                        f"OpenSTA's threshold term is {opensta_s * 1e12:.4f} ps, a wire delay of {wire_s * 1e12:+.4f} ps "
+                        f"on a {'resistive' if resistive else 'lumped'} net"
                     )
             terms.append(term)
     return terms
@@ -264,7 +282,8 @@ def project_path(chain, timing, terms, start, loop_out=False, delay="max"):
     if port != timing.point(start, INPUT_PORT, delay).arrival_s:
         raise SdfCheckError(f"{chain.name}: OpenSTA gives the input port's net a term on the {delay} {start} path")
     last = f"{chain.load.instance}/{chain.load.output}"
-    if not loop_out and timing.point(start, OUTPUT_PORT, delay).arrival_s != timing.point(start, last, delay).arrival_s:
+    wired = any(load_pin == OUTPUT_PORT for *_, load_pin in chain_nets(chain, loop_out))
+    if not wired and timing.point(start, OUTPUT_PORT, delay).arrival_s != timing.point(start, last, delay).arrival_s:
         raise SdfCheckError(f"{chain.name}: OpenSTA gives the output port's net a term on the {delay} {start} path")
     element = ELEMENTS.index(delay)
     for net, _, driver_pin, _, load_pin in chain_nets(chain, loop_out):
@@ -272,8 +291,7 @@ def project_path(chain, timing, terms, start, loop_out=False, delay="max"):
         found = [term for term in terms if term.net == net and term.edge == edge]
         if len(found) != 1:
             raise SdfCheckError(f"{chain.name}: no project term of net {net} {edge}")
-        opensta = timing.point(start, load_pin, delay).arrival_s - timing.point(start, driver_pin, delay).arrival_s
-        total += found[0].project[element] - opensta
+        total += found[0].project[element] - found[0].opensta[element]
     return total
 
 
