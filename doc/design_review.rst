@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. The plan's section on chains and rings already held the wires, so no further reviewer was given that change. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - T4
      - The hdll LEF holds macros only, with no routing layer, RPERSQ or CPERSQDIST, so an hdll ring's SPEF cannot be written from it.
      - medium
-     - Not built yet. The rule for that part: one technology LEF per kit in ``kits.py`` (the hd nominal tech LEF for both sky130 kits, ``sg13g2_tech.lef``), and a layer without WIDTH, RPERSQ, CPERSQDIST or EDGECAPACITANCE is an error.
-     - Pending ``spec:review:spef_tech_lef``.
+     - One technology LEF per kit in ``kits.py``: ``sky130_fd_sc_hd__nom.tlef`` for both sky130 kits and ``sg13g2_tech.lef``. Per-unit values come from WIDTH, RPERSQ, CPERSQDIST and EDGECAPACITANCE (met1 0.8929 Ω/µm and 84.74 aF/µm, Metal1 0.8438 Ω/µm and 68.78 aF/µm), and a missing layer or attribute, a garbled value or a unit factor other than 1 is an error that names the layer and the file.
+     - ``tests/test_spef.py`` (met1 and Metal1 by hand, the hdll kit reading the hd file, one case file per error), ``make chains`` and ``make rings`` (every wired net of both sky130 kits and of sg13g2).
    * - T5
      - Charge integrated until the output settles is the same on both edges, so rise and fall capacitance could not differ and a swap could not be caught. A charge-through-resistor fit was 15 % off on the falling edge of inv_1 A.
      - medium
@@ -155,8 +155,8 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - W6
      - With a resistive wire OpenSTA's net delay holds wire delay as well as its threshold term, so taking off its whole net delay would drop the wire delay (2 kΩ and 20 fF: −8.8 % on the path). The term must then come from the slew at the load pin, and ngspice must measure from the driver pin at p to the load pin at q.
      - medium
-     - Not built yet. The chains carry lumped capacitance only, where OpenSTA's wire delay is zero. The rule for the SPEF part: take off OpenSTA's threshold term alone, and measure across the wire.
-     - Pending ``spec:review:resistive_net_term``.
+     - The project's figure takes off OpenSTA's threshold term alone, computed as OpenSTA does from its slew at the load pin taken back to the driver's slew thresholds, and keeps OpenSTA's wire delay. ngspice measures the wire delay from the driver pin to the load pin at p and the term at the load pin from p to q, and the extension is held to that term at ngspice's slew there. Every chain now carries one net of 1 mm. On ``variant_hdll_hd`` n2 (rising start, 1 mm) OpenSTA's net delay is +212.74 ps, of which 39.33 ps is wire, and taking off the whole of it would lose 5.9 % of the 665.64 ps path.
+     - ``test_resistive_net_takes_off_the_term_at_the_load_slew_by_hand``, ``test_ngspice_term_is_taken_at_the_load_pin``, ``test_negative_wire_delay_fails``, ``test_wired_term_comes_from_the_load_slew``, ``make chains``, ``make rings``, ``make sdf``.
    * - W7
      - The per-net check held only the sign, so the derate, the project's one difference from OpenSTA, was never held to ngspice. With OpenSTA's term in place of the project's, three of four variant paths still passed the 10 % bound.
      - medium
@@ -200,7 +200,7 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - X2
      - ``set_assigned_transition`` with the held group's slew overwrites the wire's slew on a resistive net (hd chain with 1 mm of met1 after mux2_1: inv_1 moved from −1.5 % to −8.0 % against ngspice).
      - medium
-     - A held instance is timed with a chain-only copy of its library in which the held cell's switching arc keeps only the group of the held state (``buoytrip/paths/held.py``). With the lumped wires built so far the copy moves the predictions by 0.15 ps at most (``kit_hd`` falling), and the xor chains are held to ngspice. The resistive wire of the failing case comes with SPEF (pending ``spec:review:resistive_net_term``).
+     - A held instance is timed with a chain-only copy of its library in which the held cell's switching arc keeps only the group of the held state (``buoytrip/paths/held.py``). ``kit_hd`` now carries the failing case's 1 mm of met1 after mux2_1, where the copy moves the prediction by 0.001 ps (mux2_1 at S = 0 is the worst state), and ``held_xor_sg13g2`` carries 1 mm after xor2_1 held at B = 0, where the copy gives +1.51 % against ngspice from a rising edge and the plain library +11.70 %.
      - ``tests/test_held.py`` (the copy read by OpenSTA gives xor2_1 X the held group's 142.187 ps where the library gives 142.192 ps), ``make chains`` (the prediction with and without the copy).
    * - X3
      - The effective-load check fails the whole-edge values (sg13g2_buf_1 A 2.798 fF against effective loads of 1.92 and 1.89 fF, 1.46 and 1.48 where 1.35 is allowed), yet six buf_1 at fanout 1 were predicted within −1.8 and +0.9 % with 2.798 fF and −7.8 and −4.4 % with 2.053 fF, and six inv_4 within +3.5 and +2.7 % with 12.66 fF against −7.3 and −8.0 % with 10.14 fF.
@@ -265,8 +265,8 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - Z6
      - A wired net cannot pass the SDF flow. With a 1 kΩ π network on n1 of the threshold chain OpenSTA wrote +21.549 ps rising and −52.440 ps falling, which is no threshold term at the driver's slew (−96.981 ps) and so is refused as holding wire delay.
      - low
-     - None yet. The check refuses every net whose INTERCONNECT is not OpenSTA's threshold term, so a wired net fails loudly, and SDF is written for lumped nets only until SPEF wires exist (``spec:review:resistive_net_term``).
-     - ``make sdf`` (every chain net is lumped).
+     - The SDF check takes OpenSTA's INTERCONNECT as its wire delay plus its threshold term at the load pin's slew (review W6), replaces the term with the project's, and fails when the wire delay is below minus twice the SDF's rounding, or nonzero on a net without resistance. The load cell's net to port ``out`` keeps its wire delay and takes no term. Every chain net is wired, and the threshold chain's 1 mm n1 folds −22.630 ps rising and −48.609 ps falling into u2.
+     - ``make sdf`` (24 paths, every net wired), ``tests/test_sdfcheck.py``.
    * - Z7
      - Every fold of the built chains went into an inverter's single-state entry with min, typ and max equal, so the split, COND and decided-false rules and min different from max were never exercised on an OpenSTA SDF.
      - low
@@ -305,10 +305,20 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - AA7
      - No chain or ring has a resistive wire yet, so OpenSTA's RC delay calculation, write_path_spice's parasitic export and the case of review X2 have no run, and the converter's lumped capacitor at each driver pin would count a SPEF net's capacitance twice.
      - low
-     - Left for the SPEF wires. The converter must then add no capacitor on a net that has parasitics.
-     - Pending ``spec:ci:spef``.
+     - Every chain and ring net is wired, so OpenSTA's RC delay calculation and write_path_spice's parasitic export run on every landing. The converter adds no lumped wire, and refuses one on a node of a net whose exported block has parasitics. The chain decks and path decks agree within 1 % on every chain.
+     - ``tests/test_path_spice.py`` (a deck with parasitics, a lumped wire on it refused), ``make chains``, ``make rings``.
    * - N5
      - The Makefile's ``SOURCES = $(wildcard buoytrip/*.py)`` misses modules in subpackages, so an edited module would leave stale cells, and the four fault patches name paths that the move changes.
      - low
      - SOURCES covers ``buoytrip/*/*.py``, and the patches were regenerated at the new paths in the same change.
      - ``tests/test_layout.py`` (SOURCES against every module, with the old form shown to miss them; every patch of ``tests/faults`` applies with no offset or fuzz) and the ``[[fault]]`` entries of ``make test``.
+   * - AB1
+     - The linear extension overestimates the term of an RC-shaped edge. After 1 mm of met1 the rising edge of an hd r30f70 inv_1 takes 1.373 ns between 10 % and 90 % at the load pin in ngspice, and the extension at ngspice's slew gives +343.3 ps from 30 % to 50 % on ``variant_hd_same`` n1 where ngspice measures +276.1 ps. The three chains with 1 mm after such a stage lie +8.2 to +9.5 % over ngspice on that edge.
+     - medium
+     - None yet, and the bound is not widened. The edge after a line rises fast at first and slowly in its tail, so a straight line through its 10 % and 90 % points is slower between 30 % and 50 % than the edge itself. A term read from the edge's own shape belongs to the current-source extension of the next release (``spec:next:current_source_extension``). The manual's Mixed chains section gives the error of every net.
+     - ``make chains`` (``variant_hd_hdll``, ``variant_hdll_hd`` and ``variant_hd_same``, each within the 10 % gate).
+   * - AB2
+     - OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1 the sg13g2 r70f30 inv_4 falls at 30 % into 1 mm of Metal1, and OpenSTA gives the driver pin 241.16 ps and the load pin 252.24 ps of slew where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice. At 50 % trip points OpenSTA's wire delay lies within 3 % of ngspice's after an hd or hdll inv_1 or mux2_1.
+     - medium
+     - None. The effective capacitance, driver waveform and wire delay are OpenSTA's own, and the project keeps them. The manual's Wires section gives OpenSTA's and ngspice's wire delay of every 1 mm net beside its Elmore delay.
+     - ``make chains`` (``opensta_wire_ps`` and ``ngspice_wire_ps`` of ``build/chains/nets.csv``, held within 35 % and 0.1 ps of each other on every wired net), ``test_wire_delay_against_ngspice_just_inside_and_past_in_both_orders``.

@@ -470,6 +470,8 @@ A net between two libraries whose trip points differ is timed with the linear ex
 
 OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
 
+On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project does the same: S is the slew that OpenSTA reports at the load pin, taken back to the driver's thresholds (``extension.driver_view``), and the project's figure replaces OpenSTA's term alone and keeps its wire delay (review W6). On a lumped net the edge at the load pin is the driver's, so both forms agree.
+
 .. list-table:: Review case S2, hand calculation (``tests/test_extension.py``)
    :header-rows: 1
 
@@ -522,51 +524,54 @@ No locked limits file names a variant, so each configuration holds the kind, kit
 Mixed chains
 ~~~~~~~~~~~~
 
-``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``), and each net carries a lumped wire capacitance. The load cell drives port ``out``, which carries 20 fF in every chain and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
+``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``). Every net driven by a stage carries 50 µm of met1 (sky130) or Metal1 (sg13g2), and one net of each chain carries 1 mm (see Wires). The load cell drives port ``out``, whose wire ends on a pin load of 20 fF in every chain, and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
 
 .. list-table:: Chains
    :header-rows: 1
 
    * - chain
      - libraries, read in this order
-     - stages (wire on the output net)
+     - stages (50 µm on the output net unless marked)
    * - kit_hd_hdll
      - hd, hdll
-     - hd inv_1 (10 fF), hdll inv_1 (10 fF), hd inv_1 load
+     - hd inv_1 (1 mm), hdll inv_1, hd inv_1 load
    * - kit_hdll_hd
      - hdll, hd
-     - hdll inv_1 (10 fF), hd inv_1 (10 fF), hdll inv_1 load
+     - hdll inv_1 (1 mm), hd inv_1, hdll inv_1 load
    * - kit_mixed
      - hd, hdll
-     - hd buf_8 (20 fF), hdll nand2_1 with B at 1 (10 fF), hd a21oi_2 load at A1 with A2 at 1 and B1 at 0
+     - hd buf_8 (1 mm), hdll nand2_1 with B at 1, hd a21oi_2 load at A1 with A2 at 1 and B1 at 0
    * - variant_hd_hdll
      - hd r30f70, hdll r70f30
-     - hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
+     - hd inv_1 (1 mm), hdll inv_1, hd inv_1 load
    * - variant_hdll_hd
      - hdll r70f30, hd r30f70
-     - hdll inv_1 (28 fF, which sets the S2 slew near 0.40 ns), hd inv_1 (20 fF, so that its falling IOPATH exceeds the fold of n1), hdll inv_1 load
+     - hdll inv_1 (the crossing of review case S2), hd inv_1 (1 mm, so that its IOPATH exceeds the fold of n1), hdll inv_1 load
    * - variant_hd_same
      - hd r30f70, hdll r70f30
-     - hd inv_1 (10 fF), hd inv_1 (20 fF), hdll inv_1 (20 fF), hd inv_1 load
+     - hd inv_1 (1 mm), hd inv_1, hdll inv_1, hd inv_1 load
    * - threshold_sg13g2
      - sg13g2 r70f30, sg13g2
-     - variant inv_4 (250 fF), inv_4 (100 fF), inv_4 (10 fF), variant inv_4 load
+     - variant inv_4 (1 mm), inv_4, inv_4, variant inv_4 load
    * - threshold_xor_sg13g2
      - sg13g2 r70f30, sg13g2
-     - variant inv_4 (20 fF), xor2_1 with B at 1 (5 fF), inv_4 (10 fF), variant inv_4 load
+     - variant inv_4, xor2_1 with B at 1 (1 mm), inv_4, variant inv_4 load
 
-For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's net delays plus the project's net terms at OpenSTA's driver slews. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. On an RC net the slew of the driver pin is the ``Driver waveform slew`` line of the report, not the table's slew at the effective capacitance. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's threshold terms plus the project's, both at the slew that OpenSTA gives the load pin, so OpenSTA's wire delays stay in it. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
-The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/paths/chain_spice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the wire capacitors. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured on its one waveform at the driver library's output trip point and at the load library's input trip point, and at both libraries' slew thresholds. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
+The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/paths/chain_spice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the RC line of every wire. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured at the driver pin at the driver library's output trip point p, and at the load pin at p and at the load library's input trip point q. The time from the driver pin to the load pin at p is the wire delay, and the time from p to q at the load pin is the net's threshold term, which is held to the extension at the slew that ngspice gives the load pin between the driver's slew thresholds. The load pin's slew between the load's thresholds and the driver pin's slew are measured too. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
 
 The check fails when, on any chain and start edge:
 
 * the project's path figure differs from ngspice by more than 10 % (the specification's bound for timed paths);
-* a net's term at ngspice's own driver slew and the net delay that ngspice measures differ in sign, or are not both exactly zero at equal trip points;
-* where the project's term and OpenSTA's form of it differ, the project's term at ngspice's driver slew is not the nearer of the two to the ngspice net delay;
-* OpenSTA's net delay less the project's term is not (1 − derate) × S × (q − p) / (upper − lower) on a rising edge, or (1 − derate) × S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps (review T1), or is not minus the project's term between two cells of one library;
-* OpenSTA's slew at the load is not the extension's within 0.01 %;
+* a net's term at ngspice's own slew at the load pin and the threshold term that ngspice measures there differ in sign, or are not both exactly zero at equal trip points;
+* where the project's term and OpenSTA's form of it differ, the project's term at ngspice's slew is not the nearer of the two to the term that ngspice measures;
+* on a net without resistance, OpenSTA's net delay less the project's term is not (1 − derate) × S × (q − p) / (upper − lower) on a rising edge, or (1 − derate) × S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps (review T1), or is not minus the project's term between two cells of one library, or OpenSTA's slew at the load is not the extension's within 0.01 %;
+* on a resistive net, OpenSTA's wire delay (its net delay less its term) is below −0.01 ps, or its slew at the load is faster than the driver's converted to the load's thresholds;
+* on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps, which a factor of 2 in the resistance or capacitance between the SPEF and the deck exceeds (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2);
 * the edge of a net differs between OpenSTA and ngspice.
+
+Every chain net now carries a wire, so the checks on a net without resistance run in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires), not in ``make chains``.
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
@@ -583,184 +588,200 @@ The check fails when, on any chain and start edge:
      - error
    * - kit_hd_hdll
      - rise
-     - 204.72 ps
-     - 204.72 ps
-     - 206.55 ps
-     - −0.89 %
-     - 206.57 ps
-     - −0.89 %
+     - 546.38 ps
+     - 546.38 ps
+     - 550.00 ps
+     - −0.66 %
+     - 549.90 ps
+     - −0.64 %
    * - kit_hd_hdll
      - fall
-     - 243.80 ps
-     - 243.80 ps
-     - 249.54 ps
-     - −2.30 %
-     - 249.51 ps
-     - −2.29 %
+     - 864.30 ps
+     - 864.30 ps
+     - 862.48 ps
+     - +0.21 %
+     - 862.38 ps
+     - +0.22 %
    * - kit_hdll_hd
      - rise
-     - 205.67 ps
-     - 205.67 ps
-     - 208.81 ps
-     - −1.50 %
-     - 208.81 ps
-     - −1.50 %
+     - 571.44 ps
+     - 571.44 ps
+     - 572.29 ps
+     - −0.15 %
+     - 572.24 ps
+     - −0.14 %
    * - kit_hdll_hd
      - fall
-     - 218.52 ps
-     - 218.52 ps
-     - 221.38 ps
-     - −1.29 %
-     - 221.34 ps
-     - −1.28 %
+     - 777.87 ps
+     - 777.87 ps
+     - 773.19 ps
+     - +0.61 %
+     - 773.11 ps
+     - +0.62 %
    * - kit_mixed
      - rise
-     - 204.41 ps
-     - 204.41 ps
-     - 206.34 ps
-     - −0.94 %
-     - 206.36 ps
-     - −0.95 %
+     - 283.87 ps
+     - 283.87 ps
+     - 292.99 ps
+     - −3.11 %
+     - 293.04 ps
+     - −3.13 %
    * - kit_mixed
      - fall
-     - 250.66 ps
-     - 250.66 ps
-     - 250.48 ps
-     - +0.07 %
-     - 250.49 ps
-     - +0.07 %
+     - 292.16 ps
+     - 292.16 ps
+     - 302.24 ps
+     - −3.33 %
+     - 302.25 ps
+     - −3.34 %
    * - variant_hd_hdll
      - rise
-     - 290.66 ps
-     - 315.14 ps
-     - 323.92 ps
-     - −2.71 %
-     - 323.91 ps
-     - −2.71 %
+     - 513.67 ps
+     - 526.23 ps
+     - 540.50 ps
+     - −2.64 %
+     - 540.44 ps
+     - −2.63 %
    * - variant_hd_hdll
      - fall
-     - 425.02 ps
-     - 435.97 ps
-     - 424.99 ps
-     - +2.58 %
-     - 424.93 ps
-     - +2.60 %
+     - 955.83 ps
+     - 970.18 ps
+     - 885.74 ps
+     - +9.53 %
+     - 885.55 ps
+     - +9.56 %
    * - variant_hdll_hd
      - rise
-     - 352.45 ps
-     - 363.93 ps
-     - 366.53 ps
+     - 662.52 ps
+     - 665.64 ps
+     - 615.03 ps
+     - +8.23 %
+     - 615.02 ps
+     - +8.23 %
+   * - variant_hdll_hd
+     - fall
+     - 375.62 ps
+     - 383.21 ps
+     - 376.00 ps
+     - +1.92 %
+     - 375.95 ps
+     - +1.93 %
+   * - variant_hd_same
+     - rise
+     - 475.26 ps
+     - 621.34 ps
+     - 620.50 ps
+     - +0.13 %
+     - 620.47 ps
+     - +0.14 %
+   * - variant_hd_same
+     - fall
+     - 696.98 ps
+     - 1052.16 ps
+     - 962.02 ps
+     - +9.37 %
+     - 961.99 ps
+     - +9.37 %
+   * - threshold_sg13g2
+     - rise
+     - 302.76 ps
+     - 302.76 ps
+     - 331.45 ps
+     - −8.66 %
+     - 331.43 ps
+     - −8.65 %
+   * - threshold_sg13g2
+     - fall
+     - 342.46 ps
+     - 342.46 ps
+     - 345.36 ps
+     - −0.84 %
+     - 345.36 ps
+     - −0.84 %
+   * - kit_hd
+     - rise
+     - 853.59 ps
+     - 853.59 ps
+     - 860.06 ps
+     - −0.75 %
+     - 860.07 ps
+     - −0.75 %
+   * - kit_hd
+     - fall
+     - 1069.10 ps
+     - 1069.10 ps
+     - 1071.12 ps
+     - −0.19 %
+     - 1072.15 ps
+     - −0.28 %
+   * - kit_hdll
+     - rise
+     - 639.92 ps
+     - 639.92 ps
+     - 644.47 ps
      - −0.71 %
-     - 366.50 ps
+     - 644.43 ps
      - −0.70 %
-   * - variant_hdll_hd
-     - fall
-     - 390.07 ps
-     - 423.17 ps
-     - 425.88 ps
-     - −0.64 %
-     - 425.81 ps
-     - −0.62 %
-   * - variant_hd_same
-     - rise
-     - 441.74 ps
-     - 475.32 ps
-     - 471.46 ps
-     - +0.82 %
-     - 471.46 ps
-     - +0.82 %
-   * - variant_hd_same
-     - fall
-     - 438.50 ps
-     - 514.73 ps
-     - 516.10 ps
-     - −0.27 %
-     - 516.13 ps
-     - −0.27 %
-   * - threshold_sg13g2
-     - rise
-     - 622.85 ps
-     - 622.85 ps
-     - 623.86 ps
-     - −0.16 %
-     - 623.84 ps
-     - −0.16 %
-   * - threshold_sg13g2
-     - fall
-     - 662.82 ps
-     - 662.82 ps
-     - 665.83 ps
-     - −0.45 %
-     - 665.84 ps
-     - −0.46 %
-   * - kit_hd
-     - rise
-     - 522.89 ps
-     - 522.89 ps
-     - 535.25 ps
-     - −2.31 %
-     - 535.28 ps
-     - −2.31 %
-   * - kit_hd
-     - fall
-     - 544.02 ps
-     - 544.02 ps
-     - 549.82 ps
-     - −1.06 %
-     - 551.11 ps
-     - −1.29 %
-   * - kit_hdll
-     - rise
-     - 299.05 ps
-     - 299.05 ps
-     - 309.53 ps
-     - −3.38 %
-     - 309.52 ps
-     - −3.38 %
    * - kit_hdll
      - fall
-     - 402.06 ps
-     - 402.06 ps
-     - 423.65 ps
-     - −5.10 %
-     - 423.64 ps
-     - −5.09 %
+     - 992.56 ps
+     - 992.56 ps
+     - 980.83 ps
+     - +1.20 %
+     - 980.76 ps
+     - +1.20 %
    * - kit_sg13g2
      - rise
-     - 355.47 ps
-     - 355.47 ps
-     - 348.39 ps
-     - +2.03 %
-     - 348.41 ps
-     - +2.03 %
+     - 346.55 ps
+     - 346.55 ps
+     - 339.84 ps
+     - +1.97 %
+     - 339.84 ps
+     - +1.97 %
    * - kit_sg13g2
      - fall
-     - 274.87 ps
-     - 274.87 ps
-     - 269.90 ps
-     - +1.84 %
-     - 271.09 ps
-     - +1.40 %
+     - 303.55 ps
+     - 303.55 ps
+     - 304.68 ps
+     - −0.37 %
+     - 306.25 ps
+     - −0.88 %
    * - threshold_xor_sg13g2
      - rise
-     - 296.80 ps
-     - 296.80 ps
-     - 282.16 ps
-     - +5.19 %
-     - 282.20 ps
-     - +5.17 %
+     - 709.56 ps
+     - 709.56 ps
+     - 692.36 ps
+     - +2.49 %
+     - 692.35 ps
+     - +2.49 %
    * - threshold_xor_sg13g2
      - fall
-     - 251.28 ps
-     - 251.28 ps
-     - 238.30 ps
-     - +5.45 %
-     - 239.53 ps
-     - +4.91 %
+     - 540.52 ps
+     - 540.52 ps
+     - 525.55 ps
+     - +2.85 %
+     - 526.55 ps
+     - +2.65 %
+   * - held_xor_sg13g2
+     - rise
+     - 465.49 ps
+     - 465.49 ps
+     - 458.56 ps
+     - +1.51 %
+     - 458.57 ps
+     - +1.51 %
+   * - held_xor_sg13g2
+     - fall
+     - 820.90 ps
+     - 820.90 ps
+     - 796.79 ps
+     - +3.03 %
+     - 796.94 ps
+     - +3.01 %
 
 Every net of the chains whose names start with ``kit_`` has a term of exactly zero in OpenSTA, in the extension and in ngspice, so these chains test the slew conversion and the cells alone.
 
-.. list-table:: Nets between unequal trip points (the run of the Results section). S is OpenSTA's slew at the driver pin, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own driver slew.
+.. list-table:: Nets between unequal trip points (the run of the Results section). S is OpenSTA's slew at the load pin between the driver's slew thresholds, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own slew there.
    :header-rows: 1
 
    * - chain, start edge
@@ -768,163 +789,277 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
      - S
      - project's term
      - OpenSTA's term
-     - ngspice net delay
+     - ngspice term at the load pin
      - project's term at ngspice's slew
      - OpenSTA's form at ngspice's slew
    * - variant_hd_hdll, rise
      - n1 fall, hd r30f70 into hdll r70f30
-     - 62.98 ps
-     - +15.75 ps
-     - +15.75 ps
-     - +14.66 ps
-     - +15.53 ps
-     - +15.53 ps
+     - 227.47 ps
+     - +56.87 ps
+     - +56.87 ps
+     - +57.87 ps
+     - +61.50 ps
+     - +61.50 ps
    * - variant_hd_hdll, rise
      - n2 rise, hdll r70f30 into hd r30f70
-     - 293.70 ps
-     - −73.43 ps
-     - −97.90 ps
-     - −74.63 ps
-     - −74.07 ps
-     - −98.76 ps
+     - 150.79 ps
+     - −37.70 ps
+     - −50.26 ps
+     - −38.95 ps
+     - −44.37 ps
+     - −59.15 ps
    * - variant_hd_hdll, fall
      - n1 rise, hd r30f70 into hdll r70f30
-     - 356.02 ps
-     - +44.50 ps
-     - +44.50 ps
-     - +34.52 ps
-     - +44.13 ps
-     - +44.13 ps
+     - 1387.78 ps
+     - +173.47 ps
+     - +173.47 ps
+     - +134.36 ps
+     - +172.02 ps
+     - +172.02 ps
    * - variant_hd_hdll, fall
      - n2 fall, hdll r70f30 into hd r30f70
-     - 175.15 ps
-     - −32.84 ps
-     - −43.79 ps
-     - −33.03 ps
-     - −35.67 ps
-     - −47.56 ps
+     - 229.59 ps
+     - −43.05 ps
+     - −57.40 ps
+     - −35.42 ps
+     - −39.91 ps
+     - −53.22 ps
    * - variant_hdll_hd, rise
      - n1 fall, hdll r70f30 into hd r30f70
-     - 183.63 ps
-     - −34.43 ps
-     - −45.91 ps
-     - −35.07 ps
-     - −34.02 ps
-     - −45.36 ps
+     - 49.87 ps
+     - −9.35 ps
+     - −12.47 ps
+     - −7.95 ps
+     - −8.97 ps
+     - −11.96 ps
    * - variant_hdll_hd, rise
      - n2 rise, hd r30f70 into hdll r70f30
-     - 355.23 ps
-     - +44.40 ps
-     - +44.40 ps
-     - +36.10 ps
-     - +45.72 ps
-     - +45.72 ps
+     - 1387.24 ps
+     - +173.41 ps
+     - +173.41 ps
+     - +134.40 ps
+     - +172.29 ps
+     - +172.29 ps
    * - variant_hdll_hd, fall
      - n1 rise, hdll r70f30 into hd r30f70 (review S2)
-     - 397.21 ps
-     - −99.30 ps
-     - −132.40 ps
-     - −100.91 ps
-     - −99.03 ps
-     - −132.03 ps
+     - 91.03 ps
+     - −22.76 ps
+     - −30.34 ps
+     - −21.79 ps
+     - −21.70 ps
+     - −28.93 ps
    * - variant_hdll_hd, fall
      - n2 fall, hd r30f70 into hdll r70f30
-     - 87.00 ps
-     - +21.75 ps
-     - +21.75 ps
-     - +26.68 ps
-     - +24.55 ps
-     - +24.55 ps
+     - 227.47 ps
+     - +56.87 ps
+     - +56.87 ps
+     - +58.11 ps
+     - +61.64 ps
+     - +61.64 ps
    * - variant_hd_same, rise
      - n1 fall, hd r30f70 into hd r30f70
-     - 36.31 ps
-     - +22.69 ps
+     - 226.99 ps
+     - +141.87 ps
      - +0.00 ps
-     - +21.27 ps
-     - +21.70 ps
+     - +147.96 ps
+     - +153.43 ps
      - 0 (one library)
    * - variant_hd_same, rise
      - n2 rise, hd r30f70 into hdll r70f30
-     - 351.48 ps
-     - +43.94 ps
-     - +43.94 ps
-     - +34.63 ps
-     - +44.06 ps
-     - +44.06 ps
+     - 191.22 ps
+     - +23.90 ps
+     - +23.90 ps
+     - +24.56 ps
+     - +26.92 ps
+     - +26.92 ps
    * - variant_hd_same, rise
      - n3 fall, hdll r70f30 into hd r30f70
-     - 174.15 ps
-     - −32.65 ps
-     - −43.54 ps
-     - −33.05 ps
-     - −35.69 ps
-     - −47.58 ps
+     - 67.39 ps
+     - −12.64 ps
+     - −16.85 ps
+     - −11.37 ps
+     - −12.52 ps
+     - −16.69 ps
    * - variant_hd_same, fall
      - n1 rise, hd r30f70 into hd r30f70
-     - 206.96 ps
-     - +51.74 ps
+     - 1384.50 ps
+     - +346.12 ps
      - +0.00 ps
-     - +38.98 ps
-     - +50.67 ps
+     - +276.10 ps
+     - +343.26 ps
      - 0 (one library)
    * - variant_hd_same, fall
      - n2 fall, hd r30f70 into hdll r70f30
-     - 68.50 ps
-     - +17.13 ps
-     - +17.13 ps
-     - +19.18 ps
-     - +18.51 ps
-     - +18.51 ps
+     - 112.95 ps
+     - +28.24 ps
+     - +28.24 ps
+     - +29.23 ps
+     - +26.05 ps
+     - +26.05 ps
    * - variant_hd_same, fall
      - n3 rise, hdll r70f30 into hd r30f70
-     - 293.83 ps
-     - −73.46 ps
-     - −97.94 ps
-     - −74.65 ps
-     - −74.17 ps
-     - −98.89 ps
+     - 108.73 ps
+     - −27.18 ps
+     - −36.24 ps
+     - −23.54 ps
+     - −25.49 ps
+     - −33.99 ps
    * - threshold_sg13g2, rise
      - n1 fall, sg13g2 r70f30 into sg13g2 kit
-     - 249.68 ps
-     - −83.23 ps
-     - −83.23 ps
-     - −70.14 ps
-     - −81.60 ps
-     - −81.60 ps
+     - 252.24 ps
+     - −84.08 ps
+     - −84.08 ps
+     - −51.26 ps
+     - −57.88 ps
+     - −57.88 ps
    * - threshold_sg13g2, fall
      - n1 rise, sg13g2 r70f30 into sg13g2 kit
-     - 311.77 ps
-     - −103.92 ps
-     - −103.92 ps
-     - −92.30 ps
-     - −102.36 ps
-     - −102.36 ps
+     - 185.58 ps
+     - −61.86 ps
+     - −61.86 ps
+     - −62.71 ps
+     - −67.56 ps
+     - −67.56 ps
    * - threshold_xor_sg13g2, rise
      - n1 fall, sg13g2 r70f30 into sg13g2 kit
-     - 36.57 ps
-     - −12.19 ps
-     - −12.19 ps
-     - −10.83 ps
-     - −12.36 ps
-     - −12.36 ps
+     - 28.45 ps
+     - −9.48 ps
+     - −9.48 ps
+     - −8.00 ps
+     - −9.10 ps
+     - −9.10 ps
    * - threshold_xor_sg13g2, fall
      - n1 rise, sg13g2 r70f30 into sg13g2 kit
-     - 44.21 ps
-     - −14.74 ps
-     - −14.74 ps
-     - −13.32 ps
-     - −14.91 ps
-     - −14.91 ps
+     - 31.97 ps
+     - −10.66 ps
+     - −10.66 ps
+     - −9.54 ps
+     - −10.76 ps
+     - −10.76 ps
 
-The project's term at ngspice's own driver slew misses the measured net delay by 11.7 ps at most (``variant_hd_same`` n1 rising, an hd variant edge measured between 10 % and 90 %, where the straight line of the linear extension fits the curved edge least well), and by 11.5 ps on the threshold chain's n1, a slow edge into 250 fF. On the S2 net it misses by 1.88 ps where OpenSTA's form misses by 31.1 ps. At that crossing OpenSTA's term less the project's is −33.10 ps, which is (1 − 0.75) × 397.21 ps × (50 − 70) / 60 (review T1).
+The project's term at ngspice's own slew misses the term measured at the load pin by 67.2 ps at most (``variant_hd_same`` n1 rising, after 1 mm, where ngspice gives the load pin 1.373 ns between the hd variant's 10 % and 90 %). After 1 mm of met1 the edge at the load pin is an RC edge, steep at its start and slow in its tail, so the straight line through its 10 % and 90 % points is slower between 30 % and 50 % than the edge itself, and the term comes out too large. The three chains with 1 mm after an hd variant inv_1 rising lie 8.2 to 9.5 % over ngspice for this reason (review AB1). On the S2 crossing (``variant_hdll_hd`` n1 rising, 50 µm) the project's term misses by +0.09 ps where OpenSTA's form misses by −7.14 ps, and OpenSTA's term less the project's is −7.59 ps, which is (1 − 0.75) × 91.04 ps × (50 − 70) / 60 (review T1).
 
 Chains and rings
 ----------------
 
+Wires
+~~~~~
+
+Every net of a chain or ring specification names a routing layer and a length (``wire = {layer = "met1", length_um = 50.0}``), except on the fanout-4 rings, which carry none. The layer is read from one technology LEF per kit, named in ``buoytrip/kits.py``: ``sky130_fd_sc_hd__nom.tlef`` for both sky130 kits, because the hdll LEF holds macros only and hdll uses the same metal stack, and ``sg13g2_tech.lef`` for sg13g2 (review T4). The resistance per µm is RPERSQ / WIDTH and the capacitance per µm is CPERSQDIST × WIDTH + 2 × EDGECAPACITANCE (``buoytrip/paths/spef.py``). A layer that is missing or given twice, a missing or repeated attribute, a garbled or non-positive value, or a unit factor other than 1 in the file's ``UNITS`` fails with the layer and the file named.
+
+.. list-table:: Per-unit values (``tests/test_spef.py`` holds both by hand)
+   :header-rows: 1
+
+   * - kit
+     - layer
+     - WIDTH
+     - RPERSQ
+     - CPERSQDIST
+     - EDGECAPACITANCE
+     - resistance
+     - capacitance
+     - 50 µm
+     - 1 mm
+   * - hd, hdll
+     - met1
+     - 0.14 µm
+     - 0.125 Ω
+     - 25.7784e-6 pF/µm²
+     - 40.567e-6 pF/µm
+     - 0.8929 Ω/µm
+     - 84.74 aF/µm
+     - 44.6 Ω, 4.24 fF
+     - 893 Ω, 84.7 fF
+   * - sg13g2
+     - Metal1
+     - 0.16 µm
+     - 0.135 Ω
+     - 3.49e-5 pF/µm²
+     - 3.16e-5 pF/µm
+     - 0.8438 Ω/µm
+     - 68.78 aF/µm
+     - 42.2 Ω, 3.44 fF
+     - 844 Ω, 68.8 fF
+
+Each wire is a distributed RC line of ten π sections from the driver pin to its one load, which sits at the far end, so a section holds a tenth of the resistance and the two ends a twentieth of the capacitance each. The SPEF of a chain or ring (IEEE 1481, fF, Ω and ps) holds every wired net, with no pin capacitance, which OpenSTA takes from Liberty. It is written beside the OpenSTA run (``build/chains/NAME/sta/NAME.spef`` and the like) and read with ``read_spef`` after ``link_design``, and a warning from OpenSTA fails the run. The 20 fF on port ``out`` is a pin load (``set_load -pin_load``) at the far end of the load cell's wire. The chain deck and the closed ring carry the same sections as resistors and capacitors (``rwire_NET_K``, ``cwire_NET_K``, the load on node ``NET_end``). write_path_spice writes the parasitics of the SPEF into its own deck, so the converter adds no lumped capacitor there and refuses to put one on a node of a net that has parasitics (review AA7). It adds the pin load of ``out``, and in a ring lap the copy of the last stage drives ``loop_in`` through the ring's wire.
+
+With equal trip points OpenSTA's net delay is its wire delay alone. Across 1 mm after an hd or hdll inv_1 or mux2_1, whose edges are slow against the line's time constant, it lies within 2 % of the Elmore delay of the line into the load pin, R × (C / 2 + pin), and within 3 % of ngspice's wire delay (``make chains``, ``build/chains/nets.csv``). After the fast edges of hd buf_8 and sg13g2 inv_4 it is up to 10 % under Elmore, and after buf_8 rising 11.3 % under ngspice. ``tests/test_chain_sta.py`` holds OpenSTA's wire delay of one 1 mm net to a hand calculation: hd inv_1 into hdll inv_1 A (2.258 fF) gives 893 Ω × (42.35 + 2.258) fF = 39.83 ps, and OpenSTA 39.12 ps falling and 39.63 ps rising.
+
+.. list-table:: Nets of 1 mm, wire delay from the driver pin to the load pin at the driver's output trip point (``make chains`` in the run of the Results section). Elmore is R × (C / 2 + the written pin capacitance of the load).
+   :header-rows: 1
+
+   * - chain, net
+     - driver into load
+     - OpenSTA, falling and rising
+     - ngspice, falling and rising
+     - Elmore
+   * - kit_hd_hdll n1
+     - hd inv_1 into hdll inv_1
+     - 39.12 ps, 39.63 ps
+     - 39.97 ps, 40.69 ps
+     - 39.85 ps
+   * - kit_hdll_hd n1
+     - hdll inv_1 into hd inv_1
+     - 39.00 ps, 39.43 ps
+     - 39.79 ps, 40.31 ps
+     - 39.67 ps
+   * - kit_mixed n1
+     - hd buf_8 into hdll nand2_1
+     - 35.91 ps, 36.99 ps
+     - 37.44 ps, 41.69 ps
+     - 39.85 ps
+   * - kit_hd n3
+     - hd mux2_1 into hd inv_1
+     - 39.02 ps, 39.45 ps
+     - 39.69 ps, 40.33 ps
+     - 39.67 ps
+   * - kit_hdll n1
+     - hdll inv_1 into hdll nand2_1
+     - 39.17 ps, 39.60 ps
+     - 39.97 ps, 40.51 ps
+     - 39.85 ps
+   * - variant_hd_hdll n1
+     - hd r30f70 inv_1 into hdll r70f30 inv_1
+     - 39.85 ps, 39.33 ps
+     - 39.58 ps, 39.91 ps
+     - 39.85 ps
+   * - variant_hdll_hd n2
+     - hd r30f70 inv_1 into hdll r70f30 inv_1
+     - 39.85 ps, 39.33 ps
+     - 39.52 ps, 39.91 ps
+     - 39.85 ps
+   * - variant_hd_same n1
+     - hd r30f70 inv_1 into hd r30f70 inv_1
+     - 39.67 ps, 39.16 ps
+     - 39.46 ps, 39.72 ps
+     - 39.67 ps
+   * - kit_sg13g2 n1
+     - inv_4 into xor2_1
+     - 30.46 ps, 30.83 ps
+     - 30.95 ps, 33.94 ps
+     - 33.91 ps
+   * - held_xor_sg13g2 n2
+     - xor2_1 into nand2_1
+     - 31.40 ps, 31.96 ps
+     - 32.02 ps, 32.00 ps
+     - 32.18 ps
+   * - threshold_sg13g2 n1
+     - sg13g2 r70f30 inv_4 into inv_4
+     - 35.47 ps, 39.23 ps
+     - 42.17 ps, 45.82 ps
+     - 39.69 ps
+   * - threshold_xor_sg13g2 n2
+     - xor2_1 into inv_4
+     - 39.18 ps, 39.37 ps
+     - 40.10 ps, 41.35 ps
+     - 39.69 ps
+
+OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1, where the sg13g2 variant's inv_4 falls at 30 % into 1 mm of Metal1, OpenSTA gives the driver pin a slew of 241.16 ps and the load pin 252.24 ps, where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is then −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice (review AB2).
+
 Kit chains
 ~~~~~~~~~~
 
-Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell is a timed stage, and the chain ends on a load cell of the kit, so the stage after each held cell is timed with the slew that the held cell gives. Every timed stage carries 10 fF on its output net and the load cell 20 fF on ``out``. The kit chains run through ``make chains`` and ``make sdf`` like the mixed ones.
+Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell is a timed stage, and the chain ends on a load cell of the kit, so the stage after each held cell is timed with the slew that the held cell gives. Every net carries 50 µm of the kit's first metal, except one of 1 mm on each chain, and port ``out`` a pin load of 20 fF. In ``kit_hd`` the 1 mm net follows the held mux2_1 and in ``held_xor_sg13g2`` the held xor2_1, so that OpenSTA's effective capacitance and wire slew act on a held cell's edge (review X2). The kit chains run through ``make chains`` and ``make sdf`` like the mixed ones.
 
 .. list-table:: Kit chains
    :header-rows: 1
@@ -963,54 +1098,54 @@ OpenSTA 3.1 gives an output pin the largest transition of every timing group of 
      - chain deck
    * - kit_hd
      - rise
-     - 522.893 ps
-     - 522.893 ps
-     - +0.000 ps
-     - 535.251 ps
+     - 853.586 ps
+     - 853.587 ps
+     - −0.002 ps
+     - 860.057 ps
    * - kit_hd
      - fall
-     - 544.018 ps
-     - 544.167 ps
-     - −0.149 ps
-     - 549.824 ps
+     - 1069.097 ps
+     - 1069.097 ps
+     - +0.000 ps
+     - 1071.120 ps
    * - kit_sg13g2
      - rise
-     - 355.474 ps
-     - 355.476 ps
+     - 346.553 ps
+     - 346.727 ps
+     - −0.173 ps
+     - 339.843 ps
+   * - kit_sg13g2
+     - fall
+     - 303.547 ps
+     - 304.071 ps
+     - −0.524 ps
+     - 304.678 ps
+   * - threshold_xor_sg13g2
+     - rise
+     - 709.564 ps
+     - 709.566 ps
      - −0.002 ps
-     - 348.389 ps
-   * - kit_sg13g2
-     - fall
-     - 274.868 ps
-     - 274.868 ps
-     - +0.000 ps
-     - 269.903 ps
-   * - threshold_xor_sg13g2
-     - rise
-     - 296.797 ps
-     - 296.798 ps
-     - −0.001 ps
-     - 282.158 ps
+     - 692.357 ps
    * - threshold_xor_sg13g2
      - fall
-     - 251.283 ps
-     - 251.283 ps
+     - 540.517 ps
+     - 540.517 ps
      - +0.000 ps
-     - 238.301 ps
+     - 525.552 ps
    * - held_xor_sg13g2
      - rise
-     - 279.630 ps
-     - 296.940 ps
-     - −17.310 ps
-     - 273.564 ps
+     - 465.493 ps
+     - 512.214 ps
+     - −46.721 ps
+     - 458.557 ps
    * - held_xor_sg13g2
      - fall
-     - 370.260 ps
-     - 373.729 ps
-     - −3.470 ps
-     - 365.835 ps
+     - 820.903 ps
+     - 822.652 ps
+     - −1.750 ps
+     - 796.790 ps
 
-In ``kit_hd``, ``kit_sg13g2`` and ``threshold_xor_sg13g2`` the held state is the worst one, whose transitions the group without a condition repeats, so the copy moves the predictions by 0.15 ps at most. ``held_xor_sg13g2`` holds xor2_1 at B = 0, its faster state (review AA5), and there the plain library gives nand2_1 the worst state's slew and the prediction from a rising edge 17.3 ps more, +8.5 % against the chain deck where the copy gives +2.2 %. The xor chains are held to ngspice now where they were timed for the SDF check only.
+In ``kit_hd``, ``kit_sg13g2`` and ``threshold_xor_sg13g2`` the held state is the worst one, whose transitions the group without a condition repeats, so the copy moves the predictions by 0.52 ps at most (``kit_sg13g2`` falling). ``held_xor_sg13g2`` holds xor2_1 at B = 0, its faster state (review AA5), and there the plain library gives nand2_1 the worst state's slew and the prediction from a rising edge 46.7 ps more, +11.7 % against the chain deck and past the 10 % bound, where the copy gives +1.5 %. The xor chains are held to ngspice now where they were timed for the SDF check only.
 
 Path decks
 ~~~~~~~~~~
@@ -1021,15 +1156,15 @@ Path decks
 #. Every side input that write_path_spice sets must be the netlist's tie.
 #. OpenSTA 3.1 writes the input ramp as the slew over the span of the slew thresholds and leaves out ``slew_derate_from_library``. The ramp is checked against that form and set to the derated one (0.1667 ns becomes 0.125 ns for the hdll kit, derate 0.75). Without this the hdll chains ran 5 to 6 % slower in the path deck than in the chain deck.
 #. write_path_spice joins the pins of a net without parasitics by 1e-4 Ω. Under these the operating point of the fanout-4 decks needed gmin stepping, which the log check refuses, so they are raised to 0.01 Ω, whose time constant with the pin loads is under 1 fs.
-#. write_path_spice writes no ``set_load``, so each net's lumped wire goes in as a capacitor at its driver pin. A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input, and a copy of the last stage drives ``loop_in`` (see Rings).
+#. write_path_spice writes the parasitics of each net from the SPEF, and writes no ``set_load``, so the pin load of port ``out`` goes in as a capacitor at ``out``. A lumped wire capacitor on a node of a net with parasitics is refused, because it would count the net's capacitance twice (review AA7). A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input, and a copy of the last stage drives ``loop_in`` through the ring's wire (see Rings).
 #. The run is three times OpenSTA's stop time, with a step of one twentieth of the fastest full-swing edge on the path. The start port and the end pin (the load pin of a chain, ``loop_out`` of a lap) are measured at the input trip point of the library whose cell they feed, each crossed exactly once and settled within 1 % of its rail at the end.
 
-The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the run of the Results section is 0.51 % (``threshold_xor_sg13g2`` falling). The three paths that differ by more than 0.02 % all start with a falling edge through xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest.
+The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the run of the Results section is 0.52 % (``kit_sg13g2`` falling). The three paths that differ by more than 0.03 % all start with a falling edge through xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest.
 
 Rings
 ~~~~~
 
-``rings/rings.toml`` specifies one ring per kit and a mixed one, each of five stages with 5 fF on every net. Every ring is built twice: ``NAME`` with its wire, and ``NAME_fo4`` with no wire and three extra loads on every stage output. An extra load is a copy of the next stage's cell with its ties, its switching pin on the net and its output open, so that pin capacitance sets most of each stage's load. ``python3 -m buoytrip rings --verilog`` writes the netlists ``rings/NAME.v``, and the check fails when a committed one differs.
+``rings/rings.toml`` specifies one ring per kit and a mixed one, each of five stages with 50 µm of met1 or Metal1 on every net (see Wires). Every ring is built twice: ``NAME`` with its wire, and ``NAME_fo4`` with no wire and three extra loads on every stage output. An extra load is a copy of the next stage's cell with its ties, its switching pin on the net and its output open, so that pin capacitance sets most of each stage's load. ``python3 -m buoytrip rings --verilog`` writes the netlists ``rings/NAME.v``, and the check fails when a committed one differs.
 
 .. list-table:: Rings
    :header-rows: 1
@@ -1045,11 +1180,11 @@ Rings
    * - ring_mixed
      - sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hdll__inv_1 alternated, hd first and last
 
-The ring is broken at the input of stage 1. Port ``loop_in`` drives stage 1, and port ``loop_out`` is the last stage's output, loaded with stage 1's ``rise_capacitance`` and ``fall_capacitance`` (``set_load -pin_load -rise`` and ``-fall``) beside the ring's wire. Stage 1 belongs to the library that OpenSTA reads first, whose trip points both ports take. ``loop_in`` starts at 0.1 ns on both edges. Each OpenSTA run times the lap from a rising and a falling edge at ``loop_in`` to ``loop_out`` (``sta/chain.tcl``), and the next run gives ``loop_in`` the rising and falling slews that ``loop_out`` produced. A lap inverts the edge, so each comes from the lap that ends on that edge. The laps are accepted when neither slew changes by 1 % or more, and five runs without that are an error. Every ring in the run of the Results section is accepted at the second run, because five stages wash out the slew at ``loop_in``.
+The ring is broken at the input of stage 1. Port ``loop_in`` drives stage 1, and port ``loop_out`` is the last stage's output, loaded with stage 1's ``rise_capacitance`` and ``fall_capacitance`` (``set_load -pin_load -rise`` and ``-fall``) at the far end of the ring's wire. Stage 1 belongs to the library that OpenSTA reads first, whose trip points both ports take. ``loop_in`` starts at 0.1 ns on both edges. Each OpenSTA run times the lap from a rising and a falling edge at ``loop_in`` to ``loop_out`` (``sta/chain.tcl``), and the next run gives ``loop_in`` the rising and falling slews that ``loop_out`` produced. A lap inverts the edge, so each comes from the lap that ends on that edge. The laps are accepted when neither slew changes by 1 % or more, and five runs without that are an error. Every ring in the run of the Results section is accepted at the second run, because five stages wash out the slew at ``loop_in``.
 
-The predicted period is the lap delay from a rising start plus the lap delay from a falling start. Each lap is the sum of the ``report_dcalc`` delays of its five stages, each checked against the path, plus the project's net term of every net, the closing net from the last stage into stage 1 included. Every net of these rings joins trip points of 50 %, so the terms are zero, and OpenSTA must give ``loop_in`` no term.
+The predicted period is the lap delay from a rising start plus the lap delay from a falling start. Each lap is the sum of the ``report_dcalc`` delays of its five stages, each checked against the path, plus OpenSTA's delay of every net with its threshold term replaced by the project's, both at OpenSTA's slew at the load pin, the closing net from the last stage into stage 1 included. Every net of these rings joins trip points of 50 %, so the terms are zero and the net delays are OpenSTA's wire delays, and OpenSTA must give ``loop_in`` no term.
 
-Both laps are exported and run as path decks. In each, the ramp that write_path_spice puts on ``loop_in`` is moved to the input of a copy of the last stage, which drives ``loop_in`` with the last stage's wire and extra loads, so that stage 1 sees the edge of a real cell as in the closed ring. The ramp takes OpenSTA's slew at the last stage's input on the needed edge. With the ramp straight on ``loop_in``, the lap sums were up to 4.4 % shorter (``ring_sg13g2_fo4``, 620.49 ps against 648.91 ps), nearly all of it in stages 1 and 2, and the difference was reported as rest against running (review AA1). The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/paths/ring_spice.py``): stage 1's input is ``loop_out``, ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. Each predicted lap must also lie within 10 % of its own write_path_spice lap, because laps swapped between the edges would cancel in the period (review AA6). The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
+Both laps are exported and run as path decks. In each, the ramp that write_path_spice puts on ``loop_in`` is moved to the input of a copy of the last stage, which drives ``loop_in`` through the last stage's wire or with its extra loads, so that stage 1 sees the edge of a real cell as in the closed ring. The ramp takes OpenSTA's slew at the last stage's input on the needed edge. With the ramp straight on ``loop_in``, the lap sums were up to 4.4 % shorter (``ring_sg13g2_fo4``, 620.49 ps against 648.91 ps), nearly all of it in stages 1 and 2, and the difference was reported as rest against running (review AA1). The ring is also closed in ngspice (``decks/ring.sp``, ``buoytrip/paths/ring_spice.py``): stage 1's input is the far end of the last stage's wire (``loop_out`` itself in a fanout-4 ring), ``.ic v(loop_out)=0`` holds one node while the operating point is found, and the run lasts 14 predicted periods with a step of 1/400 of one. The period is the time from the 4th to the 9th rising crossing of ``loop_out`` at stage 1's input trip point, over five. The same five periods on n2's falling crossings must agree within 0.5 %, every single period must lie within 2 % of their mean, and every net must reach both rails within 1 % in that window. The gate is the specification's bound on the ring period: the prediction must lie within 10 % of the sum of the two write_path_spice laps and within 10 % of the closed ring. Each predicted lap must also lie within 10 % of its own write_path_spice lap, because laps swapped between the edges would cancel in the period (review AA6). The laps switch each stage once from rest, and the closed ring runs, so the rest-against-running offset (the lap sum less the closed period, over the closed period) is given for each ring (review X5).
 
 .. list-table:: Rings (``make rings`` in the run of the Results section)
    :header-rows: 1
@@ -1066,14 +1201,14 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - ngspice CPU
    * - ring_hd
      - 1
-     - 1072.10 ps
-     - 510.81 + 561.29 ps
-     - 511.90 + 560.03 ps
-     - +0.02 %
-     - 1057.68 ps
-     - +1.36 %
-     - +1.35 %
-     - 4.8 s
+     - 1003.85 ps
+     - 477.88 + 525.97 ps
+     - 483.06 + 528.51 ps
+     - −0.76 %
+     - 997.33 ps
+     - +0.65 %
+     - +1.43 %
+     - 3.4 s
    * - ring_hd_fo4
      - 4
      - 1621.57 ps
@@ -1083,17 +1218,17 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 1615.26 ps
      - +0.39 %
      - +0.87 %
-     - 19.2 s
+     - 13.3 s
    * - ring_hdll
      - 1
-     - 877.27 ps
-     - 433.15 + 444.12 ps
-     - 462.53 + 477.44 ps
-     - −6.67 %
-     - 943.02 ps
-     - −6.97 %
-     - −0.32 %
-     - 1.8 s
+     - 798.07 ps
+     - 393.80 + 404.28 ps
+     - 421.69 + 435.44 ps
+     - −6.89 %
+     - 859.99 ps
+     - −7.20 %
+     - −0.33 %
+     - 1.6 s
    * - ring_hdll_fo4
      - 4
      - 1053.31 ps
@@ -1103,17 +1238,17 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 1136.11 ps
      - −7.29 %
      - −0.35 %
-     - 5.8 s
+     - 4.9 s
    * - ring_sg13g2
      - 1
-     - 263.07 ps
-     - 131.10 + 131.97 ps
-     - 134.92 + 133.72 ps
-     - −2.07 %
-     - 270.96 ps
-     - −2.91 %
-     - −0.85 %
-     - 1.6 s
+     - 247.05 ps
+     - 123.04 + 124.00 ps
+     - 128.67 + 127.49 ps
+     - −3.56 %
+     - 258.60 ps
+     - −4.47 %
+     - −0.94 %
+     - 2.2 s
    * - ring_sg13g2_fo4
      - 4
      - 600.54 ps
@@ -1123,17 +1258,17 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 652.82 ps
      - −8.01 %
      - −0.60 %
-     - 6.3 s
+     - 4.9 s
    * - ring_mixed
      - 1
-     - 692.68 ps
-     - 323.26 + 369.42 ps
-     - 337.95 + 382.67 ps
-     - −3.88 %
-     - 723.67 ps
-     - −4.28 %
-     - −0.42 %
-     - 1.6 s
+     - 626.46 ps
+     - 292.51 + 333.95 ps
+     - 306.64 + 347.33 ps
+     - −4.21 %
+     - 656.84 ps
+     - −4.63 %
+     - −0.44 %
+     - 1.4 s
    * - ring_mixed_fo4
      - 4
      - 812.98 ps
@@ -1143,9 +1278,9 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
      - 859.50 ps
      - −5.41 %
      - −0.34 %
-     - 3.4 s
+     - 3.0 s
 
-Every ring meets the gate, but every ring other than the hd ones is predicted 2 to 8 % fast, ``ring_sg13g2_fo4`` by 8.0 % against its closed ring and by 8.5 % on its rising lap. The tables are right at their own conditions (a straight ramp into a capacitor), and the difference comes from the edge of a real cell into a real gate load, which is slower than the ramp of characterisation (review AA2). The rest-against-running offsets are small beside it: the hd rings run 0.9 and 1.4 % faster closed than their laps from rest, in the direction of review X5, and the others 0.3 to 0.9 % slower. ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
+Every ring meets the gate, but every ring other than the hd ones is predicted 3.6 to 8.0 % fast, ``ring_sg13g2_fo4`` by 8.0 % against its closed ring and by 8.5 % on its rising lap. The tables are right at their own conditions (a straight ramp into a capacitor), and the difference comes from the edge of a real cell into a real gate load, which is slower than the ramp of characterisation (review AA2). The rest-against-running offsets are small beside it: the hd rings run 0.9 and 1.4 % faster closed than their laps from rest, in the direction of review X5, and the others 0.3 to 0.9 % slower. ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
 
 Measured frequencies
 ~~~~~~~~~~~~~~~~~~~~
@@ -1191,18 +1326,18 @@ Each sign-off configuration names its library's file (``verilog`` in ``[library]
 SDF of the chains
 ~~~~~~~~~~~~~~~~~
 
-Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell carries 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. A held cell is read from its chain-only copy (see Held cells), so its switching arc is one unconditional IOPATH of the held state. The edge split, the COND resolution and a decided-false COND entry are therefore exercised on the SDF that OpenSTA writes for ``threshold_xor_sg13g2`` from the plain libraries, in ``tests/test_sdfcheck.py``.
+Every chain of ``rings/chains.toml`` gets an SDF. The chain netlists have an output port ``out`` driven by the load cell, and every load cell drives its 50 µm wire and a pin load of 20 fF on it, so that the SDF check times through the load cell and a fold into its IOPATH stays on the path (review W3). The ngspice check of ``make chains`` is still timed to the load cell's input pin. A held cell is read from its chain-only copy (see Held cells), so its switching arc is one unconditional IOPATH of the held state. The edge split, the COND resolution and a decided-false COND entry are therefore exercised on the SDF that OpenSTA writes for ``threshold_xor_sg13g2`` from the plain libraries, in ``tests/test_sdfcheck.py``.
 
 OpenSTA 3.1 times every cell of a corner with the tables of the last library read that holds its name, whatever library the instance was linked to, and ``report_dcalc`` still names the linked library. A variant read in one chain with its own kit is therefore renamed: its cells become ``CELL__variant_NAME`` in a Liberty copy under the chain's run folder, in the chain netlist and in the chain's Icarus model (review Y1). A variant read without its kit keeps the kit's names.
 
-``sta/sdf.tcl`` reads the libraries in the chain's order, the netlist, the input transition and the loads, prints every point of the max and the min path from each edge at ``in`` to port ``out`` with its arrival and its max and min slew, and writes ``build/sdf/NAME/opensta.sdf`` with ``write_sdf -include_typ -digits 6``. ``buoytrip/views/sdf.py`` then makes ``build/sdf/NAME/NAME.sdf`` in these steps:
+``sta/sdf.tcl`` reads the libraries in the chain's order, the netlist, the SPEF of the wires, the input transition and the pin load of ``out``, prints every point of the max and the min path from each edge at ``in`` to port ``out`` with its arrival and its max and min slew, and writes ``build/sdf/NAME/opensta.sdf`` with ``write_sdf -include_typ -digits 6``. ``buoytrip/views/sdf.py`` then makes ``build/sdf/NAME/NAME.sdf`` in these steps:
 
 #. VOLTAGE, PROCESS and TEMPERATURE get their typical value, which ``write_sdf`` leaves out and Icarus needs.
 #. Each COND entry that the netlist's tied inputs decide true gives its values to the unconditional IOPATH between the same pins, because Icarus ignores COND entries. COND entries stay in the file for OpenSTA, which annotates the arc of the matching ``when`` group.
 #. Each IOPATH of a non-unate arc, unconditional or under a COND, is split into a ``(posedge A)`` and a ``(negedge A)`` entry with the same values (review R6).
-#. Every INTERCONNECT between two instances takes the project's value: OpenSTA's value less OpenSTA's threshold term plus the project's extension, each at the driver's min slew for the min element and at its max slew for the max element. The typical element is the mean of the two, as ``write_sdf`` makes it. The chains carry lumped wires, so OpenSTA's value must equal its threshold term within twice the SDF's rounding, and a difference fails.
+#. Every INTERCONNECT between two instances takes the project's value: OpenSTA's value less OpenSTA's threshold term plus the project's extension, each at the load pin's min slew for the min element and at its max slew for the max element. The typical element is the mean of the two, as ``write_sdf`` makes it. What OpenSTA's value holds beyond its threshold term is wire delay, which must not be below minus twice the SDF's rounding on a resistive net and must be within it of zero on a net without resistance (review W6, Z6). The load cell's net to port ``out`` keeps OpenSTA's value, its wire delay, and takes no term, because no cell loads the port.
 #. Each negative element is added to the same element of every IOPATH entry of the load instance that starts at the load pin and is not ruled out by a tied input. A unate entry takes the rising amount in its rising output triple when positive-unate and in its falling one when negative-unate. A split entry takes the rising amount in both triples of its posedge entry and the falling amount in both triples of its negedge entry. The INTERCONNECT element becomes zero. An entry that would go below zero is an error, and no SDF is written.
-#. A chain's ``out`` takes the trip points of its driver, so its term is zero, and an output port whose INTERCONNECT is not zero is an error, because OpenSTA takes the port's trip points from the library read first and the term is no net's. The one exception is a broken ring's ``loop_out``, whose value uses the trip points of the stage it feeds in the closed ring. A negative element there is added to the output triple of its edge in every IOPATH entry of the driving instance that ends at that pin, except those of tied inputs and those ruled out by them, and the port must be the net's only load. A positive element stays on the INTERCONNECT.
+#. A chain's ``out`` takes the trip points of its driver, so its term is zero. At an output port a value that the project does not give, or a negative one, is an error, because OpenSTA takes the port's trip points from the library read first and a term there is no net's. The non-negative wire delay that the project gives the wired net of ``out`` stays on the INTERCONNECT. The one exception is a broken ring's ``loop_out``, whose value uses the trip points of the stage it feeds in the closed ring. A negative element there is added to the output triple of its edge in every IOPATH entry of the driving instance that ends at that pin, except those of tied inputs and those ruled out by them, and the port must be the net's only load. A positive element stays on the INTERCONNECT.
 
 Every fold and every resolution is listed in ``build/sdf/NAME/NAME.folds.csv``, one row per element.
 
@@ -1228,7 +1363,7 @@ Every fold and every resolution is listed in ``build/sdf/NAME/NAME.folds.csv``, 
    * - before_ns, after_ns
      - the entry's element before and after
 
-The fold of the threshold chain's first net can be checked by hand. OpenSTA's slew at u1/Y is 311.774 ps rising and 249.675 ps falling, so the terms are (50 − 70) / 60 × 311.774 = −103.925 ps and −(50 − 30) / 60 × 249.675 = −83.225 ps. u2 is an inverter, so the rising amount lands in its falling entry (200.485 ps to 96.560 ps) and the falling amount in its rising entry (191.214 ps to 107.989 ps).
+The fold of the threshold chain's first net can be checked by hand. OpenSTA's slew at the load pin u2/A is 185.575 ps rising and 252.243 ps falling, so the terms are (50 − 70) / 60 × 185.575 = −61.858 ps and −(50 − 30) / 60 × 252.243 = −84.081 ps. OpenSTA's wire delays of the 1 mm net are 39.228 ps rising and 35.472 ps falling, so the net's values are −22.630 ps and −48.609 ps. u2 is an inverter, so the rising amount lands in its falling entry (67.928 ps to 45.298 ps) and the falling amount in its rising entry (78.385 ps to 29.776 ps).
 
 The check
 ~~~~~~~~~
@@ -1255,7 +1390,7 @@ Comparing OpenSTA's arrival before and after ``read_sdf`` would fail on every hd
 
 Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench that calls ``$sdf_annotate`` on the folded SDF, drives ``in`` up at 10 ns and down at 20 ns, and stops at 30 ns. The models are the modules of the chain's cells taken from their libraries' model files. Any line with ``SDF ERROR`` or ``SDF WARNING``, any other complaint, an ``out`` that does not change exactly once after each edge, and an SDF value without a typical element (which Icarus drops without a word) fail. ``make test`` runs ``make sdf``, which writes ``build/sdf/paths.csv``.
 
-.. list-table:: SDF of every chain (``make sdf`` in the run of the Results section). The Liberty figures are the project's path figures to ``out``, on the max and the min path. OpenSTA after ``read_sdf`` and Icarus at ``-Tmax`` and ``-Tmin`` give the same within 1.5 fs on every row.
+.. list-table:: SDF of every chain (``make sdf`` in the run of the Results section). The Liberty figures are the project's path figures to ``out``, on the max and the min path. OpenSTA after ``read_sdf`` and Icarus at ``-Tmax`` and ``-Tmin`` give the same within 2.0 fs on every row.
    :header-rows: 1
 
    * - chain
@@ -1268,198 +1403,198 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - largest fold
    * - kit_hd_hdll
      - rise
-     - 320.770 ps
-     - 320.770 ps
-     - 320.769 ps
+     - 677.134 ps
+     - 677.134 ps
+     - 677.133 ps
      - 53.714 ps
      - 0
      - –
    * - kit_hd_hdll
      - fall
-     - 434.589 ps
-     - 434.589 ps
-     - 434.589 ps
+     - 1127.021 ps
+     - 1127.021 ps
+     - 1127.021 ps
      - 65.997 ps
      - 0
      - –
    * - kit_hdll_hd
      - rise
-     - 333.554 ps
-     - 333.554 ps
-     - 333.554 ps
+     - 712.564 ps
+     - 712.564 ps
+     - 712.565 ps
      - 55.437 ps
      - 0
      - –
    * - kit_hdll_hd
      - fall
-     - 398.272 ps
-     - 398.272 ps
-     - 398.272 ps
+     - 1026.197 ps
+     - 1026.197 ps
+     - 1026.197 ps
      - 60.784 ps
      - 0
      - –
    * - kit_mixed
      - rise
-     - 443.545 ps
-     - 443.545 ps
-     - 443.545 ps
+     - 542.934 ps
+     - 542.934 ps
+     - 542.934 ps
      - 133.871 ps
      - 0
      - –
    * - kit_mixed
      - fall
-     - 373.148 ps
-     - 373.148 ps
-     - 373.147 ps
+     - 407.521 ps
+     - 407.521 ps
+     - 407.521 ps
      - 134.858 ps
      - 0
      - –
    * - variant_hd_hdll
      - rise
-     - 427.328 ps
-     - 427.328 ps
-     - 427.328 ps
+     - 619.125 ps
+     - 619.125 ps
+     - 619.124 ps
      - 61.753 ps
      - 6
-     - 73.426 ps
+     - 42.862 ps
    * - variant_hd_hdll
      - fall
-     - 579.919 ps
-     - 579.919 ps
-     - 579.919 ps
+     - 1148.339 ps
+     - 1148.339 ps
+     - 1148.340 ps
      - 74.827 ps
      - 6
-     - 73.426 ps
+     - 42.862 ps
    * - variant_hdll_hd
      - rise
-     - 616.879 ps
-     - 616.879 ps
-     - 616.880 ps
+     - 1271.490 ps
+     - 1271.490 ps
+     - 1271.489 ps
      - 70.979 ps
      - 6
-     - 99.303 ps
+     - 22.573 ps
    * - variant_hdll_hd
      - fall
-     - 722.779 ps
-     - 722.779 ps
-     - 722.778 ps
+     - 861.745 ps
+     - 861.745 ps
+     - 861.744 ps
      - 83.588 ps
      - 6
-     - 99.303 ps
+     - 22.573 ps
    * - variant_hd_same
      - rise
-     - 618.988 ps
-     - 618.988 ps
-     - 618.987 ps
+     - 753.792 ps
+     - 753.792 ps
+     - 753.794 ps
      - 88.133 ps
      - 6
-     - 73.458 ps
+     - 26.996 ps
    * - variant_hd_same
      - fall
-     - 626.938 ps
-     - 626.938 ps
-     - 626.938 ps
+     - 1134.517 ps
+     - 1134.517 ps
+     - 1134.516 ps
      - 87.978 ps
      - 6
-     - 73.458 ps
+     - 26.996 ps
    * - threshold_sg13g2
      - rise
-     - 671.005 ps
-     - 671.005 ps
-     - 671.005 ps
+     - 346.007 ps
+     - 346.007 ps
+     - 346.008 ps
      - 131.132 ps
      - 6
-     - 103.925 ps
+     - 48.609 ps
    * - threshold_sg13g2
      - fall
-     - 707.762 ps
-     - 707.762 ps
-     - 707.762 ps
+     - 380.619 ps
+     - 380.619 ps
+     - 380.621 ps
      - 131.132 ps
      - 6
-     - 103.925 ps
+     - 48.609 ps
    * - kit_hd
      - rise
-     - 641.975 ps
-     - 641.975 ps
-     - 641.976 ps
+     - 985.495 ps
+     - 985.495 ps
+     - 985.496 ps
      - 307.663 ps
      - 0
      - –
    * - kit_hd
      - fall
-     - 733.986 ps
-     - 733.986 ps
-     - 733.986 ps
+     - 1330.835 ps
+     - 1330.835 ps
+     - 1330.833 ps
      - 251.856 ps
      - 0
      - –
    * - kit_hdll
      - rise
-     - 480.116 ps
-     - 480.116 ps
-     - 480.116 ps
+     - 841.191 ps
+     - 841.191 ps
+     - 841.190 ps
      - 80.929 ps
      - 0
      - –
    * - kit_hdll
      - fall
-     - 526.853 ps
-     - 526.853 ps
-     - 526.854 ps
+     - 1115.890 ps
+     - 1115.890 ps
+     - 1115.890 ps
      - 84.742 ps
      - 0
      - –
    * - kit_sg13g2
      - rise
-     - 421.615 ps
-     - 421.615 ps
-     - 421.617 ps
+     - 408.374 ps
+     - 408.374 ps
+     - 408.373 ps
      - 241.276 ps
      - 0
      - –
    * - kit_sg13g2
      - fall
-     - 329.945 ps
-     - 329.945 ps
-     - 329.945 ps
+     - 352.947 ps
+     - 352.947 ps
+     - 352.946 ps
      - 231.988 ps
      - 0
      - –
    * - threshold_xor_sg13g2
      - rise
-     - 347.531 ps
-     - 347.531 ps
-     - 347.531 ps
+     - 785.839 ps
+     - 785.839 ps
+     - 785.839 ps
      - 226.492 ps
      - 6
-     - 14.735 ps
+     - 10.341 ps
    * - threshold_xor_sg13g2
      - fall
-     - 295.354 ps
-     - 295.354 ps
-     - 295.355 ps
+     - 606.675 ps
+     - 606.675 ps
+     - 606.675 ps
      - 230.056 ps
      - 6
-     - 14.735 ps
+     - 10.341 ps
    * - held_xor_sg13g2
      - rise
-     - 334.470 ps
-     - 334.470 ps
-     - 334.470 ps
+     - 525.264 ps
+     - 525.264 ps
+     - 525.264 ps
      - 230.178 ps
      - 0
      - –
    * - held_xor_sg13g2
      - fall
-     - 436.282 ps
-     - 436.282 ps
-     - 436.283 ps
+     - 904.297 ps
+     - 904.297 ps
+     - 904.296 ps
      - 243.086 ps
      - 0
      - –
 
-On the threshold chain the folded amount is 83.225 ps of the 671.005 ps path from a rising edge at ``in`` (12.4 %), where n1 falls, and 103.925 ps of the 707.762 ps path from a falling one (14.7 %). A fold that is zeroed in place of folded therefore moves the path by more than the 10 % bound of timed paths, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
+On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path from a rising edge at ``in`` (14.0 %), where n1 falls, and 22.630 ps of the 380.619 ps path from a falling one (5.9 %). A fold that is zeroed in place of folded therefore moves the path from a rising edge by more than the 10 % bound of timed paths and the one from a falling edge by less, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 
 Sign-off and CI
 ---------------
@@ -1480,11 +1615,11 @@ Sign-off and CI
    * - extension_sign
      - ``tests/faults/extension_sign.patch`` takes p − q where q − p is right, so every term between unequal trip points changes sign
      - none; the chain runs come from the copied ngspice cache
-     - ``python3 -m buoytrip chains``: ``variant_hdll_hd`` falling at ``in`` is predicted at 578.28 ps against 425.88 ps in ngspice (+35.78 %), six more paths miss the 10 % bound against both the chain deck and the path deck (``variant_hd_hdll`` rising +32.90 %, ``variant_hd_same`` rising −13.59 %, ``threshold_sg13g2`` rising +26.52 % and falling +30.76 %, ``threshold_xor_sg13g2`` rising +13.83 % and falling +17.81 %), and every net between unequal trip points fails its sign check
+     - ``python3 -m buoytrip chains``: ``variant_hd_same`` falling at ``in`` is predicted at 341.79 ps against 962.02 ps in ngspice (−64.47 %) and rising at 329.18 ps against 620.50 ps (−46.95 %), against both the chain deck and the path deck. Every net between unequal trip points fails its sign check, and every 1 mm net between them its wire delay against ngspice (``variant_hd_hdll`` n1 153.58 ps against 39.58 ps). Where the driver's derate is 1.0 the wrong term is taken off and put back alike, so the path figure of ``threshold_sg13g2`` does not move and only its net checks fail
    * - zeroed_interconnect
      - ``tests/faults/zeroed_interconnect.patch`` sets every negative INTERCONNECT element between two instances to zero and folds nothing
      - none; the check reads the copied libraries and models
-     - ``python3 -m buoytrip sdf``: OpenSTA's path after ``read_sdf`` exceeds the Liberty path by the dropped amount on every chain with a negative net, on the threshold chain by +83.22 ps of 671.01 ps rising and +103.92 ps of 707.76 ps falling
+     - ``python3 -m buoytrip sdf``: OpenSTA's path after ``read_sdf`` exceeds the Liberty path by the dropped amount on every chain with a negative net, on the threshold chain by +48.61 ps of 346.01 ps rising and +22.63 ps of 380.62 ps falling
 
 Results
 -------

@@ -14,7 +14,7 @@ Pass the tests (characterisation, sign-off of every library and its Verilog mode
 
     make test PYTHON=.venv/bin/python
 
-`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`).
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. Every chain and ring net carries a wire of met1 or Metal1, written as SPEF from the kit's technology LEF (`build/chains/NAME/sta/NAME.spef`) and as the same RC line in every ngspice deck. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`).
 
 Measured ring frequencies are compared with the predictions by
 
