@@ -1624,7 +1624,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 6dc45a6, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 27 min 32 s and ended with status 0, and pytest gave 870 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. An earlier clean-clone run of commit 0a900ff gave the same libraries and chain, SDF and ring figures. Commits after 6dc45a6 make a garbled ``.tran`` line or side-input source of an exported deck and an error of the closed ring listed failures, and change the documents, not a deck or a compared figure. The move of the package into subpackages (section Layout) was run the same way on a clean clone of commit 61a0a22: 31 min 51 s, status 0, six SIGNOFF PASS lines with the three faults caught in 375 s, 98 s and 12 s, and pytest 902 passed. Its libraries, Verilog models, ``build/chains/paths.csv`` and ``build/sdf/paths.csv`` are byte for byte those of a clean build of daa8206, the commit before the move, and ``build/rings/rings.csv`` differs only in its ``ngspice_cpu_s`` column, which is the measured CPU time of each ring's runs and differed in each of the three clean builds compared (before the move, 61a0a22, and c6c4418 on six cores).
+The figures below come from ``bash .ci/run`` on a clean clone of commit 6dc45a6, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 27 min 32 s and ended with status 0, and pytest gave 870 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. An earlier clean-clone run of commit 0a900ff gave the same libraries and chain, SDF and ring figures. Commits after 6dc45a6 make a garbled ``.tran`` line or side-input source of an exported deck and an error of the closed ring listed failures, and change the documents, not a deck or a compared figure. The move of the package into subpackages (section Layout) was run the same way on a clean clone of commit 61a0a22: 31 min 51 s, status 0, six SIGNOFF PASS lines with the three faults caught in 375 s, 98 s and 12 s, and pytest 902 passed. Its libraries, Verilog models, ``build/chains/paths.csv`` and ``build/sdf/paths.csv`` are byte for byte those of a clean build of daa8206, the commit before the move, and ``build/rings/rings.csv`` differs only in its ``ngspice_cpu_s`` column, which is the measured CPU time of each ring's runs and differed in each of the three clean builds compared (before the move, 61a0a22, and c6c4418 on six cores). The SPEF wires were run the same way on a clean clone of commit 2b36247: 25 min 41 s, status 0, six SIGNOFF PASS lines with the three faults caught in 268 s, 140 s and 9 s, and pytest 978 passed. Its libraries are byte for byte those of the local build, and so are ``build/chains/paths.csv``, ``build/chains/nets.csv``, ``build/sdf/paths.csv`` and ``build/rings/frequencies.csv``, from which the chain, wire, SDF and ring figures of this manual are taken, and ``build/rings/rings.csv`` differs from it only in ``ngspice_cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -1862,4 +1862,4 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - rise_transition, A to X, +2.82 ps (3.41 ps)
      - 0.641 ns, 12.2 fF
 
-The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,432 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 220 s, and the three sg13g2 variant cells 3,084 transients and 108 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance", the mapping check with the cell counts of the mapping table, the chain check with the figures of the sections "Threshold extension" and "Chains and rings", the ring check with those of "Chains and rings" and the SDF check with those of "SDF and Verilog". The chain check took 28.5 s of ngspice CPU in chain decks and 9.9 s in path decks, and the ring check 44.5 s in lap decks and closed rings.
+The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,432 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 220 s, and the three sg13g2 variant cells 3,084 transients and 108 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance" and the mapping check with the cell counts of the mapping table. The chain, ring and SDF figures of the sections "Threshold extension", "Chains and rings" and "SDF and Verilog" are those of the clean-clone run of commit 2b36247, with the SPEF wires, where the chain check took 44.1 s of ngspice CPU in chain decks and 13.8 s in path decks, and the ring check 32.0 s in lap decks and closed rings.
