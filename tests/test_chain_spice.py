@@ -8,7 +8,7 @@ from buoytrip.liberty import interp
 from buoytrip.characterize.capacitance import written_capacitance
 from buoytrip.characterize.caseanalysis import group_of, timing_groups
 from buoytrip.paths.chain import load_chains, library
-from buoytrip.paths.chain_spice import STEP_DIVISOR, ChainDeck, ChainSpiceError, simulate_chain
+from buoytrip.paths.chain_spice import STEP_DIVISOR, ChainDeck, ChainSpiceError, check_wires, simulate_chain
 from buoytrip.paths.spef import elmore_s
 from buoytrip.characterize.spice import deck_key
 
@@ -95,15 +95,15 @@ def test_wired_net_is_an_rc_line_to_its_load():
     assert "xu2 n1_end VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__inv_1" in text
 
     # the open net after the load cell carries its wire and the pin load of port out at the far end
-    assert "xu3 n2_end VGND VNB VPB VPWR n3 sky130_fd_sc_hd__inv_1" in text
-    assert len(wire_elements(text, "n3")[0]) == 10
-    assert [line for line in text.splitlines() if line.startswith("cload_")] == ["cload_n3 n3_end 0 2.000000e-14"]
+    assert "xu3 n2_end VGND VNB VPB VPWR out sky130_fd_sc_hd__inv_1" in text
+    assert len(wire_elements(text, "out")[0]) == 10
+    assert [line for line in text.splitlines() if line.startswith("cload_")] == ["cload_out out_end 0 2.000000e-14"]
 
 
 def test_ties_follow_the_pin_order():
     text = deck("kit_mixed").render()
     assert "xu2 n1_end VPWR VGND VNB VPB VPWR n2 sky130_fd_sc_hdll__nand2_1" in text
-    assert "xu3 n2_end VPWR VGND VGND VNB VPB VPWR n3 sky130_fd_sc_hd__a21oi_2" in text
+    assert "xu3 n2_end VPWR VGND VGND VNB VPB VPWR out sky130_fd_sc_hd__a21oi_2" in text
 
 
 def test_step_is_a_twentieth_of_the_fastest_edge():
@@ -367,3 +367,30 @@ def test_written_log_fails_on_its_far_node(written, change, message):
     chain_deck, log = written
     with pytest.raises(ChainSpiceError, match=message):
         chain_deck.read(change(log), 0)
+
+
+def test_deck_wire_other_than_the_spef_fails():
+    chain_deck = deck("kit_hd_hdll")
+    text = chain_deck.render()
+    assert check_wires(text, chain_deck.chain, "case") == text
+
+    # twice the capacitance of one end of a 50 um net, and the resistance of one section just past seven digits
+    line, = [line for line in text.splitlines() if line.startswith("cwire_n2_11 ")]
+    name, node, ground, value = line.split()
+    doubled = text.replace(line, f"{name} {node} {ground} {2 * float(value):.6e}")
+    with pytest.raises(ChainSpiceError, match=r"case: net n2 has 4\.4\d* fF of capacitance where the SPEF has 4\.23\d* fF"):
+        check_wires(doubled, chain_deck.chain, "case")
+    line, = [line for line in text.splitlines() if line.startswith("rwire_n1_3 ")]
+    name, first, second, value = line.split()
+    for factor, fails in ((1.00005, False), (1.0002, True)):
+        changed = text.replace(line, f"{name} {first} {second} {float(value) * factor:.6e}")
+        if fails:
+            with pytest.raises(ChainSpiceError, match="net n1 has .* ohm of resistance"):
+                check_wires(changed, chain_deck.chain, "case")
+        else:
+            check_wires(changed, chain_deck.chain, "case")
+
+    # a wire missing from the deck
+    missing = "\n".join(line for line in text.splitlines() if not line.startswith(("rwire_out_", "cwire_out_")))
+    with pytest.raises(ChainSpiceError, match="net out carries a wire in the SPEF and none in the deck"):
+        check_wires(missing, chain_deck.chain, "case")

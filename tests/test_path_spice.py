@@ -11,6 +11,7 @@ from buoytrip.paths.chain_sta import Point
 from buoytrip.paths.chain_spice import Environment
 from buoytrip.paths.path_spice import (Crossing, PathSpec, PathSpiceError, convert, ramp_for, read, step_for,
                                 stub_text)
+from buoytrip.paths.spef import spef_totals
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -33,7 +34,7 @@ def environment(name="kit_hdll"):
                        [(stage.library, stage.cell) for stage in chain.stages], BUILD)
 
 
-def spec(tmp_path, ties=None, ramp=None, wires=(), networks=()):
+def spec(tmp_path, ties=None, ramp=None, wires=(), networks=(), parasitics=None):
     """the kit_hdll rise path as chaincheck gives it, its values given here"""
     chain = CHAINS["kit_hdll"]
     crossings = (Crossing("start", "in", "rise", 0.9), Crossing("end", "u4/A", "fall", 0.9))
@@ -41,7 +42,7 @@ def spec(tmp_path, ties=None, ramp=None, wires=(), networks=()):
         "kit_hdll_rise", environment(), {stage.cell: stage.cell for stage in chain.stages},
         ties or {stage.instance: dict(stage.ties) for stage in chain.stages}, wires, (), crossings, 1e-12,
         tmp_path / "rise", ramp or (0.1e-9 / 0.6, 0.1e-9 * 0.75 / 0.6),
-        pin_loads=(("out", chain.out_load_ff * 1e-15),), networks=networks,
+        pin_loads=(("out", chain.out_load_ff * 1e-15),), networks=networks, parasitics=parasitics,
     )
 
 
@@ -297,3 +298,22 @@ def test_path_spice_delay_that_is_not_a_positive_number_fails():
     for value in (0.0, -1e-12, math.nan, "100"):
         with pytest.raises(ChainCheckError):
             result(100.0, 100.0).check_path_spice(value)
+
+
+def test_exported_parasitics_must_be_the_spefs(tmp_path):
+    chain = CHAINS["kit_hdll"]
+    totals = spef_totals(chain.spef())
+    convert(spec(tmp_path, parasitics=totals), *wired())
+
+    # one section of 50 um on n2 with twice its resistance, just past four digits, a net left out
+    text, subckt = wired()
+    doubled = text.replace("R2 n2:1 n2:2 4.464e+00", "R2 n2:1 n2:2 8.928e+00")
+    with pytest.raises(PathSpiceError, match=r"net n2 has 49\.1\d* ohm of resistance where the SPEF has 44\.6\d* ohm"):
+        convert(spec(tmp_path, parasitics=totals), doubled, subckt)
+    nudged = text.replace("C1 n1:1 0 8.474e-15", "C1 n1:1 0 8.574e-15")
+    with pytest.raises(PathSpiceError, match="net n1 has .* fF of capacitance"):
+        convert(spec(tmp_path, parasitics=totals), nudged, subckt)
+    rounded = text.replace("C1 n1:1 0 8.474e-15", "C1 n1:1 0 8.479e-15")
+    convert(spec(tmp_path, parasitics=totals), rounded, subckt)
+    with pytest.raises(PathSpiceError, match="net n3 carries a wire in the deck and none in the SPEF"):
+        convert(spec(tmp_path, parasitics={net: value for net, value in totals.items() if net != "n3"}), text, subckt)

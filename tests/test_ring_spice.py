@@ -9,6 +9,7 @@ from buoytrip.characterize.capacitance import written_capacitance
 from buoytrip.characterize.caseanalysis import group_of, timing_groups
 from buoytrip.paths.chain import library
 from buoytrip.paths.ring import load_rings
+from buoytrip.paths.chain_spice import check_wires
 from buoytrip.paths.ring_spice import CROSSINGS, RingDeck, RingSpiceError, simulate_ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -269,3 +270,27 @@ def test_period_is_ten_stage_delays_by_hand(sg13g2):
 
     # a lap takes every stage once rising and once falling; half or twice that is far outside 25 %
     assert run.period_s == pytest.approx(hand, rel=0.25)
+
+
+def test_ring_deck_wire_other_than_the_spef_fails():
+    ring_deck = deck("ring_sg13g2")
+    text = ring_deck.render()
+    assert check_wires(text, ring_deck.ring, "case", RingSpiceError) == text
+    line, = [line for line in text.splitlines() if line.startswith("rwire_loop_out_4 ")]
+    name, first, second, value = line.split()
+    doubled = text.replace(line, f"{name} {first} {second} {2 * float(value):.6e}")
+    with pytest.raises(RingSpiceError, match=r"net loop_out has 46\.4\d* ohm of resistance where the SPEF has 42\.18\d* ohm"):
+        check_wires(doubled, ring_deck.ring, "case", RingSpiceError)
+
+    # the fanout-4 ring carries no wire on either side
+    bare = deck("ring_sg13g2_fo4")
+    assert check_wires(bare.render(), bare.ring, "case", RingSpiceError)
+
+
+def test_closed_ring_slew_is_measured_at_stage_one():
+    # at the far end of loop_out's wire in a wired ring, on loop_out itself in a fanout-4 ring
+    for name, node in (("ring_sg13g2", "loop_out_end"), ("ring_sg13g2_fo4", "loop_out")):
+        text = deck(name).render()
+        lines = [line for line in text.splitlines() if line.startswith("meas tran loop_out_") and "_slew " in line]
+        assert len(lines) == 2
+        assert all(f"trig v({node}) " in line and f"targ v({node}) " in line for line in lines), lines

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from buoytrip.kits import KitError, get_kit
-from buoytrip.paths.spef import SEGMENTS, SpefError, Wire, elmore_s, kit_layer, rc_line, read_layer, spef_text
+from buoytrip.paths.spef import (SEGMENTS, SpefError, Wire, elmore_s, kit_layer, rc_line, read_layer, same_totals, spef_text,
+                                 spef_totals)
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
 
@@ -133,3 +134,39 @@ def test_spef_two_nets():
 def test_spef_refuses(nets, problem):
     with pytest.raises(SpefError, match=problem):
         spef_text("ring", PORTS, nets)
+
+
+def test_spef_totals_read_back():
+    totals = spef_totals(spef_text("ring", PORTS, NETS))
+    assert list(totals) == ["n1", "loop_out"]
+    for name, _, _, wire in NETS:
+        assert totals[name][0] == pytest.approx(wire.resistance_ohm, rel=1e-8)
+        assert totals[name][1] == pytest.approx(wire.capacitance_f, rel=1e-8)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("*C_UNIT 1 FF", "*C_UNIT 1 PF", "not written in fF and ohm"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM", "not written in fF and ohm"),
+    ("1 u1:Y n1:1 ", "1 u1:Y n1:1 x", "net n1: unreadable RES line"),
+    ("*D_NET loop_out ", "*D_NET n1 ", "repeated net line"),
+])
+def test_spef_totals_of_a_garbled_spef_fail(old, new, problem):
+    text = spef_text("ring", PORTS, NETS)
+    assert text.count(old) == 1
+    with pytest.raises(SpefError, match=problem):
+        spef_totals(text.replace(old, new))
+
+
+def test_spef_totals_of_an_unended_net_fail():
+    text = spef_text("ring", PORTS, NETS)
+    with pytest.raises(SpefError, match="net loop_out has no"):
+        spef_totals(text[:text.rindex("*END")])
+
+
+def test_same_totals_in_both_orders():
+    # 0.1 % on either side of the SPEF's value, just inside and just past
+    expected = {"n1": (100.0, 10e-15)}
+    assert same_totals({"n1": (100.09, 10e-15)}, expected, 1e-3, "case") == []
+    assert same_totals({"n1": (99.91, 10e-15)}, expected, 1e-3, "case") == []
+    assert "100.11 ohm" in same_totals({"n1": (100.11, 10e-15)}, expected, 1e-3, "case")[0]
+    assert "9.989 fF" in same_totals({"n1": (100.0, 9.989e-15)}, expected, 1e-3, "case")[0]

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import BuoytripError, input_folder
-from .chain import INPUT_PORT, OUTPUT_PORT
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
 from .extension import EDGES, ExtensionError, crossing, driver_view, extend
 
 # the specification's bound on whole timed paths
@@ -329,6 +329,17 @@ def chain_paths(chain, libraries, timing, run):
     return paths
 
 
+def design_parasitics(design):
+    """{net: (ohms, farads)} of a chain's or ring's SPEF, which its exported decks must carry"""
+    from .spef import SpefError, spef_totals
+
+    try:
+        spef = design.spef()
+        return spef_totals(spef) if spef is not None else {}
+    except (ChainError, SpefError) as error:
+        raise ChainCheckError(f"{design.name}: {error}") from None
+
+
 def chain_path_spec(chain, environment, timing, start, folder):
     """the PathSpec of one chain path: port in at the first library's input trip point to the load pin at its own"""
     from .path_spice import Crossing, PathSpec, ramp_for, step_for
@@ -348,7 +359,7 @@ def chain_path_spec(chain, environment, timing, start, folder):
     names = {chain.model_name(stage): stage.cell for stage in chain.stages}
     ramp = ramp_for(timing.paths[start][0], first)
     return PathSpec(f"{chain.name}_{start}", environment, names, ties, (), (), crossings, step, Path(folder) / start,
-                    ramp, pin_loads=pin_loads)
+                    ramp, pin_loads=pin_loads, parasitics=design_parasitics(chain))
 
 
 def path_spice(chain, libraries, timing, netlist, run_dir, build, cache):
@@ -394,7 +405,7 @@ def print_paths(paths, out=sys.stdout):
 
 
 def main(argv=None):
-    from .chain import ChainError, checked_netlist, library, load_chains, verilog, write_netlists
+    from .chain import checked_netlist, library, load_chains, verilog, write_netlists
     from .chain_spice import ChainSpiceError, simulate_chain
     from .chain_sta import ChainStaError, time_chain
     from .path_spice import PathSpiceError

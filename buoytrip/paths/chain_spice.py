@@ -13,9 +13,9 @@ from ..characterize.spice import DECKS, Runner, model_setup, simulator_faults, s
 from ..kits import BuoytripError, get_kit
 from ..liberty import interp
 from ..liberty.reader import LibertyError
-from .chain import INPUT_PORT, ChainError
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
 from .extension import ExtensionError, net_term
-from .spef import elmore_s, rc_line
+from .spef import SpefError, elmore_s, rc_line, same_totals, spef_totals
 
 EDGES = ("rise", "fall")
 SESSION = "chain"
@@ -27,7 +27,11 @@ HOLD_FACTOR = 4.0
 # ngspice prints seven significant digits, so one crossing found as first and as last agrees to this
 SAME_S = 1e-15
 
+# spice_value writes seven digits, so a deck's wire totals agree with the SPEF's to this share
+SAME_WIRE_REL = 1e-5
+
 _REFUSED = re.compile(r"failed|warning", re.IGNORECASE)
+_WIRE_ELEMENT = re.compile(r"^([rc])wire_(\S+)_\d+\s+\S+\s+\S+\s+(\S+)$")
 _VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
 
@@ -135,6 +139,30 @@ def wire_lines(net, driver_node, far_node, wire):
         else:
             lines.append(f"cwire_{net}_{number} {node} 0 {spice_value(value)}")
     return lines
+
+
+def wire_totals(text):
+    """{net: (ohms, farads)} of the rwire and cwire lines of a deck"""
+    totals = {}
+    for line in text.splitlines():
+        match = _WIRE_ELEMENT.match(line.strip())
+        if match:
+            kind, net, value = match.groups()
+            totals.setdefault(net, [0.0, 0.0])[0 if kind == "r" else 1] += float(value)
+    return {net: tuple(values) for net, values in totals.items()}
+
+
+def check_wires(text, design, where, error=ChainSpiceError):
+    """the RC lines of a deck against the SPEF that OpenSTA reads, net by net"""
+    try:
+        spef = design.spef()
+        expected = spef_totals(spef) if spef is not None else {}
+    except (ChainError, SpefError) as problem:
+        raise error(f"{where}: {problem}") from None
+    problems = same_totals(wire_totals(text), expected, SAME_WIRE_REL, where)
+    if problems:
+        raise error("; ".join(problems))
+    return text
 
 
 def logged_values(output, names, done, where, error=ChainSpiceError):
@@ -279,7 +307,7 @@ class ChainDeck:
         except ChainError as error:
             raise ChainSpiceError(str(error)) from None
         self.nets = [_Net(net, driver, load, None if driver is None else wires[driver]) for net, driver, load in chain.nets()]
-        self.open = _Net(f"n{last + 1}", last, None, wires[last])
+        self.open = _Net(OUTPUT_PORT, last, None, wires[last])
         self.open_net = self.open.name
         # every node settles at the rail of its net, the open net's by its level before the first edge
         self.node_nets = {}
@@ -421,7 +449,7 @@ class ChainDeck:
             wires.append(f"cload_{self.open_net} {self.open.far} 0 {spice_value(chain.out_load_ff * 1e-15)}")
         supplies = environment.supply_lines()
         includes = environment.include_lines(self.run_dir)
-        return Template((DECKS / "chain.sp").read_text()).substitute(
+        text = Template((DECKS / "chain.sp").read_text()).substitute(
             chain=chain.name,
             stages=", ".join(f"{stage.instance} {stage.cell}" for stage in chain.stages),
             models="\n".join(self.setup.deck_lines),
@@ -440,6 +468,7 @@ class ChainDeck:
             stop=spice_value(self.stop_s + 2.0 * self.step_s),
             measures="\n".join(self.measures()),
         )
+        return check_wires(text, chain, f"chain {chain.name}")
 
     # log
     def values(self, output):

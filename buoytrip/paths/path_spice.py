@@ -12,6 +12,7 @@ from ..characterize.session import SETTLE_FRACTION, STEP_DIVISOR
 from ..characterize.spice import Runner, spice_value
 from ..kits import ROOT, BuoytripError
 from .chain_spice import logged_values
+from .spef import same_totals
 
 STA_SCRIPT = ROOT / "sta" / "path_spice.tcl"
 STUB_FILE = "stubs.sp"
@@ -35,7 +36,10 @@ _SOURCE = re.compile(r"^v\d+\s+(\S+)/(\S+)\s+0\s+(\S+)\s*$", re.IGNORECASE)
 _STAGE_INSTANCE = re.compile(r"^x(\S+)\s+(.*\S)\s*$")
 _PWL = re.compile(r"^v1\s+\S+\s+0\s+pwl\($", re.IGNORECASE)
 _POINT = re.compile(r"^\+\s*(\S+)\s+(\S+)\s*$")
-_ELEMENT = re.compile(r"^([RC])\d+\s+(\S+)\s+(\S+)\s+\S+\s*$")
+_ELEMENT = re.compile(r"^([RC])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+# write_path_spice prints parasitics to four digits
+SAME_PARASITIC_REL = 1e-3
 
 
 class PathSpiceError(BuoytripError):
@@ -69,6 +73,7 @@ class PathSpec:
     source: tuple = None      # (node, edge): the ramp moved onto another node with that edge, None to keep it
     pin_loads: tuple = ()     # (node, farads) of port pin loads, which write_path_spice leaves out
     networks: tuple = ()      # RC lines of further wires: ("R", node, node, ohms) and ("C", node, None, farads)
+    parasitics: dict = None   # {net: (ohms, farads)} of the SPEF, which the exported nets must carry
 
 
 def stub_text(environment, model_names):
@@ -153,7 +158,7 @@ def convert(spec, exported, subckt):
             raise PathSpiceError(f"{where}: stub {model} {' '.join(pins)} is not a cell of the netlist in its pin order")
 
     # models, netlists, run control
-    body, includes, tran, short, parasitic = [], [], None, False, set()
+    body, includes, tran, short, parasitic, totals = [], [], None, False, set(), {}
     net = None
     for line in lines[1:]:
         stripped = line.strip()
@@ -164,7 +169,12 @@ def convert(spec, exported, subckt):
         elif short and _SHORT.match(stripped):
             line = _SHORT.sub(lambda match: f"{match.group(1)}{SHORT_OHM:.3e}", stripped)
         elif net is not None and _ELEMENT.match(stripped):
-            parasitic.update(node for node in _ELEMENT.match(stripped).group(2, 3) if node != "0")
+            kind, first, second, value = _ELEMENT.match(stripped).groups()
+            parasitic.update(node for node in (first, second) if node != "0")
+            try:
+                totals.setdefault(net, [0.0, 0.0])[0 if kind == "R" else 1] += float(value)
+            except ValueError:
+                raise PathSpiceError(f"{where}: unparsed parasitic {stripped!r}") from None
         elif not stripped.startswith("R"):
             short, net = False, None
         match = _INCLUDE.match(stripped)
@@ -213,6 +223,13 @@ def convert(spec, exported, subckt):
             if found is None or abs(found - value * environment.vdd) > 1e-3:
                 raise PathSpiceError(f"{where}: write_path_spice holds {instance}/{pin} at {found!r} V, "
                                      f"the netlist ties it to {value}")
+
+    # the parasitics that OpenSTA read back, net by net, against the SPEF it was given
+    if spec.parasitics is not None:
+        problems = same_totals({net: tuple(values) for net, values in totals.items()}, spec.parasitics,
+                               SAME_PARASITIC_REL, where)
+        if problems:
+            raise PathSpiceError("; ".join(problems))
 
     # a lumped wire on a net with parasitics would count its capacitance twice (review AA7)
     doubled = sorted(node for node, farads in spec.wires if farads > 0.0 and node in parasitic)

@@ -9,7 +9,7 @@ from pathlib import Path
 from ..characterize.spice import SpiceError
 from ..kits import input_folder
 from .chain import ChainError, checked_netlist, library, write_netlists
-from .chain_check import PATH_LIMIT_PCT
+from .chain_check import PATH_LIMIT_PCT, ChainCheckError, design_parasitics
 from .chain_spice import ChainSpiceError, Environment
 from .extension import EDGES
 from .path_spice import Crossing, PathSpec, PathSpiceError, export, ramp_for, simulate, step_for, stub_text
@@ -121,7 +121,8 @@ def lap_spec(ring, environment, timing, start, folder):
     written, _ = ramp_for(timing.paths[start][0], first)
     _, wanted = ramp_for(driver_point, environment.headers[last.library])
     return PathSpec(f"{ring.name}_{start}", environment, model_names(ring), ties, (), tuple(extra), crossings, step,
-                    Path(folder) / start, (written, wanted), (LOOP_SOURCE, driver_edge), networks=networks)
+                    Path(folder) / start, (written, wanted), (LOOP_SOURCE, driver_edge), networks=networks,
+                    parasitics=design_parasitics(ring))
 
 
 def check_ring(ring, build, cache, spec):
@@ -216,7 +217,7 @@ def main(argv=None):
         try:
             result, _ = check_ring(ring, arguments.build, arguments.cache, spec)
             results.append(result)
-        except (ChainError, ChainSpiceError, PathSpiceError, RingSpiceError, RingStaError, SpiceError) as error:
+        except (ChainCheckError, ChainError, ChainSpiceError, PathSpiceError, RingSpiceError, RingStaError, SpiceError) as error:
             errors.append(f"ring {ring.name}: {error}")
     if results:
         print_results(results)

@@ -6,7 +6,7 @@ from ..characterize.session import SETTLE_FRACTION
 from ..characterize.spice import DECKS, Runner, spice_value
 from ..kits import BuoytripError
 from .chain import ChainError
-from .chain_spice import ChainSpiceError, Environment, logged_values, wire_lines
+from .chain_spice import ChainSpiceError, Environment, check_wires, logged_values, wire_lines
 from .ring import LOOP_OUT
 
 SESSION = "ring"
@@ -33,7 +33,7 @@ class RingRun:
     ring: str
     period_s: float       # mean of the five periods
     periods: tuple        # each period of the measured window, in seconds
-    rise_slew: float      # loop_out, in stage 1's library units
+    rise_slew: float      # stage 1's input, the far end of loop_out's wire, in its library's units
     fall_slew: float
     step_s: float
     stop_s: float
@@ -123,12 +123,13 @@ class RingDeck:
         lines += [f"meas tran {self.check_net}_fall{number} when v({self.check_net})={spice_value(self.check_level)} "
                   f"fall={number}" for number in CROSSINGS]
 
-        # slews on the second edge of the window
+        # slews at stage 1's input on the second edge of the window
         second = CROSSINGS[1]
+        stage_input = self.far[LOOP_OUT]
         for edge in ("rise", "fall"):
             start, end = self.slew_levels(edge)
-            lines.append(f"meas tran {LOOP_OUT}_{edge}_slew trig v({LOOP_OUT}) val={spice_value(start)} {edge}={second} "
-                         f"targ v({LOOP_OUT}) val={spice_value(end)} {edge}={second}")
+            lines.append(f"meas tran {LOOP_OUT}_{edge}_slew trig v({stage_input}) val={spice_value(start)} {edge}={second} "
+                         f"targ v({stage_input}) val={spice_value(end)} {edge}={second}")
 
         # swing over the measured window, between loop_out crossings found above
         begin, end = f"$&{LOOP_OUT}_rise{CROSSINGS[0]}", f"$&{LOOP_OUT}_rise{CROSSINGS[-1]}"
@@ -150,7 +151,7 @@ class RingDeck:
                                            f"ring {ring.name} {load.instance} ({load.cell})"))
             if self.wires[output] is not None:
                 wires += wire_lines(output, output, self.far[output], self.wires[output])
-        return Template((DECKS / "ring.sp").read_text()).substitute(
+        text = Template((DECKS / "ring.sp").read_text()).substitute(
             ring=ring.name,
             stages=", ".join(f"{stage.instance} {stage.cell}" for stage in ring.stages),
             models="\n".join(self.setup.deck_lines),
@@ -164,6 +165,7 @@ class RingDeck:
             stop=spice_value(self.stop_s),
             measures="\n".join(self.measures()),
         )
+        return check_wires(text, ring, f"ring {ring.name}", RingSpiceError)
 
     # log
     def values(self, output):

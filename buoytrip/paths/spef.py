@@ -280,3 +280,64 @@ def spef_text(design, ports, nets):
                   for index, (_, node_a, node_b, ohms) in enumerate(resistors, 1)]
         lines += ["*END"]
     return "\n".join(lines) + "\n"
+
+
+# reading back
+
+_SECTION = re.compile(r"^\*(D_NET|CONN|CAP|RES|END)\b")
+
+
+def spef_totals(text):
+    """{net: (ohms, farads)} of every *D_NET of a SPEF written in fF and ohm, as spef_text writes it"""
+    lines = [line.strip() for line in text.splitlines()]
+    if "*C_UNIT 1 FF" not in lines or "*R_UNIT 1 OHM" not in lines:
+        raise SpefError("the SPEF is not written in fF and ohm")
+    totals, net, section = {}, None, None
+    for line in lines:
+        match = _SECTION.match(line)
+        if match:
+            section = match.group(1)
+            if section == "D_NET":
+                fields = line.split()
+                if len(fields) != 3 or fields[1] in totals:
+                    raise SpefError(f"unreadable or repeated net line {line!r}")
+                net = fields[1]
+                totals[net] = [0.0, 0.0]
+            elif section == "END":
+                net = None
+            continue
+        if not line or net is None or section not in ("CAP", "RES"):
+            continue
+        fields = line.split()
+        if len(fields) != (3 if section == "CAP" else 4):
+            raise SpefError(f"net {net}: unreadable {section} line {line!r}")
+        try:
+            value = float(fields[-1])
+        except ValueError:
+            raise SpefError(f"net {net}: unreadable {section} line {line!r}") from None
+        if section == "CAP":
+            totals[net][1] += value * 1e-15
+        else:
+            totals[net][0] += value
+    if net is not None:
+        raise SpefError(f"net {net} has no *END")
+    return {name: tuple(values) for name, values in totals.items()}
+
+
+def same_totals(found, expected, tolerance, where):
+    """the net names of found and expected {net: (ohms, farads)} whose totals differ by more than tolerance,
+    relative, or that only one of them holds, as messages"""
+    problems = []
+    for net in sorted(set(found) | set(expected)):
+        if net not in found:
+            problems.append(f"{where}: net {net} carries a wire in the SPEF and none in the deck")
+            continue
+        if net not in expected:
+            problems.append(f"{where}: net {net} carries a wire in the deck and none in the SPEF")
+            continue
+        for what, value, wanted, unit, scale in (("resistance", found[net][0], expected[net][0], "ohm", 1.0),
+                                                 ("capacitance", found[net][1], expected[net][1], "fF", 1e15)):
+            if abs(value - wanted) > tolerance * abs(wanted):
+                problems.append(f"{where}: net {net} has {value * scale:.6g} {unit} of {what} where the SPEF has "
+                                f"{wanted * scale:.6g} {unit}")
+    return problems
