@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. The plan's section on chains and rings already held the wires, so no further reviewer was given that change. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,38 @@ The plan was reviewed nine times by reviewers who saw only the specification and
      - medium
      - None. The effective capacitance, driver waveform and wire delay are OpenSTA's own, and the project keeps them. The manual's Wires section gives OpenSTA's and ngspice's wire delay of every 1 mm net beside its Elmore delay.
      - ``make chains`` (``opensta_wire_ps`` and ``ngspice_wire_ps`` of ``build/chains/nets.csv``, held within 35 % and 0.1 ps of each other on every wired net), ``test_wire_delay_against_ngspice_just_inside_and_past_in_both_orders``.
+   * - AC1
+     - The check of OpenSTA's wire delay against ngspice's did not catch a factor of 2 on a 50 µm net, as the manual said it did. With the chain deck's capacitance doubled on every wire under 100 µm, ``kit_hd_hdll`` n2 gave 0.186 ps in OpenSTA and 0.279 ps in ngspice against 0.198 ps allowed, and no net failed that check. The run still failed on the 1 % agreement of the two decks and on the path bound.
+     - low
+     - Every deck is held to the SPEF net by net before ngspice runs: the totals of each wired net's resistance and capacitance in the chain deck and the closed ring within 1e-5, and in each exported path deck within 0.1 %. The manual now says that the wire-delay check catches a factor of 2 on a 1 mm wire.
+     - ``test_deck_wire_other_than_the_spef_fails``, ``test_exported_parasitics_must_be_the_spefs``, ``test_spef_totals_read_back``, ``make chains``.
+   * - AC2
+     - The ring check could not see the resistance of its wires. Doubling every ``rwire`` of the closed-ring decks moved the periods by 1.4 ps to 5.8 ps (``ring_sg13g2`` 258.75 to 264.50 ps), and the worst ring error went from −7.20 % to −7.36 %.
+     - low
+     - The closed ring and every lap deck are held to the ring's SPEF net by net, as in AC1.
+     - ``test_ring_deck_wire_other_than_the_spef_fails``, ``make rings``.
+   * - AC3
+     - OpenSTA's DMP calculation fails without a message on the variant chains (12 cases with ``sta::set_debug dmp_ceff 1``, none on the kit chains or rings). On the falling 1 mm nets after the hd r30f70 inv_1 (driver resistance 671 Ω) it falls back on the Elmore delay, 892.857 Ω × 44.629 fF = 39.847 ps against 39.8463 ps in ``build/chains/nets.csv``, and gives the load pin the driver's slew (227.4695 ps at both pins).
+     - low
+     - None yet. The paths stay within their bounds and the project's figure follows what OpenSTA gives, so the fallback is OpenSTA's own. The manual's Wires section marks the rows. Listing each fallback needs OpenSTA's debug output parsed beside the report.
+     - ``make chains`` (the variant rows of the 1 mm table equal their Elmore delay).
+   * - AC4
+     - No test held the ring's term at unequal trip points: with ``net_figures`` taking the term at the driver pin's slew, ``tests/test_ring_sta.py`` and ``tests/test_ringcheck.py`` passed, and so would ``make rings``, whose nets all join 50 % trip points.
+     - low
+     - The ring fixture is read once more with the sg13g2 r70f30 sample, so that every net of the lap, ``loop_out`` included, takes −S / 3 from its load pin's slew, which differs from the driver's by 0.04 ps on 50 µm.
+     - ``test_project_term_at_unequal_trip_points_comes_from_the_load_slew``.
+   * - AC5
+     - No chain holds the derate part of the term to ngspice across a slowed edge. With the chain check taking the term at the driver pin's slew, every path of ``make chains`` still passed, because the project's term less OpenSTA's is zero for drivers of derate 1.0 and no hdll r70f30 stage drives 1 mm.
+     - low
+     - None in the runs. A 1 mm net after the hdll r70f30 inv_1 gives a fold larger than the next stage's IOPATH unless that stage drives 1 mm too, and each chain carries one such net. The unit tests catch the patch (four failures in ``tests/test_chaincheck.py``).
+     - ``test_resistive_net_takes_off_the_term_at_the_load_slew_by_hand``, ``test_ngspice_term_is_taken_at_the_load_pin``.
+   * - AC6
+     - The manual said that the SDF check's path figure takes off OpenSTA's net delays, which would drop up to 39 ps of wire delay per 1 mm net. The code takes off the threshold terms only.
+     - low
+     - The manual's text was corrected.
+     - ``tests/test_sdfcheck.py``.
+   * - AC7
+     - The closed ring measured the slew of ``loop_out`` at the last stage's output, where stage 1's input and OpenSTA's ``loop_out`` sit at the far end of the wire.
+     - low
+     - The slew is measured at stage 1's input, the far end of the wire. The field is reported only, so no figure of the gate moved.
+     - ``test_closed_ring_slew_is_measured_at_stage_one``.

@@ -568,7 +568,7 @@ The check fails when, on any chain and start edge:
 * where the project's term and OpenSTA's form of it differ, the project's term at ngspice's slew is not the nearer of the two to the term that ngspice measures;
 * on a net without resistance, OpenSTA's net delay less the project's term is not (1 − derate) × S × (q − p) / (upper − lower) on a rising edge, or (1 − derate) × S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps (review T1), or is not minus the project's term between two cells of one library, or OpenSTA's slew at the load is not the extension's within 0.01 %;
 * on a resistive net, OpenSTA's wire delay (its net delay less its term) is below −0.01 ps, or its slew at the load is faster than the driver's converted to the load's thresholds;
-* on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps, which a factor of 2 in the resistance or capacitance between the SPEF and the deck exceeds (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2);
+* on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2), which a factor of 2 in the resistance or capacitance of a 1 mm wire exceeds;
 * the edge of a net differs between OpenSTA and ngspice.
 
 Every chain net now carries a wire, so the checks on a net without resistance run in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires), not in ``make chains``.
@@ -981,9 +981,9 @@ Every net of a chain or ring specification names a routing layer and a length (`
      - 42.2 Ω, 3.44 fF
      - 844 Ω, 68.8 fF
 
-Each wire is a distributed RC line of ten π sections from the driver pin to its one load, which sits at the far end, so a section holds a tenth of the resistance and the two ends a twentieth of the capacitance each. The SPEF of a chain or ring (IEEE 1481, fF, Ω and ps) holds every wired net, with no pin capacitance, which OpenSTA takes from Liberty. It is written beside the OpenSTA run (``build/chains/NAME/sta/NAME.spef`` and the like) and read with ``read_spef`` after ``link_design``, and a warning from OpenSTA fails the run. The 20 fF on port ``out`` is a pin load (``set_load -pin_load``) at the far end of the load cell's wire. The chain deck and the closed ring carry the same sections as resistors and capacitors (``rwire_NET_K``, ``cwire_NET_K``, the load on node ``NET_end``). write_path_spice writes the parasitics of the SPEF into its own deck, so the converter adds no lumped capacitor there and refuses to put one on a node of a net that has parasitics (review AA7). It adds the pin load of ``out``, and in a ring lap the copy of the last stage drives ``loop_in`` through the ring's wire.
+Each wire is a distributed RC line of ten π sections from the driver pin to its one load, which sits at the far end, so a section holds a tenth of the resistance and the two ends a twentieth of the capacitance each. The SPEF of a chain or ring (IEEE 1481, fF, Ω and ps) holds every wired net, with no pin capacitance, which OpenSTA takes from Liberty. It is written beside the OpenSTA run (``build/chains/NAME/sta/NAME.spef`` and the like) and read with ``read_spef`` after ``link_design``, and a warning from OpenSTA fails the run. The 20 fF on port ``out`` is a pin load (``set_load -pin_load``) at the far end of the load cell's wire. The chain deck and the closed ring carry the same sections as resistors and capacitors (``rwire_NET_K``, ``cwire_NET_K``, the load on node ``NET_end``). write_path_spice writes the parasitics of the SPEF into its own deck, so the converter adds no lumped capacitor there and refuses to put one on a node of a net that has parasitics (review AA7). Every deck is held to the SPEF net by net before ngspice runs: the total resistance and capacitance of each wired net in the chain deck and the closed ring must equal the SPEF's within 1e-5, which their seven printed digits allow, and those of each net that write_path_spice exports within 0.1 %, which its four digits allow, and a net that only one side holds fails (review AC1, AC2). It adds the pin load of ``out``, and in a ring lap the copy of the last stage drives ``loop_in`` through the ring's wire.
 
-With equal trip points OpenSTA's net delay is its wire delay alone. Across 1 mm after an hd or hdll inv_1 or mux2_1, whose edges are slow against the line's time constant, it lies within 2 % of the Elmore delay of the line into the load pin, R × (C / 2 + pin), and within 3 % of ngspice's wire delay (``make chains``, ``build/chains/nets.csv``). After the fast edges of hd buf_8 and sg13g2 inv_4 it is up to 10 % under Elmore, and after buf_8 rising 11.3 % under ngspice. ``tests/test_chain_sta.py`` holds OpenSTA's wire delay of one 1 mm net to a hand calculation: hd inv_1 into hdll inv_1 A (2.258 fF) gives 893 Ω × (42.35 + 2.258) fF = 39.83 ps, and OpenSTA 39.12 ps falling and 39.63 ps rising.
+With equal trip points OpenSTA's net delay is its wire delay alone. Across 1 mm after an hd or hdll inv_1 or mux2_1, whose edges are slow against the line's time constant, it lies within 2 % of the Elmore delay of the line into the load pin, R × (C / 2 + pin), and within 3 % of ngspice's wire delay (``make chains``, ``build/chains/nets.csv``). After the fast edges of hd buf_8 and sg13g2 inv_4 it is up to 10.6 % under Elmore, and after buf_8 rising 11.3 % under ngspice. On the falling edge after the hd r30f70 inv_1, the rows of the variant chains, OpenSTA's DMP calculation fails to converge and falls back without a message on the Elmore delay and the driver's slew at the load pin (review AC3). ``tests/test_chain_sta.py`` holds OpenSTA's wire delay of one 1 mm net to a hand calculation: hd inv_1 into hdll inv_1 A (2.258 fF) gives 893 Ω × (42.35 + 2.258) fF = 39.83 ps, and OpenSTA 39.12 ps falling and 39.63 ps rising.
 
 .. list-table:: Nets of 1 mm, wire delay from the driver pin to the load pin at the driver's output trip point (``make chains`` in the run of the Results section). Elmore is R × (C / 2 + the written pin capacitance of the load).
    :header-rows: 1
@@ -1368,7 +1368,7 @@ The fold of the threshold chain's first net can be checked by hand. OpenSTA's sl
 The check
 ~~~~~~~~~
 
-``make sdf`` (``python3 -m buoytrip sdf``) runs OpenSTA a second time on each chain, reads the folded SDF with ``read_sdf`` and prints the same paths. Any line that OpenSTA prints beyond the expected ones fails, warnings included. The project's path figure of the first run is OpenSTA's arrival at ``out`` less its net delays on the path plus the project's terms, on the max path with the terms at the max slew and on the min path with those at the min slew. Each comparison below allows half the last digit of every SDF value on the path plus four single-precision steps of the arrival, and 1 fs more where Icarus is compared.
+``make sdf`` (``python3 -m buoytrip sdf``) runs OpenSTA a second time on each chain, reads the folded SDF with ``read_sdf`` and prints the same paths. Any line that OpenSTA prints beyond the expected ones fails, warnings included. The project's path figure of the first run is OpenSTA's arrival at ``out`` less its threshold terms on the path plus the project's, so that its wire delays stay in, on the max path with the terms at the load pins' max slew and on the min path with those at the min slew. Each comparison below allows half the last digit of every SDF value on the path plus four single-precision steps of the arrival, and 1 fs more where Icarus is compared.
 
 .. list-table:: SDF checks, on each chain and start edge
    :header-rows: 1
