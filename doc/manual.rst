@@ -1624,7 +1624,7 @@ Sign-off and CI
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 6dc45a6, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 27 min 32 s and ended with status 0, and pytest gave 870 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. An earlier clean-clone run of commit 0a900ff gave the same libraries and chain, SDF and ring figures. Commits after 6dc45a6 make a garbled ``.tran`` line or side-input source of an exported deck and an error of the closed ring listed failures, and change the documents, not a deck or a compared figure. The move of the package into subpackages (section Layout) was run the same way on a clean clone of commit 61a0a22: 31 min 51 s, status 0, six SIGNOFF PASS lines with the three faults caught in 375 s, 98 s and 12 s, and pytest 902 passed. Its libraries, Verilog models, ``build/chains/paths.csv`` and ``build/sdf/paths.csv`` are byte for byte those of a clean build of daa8206, the commit before the move, and ``build/rings/rings.csv`` differs only in its ``ngspice_cpu_s`` column, which is the measured CPU time of each ring's runs and differed in each of the three clean builds compared (before the move, 61a0a22, and c6c4418 on six cores). The SPEF wires were run the same way on a clean clone of commit 2b36247: 25 min 41 s, status 0, six SIGNOFF PASS lines with the three faults caught in 268 s, 140 s and 9 s, and pytest 978 passed. Its libraries are byte for byte those of the local build, and so are ``build/chains/paths.csv``, ``build/chains/nets.csv``, ``build/sdf/paths.csv`` and ``build/rings/frequencies.csv``, from which the chain, wire, SDF and ring figures of this manual are taken, and ``build/rings/rings.csv`` differs from it only in ``ngspice_cpu_s``.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 6dc45a6, with an empty HOME and ``TERM`` unset, limited to two cores with ``taskset -c 0,1``. It took 27 min 32 s and ended with status 0, and pytest gave 870 passed. The verdicts and the median error against the kit's tables are from ``build/signoff/NAME/report.json``, and the off-grid figures, sessions and ngspice CPU from ``build/cells/KIT/CORNER/CELL.json``. The libraries and the chain, SDF and ring figures of this run are the same to the digit as those of the local build from which the committed samples and ``tests/cases/rings`` were copied. An earlier clean-clone run of commit 0a900ff gave the same libraries and chain, SDF and ring figures. Commits after 6dc45a6 make a garbled ``.tran`` line or side-input source of an exported deck and an error of the closed ring listed failures, and change the documents, not a deck or a compared figure. The move of the package into subpackages (section Layout) was run the same way on a clean clone of commit 61a0a22: 31 min 51 s, status 0, six SIGNOFF PASS lines with the three faults caught in 375 s, 98 s and 12 s, and pytest 902 passed. Its libraries, Verilog models, ``build/chains/paths.csv`` and ``build/sdf/paths.csv`` are byte for byte those of a clean build of daa8206, the commit before the move, and ``build/rings/rings.csv`` differs only in its ``ngspice_cpu_s`` column, which is the measured CPU time of each ring's runs and differed in each of the three clean builds compared (before the move, 61a0a22, and c6c4418 on six cores). The SPEF wires were run the same way on a clean clone of commit 2b36247: 25 min 41 s, status 0, six SIGNOFF PASS lines with the three faults caught in 268 s, 140 s and 9 s, and pytest 978 passed. Its libraries are byte for byte those of the local build, and so are ``build/chains/paths.csv``, ``build/chains/nets.csv``, ``build/sdf/paths.csv`` and ``build/rings/frequencies.csv``, from which the chain, wire, SDF and ring figures of this manual are taken, and ``build/rings/rings.csv`` differs from it only in ``ngspice_cpu_s``. Commit 5cd1170 then holds every deck to the SPEF before ngspice runs, names the chain deck's open net ``out`` and takes the closed ring's reported slew at stage 1's input, and the commits around it change documents only. A local build of it gives the same four files byte for byte and ``build/rings/rings.csv`` the same but for ``ngspice_cpu_s``, so no figure of this manual moved.
 
 .. list-table::
    :header-rows: 1
