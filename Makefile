@@ -42,7 +42,7 @@ VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB) $(SG13G2_VARIANT_LIB)
 LIBRARIES = $(KIT_LIBRARIES) $(VARIANT_LIBRARIES)
 VERILOG = $(patsubst $(BUILD)/liberty/%.lib,$(BUILD)/verilog/%.v,$(LIBRARIES))
 
-.PHONY: all models signoff capacitance mapping chains sdf rings ring-cases pytest test pending samples clean
+.PHONY: all models signoff capacitance mapping chains sdf rings ring-cases datasheets pytest test pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -139,6 +139,12 @@ rings: models
 	$(BUOYTRIP) correlate --measured $(BUILD)/rings/frequencies.csv --predicted $(BUILD)/rings/rings.csv \
 		--out $(BUILD)/rings/correlation.csv
 
+# one PDF, a PNG and a CSV per page for every cell of every written library, from its measurements, its
+# off-grid runs and the last make signoff's comparison with the kit's tables
+datasheets: models
+	$(BUOYTRIP) datasheet --build $(BUILD) sky130_fd_sc_hd sky130_fd_sc_hdll sg13g2_stdcell \
+		sky130_fd_sc_hd:$(HD_VARIANT) sky130_fd_sc_hdll:$(HDLL_VARIANT) sg13g2_stdcell:$(SG13G2_VARIANT)
+
 # the ring results that tests/test_correlate_rings.py reads, from the last make rings
 ring-cases:
 	mkdir -p tests/cases/rings
@@ -150,6 +156,7 @@ pytest:
 test: models
 	status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory datasheets || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory mapping || status=1; \
 	$(MAKE) --no-print-directory chains || status=1; \

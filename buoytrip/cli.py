@@ -276,6 +276,8 @@ def delegated(command):
         from .views.sdf_check import main
     elif command == "caseanalysis":
         from .characterize.caseanalysis import main
+    elif command == "datasheet":
+        from .views.datasheet import main
     else:
         return None
     return main
@@ -359,6 +361,7 @@ def command_parser():
     sub.add_parser("rings", add_help=False, help="ring periods from report_dcalc against write_path_spice and the closed ring")
     sub.add_parser("correlate", add_help=False, help="measured ring frequencies against the predicted periods")
     sub.add_parser("caseanalysis", add_help=False, help="OpenSTA's choice of conditional groups on a written sg13g2 library")
+    sub.add_parser("datasheet", add_help=False, help="a PDF and PNG datasheet for every cell of written libraries")
 
     mapcheck = sub.add_parser("mapcheck", help="yosys mapping of a design onto a written library, proven equal")
     mapcheck.add_argument("--library", required=True)

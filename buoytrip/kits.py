@@ -1,4 +1,6 @@
 import os
+import shlex
+import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -187,3 +189,17 @@ def cell_list(name, variant=None):
     if not header.is_file():
         raise KitError(f"{path}: the header {header} of variant {variant} is missing")
     return CellList(kit, data["corners"], entry["cells"], header)
+
+
+def provenance(argv):
+    """the commit of the project's tree and the command, as a datasheet names what made its data"""
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+        if changed:
+            commit += " with uncommitted changes"
+    except (OSError, subprocess.CalledProcessError):
+        commit = "none: the project is not a git work tree here"
+    return {"commit": commit, "command": shlex.join(str(item) for item in argv)}

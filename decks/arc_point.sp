@@ -39,6 +39,8 @@ meas tran ${name}_d1 trig v(${related_pin}) val=${in_rise} rise=1 targ v(${pin})
 meas tran ${name}_a1 when v(${pin})=${out_1} cross=1 from=${t0} to=$$end1
 meas tran ${name}_b1 when v(${pin})=${out_1} cross=last from=${t0} to=$$end1
 meas tran ${name}_s1 trig v(${pin}) val=${slew_start_1} ${edge_1}=1 td=${t0} targ v(${pin}) val=${slew_end_1} ${edge_1}=1 td=${t0}
+meas tran ${name}_n1 trig v(${pin}) val=${narrow_start_1} ${edge_1}=1 td=${t0} targ v(${pin}) val=${narrow_end_1} ${edge_1}=1 td=${t0}
+meas tran ${name}_w1 trig v(${pin}) val=${wide_start_1} ${edge_1}=1 td=${t0} targ v(${pin}) val=${wide_end_1} ${edge_1}=1 td=${t0}
 meas tran ${name}_q1 integ i(${source}) from=${t0} to=$$end1
 let ok_1 = ${ok_1}
 set ${name}_ok1 = $$&ok_1
@@ -56,6 +58,8 @@ meas tran ${name}_d2 trig v(${related_pin}) val=${in_fall} fall=1 targ v(${pin})
 meas tran ${name}_a2 when v(${pin})=${out_2} cross=1 from=${t0} to=$$end2
 meas tran ${name}_b2 when v(${pin})=${out_2} cross=last from=${t0} to=$$end2
 meas tran ${name}_s2 trig v(${pin}) val=${slew_start_2} ${edge_2}=1 td=${t0} targ v(${pin}) val=${slew_end_2} ${edge_2}=1 td=${t0}
+meas tran ${name}_n2 trig v(${pin}) val=${narrow_start_2} ${edge_2}=1 td=${t0} targ v(${pin}) val=${narrow_end_2} ${edge_2}=1 td=${t0}
+meas tran ${name}_w2 trig v(${pin}) val=${wide_start_2} ${edge_2}=1 td=${t0} targ v(${pin}) val=${wide_end_2} ${edge_2}=1 td=${t0}
 meas tran ${name}_q2 integ i(${source}) from=${t0} to=$$end2
 let ok = $$${name}_ok1 and ${ok_2}
 if ok

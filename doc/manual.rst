@@ -114,7 +114,7 @@ The package has one subpackage per stage of the data flow. Imports run downward 
    * - path
      - contents
    * - buoytrip/kits.py
-     - the base class ``BuoytripError`` of every project error, the TOML reader ``read_toml``, the kit paths relative to ``$PDK_ROOT`` and the cell lists
+     - the base class ``BuoytripError`` of every project error, the TOML reader ``read_toml``, the kit paths relative to ``$PDK_ROOT``, the cell lists, and the commit and command that a cell's summary records
    * - buoytrip/liberty/reader.py
      - Liberty lexer and parser into nested groups, plain or gzipped
    * - buoytrip/liberty/header.py
@@ -173,6 +173,8 @@ The package has one subpackage per stage of the data flow. Imports run downward 
      - the Icarus testbench of a chain and the transitions of ``out``
    * - buoytrip/views/sdf_check.py
      - the SDF of every chain, written and read back by OpenSTA and run in Icarus (``sdf``)
+   * - buoytrip/views/datasheet.py
+     - the datasheet of every cell of a written library, drawn with matplotlib's Agg backend (``datasheet``)
    * - buoytrip/cli.py
      - the subcommands of ``python3 -m buoytrip`` and the one-line report of a project error
    * - buoytrip/__main__.py
@@ -213,8 +215,14 @@ One ngspice session (``decks/arc.sp``, with one block of ``decks/arc_point.sp`` 
    * - input charge
      - integral of the input source current from the start of the ramp to the end of the run
      -
+   * - 20 to 80 % time of the output edge
+     - output at 20 % (rising) or 80 % (falling) of the supply
+     - output at 80 % (rising) or 20 % (falling)
+   * - 10 to 90 % time of the output edge
+     - output at 10 % (rising) or 90 % (falling) of the supply
+     - output at 90 % (rising) or 10 % (falling)
 
-A written transition is the measured time divided by the derate. Negative delays are written as measured, because the search starts at the ramp, not at the input's trip point.
+A written transition is the measured time divided by the derate. The 20 to 80 % and 10 to 90 % times are measured in the same transient as the tables, whatever the library's slew thresholds, and are written to ``build/cells/KIT/CORNER/CELL.csv`` for the datasheets (see Datasheets), never to Liberty. A point that lacks either of them runs again like one that lacks its transition. Negative delays are written as measured, because the search starts at the ramp, not at the input's trip point.
 
 Each run lasts the lead (50 ps), the ramp, the expected delay and 2.5 × 60 / (upper − lower) expected output slews, with the slew thresholds of the output edge, so that a 30-70 % edge runs as far past its slew window as a 20-80 % one. The maximum time step is one twentieth of the smaller of the input ramp and the expected output slew of the faster input. The control block computes both from the ``meas`` results of earlier points with ``let`` and passes them to ``alterparam`` and ``tran`` as variables. The points of a side state run in rows of rising input slew. A point is expected from the points at its load (or the two loads around it) in the nearest row of faster input, with half the extra ramp added to delay and slew. The first row has no faster row, so a two-point pilot at the fastest grid slew and the two smallest grid loads, run first from a fixed guess, is extrapolated linearly in load. A point that was measured in an earlier session serves as a written-in number, and may then also serve a new load in its own row.
 
@@ -1596,10 +1604,38 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
 
 On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path from a rising edge at ``in`` (14.0 %), where n1 falls, and 22.630 ps of the 380.619 ps path from a falling one (5.9 %). A fold that is zeroed in place of folded therefore moves the path from a rising edge by more than the 10 % bound of timed paths and the one from a falling edge by less, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 
+Datasheets
+----------
+
+``make datasheets`` (``python3 -m buoytrip datasheet``) writes a datasheet of every cell of every written library, the variant libraries included, after ``make signoff``. ``make test`` runs it after the sign-off runs. Each cell gets ``build/datasheets/LIBRARY/CELL.pdf`` and, for each page, ``CELL.pNN.png`` and ``CELL.pNN.csv``, which holds every plotted value. ``build/datasheets/LIBRARY/summary.csv`` holds one row of figures per cell. matplotlib draws with its Agg backend, which needs no display.
+
+.. list-table:: Pages of a datasheet
+   :header-rows: 1
+
+   * - page
+     - contents
+     - data
+   * - first
+     - each output's function, each pin's capacitance, rise and fall capacitance, the library's trip points, slew thresholds, derate and operating conditions, and the commit and command that made the measurements and the datasheet
+     - the written library; ``made_by`` of ``build/cells/KIT/CORNER/CELL.json``
+   * - one per timing group
+     - ``cell_rise`` and ``cell_fall`` against load, one line per grid slew, and against slew, one line per grid load; filled marks are the measured points on the grid, open ones the direct runs off the grid along the plotted axis
+     - the group's tables; the measured points of ``CELL.csv``, of the group's side state, or the worst over the states for the group without a condition
+   * - one per arc
+     - the 20 to 80 % and the 10 to 90 % time of each output edge against load, one line per grid slew, and their ratio
+     - ``CELL.csv`` at the grid points, from the side state that sets the transition table without a condition there
+   * - last
+     - a histogram of the error against the kit's tables, and one of the error against the off-grid runs, each with its count, median and worst
+     - sign-off's ``build/signoff/NAME/models/reference.CORNER.csv``; ``CELL.offgrid.csv``
+
+The kit histogram shows each entry of sign-off's reference table as (own − kit) / kit in %, the measure whose median sign-off holds to its limit. The median that the page states is that of the magnitudes, as sign-off takes it, and the run fails unless the median over all entries of the table agrees with sign-off's ``kit_median_error_CORNER_plain_pct`` in ``report.json`` within 0.1 %, so the page reads the same entries that sign-off judged. Entries at delays near zero reach hundreds of %, so the axis ends at ±50 % and the entries beyond it are counted in the end bins. A variant library, which sign-off does not compare with the kit (``unlike_kit``), gives the reason in place of that histogram. The off-grid histogram shows each comparison of the off-grid check as its error over its allowance (5 % or 2 ps), so that 1 is the bound, because a percentage of a delay near zero says nothing. Its worst entry is the one of largest share, given in ps and % as well.
+
+The run fails with one line that names the library and the file when a library, a cell's ``CELL.csv``, ``CELL.offgrid.csv`` or ``CELL.json``, sign-off's reference table or ``report.json`` is missing, when a row is short, a number is garbled or not finite, a timing group lacks a table, the report lacks the median or disagrees with the table, or a cell that sign-off compared has no entry. A missing ``made_by`` fails too.
+
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, writes the datasheets, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1

@@ -164,6 +164,57 @@ def test_deck_uses_header_trip_points(buf8):
     assert "val=3.600000e-01 fall=1" in slew.split("targ")[1]
 
 
+def test_slew_definitions_use_fixed_shares_of_the_swing(buf8):
+    # the 20-80 and 10-90 lines of a falling output, whatever the library's slew thresholds
+    deck, _, _ = buf8
+    text = deck.render([Point(State(Arc(), {}, "negative"), 0.1, 0.01, name="p0", expect=literal(deck, 0.1))], "t")
+    narrow = [line for line in text.splitlines() if line.startswith("meas tran p0_n1")][0]
+    wide = [line for line in text.splitlines() if line.startswith("meas tran p0_w1")][0]
+    assert "val=1.440000e+00 fall=1" in narrow.split("targ")[0] and "val=3.600000e-01 fall=1" in narrow.split("targ")[1]
+    assert "val=1.620000e+00 fall=1" in wide.split("targ")[0] and "val=1.800000e-01 fall=1" in wide.split("targ")[1]
+
+
+def test_straight_ramp_gives_four_thirds(tmp_path):
+    # a follower cell passes the deck's straight input ramp to its output: by hand, slew 0.1 ns at the hd
+    # thresholds (20-80 %, derate 1) is a 0.1 ns / 0.6 rail-to-rail ramp, so 100 ps from 20 to 80 % and
+    # 133.3 ps from 10 to 90 %, 4/3 of it
+    kit = get_kit(HD)
+    cell = "ramp_follower"
+    text = f".subckt {cell} A VGND VNB VPB VPWR X\ne_follow X VGND A VGND 1\n.ends\n"
+    path = tmp_path / f"{cell}.sp"
+    path.write_text(text)
+    header = read_kit_header(HD, CORNER)
+    setup = model_setup(kit, CORNER)
+    deck = ArcDeck(cell, path, ports(extract_subckt(text, cell)), cell, kit.supplies, setup, header, header.oc_temperature)
+    found = simulate(deck, setup, tmp_path, "ramp", 0.1, 0.01)
+    for narrow, wide in ((found.narrow_1, found.wide_1), (found.narrow_2, found.wide_2)):
+        assert narrow == pytest.approx(100e-12, rel=1e-3)
+        assert wide == pytest.approx(400e-12 / 3, rel=1e-3)
+        assert wide / narrow == pytest.approx(4 / 3, rel=1e-3)
+    # the library's own slew, 20-80 % in hd, is the same crossing pair
+    assert found.slew_1 == pytest.approx(found.narrow_1, rel=1e-9)
+
+
+class InverterArc:
+    related_pin = "A"
+    pin = "Y"
+
+
+def test_inverter_edge_is_rounder_than_a_ramp(tmp_path):
+    # a real output edge has slower tails than a straight ramp, so its 10-90 % time exceeds 4/3 of its 20-80 %
+    deck, setup = hd_deck(tmp_path, "sky130_fd_sc_hd__inv_1")
+    point = Point(State(InverterArc(), {}, "negative"), 0.1, 0.01, name="p0", expect=literal(deck, 0.1))
+    runner = Runner(tmp_path / "inv", setup, tmp_path / "cache")
+    found = run_points(deck, runner, [point], "inv", io.StringIO())[0]["p0"]
+    for narrow, wide in ((found.narrow_1, found.wide_1), (found.narrow_2, found.wide_2)):
+        assert 1.2 < wide / narrow < 1.7
+    # hd's slew thresholds are 20 and 80 %, so each edge's 20-80 % time is its own measured transition; the
+    # output's rise and fall differ by more than the tolerance, so a swapped edge fails here
+    assert found.narrow_1 == pytest.approx(found.slew_1, rel=1e-9)
+    assert found.narrow_2 == pytest.approx(found.slew_2, rel=1e-9)
+    assert abs(found.slew_1 - found.slew_2) > 0.1 * found.slew_1
+
+
 def test_ramp_follows_derate():
     header = read_kit_header("sky130_fd_sc_hdll", CORNER)
     thresholds = Thresholds.from_header(header)
@@ -172,7 +223,7 @@ def test_ramp_follows_derate():
 
 
 def result(delay_1, slew_1, delay_2, slew_2):
-    return Result(delay_1, delay_2, slew_1, slew_2, 0.0, 0.0, 1)
+    return Result(delay_1, delay_2, slew_1, slew_2, 0.0, 0.0, 1, slew_1, slew_2, slew_1, slew_2)
 
 
 class Grid:
@@ -268,7 +319,7 @@ def analytic_job(function):
         for number, pairs in work.items():
             for slew, load in pairs:
                 value = function(slew, load)
-                job.grids[number].results[(0, slew, load)] = Result(value, value, value, value, 0.0, 0.0, 1)
+                job.grids[number].results[(0, slew, load)] = Result(value, value, value, value, 0.0, 0.0, 1, value, value, value, value)
 
     job.simulate = simulate
     grid = ArcGrid(Info(), [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [State(Info(), {}, "positive")])
@@ -562,6 +613,25 @@ def test_characterize_writes_its_files(small_inv4):
     rows = (out / "sg13g2_inv_4.csv").read_text().splitlines()
     assert len(rows) == 1 + summary["points"]
     assert summary["transients"] == 2 * summary["points"]
+    # sg13g2's slew thresholds are 20 and 80 % at a derate of 1: the 20-80 % columns are the transitions
+    import csv as csv_module
+
+    for row in csv_module.DictReader((out / "sg13g2_inv_4.csv").open()):
+        for edge in ("rise", "fall"):
+            assert float(row[f"slew_20_80_in_{edge}_s"]) == pytest.approx(float(row[f"transition_in_{edge}_s"]), rel=1e-6)
+            assert 1.2 < float(row[f"slew_10_90_in_{edge}_s"]) / float(row[f"slew_20_80_in_{edge}_s"]) < 1.7
+    # the datasheet's first page names the commit and the command that made the data
+    assert set(summary["made_by"]) == {"commit", "command"}
+    assert summary["made_by"]["commit"] and summary["made_by"]["command"].startswith("python3 -m buoytrip")
+
+
+def test_provenance_outside_a_work_tree(tmp_path, monkeypatch):
+    from buoytrip import kits
+
+    monkeypatch.setattr(kits, "ROOT", tmp_path)
+    found = kits.provenance(["python3", "-m", "buoytrip", "characterize", "--cell", "a b"])
+    assert found == {"commit": "none: the project is not a git work tree here",
+                     "command": "python3 -m buoytrip characterize --cell 'a b'"}
 
 
 @pytest.mark.parametrize("pair", [(3e-12, 5e-12), (5e-12, 3e-12), (-4e-12, 2e-12), (2e-12, -4e-12)])

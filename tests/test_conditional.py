@@ -25,7 +25,7 @@ class Grid:
 
 
 def result(delay_1, slew_1, delay_2, slew_2):
-    return Result(delay_1, delay_2, slew_1, slew_2, 0.0, 0.0, 1)
+    return Result(delay_1, delay_2, slew_1, slew_2, 0.0, 0.0, 1, slew_1, slew_2, slew_1, slew_2)
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-from ..kits import corner_folder, get_kit
+from ..kits import corner_folder, get_kit, provenance
 from ..liberty import interp
 from ..liberty.header import kit_axes, lef_area, read_header
 from ..liberty.writer import TABLES, Arc, Cell, Pin, PgPin, sdf_cond, when, write_cell
@@ -421,13 +421,15 @@ class CellCharacterizer:
         return Cell(self.cell, area, [PgPin(name, kind, name) for name, kind in pg], pins, arcs)
 
     def write_measurements(self, path):
-        """raw results per state and point; worst_* is 1 where this state set the group without a condition"""
+        """raw results per state and point; worst_* is 1 where this state set the group without a condition;
+        slew_* are the output's own times between those shares of the swing, not divided by the derate"""
         with open(path, "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(
                 ["related_pin", "pin", "state", "sense", "slew", "load", "delay_in_rise_s", "delay_in_fall_s",
                  "transition_in_rise_s", "transition_in_fall_s", "charge_in_rise_c", "charge_in_fall_c", "length_factor",
                  "on_grid"] + [f"worst_{name}" for name in TABLES]
+                + ["slew_20_80_in_rise_s", "slew_20_80_in_fall_s", "slew_10_90_in_rise_s", "slew_10_90_in_fall_s"]
             )
             for grid in self.grids:
                 for (index, slew, load), result in sorted(grid.results.items()):
@@ -440,6 +442,7 @@ class CellCharacterizer:
                          result.charge_1, result.charge_2, result.length_factor,
                          int(slew in grid.index_1 and load in grid.index_2)]
                         + [int(best[name][1] == index) for name in TABLES]
+                        + [result.narrow_1, result.narrow_2, result.wide_1, result.wide_2]
                     )
 
     def write_offgrid(self, path):
@@ -499,7 +502,7 @@ class CellCharacterizer:
 
 
 def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None,
-                 variant=None):
+                 variant=None, command=None):
     job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes, variant=variant)
     misses = job.run()
     out_dir = Path(out_dir)
@@ -508,6 +511,7 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
     job.write_offgrid(out_dir / f"{job.cell}.offgrid.csv")
     summary = job.summary(misses)
     summary["variant"] = variant
+    summary["made_by"] = provenance(["python3", "-m", "buoytrip", *sys.argv[1:]] if command is None else command)
     (out_dir / f"{job.cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     lib = out_dir / f"{job.cell}.lib"

@@ -17,8 +17,12 @@ SENTINEL = -1e30
 SENTINEL_FLOOR = -1e29
 UNMEASURED_EXIT = 3
 
-# the keys of each input edge's transient
-EDGE_MEASURES = (("v0", "v1", "d1", "a1", "b1", "s1", "q1"), ("v2", "v3", "d2", "a2", "b2", "s2", "q2"))
+# the keys of each input edge's transient; n and w are the output's 20 to 80 % and 10 to 90 % times,
+# reported in datasheets and never written to Liberty
+EDGE_MEASURES = (("v0", "v1", "d1", "a1", "b1", "s1", "q1", "n1", "w1"),
+                 ("v2", "v3", "d2", "a2", "b2", "s2", "q2", "n2", "w2"))
+NARROW_PCT = (20.0, 80.0)
+WIDE_PCT = (10.0, 90.0)
 MEASURES = EDGE_MEASURES[0] + EDGE_MEASURES[1]
 CARRIED = ("d1", "s1", "d2", "s2")
 
@@ -125,6 +129,10 @@ class Result:
     charge_1: float
     charge_2: float
     length_factor: int
+    narrow_1: float
+    narrow_2: float
+    wide_1: float
+    wide_2: float
 
 
 def output_edges(sense):
@@ -372,8 +380,14 @@ class ArcDeck:
                       f"(abs({name}_{keys[1]} - {after:g}) lt {tolerance:.6g})"]
             return " and ".join(found)
 
+        def fixed_points(edge, pct):
+            low, high = t.volts(pct[0]), t.volts(pct[1])
+            return (low, high) if edge == "rise" else (high, low)
+
         start_1, end_1 = slew_points(edge_1)
         start_2, end_2 = slew_points(edge_2)
+        narrow_1, narrow_2 = fixed_points(edge_1, NARROW_PCT), fixed_points(edge_2, NARROW_PCT)
+        wide_1, wide_2 = fixed_points(edge_1, WIDE_PCT), fixed_points(edge_2, WIDE_PCT)
         return self.point_template.substitute(
             name=name,
             related_pin=arc.related_pin,
@@ -412,6 +426,14 @@ class ArcDeck:
             slew_end_1=spice_value(end_1),
             slew_start_2=spice_value(start_2),
             slew_end_2=spice_value(end_2),
+            narrow_start_1=spice_value(narrow_1[0]),
+            narrow_end_1=spice_value(narrow_1[1]),
+            narrow_start_2=spice_value(narrow_2[0]),
+            narrow_end_2=spice_value(narrow_2[1]),
+            wide_start_1=spice_value(wide_1[0]),
+            wide_end_1=spice_value(wide_1[1]),
+            wide_start_2=spice_value(wide_2[0]),
+            wide_end_2=spice_value(wide_2[1]),
             source=f"v_{related}",
             ok_1=checks(EDGE_MEASURES[0], low_rail, high_rail),
             ok_2=checks(EDGE_MEASURES[1], high_rail, low_rail),
@@ -446,6 +468,10 @@ class ArcDeck:
             charge_1=v["q1"],
             charge_2=v["q2"],
             length_factor=point.factor,
+            narrow_1=v["n1"],
+            narrow_2=v["n2"],
+            wide_1=v["w1"],
+            wide_2=v["w2"],
         ), ""
 
     def describe(self, point):

@@ -10,11 +10,11 @@ Characterise the default cells and write the libraries and their Verilog models:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make -j"$(nproc)" models PYTHON=.venv/bin/python
 
-Pass the tests (characterisation, sign-off of every library and its Verilog models, the pin capacitance checks, the Yosys mapping check, the chains of the threshold extension against ngspice, the SDF of every chain read back by OpenSTA and run in Icarus, the rings against write_path_spice and the closed ring in ngspice, pytest, and the list of open items):
+Pass the tests (characterisation, sign-off of every library and its Verilog models, the datasheets, the pin capacitance checks, the Yosys mapping check, the chains of the threshold extension against ngspice, the SDF of every chain read back by OpenSTA and run in Icarus, the rings against write_path_spice and the closed ring in ngspice, pytest, and the list of open items):
 
     make test PYTHON=.venv/bin/python
 
-`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. Every chain and ring net carries a wire of met1 or Metal1, written as SPEF from the kit's technology LEF (`build/chains/NAME/sta/NAME.spef`) and as the same RC line in every ngspice deck. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`).
+`.ci/run` does both in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. Every chain and ring net carries a wire of met1 or Metal1, written as SPEF from the kit's technology LEF (`build/chains/NAME/sta/NAME.spef`) and as the same RC line in every ngspice deck. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`). `make datasheets`, after `make signoff`, writes a datasheet of every written cell to `build/datasheets/LIBRARY/CELL.pdf`, with a PNG and a CSV of each page beside it; `doc/datasheets/` holds one sample per kit.
 
 Measured ring frequencies are compared with the predictions by
 
@@ -30,4 +30,4 @@ Everything that the specification asks for and that is not built or not met yet 
 
 ## Packages
 
-The Python package needs numpy and sympy, and the tests need pytest, all from PyPI. No package named in the specification is missing here (matplotlib is needed only by the datasheets, which are not built yet).
+The Python package needs numpy, sympy and matplotlib (the datasheets, drawn with its Agg backend), and the tests need pytest, all from PyPI. No package named in the specification is missing here.
