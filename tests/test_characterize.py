@@ -622,7 +622,7 @@ def test_characterize_writes_its_files(small_inv4):
             assert 1.2 < float(row[f"slew_10_90_in_{edge}_s"]) / float(row[f"slew_20_80_in_{edge}_s"]) < 1.7
     # the datasheet's first page names the commit and the command that made the data
     assert set(summary["made_by"]) == {"commit", "command"}
-    assert summary["made_by"]["commit"] and summary["made_by"]["command"].startswith("python3 -m buoytrip")
+    assert summary["made_by"]["commit"] and " -m buoytrip " in summary["made_by"]["command"]
 
 
 def test_provenance_outside_a_work_tree(tmp_path, monkeypatch):

@@ -167,7 +167,7 @@ def test_cell_list_of_a_variant_names_its_header():
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ("--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80")
 COMMANDS = ("cells", "characterize", "merge", "misses", "capcheck", "capsplit", "chains", "sdf", "rings", "correlate",
-            "caseanalysis", "mapcheck", "verilog")
+            "caseanalysis", "datasheet", "mapcheck", "verilog")
 
 
 def run_command(*arguments):
@@ -307,3 +307,10 @@ def test_capcheck_unknown_pin_ends_before_ngspice(tmp_path):
 def test_sdf_missing_build_folder(tmp_path):
     line = one_line("sdf", "--build", tmp_path / "absent")
     assert line == f"buoytrip sdf: --build {tmp_path / 'absent'}: no such folder"
+
+
+def test_datasheet_unknown_kit(tmp_path):
+    result = run_command("datasheet", "nokit", "--build", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["datasheet FAILS: nokit: unknown kit 'nokit'; known kits: sky130_fd_sc_hd, "
+                                          "sky130_fd_sc_hdll, sg13g2_stdcell"]

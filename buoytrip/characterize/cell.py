@@ -502,7 +502,7 @@ class CellCharacterizer:
 
 
 def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None,
-                 variant=None, command=None):
+                 variant=None):
     job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes, variant=variant)
     misses = job.run()
     out_dir = Path(out_dir)
@@ -511,7 +511,7 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
     job.write_offgrid(out_dir / f"{job.cell}.offgrid.csv")
     summary = job.summary(misses)
     summary["variant"] = variant
-    summary["made_by"] = provenance(["python3", "-m", "buoytrip", *sys.argv[1:]] if command is None else command)
+    summary["made_by"] = provenance([Path(sys.executable).name, "-m", "buoytrip", *sys.argv[1:]])
     (out_dir / f"{job.cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     lib = out_dir / f"{job.cell}.lib"

@@ -469,8 +469,6 @@ def cover_page(cell, header, library_name, made, datasheet_made):
         for key, value in caps.items():
             if value is not None:
                 page.add("cell", f"pin {name} ({direction}) {key}", "value", "", value * header.cap_scale / FF, "", "fF")
-        if direction != "input":
-            page.add("cell", f"pin {name} ({direction})", "text", "", "output", "", "")
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
                 "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"):
@@ -713,7 +711,8 @@ def main(argv=None):
     parser.add_argument("library", nargs="+", help="KIT or KIT:VARIANT, as the chains name libraries")
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
-    datasheet_made = provenance(["python3", "-m", "buoytrip", "datasheet", *(argv if argv is not None else sys.argv[1:])])
+    datasheet_made = provenance([Path(sys.executable).name, "-m", "buoytrip", "datasheet",
+                                 *(argv if argv is not None else sys.argv[1:])])
     failures = 0
     for ref in arguments.library:
         try:
