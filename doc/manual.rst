@@ -1632,6 +1632,51 @@ The kit histogram shows each entry of sign-off's reference table as (own − kit
 
 The run fails with one line that names the library and the file when a library, a cell's ``CELL.csv``, ``CELL.offgrid.csv`` or ``CELL.json``, sign-off's reference table or ``report.json`` is missing, when a row is short, a number is garbled or not finite, a timing group lacks a table, the report lacks the median or disagrees with the table, or a cell that sign-off compared has no entry. A missing ``made_by`` fails too.
 
+The figures below come from a local build on the 8-core machine: ``make models`` and ``make signoff`` on the tree that became commit 93fd26e (its later edits touched only the datasheet module, its tests and the documents), then every ``CELL.json`` written afresh at commit f5d0c65 from the ngspice cache (``make models`` after removing them), so that each first page names that commit, and ``make datasheets`` at f5d0c65. The two commits write the same libraries and figures, and the libraries are byte for byte the committed samples. ``make datasheets`` alone took 214 s of wall time and 204 s of CPU on two cores (``taskset -c 6,7``) for 21 cells and 119 pages, and 257 s at 93fd26e while other jobs shared the machine, with the same figures. The ratio is the 10 to 90 % time over the 20 to 80 % time of the same edge, over both edges of every arc at every grid point of the edge that sets the transition table without a condition. A straight ramp gives 4/3.
+
+.. list-table:: Datasheet figures per library (local build of f5d0c65)
+   :header-rows: 1
+
+   * - library
+     - cells, pages
+     - ratio: points, median, least, greatest
+     - kit entries, median |error|, worst
+     - off-grid entries, median |share|, worst share
+   * - hd
+     - 5, 39
+     - 1,638, 1.469, 1.341, 1.853
+     - 6,000, 13.50 %, −507 % (a21oi_2)
+     - 17,196, 0.051, −0.977 (inv_1, −11.83 ps)
+   * - hdll
+     - 3, 14
+     - 546, 1.480, 1.424, 1.641
+     - 1,092, 8.13 %, −76.8 % (inv_1)
+     - 2,880, 0.039, −0.914 (nand2_1, −5.92 ps)
+   * - sg13g2
+     - 4, 24
+     - 1,084, 1.490, 1.426, 1.607
+     - 3,528, 2.38 %, +26.9 % (inv_4)
+     - 10,848, 0.041, +0.984 (xor2_1, +1.98 ps)
+   * - hd r30f70
+     - 3, 14
+     - 722, 1.470, 1.427, 1.617
+     - not compared (``unlike_kit``)
+     - 4,424, 0.068, −0.970 (nand2_1, −5.19 ps)
+   * - hdll r70f30
+     - 3, 14
+     - 512, 1.480, 1.424, 1.641
+     - not compared (``unlike_kit``)
+     - 2,576, 0.025, +0.814 (nand2_1, +1.77 ps)
+   * - sg13g2 r70f30
+     - 3, 14
+     - 744, 1.488, 1.426, 1.583
+     - not compared (``unlike_kit``)
+     - 4,680, 0.041, +0.828 (buf_1, +2.82 ps)
+
+The kit medians are sign-off's own figures of the same build (``kit_median_error_CORNER_plain_pct``), which the run checks. No output edge is a straight ramp: every ratio lies above 4/3, and the median lies between 1.47 and 1.49 in every library, so a slew quoted between 10 and 90 % is about 1.48 times the 20 to 80 % figure of the same edge, not 4/3 of it. The least and greatest ratios are both on the falling output of sky130_fd_sc_hd__a21oi_2 B1 to Y at 0.5 fF: 1.853 at an input slew of 10 ps and 1.341 at 429 ps. ``test_straight_ramp_gives_four_thirds`` runs the arc deck on a follower cell whose output is the input ramp and finds 100.0 ps and 133.3 ps for a 0.1 ns slew, and ``test_inverter_edge_is_rounder_than_a_ramp`` holds each edge of sky130_fd_sc_hd__inv_1 at 0.1 ns and 10 fF between 1.2 and 1.7, with its 20 to 80 % time equal to the table's own transition. A run of the same two points gave 100.0 ps and 133.3 ps for the ramp, and 53.70 ps and 80.17 ps (1.493) for the inverter's falling output and 111.23 ps and 167.86 ps (1.509) for its rising one.
+
+``doc/datasheets/`` holds the datasheets of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hdll__inv_1 and sg13g2_inv_4 from this build as samples, each named with the commit of the run, ``CELL.f5d0c65.pdf``. They are generated files: ``make datasheets`` writes them to ``build/datasheets`` and they were copied from there.
+
 Sign-off and CI
 ---------------
 
