@@ -42,7 +42,21 @@ VARIANT_LIBRARIES = $(HD_VARIANT_LIB) $(HDLL_VARIANT_LIB) $(SG13G2_VARIANT_LIB)
 LIBRARIES = $(KIT_LIBRARIES) $(VARIANT_LIBRARIES)
 VERILOG = $(patsubst $(BUILD)/liberty/%.lib,$(BUILD)/verilog/%.v,$(LIBRARIES))
 
-.PHONY: all models signoff capacitance mapping chains sdf rings ring-cases datasheets pytest test pending samples clean
+SIGNOFF_CONFIGS = hd hdll sg13g2 hd_$(HD_VARIANT) hdll_$(HDLL_VARIANT) sg13g2_$(SG13G2_VARIANT)
+SIGNOFF_RUNS = $(addprefix signoff-,$(SIGNOFF_CONFIGS))
+
+# the library of each sign-off configuration, as the datasheet command names it
+LIBRARY_hd = sky130_fd_sc_hd
+LIBRARY_hdll = sky130_fd_sc_hdll
+LIBRARY_sg13g2 = sg13g2_stdcell
+LIBRARY_hd_$(HD_VARIANT) = sky130_fd_sc_hd:$(HD_VARIANT)
+LIBRARY_hdll_$(HDLL_VARIANT) = sky130_fd_sc_hdll:$(HDLL_VARIANT)
+LIBRARY_sg13g2_$(SG13G2_VARIANT) = sg13g2_stdcell:$(SG13G2_VARIANT)
+DATASHEET = $(BUOYTRIP) datasheet --build $(BUILD)
+TEST_DATASHEETS = $(addprefix test-datasheet-,$(SIGNOFF_CONFIGS))
+
+.PHONY: all models misses signoff $(SIGNOFF_RUNS) capacitance mapping chains sdf rings ring-cases datasheets pytest \
+	test test-checks test-paths $(TEST_DATASHEETS) pending samples clean
 .DELETE_ON_ERROR:
 
 all: models
@@ -90,13 +104,17 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-signoff: models
+misses: models
 	$(BUOYTRIP) misses --build $(BUILD)
-	status=0; \
-	for config in hd hdll sg13g2 hd_$(HD_VARIANT) hdll_$(HDLL_VARIANT) sg13g2_$(SG13G2_VARIANT); do \
-		signoff run signoff/$$config.toml || status=1; \
-	done; \
-	exit $$status
+
+# one sign-off run per configuration; the make runs of its fault builds are sign-off's own, so they
+# are kept out of this make's job slots
+$(SIGNOFF_RUNS): signoff-%: misses
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
+
+# every configuration, each run whole whatever the others give
+signoff: models
+	$(MAKE) --no-print-directory -k $(SIGNOFF_RUNS)
 
 # five input pins (the rings' switching pins among them) against a constant-current drive from rail
 # to rail, and the rise and fall split of every input pin of every library
@@ -142,8 +160,7 @@ rings: models
 # one PDF, a PNG and a CSV per page for every cell of every written library, from its measurements, its
 # off-grid runs and the last make signoff's comparison with the kit's tables
 datasheets: models
-	$(BUOYTRIP) datasheet --build $(BUILD) sky130_fd_sc_hd sky130_fd_sc_hdll sg13g2_stdcell \
-		sky130_fd_sc_hd:$(HD_VARIANT) sky130_fd_sc_hdll:$(HDLL_VARIANT) sg13g2_stdcell:$(SG13G2_VARIANT)
+	$(DATASHEET) $(foreach config,$(SIGNOFF_CONFIGS),$(LIBRARY_$(config)))
 
 # the ring results that tests/test_correlate_rings.py reads, from the last make rings
 ring-cases:
@@ -153,18 +170,26 @@ ring-cases:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every check as one graph, two at a time, as .ci/run has two cores; each check's output is printed
+# whole when it ends, and a failed check stops none of the others
 test: models
 	status=0; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	$(MAKE) --no-print-directory datasheets || status=1; \
-	$(MAKE) --no-print-directory capacitance || status=1; \
-	$(MAKE) --no-print-directory mapping || status=1; \
-	$(MAKE) --no-print-directory chains || status=1; \
-	$(MAKE) --no-print-directory sdf || status=1; \
-	$(MAKE) --no-print-directory rings || status=1; \
-	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target test-checks || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# the longest sign-off run (hd, whose fault remakes buf_8) first, and beside it the chains, SDF, rings
+# and pytest, which share build/chains and build/rings and so run in turn
+test-checks: signoff-hd test-paths $(filter-out signoff-hd,$(SIGNOFF_RUNS)) capacitance mapping $(TEST_DATASHEETS)
+
+test-paths: models
+	status=0; \
+	for step in chains sdf rings pytest; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	exit $$status
+
+# a library's datasheets read its sign-off run's comparison with the kit's tables
+$(TEST_DATASHEETS): test-datasheet-%: signoff-%
+	$(DATASHEET) $(LIBRARY_$*)
 
 clean:
 	rm -rf $(BUILD)

@@ -1680,7 +1680,9 @@ The kit medians are sign-off's own figures of the same build (``kit_median_error
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, writes the datasheets, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, writes each library's datasheets after its sign-off run, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+
+The checks after ``make models`` run as one graph of make targets, two at a time (``make -k -j2 --output-sync=target test-checks``), because ``.ci/run`` has two cores. ``make -k`` runs every check whatever the others give, and each check's output is printed whole when it ends. The hd sign-off run, whose fault remakes buf_8, starts first, and beside it the chains, SDF, rings and pytest run in turn (``test-paths``), because they write to the same ``build/chains`` and ``build/rings`` folders. Each ``signoff run`` is started without the make variables of the graph (``env -u MAKEFLAGS``), so that the make runs of its fault builds stay sign-off's own and take no job slot. The clean-clone run of commit 0136259, which ran the checks one after the other, took 56 min 59 s on two cores of this machine, whose ngspice runs are now about twice as slow as in the Results section (sky130_fd_sc_hd__a21oi_2 660.75 s of ngspice CPU against 329 s).
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1
