@@ -38,8 +38,8 @@ def read_toml(path, what, error=KitError):
     if not path.is_file():
         raise error(f"no {what} {path}")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as reason:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as reason:
         raise error(f"{path}: {reason}") from None
 
 

@@ -119,6 +119,13 @@ def test_missing_or_garbled_file_fails(tmp_path):
         load_chains(empty)
 
 
+def test_specification_that_is_not_utf8_fails_naming_the_file(tmp_path):
+    latin = tmp_path / "latin.toml"
+    latin.write_bytes('# Ångström\n[[chain]]\n'.encode("latin-1"))
+    with pytest.raises(ChainError, match=r"latin.toml: 'utf-8' codec can't decode"):
+        load_chains(latin)
+
+
 def test_a_chain_name_twice_fails(tmp_path):
     text = SPEC.read_text()
     twice = tmp_path / "twice.toml"

@@ -14,7 +14,7 @@ from pathlib import Path
 from ..kits import BuoytripError, KitError, cell_list, get_kit, read_toml
 from ..liberty.header import HeaderError, read_header
 from .held import HeldError, held_text, holds
-from .spef import SpefError, Wire, kit_layer, spef_text
+from .spef import SpefError, Wire, kit_layer, spef_text, spef_totals
 
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
@@ -116,6 +116,14 @@ class PathDesign:
             return None
         try:
             return spef_text(self.name, self.ports(), nets)
+        except SpefError as error:
+            raise ChainError(f"{self.name}: {error}") from None
+
+    def wire_totals(self):
+        """{net: (ohms, farads)} read back from the SPEF that OpenSTA is given, which every deck must carry"""
+        text = self.spef()
+        try:
+            return spef_totals(text) if text is not None else {}
         except SpefError as error:
             raise ChainError(f"{self.name}: {error}") from None
 

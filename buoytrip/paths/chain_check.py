@@ -331,13 +331,10 @@ def chain_paths(chain, libraries, timing, run):
 
 def design_parasitics(design):
     """{net: (ohms, farads)} of a chain's or ring's SPEF, which its exported decks must carry"""
-    from .spef import SpefError, spef_totals
-
     try:
-        spef = design.spef()
-        return spef_totals(spef) if spef is not None else {}
-    except (ChainError, SpefError) as error:
-        raise ChainCheckError(f"{design.name}: {error}") from None
+        return design.wire_totals()
+    except ChainError as error:
+        raise ChainCheckError(str(error)) from None
 
 
 def chain_path_spec(chain, environment, timing, start, folder):

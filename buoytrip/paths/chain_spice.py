@@ -15,7 +15,7 @@ from ..liberty import interp
 from ..liberty.reader import LibertyError
 from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
 from .extension import ExtensionError, net_term
-from .spef import SpefError, elmore_s, rc_line, same_totals, spef_totals
+from .spef import elmore_s, rc_line, same_totals
 
 EDGES = ("rise", "fall")
 SESSION = "chain"
@@ -155,9 +155,8 @@ def wire_totals(text):
 def check_wires(text, design, where, error=ChainSpiceError):
     """the RC lines of a deck against the SPEF that OpenSTA reads, net by net"""
     try:
-        spef = design.spef()
-        expected = spef_totals(spef) if spef is not None else {}
-    except (ChainError, SpefError) as problem:
+        expected = design.wire_totals()
+    except ChainError as problem:
         raise error(f"{where}: {problem}") from None
     problems = same_totals(wire_totals(text), expected, SAME_WIRE_REL, where)
     if problems:

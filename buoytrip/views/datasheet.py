@@ -15,11 +15,10 @@ import json
 import math
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kits import ROOT, BuoytripError, corner_folder, get_kit, provenance
+from ..kits import ROOT, BuoytripError, corner_folder, get_kit, provenance, read_toml
 from ..liberty.header import HeaderError, header_from_group, read_table
 from ..liberty.reader import LibertyError, parse, read_text
 from ..paths.chain import ChainError, library
@@ -226,15 +225,10 @@ def unlike_kit(config, corner):
 
     def corners(path):
         path = Path(path)
-        if not path.is_file():
-            raise DatasheetError(f"{path}: sign-off configuration is missing")
         if path in seen:
             raise DatasheetError(f"{path}: includes itself")
         seen.append(path)
-        try:
-            data = tomllib.loads(path.read_text(encoding="utf-8"))
-        except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{path}: sign-off configuration is not TOML ({error})") from None
+        data = read_toml(path, "sign-off configuration", DatasheetError)
         found = list(data.get("corner", []))
         include = data.get("include")
         for name in [include] if isinstance(include, str) else include or []:
