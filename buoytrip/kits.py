@@ -57,6 +57,11 @@ class Kit:
     sections: dict
     supplies: dict = field(default_factory=dict)
     tech_lef: str = ""
+    # the layout of an extracted netlist: the kit's GDS, Magic's rc file first and the tech files
+    # it loads, and netgen's set-up; a kit without a GDS has no extracted netlists
+    gds: str = ""
+    magic_tech: tuple = ()
+    netgen_setup: str = ""
 
     def path(self, template):
         return Path(template.format(pdk_root=pdk_root()))
@@ -80,16 +85,29 @@ class Kit:
     def full_name(self, cell):
         return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
 
-    def library_name(self, corner, variant=None):
-        return f"buoytrip_{self.name}__{corner_folder(corner, variant)}"
+    def library_name(self, corner, variant=None, extracted=False):
+        return f"buoytrip_{self.name}__{corner_folder(corner, variant, extracted)}"
 
-    def signoff_name(self, variant=None):
+    def signoff_name(self, variant=None, extracted=False):
         """the name of the sign-off configuration, which opens the keys of signoff/pending"""
+        if variant and extracted:
+            raise KitError(f"kit {self.name}: a variant has no extracted library")
+        if extracted:
+            return f"{self.short}_{EXTRACTED}"
         return f"{self.short}_{variant}" if variant else self.short
 
 
-def corner_folder(corner, variant=None):
-    """the folder of a corner's results and runs, CORNER__variant_NAME for a variant"""
+# the name that the library, the cell folders and the sign-off configuration of extracted netlists end in
+EXTRACTED = "extracted"
+
+
+def corner_folder(corner, variant=None, extracted=False):
+    """the folder of a corner's results and runs: CORNER__variant_NAME for a variant, CORNER__extracted
+    for the netlists extracted from the kit's layout"""
+    if variant and extracted:
+        raise KitError(f"corner {corner}: a variant has no extracted netlists")
+    if extracted:
+        return f"{corner}__{EXTRACTED}"
     return f"{corner}__variant_{variant}" if variant else corner
 
 
@@ -106,6 +124,11 @@ _SKY130_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "p
 # the hdll LEF holds macros only, and hdll routes on the same metal stack as hd
 _SKY130_TECH_LEF = "{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
+# sky130A.magicrc loads sky130A.tech and sources sky130A.tcl
+_SKY130_MAGIC = tuple(f"{{pdk_root}}/sky130A/libs.tech/magic/{name}"
+                      for name in ("sky130A.magicrc", "sky130A.tech", "sky130A.tcl"))
+_SKY130_NETGEN = "{pdk_root}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
+
 KITS = {
     "sky130_fd_sc_hd": Kit(
         name="sky130_fd_sc_hd",
@@ -120,6 +143,9 @@ KITS = {
         sections={"tt_025C_1v80": "tt"},
         supplies=_SKY130_SUPPLIES,
         tech_lef=_SKY130_TECH_LEF,
+        gds="{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+        magic_tech=_SKY130_MAGIC,
+        netgen_setup=_SKY130_NETGEN,
     ),
     "sky130_fd_sc_hdll": Kit(
         name="sky130_fd_sc_hdll",
@@ -134,6 +160,9 @@ KITS = {
         sections={"tt_025C_1v80": "tt"},
         supplies=_SKY130_SUPPLIES,
         tech_lef=_SKY130_TECH_LEF,
+        gds="{pdk_root}/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds",
+        magic_tech=_SKY130_MAGIC,
+        netgen_setup=_SKY130_NETGEN,
     ),
     "sg13g2_stdcell": Kit(
         name="sg13g2_stdcell",
@@ -169,16 +198,26 @@ class CellList:
     header: Path = None
 
 
-def cell_list(name, variant=None):
+def cell_list(name, variant=None, extracted=False, sample=False):
+    """the cells of a kit; of one of its variants; or, extracted, the cells of its [extracted] table,
+    which are release cells, or that table's sample, which CI builds (review N3)"""
     kit = get_kit(name)
     path = ROOT / "cells" / f"{kit.name}.toml"
     data = read_toml(path, "cell list")
     for key in ("corners", "cells"):
         if key not in data:
             raise KitError(f"{path} has no {key}")
+    if variant is not None and extracted:
+        raise KitError(f"{path}: a variant has no extracted cells")
+    if sample and not extracted:
+        raise KitError(f"{path}: only the extracted cells have a sample")
+    if extracted:
+        return _extracted_cells(kit, path, data, sample)
     if variant is None:
         return CellList(kit, data["corners"], data["cells"])
     variants = data.get("variants", {})
+    if EXTRACTED in variants:
+        raise KitError(f"{path}: a variant may not be named {EXTRACTED}, which names the extracted library")
     if variant not in variants:
         raise KitError(f"{path} has no variant {variant!r}; it has {', '.join(variants) or 'none'}")
     entry = variants[variant]
@@ -189,6 +228,27 @@ def cell_list(name, variant=None):
     if not header.is_file():
         raise KitError(f"{path}: the header {header} of variant {variant} is missing")
     return CellList(kit, data["corners"], entry["cells"], header)
+
+
+def _extracted_cells(kit, path, data, sample):
+    entry = data.get(EXTRACTED)
+    if entry is None:
+        raise KitError(f"{path} has no [{EXTRACTED}] table: kit {kit.name} has no extracted cells")
+    if not kit.gds:
+        raise KitError(f"{path}: kit {kit.name} has no layout to extract")
+    for key in ("cells", "sample"):
+        if key not in entry:
+            raise KitError(f"{path}: [{EXTRACTED}] has no {key}")
+    for key in ("cells", "sample"):
+        if not isinstance(entry[key], list) or not entry[key] or len(set(entry[key])) != len(entry[key]):
+            raise KitError(f"{path}: [{EXTRACTED}] {key} is not a list of distinct cells")
+    strays = [cell for cell in entry["cells"] if cell not in data["cells"]]
+    if strays:
+        raise KitError(f"{path}: [{EXTRACTED}] cells {', '.join(strays)} are not cells of the kit's list")
+    strays = [cell for cell in entry["sample"] if cell not in entry["cells"]]
+    if strays:
+        raise KitError(f"{path}: [{EXTRACTED}] sample {', '.join(strays)} are not among its cells")
+    return CellList(kit, data["corners"], entry["sample"] if sample else entry["cells"])
 
 
 def provenance(argv):

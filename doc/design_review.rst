@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. The extracted netlists bring N1 to N3 into the table, and with them E1, a finding of the release's review at the sixth landing that the change to the plan answered for the rings. N4 belongs to the current-source extension, which is not built yet. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,26 @@ The plan was reviewed nine times by reviewers who saw only the specification and
      - low
      - Every chain and ring net is wired, so OpenSTA's RC delay calculation and write_path_spice's parasitic export run on every landing. The converter adds no lumped wire, and refuses one on a node of a net whose exported block has parasitics. The chain decks and path decks agree within 1 % on every chain.
      - ``tests/test_path_spice.py`` (a deck with parasitics, a lumped wire on it refused), ``make chains``, ``make rings``.
+   * - E1
+     - Every ring but the hd ones is predicted fast against its closed ring in ngspice, ``ring_sg13g2_fo4`` by 8.0 %. A ring stage is driven by a cell's edge and loaded by gates, where the tables have a ramp into a capacitor. No input waveform with one pin capacitance brings fanout 1 and fanout 4 within a few percent together (the plan's section "Edge shape" gives the closed rings under five such choices), and OpenSTA 3.1 reads no receiver model.
+     - medium
+     - No change of method: the straight ramp and the whole-edge capacitance are measured definitions, and no fitted share enters a library. The ring table gives each ring's STA error against its closed ring as the limit of the NLDM model, and the correlation table gives the closed ring's ngspice frequency (``spice_mhz``) and the measured frequency's error against it (``spice_error_pct``) beside the STA error, so that silicon is held to the circuit as well as to sign-off. The sky130 rings whose cells are extracted are given on the extracted libraries and netlists too, with the plain figures beside them.
+     - ``test_one_ring_by_hand`` and ``test_fast_prediction_has_negative_error`` (``spice_mhz`` and its error by hand), ``test_plain_figures_beside_the_extracted_ones_by_hand``; ``make rings`` writes ``build/rings/correlation.csv`` and ``build/rings_extracted/correlation.csv``.
+   * - N1
+     - Magic writes ports in an order of its own (a21oi_2: VNB VPB VGND VPWR A2 A1 Y B1) and leaves out pins that the hdll GDS labels as nets only (A of nand2_1, X of buf_1), and netgen counts the extracted capacitors as devices and fails every cell.
+     - high
+     - ``magic/extract.tcl`` makes the label of every port of the plain netlist that is not a port yet a port before extraction, and fails on a port without a label. ``buoytrip/characterize/extract.py`` writes the ports in the plain netlist's order and fails on a port set unlike it. netgen (``magic/compare.tcl``, the kit's ``sky130A_setup.tcl``) compares the devices with the capacitors left out, and only "Circuits match uniquely." with no property error passes. A test found that a match with property errors (every pfet of hdll nand2_1 at 1.5 µm against 1 µm) still ends "Final result: Circuits match uniquely.", followed by "Property errors were found.", so the verdict is read to its end.
+     - ``tests/test_extract.py``: ``test_label_of_a_net_becomes_a_port_in_the_plain_order`` (hdll nand2_1), ``test_port_without_label_fails``, ``test_cell_missing_from_the_gds_fails`` (nokit_inv_1), ``test_netlist_missing_a_device_fails_netgen``, ``test_netlist_with_capacitors_fails_netgen``, ``test_other_device_size_fails_netgen``, ``test_magic_log_with_an_error_or_no_end_fails``, ``test_garbled_or_empty_netlist_fails``.
+   * - N2
+     - Sign-off judges every listed cell at every corner of a configuration, so a library built as a sample fails on the cells it lacks (``sky130_fd_sc_hd__mux2_1/tt_sample/present``, SIGNOFF FAIL).
+     - high
+     - ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` list exactly the cells of CI's sample, the ``sample`` of the ``[extracted]`` table of ``cells/KIT.toml``, which ``make test`` builds. ``signoff/hd_extracted_all.toml`` lists every extracted hd cell, and ``make signoff`` runs it in place of the sample's after ``make models``. The hdll sample is every extracted hdll cell. A library merged from one set is merged again when make is given the other, because its cell list is a prerequisite file rewritten only when it changes.
+     - ``make test`` (both sample configurations whole); ``make signoff`` after ``make models`` (section "Extracted netlists" of the manual).
+   * - N3
+     - The CI sample as planned costs 107 to 113 CPU minutes, 56 to 59 minutes on two cores, before the new sign-off runs and the rings.
+     - high
+     - CI extracts a fixed sample chosen from measured ngspice CPU: hd inv_1, nand2_1 and buf_1 and hdll nand2_1, inv_1 and buf_1 (30, 62, 29, 61, 25 and 27 s in the local build), the cheapest cells that give both extracted kits the inverter, NAND2 and buffer of Yosys and give ``ring_hdll``, ``ring_mixed`` and the chains ``kit_hd_hdll``, ``kit_hdll_hd`` and ``kit_hdll`` their cells. a21oi_2, mux2_1 and buf_8 extracted (419, see the manual, and 189 s) are built by ``make models`` only.
+     - The clean-clone run of ``.ci/run`` on two cores in the manual's section "Sign-off and CI".
    * - N5
      - The Makefile's ``SOURCES = $(wildcard buoytrip/*.py)`` misses modules in subpackages, so an edited module would leave stale cells, and the four fault patches name paths that the move changes.
      - low

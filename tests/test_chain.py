@@ -1,10 +1,12 @@
 import copy
+import dataclasses
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import ChainError, chain_from, liberty_paths, library, load_chains, verilog
+from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library, load_chains, on_extracted,
+                                  results_folder, verilog)
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"
@@ -180,3 +182,36 @@ def test_wire_on_a_layer_the_lef_lacks_fails(entries):
     chain = chain_from(entry, "case")
     with pytest.raises(ChainError, match=r"u2: .*sky130_fd_sc_hd__nom\.tlef: layer met9: not found"):
         chain.parasitics()
+
+
+# the chains on extracted netlists
+
+def test_the_sky130_kit_chains_run_extracted():
+    chosen, left = on_extracted(load_chains(SPEC))
+    assert {chain.name for chain in chosen} == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "kit_hd", "kit_hdll"}
+    reasons = dict(left)
+    assert reasons["variant_hd_hdll"].endswith("is a variant")
+    assert "sg13g2_stdcell.toml has no [extracted] table" in reasons["kit_sg13g2"]
+
+
+def test_ci_sample_runs_the_chains_of_its_cells_only():
+    chosen, left = on_extracted(load_chains(SPEC), sample=True)
+    assert [chain.name for chain in chosen] == ["kit_hd_hdll", "kit_hdll_hd", "kit_hdll"]
+    assert dict(left)["kit_hd"] == ("sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__mux2_1 not in "
+                                    "CI's sample of extracted cells of sky130_fd_sc_hd")
+
+
+def test_extracted_library_and_its_netlists(tmp_path):
+    plain, extracted = library("sky130_fd_sc_hdll", tmp_path), library("sky130_fd_sc_hdll", tmp_path, extracted=True)
+    assert dataclasses.replace(extracted, ref="sky130_fd_sc_hdll:extracted") == library("sky130_fd_sc_hdll:extracted", tmp_path)
+    assert extracted.path.name == "buoytrip_sky130_fd_sc_hdll__tt_025C_1v80__extracted.lib"
+    assert extracted.netlist(tmp_path, "sky130_fd_sc_hdll__inv_1") == (
+        tmp_path / "netlist" / "sky130_fd_sc_hdll" / "extracted" / "sky130_fd_sc_hdll__inv_1.sp")
+    assert plain.netlist(tmp_path, "sky130_fd_sc_hdll__inv_1") == (
+        tmp_path / "netlist" / "sky130_fd_sc_hdll" / "sky130_fd_sc_hdll__inv_1.sp")
+    assert results_folder(tmp_path, "chains", {"a": plain}) == tmp_path / "chains"
+    assert results_folder(tmp_path, "chains", {"a": plain, "b": extracted}) == tmp_path / "chains_extracted"
+    with pytest.raises(ChainError, match="a variant has no extracted netlists"):
+        library("sky130_fd_sc_hdll:r70f30", tmp_path, extracted=True)
+    with pytest.raises(ChainError, match="no \\[extracted\\] table"):
+        library("sg13g2_stdcell:extracted", tmp_path)

@@ -88,7 +88,7 @@ def test_characterize_writes_to_the_kit_and_corner_folder(tmp_path, monkeypatch)
 
     calls = []
 
-    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None):
+    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None, extracted=False):
         calls.append(out_dir)
         return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
                 "passes": True, "arcs": []}
@@ -103,7 +103,7 @@ def test_characterize_writes_a_variant_to_its_own_folder_with_its_header(tmp_pat
 
     calls = []
 
-    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None):
+    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None, extracted=False):
         calls.append((out_dir, header.name, variant))
         return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
                 "passes": True, "arcs": []}
@@ -112,6 +112,91 @@ def test_characterize_writes_a_variant_to_its_own_folder_with_its_header(tmp_pat
     main(["characterize", "--kit", "sky130_fd_sc_hdll", "--corner", "tt_025C_1v80", "--variant", "r70f30",
           "--cell", "inv_1", "--build", str(tmp_path)])
     assert calls == [(tmp_path / "cells" / "sky130_fd_sc_hdll" / "tt_025C_1v80__variant_r70f30", "hdll_r70f30.lib", "r70f30")]
+
+
+def test_characterize_writes_an_extracted_cell_to_its_own_folder(tmp_path, monkeypatch):
+    import buoytrip.characterize.cell
+
+    calls = []
+
+    def fake(kit, corner, cell, build, cache, out_dir, header, variant=None, extracted=False):
+        calls.append((out_dir, header, variant, extracted))
+        return {"cell": cell, "transients": 0, "sessions": 0, "cached_sessions": 0, "ngspice_cpu_s": 0.0,
+                "passes": True, "arcs": []}
+
+    monkeypatch.setattr(buoytrip.characterize.cell, "characterize", fake)
+    main(["characterize", "--kit", "sky130_fd_sc_hdll", "--corner", "tt_025C_1v80", "--extracted",
+          "--cell", "nand2_1", "--build", str(tmp_path)])
+    assert calls == [(tmp_path / "cells" / "sky130_fd_sc_hdll" / "tt_025C_1v80__extracted", None, None, True)]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--kit", "sg13g2_stdcell", "--corner", "typ_1p20V_25C", "--cell", "inv_4", "--extracted"],
+     "--extracted: .*has no \\[extracted\\] table"),
+    (["--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--cell", "inv_1", "--extracted", "--variant", "r30f70"],
+     "not both"),
+])
+def test_extracted_characterisation_that_cannot_be_fails(arguments, words):
+    with pytest.raises(SystemExit, match=words):
+        main(["characterize", *arguments])
+
+
+def test_extracted_cells_and_their_sample_are_listed(capsys):
+    main(["cells", "sky130_fd_sc_hd", "--extracted"])
+    assert capsys.readouterr().out.split() == [f"sky130_fd_sc_hd__{cell}" for cell in
+                                               ("a21oi_2", "mux2_1", "buf_8", "inv_1", "nand2_1", "buf_1")]
+    main(["cells", "sky130_fd_sc_hd", "--extracted", "--sample"])
+    assert capsys.readouterr().out.split() == [f"sky130_fd_sc_hd__{cell}" for cell in ("inv_1", "nand2_1", "buf_1")]
+    with pytest.raises(SystemExit, match="give --extracted"):
+        main(["cells", "sky130_fd_sc_hd", "--sample"])
+
+
+def test_a_left_out_extracted_cell_is_listed_under_its_own_configuration(tmp_path, capsys):
+    path = tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80__extracted"
+    path.mkdir(parents=True)
+    (path / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps(
+        {"cell": "sky130_fd_sc_hd__inv_1", "kit": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "variant": None,
+         "netlist": "extracted", "passes": False}))
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, "hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  kit row\n")
+    assert "hd_extracted:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in capsys.readouterr().out
+    run_misses(tmp_path, "hd_extracted:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  extracted row\n")
+
+
+def test_merge_names_an_extracted_library(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sky130_fd_sc_hd__inv_1.lib").write_text("")
+    out = tmp_path / "extracted.lib"
+    main(["merge", "--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80", "--extracted",
+          "--cells", str(cells), "--out", str(out), "inv_1"])
+    text = out.read_text()
+    assert "library (buoytrip_sky130_fd_sc_hd__tt_025C_1v80__extracted)" in text
+    # the kit's own trip points
+    assert "output_threshold_pct_rise : 50.000000000;" in text
+
+
+def test_extracted_cell_lists_that_are_wrong_fail(tmp_path):
+    from buoytrip.kits import KitError, _extracted_cells, get_kit
+
+    kit = get_kit("sky130_fd_sc_hd")
+    data = {"corners": ["tt_025C_1v80"], "cells": ["inv_1", "nand2_1"]}
+    good = dict(data, extracted={"cells": ["inv_1", "nand2_1"], "sample": ["nand2_1"]})
+    assert _extracted_cells(kit, tmp_path, good, sample=True).cells == ["nand2_1"]
+    assert _extracted_cells(kit, tmp_path, good, sample=False).cells == ["inv_1", "nand2_1"]
+    for entry, words in (
+        (None, "has no \\[extracted\\] table"),
+        ({"cells": ["inv_1"]}, "has no sample"),
+        ({"cells": ["inv_1", "buf_1"], "sample": ["inv_1"]}, "buf_1 are not cells of the kit's list"),
+        ({"cells": ["inv_1"], "sample": ["nand2_1"]}, "sample nand2_1 are not among its cells"),
+        ({"cells": ["inv_1", "inv_1"], "sample": ["inv_1"]}, "not a list of distinct cells"),
+        ({"cells": [], "sample": []}, "not a list of distinct cells"),
+        ({"cells": "inv_1", "sample": ["inv_1"]}, "not a list of distinct cells"),
+    ):
+        with pytest.raises(KitError, match=words):
+            _extracted_cells(kit, tmp_path, dict(data, extracted=entry) if entry else data, sample=False)
+    with pytest.raises(KitError, match="no layout to extract"):
+        _extracted_cells(get_kit("sg13g2_stdcell"), tmp_path, good, sample=False)
 
 
 def test_unknown_variant_fails(capsys):
@@ -167,7 +252,7 @@ def test_cell_list_of_a_variant_names_its_header():
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ("--kit", "sky130_fd_sc_hd", "--corner", "tt_025C_1v80")
 COMMANDS = ("cells", "characterize", "merge", "misses", "capcheck", "capsplit", "chains", "sdf", "rings", "correlate",
-            "caseanalysis", "datasheet", "mapcheck", "verilog")
+            "caseanalysis", "datasheet", "shift", "mapcheck", "verilog")
 
 
 def run_command(*arguments):

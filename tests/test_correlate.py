@@ -4,10 +4,10 @@ import pytest
 
 from buoytrip.paths.correlate import CorrelateError, correlate, main, read_table
 
-PREDICTED = """ring,corner,predicted_period_ps
-ring_hd,tt_025C_1v80,2000
-ring_hd_fo4,tt_025C_1v80,4000
-ring_hd,typ_1p20V_25C,2500
+PREDICTED = """ring,corner,predicted_period_ps,closed_period_ps
+ring_hd,tt_025C_1v80,2000,1800
+ring_hd_fo4,tt_025C_1v80,4000,4200
+ring_hd,typ_1p20V_25C,2500,2400
 """
 
 HEADER = "ring,corner,frequency_mhz\n"
@@ -34,27 +34,33 @@ def written(path):
 def test_one_ring_by_hand(tmp_path, capsys):
     status, paths = run(tmp_path, HEADER + "ring_hd,tt_025C_1v80,450\n")
     assert status == 0
+    # 1e6 / 2000 ps = 500 MHz predicted, 1e6 / 1800 ps = 555.5556 MHz in the closed ring, both against 450
     assert written(paths["out"]) == [
-        ["ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct"],
-        ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111"],
+        ["ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct", "spice_mhz", "spice_error_pct"],
+        ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111", "555.5556", "+23.457"],
     ]
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].split() == ["ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct"]
-    assert lines[1].split() == ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111"]
+    assert lines[0].split() == ["ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct", "spice_mhz",
+                                "spice_error_pct"]
+    assert lines[1].split() == ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111", "555.5556",
+                                "+23.457"]
     assert lines[-1] == "correlate: 1 rings compared"
 
 
 def test_fast_prediction_has_negative_error(tmp_path):
     status, paths = run(tmp_path, HEADER + "ring_hd_fo4,tt_025C_1v80,300\n")
     assert status == 0
-    assert written(paths["out"])[1] == ["ring_hd_fo4", "tt_025C_1v80", "250.0000", "300.0000", "1.2000", "-16.667"]
+    # the closed ring at 4200 ps is slower still: 238.0952 MHz, 20.635 % below the measured 300 MHz
+    assert written(paths["out"])[1] == ["ring_hd_fo4", "tt_025C_1v80", "250.0000", "300.0000", "1.2000", "-16.667",
+                                        "238.0952", "-20.635"]
 
 
 def test_columns_in_any_order_with_extras(tmp_path):
     measured = "board , frequency_mhz,corner ,ring\n  b1, 450 ,tt_025C_1v80 ,  ring_hd\n"
     status, paths = run(tmp_path, measured)
     assert status == 0
-    assert written(paths["out"])[1] == ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111"]
+    assert written(paths["out"])[1] == ["ring_hd", "tt_025C_1v80", "500.0000", "450.0000", "0.9000", "+11.111",
+                                        "555.5556", "+23.457"]
 
 
 def test_aligned_stdout(tmp_path, capsys):
@@ -62,7 +68,7 @@ def test_aligned_stdout(tmp_path, capsys):
     assert status == 0
     lines = capsys.readouterr().out.splitlines()
     assert len({len(line) for line in lines[:3]}) == 1
-    assert lines[2].split()[-1] == "-4.762"
+    assert lines[2].split()[5] == "-4.762"
     assert lines[-1] == "correlate: 2 rings compared"
 
 
@@ -81,7 +87,7 @@ def test_correlate_keeps_measured_order(tmp_path):
     (tmp_path / "p.csv").write_text(PREDICTED)
     rows = correlate(
         read_table(tmp_path / "m.csv", ("ring", "corner", "frequency_mhz")),
-        read_table(tmp_path / "p.csv", ("ring", "corner", "predicted_period_ps")),
+        read_table(tmp_path / "p.csv", ("ring", "corner", "predicted_period_ps", "closed_period_ps")),
     )
     assert [row.corner for row in rows] == ["typ_1p20V_25C", "tt_025C_1v80"]
     assert rows[0].predicted_mhz == pytest.approx(400.0)
@@ -174,22 +180,26 @@ def test_error_names_file_and_line(tmp_path):
     with pytest.raises(CorrelateError, match=r"m\.csv:3: .*repeats line 2"):
         correlate(
             read_table(tmp_path / "m.csv", ("ring", "corner", "frequency_mhz")),
-            read_table(tmp_path / "p.csv", ("ring", "corner", "predicted_period_ps")),
+            read_table(tmp_path / "p.csv", ("ring", "corner", "predicted_period_ps", "closed_period_ps")),
         )
 
 
 # failures in the predicted file
 
 PREDICTED_FAULTS = {
-    "no period column": ("ring,corner,period_ps\nring_hd,tt_025C_1v80,2000\n", 1, "'predicted_period_ps'"),
-    "header only": ("ring,corner,predicted_period_ps\n", 1, "no rows"),
-    "duplicate": (PREDICTED + "# again\nring_hd_fo4,tt_025C_1v80,4100\n", 6, "line 3"),
-    "text": (PREDICTED + "ring_ls,tt_025C_1v80,slow\n", 5, "not a number"),
-    "nan": (PREDICTED + "ring_ls,tt_025C_1v80,NaN\n", 5, "'NaN'"),
-    "infinite": (PREDICTED + "ring_ls,tt_025C_1v80,-inf\n", 5, "'-inf'"),
-    "zero": (PREDICTED + "ring_ls,tt_025C_1v80,0\n", 5, "'0'"),
-    "negative": (PREDICTED + "ring_ls,tt_025C_1v80,-2000\n", 5, "'-2000'"),
-    "too few cells": (PREDICTED + "ring_ls,2000\n", 5, "header on line 1"),
+    "no period column": ("ring,corner,period_ps,closed_period_ps\nring_hd,tt_025C_1v80,2000,1800\n", 1,
+                         "'predicted_period_ps'"),
+    "no closed-ring column": ("ring,corner,predicted_period_ps\nring_hd,tt_025C_1v80,2000\n", 1, "'closed_period_ps'"),
+    "header only": ("ring,corner,predicted_period_ps,closed_period_ps\n", 1, "no rows"),
+    "duplicate": (PREDICTED + "# again\nring_hd_fo4,tt_025C_1v80,4100,4000\n", 6, "line 3"),
+    "text": (PREDICTED + "ring_ls,tt_025C_1v80,slow,2000\n", 5, "not a number"),
+    "nan": (PREDICTED + "ring_ls,tt_025C_1v80,NaN,2000\n", 5, "'NaN'"),
+    "infinite": (PREDICTED + "ring_ls,tt_025C_1v80,-inf,2000\n", 5, "'-inf'"),
+    "zero": (PREDICTED + "ring_ls,tt_025C_1v80,0,2000\n", 5, "'0'"),
+    "negative": (PREDICTED + "ring_ls,tt_025C_1v80,-2000,2000\n", 5, "'-2000'"),
+    "closed ring text": (PREDICTED + "ring_ls,tt_025C_1v80,2000,slow\n", 5, "not a number"),
+    "closed ring zero": (PREDICTED + "ring_ls,tt_025C_1v80,2000,0\n", 5, "'0'"),
+    "too few cells": (PREDICTED + "ring_ls,2000,2000\n", 5, "header on line 1"),
 }
 
 

@@ -6,13 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import library
+from buoytrip.paths.chain import library, on_extracted
 from buoytrip.paths.chain_spice import Environment
 from buoytrip.paths.correlate import main as correlate_main
 from buoytrip.paths.path_spice import convert
 from buoytrip.paths.ring import load_rings
-from buoytrip.paths.ring_check import LOOP_LOAD, RingResult, lap_spec
-from buoytrip.paths.ring_sta import ring_timing
+from buoytrip.paths.ring_check import LOOP_LOAD, RingResult, lap_spec, plain_figures, write_results
+from buoytrip.paths.ring_sta import RingStaError, ring_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -139,3 +139,47 @@ def test_ngspice_frequencies_correlate_as_the_ring_check_gives(tmp_path):
         assert math.isclose(float(row["error_pct"]), (1.0 / (1.0 + period_error) - 1.0) * 100.0, abs_tol=2e-3)
         assert math.isclose(float(row["predicted_mhz"]), 1e6 / float(rings[row["ring"]]["predicted_period_ps"]),
                             rel_tol=1e-6)
+
+
+# rings on extracted netlists
+
+def test_the_sky130_rings_run_extracted_and_ci_takes_those_of_its_sample():
+    rings = list(RINGS.values())
+    chosen, left = on_extracted(rings)
+    assert {ring.name for ring in chosen} == {"ring_hd", "ring_hd_fo4", "ring_hdll", "ring_hdll_fo4", "ring_mixed",
+                                              "ring_mixed_fo4"}
+    chosen, left = on_extracted(rings, sample=True)
+    assert {ring.name for ring in chosen} == {"ring_hdll", "ring_hdll_fo4", "ring_mixed", "ring_mixed_fo4"}
+    assert "sky130_fd_sc_hd__a21oi_2 not in CI's sample" in dict(left)["ring_hd_fo4"]
+
+
+PLAIN = ("ring,corner,predicted_period_ps,closed_period_ps\n"
+         "ring_hd,tt_025C_1v80,1100,1000\n"
+         "ring_hd_fo4,tt_025C_1v80,1900,2000\n")
+
+
+def test_plain_figures_beside_the_extracted_ones_by_hand(tmp_path):
+    (tmp_path / "rings.csv").write_text(PLAIN)
+    extracted = [result(1200.0, 600.0, 610.0, 1210.0)]
+    figures = plain_figures(tmp_path / "rings.csv", extracted)
+    assert figures == {"ring_hd": (1100.0, 1000.0, pytest.approx(10.0))}
+    write_results(extracted, tmp_path / "out", figures)
+    with open(tmp_path / "out" / "rings.csv") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    assert rows[0]["predicted_period_ps"] == "1200.0000" and rows[0]["closed_period_ps"] == "1210.0000"
+    assert (rows[0]["plain_predicted_period_ps"], rows[0]["plain_closed_period_ps"],
+            rows[0]["plain_closed_error_pct"]) == ("1100.0000", "1000.0000", "10.000")
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no such file"),
+    ("ring,corner,predicted_period_ps\nring_hd,tt_025C_1v80,1100\n", "'closed_period_ps'"),
+    (PLAIN.replace("1000", "slow"), "not a number"),
+    (PLAIN + "ring_hd,tt_025C_1v80,1100,1000\n", "repeats"),
+    (PLAIN.replace("ring_hd,", "ring_ls,"), "has no ring ring_hd"),
+])
+def test_missing_or_garbled_plain_table_fails(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "rings.csv").write_text(text)
+    with pytest.raises(RingStaError, match=words):
+        plain_figures(tmp_path / "rings.csv", [result(1200.0, 600.0, 610.0, 1210.0)])

@@ -9,11 +9,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-from ..kits import corner_folder, get_kit, provenance
+from ..kits import EXTRACTED, corner_folder, get_kit, provenance
 from ..liberty import interp
 from ..liberty.header import kit_axes, lef_area, read_header
 from ..liberty.writer import TABLES, Arc, Cell, Pin, PgPin, sdf_cond, when, write_cell
-from . import netlist, truth
+from . import extract, netlist, truth
 from .logic import TruthTable, analyse
 from .session import ArcDeck, CharacterizeError, Expect, Point, State, expectation, first_estimate, run_points
 from .spice import Runner, model_setup
@@ -111,7 +111,7 @@ def group_name(grid, group):
 
 class CellCharacterizer:
     def __init__(self, kit_name, corner, cell, build, cache, header_path=None, log=sys.stderr, axes=None,
-                 variant=None):
+                 variant=None, extracted=False):
         self.kit = get_kit(kit_name)
         self.corner = corner
         self.cell = self.kit.full_name(cell)
@@ -121,18 +121,28 @@ class CellCharacterizer:
         self.header = read_header(self.header_path)
         self.setup = model_setup(self.kit, corner)
 
-        self.netlist_path = self.build / "netlist" / self.kit.name / f"{self.cell}.sp"
-        self.netlist_path.parent.mkdir(parents=True, exist_ok=True)
+        # the plain netlist gives ports, directions and supplies; an extracted one has the same ports
+        self.plain_path = plain_netlist_path(self.build, self.kit, self.cell)
+        self.plain_path.parent.mkdir(parents=True, exist_ok=True)
         text = netlist.plain_netlist(self.kit, self.cell)
-        if not self.netlist_path.is_file() or self.netlist_path.read_text() != text:
-            self.netlist_path.write_text(text)
+        if not self.plain_path.is_file() or self.plain_path.read_text() != text:
+            self.plain_path.write_text(text)
         self.block = netlist.extract_subckt(text, self.cell)
         self.ports = netlist.ports(self.block)
 
-        # a variant measures the kit's cells, so its run folder must differ from the kit's: make runs both at once
-        run_dir = self.build / "run" / self.kit.name / corner_folder(corner, variant) / self.cell
+        # a variant or an extracted library measures the kit's cells, so its run folder must differ from
+        # the kit's: make runs them at once
+        run_dir = self.build / "run" / self.kit.name / corner_folder(corner, variant, extracted) / self.cell
         if run_dir.is_dir():
             shutil.rmtree(run_dir)
+        self.extracted = extracted
+        self.netlist_path = self.plain_path
+        if extracted:
+            self.netlist_path = extracted_netlist_path(self.build, self.kit, self.cell)
+            self.netlist_path.parent.mkdir(parents=True, exist_ok=True)
+            text = extract.extracted_netlist(self.kit, self.cell, self.plain_path, run_dir / "extract", cache)
+            if not self.netlist_path.is_file() or self.netlist_path.read_text() != text:
+                self.netlist_path.write_text(text)
         self.runner = Runner(run_dir, self.setup, cache, extra_files=(self.netlist_path,))
 
         # relative include, so that a copy of the project in another folder hits the same cache entries
@@ -501,9 +511,18 @@ class CellCharacterizer:
         }
 
 
+def plain_netlist_path(build, kit, cell):
+    return Path(build) / "netlist" / kit.name / f"{cell}.sp"
+
+
+def extracted_netlist_path(build, kit, cell):
+    return Path(build) / "netlist" / kit.name / EXTRACTED / f"{cell}.sp"
+
+
 def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None, log=sys.stderr, axes=None,
-                 variant=None):
-    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes, variant=variant)
+                 variant=None, extracted=False):
+    job = CellCharacterizer(kit_name, corner, cell, build, cache, header_path, log, axes=axes, variant=variant,
+                            extracted=extracted)
     misses = job.run()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -511,6 +530,7 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
     job.write_offgrid(out_dir / f"{job.cell}.offgrid.csv")
     summary = job.summary(misses)
     summary["variant"] = variant
+    summary["netlist"] = EXTRACTED if extracted else "plain"
     summary["made_by"] = provenance([Path(sys.executable).name, "-m", "buoytrip", *sys.argv[1:]])
     (out_dir / f"{job.cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
 

@@ -11,7 +11,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ..kits import BuoytripError, KitError, cell_list, get_kit, read_toml
+from ..kits import EXTRACTED, BuoytripError, KitError, cell_list, get_kit, read_toml
 from ..liberty.header import HeaderError, read_header
 from .held import HeldError, held_text, holds
 from .spef import SpefError, Wire, kit_layer, spef_text, spef_totals
@@ -30,17 +30,24 @@ class ChainError(BuoytripError):
 
 @dataclass(frozen=True)
 class Library:
-    """one written library: a kit's, or a variant's (cells measured under a variant header)"""
+    """one written library: a kit's, a variant's (cells measured under a variant header), or the kit's
+    cells on the netlists extracted from its layout"""
 
-    ref: str          # KIT or KIT:VARIANT, as a chain names it
+    ref: str          # KIT or KIT:VARIANT, as a chain names it, or KIT:extracted
     kit: str
     corner: str
     variant: str
     path: Path
+    extracted: bool = False
 
     @property
     def name(self):
-        return get_kit(self.kit).library_name(self.corner, self.variant)
+        return get_kit(self.kit).library_name(self.corner, self.variant, self.extracted)
+
+    def netlist(self, build, cell):
+        """the netlist that ngspice runs for a cell of this library, written by make models"""
+        folder = Path(build) / "netlist" / self.kit
+        return (folder / EXTRACTED if self.extracted else folder) / f"{cell}.sp"
 
     def header(self):
         """the thresholds that the written library declares, which OpenSTA reads"""
@@ -185,22 +192,64 @@ def checked_name(value, what):
     return value
 
 
-def library(ref, build):
-    """the written library that KIT or KIT:VARIANT names, under build/liberty"""
+def library(ref, build, extracted=False):
+    """the written library that KIT, KIT:VARIANT or KIT:extracted names, under build/liberty; with
+    extracted, KIT names the kit's extracted library"""
     if not isinstance(ref, str) or not ref:
         raise ChainError(f"library is not named: {ref!r}")
     kit_name, _, variant = ref.partition(":")
-    if variant:
+    if variant == EXTRACTED:
+        variant, extracted = "", True
+    elif variant:
         checked_name(variant, f"variant of {ref}")
+        if extracted:
+            raise ChainError(f"library {ref}: a variant has no extracted netlists")
     try:
-        found = cell_list(kit_name, variant or None)
+        found = cell_list(kit_name, variant or None, extracted=extracted)
     except KitError as error:
         raise ChainError(str(error)) from None
     if len(found.corners) != 1:
         raise ChainError(f"cells/{found.kit.name}.toml names {len(found.corners)} corners; a chain needs one")
     corner = found.corners[0]
     return Library(ref, found.kit.name, corner, variant,
-                   Path(build) / "liberty" / f"{found.kit.library_name(corner, variant)}.lib")
+                   Path(build) / "liberty" / f"{found.kit.library_name(corner, variant, extracted)}.lib", extracted)
+
+
+def results_folder(build, kind, libraries):
+    """build/KIND, or build/KIND_extracted for a design timed on extracted libraries"""
+    extracted = any(found.extracted for found in libraries.values())
+    return Path(build) / (f"{kind}_{EXTRACTED}" if extracted else kind)
+
+
+def on_extracted(designs, sample=False):
+    """(designs, [(name, reason)]): the chains or rings whose libraries are all kit libraries with
+    extracted cells, and whose every cell is one of them, or one of CI's sample; the others with the
+    reason they stay on plain netlists. A design that is left out of one set is still timed plain."""
+    chosen, left = [], []
+    for design in designs:
+        reason = None
+        for ref in design.libraries:
+            kit_name, _, variant = ref.partition(":")
+            if variant:
+                reason = f"library {ref} is a variant"
+                break
+            try:
+                found = cell_list(kit_name, extracted=True, sample=sample)
+            except KitError as error:
+                reason = str(error)
+                break
+            cells = {found.kit.full_name(cell) for cell in found.cells}
+            used = {stage.cell for stage in design.instances() if stage.library == ref}
+            missing = sorted(used - cells)
+            if missing:
+                where = "CI's sample of extracted cells" if sample else "the extracted cells"
+                reason = f"{', '.join(missing)} not in {where} of {found.kit.name}"
+                break
+        if reason is None:
+            chosen.append(design)
+        else:
+            left.append((design.name, reason))
+    return chosen, left
 
 
 def checked_table(data, allowed, required, where):

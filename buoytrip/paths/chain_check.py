@@ -402,7 +402,7 @@ def print_paths(paths, out=sys.stdout):
 
 
 def main(argv=None):
-    from .chain import checked_netlist, library, load_chains, verilog, write_netlists
+    from .chain import checked_netlist, library, load_chains, on_extracted, results_folder, verilog, write_netlists
     from .chain_spice import ChainSpiceError, simulate_chain
     from .chain_sta import ChainStaError, time_chain
     from .path_spice import PathSpiceError
@@ -413,7 +413,12 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--cache", default="build/cache")
     parser.add_argument("--verilog", action="store_true", help="write rings/NAME.v from the specification and stop")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the chains whose cells are extracted, on the extracted libraries and netlists")
+    parser.add_argument("--sample", action="store_true", help="with --extracted: those whose cells are in CI's sample")
     arguments = parser.parse_args(argv)
+    if arguments.sample and not arguments.extracted:
+        raise SystemExit("chains FAIL: --sample needs --extracted")
 
     spec = Path(arguments.spec)
     try:
@@ -424,14 +429,21 @@ def main(argv=None):
         write_netlists(chains, spec, verilog)
         return 0
     input_folder(arguments.build, "--build")
+    if arguments.extracted:
+        chains, left = on_extracted(chains, arguments.sample)
+        for name, reason in left:
+            print(f"chain {name} stays on plain netlists: {reason}")
+        if not chains:
+            raise SystemExit("chains FAIL: no chain has every cell extracted, so none runs on extracted netlists")
+    folder = Path(arguments.build) / ("chains_extracted" if arguments.extracted else "chains")
 
     paths, errors = [], []
     cpu = {"chain": 0.0, "path": 0.0}
     for chain in chains:
         try:
             netlist = checked_netlist(chain, spec, verilog, "chains")
-            libraries = {ref: library(ref, arguments.build) for ref in chain.libraries}
-            run_dir = Path(arguments.build) / "chains" / chain.name
+            libraries = {ref: library(ref, arguments.build, arguments.extracted) for ref in chain.libraries}
+            run_dir = results_folder(arguments.build, "chains", libraries) / chain.name
             timing = time_chain(chain, libraries, netlist, run_dir / "sta", held=True)
             run = simulate_chain(chain, libraries, arguments.build, arguments.cache)
             cpu["chain"] += run.cpu_s
@@ -453,14 +465,15 @@ def main(argv=None):
             errors.append(f"chain {chain.name}: {error}")
     if paths:
         print_paths(paths)
-        write_reports(paths, Path(arguments.build) / "chains")
+        write_reports(paths, folder)
         print(f"ngspice CPU: {cpu['chain']:.1f} s in chain decks, {cpu['path']:.1f} s in path decks (cached runs count 0)")
     failures = errors + [line for path in paths for line in path.failures + [f for n in path.nets for f in n.failures]]
     for line in failures:
         print(f"FAILS: {line}")
     if failures:
         return 1
-    print(f"chains: {len(paths)} paths of {len(chains)} chains within {PATH_LIMIT_PCT:g} % of ngspice and of "
+    netlists = "extracted" if arguments.extracted else "plain"
+    print(f"chains: {len(paths)} paths of {len(chains)} chains on {netlists} netlists within {PATH_LIMIT_PCT:g} % of ngspice and of "
           f"their write_path_spice decks")
     return 0
 

@@ -13,7 +13,7 @@ from ..characterize.spice import DECKS, Runner, model_setup, simulator_faults, s
 from ..kits import BuoytripError, get_kit
 from ..liberty import interp
 from ..liberty.reader import LibertyError
-from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, results_folder
 from .extension import ExtensionError, net_term
 from .spef import elmore_s, rc_line, same_totals
 
@@ -239,8 +239,7 @@ class Environment:
         # netlists and pin order
         self.netlists, self.ports = {}, {}
         for ref, cell in cells:
-            kit = kits[ref]
-            path = self.build / "netlist" / kit.name / f"{cell}.sp"
+            path = self.libraries[ref].netlist(self.build, cell)
             if not path.is_file():
                 raise ChainSpiceError(f"{name}: netlist {path} is missing (make models writes it)")
             try:
@@ -285,7 +284,7 @@ class ChainDeck:
     def __init__(self, chain, libraries, build):
         self.chain = chain
         self.build = Path(build)
-        self.run_dir = self.build / "chains" / chain.name / "spice"
+        self.run_dir = results_folder(build, "chains", libraries) / chain.name / "spice"
         self.environment = Environment(f"chain {chain.name}", chain.libraries, libraries,
                                        [(stage.library, stage.cell) for stage in chain.stages], build)
         environment = self.environment

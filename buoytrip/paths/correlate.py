@@ -8,8 +8,10 @@ from pathlib import Path
 from ..kits import BuoytripError
 
 MEASURED_COLUMNS = ("ring", "corner", "frequency_mhz")
-PREDICTED_COLUMNS = ("ring", "corner", "predicted_period_ps")
-OUT_COLUMNS = ("ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct")
+PREDICTED_COLUMNS = ("ring", "corner", "predicted_period_ps", "closed_period_ps")
+# error_pct is the STA prediction's error against the measured frequency, spice_error_pct the closed
+# ring's in ngspice (plan, "Edge shape")
+OUT_COLUMNS = ("ring", "corner", "predicted_mhz", "measured_mhz", "ratio", "error_pct", "spice_mhz", "spice_error_pct")
 
 
 class CorrelateError(BuoytripError):
@@ -33,6 +35,7 @@ class Correlation:
     corner: str
     predicted_mhz: float
     measured_mhz: float
+    spice_mhz: float
 
     @property
     def ratio(self):
@@ -42,10 +45,14 @@ class Correlation:
     def error_pct(self):
         return 100.0 * (self.predicted_mhz - self.measured_mhz) / self.measured_mhz
 
+    @property
+    def spice_error_pct(self):
+        return 100.0 * (self.spice_mhz - self.measured_mhz) / self.measured_mhz
+
     def fields(self):
         return [
             self.ring, self.corner, f"{self.predicted_mhz:.4f}", f"{self.measured_mhz:.4f}",
-            f"{self.ratio:.4f}", f"{self.error_pct:+.3f}",
+            f"{self.ratio:.4f}", f"{self.error_pct:+.3f}", f"{self.spice_mhz:.4f}", f"{self.spice_error_pct:+.3f}",
         ]
 
 
@@ -115,7 +122,7 @@ def correlate(measured_rows, predicted_rows):
     seen, periods, corners = {}, {}, {}
     for row in predicted_rows:
         ring, corner = repeated(row, seen)
-        periods[ring, corner] = positive(row, "predicted_period_ps")
+        periods[ring, corner] = (positive(row, "predicted_period_ps"), positive(row, "closed_period_ps"))
         corners.setdefault(ring, []).append(corner)
 
     seen, results = {}, []
@@ -129,7 +136,8 @@ def correlate(measured_rows, predicted_rows):
                 f"(predicted at {', '.join(corners[ring])})"
             )
         frequency = positive(row, "frequency_mhz")
-        results.append(Correlation(ring, corner, 1e6 / periods[ring, corner], frequency))
+        predicted, closed = periods[ring, corner]
+        results.append(Correlation(ring, corner, 1e6 / predicted, frequency, 1e6 / closed))
     return results
 
 

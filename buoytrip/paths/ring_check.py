@@ -8,9 +8,10 @@ from pathlib import Path
 
 from ..characterize.spice import SpiceError
 from ..kits import input_folder
-from .chain import ChainError, checked_netlist, library, write_netlists
+from .chain import ChainError, checked_netlist, library, on_extracted, results_folder, write_netlists
 from .chain_check import PATH_LIMIT_PCT, ChainCheckError, design_parasitics
 from .chain_spice import ChainSpiceError, Environment
+from .correlate import CorrelateError, positive, read_table
 from .extension import EDGES
 from .path_spice import Crossing, PathSpec, PathSpiceError, export, ramp_for, simulate, step_for, stub_text
 from .ring import LOOP_IN, LOOP_OUT, load_rings, verilog
@@ -125,10 +126,10 @@ def lap_spec(ring, environment, timing, start, folder):
                     parasitics=design_parasitics(ring))
 
 
-def check_ring(ring, build, cache, spec):
+def check_ring(ring, build, cache, spec, extracted=False):
     netlist = checked_netlist(ring, spec, verilog, "rings")
-    libraries = {ref: library(ref, build) for ref in ring.libraries}
-    run_dir = Path(build) / "rings" / ring.name
+    libraries = {ref: library(ref, build, extracted) for ref in ring.libraries}
+    run_dir = results_folder(build, "rings", libraries) / ring.name
     timing, steps = time_ring(ring, libraries, netlist, run_dir / "sta")
     predicted = timing.period_s
 
@@ -160,14 +161,44 @@ RING_COLUMNS = ("ring", "base", "corner", "fanout", "predicted_period_ps", "pred
                 "offset_pct", "slew_steps", "ngspice_cpu_s", "passes")
 
 
-def write_results(results, folder):
+# the plain figures of a ring that also runs on extracted netlists, read from the plain ring table
+PLAIN_COLUMNS = ("plain_predicted_period_ps", "plain_closed_period_ps", "plain_closed_error_pct")
+
+
+def plain_figures(path, results):
+    """{ring: (predicted ps, closed ps, error %)} of the plain ring table for every ring of results"""
+    try:
+        rows = read_table(path, ("ring", "corner", "predicted_period_ps", "closed_period_ps"))
+        found = {}
+        for row in rows:
+            key = (row.cells["ring"], row.cells["corner"])
+            if key in found:
+                raise CorrelateError(f"{row.place}: ring {key[0]} at {key[1]} repeats")
+            found[key] = (positive(row, "predicted_period_ps"), positive(row, "closed_period_ps"))
+    except CorrelateError as error:
+        raise RingStaError(f"the plain ring table: {error}") from None
+    figures = {}
+    for result in results:
+        if (result.ring, result.corner) not in found:
+            raise RingStaError(f"the plain ring table {path} has no ring {result.ring} at {result.corner}")
+        predicted, closed = found[result.ring, result.corner]
+        figures[result.ring] = (predicted, closed, (predicted - closed) / closed * 100.0)
+    return figures
+
+
+def write_results(results, folder, plain=None):
+    """rings.csv and frequencies.csv; with plain, the plain figures of each ring as further columns"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "rings.csv", "w", newline="") as handle:
         handle.write("# ring periods, written by python3 -m buoytrip rings\n")
         writer = csv.writer(handle)
-        writer.writerow(RING_COLUMNS)
+        writer.writerow(RING_COLUMNS + (PLAIN_COLUMNS if plain is not None else ()))
         for result in results:
+            more = []
+            if plain is not None:
+                predicted, closed, error = plain[result.ring]
+                more = [f"{predicted:.4f}", f"{closed:.4f}", f"{error:.3f}"]
             writer.writerow([
                 result.ring, result.base, result.corner, result.fanout, f"{result.predicted_s * 1e12:.4f}",
                 f"{result.predicted_laps_s['rise'] * 1e12:.4f}", f"{result.predicted_laps_s['fall'] * 1e12:.4f}",
@@ -175,7 +206,7 @@ def write_results(results, folder):
                 f"{result.path_spice_s * 1e12:.4f}", f"{result.path_spice_error_pct:.3f}",
                 f"{result.closed_s * 1e12:.4f}", f"{result.closed_error_pct:.3f}", f"{result.offset_pct:.3f}",
                 result.slew_steps, f"{result.cpu_s:.2f}", not result.failures,
-            ])
+            ] + more)
     with open(folder / "frequencies.csv", "w", newline="") as handle:
         handle.write("# closed-ring frequencies from ngspice, written by python3 -m buoytrip rings\n")
         writer = csv.writer(handle)
@@ -184,13 +215,18 @@ def write_results(results, folder):
             writer.writerow((result.ring, result.corner, f"{1e-6 / result.closed_s:.6f}"))
 
 
-def print_results(results, out=sys.stdout):
+def print_results(results, out=sys.stdout, plain=None):
+    more = f" {'plain ps':>10} {'closed ps':>10} {'error %':>8}" if plain is not None else ""
     print(f"{'ring':<16} {'fanout':>6} {'predicted ps':>13} {'laps ps':>10} {'error %':>8} {'closed ps':>10} "
-          f"{'error %':>8} {'offset %':>9}", file=out)
+          f"{'error %':>8} {'offset %':>9}{more}", file=out)
     for result in results:
+        more = ""
+        if plain is not None:
+            predicted, closed, error = plain[result.ring]
+            more = f" {predicted:>10.2f} {closed:>10.2f} {error:>+8.2f}"
         print(f"{result.ring:<16} {result.fanout:>6} {result.predicted_s * 1e12:>13.2f} {result.path_spice_s * 1e12:>10.2f} "
               f"{result.path_spice_error_pct:>+8.2f} {result.closed_s * 1e12:>10.2f} {result.closed_error_pct:>+8.2f} "
-              f"{result.offset_pct:>+9.2f}{'' if not result.failures else '  FAILS'}", file=out)
+              f"{result.offset_pct:>+9.2f}{more}{'' if not result.failures else '  FAILS'}", file=out)
 
 
 def main(argv=None):
@@ -199,7 +235,14 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--cache", default="build/cache")
     parser.add_argument("--verilog", action="store_true", help="write rings/NAME.v from the specification and stop")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the rings whose cells are extracted, on the extracted libraries and netlists, beside "
+                             "the plain figures of build/rings/rings.csv")
+    parser.add_argument("--sample", action="store_true", help="with --extracted: those whose cells are in CI's sample")
     arguments = parser.parse_args(argv)
+    if arguments.sample and not arguments.extracted:
+        print("rings FAILS: --sample needs --extracted")
+        return 1
 
     spec = Path(arguments.spec)
     try:
@@ -211,24 +254,41 @@ def main(argv=None):
         write_netlists(rings, spec, verilog)
         return 0
     input_folder(arguments.build, "--build")
+    folder = Path(arguments.build) / "rings"
+    if arguments.extracted:
+        rings, left = on_extracted(rings, arguments.sample)
+        for name, reason in left:
+            print(f"ring {name} stays on plain netlists: {reason}")
+        if not rings:
+            print("rings FAILS: no ring has every cell extracted, so none runs on extracted netlists")
+            return 1
+        folder = Path(arguments.build) / "rings_extracted"
 
     results, errors = [], []
     for ring in rings:
         try:
-            result, _ = check_ring(ring, arguments.build, arguments.cache, spec)
+            result, _ = check_ring(ring, arguments.build, arguments.cache, spec, arguments.extracted)
             results.append(result)
         except (ChainCheckError, ChainError, ChainSpiceError, PathSpiceError, RingSpiceError, RingStaError, SpiceError) as error:
             errors.append(f"ring {ring.name}: {error}")
-    if results:
-        print_results(results)
-        write_results(results, Path(arguments.build) / "rings")
+    plain = None
+    if results and arguments.extracted:
+        try:
+            plain = plain_figures(Path(arguments.build) / "rings" / "rings.csv", results)
+        except RingStaError as error:
+            errors.append(str(error))
+    if results and (plain is not None or not arguments.extracted):
+        print_results(results, plain=plain)
+        write_results(results, folder, plain)
         print(f"ngspice CPU: {sum(result.cpu_s for result in results):.1f} s in lap decks and closed rings (cached runs count 0)")
     failures = errors + [line for result in results for line in result.failures]
     for line in failures:
         print(f"FAILS: {line}")
     if failures:
         return 1
-    print(f"rings: {len(results)} ring periods within {PATH_LIMIT_PCT:g} % of the write_path_spice laps and the closed ring")
+    netlists = "extracted" if arguments.extracted else "plain"
+    print(f"rings: {len(results)} ring periods on {netlists} netlists within {PATH_LIMIT_PCT:g} % of the write_path_spice "
+          f"laps and the closed ring")
     return 0
 
 

@@ -5,7 +5,7 @@ from string import Template
 from ..characterize.session import SETTLE_FRACTION
 from ..characterize.spice import DECKS, Runner, spice_value
 from ..kits import BuoytripError
-from .chain import ChainError
+from .chain import ChainError, results_folder
 from .chain_spice import ChainSpiceError, Environment, check_wires, logged_values, wire_lines
 from .ring import LOOP_OUT
 
@@ -48,7 +48,7 @@ class RingDeck:
                                  "must be greater than 0")
         self.ring = ring
         self.build = Path(build)
-        self.run_dir = self.build / "rings" / ring.name / "closed"
+        self.run_dir = results_folder(build, "rings", libraries) / ring.name / "closed"
         cells = [(stage.library, stage.cell) for stage in ring.stages]
         cells += [(load.library, load.cell) for index in range(len(ring.stages)) for load in ring.loads(index)]
         try:

@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kits import ROOT, BuoytripError, corner_folder, get_kit, provenance, read_toml
+from ..kits import EXTRACTED, ROOT, BuoytripError, corner_folder, get_kit, provenance, read_toml
 from ..liberty.header import HeaderError, header_from_group, read_table
 from ..liberty.reader import LibertyError, parse, read_text
 from ..paths.chain import ChainError, library
@@ -207,13 +207,13 @@ def read_json(path, what):
         raise DatasheetError(f"{path}: {what} is not JSON ({error})") from None
 
 
-def report_median(path, corner):
-    """sign-off's kit median of the plain netlists at corner, in %"""
+def report_median(path, corner, netlist="plain"):
+    """sign-off's kit median of the plain or extracted netlists at corner, in %"""
     report = read_json(path, "sign-off report")
     figures = report.get("figures") if isinstance(report, dict) else None
     if not isinstance(figures, dict):
         raise DatasheetError(f"{path}: sign-off report has no figures")
-    key = f"kit_median_error_{corner}_plain_pct"
+    key = f"kit_median_error_{corner}_{netlist}_pct"
     if key not in figures:
         raise DatasheetError(f"{path}: sign-off report has no figure {key}")
     return _number(figures[key], key, str(path))
@@ -604,22 +604,25 @@ class Source:
     report: Path
     reference: Path
     out: Path
+    netlist: str = "plain"
 
 
 def source(ref, build):
-    """the inputs of library KIT or KIT:VARIANT, named as the chains name it"""
+    """the inputs of library KIT, KIT:VARIANT or KIT:extracted, named as the chains name it, and of the
+    sign-off run of its own configuration, or of the one that REF=CONFIG names"""
+    ref, _, config = ref.partition("=")
     try:
         found = library(ref, build)
     except ChainError as error:
         raise DatasheetError(str(error)) from None
     kit = get_kit(found.kit)
     build = Path(build)
-    signoff = kit.signoff_name(found.variant or None)
+    signoff = config or kit.signoff_name(found.variant or None, found.extracted)
     return Source(ref, kit.name, found.corner, found.path,
-                  build / "cells" / kit.name / corner_folder(found.corner, found.variant or None),
+                  build / "cells" / kit.name / corner_folder(found.corner, found.variant or None, found.extracted),
                   ROOT / "signoff" / f"{signoff}.toml", build / "signoff" / signoff / "report.json",
                   build / "signoff" / signoff / "models" / f"reference.{found.corner}.csv",
-                  build / "datasheets" / found.path.stem)
+                  build / "datasheets" / found.path.stem, EXTRACTED if found.extracted else "plain")
 
 
 def made_by(path):
@@ -642,7 +645,7 @@ def library_datasheets(where, datasheet_made, draw_pages=True):
         reference = read_reference(where.reference)
         everything = [e for errors in reference.values() for e in errors]
         median = statistics.median(abs(e) for e in everything)
-        stated = report_median(where.report, where.corner)
+        stated = report_median(where.report, where.corner, where.netlist)
         # the entries read here are the ones sign-off judged: its median is theirs
         if abs(median - stated) > 1e-3 * max(1.0, abs(stated)):
             raise DatasheetError(f"{where.reference}: median |error| of its {len(everything)} entries is {median:.6g} %, "
@@ -702,7 +705,8 @@ def print_summary(rows, out=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m buoytrip datasheet")
-    parser.add_argument("library", nargs="+", help="KIT or KIT:VARIANT, as the chains name libraries")
+    parser.add_argument("library", nargs="+", help="KIT, KIT:VARIANT or KIT:extracted, as the chains name libraries, "
+                        "with =CONFIG where another sign-off configuration than the library's own judged it")
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
     datasheet_made = provenance([Path(sys.executable).name, "-m", "buoytrip", "datasheet",
