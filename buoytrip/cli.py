@@ -157,8 +157,10 @@ def command_misses(arguments):
     failures = []
     for summary_path in summaries:
         summary, kit = read_summary(summary_path)
+        # an extracted cell is judged by hd_extracted or, after make models, hd_extracted_all: one row serves both
         extracted = summary.get("netlist", "plain") == EXTRACTED
-        key = f"{kit.signoff_name(summary.get('variant'), extracted)}:liberty:{summary['cell']}/{summary['corner']}/present"
+        name = kit.signoff_name(summary.get("variant"), extracted) + ("*" if extracted else "")
+        key = f"{name}:liberty:{summary['cell']}/{summary['corner']}/present"
         listed = key in keys
         if not summary["passes"] and not listed:
             failures.append(f"{summary['cell']} misses the off-grid bound and is not listed as {key}")

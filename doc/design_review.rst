@@ -325,7 +325,7 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - N3
      - The CI sample as planned costs 107 to 113 CPU minutes, 56 to 59 minutes on two cores, before the new sign-off runs and the rings.
      - high
-     - CI extracts a fixed sample chosen from measured ngspice CPU: hd inv_1, nand2_1 and buf_1 and hdll nand2_1, inv_1 and buf_1 (30, 62, 29, 61, 25 and 27 s in the local build), the cheapest cells that give both extracted kits the inverter, NAND2 and buffer of Yosys and give ``ring_hdll``, ``ring_mixed`` and the chains ``kit_hd_hdll``, ``kit_hdll_hd`` and ``kit_hdll`` their cells. a21oi_2, mux2_1 and buf_8 extracted (419, see the manual, and 189 s) are built by ``make models`` only.
+     - CI extracts a fixed sample chosen from measured ngspice CPU: hd inv_1, nand2_1 and buf_1 and hdll nand2_1, inv_1 and buf_1 (26, 56, 21, 62, 27 and 28 s of ngspice CPU in the clean-clone run of commit b94a467), the cheapest cells that give both extracted kits the inverter, NAND2 and buffer of Yosys and give ``ring_hdll``, ``ring_mixed`` and the chains ``kit_hd_hdll``, ``kit_hdll_hd`` and ``kit_hdll`` their cells. a21oi_2, mux2_1 and buf_8 extracted (419, 602 and 189 s in the local build) are built by ``make models`` only. An extracted cell costs 0.67 to 1.13 times its plain one, not the 1.2 to 1.5 times of the plan's estimate.
      - The clean-clone run of ``.ci/run`` on two cores in the manual's section "Sign-off and CI".
    * - N5
      - The Makefile's ``SOURCES = $(wildcard buoytrip/*.py)`` misses modules in subpackages, so an edited module would leave stale cells, and the four fault patches name paths that the move changes.

@@ -56,6 +56,9 @@ Cells of this release
    * - sky130_fd_sc_hd
      - sky130_fd_sc_hd__nand2_1
      - A to Y and B to Y, negative unate
+   * - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__buf_1
+     - A to X, positive unate
    * - sky130_fd_sc_hdll
      - sky130_fd_sc_hdll__nand2_1
      - A to Y and B to Y, negative unate
@@ -78,7 +81,7 @@ Cells of this release
      - sg13g2_buf_1
      - A to X, positive unate
 
-The cell lists are ``cells/KIT.toml``. The inverter, NAND2 and buffer cells beyond those named by the specification are there so that Yosys can map a design onto every library, because ABC needs all three.
+The cell lists are ``cells/KIT.toml``. The inverter, NAND2 and buffer cells beyond those named by the specification are there so that Yosys can map a design onto every library, because ABC needs all three. sky130_fd_sc_hd__buf_1 gives the sample of extracted hd cells a buffer at about a seventh of buf_8's ngspice time (section Extracted netlists). Every sky130 cell is also characterised on its extracted netlist.
 
 Flow
 ----
@@ -125,6 +128,8 @@ The package has one subpackage per stage of the data flow. Imports run downward 
      - bilinear interpolation as OpenSTA applies it, off-grid points and the 5 % or 2 ps allowance
    * - buoytrip/characterize/netlist.py
      - the plain per-cell netlist from kit SPICE or converted CDL, its ports, devices and power and ground pins
+   * - buoytrip/characterize/extract.py
+     - the netlist extracted from the kit's GDS by Magic (``magic/extract.tcl``), checked by netgen (``magic/compare.tcl``), and its cache
    * - buoytrip/characterize/truth.py
      - the truth-table deck at DC and its reading
    * - buoytrip/characterize/logic.py
@@ -173,6 +178,8 @@ The package has one subpackage per stage of the data flow. Imports run downward 
      - the Icarus testbench of a chain and the transitions of ``out``
    * - buoytrip/views/sdf_check.py
      - the SDF of every chain, written and read back by OpenSTA and run in Icarus (``sdf``)
+   * - buoytrip/views/shift.py
+     - one delay per arc of a plain library against its extracted one (``shift``)
    * - buoytrip/views/datasheet.py
      - the datasheet of every cell of a written library, drawn with matplotlib's Agg backend (``datasheet``)
    * - buoytrip/cli.py
@@ -415,6 +422,279 @@ Note that the plan splits at the arithmetic midpoint. Delay bends most near the 
 
 A table that still misses leaves its cell out of the library and writes ``CELL.miss``. ``python3 -m buoytrip misses`` (run by ``make signoff``) fails when a left-out cell is not on the pending list as ``KIT:liberty:CELL/CORNER/present``, or when a listed cell passes.
 
+Extracted netlists
+------------------
+
+The sky130 cells are also characterised on the netlist that Magic extracts from the kit's layout, because the kit's own tables were measured on extracted cells and a silicon ring carries the layout's capacitance. ``python3 -m buoytrip characterize ... --extracted`` writes to ``build/cells/KIT/CORNER__extracted/``, and make merges ``build/liberty/buoytrip_KIT__CORNER__extracted.lib`` and its Verilog models. Grid, refinement, off-grid check and files are those of the plain cells, and only the netlist that the decks include differs. Ports, pin directions, power pins and the truth table still come from the plain netlist. The cells are the ``[extracted]`` table of ``cells/KIT.toml``: every hd and hdll cell of the release.
+
+.. list-table:: Extraction of one cell (``buoytrip/characterize/extract.py``)
+   :header-rows: 1
+
+   * - step
+     - how
+     - fails on
+   * - Magic
+     - ``magic -dnull -noconsole -rcfile sky130A.magicrc`` runs ``magic/extract.tcl``: ``gds read`` of the kit's GDS (``sky130A/libs.ref/sky130_fd_sc_hd/gds``, ``sky130_fd_sc_hdll/gds``), ``load`` of the cell, every port of the plain netlist that is a label but not a port made a port (``findlabel``, ``port make``), ``extract all`` with the default options less resistance (capacitance to substrate and between nets, overlap adjustment), ``ext2spice`` with ``cthresh 0``, no hierarchy and the cell as a subcircuit
+     - a cell that the GDS does not hold; a port of the plain netlist with no label in the layout; a log line with ``BUOYTRIP ERROR:`` or an error of Magic's own; a log without the script's last line; an empty netlist
+   * - netlist
+     - the ports in the plain netlist's order; the transistors as Magic writes them, with their drain and source areas and perimeters (``ad``, ``as``, ``pd``, ``ps``), which the plain hd netlist lacks; the capacitors sorted by node pair, because Magic's order varies from run to run, with zero values and a node to itself left out
+     - a port set unlike the plain netlist's; a line that is neither a transistor nor a capacitor; a value that does not read or is negative; no transistor; an unknown device model
+   * - netgen
+     - ``netgen -batch`` runs ``magic/compare.tcl``: ``lvs`` of the transistors, capacitors left out, against the plain netlist that ngspice runs, with the kit's ``sky130A_setup.tcl``
+     - anything but ``Final result: Circuits match uniquely.`` with nothing after it: a match with property errors ends with the same words and then ``Property errors were found.`` (review N1)
+   * - cache
+     - ``build/cache/extract/HASH.sp``, HASH over the GDS, the magicrc and the tech files it loads (``sky130A.tech``, ``sky130A.tcl``), the netgen set-up, both scripts, ``extract.py``, the cell, its plain netlist and the Magic and netgen versions
+     -
+
+One extraction with its netgen comparison takes about 3.5 s. ``tests/test_extract.py`` extracts sky130_fd_sc_hdll__nand2_1, whose GDS labels A as a net only, and holds its ports to the plain order, its 4 transistors and its capacitors, and the match. It fails the made-up cell sky130_fd_sc_hd__nokit_inv_1, a port ``Q`` that the layout lacks, the netlist less one transistor, the netlist with its capacitors, the pfets at 1.5 µm in place of 1 µm, Magic logs with an error line or without their end, and garbled or empty netlists.
+
+The netlists that sign-off extracts on its own for the extracted configurations (``build/signoff/NAME/netlists``) were compared with the project's for the six cells of CI's sample: the same transistors with the same sizes, areas and perimeters, and the same capacitance on every net to the digit (for example 2.2338 fF in all of hdll nand2_1), with other names for internal nets.
+
+CI's sample
+~~~~~~~~~~~
+
+Every extracted cell is a job of its own, so the cost follows the plain cells' with the extra capacitance (review N3). ``make models`` builds every cell of the ``[extracted]`` tables. ``make test`` builds the ``sample`` of each table (``SAMPLE=ci``), the cheapest cells that give both kits Yosys's inverter, NAND2 and buffer and give ``ring_hdll``, ``ring_mixed`` and the chains ``kit_hd_hdll``, ``kit_hdll_hd`` and ``kit_hdll`` their cells. ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` list exactly these cells, because sign-off fails a listed cell that the library lacks (review N2), and ``signoff/hd_extracted_all.toml`` lists every extracted hd cell for ``make signoff`` after ``make models``. The hdll sample is the whole hdll set. An extracted cell that misses the off-grid check is left out of its library like a plain one, and ``python3 -m buoytrip misses`` then wants it on the pending list as ``hd_extracted*:liberty:CELL/CORNER/present`` (or ``hdll_extracted*``), a key that covers the sample's configuration and the whole set's.
+
+.. list-table:: ngspice CPU of the first run of each sky130 cell in the local build of commit b94a467 (``make models``, with up to twelve jobs on six cores, so above the two-core figures of section Results)
+   :header-rows: 1
+
+   * - cell
+     - plain
+     - extracted
+     - in CI's sample
+   * - sky130_fd_sc_hd__a21oi_2
+     - 480.4 s
+     - 419.3 s
+     - no
+   * - sky130_fd_sc_hd__mux2_1
+     - 535.2 s
+     - 602.3 s
+     - no
+   * - sky130_fd_sc_hd__buf_8
+     - 282.9 s
+     - 189.2 s
+     - no
+   * - sky130_fd_sc_hd__inv_1
+     - 30.9 s
+     - 30.5 s
+     - yes
+   * - sky130_fd_sc_hd__nand2_1
+     - 81.7 s
+     - 62.1 s
+     - yes
+   * - sky130_fd_sc_hd__buf_1
+     - 27.7 s
+     - 28.5 s
+     - yes
+   * - sky130_fd_sc_hdll__nand2_1
+     - 54.1 s
+     - 60.9 s
+     - yes
+   * - sky130_fd_sc_hdll__inv_1
+     - 22.1 s
+     - 24.8 s
+     - yes
+   * - sky130_fd_sc_hdll__buf_1
+     - 26.7 s
+     - 26.8 s
+     - yes
+
+An extracted cell costs 0.67 to 1.13 times its plain one, not the 1.2 to 1.5 times that the plan estimated, because the slower edges need fewer refinement points (a21oi_2 2,808 transients extracted against 3,384 plain, buf_8 732 against 1,044).
+
+Sign-off of the extracted libraries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The configurations set ``parasitics = "c"``, so sign-off extracts the kit's layout on its own and simulates its arcs on that netlist, and holds the median error against the kit's tables to the specification's 10 % for extracted netlists. No locked limits file names an extracted library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - cells
+     - last line
+     - kit median error
+     - run
+   * - ``signoff/hd_extracted_all.toml``
+     - every extracted hd cell (6)
+     - SIGNOFF PASS hd_extracted_all: 5 passed; not applicable: spec, rebuilt, goals, faults
+     - 7.24 %
+     - ``signoff run signoff/hd_extracted_all.toml`` after ``make models`` in the local build of commit b94a467
+   * - ``signoff/hd_extracted.toml``
+     - CI's sample (3)
+     - SIGNOFF PASS hd_extracted: 5 passed; not applicable: lock, spec, goals, faults
+     - 9.23 %
+     - the clean-clone run of ``.ci/run`` on commit b94a467 (section Sign-off and CI)
+   * - ``signoff/hdll_extracted.toml``
+     - every extracted hdll cell (3), CI's sample
+     - SIGNOFF PASS hdll_extracted: 5 passed; not applicable: lock, spec, goals, faults
+     - 9.50 %
+     - the clean-clone run of ``.ci/run`` on commit b94a467 (section Sign-off and CI)
+
+Each cell's median error against the kit's tables, plain and extracted, is the ``kit med %`` of ``python3 -m buoytrip datasheet``, which reads sign-off's ``models/reference.CORNER.csv``. The plain medians are from the clean-clone run of ``.ci/run`` on commit b94a467 (section Sign-off and CI), the extracted hd ones from ``python3 -m buoytrip datasheet sky130_fd_sc_hd:extracted=hd_extracted_all`` after the sign-off run above, and the extracted hdll ones from the clean-clone run of ``.ci/run`` on commit b94a467 (section Sign-off and CI).
+
+.. list-table:: sky130_fd_sc_hd: each cell's median error against the kit's tables
+   :header-rows: 1
+
+   * - cell
+     - kit median error, plain
+     - kit median error, extracted
+   * - sky130_fd_sc_hd__a21oi_2
+     - 8.74 %
+     - 3.84 %
+   * - sky130_fd_sc_hd__mux2_1
+     - 17.45 %
+     - 9.08 %
+   * - sky130_fd_sc_hd__buf_8
+     - 14.60 %
+     - 8.92 %
+   * - sky130_fd_sc_hd__inv_1
+     - 12.67 %
+     - 9.93 %
+   * - sky130_fd_sc_hd__nand2_1
+     - 8.10 %
+     - 8.68 %
+   * - sky130_fd_sc_hd__buf_1
+     - 11.77 %
+     - 9.90 %
+   * - the kit (sign-off's figure)
+     - 13.42 % (``signoff/hd.toml``)
+     - 7.24 % (``signoff/hd_extracted_all.toml``); 9.23 % over CI's sample
+
+.. list-table:: sky130_fd_sc_hdll: each cell's median error against the kit's tables
+   :header-rows: 1
+
+   * - cell
+     - kit median error, plain
+     - kit median error, extracted
+   * - sky130_fd_sc_hdll__nand2_1
+     - 8.15 %
+     - 8.36 %
+   * - sky130_fd_sc_hdll__inv_1
+     - 7.84 %
+     - 7.40 %
+   * - sky130_fd_sc_hdll__buf_1
+     - 8.84 %
+     - 12.66 %
+   * - the kit (sign-off's figure)
+     - 8.13 % (``signoff/hdll.toml``)
+     - 9.50 % (``signoff/hdll_extracted.toml``)
+
+Extraction brings every hd cell but nand2_1 closer to the kit's tables, and the hd kit median from 13.42 % to 7.24 %. The hdll cells were already within 10 % plain, and extraction moves them slightly away from the kit, buf_1 to 12.66 %, with the kit median at 9.50 % against the bound of 10 %. Of the three hdll cells the buffer moves most (+49 to +54 % at the second slew and load below). Why the hdll kit's tables lie nearer the plain netlists than the hd kit's do was not looked into. No extraction setting was changed to move a median: the options are the plan's, and sign-off's own extraction of the same cells gives the same capacitance to the digit.
+
+One delay per arc moves from plain to extracted as below: ``python3 -m buoytrip shift --plain PLAIN.lib --extracted EXTRACTED.lib`` looks up the ``cell_rise`` and ``cell_fall`` of the timing group without ``when`` in both libraries at the second slew and the second load of the plain table, the point of the Verilog models, by bilinear interpolation. The figures are from the local build of commit b94a467 after ``make models``. ``tests/test_shift.py`` holds the lookup to a hand calculation on a two-by-two extracted table off its grid in both axes and in the last interval.
+
+.. list-table:: sky130_fd_sc_hd, plain to extracted
+   :header-rows: 1
+
+   * - arc
+     - slew, load
+     - cell_rise plain, extracted
+     - shift
+     - cell_fall plain, extracted
+     - shift
+   * - sky130_fd_sc_hd__a21oi_2 A1 to Y
+     - 23.1 ps, 1.26 fF
+     - 56.72, 75.50 ps
+     - +33.1 %
+     - 27.61, 32.76 ps
+     - +18.7 %
+   * - sky130_fd_sc_hd__a21oi_2 A2 to Y
+     - 23.1 ps, 1.26 fF
+     - 74.61, 96.81 ps
+     - +29.8 %
+     - 30.70, 37.49 ps
+     - +22.1 %
+   * - sky130_fd_sc_hd__a21oi_2 B1 to Y
+     - 23.1 ps, 1.26 fF
+     - 58.82, 70.94 ps
+     - +20.6 %
+     - 16.58, 19.37 ps
+     - +16.8 %
+   * - sky130_fd_sc_hd__mux2_1 A0 to X
+     - 23.1 ps, 1.32 fF
+     - 75.22, 108.02 ps
+     - +43.6 %
+     - 186.38, 271.45 ps
+     - +45.6 %
+   * - sky130_fd_sc_hd__mux2_1 A1 to X
+     - 23.1 ps, 1.32 fF
+     - 75.35, 110.69 ps
+     - +46.9 %
+     - 186.39, 280.24 ps
+     - +50.4 %
+   * - sky130_fd_sc_hd__mux2_1 S to X
+     - 23.1 ps, 1.32 fF
+     - 122.31, 187.42 ps
+     - +53.2 %
+     - 208.18, 298.58 ps
+     - +43.4 %
+   * - sky130_fd_sc_hd__buf_8 A to X
+     - 28.2 ps, 2.32 fF
+     - 52.61, 64.61 ps
+     - +22.8 %
+     - 78.86, 95.47 ps
+     - +21.1 %
+   * - sky130_fd_sc_hd__inv_1 A to Y
+     - 23.1 ps, 0.82 fF
+     - 25.52, 32.75 ps
+     - +28.3 %
+     - 15.55, 19.48 ps
+     - +25.3 %
+   * - sky130_fd_sc_hd__nand2_1 A to Y
+     - 23.1 ps, 0.81 fF
+     - 27.76, 36.33 ps
+     - +30.8 %
+     - 21.83, 28.09 ps
+     - +28.7 %
+   * - sky130_fd_sc_hd__nand2_1 B to Y
+     - 23.1 ps, 1.32 fF
+     - 40.24, 49.49 ps
+     - +23.0 %
+     - 28.18, 34.99 ps
+     - +24.1 %
+   * - sky130_fd_sc_hd__buf_1 A to X
+     - 23.1 ps, 1.26 fF
+     - 47.61, 66.20 ps
+     - +39.0 %
+     - 55.24, 78.51 ps
+     - +42.1 %
+
+.. list-table:: sky130_fd_sc_hdll, plain to extracted
+   :header-rows: 1
+
+   * - arc
+     - slew, load
+     - cell_rise plain, extracted
+     - shift
+     - cell_fall plain, extracted
+     - shift
+   * - sky130_fd_sc_hdll__nand2_1 A to Y
+     - 23.1 ps, 1.24 fF
+     - 28.39, 41.96 ps
+     - +47.8 %
+     - 24.55, 29.68 ps
+     - +20.9 %
+   * - sky130_fd_sc_hdll__nand2_1 B to Y
+     - 23.1 ps, 1.24 fF
+     - 35.87, 51.72 ps
+     - +44.2 %
+     - 28.28, 33.70 ps
+     - +19.1 %
+   * - sky130_fd_sc_hdll__inv_1 A to Y
+     - 23.1 ps, 0.79 fF
+     - 22.62, 33.64 ps
+     - +48.7 %
+     - 14.96, 17.76 ps
+     - +18.7 %
+   * - sky130_fd_sc_hdll__buf_1 A to X
+     - 23.1 ps, 1.19 fF
+     - 47.64, 70.77 ps
+     - +48.6 %
+     - 56.39, 86.61 ps
+     - +53.6 %
+
+The shifts are the size that the plan expected from sign-off's own extraction of the plain hd cells (a21oi_2 7 to 28 % above the plain tables): a21oi_2 rises by 17 to 33 %, and the cells with an internal stage (buf_1, buf_8, mux2_1) by up to 54 %, where the extracted capacitance of the internal node and the drain and source junctions of both stages add up.
+
 Case analysis
 -------------
 
@@ -442,7 +722,7 @@ Case analysis
 Mapping
 -------
 
-``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library, the variant libraries included, with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. Yosys 0.69 and its ABC process also wait on each other for ever when ``TERM`` is unset or ``dumb``, as it is in CI, so the run sets ``TERM=xterm``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
+``make mapping`` maps ``tests/cases/mapping/small.v`` onto each written library, the variant and extracted libraries included, with ``python3 -m buoytrip mapcheck``. The script ``yosys/map.ys`` reads the library with ``read_liberty -lib``, flattens and synthesises the design and maps it with ``dfflibmap`` and ``abc -liberty``. Every instance in the JSON netlist must be a cell of that library. ``yosys/equiv.ys`` then reads the cells' functions with ``read_liberty``, which ignores the pg_pin groups, and proves the mapped netlist equal to the design with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A Yosys error, a missing output, a foreign cell or an unproven signal fails the check with a message that names the design and the library. Note that Yosys 0.69 caches converted libraries under the library path alone, so the script turns that cache off and each run keeps its temporary files in its own folder under ``build/mapping``. Yosys 0.69 and its ABC process also wait on each other for ever when ``TERM`` is unset or ``dumb``, as it is in CI, so the run sets ``TERM=xterm``. The proof uses the same ``function`` strings as ABC, so a wrong function is caught by sign-off's logic check, not here.
 
 .. list-table:: Mapping of the small design (``make mapping`` in the run of the Results section)
    :header-rows: 1
@@ -468,8 +748,14 @@ Mapping
    * - sg13g2_stdcell typ_1p20V_25C, variant r70f30
      - inv_4 ×4, nand2_1 ×9
      - 13
+   * - sky130_fd_sc_hd tt_025C_1v80, extracted (CI's sample)
+     - inv_1 ×4, nand2_1 ×9
+     - 13
+   * - sky130_fd_sc_hdll tt_025C_1v80, extracted
+     - inv_1 ×4, nand2_1 ×9
+     - 13
 
-A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
+The two extracted rows are from the clean-clone run of commit b94a467 (section Sign-off and CI), in which the other rows, hd with its buf_1 included, came out as above. A flip-flop design fails in ``dfflibmap`` ("D flip-flops are not supported"), and a library of hdll nand2_1 and inv_1 alone fails in ABC ("Current library is not available").
 
 Threshold extension
 -------------------
@@ -1290,6 +1576,162 @@ Both laps are exported and run as path decks. In each, the ramp that write_path_
 
 Every ring meets the gate, but every ring other than the hd ones is predicted 3.6 to 8.0 % fast, ``ring_sg13g2_fo4`` by 8.0 % against its closed ring and by 8.5 % on its rising lap. The tables are right at their own conditions (a straight ramp into a capacitor), and the difference comes from the edge of a real cell into a real gate load, which is slower than the ramp of characterisation (review AA2). The rest-against-running offsets are small beside it: the hd rings run 0.9 and 1.4 % faster closed than their laps from rest, in the direction of review X5, and the others 0.3 to 0.9 % slower. ``make rings`` writes ``build/rings/rings.csv`` and the closed-ring frequencies ``build/rings/frequencies.csv``.
 
+Rings and chains on extracted netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make rings`` and ``make chains`` run every sky130 ring and chain whose libraries are kit libraries (not variants) a second time with ``--extracted``: timed by OpenSTA with the extracted libraries and run in ngspice on the extracted netlists, path decks and closed rings both, under the same 10 % gate, in ``build/rings_extracted`` and ``build/chains_extracted``. After ``make models`` every such ring and chain has its cells extracted. ``make test`` adds ``--sample`` and takes those whose every cell is in CI's sample (``ring_hdll``, ``ring_mixed``, ``kit_hd_hdll``, ``kit_hdll_hd``, ``kit_hdll``), and names each of the others with the reason it stays on plain netlists. The ring table keeps each ring's plain figures, read from ``build/rings/rings.csv``, beside the extracted ones, and a missing or garbled plain table, or one without the ring, fails.
+
+.. list-table:: Rings on extracted netlists and plain (``make rings`` after ``make models`` in the local build of commit b94a467)
+   :header-rows: 1
+
+   * - ring
+     - predicted, extracted
+     - closed ring, extracted
+     - error
+     - write_path_spice laps, extracted
+     - error
+     - predicted, plain
+     - closed ring, plain
+     - error
+   * - ring_hd
+     - 1212.78 ps
+     - 1196.99 ps
+     - +1.32 %
+     - 1228.20 ps
+     - −1.26 %
+     - 1003.85 ps
+     - 997.33 ps
+     - +0.65 %
+   * - ring_hd_fo4
+     - 1991.07 ps
+     - 1953.53 ps
+     - +1.92 %
+     - 1983.83 ps
+     - +0.36 %
+     - 1621.57 ps
+     - 1615.26 ps
+     - +0.39 %
+   * - ring_hdll
+     - 997.57 ps
+     - 1072.84 ps
+     - −7.02 %
+     - 1068.76 ps
+     - −6.66 %
+     - 798.07 ps
+     - 859.99 ps
+     - −7.20 %
+   * - ring_hdll_fo4
+     - 1412.41 ps
+     - 1505.62 ps
+     - −6.19 %
+     - 1499.20 ps
+     - −5.79 %
+     - 1053.31 ps
+     - 1136.11 ps
+     - −7.29 %
+   * - ring_mixed
+     - 752.98 ps
+     - 789.00 ps
+     - −4.57 %
+     - 785.33 ps
+     - −4.12 %
+     - 626.46 ps
+     - 656.84 ps
+     - −4.63 %
+   * - ring_mixed_fo4
+     - 1044.71 ps
+     - 1090.14 ps
+     - −4.17 %
+     - 1085.78 ps
+     - −3.78 %
+     - 812.98 ps
+     - 859.50 ps
+     - −5.41 %
+
+On extracted netlists every sky130 ring runs 20 to 33 % slower in ngspice than on plain ones, ``ring_hdll_fo4`` the most (1505.62 against 1136.11 ps closed). The STA error against the closed ring stays that of the NLDM model (review E1): the hdll and mixed rings are still predicted 4.2 to 7.0 % fast, and the hd rings 1.3 and 1.9 % slow, where they were 0.4 and 0.7 % slow plain.
+
+.. list-table:: Chains on extracted netlists (``make chains`` after ``make models`` in the local build of commit b94a467; path figure against the chain deck and the write_path_spice deck)
+   :header-rows: 1
+
+   * - chain
+     - start
+     - predicted
+     - chain deck
+     - error
+     - path deck
+     - error
+   * - kit_hd_hdll
+     - rise
+     - 597.70 ps
+     - 605.76 ps
+     - −1.33 %
+     - 605.68 ps
+     - −1.32 %
+   * - kit_hd_hdll
+     - fall
+     - 860.60 ps
+     - 858.56 ps
+     - +0.24 %
+     - 858.44 ps
+     - +0.25 %
+   * - kit_hdll_hd
+     - rise
+     - 562.93 ps
+     - 568.94 ps
+     - −1.06 %
+     - 568.89 ps
+     - −1.05 %
+   * - kit_hdll_hd
+     - fall
+     - 911.17 ps
+     - 908.59 ps
+     - +0.28 %
+     - 908.50 ps
+     - +0.29 %
+   * - kit_mixed
+     - rise
+     - 303.37 ps
+     - 312.81 ps
+     - −3.02 %
+     - 312.82 ps
+     - −3.02 %
+   * - kit_mixed
+     - fall
+     - 338.96 ps
+     - 352.99 ps
+     - −3.97 %
+     - 352.99 ps
+     - −3.97 %
+   * - kit_hd
+     - rise
+     - 1010.81 ps
+     - 1020.99 ps
+     - −1.00 %
+     - 1021.00 ps
+     - −1.00 %
+   * - kit_hd
+     - fall
+     - 1172.39 ps
+     - 1178.79 ps
+     - −0.54 %
+     - 1181.41 ps
+     - −0.76 %
+   * - kit_hdll
+     - rise
+     - 669.12 ps
+     - 683.02 ps
+     - −2.04 %
+     - 682.98 ps
+     - −2.03 %
+   * - kit_hdll
+     - fall
+     - 1145.97 ps
+     - 1132.82 ps
+     - +1.16 %
+     - 1132.75 ps
+     - +1.17 %
+
+
 Measured frequencies
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -1307,7 +1749,7 @@ Measured frequencies
    * - ``frequency_mhz``
      - the measured frequency in MHz, greater than zero
 
-Other columns are ignored, and blank lines and lines starting with ``#`` are skipped. A missing column, an unknown ring or corner, a ring and corner given twice, a row of the wrong length, or a frequency that is not a positive finite number fails with the file and line, and nothing is written. The table has the columns ``ring``, ``corner``, ``predicted_mhz``, ``measured_mhz``, ``ratio`` (measured over predicted) and ``error_pct`` ((predicted − measured) / measured). ``make rings`` reads its own closed-ring frequencies back this way, and ``make ring-cases`` copies them with the predictions into ``tests/cases/rings``, where a test holds each error to the ring check's.
+Other columns are ignored, and blank lines and lines starting with ``#`` are skipped. A missing column, an unknown ring or corner, a ring and corner given twice, a row of the wrong length, or a frequency that is not a positive finite number fails with the file and line, and nothing is written. The predictions file must have the columns ``ring``, ``corner``, ``predicted_period_ps`` and ``closed_period_ps``, as ``build/rings/rings.csv`` and ``build/rings_extracted/rings.csv`` do. The table has the columns ``ring``, ``corner``, ``predicted_mhz``, ``measured_mhz``, ``ratio`` (measured over predicted), ``error_pct`` ((predicted − measured) / measured), ``spice_mhz`` (the closed ring's frequency in ngspice) and ``spice_error_pct`` ((spice − measured) / measured), so that a measured ring is held to the circuit as well as to sign-off (review E1). A sky130 ring is best compared with ``--predicted build/rings_extracted/rings.csv``, whose netlists carry the layout's capacitance as the silicon does. ``make rings`` reads its own closed-ring frequencies back this way, for the plain and the extracted rings (so ``spice_error_pct`` is zero there), and ``make ring-cases`` copies them with the predictions into ``tests/cases/rings``, where a test holds each error to the ring check's.
 
 SDF and Verilog
 ---------------
@@ -1607,7 +2049,7 @@ On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path fro
 Datasheets
 ----------
 
-``make datasheets`` (``python3 -m buoytrip datasheet``) writes a datasheet of every cell of every written library, the variant libraries included, after ``make signoff``. ``make test`` runs it after the sign-off runs. Each cell gets ``build/datasheets/LIBRARY/CELL.pdf`` and, for each page, ``CELL.pNN.png`` and ``CELL.pNN.csv``, which holds every plotted value. ``build/datasheets/LIBRARY/summary.csv`` holds one row of figures per cell. matplotlib draws with its Agg backend, which needs no display.
+``make datasheets`` (``python3 -m buoytrip datasheet``) writes a datasheet of every cell of every written library, the variant and extracted libraries included, after ``make signoff``. An extracted library is named ``KIT:extracted``, and ``KIT:extracted=hd_extracted_all`` reads the run of that configuration in place of the library's own, as ``make datasheets`` does after ``make models``. ``make test`` runs it after the sign-off runs. Each cell gets ``build/datasheets/LIBRARY/CELL.pdf`` and, for each page, ``CELL.pNN.png`` and ``CELL.pNN.csv``, which holds every plotted value. ``build/datasheets/LIBRARY/summary.csv`` holds one row of figures per cell. matplotlib draws with its Agg backend, which needs no display.
 
 .. list-table:: Pages of a datasheet
    :header-rows: 1
@@ -1628,7 +2070,7 @@ Datasheets
      - a histogram of the error against the kit's tables, and one of the error against the off-grid runs, each with its count, median and worst
      - sign-off's ``build/signoff/NAME/models/reference.CORNER.csv``; ``CELL.offgrid.csv``
 
-The kit histogram shows each entry of sign-off's reference table as (own − kit) / kit in %, the measure whose median sign-off holds to its limit. The median that the page states is that of the magnitudes, as sign-off takes it, and the run fails unless the median over all entries of the table agrees with sign-off's ``kit_median_error_CORNER_plain_pct`` in ``report.json`` within 0.1 %, so the page reads the same entries that sign-off judged. Entries at delays near zero reach hundreds of %, so the axis ends at ±50 % and the entries beyond it are counted in the end bins. A variant library, which sign-off does not compare with the kit (``unlike_kit``), gives the reason in place of that histogram. The off-grid histogram shows each comparison of the off-grid check as its error over its allowance (5 % or 2 ps), so that 1 is the bound, because a percentage of a delay near zero says nothing. Its worst entry is the one of largest share, given in ps and % as well.
+The kit histogram shows each entry of sign-off's reference table as (own − kit) / kit in %, the measure whose median sign-off holds to its limit. The median that the page states is that of the magnitudes, as sign-off takes it, and the run fails unless the median over all entries of the table agrees with sign-off's ``kit_median_error_CORNER_plain_pct`` (``_extracted_pct`` for an extracted library) in ``report.json`` within 0.1 %, so the page reads the same entries that sign-off judged. Entries at delays near zero reach hundreds of %, so the axis ends at ±50 % and the entries beyond it are counted in the end bins. A variant library, which sign-off does not compare with the kit (``unlike_kit``), gives the reason in place of that histogram. The off-grid histogram shows each comparison of the off-grid check as its error over its allowance (5 % or 2 ps), so that 1 is the bound, because a percentage of a delay near zero says nothing. Its worst entry is the one of largest share, given in ps and % as well.
 
 The run fails with one line that names the library and the file when a library, a cell's ``CELL.csv``, ``CELL.offgrid.csv`` or ``CELL.json``, sign-off's reference table or ``report.json`` is missing, when a row is short, a number is garbled or not finite, a timing group lacks a table, the report lacks the median or disagrees with the table, or a cell that sign-off compared has no entry. A missing ``made_by`` fails too.
 
@@ -1680,9 +2122,9 @@ The kit medians are sign-off's own figures of the same build (``kit_median_error
 Sign-off and CI
 ---------------
 
-``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries. The hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised. ``make test`` characterises the cells, merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the six configurations, writes each library's datasheets after its sign-off run, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails.
+``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries, and ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` the extracted ones (section Extracted netlists). The plain hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised; the extracted ones have sign-off extract the kit's layout itself. ``make test`` characterises the cells with CI's sample of extracted cells (``make -j JOBS models SAMPLE=ci``, where ``.ci/run`` gives ``JOBS`` as the machine's core count), merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the eight configurations, writes each library's datasheets after its sign-off run, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails. ``.ci/run`` no longer runs ``make models`` before ``make test``, because ``make models`` builds every extracted cell.
 
-The checks after ``make models`` run as one graph of make targets, two at a time (``make -k -j2 --output-sync=target test-checks``), because ``.ci/run`` has two cores. ``make -k`` runs every check whatever the others give, and each check's output is printed whole when it ends. The hd sign-off run, whose fault remakes buf_8, starts first, and beside it the chains, SDF, rings and pytest run in turn (``test-paths``), because they write to the same ``build/chains`` and ``build/rings`` folders. Each ``signoff run`` is started without the make variables of the graph (``env -u MAKEFLAGS``), so that the make runs of its fault builds stay sign-off's own and take no job slot. The clean-clone run of commit 0136259, which ran the checks one after the other, took 56 min 59 s on two cores of this machine, whose ngspice runs are now about twice as slow as in the Results section (sky130_fd_sc_hd__a21oi_2 660.75 s of ngspice CPU against 329 s).
+The checks after ``make models`` run as one graph of make targets, two at a time (``make -k -j2 --output-sync=target test-checks``), because ``.ci/run`` has two cores. ``make -k`` runs every check whatever the others give, and each check's output is printed whole when it ends. The hd sign-off run, whose fault remakes buf_8, starts first, and beside it the chains, SDF, rings and pytest run in turn (``test-paths``), because they write to the same ``build/chains`` and ``build/rings`` folders. Each ``signoff run`` is started without the make variables of the graph (``env -u MAKEFLAGS``), so that the make runs of its fault builds stay sign-off's own and take no job slot. The clean-clone run of commit 0136259, which ran the checks one after the other, took 56 min 59 s on two cores of this machine, whose ngspice runs are now about twice as slow as in the Results section (sky130_fd_sc_hd__a21oi_2 660.75 s of ngspice CPU against 329 s). The clean-clone run of commit b94a467, the first with the extracted sample (``env -i PATH=... PDK_ROOT=/opt/pdk HOME=EMPTY taskset -c 0,1 bash .ci/run``), ended with status 0 in 32 min 35 s, while other jobs ran on the machine's other cores, with eight SIGNOFF PASS lines, the three faults caught in 409 s (hd), 20 s (hdll) and 13 s (sg13g2_r70f30), and pytest 1,101 passed. Its ngspice CPU for the extracted sample was 26.2, 55.9 and 20.9 s (hd inv_1, nand2_1, buf_1) and 26.9, 62.4 and 28.2 s (hdll inv_1, nand2_1, buf_1), 220 s in all, and 25.1 s for the plain hd buf_1. @FINAL_CI@ The plan's limit for CI is 45 minutes on two cores, the specification's 60.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1

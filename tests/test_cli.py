@@ -159,8 +159,10 @@ def test_a_left_out_extracted_cell_is_listed_under_its_own_configuration(tmp_pat
          "netlist": "extracted", "passes": False}))
     with pytest.raises(SystemExit):
         run_misses(tmp_path, "hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  kit row\n")
-    assert "hd_extracted:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in capsys.readouterr().out
-    run_misses(tmp_path, "hd_extracted:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  extracted row\n")
+    assert "hd_extracted*:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        run_misses(tmp_path, "hd_extracted:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  the sample's only\n")
+    run_misses(tmp_path, "hd_extracted*:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  extracted row\n")
 
 
 def test_merge_names_an_extracted_library(tmp_path):
