@@ -2124,7 +2124,7 @@ Sign-off and CI
 
 ``signoff/hd.toml``, ``signoff/hdll.toml`` and ``signoff/sg13g2.toml`` include the locked limits files and name the cells and the Verilog models. ``signoff/hd_r30f70.toml``, ``signoff/hdll_r70f30.toml`` and ``signoff/sg13g2_r70f30.toml`` sign off the variant libraries, and ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` the extracted ones (section Extracted netlists). The plain hdll configurations point sign-off at the converted netlists in ``build/netlist``, so that it simulates the very netlist that was characterised; the extracted ones have sign-off extract the kit's layout itself. ``make test`` characterises the cells with CI's sample of extracted cells (``make -j JOBS models SAMPLE=ci``, where ``.ci/run`` gives ``JOBS`` as the machine's core count), merges the libraries, writes their models, runs the misses check and ``signoff run`` on each of the eight configurations, writes each library's datasheets after its sign-off run, runs the capacitance, mapping, chain, SDF and ring checks, runs pytest and prints ``signoff/pending``. It fails when any of these fails. ``.ci/run`` no longer runs ``make models`` before ``make test``, because ``make models`` builds every extracted cell.
 
-The checks after ``make models`` run as one graph of make targets, two at a time (``make -k -j2 --output-sync=target test-checks``), because ``.ci/run`` has two cores. ``make -k`` runs every check whatever the others give, and each check's output is printed whole when it ends. The hd sign-off run, whose fault remakes buf_8, starts first, and beside it the chains, SDF, rings and pytest run in turn (``test-paths``), because they write to the same ``build/chains`` and ``build/rings`` folders. Each ``signoff run`` is started without the make variables of the graph (``env -u MAKEFLAGS``), so that the make runs of its fault builds stay sign-off's own and take no job slot. The clean-clone run of commit 0136259, which ran the checks one after the other, took 56 min 59 s on two cores of this machine, whose ngspice runs are now about twice as slow as in the Results section (sky130_fd_sc_hd__a21oi_2 660.75 s of ngspice CPU against 329 s). The clean-clone run of commit b94a467, the first with the extracted sample (``env -i PATH=... PDK_ROOT=/opt/pdk HOME=EMPTY taskset -c 0,1 bash .ci/run``), ended with status 0 in 32 min 35 s, while other jobs ran on the machine's other cores, with eight SIGNOFF PASS lines, the three faults caught in 409 s (hd), 20 s (hdll) and 13 s (sg13g2_r70f30), and pytest 1,101 passed. Its ngspice CPU for the extracted sample was 26.2, 55.9 and 20.9 s (hd inv_1, nand2_1, buf_1) and 26.9, 62.4 and 28.2 s (hdll inv_1, nand2_1, buf_1), 220 s in all, and 25.1 s for the plain hd buf_1. The same run on a clean clone of commit 40902fb, which changes the documents and the pending key of an extracted cell, with the machine otherwise idle, ended with status 0 in 33 min 30 s, with the same eight SIGNOFF PASS lines and kit medians, the faults caught in 429 s, 20 s and 15 s, and pytest 1,101 passed; its libraries are byte for byte the committed samples. The plan's limit for CI is 45 minutes on two cores, the specification's 60.
+The checks after ``make models`` run as one graph of make targets, two at a time (``make -k -j2 --output-sync=target test-checks``), because ``.ci/run`` has two cores. ``make -k`` runs every check whatever the others give, and each check's output is printed whole when it ends. The hd sign-off run, whose fault remakes buf_8, starts first, and beside it the chains, SDF, rings and pytest run in turn (``test-paths``), because they write to the same ``build/chains`` and ``build/rings`` folders. Each ``signoff run`` is started without the make variables of the graph (``env -u MAKEFLAGS``), so that the make runs of its fault builds stay sign-off's own and take no job slot. The clean-clone run of commit 0136259, which ran the checks one after the other, took 56 min 59 s on two cores of this machine, whose ngspice runs are now about twice as slow as in the Results section (sky130_fd_sc_hd__a21oi_2 660.75 s of ngspice CPU against 329 s). The clean-clone run of commit b94a467, the first with the extracted sample (``env -i PATH=... PDK_ROOT="$PDK_ROOT" HOME=EMPTY taskset -c 0,1 bash .ci/run``), ended with status 0 in 32 min 35 s, while other jobs ran on the machine's other cores, with eight SIGNOFF PASS lines, the three faults caught in 409 s (hd), 20 s (hdll) and 13 s (sg13g2_r70f30), and pytest 1,101 passed. Its ngspice CPU for the extracted sample was 26.2, 55.9 and 20.9 s (hd inv_1, nand2_1, buf_1) and 26.9, 62.4 and 28.2 s (hdll inv_1, nand2_1, buf_1), 220 s in all, and 25.1 s for the plain hd buf_1. The same run on a clean clone of commit 40902fb, which changes the documents and the pending key of an extracted cell, with the machine otherwise idle, ended with status 0 in 33 min 30 s, with the same eight SIGNOFF PASS lines and kit medians, the faults caught in 429 s, 20 s and 15 s, and pytest 1,101 passed; its libraries are byte for byte the committed samples. The plan's limit for CI is 45 minutes on two cores, the specification's 60.
 
 .. list-table:: Deliberate-bug faults
    :header-rows: 1
