@@ -8,11 +8,12 @@ import pytest
 
 from buoytrip.paths.chain import library, on_extracted
 from buoytrip.paths.chain_spice import Environment
+from buoytrip.paths.correlate import CorrelateError
 from buoytrip.paths.correlate import main as correlate_main
 from buoytrip.paths.path_spice import convert
 from buoytrip.paths.ring import load_rings
 from buoytrip.paths.ring_check import LOOP_LOAD, RingResult, lap_spec, plain_figures, write_results
-from buoytrip.paths.ring_sta import RingStaError, ring_timing
+from buoytrip.paths.ring_sta import ring_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -181,5 +182,5 @@ def test_plain_figures_beside_the_extracted_ones_by_hand(tmp_path):
 def test_missing_or_garbled_plain_table_fails(tmp_path, text, words):
     if text is not None:
         (tmp_path / "rings.csv").write_text(text)
-    with pytest.raises(RingStaError, match=words):
+    with pytest.raises(CorrelateError, match=words):
         plain_figures(tmp_path / "rings.csv", [result(1200.0, 600.0, 610.0, 1210.0)])

@@ -62,12 +62,14 @@ def test_groups_with_when_are_not_the_arc(tmp_path):
 @pytest.mark.parametrize("plain, extracted, words", [
     (PLAIN, EXTRACTED.replace("cell (c1)", "cell (c2)"), "has cells that .* lacks: c2"),
     (PLAIN, library(table("cell_rise", (0.01, 0.04), (0.001, 0.004), ((2, 6), (8, 20)))), "the tables of .* differ"),
-    (PLAIN, EXTRACTED.replace('"8, 20"', '"8, x20"'), "not a number"),
+    (PLAIN, EXTRACTED.replace('"8, 20"', '"8, x20"'), "values is not a list of numbers"),
+    (PLAIN, EXTRACTED.replace('"8, 20"', '"8"'), "values do not fit 2 x 2"),
     (PLAIN, EXTRACTED.replace('"0.01, 0.04"', '"0.01, 0.005"', 1), "not strictly increasing"),
     (PLAIN, EXTRACTED.replace('"1ns"', '"1ps"'), "not in ns and pF"),
     (PLAIN, "library (l) { time_unit : \"1ns\"; capacitive_load_unit (1, pf); }\n", "holds no cell"),
     (PLAIN, "library (l) {", "not valid Liberty"),
-    (PLAIN.replace('"0.01, 0.02, 0.04"', '"0.01"', 1), EXTRACTED, "fewer than two slews"),
+    (library(table("cell_rise", (0.01,), (0.001, 0.002, 0.004), ((1, 2, 4),))
+             + table("cell_fall", (0.01,), (0.001, 0.002, 0.004), ((2, 3, 5),))), EXTRACTED, "fewer than two slews"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, plain, extracted, words):
     with pytest.raises(ShiftError, match=words):

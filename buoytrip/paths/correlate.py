@@ -117,13 +117,19 @@ def repeated(row, seen):
     return key
 
 
-def correlate(measured_rows, predicted_rows):
-    source = predicted_rows[0].path if predicted_rows else "the predictions"
+def predicted_periods(predicted_rows):
+    """({(ring, corner): (STA period ps, closed-ring period ps)}, {ring: [corner, ...]}) of a ring table"""
     seen, periods, corners = {}, {}, {}
     for row in predicted_rows:
         ring, corner = repeated(row, seen)
         periods[ring, corner] = (positive(row, "predicted_period_ps"), positive(row, "closed_period_ps"))
         corners.setdefault(ring, []).append(corner)
+    return periods, corners
+
+
+def correlate(measured_rows, predicted_rows):
+    source = predicted_rows[0].path if predicted_rows else "the predictions"
+    periods, corners = predicted_periods(predicted_rows)
 
     seen, results = {}, []
     for row in measured_rows:

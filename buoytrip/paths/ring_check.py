@@ -11,7 +11,7 @@ from ..kits import input_folder
 from .chain import ChainError, checked_netlist, library, on_extracted, results_folder, write_netlists
 from .chain_check import PATH_LIMIT_PCT, ChainCheckError, design_parasitics
 from .chain_spice import ChainSpiceError, Environment
-from .correlate import CorrelateError, positive, read_table
+from .correlate import PREDICTED_COLUMNS, CorrelateError, predicted_periods, read_table
 from .extension import EDGES
 from .path_spice import Crossing, PathSpec, PathSpiceError, export, ramp_for, simulate, step_for, stub_text
 from .ring import LOOP_IN, LOOP_OUT, load_rings, verilog
@@ -167,20 +167,11 @@ PLAIN_COLUMNS = ("plain_predicted_period_ps", "plain_closed_period_ps", "plain_c
 
 def plain_figures(path, results):
     """{ring: (predicted ps, closed ps, error %)} of the plain ring table for every ring of results"""
-    try:
-        rows = read_table(path, ("ring", "corner", "predicted_period_ps", "closed_period_ps"))
-        found = {}
-        for row in rows:
-            key = (row.cells["ring"], row.cells["corner"])
-            if key in found:
-                raise CorrelateError(f"{row.place}: ring {key[0]} at {key[1]} repeats")
-            found[key] = (positive(row, "predicted_period_ps"), positive(row, "closed_period_ps"))
-    except CorrelateError as error:
-        raise RingStaError(f"the plain ring table: {error}") from None
+    found, _ = predicted_periods(read_table(path, PREDICTED_COLUMNS))
     figures = {}
     for result in results:
         if (result.ring, result.corner) not in found:
-            raise RingStaError(f"the plain ring table {path} has no ring {result.ring} at {result.corner}")
+            raise CorrelateError(f"the plain ring table {path} has no ring {result.ring} at {result.corner}")
         predicted, closed = found[result.ring, result.corner]
         figures[result.ring] = (predicted, closed, (predicted - closed) / closed * 100.0)
     return figures
@@ -275,8 +266,8 @@ def main(argv=None):
     if results and arguments.extracted:
         try:
             plain = plain_figures(Path(arguments.build) / "rings" / "rings.csv", results)
-        except RingStaError as error:
-            errors.append(str(error))
+        except CorrelateError as error:
+            errors.append(f"the plain ring table: {error}")
     if results and (plain is not None or not arguments.extracted):
         print_results(results, plain=plain)
         write_results(results, folder, plain)

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from ..kits import BuoytripError
 from ..liberty import interp
+from ..liberty.header import read_table
 from ..liberty.reader import LibertyError, parse, read_text
 
 TABLES = ("cell_rise", "cell_fall")
@@ -35,13 +36,6 @@ class Shift:
     @property
     def shift_pct(self):
         return (self.extracted_ns - self.plain_ns) / abs(self.plain_ns) * 100.0
-
-
-def _numbers(text, what):
-    try:
-        return [float(item) for item in text.replace("\\", " ").split(",")]
-    except ValueError:
-        raise ShiftError(f"{what} holds a value that is not a number") from None
 
 
 def read_tables(path):
@@ -67,16 +61,12 @@ def read_tables(path):
                 for group in timing.groups:
                     if group.kind not in TABLES:
                         continue
-                    where = f"{path}: {cell.name} {arc} {group.kind}"
                     if (arc, group.kind) in tables:
-                        raise ShiftError(f"{where} appears twice")
-                    parts = {name: group.complex_all(name) for name in ("index_1", "index_2", "values")}
-                    if any(len(items) != 1 for items in parts.values()):
-                        raise ShiftError(f"{where}: needs one index_1, index_2 and values each")
-                    index_1 = _numbers(parts["index_1"][0][0], where)
-                    index_2 = _numbers(parts["index_2"][0][0], where)
-                    rows = [_numbers(row, where) for row in parts["values"][0]]
-                    tables[arc, group.kind] = (index_1, index_2, rows)
+                        raise ShiftError(f"{path}: {cell.name} {arc} {group.kind} appears twice")
+                    try:
+                        tables[arc, group.kind] = read_table(group, str(path))
+                    except LibertyError as error:
+                        raise ShiftError(f"{cell.name} {arc}: {error}") from None
     if not found:
         raise ShiftError(f"library {path} holds no cell")
     return found
