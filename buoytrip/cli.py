@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .kits import (EXTRACTED, BuoytripError, InputError, KitError, cell_list, corner_folder, get_kit, input_file,
-                   input_folder)
+                   input_folder, pending_keys)
 
 
 def known_kit(name):
@@ -215,11 +215,6 @@ def command_capcheck(arguments):
         )
     if not passes:
         raise SystemExit(1)
-
-
-def pending_keys(path):
-    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
 def command_capsplit(arguments):

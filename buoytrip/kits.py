@@ -32,6 +32,12 @@ def input_folder(path, option):
     return path
 
 
+def pending_keys(path):
+    """the keys of signoff/pending, each row's first word; a missing file lists nothing"""
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
 def read_toml(path, what, error=KitError):
     """the data of a TOML file of the project, or error naming the file"""
     path = Path(path)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. The extracted netlists bring N1 to N3 into the table, and with them E1, a finding of the release's review at the sixth landing that the change to the plan answered for the rings. N4 belongs to the current-source extension, which is not built yet. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. The extracted netlists bring N1 to N3 into the table, and with them E1, a finding of the release's review at the sixth landing that the change to the plan answered for the rings. N4 belongs to the current-source extension, which is not built yet. The short sg13g2 chains found AE1 in their own runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +387,8 @@ The plan was reviewed nine times by reviewers who saw only the specification and
      - low
      - The off-grid histogram shows each entry as its error over its allowance (5 % or 2 ps), the check's own measure, and names its worst entry in ps and % as well. The kit histogram keeps sign-off's percentage, whose median sign-off judges, and counts the entries beyond ±50 % in its end bins, saying how many.
      - ``test_offgrid_worst_is_the_largest_share_in_both_orders``, ``test_histogram_counts_equal_the_points_given``.
+   * - AE1
+     - ``short_nand2_b_sg13g2`` falling is timed +12.37 %: the load inv_4's whole-edge A capacitance (12.64 fF) overloads nand2_1, which reaches the pin's trip point after 9.1 fF.
+     - medium
+     - None. Any value passing the short chains puts ``ring_sg13g2_fo4`` past 10 %.
+     - ``make chains``, ``signoff/pending``.

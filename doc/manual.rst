@@ -818,7 +818,7 @@ No locked limits file names a variant, so each configuration holds the kind, kit
 Mixed chains
 ~~~~~~~~~~~~
 
-``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``). Every net driven by a stage carries 50 µm of met1 (sky130) or Metal1 (sg13g2), and one net of each chain carries 1 mm (see Wires). The load cell drives port ``out``, whose wire ends on a pin load of 20 fF in every chain, and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
+``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``). Every net driven by a stage carries 50 µm of met1 (sky130) or Metal1 (sg13g2), and one net of each chain but the short ones (section Short chains) carries 1 mm (see Wires). The load cell drives port ``out``, whose wire ends on a pin load of 20 fF in every chain, and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
 
 .. list-table:: Chains
    :header-rows: 1
@@ -864,6 +864,8 @@ The check fails when, on any chain and start edge:
 * on a resistive net, OpenSTA's wire delay (its net delay less its term) is below −0.01 ps, or its slew at the load is faster than the driver's converted to the load's thresholds;
 * on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2), which a factor of 2 in the resistance or capacitance of a 1 mm wire exceeds;
 * the edge of a net differs between OpenSTA and ngspice.
+
+A path past the 10 % bound, on either deck, is a listed miss where ``signoff/pending`` holds the row ``spec:chains:CHAIN/START`` (``spec:chains_extracted:`` on extracted netlists), and a path whose two decks lie more than 1 % apart is one where it holds ``spec:chains:decks:CHAIN/START``. The check reads the list named by ``--pending`` (default ``signoff/pending``, and a missing file fails), prints each listed miss and fails for a miss without its row, for a row whose path no longer misses and for a row that names no path of the specification. Every other failure fails the check whatever the list holds. The listed paths are those of the short chains (section Short chains).
 
 Every chain net now carries a wire, so the checks on a net without resistance run in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires), not in ``make chains``.
 
@@ -1373,6 +1375,166 @@ Each kit has one chain of the plan in ``rings/chains.toml``. Every listed cell i
    * - mixed hd/hdll
      - kit_mixed of the mixed chains
      - a21oi_2
+
+Short chains
+~~~~~~~~~~~~
+
+Six sg13g2 chains of ``rings/chains.toml`` place a small cell between two inv_4 with 50 µm of Metal1 on every net, so that the A pin of the load inv_4 sets most of the small cell's load and the path ends at that pin. Four are of the kit library, and two repeat the nand2_1 ones in the r70f30 variant, whose outputs switch at 70 % rising and 30 % falling, so that every net also carries a threshold term. Port ``in`` has a transition of 0.1 ns and ``out`` a pin load of 20 fF, as on the other chains.
+
+.. list-table:: Short chains (``make chains`` in the local build of this change, whose libraries are byte for byte the committed samples)
+   :header-rows: 1
+
+   * - chain
+     - small cell (switching pin, side input)
+     - start edge
+     - project's path figure
+     - chain deck
+     - error
+     - path deck
+     - error
+   * - short_nand2_b_sg13g2
+     - nand2_1 (B, A at 1)
+     - rise
+     - 111.370 ps
+     - 102.032 ps
+     - +9.15 %
+     - 102.044 ps
+     - +9.14 %
+   * - short_nand2_b_sg13g2
+     - nand2_1 (B, A at 1)
+     - fall
+     - 142.332 ps
+     - 126.662 ps
+     - **+12.37 %**
+     - 127.944 ps
+     - **+11.25 %**
+   * - short_nand2_a_sg13g2
+     - nand2_1 (A, B at 1)
+     - rise
+     - 107.656 ps
+     - 97.896 ps
+     - +9.97 %
+     - 97.915 ps
+     - +9.95 %
+   * - short_nand2_a_sg13g2
+     - nand2_1 (A, B at 1)
+     - fall
+     - 136.932 ps
+     - 122.274 ps
+     - **+11.99 %**
+     - 122.288 ps
+     - **+11.98 %**
+   * - short_xor_a_sg13g2
+     - xor2_1 (A, B at 1)
+     - rise
+     - 193.416 ps
+     - 175.240 ps
+     - **+10.37 %**
+     - 175.271 ps
+     - **+10.35 %**
+   * - short_xor_a_sg13g2
+     - xor2_1 (A, B at 1)
+     - fall
+     - 157.395 ps
+     - 141.862 ps
+     - **+10.95 %**
+     - 143.102 ps
+     - +9.99 %
+   * - short_xor_b_sg13g2
+     - xor2_1 (B, A at 1)
+     - rise
+     - 184.006 ps
+     - 165.926 ps
+     - **+10.90 %**
+     - 165.968 ps
+     - **+10.87 %**
+   * - short_xor_b_sg13g2
+     - xor2_1 (B, A at 1)
+     - fall
+     - 149.958 ps
+     - 136.468 ps
+     - +9.88 %
+     - 136.460 ps
+     - +9.89 %
+   * - short_nand2_b_r70f30_sg13g2
+     - r70f30 nand2_1 (B, A at 1)
+     - rise
+     - 111.459 ps
+     - 102.032 ps
+     - +9.24 %
+     - 102.049 ps
+     - +9.22 %
+   * - short_nand2_b_r70f30_sg13g2
+     - r70f30 nand2_1 (B, A at 1)
+     - fall
+     - 142.257 ps
+     - 126.681 ps
+     - **+12.30 %**
+     - 127.946 ps
+     - **+11.18 %**
+   * - short_nand2_a_r70f30_sg13g2
+     - r70f30 nand2_1 (A, B at 1)
+     - rise
+     - 108.157 ps
+     - 97.896 ps
+     - **+10.48 %**
+     - 97.917 ps
+     - **+10.46 %**
+   * - short_nand2_a_r70f30_sg13g2
+     - r70f30 nand2_1 (A, B at 1)
+     - fall
+     - 115.581 ps
+     - 122.274 ps
+     - −5.47 %
+     - 122.291 ps
+     - −5.49 %
+
+Seven of the twelve paths miss the specification's 10 % bound on whole timed paths, by up to +12.37 %, and stand in ``signoff/pending`` with their figures. The chain deck of ``short_nand2_b_sg13g2`` falling also lies 1.01 % from its path deck and is listed for that too, because its falling edge follows the rising one and the stack node of nand2_1 has not settled. With four and sixteen times the hold between the two edges the chain deck gives 126.92 and 127.17 ps, against 127.94 ps from rest.
+
+The error lies in the small cell's stage, whose load is mostly the A pin of the load inv_4. Its written capacitance (12.64 fF) is the charge of the whole edge, Miller charge included, and the path ends when that pin crosses its 50 % trip point. A probe run outside the build, on ``short_nand2_b_sg13g2`` with a current probe at that pin, found 9.09 fF (falling) and 9.39 fF (rising) of charge before the trip point, and the nand2_1 stage into a capacitor gave the same delay as into the pin at 9.1 and 9.4 fF. In a ring the charge after the trip point still slows the next stage's input, which the straight ramp of the tables does not show (review AA2), so the rings need the whole edge.
+
+No pin capacitance of inv_4 A holds both. The table gives the sg13g2 chains and rings timed again with other values of that pin in a copy of the built libraries (both the kit and the r70f30 one), against the same ngspice runs. The short chains pass at 0.93 of the whole edge and miss at 0.95, while ``ring_sg13g2_fo4`` passes at the whole edge and misses at 0.97. Tables measured with the edge of a cell in place of a straight ramp make it worse. In a probe run, nand2_1 B into 16.08 fF at a slew of 28.6 ps took 101.74 ps with the ramp and 106.09 ps with the edge of an inv_4 into four inv_4 pins of the same 20-80 % time, so that the stage would match ngspice only at 7.9 fF on the pin. With such tables the plan's closed-ring lookup of inv_4 at fanout 4 is already 18.0 % fast at the charge before the trip point (plan, "Edge shape").
+
+.. list-table:: inv_4 A capacitance against the sg13g2 paths (``python3 -m buoytrip chains`` and ``rings`` on a copy of the libraries of the local build)
+   :header-rows: 1
+
+   * - inv_4 A (rise / fall)
+     - worst short chain of the kit library
+     - ring_sg13g2
+     - ring_sg13g2_fo4
+     - threshold_sg13g2 rising
+   * - 12.627 / 12.650 fF, the whole edge (written)
+     - +12.37 %
+     - −4.47 %
+     - −8.01 %
+     - −8.66 %
+   * - 0.97 of it
+     - +11.15 %
+     - −6.05 %
+     - **−10.41 %**
+     - −9.09 %
+   * - 0.95
+     - +10.33 %
+     - −7.10 %
+     - **−11.99 %**
+     - −9.38 %
+   * - 0.93
+     - +9.51 %
+     - −8.16 %
+     - **−13.58 %**
+     - −9.67 %
+   * - 0.90
+     - +8.29 %
+     - −9.74 %
+     - **−15.96 %**
+     - **−10.10 %**
+   * - 9.39 / 9.09 fF, the charge before the trip point
+     - +0.87 %
+     - **−18.60 %**
+     - **−29.18 %**
+     - **−12.44 %**
+
+The ring figures are against the closed ring, the chain figures against the chain deck. The library keeps the whole edge, so every ring and every other chain holds its bound, and the five short paths stay listed. A receiver model that takes the charge before the trip point for the delay and the rest for the next stage would serve both, but OpenSTA 3.1 takes a load pin as one capacitance (plan, "Edge shape").
 
 Held cells
 ~~~~~~~~~~
@@ -2043,6 +2205,8 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 243.086 ps
      - 0
      - –
+
+In the local build of this change, the SDF of the four short chains of the kit library (section Short chains) has no fold, and that of the two in the r70f30 variant has 12 folds on each path, the largest 33.120 ps (``short_nand2_b_r70f30_sg13g2``) and 53.197 ps (``short_nand2_a_r70f30_sg13g2``). OpenSTA after ``read_sdf`` and Icarus give the Liberty figures of the twelve paths within 1.1 fs.
 
 On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path from a rising edge at ``in`` (14.0 %), where n1 falls, and 22.630 ps of the 380.619 ps path from a falling one (5.9 %). A fold that is zeroed in place of folded therefore moves the path from a rising edge by more than the 10 % bound of timed paths and the one from a falling edge by less, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 

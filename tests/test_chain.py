@@ -10,6 +10,8 @@ from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"
+SHORT = ("short_nand2_b_sg13g2", "short_nand2_a_sg13g2", "short_xor_a_sg13g2", "short_xor_b_sg13g2",
+         "short_nand2_b_r70f30_sg13g2", "short_nand2_a_r70f30_sg13g2")
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +22,8 @@ def entries():
 def test_the_chains_of_the_extension():
     chains = {chain.name: chain for chain in load_chains(SPEC)}
     assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same",
-                           "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2", "held_xor_sg13g2"}
+                           "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2", "held_xor_sg13g2",
+                           *SHORT}
     s2 = chains["variant_hdll_hd"]
     assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
     assert s2.load_pin == "u3/A"
@@ -153,10 +156,11 @@ def test_unknown_library_fails(tmp_path):
         library("sky130_fd_sc_hd", tmp_path).header()
 
 
-def test_every_chain_net_carries_its_wire_and_one_of_1_mm():
+def test_every_chain_net_carries_its_wire_and_one_of_1_mm_but_the_short_ones():
     for chain in load_chains(SPEC):
         lengths = [stage.wire.length_um for stage in chain.stages]
-        assert sorted(lengths) == [50.0] * (len(lengths) - 1) + [1000.0], chain.name
+        longest = 50.0 if chain.name in SHORT else 1000.0
+        assert sorted(lengths) == [50.0] * (len(lengths) - 1) + [longest], chain.name
         layer = "Metal1" if chain.name.endswith("sg13g2") else "met1"
         assert {stage.wire.layer for stage in chain.stages} == {layer}, chain.name
         assert chain.out_load_ff == 20.0

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain_check import ChainCheckError, Net, check_net, check_path, write_reports
+from buoytrip.paths.chain_check import (ChainCheckError, Net, check_net, check_path, listed_findings, pending_prefix,
+                                        write_reports)
 from buoytrip.liberty.header import read_header, read_kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,9 +101,59 @@ def test_path_error_just_past_the_bound_fails(hdll, hd):
     inside = check_path("case", "fall", 250 * PS, predicted / 1.0999, [s2_net(hdll, hd)])
     assert inside.passes
     over = check_path("case", "fall", 250 * PS, predicted / 1.1001, [s2_net(hdll, hd)])
-    assert not over.passes and "allowed 10 %" in over.failures[0]
+    assert not over.passes and "allowed 10 %" in over.misses[0] and over.failures == []
     under = check_path("case", "fall", 250 * PS, predicted / 0.8999, [s2_net(hdll, hd)])
     assert not under.passes
+
+
+def test_a_path_past_the_bound_must_be_listed_and_a_listed_one_must_miss(hdll, hd):
+    predicted = (250 + 400 / 3 - 100) * PS
+    over = check_path("case", "fall", 250 * PS, predicted / 1.1001, [s2_net(hdll, hd)])
+    inside = check_path("case", "rise", 250 * PS, predicted / 1.0999, [s2_net(hdll, hd)])
+    prefix = pending_prefix(False)
+
+    listed, failures = listed_findings([over, inside], {prefix + "case/fall"}, {"case"}, prefix)
+    assert len(listed) == 1 and "case/fall" in listed[0] and failures == []
+
+    listed, failures = listed_findings([over, inside], set(), {"case"}, prefix)
+    assert listed == [] and len(failures) == 1 and "is not listed" in failures[0]
+
+    listed, failures = listed_findings([over, inside], {prefix + "case/fall", prefix + "case/rise"}, {"case"}, prefix)
+    assert len(listed) == 1 and len(failures) == 1 and "case/rise still stands" in failures[0]
+
+
+def test_decks_apart_are_listed_apart_from_the_bound(hdll, hd):
+    predicted = (250 + 400 / 3 - 100) * PS
+    spice = predicted / 1.05
+    path = check_path("case", "fall", 250 * PS, spice, [s2_net(hdll, hd)])
+    path.check_path_spice(spice * 1.0101)
+    assert path.misses == [] and len(path.apart) == 1 and not path.passes
+    prefix = pending_prefix(False)
+
+    listed, failures = listed_findings([path], {prefix + "decks:case/fall"}, {"case"}, prefix)
+    assert len(listed) == 1 and failures == []
+    listed, failures = listed_findings([path], {prefix + "case/fall"}, {"case"}, prefix)
+    assert listed == [] and len(failures) == 2
+
+    inside = check_path("case", "fall", 250 * PS, spice, [s2_net(hdll, hd)])
+    inside.check_path_spice(spice * 0.9901)
+    assert inside.passes
+    listed, failures = listed_findings([inside], {prefix + "decks:case/fall"}, {"case"}, prefix)
+    assert listed == [] and len(failures) == 1
+
+
+def test_extracted_rows_are_apart_from_plain_ones(hdll, hd):
+    predicted = (250 + 400 / 3 - 100) * PS
+    over = check_path("case", "fall", 250 * PS, predicted / 1.1001, [s2_net(hdll, hd)])
+    listed, failures = listed_findings([over], {pending_prefix(False) + "case/fall"}, {"case"}, pending_prefix(True))
+    assert listed == [] and len(failures) == 1
+
+
+@pytest.mark.parametrize("key", ["nokit/fall", "case/sideways", "case", "case/", "decks:nokit/rise", "other:case/rise"])
+def test_a_row_naming_no_chain_path_fails(key):
+    prefix = pending_prefix(False)
+    listed, failures = listed_findings([], {prefix + key, "spec:next:other"}, {"case"}, prefix)
+    assert listed == [] and failures == [f"{prefix}{key} names no chain path of the specification"]
 
 
 @pytest.mark.parametrize("spice", [float("nan"), 0.0, -1 * PS, None])

@@ -358,6 +358,13 @@ def test_chains_missing_build_folder(tmp_path):
     assert line == f"buoytrip chains: --build {tmp_path / 'absent'}: no such folder"
 
 
+def test_chains_missing_pending_list(tmp_path):
+    (tmp_path / "build").mkdir()
+    pending = tmp_path / "pending"
+    line = one_line("chains", "--build", tmp_path / "build", "--cache", tmp_path / "cache", "--pending", pending)
+    assert line == f"buoytrip chains: --pending {pending}: no such file"
+
+
 def test_rings_missing_build_folder(tmp_path):
     line = one_line("rings", "--build", tmp_path / "absent", "--cache", tmp_path / "cache")
     assert line == f"buoytrip rings: --build {tmp_path / 'absent'}: no such folder"

@@ -273,24 +273,24 @@ def result(predicted_ps, spice_ps):
 def test_path_spice_limits_just_inside_and_just_past():
     inside = result(109.9, 100.0)
     inside.check_path_spice(100.0e-12)
-    assert not inside.failures
+    assert not inside.misses and inside.passes
     past = result(110.1, 100.0)
     past.check_path_spice(100.0e-12)
-    assert len(past.failures) == 1 and "write_path_spice 100.00 ps, +10.10 %" in past.failures[0]
+    assert len(past.misses) == 1 and "write_path_spice 100.00 ps, +10.10 %" in past.misses[0] and not past.passes
     low = result(89.9, 100.0)
     low.check_path_spice(100.0e-12)
-    assert len(low.failures) == 1 and "-10.10 %" in low.failures[0]
+    assert len(low.misses) == 1 and "-10.10 %" in low.misses[0] and not low.passes
 
 
 def test_the_two_decks_must_agree_in_both_orders():
     for spice_ps, path_ps in ((100.0, 100.0 + SAME_PATH_PCT - 0.01), (100.0 + SAME_PATH_PCT - 0.01, 100.0)):
         inside = result(100.0, spice_ps)
         inside.check_path_spice(path_ps * 1e-12)
-        assert not inside.failures
+        assert not inside.apart and inside.passes
     for spice_ps, path_ps in ((100.0, 101.01), (101.03, 100.0)):
         apart = result(100.0, spice_ps)
         apart.check_path_spice(path_ps * 1e-12)
-        assert len(apart.failures) == 1 and "apart" in apart.failures[0]
+        assert len(apart.apart) == 1 and "apart" in apart.apart[0] and not apart.passes
 
 
 def test_path_spice_delay_that_is_not_a_positive_number_fails():

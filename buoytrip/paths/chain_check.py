@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kits import BuoytripError, input_folder
+from ..kits import BuoytripError, input_file, input_folder, pending_keys
 from .chain import INPUT_PORT, OUTPUT_PORT, ChainError
 from .extension import EDGES, ExtensionError, crossing, driver_view, extend
 
@@ -96,6 +96,8 @@ class PathResult:
     spice_s: float
     nets: list
     failures: list = field(default_factory=list)
+    misses: list = field(default_factory=list)     # the bound on whole timed paths, missed
+    apart: list = field(default_factory=list)      # the two decks of the path more than SAME_PATH_PCT apart
     path_spice_s: float = math.nan     # the write_path_spice deck of the same path
     unheld_s: float = math.nan         # the prediction with held cells read from their own library
 
@@ -114,12 +116,12 @@ class PathResult:
                                   f"is not positive")
         between = (self.path_spice_s - self.spice_s) / abs(self.spice_s) * 100.0
         if not abs(between) <= SAME_PATH_PCT:
-            self.failures.append(
+            self.apart.append(
                 f"chain {self.chain}, {self.start} at in: the write_path_spice deck gives {self.path_spice_s * 1e12:.2f} ps "
                 f"and the chain deck {self.spice_s * 1e12:.2f} ps, {between:+.2f} % apart (allowed {SAME_PATH_PCT:g} %)"
             )
         if not abs(self.path_spice_error_pct) <= limit_pct:
-            self.failures.append(
+            self.misses.append(
                 f"chain {self.chain}, {self.start} at in: predicted {self.predicted_s * 1e12:.2f} ps against "
                 f"write_path_spice {self.path_spice_s * 1e12:.2f} ps, {self.path_spice_error_pct:+.2f} % "
                 f"(allowed {limit_pct:g} %)"
@@ -127,7 +129,11 @@ class PathResult:
 
     @property
     def passes(self):
-        return not self.failures and not any(net.failures for net in self.nets)
+        return not self.failures and not self.misses and not self.apart and not any(net.failures for net in self.nets)
+
+    @property
+    def key(self):
+        return f"{self.chain}/{self.start}"
 
 
 def _finite(value, what):
@@ -230,7 +236,7 @@ def check_path(chain, start, sta_arrival_s, spice_s, nets, limit_pct=PATH_LIMIT_
     predicted = sta_arrival_s - sum(net.opensta_term_s for net in results) + sum(net.project_s for net in results)
     path = PathResult(chain, start, sta_arrival_s, predicted, spice_s, results)
     if not abs(path.error_pct) <= limit_pct:
-        path.failures.append(
+        path.misses.append(
             f"{where}: predicted {predicted * 1e12:.2f} ps against ngspice {spice_s * 1e12:.2f} ps, "
             f"{path.error_pct:+.2f} % (allowed {limit_pct:g} %)"
         )
@@ -279,6 +285,34 @@ def write_reports(paths, folder):
                         result.extension_error_s, result.opensta_error_s)),
                     not result.failures,
                 ])
+
+
+def pending_prefix(extracted):
+    return "spec:chains_extracted:" if extracted else "spec:chains:"
+
+
+def listed_findings(paths, keys, names, prefix):
+    """(listed misses, failures): a path past the bound must stand in signoff/pending as PREFIX CHAIN/START,
+    and one whose two decks lie apart as PREFIX decks:CHAIN/START; a row must name a path of the
+    specification that still misses"""
+    listed, failures = [], []
+    for path in paths:
+        for kind, lines in (("", path.misses), ("decks:", path.apart)):
+            key = f"{prefix}{kind}{path.key}"
+            if lines and key in keys:
+                listed += [f"{line} (listed as {key})" for line in lines]
+            elif lines:
+                failures += [f"{line}, and {key} is not listed" for line in lines]
+            elif key in keys:
+                failures.append(f"chain {path.chain}, {path.start} at in: {key} still stands, but nothing misses there")
+    for key in sorted(keys):
+        if not key.startswith(prefix):
+            continue
+        name = key[len(prefix):]
+        chain, _, start = name.removeprefix("decks:").partition("/")
+        if chain not in names or start not in EDGES:
+            failures.append(f"{key} names no chain path of the specification")
+    return listed, failures
 
 
 def port_failures(chain, timing, start):
@@ -416,6 +450,7 @@ def main(argv=None):
     parser.add_argument("--extracted", action="store_true",
                         help="the chains whose cells are extracted, on the extracted libraries and netlists")
     parser.add_argument("--sample", action="store_true", help="with --extracted: those whose cells are in CI's sample")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of unmet figures")
     arguments = parser.parse_args(argv)
     if arguments.sample and not arguments.extracted:
         raise SystemExit("chains FAIL: --sample needs --extracted")
@@ -429,6 +464,8 @@ def main(argv=None):
         write_netlists(chains, spec, verilog)
         return 0
     input_folder(arguments.build, "--build")
+    input_file(arguments.pending, "--pending")
+    names = {chain.name for chain in chains}
     if arguments.extracted:
         chains, left = on_extracted(chains, arguments.sample)
         for name, reason in left:
@@ -467,14 +504,19 @@ def main(argv=None):
         print_paths(paths)
         write_reports(paths, folder)
         print(f"ngspice CPU: {cpu['chain']:.1f} s in chain decks, {cpu['path']:.1f} s in path decks (cached runs count 0)")
-    failures = errors + [line for path in paths for line in path.failures + [f for n in path.nets for f in n.failures]]
+    listed, unlisted = listed_findings(paths, pending_keys(arguments.pending), names, pending_prefix(arguments.extracted))
+    for line in listed:
+        print(f"listed miss: {line}")
+    failures = errors + unlisted + [line for path in paths for line in path.failures + [f for n in path.nets for f in n.failures]]
     for line in failures:
         print(f"FAILS: {line}")
     if failures:
         return 1
     netlists = "extracted" if arguments.extracted else "plain"
-    print(f"chains: {len(paths)} paths of {len(chains)} chains on {netlists} netlists within {PATH_LIMIT_PCT:g} % of ngspice and of "
-          f"their write_path_spice decks")
+    held = sum(1 for path in paths if path.passes)
+    listed = f", the other {len(paths) - held} listed in {arguments.pending}" if held < len(paths) else ""
+    print(f"chains: {held} of {len(paths)} paths of {len(chains)} chains on {netlists} netlists within {PATH_LIMIT_PCT:g} % of "
+          f"ngspice and of their write_path_spice decks{listed}")
     return 0
 
 
