@@ -1493,7 +1493,7 @@ Seven of the twelve paths miss the specification's 10 % bound on whole timed pat
 
 The error lies in the small cell's stage, whose load is mostly the A pin of the load inv_4. Its written capacitance (12.64 fF) is the charge of the whole edge, Miller charge included, and the path ends when that pin crosses its 50 % trip point. A probe run outside the build, on ``short_nand2_b_sg13g2`` with a current probe at that pin, found 9.09 fF (falling) and 9.39 fF (rising) of charge before the trip point, and the nand2_1 stage into a capacitor gave the same delay as into the pin at 9.1 and 9.4 fF. In a ring the charge after the trip point still slows the next stage's input, which the straight ramp of the tables does not show (review AA2), so the rings need the whole edge.
 
-No pin capacitance of inv_4 A holds both. The table gives the sg13g2 chains and rings timed again with other values of that pin in a copy of the built libraries (both the kit and the r70f30 one), against the same ngspice runs. The short chains pass at 0.93 of the whole edge and miss at 0.95, while ``ring_sg13g2_fo4`` passes at the whole edge and misses at 0.97. Tables measured with the edge of a cell in place of a straight ramp make it worse. In a probe run, nand2_1 B into 16.08 fF at a slew of 28.6 ps took 101.74 ps with the ramp and 106.09 ps with the edge of an inv_4 into four inv_4 pins of the same 20-80 % time, so that the stage would match ngspice only at 7.9 fF on the pin. With such tables the plan's closed-ring lookup of inv_4 at fanout 4 is already 18.0 % fast at the charge before the trip point (plan, "Edge shape").
+No pin capacitance of inv_4 A holds both. The table gives the sg13g2 chains and rings timed again with other values of that pin in a copy of the built libraries (both the kit and the r70f30 one), against the same ngspice runs. The short chains pass at 0.93 of the whole edge and miss at 0.95, while ``ring_sg13g2_fo4`` passes at the whole edge and misses at 0.97. Tables measured with the edge of a cell in place of a straight ramp make the short chains worse. In a probe run, nand2_1 B into 16.08 fF at a slew of 28.6 ps took 101.74 ps with the ramp and 106.09 ps with the edge of an inv_4 into four inv_4 pins of the same 20-80 % time, so that the stage would match ngspice only at 7.9 fF on the pin (0.63 of the whole edge). What such tables would do to the rings was not measured.
 
 .. list-table:: inv_4 A capacitance against the sg13g2 paths (``python3 -m buoytrip chains`` and ``rings`` on a copy of the libraries of the local build)
    :header-rows: 1
@@ -1534,7 +1534,7 @@ No pin capacitance of inv_4 A holds both. The table gives the sg13g2 chains and 
      - **−29.18 %**
      - **−12.44 %**
 
-The ring figures are against the closed ring, the chain figures against the chain deck. The library keeps the whole edge, so every ring and every other chain holds its bound, and the five short paths stay listed. A receiver model that takes the charge before the trip point for the delay and the rest for the next stage would serve both, but OpenSTA 3.1 takes a load pin as one capacitance (plan, "Edge shape").
+The ring figures are against the closed ring, the chain figures against the chain deck. The library keeps the whole edge, so every ring and every other chain holds its bound, and the seven short paths stay listed. A receiver model that takes the charge before the trip point for the delay and the rest for the next stage would serve both, but the delay calculation of OpenSTA 3.1 that the chain and ring checks run takes each load pin as one capacitance.
 
 Held cells
 ~~~~~~~~~~
