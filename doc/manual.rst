@@ -1381,7 +1381,7 @@ Short chains
 
 Six sg13g2 chains of ``rings/chains.toml`` place a small cell between two inv_4 with 50 µm of Metal1 on every net, so that the A pin of the load inv_4 sets most of the small cell's load and the path ends at that pin. Four are of the kit library, and two repeat the nand2_1 ones in the r70f30 variant, whose outputs switch at 70 % rising and 30 % falling, so that every net also carries a threshold term. Port ``in`` has a transition of 0.1 ns and ``out`` a pin load of 20 fF, as on the other chains.
 
-.. list-table:: Short chains (``make chains`` in the local build of this change, whose libraries are byte for byte the committed samples)
+.. list-table:: Short chains (``python3 -m buoytrip chains`` in the local build of commit 9980b1c, whose libraries are byte for byte the committed samples)
    :header-rows: 1
 
    * - chain
@@ -2206,7 +2206,7 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 0
      - –
 
-In the local build of this change, the SDF of the four short chains of the kit library (section Short chains) has no fold, and that of the two in the r70f30 variant has 12 folds on each path, the largest 33.120 ps (``short_nand2_b_r70f30_sg13g2``) and 53.197 ps (``short_nand2_a_r70f30_sg13g2``). OpenSTA after ``read_sdf`` and Icarus give the Liberty figures of the twelve paths within 1.1 fs.
+In ``make sdf`` of the local build of commit 9980b1c, the SDF of the four short chains of the kit library (section Short chains) has no fold, and that of the two in the r70f30 variant has 12 folds on each path, the largest 33.120 ps (``short_nand2_b_r70f30_sg13g2``) and 53.197 ps (``short_nand2_a_r70f30_sg13g2``). OpenSTA after ``read_sdf`` and Icarus give the Liberty figures of the twelve paths within 1.1 fs.
 
 On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path from a rising edge at ``in`` (14.0 %), where n1 falls, and 22.630 ps of the 380.619 ps path from a falling one (5.9 %). A fold that is zeroed in place of folded therefore moves the path from a rising edge by more than the 10 % bound of timed paths and the one from a falling edge by less, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 
