@@ -762,9 +762,11 @@ Threshold extension
 
 A net between two libraries whose trip points differ is timed with the linear extension of "Trip points in SoC timing analysis", section 8 (``buoytrip/paths/extension.py``). The edge at the driver pin is taken as a straight line, so with S the slew at the driver pin in the driver library's units the time between the driver's slew thresholds is t = S × derate of the driver library. The net term from the driver's output trip point p to the load's input trip point q is (q − p) / (upper − lower) × t on a rising edge and (p − q) / (upper − lower) × t on a falling edge, with p, q and the driver's slew thresholds in percent of the supply. It is negative when the load's trip point is reached first. The slew at the load, in the load library's units, is t × (upper − lower of the load) / ((upper − lower of the driver) × derate of the load). Every value comes from the two written library headers, and a missing, non-numeric or out-of-range value, or a slew threshold pair out of order, fails.
 
-OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). OpenSTA adds no term between two cells of one library.
+Where the driver's slew thresholds lie outside 20 % and 80 % and both trip points lie between them, the straight line runs through the edge's own 20 % and 80 % points, the linear region of "Trip points in SoC timing analysis", section 2, in place of the slew thresholds. The term is then (q − p) / 60 × k × t on a rising edge and (p − q) / 60 × k × t on a falling one, where k is the driver's own time from 20 % to 80 % over its time between the slew thresholds. The characterisation measures both times at every point (``CELL.csv``), and k is interpolated bilinearly on the grid of the arc and side state that the ties select, at the driver's input slew and the net's whole capacitance (wire and every load pin of the edge). Only the rising edge of the hd variant (10-90 %) qualifies, and on the grids of its inv_1, nand2_1 and buf_1 k lies between 0.618 and 0.690, where a straight edge would give 0.75. A slew through 10 % and 90 % takes in the bend of the edge's top, so the straight line through those points is slower between 30 % and 50 % than the edge itself (review AB1).
 
-On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project does the same: S is the slew that OpenSTA reports at the load pin, taken back to the driver's thresholds (``extension.driver_view``), and the project's figure replaces OpenSTA's term alone and keeps its wire delay (review W6). On a lumped net the edge at the load pin is the driver's, so both forms agree.
+OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t, always on the line through the slew thresholds. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75), wherever the project's term takes the same S and the same line. OpenSTA adds no term between two cells of one library.
+
+On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project takes that term off at OpenSTA's own S, taken back to the driver's thresholds (``extension.driver_view``), and keeps OpenSTA's wire delay (review W6). Its own term takes its own slew at the load pin (``chain.project_slew``): the driver's written transition, in the timing group that the ties select, at its input slew and the net's whole capacitance, slowed across the wire as a single pole of the wire's Elmore delay R × (C / 2 + pins) would slow it, so that t² becomes t² + (ln((1 − lower) / (1 − upper)) × Elmore)² on a rising edge and t² + (ln(upper / lower) × Elmore)² on a falling one. OpenSTA's own slew at the load pin is far off after a driver whose output trip point lies far from 50 %. After the sg13g2 variant's inv_4 falling at 30 % into 1 mm of Metal1 (``threshold_fo4_sg13g2`` n1) OpenSTA gives the load pin 155.75 ps and the project 87.42 ps, where ngspice measures 87.59 ps (review AB2). Where p equals q the term is zero at any slew, and no slew is computed. On a lumped net the project's slew is the table's at the pins alone.
 
 .. list-table:: Review case S2, hand calculation (``tests/test_extension.py``)
    :header-rows: 1
@@ -818,7 +820,7 @@ No locked limits file names a variant, so each configuration holds the kind, kit
 Mixed chains
 ~~~~~~~~~~~~
 
-``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``). Every net driven by a stage carries 50 µm of met1 (sky130) or Metal1 (sg13g2), and one net of each chain but the short ones (section Short chains) carries 1 mm (see Wires). The load cell drives port ``out``, whose wire ends on a pin load of 20 fF in every chain, and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains).
+``rings/chains.toml`` specifies the mixed chains, the threshold chains and the kit chains of Chains and rings. Each starts at port ``in`` with a transition of 0.1 ns (0.5 ns on ``threshold_sg13g2``). Every net driven by a stage carries 50 µm of met1 (sky130) or Metal1 (sg13g2), and one net of each chain but the short ones (section Short chains) carries 1 mm (see Wires). The load cell drives port ``out``, whose wire ends on a pin load of 20 fF in every chain, and serves the SDF check. ``python3 -m buoytrip chains --verilog`` writes the netlists ``rings/NAME.v`` from it, and the check fails when a committed netlist differs from the one the specification gives. OpenSTA takes the trip points of a port from the library that it reads first, so ``sta/chain.tcl`` reads the libraries in the listed order, and both the first stage and the load cell must belong to the first library. The chain check times each chain to the load cell's input pin, never to an output port, and fails if OpenSTA gives the port net a term. A variant read with its own kit is renamed in the netlist and in a Liberty copy (see SDF of the chains). A stage may name ``extra_loads = N`` in place of a wire: N copies of the next stage's cell with its ties hang on its output net with their outputs open (instances ``fSTAGE_1`` and on), as in the fanout-4 rings, and that net carries no wire, because a wired net has one load. The copies are in the netlist, the chain deck, the path deck and the SDF, and the load cell's pin is still the one timed.
 
 .. list-table:: Chains
    :header-rows: 1
@@ -850,8 +852,14 @@ Mixed chains
    * - threshold_xor_sg13g2
      - sg13g2 r70f30, sg13g2
      - variant inv_4, xor2_1 with B at 1 (1 mm), inv_4, variant inv_4 load
+   * - variant_hd_fo4
+     - hd r30f70
+     - inv_1 (1 mm), nand2_1 with A at 1 and three extra inv_1 loads (no wire), inv_1 load
+   * - threshold_fo4_sg13g2
+     - sg13g2 r70f30
+     - inv_4 (1 mm), inv_4 with three extra inv_4 loads (no wire), inv_4 load
 
-For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. On an RC net the slew of the driver pin is the ``Driver waveform slew`` line of the report, not the table's slew at the effective capacitance. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's threshold terms plus the project's, both at the slew that OpenSTA gives the load pin, so OpenSTA's wire delays stay in it. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. On an RC net the slew of the driver pin is the ``Driver waveform slew`` line of the report, not the table's slew at the effective capacitance. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's threshold terms, at the slew that OpenSTA gives the load pin, plus the project's, at its own slew there (section Threshold extension), so OpenSTA's wire delays stay in it. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
 The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/paths/chain_spice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the RC line of every wire. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured at the driver pin at the driver library's output trip point p, and at the load pin at p and at the load library's input trip point q. The time from the driver pin to the load pin at p is the wire delay, and the time from p to q at the load pin is the net's threshold term, which is held to the extension at the slew that ngspice gives the load pin between the driver's slew thresholds. The load pin's slew between the load's thresholds and the driver pin's slew are measured too. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
 
@@ -867,7 +875,7 @@ The check fails when, on any chain and start edge:
 
 A path past the 10 % bound, on either deck, is a listed miss where ``signoff/pending`` holds the row ``spec:chains:CHAIN/START`` (``spec:chains_extracted:`` on extracted netlists), and a path whose two decks lie more than 1 % apart is one where it holds ``spec:chains:decks:CHAIN/START``. The check reads the list named by ``--pending`` (default ``signoff/pending``, and a missing file fails), prints each listed miss and fails for a miss without its row, for a row whose path no longer misses and for a row that names no path of the specification. Every other failure fails the check whatever the list holds. The listed paths are those of the short chains (section Short chains).
 
-Every chain net now carries a wire, so the checks on a net without resistance run in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires), not in ``make chains``.
+In ``make chains`` the checks on a net without resistance run on the fanout nets of ``variant_hd_fo4`` and ``threshold_fo4_sg13g2``, each within one library, and on every other kind of net in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires).
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 

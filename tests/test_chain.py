@@ -1,12 +1,14 @@
 import copy
 import dataclasses
+import math
+import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library, load_chains, on_extracted,
-                                  results_folder, verilog)
+from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library, linear_share, load_chains,
+                                  net_capacitance, on_extracted, project_slew, results_folder, verilog)
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"
@@ -23,7 +25,7 @@ def test_the_chains_of_the_extension():
     chains = {chain.name: chain for chain in load_chains(SPEC)}
     assert set(chains) == {"kit_hd_hdll", "kit_hdll_hd", "kit_mixed", "variant_hd_hdll", "variant_hdll_hd", "variant_hd_same",
                            "threshold_sg13g2", "kit_hd", "kit_hdll", "kit_sg13g2", "threshold_xor_sg13g2", "held_xor_sg13g2",
-                           *SHORT}
+                           *SHORT, "variant_hd_fo4", "threshold_fo4_sg13g2"}
     s2 = chains["variant_hdll_hd"]
     assert s2.libraries == ("sky130_fd_sc_hdll:r70f30", "sky130_fd_sc_hd:r30f70")
     assert s2.load_pin == "u3/A"
@@ -158,11 +160,14 @@ def test_unknown_library_fails(tmp_path):
 
 def test_every_chain_net_carries_its_wire_and_one_of_1_mm_but_the_short_ones():
     for chain in load_chains(SPEC):
-        lengths = [stage.wire.length_um for stage in chain.stages]
+        # a net with extra loads carries none
+        wired = [stage for index, stage in enumerate(chain.stages) if not chain.loads(index)]
+        assert all(stage.wire is None for index, stage in enumerate(chain.stages) if chain.loads(index)), chain.name
+        lengths = [stage.wire.length_um for stage in wired]
         longest = 50.0 if chain.name in SHORT else 1000.0
         assert sorted(lengths) == [50.0] * (len(lengths) - 1) + [longest], chain.name
         layer = "Metal1" if chain.name.endswith("sg13g2") else "met1"
-        assert {stage.wire.layer for stage in chain.stages} == {layer}, chain.name
+        assert {stage.wire.layer for stage in wired} == {layer}, chain.name
         assert chain.out_load_ff == 20.0
 
 
@@ -219,3 +224,105 @@ def test_extracted_library_and_its_netlists(tmp_path):
         library("sky130_fd_sc_hdll:r70f30", tmp_path, extracted=True)
     with pytest.raises(ChainError, match="no \\[extracted\\] table"):
         library("sg13g2_stdcell:extracted", tmp_path)
+
+
+# chains with extra loads, the net's whole capacitance and the project's slew and 20-80 % share
+
+def fanout_chain():
+    return {chain.name: chain for chain in load_chains(SPEC)}["variant_hd_fo4"]
+
+
+def test_extra_loads_are_copies_of_the_next_stage_with_open_outputs():
+    chain = fanout_chain()
+    assert [load.instance for load in chain.loads(1)] == ["f2_1", "f2_2", "f2_3"]
+    assert chain.loads(0) == () and chain.loads(2) == ()
+    assert chain.net_loads(1) == ["u3/A", "f2_1/A", "f2_2/A", "f2_3/A"]
+    assert [stage.instance for stage in chain.instances()] == ["u1", "u2", "u3", "f2_1", "f2_2", "f2_3"]
+    text = verilog(chain, "rings/chains.toml")
+    assert "  sky130_fd_sc_hd__inv_1 f2_3 (.A(n2), .Y());\n" in text
+    # the fanout net carries no wire, so the SPEF holds the other two
+    assert [net for net, *_ in chain.parasitics()] == ["n1", "out"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"extra_loads": 3, "wire": {"layer": "met1", "length_um": 50.0}}, "a wired net has one load"),
+    ({"extra_loads": 0}, "not a count of 1 or more"),
+    ({"extra_loads": True}, "not a count of 1 or more"),
+    ({"extra_loads": "3"}, "not a count of 1 or more"),
+])
+def test_garbled_extra_loads_fail(entries, change, message):
+    entry = copy.deepcopy({found["name"]: found for found in entries}["variant_hd_fo4"])
+    entry["stage"][1].update(change)
+    with pytest.raises(ChainError, match=message):
+        chain_from(entry, "case")
+
+
+def test_extra_loads_on_the_load_cell_or_a_stage_without_wire_or_loads_fail(entries):
+    entry = copy.deepcopy({found["name"]: found for found in entries}["variant_hd_fo4"])
+    last = copy.deepcopy(entry)
+    del last["stage"][2]["wire"]
+    last["stage"][2]["extra_loads"] = 2
+    with pytest.raises(ChainError, match="takes no extra loads"):
+        chain_from(last, "case")
+    bare = copy.deepcopy(entry)
+    del bare["stage"][1]["extra_loads"]
+    with pytest.raises(ChainError, match="no wire on their output net and no extra loads"):
+        chain_from(bare, "case")
+
+
+def test_net_capacitance_by_hand():
+    chain = fanout_chain()
+    libraries = {ref: library(ref, ROOT) for ref in chain.libraries}
+    # 1 mm of met1 into nand2_1 B, rising: 892.857 ohm, 84.743 fF and 2.021572 fF
+    ohms, wire, pins = net_capacitance(chain, libraries, 0, "rise")
+    assert (ohms, wire, pins) == pytest.approx((892.857, 84.743e-15, 2.021572e-15), rel=1e-4)
+    assert net_capacitance(chain, libraries, 0, "fall")[2] == pytest.approx(1.995578e-15, rel=1e-6)
+    # no wire into the load inv_1 and three more inv_1 A pins, falling: 4 x 2.056283 fF
+    assert net_capacitance(chain, libraries, 1, "fall") == pytest.approx((0.0, 0.0, 4 * 2.056283e-15), rel=1e-6)
+    # the load cell's 50 um into port out's 20 fF
+    ohms, wire, pins = net_capacitance(chain, libraries, 2, "rise")
+    assert (ohms, pins) == pytest.approx((44.643, 20e-15), rel=1e-4) and wire == pytest.approx(4.237e-15, rel=1e-3)
+
+
+def test_project_slew_by_hand():
+    from buoytrip.characterize.caseanalysis import timing_groups
+
+    chain = fanout_chain()
+    libraries = {ref: library(ref, ROOT) for ref in chain.libraries}
+    group, = timing_groups(libraries["sky130_fd_sc_hd:r30f70"].path, "sky130_fd_sc_hd__inv_1", "Y", "A")
+    # 0.1 ns lies between the slews 0.0531329 and 0.122474, and 86.765 fF between the loads 67.8883 and 124.5862 fF
+    slews, loads, table = group.index_1, group.index_2, group.tables["rise_transition"]
+    i, j = slews.index(0.0531329), loads.index(0.0678883)
+    load = 0.084743 + 0.002021572
+    dx = (0.1 - slews[i]) / (slews[i + 1] - slews[i])
+    dy = (load - loads[j]) / (loads[j + 1] - loads[j])
+    drive = ((1 - dx) * (1 - dy) * table[i][j] + dx * (1 - dy) * table[i + 1][j] + dx * dy * table[i + 1][j + 1]
+             + (1 - dx) * dy * table[i][j + 1])
+    # 10 to 90 % of a single pole takes ln 9 of its time constant, here the Elmore delay R (C / 2 + pin)
+    elmore = 892.857 * (84.743e-15 / 2 + 2.021572e-15)
+    expected = math.hypot(drive * 1e-9, math.log(9) * elmore) / 1e-9
+    assert project_slew(chain, libraries, 0, "rise", 0.1e-9) == pytest.approx(expected, rel=1e-4)
+    # a factor of 2 in the wire's share moves the slew by 0.6 %, far past the comparison's 1e-4
+    assert abs(expected - math.hypot(drive, 2 * math.log(9) * elmore / 1e-9)) > 10 * 1e-4 * expected
+    # without a wire the slew is the table's at the pins alone
+    fanout = project_slew(chain, libraries, 1, "fall", 0.2e-9)
+    nand, = timing_groups(libraries["sky130_fd_sc_hd:r30f70"].path, "sky130_fd_sc_hd__nand2_1", "Y", "B")
+    from buoytrip.liberty import interp
+    assert fanout == pytest.approx(interp.bilinear(nand.index_1, nand.index_2, nand.tables["fall_transition"], 0.2,
+                                                   4 * 0.002056283), rel=1e-9)
+
+
+def test_linear_share_off_the_grid_in_the_last_interval_by_hand(tmp_path):
+    # the case's shares of inv_1 A to Y rising: slews 0.01, 0.1, 0.5 ns by loads 0.001, 0.01, 0.1 pF,
+    # every corner another value; 0.3 ns and 86.765 fF lie in the last interval of both axes
+    shutil.copytree(ROOT / "tests" / "cases" / "measurements", tmp_path / "cells")
+    chain = fanout_chain()
+    libraries = {ref: library(ref, ROOT) for ref in chain.libraries}
+    dx = (0.3 - 0.1) / (0.5 - 0.1)
+    dy = (0.084743 + 0.002021572 - 0.01) / (0.1 - 0.01)
+    expected = (1 - dx) * (1 - dy) * 0.675 + dx * (1 - dy) * 0.67 + dx * dy * 0.681 + (1 - dx) * dy * 0.683
+    assert linear_share(chain, libraries, tmp_path, 0, "rise", 0.3e-9) == pytest.approx(expected, rel=1e-4)
+    # on a grid point the share is the case's own
+    assert linear_share(chain, libraries, tmp_path, 0, "rise", 0.01e-9) != pytest.approx(0.68, rel=1e-3)
+    with pytest.raises(ChainError, match="no grid point of A to Y|No such file"):
+        linear_share(chain, libraries, tmp_path, 1, "fall", 0.1e-9)

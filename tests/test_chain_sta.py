@@ -6,7 +6,7 @@ import pytest
 
 from buoytrip.paths.chain import library, load_chains, verilog
 from buoytrip.paths.chain_sta import ChainStaError, chain_timing, parse_dcalc, parse_report, time_chain
-from buoytrip.paths.extension import net_term
+from buoytrip.paths.extension import crossing, load_slew, net_term, opensta_term
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAINS = ROOT / "rings" / "chains.toml"
@@ -276,11 +276,12 @@ def test_opensta_nets_match_the_extension(hdll_hd):
         for net, driver, load in chain.nets()[1:]:
             driver_header = libraries[chain.stages[driver].library].header()
             load_header = libraries[chain.stages[load].library].header()
-            slew = hdll_hd.driver_slew(start, net)
-            term = net_term(driver_header, load_header, hdll_hd.net_edge(start, net), slew / driver_header.time_scale)
-            assert hdll_hd.net_delay(start, net) == pytest.approx(term.opensta_term_s, abs=NEAR_S)
-            assert hdll_hd.load_slew(start, net) == pytest.approx(term.load_slew * load_header.time_scale, abs=NEAR_S)
+            slew = hdll_hd.driver_slew(start, net) / driver_header.time_scale
+            cross = crossing(driver_header, load_header, hdll_hd.net_edge(start, net))
+            assert hdll_hd.net_delay(start, net) == pytest.approx(opensta_term(cross, slew), abs=NEAR_S)
+            assert hdll_hd.load_slew(start, net) == pytest.approx(load_slew(cross, slew) * load_header.time_scale, abs=NEAR_S)
             if net == "n1":
+                term = net_term(driver_header, load_header, hdll_hd.net_edge(start, net), slew)
                 assert term.term_s - hdll_hd.net_delay(start, net) == pytest.approx(-0.25 * hdll_hd.net_delay(start, net),
                                                                                    abs=NEAR_S)
 

@@ -3,12 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.extension import ExtensionError, crossing, driver_view, extend, net_term
+from buoytrip.paths.extension import ExtensionError, crossing, driver_view, extend, in_linear_region, net_term
 from buoytrip.liberty.header import HeaderError, read_header, read_kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = ROOT / "tests" / "cases" / "headers"
 NS = 1e-9
+# a straight edge spends 60 of its 80 points between 10 % and 90 % between 20 % and 80 %
+STRAIGHT = 60 / 80
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +52,7 @@ def test_falling_edge_by_hand(hdll_variant, hd_variant):
 
 def test_driver_trip_point_first_gives_a_positive_term(hd_variant, hdll_variant):
     # hd variant rises to 30 % before the hdll load's 40 %, over 10 to 90 %: (40 - 30) / 80 x 0.40 x 1.0
-    rise = net_term(hd_variant, hdll_variant, "rise", 0.40)
+    rise = net_term(hd_variant, hdll_variant, "rise", 0.40, STRAIGHT)
     assert rise.term_s == pytest.approx(10 / 80 * 0.40 * NS, abs=1e-15)
     assert rise.term_s == pytest.approx(rise.opensta_term_s, abs=1e-18)
     # derate 1.0 into 0.75: 0.40 x 1.0 x 60 / (80 x 0.75)
@@ -63,8 +65,8 @@ def test_driver_trip_point_first_gives_a_positive_term(hd_variant, hdll_variant)
 
 def test_the_two_orders_give_opposite_signs(hd_variant, hdll_variant):
     for edge in ("rise", "fall"):
-        forward = net_term(hd_variant, hdll_variant, edge, 0.3)
-        backward = net_term(hdll_variant, hd_variant, edge, 0.3)
+        forward = net_term(hd_variant, hdll_variant, edge, 0.3, STRAIGHT)
+        backward = net_term(hdll_variant, hd_variant, edge, 0.3, STRAIGHT)
         assert forward.term_s > 0.0 > backward.term_s
 
 
@@ -73,16 +75,53 @@ def test_no_threshold_of_the_variants_mirrors_the_other(hd_variant, hdll_variant
     # must change every term of the variant pair by at least 5 points of the swing
     for driver, load in ((hd_variant, hdll_variant), (hdll_variant, hd_variant)):
         for edge in ("rise", "fall"):
-            right = net_term(driver, load, edge, 0.3).term_s
+            right = net_term(driver, load, edge, 0.3, STRAIGHT).term_s
             swapped_points = dataclasses.replace(
                 driver, **{f"output_threshold_pct_{edge}": getattr(load, f"input_threshold_pct_{edge}")})
             swapped_load = dataclasses.replace(
                 load, **{f"input_threshold_pct_{edge}": getattr(driver, f"output_threshold_pct_{edge}")})
-            wrong = net_term(swapped_points, swapped_load, edge, 0.3).term_s
+            wrong = net_term(swapped_points, swapped_load, edge, 0.3, STRAIGHT).term_s
             span = getattr(driver, f"slew_upper_threshold_pct_{edge}") - getattr(driver, f"slew_lower_threshold_pct_{edge}")
             assert abs(wrong - right) >= 5 / span * 0.3 * driver.slew_derate_from_library * NS
             load_span = getattr(load, f"slew_upper_threshold_pct_{edge}") - getattr(load, f"slew_lower_threshold_pct_{edge}")
             assert not 0.8 < load_span / span < 1.25
+
+
+def test_line_through_the_edge_s_own_20_and_80_percent_points_by_hand(hd_variant, hdll_variant):
+    # hd variant rising 30 % into 40 % over 10..90 %: an edge that spends 0.684 of its 10-90 time between
+    # 20 % and 80 % takes (40 - 30) / 60 x 0.684 x 0.40 ns from one trip point to the other
+    rise = net_term(hd_variant, hdll_variant, "rise", 0.40, 0.684)
+    assert rise.term_s == pytest.approx(10 / 60 * 0.684 * 0.40 * NS, abs=1e-15)
+    # OpenSTA's form keeps the straight line through 10 % and 90 %, and the slew conversion is unchanged
+    assert rise.opensta_term_s == pytest.approx(10 / 80 * 0.40 * NS, abs=1e-15)
+    assert rise.load_slew == pytest.approx(0.40, abs=1e-12)
+    # the falling edge's slew thresholds, 70 % and 30 %, lie inside 20..80 %, so the share plays no part
+    assert net_term(hd_variant, hdll_variant, "fall", 0.40, 0.684).term_s == pytest.approx(10 / 40 * 0.40 * NS, abs=1e-15)
+    # nor where both slew thresholds are 20 % and 80 % already
+    assert net_term(hdll_variant, hd_variant, "rise", 0.40, 0.5).term_s == pytest.approx(-0.100 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("share", [None, 0.0, -0.7, float("nan"), float("inf"), "0.7", True])
+def test_linear_region_without_a_share_fails(hd_variant, hdll_variant, share):
+    with pytest.raises(ExtensionError, match="20-80 % share"):
+        net_term(hd_variant, hdll_variant, "rise", 0.40, share)
+
+
+def test_linear_region_bounds_just_inside_and_just_past(hd_variant, hdll_variant):
+    cross = crossing(hd_variant, hdll_variant, "rise")
+    assert in_linear_region(cross)
+    for name, value in (("driver_output", 19.999), ("load_input", 80.001)):
+        past = dataclasses.replace(cross, **{name: value})
+        assert not in_linear_region(past)
+        extend(past, 0.40)
+    for name, value in (("driver_output", 20.0), ("load_input", 80.0)):
+        inside = dataclasses.replace(cross, **{name: value})
+        assert in_linear_region(inside)
+        with pytest.raises(ExtensionError):
+            extend(inside, 0.40)
+    # slew thresholds at 20 % and 80 % exactly, or inside them, keep the straight line through them
+    assert not in_linear_region(dataclasses.replace(cross, driver_lower=20.0, driver_upper=80.0))
+    assert in_linear_region(dataclasses.replace(cross, driver_lower=20.0, driver_upper=80.001))
 
 
 def test_equal_trip_points_give_zero_and_convert_the_slew():

@@ -552,3 +552,52 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
     else:
         lib.write_text(write_cell(job.liberty_cell()))
     return summary
+
+def linear_shares(path, related_pin, pin, output_edge, ties=()):
+    """(slews, loads, shares) on the grid of one arc from a cell's measurements: the output edge's time
+    from 20 % to 80 % over its time between the library's slew thresholds, in the side state that the
+    ties select, or the arc's only state"""
+    path = Path(path)
+    if output_edge not in ("rise", "fall"):
+        raise CharacterizeError(f"edge must be rise or fall, not {output_edge!r}")
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle)
+                    if row.get("related_pin") == related_pin and row.get("pin") == pin and row.get("on_grid") == "1"]
+    except OSError as error:
+        raise CharacterizeError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise CharacterizeError(f"{path}: no grid point of {related_pin} to {pin}")
+    states = sorted({row["state"] for row in rows})
+    if len(states) > 1:
+        tied = {pin: str(value) for pin, value in ties}
+
+        def decided(state):
+            sides = [side.partition("=") for side in state.split()]
+            return state != "-" and all(sep and tied.get(pin) == value for pin, sep, value in sides)
+
+        states = [state for state in states if decided(state)]
+        if len(states) != 1:
+            raise CharacterizeError(f"{path}: the ties {tied} select no single state of {related_pin} to {pin}")
+    rows = [row for row in rows if row["state"] == states[0]]
+
+    values = {}
+    for row in rows:
+        where = f"{path}: {related_pin} to {pin} at slew {row.get('slew')} load {row.get('load')}"
+        sense = row.get("sense")
+        if sense not in ("positive", "negative"):
+            raise CharacterizeError(f"{where}: sense {sense!r}")
+        input_edge = output_edge if sense == "positive" else ("fall" if output_edge == "rise" else "rise")
+        try:
+            slew, load = float(row["slew"]), float(row["load"])
+            narrow = float(row[f"slew_20_80_in_{input_edge}_s"])
+            between = float(row[f"transition_in_{input_edge}_s"])
+        except (KeyError, TypeError, ValueError):
+            raise CharacterizeError(f"{where}: a garbled or missing time") from None
+        if not all(math.isfinite(value) and value > 0.0 for value in (narrow, between)):
+            raise CharacterizeError(f"{where}: times {narrow!r} and {between!r} are not both positive")
+        values[(slew, load)] = narrow / between
+    slews, loads = sorted({key[0] for key in values}), sorted({key[1] for key in values})
+    if len(slews) < 2 or len(loads) < 2 or len(values) != len(slews) * len(loads):
+        raise CharacterizeError(f"{path}: the grid of {related_pin} to {pin} is not a full table of two slews and loads or more")
+    return slews, loads, [[values[(slew, load)] for load in loads] for slew in slews]

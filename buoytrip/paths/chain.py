@@ -11,7 +11,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ..kits import EXTRACTED, BuoytripError, KitError, cell_list, get_kit, read_toml
+from ..kits import EXTRACTED, BuoytripError, KitError, cell_list, corner_folder, get_kit, read_toml
 from ..liberty.header import HeaderError, read_header
 from .held import HeldError, held_text, holds
 from .spef import SpefError, Wire, kit_layer, spef_text, spef_totals
@@ -20,7 +20,7 @@ INPUT_PORT = "in"
 OUTPUT_PORT = "out"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _CHAIN_KEYS = {"name", "libraries", "input_slew_ns", "stage", "out_load_ff", "about"}
-_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire"}
+_STAGE_KEYS = {"cell", "library", "input", "output", "ties", "wire", "extra_loads"}
 _WIRE_KEYS = {"layer", "length_um"}
 
 
@@ -49,6 +49,12 @@ class Library:
         folder = Path(build) / "netlist" / self.kit
         return (folder / EXTRACTED if self.extracted else folder) / f"{cell}.sp"
 
+    def measurements(self, build, cell):
+        """the cell's measurements beside its Liberty, written by make models"""
+        kit = get_kit(self.kit)
+        return (Path(build) / "cells" / self.kit / corner_folder(self.corner, self.variant or None, self.extracted)
+                / f"{kit.full_name(cell)}.csv")
+
     def header(self):
         """the thresholds that the written library declares, which OpenSTA reads"""
         if not self.path.is_file():
@@ -76,6 +82,26 @@ class Stage:
     output: str
     ties: tuple       # ((pin, 0 or 1), ...) side inputs tied to a rail
     wire: WireSpec = None   # the wire on the output net, None for none
+
+
+@dataclass(frozen=True)
+class Load:
+    """an extra load on a stage output: a copy of the next stage's cell with its ties, output open"""
+
+    instance: str
+    cell: str
+    library: str
+    input: str
+    output: str
+    ties: tuple
+
+
+def instance_line(cell_name, instance, input_net, output_net, input_pin, output_pin, ties):
+    """one cell of a structural netlist, an empty output net leaving the pin open"""
+    pins = [f".{input_pin}({input_net})"]
+    pins += [f".{pin}(1'b{value})" for pin, value in ties]
+    pins.append(f".{output_pin}({output_net})")
+    return f"  {cell_name} {instance} ({', '.join(pins)});"
 
 
 class PathDesign:
@@ -143,9 +169,27 @@ class Chain(PathDesign):
     stages: tuple
     about: str = ""
     out_load_ff: float = 0.0   # pin load on port out
+    extra_loads: tuple = ()    # the count of extra loads on each stage's output net
+
+    def loads(self, index):
+        """extra loads on the output net of stage index"""
+        count = self.extra_loads[index] if self.extra_loads else 0
+        if not count:
+            return ()
+        following = self.stages[index + 1]
+        return tuple(
+            Load(f"f{index + 1}_{number}", following.cell, following.library, following.input, following.output,
+                 following.ties)
+            for number in range(1, count + 1)
+        )
 
     def instances(self):
-        return self.stages
+        """every cell of the netlist: the stages, then the extra loads"""
+        return tuple(self.stages) + tuple(load for index in range(len(self.stages)) for load in self.loads(index))
+
+    def next_stage(self, index):
+        """the stage that the output net of stage index feeds, None for port out"""
+        return self.stages[index + 1] if index + 1 < len(self.stages) else None
 
     def ports(self):
         return [(INPUT_PORT, "I"), (OUTPUT_PORT, "O")]
@@ -157,7 +201,8 @@ class Chain(PathDesign):
         """the load pins or ports of the net that a stage drives"""
         if index + 1 < len(self.stages):
             following = self.stages[index + 1]
-            return [f"{following.instance}/{following.input}"]
+            return [f"{following.instance}/{following.input}"] + [f"{load.instance}/{load.input}"
+                                                                   for load in self.loads(index)]
         return [OUTPUT_PORT]
 
     @property
@@ -278,6 +323,12 @@ def stage_from(index, data, refs, where):
     if len(set(pins)) != len(pins):
         raise ChainError(f"{where}: stage {index + 1} names a pin twice")
     wire = wire_from(data["wire"], f"{where}: stage {index + 1}") if "wire" in data else None
+    if "extra_loads" in data:
+        count = data["extra_loads"]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ChainError(f"{where}: stage {index + 1} extra_loads is not a count of 1 or more: {count!r}")
+        if wire is not None:
+            raise ChainError(f"{where}: stage {index + 1} gives a wire and extra loads; a wired net has one load")
     return Stage(
         instance=f"u{index + 1}",
         cell=checked_name(data["cell"], f"{where}: stage {index + 1} cell"),
@@ -323,9 +374,12 @@ def chain_from(data, where):
     if not isinstance(data["stage"], list) or len(data["stage"]) < 2:
         raise ChainError(f"{where}: a chain needs at least a driving stage and a load cell")
     stages = tuple(stage_from(index, stage, refs, where) for index, stage in enumerate(data["stage"]))
-    unwired = [stage.instance for stage in stages if stage.wire is None]
+    extra = tuple(entry.get("extra_loads", 0) for entry in data["stage"])
+    if extra[-1]:
+        raise ChainError(f"{where}: the load cell {stages[-1].instance} drives port {OUTPUT_PORT} and takes no extra loads")
+    unwired = [stage.instance for stage, count in zip(stages, extra) if stage.wire is None and not count]
     if unwired:
-        raise ChainError(f"{where}: stages {', '.join(unwired)} name no wire on their output net")
+        raise ChainError(f"{where}: stages {', '.join(unwired)} name no wire on their output net and no extra loads")
     out_load = checked_number(data.get("out_load_ff", 0.0), f"{where}: out_load_ff")
     if out_load < 0.0:
         raise ChainError(f"{where}: out_load_ff is negative")
@@ -336,7 +390,7 @@ def chain_from(data, where):
                 f"{where}: the {role} {stage.instance} belongs to {stage.library}, not to {refs[0]}, the library read first"
             )
     check_used(refs, stages, where)
-    return Chain(name, tuple(refs), slew, stages, data.get("about", ""), out_load)
+    return Chain(name, tuple(refs), slew, stages, data.get("about", ""), out_load, extra if any(extra) else ())
 
 
 def spec_tables(path, key, what):
@@ -389,11 +443,12 @@ def verilog(chain, source):
         f"  wire {', '.join(nets)};",
     ]
     for index, stage in enumerate(chain.stages):
-        output = chain.output_net(index) or OUTPUT_PORT
-        pins = [f".{stage.input}({chain.input_net(index)})"]
-        pins += [f".{pin}(1'b{value})" for pin, value in stage.ties]
-        pins.append(f".{stage.output}({output})")
-        lines.append(f"  {chain.model_name(stage)} {stage.instance} ({', '.join(pins)});")
+        lines.append(instance_line(chain.model_name(stage), stage.instance, chain.input_net(index),
+                                   chain.output_net(index) or OUTPUT_PORT, stage.input, stage.output, stage.ties))
+    for index in range(len(chain.stages)):
+        for load in chain.loads(index):
+            lines.append(instance_line(chain.model_name(load), load.instance, chain.output_net(index), "",
+                                       load.input, load.output, load.ties))
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -444,3 +499,85 @@ def liberty_paths(chain, libraries, folder, held=False):
         copy.write_text(text)
         paths.append(copy)
     return paths
+
+
+
+def net_capacitance(design, libraries, index, edge):
+    """(wire resistance in ohms, wire capacitance and pin capacitance in farads) of the output net of stage
+    index on an edge: every load pin of a chain or ring, port out's pin load, or stage 1's input at a
+    ring's loop_out"""
+    from ..characterize.capacitance import CapacitanceError, written_capacitance
+
+    ohms, wire = design.wire_totals().get(design.driven_net(index), (0.0, 0.0))
+    following = design.next_stage(index)
+    if following is None:
+        return ohms, wire, design.out_load_ff * 1e-15
+    library = libraries[following.library]
+    try:
+        rise, fall, _ = written_capacitance(library.path, following.cell, following.input)
+    except CapacitanceError as error:
+        raise ChainError(f"{design.name} {following.instance}: {error}") from None
+    pin = (rise if edge == "rise" else fall) * library.header().cap_scale
+    return ohms, wire, pin * (1 + len(design.loads(index)))
+
+
+def _driver_group(library, stage, where):
+    """the timing group of a stage's arc that its ties select, or the one without a condition"""
+    from ..characterize.caseanalysis import CaseAnalysisError, group_of, timing_groups
+
+    try:
+        groups = timing_groups(library.path, stage.cell, stage.output, stage.input)
+        if len(groups) == 1:
+            return groups[0]
+        tied = dict(stage.ties)
+        decided = [group for group in groups
+                   if group.state and all(tied.get(pin) == value for pin, value in group.state.items())]
+        return decided[0] if len(decided) == 1 else group_of(groups, {})
+    except CaseAnalysisError as error:
+        raise ChainError(f"{where}: {error}") from None
+
+
+def project_slew(design, libraries, index, edge, input_slew_s):
+    """the slew at the load pin of the output net of stage index that the project's term takes, between the
+    driver's slew thresholds and in its library's units: the driver's table at the net's whole capacitance,
+    slowed across the wire as a single pole of its Elmore delay would slow it"""
+    from ..liberty import interp
+
+    stage = design.stages[index]
+    where = f"{design.name} {stage.instance}"
+    library = libraries[stage.library]
+    header = library.header()
+    ohms, wire, pins = net_capacitance(design, libraries, index, edge)
+    group = _driver_group(library, stage, where)
+    try:
+        table = interp.bilinear(group.index_1, group.index_2, group.tables[f"{edge}_transition"],
+                                input_slew_s / header.time_scale, (wire + pins) / header.cap_scale)
+    except ValueError as error:
+        raise ChainError(f"{where}: {edge}_transition: {error}") from None
+    if not table > 0.0:
+        raise ChainError(f"{where}: {edge}_transition is {table:g} at the net's capacitance")
+    between = table * header.slew_derate_from_library * header.time_scale
+    lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100.0
+    upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100.0
+    pole = math.log((1.0 - lower) / (1.0 - upper)) if edge == "rise" else math.log(upper / lower)
+    elmore = ohms * (wire / 2.0 + pins)
+    return math.hypot(between, pole * elmore) / header.slew_derate_from_library / header.time_scale
+
+
+def linear_share(design, libraries, build, index, edge, input_slew_s):
+    """the 20-80 % share of the output edge of stage index that the extension needs in its linear region,
+    from the driver's own measurements at its input slew and the net's whole capacitance"""
+    from ..characterize.cell import linear_shares
+    from ..characterize.session import CharacterizeError
+    from ..liberty import interp
+
+    stage = design.stages[index]
+    library = libraries[stage.library]
+    header = library.header()
+    try:
+        slews, loads, shares = linear_shares(library.measurements(build, stage.cell), stage.input, stage.output, edge,
+                                             stage.ties)
+    except CharacterizeError as error:
+        raise ChainError(f"{design.name} {stage.instance}: {error}") from None
+    _, wire, pins = net_capacitance(design, libraries, index, edge)
+    return interp.bilinear(slews, loads, shares, input_slew_s / header.time_scale, (wire + pins) / header.cap_scale)

@@ -14,7 +14,7 @@ from ..kits import BuoytripError, get_kit
 from ..liberty import interp
 from ..liberty.reader import LibertyError
 from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, results_folder
-from .extension import ExtensionError, net_term
+from .extension import ExtensionError, crossing, load_slew
 from .spef import elmore_s, rc_line, same_totals
 
 EDGES = ("rise", "fall")
@@ -312,6 +312,13 @@ class ChainDeck:
         for net in self.nets + [self.open]:
             for node in {net.name, net.far}:
                 self.node_nets[node] = None if net is self.open else net.name
+        # an extra load's open output settles like the open net, by its level before the first edge
+        for index in range(len(chain.stages)):
+            if chain.loads(index) and wires[index] is not None:
+                raise ChainSpiceError(f"chain {chain.name}: the output net of {chain.stages[index].instance} carries a wire "
+                                      f"and extra loads")
+            for load in chain.loads(index):
+                self.node_nets[f"{load.instance}_out"] = None
         self.nodes = sorted(self.node_nets)
 
         # input ramps and run length
@@ -347,7 +354,8 @@ class ChainDeck:
                     following = stages[index + 1]
                     following_header = self.headers[following.library]
                     rise, fall, _ = written_capacitance(self.libraries[following.library].path, following.cell, following.input)
-                    load += max(rise, fall) * following_header.cap_scale / header.cap_scale
+                    copies = 1 + len(chain.loads(index))
+                    load += copies * max(rise, fall) * following_header.cap_scale / header.cap_scale
                 groups = timing_groups(path, stage.cell, stage.output, stage.input)
 
                 def lookup(names, slew):
@@ -366,8 +374,8 @@ class ChainDeck:
                     total += elmore_s(wire, load * header.cap_scale - wire.capacitance_f)
                 if index + 1 < len(stages):
                     fastest = min(fastest, EDGE_MARGIN * fast_out * derate * header.time_scale)
-                    slow = max(net_term(header, following_header, edge, slow_out).load_slew for edge in EDGES)
-                    fast = min(net_term(header, following_header, edge, fast_out).load_slew for edge in EDGES)
+                    slow = max(load_slew(crossing(header, following_header, edge), slow_out) for edge in EDGES)
+                    fast = min(load_slew(crossing(header, following_header, edge), fast_out) for edge in EDGES)
             except (CapacitanceError, CaseAnalysisError, ExtensionError, LibertyError, ValueError) as error:
                 raise ChainSpiceError(f"{self.where(stage)}: {error}") from None
         return fastest, HOLD_FACTOR * total
@@ -440,6 +448,13 @@ class ChainDeck:
                 pins[pin] = environment.tie_node(value)
             nodes = environment.nodes(stage.cell, pins, self.where(stage))
             instances.append(f"x{stage.instance} {' '.join(nodes)} {stage.cell}")
+        for index in range(len(chain.stages)):
+            for load in chain.loads(index):
+                pins = {load.input: self.nets[index + 1].name, load.output: f"{load.instance}_out"}
+                for pin, value in load.ties:
+                    pins[pin] = environment.tie_node(value)
+                nodes = environment.nodes(load.cell, pins, f"chain {chain.name} {load.instance} ({load.cell})")
+                instances.append(f"x{load.instance} {' '.join(nodes)} {load.cell}")
         for net in self.nets + [self.open]:
             if net.wire is not None:
                 wires += wire_lines(net.name, net.name, net.far, net.wire)

@@ -3,6 +3,8 @@
 "Trip points in SoC timing analysis", section 8 (a): the edge is taken as a straight line,
 so the time from one threshold to another is the share of the swing between them times the
 time between the slew thresholds. The plan's section "Threshold extension" gives the terms.
+Where the slew thresholds lie outside 20 % and 80 % and both trip points inside, the line runs
+through the edge's own 20 % and 80 % points, as the characterisation measured them.
 """
 
 import math
@@ -11,6 +13,10 @@ from dataclasses import dataclass
 from ..kits import BuoytripError
 
 EDGES = ("rise", "fall")
+
+# the linear region of an edge ("Trip points in SoC timing analysis", section 2), in percent of the supply
+LINEAR_LOWER = 20.0
+LINEAR_UPPER = 80.0
 
 
 class ExtensionError(BuoytripError):
@@ -99,8 +105,37 @@ def _checked(cross, slew, what):
         raise ExtensionError(f"{what} slew is negative: {slew!r}")
 
 
-def extend(cross, driver_slew):
-    """Extension of a net edge whose driver pin has the slew driver_slew in the driver library's units"""
+def in_linear_region(cross):
+    """whether the term is drawn through the edge's 20 % and 80 % points: the driver's slew thresholds lie
+    outside them and both trip points between them, where a straight line through the slew thresholds
+    would take in the edge's bends"""
+    wider = cross.driver_lower < LINEAR_LOWER or cross.driver_upper > LINEAR_UPPER
+    return wider and all(LINEAR_LOWER <= value <= LINEAR_UPPER for value in (cross.driver_output, cross.load_input))
+
+
+def load_slew(cross, driver_slew):
+    """the slew at the load in the load library's units, from the driver's in the driver library's units"""
+    _checked(cross, driver_slew, "driver")
+    span = cross.driver_upper - cross.driver_lower
+    load_span = cross.load_upper - cross.load_lower
+    between = driver_slew * cross.driver_derate
+    return between * cross.driver_time_scale / cross.load_time_scale * load_span / (span * cross.load_derate)
+
+
+def opensta_term(cross, driver_slew):
+    """OpenSTA 3.1's thresholdAdjust: the straight line through the driver's slew thresholds, without its derate"""
+    _checked(cross, driver_slew, "driver")
+    share = (cross.load_input - cross.driver_output) / (cross.driver_upper - cross.driver_lower)
+    if cross.edge == "fall":
+        share = -share
+    return share * driver_slew * cross.driver_time_scale + 0.0
+
+
+def extend(cross, driver_slew, linear_share=None):
+    """Extension of a net edge whose driver pin has the slew driver_slew in the driver library's units
+
+    linear_share is the driver's own edge measured from 20 % to 80 % over the same edge between the
+    library's slew thresholds; it is needed, and used, where in_linear_region(cross)."""
     _checked(cross, driver_slew, "driver")
 
     span = cross.driver_upper - cross.driver_lower
@@ -109,16 +144,22 @@ def extend(cross, driver_slew):
     if cross.edge == "fall":
         share = -share
     between = driver_slew * cross.driver_derate          # time between the driver's slew thresholds
+    opensta = opensta_term(cross, driver_slew)
+    if in_linear_region(cross):
+        if isinstance(linear_share, bool) or not isinstance(linear_share, (int, float)) \
+                or not math.isfinite(linear_share) or not linear_share > 0.0:
+            raise ExtensionError(f"a {cross.edge} edge from {cross.driver_output:g} % to {cross.load_input:g} % over slew "
+                                 f"thresholds of {cross.driver_lower:g} and {cross.driver_upper:g} % needs the driver's "
+                                 f"20-80 % share of its edge, not {linear_share!r}")
+        share *= span / (LINEAR_UPPER - LINEAR_LOWER)
+        between *= linear_share
     term = share * between * cross.driver_time_scale + 0.0
-    opensta = share * driver_slew * cross.driver_time_scale + 0.0
-    load_span = cross.load_upper - cross.load_lower
-    load_slew = between * cross.driver_time_scale / cross.load_time_scale * load_span / (span * cross.load_derate)
-    return Extension(cross.edge, float(driver_slew), term, opensta, load_slew)
+    return Extension(cross.edge, float(driver_slew), term, opensta, load_slew(cross, driver_slew))
 
 
-def net_term(driver, load, edge, driver_slew):
+def net_term(driver, load, edge, driver_slew, linear_share=None):
     """Extension of one net edge, from the two library headers"""
-    return extend(crossing(driver, load, edge), driver_slew)
+    return extend(crossing(driver, load, edge), driver_slew, linear_share)
 
 
 def driver_view(cross, load_slew):

@@ -9,25 +9,13 @@ and with no wire and three extra loads of the next stage's switching pin on ever
 
 from dataclasses import dataclass, replace
 
-from .chain import (ChainError, PathDesign, check_used, checked_name, checked_number, checked_table, distinct, library_refs,
-                    spec_tables, stage_from, wire_from)
+from .chain import (ChainError, Load, PathDesign, check_used, checked_name, checked_number, checked_table, distinct,
+                    instance_line, library_refs, spec_tables, stage_from, wire_from)
 
 LOOP_IN = "loop_in"
 LOOP_OUT = "loop_out"
 FANOUT = 4
 _RING_KEYS = {"name", "libraries", "stage", "wire", "start_slew_ns", "about"}
-
-
-@dataclass(frozen=True)
-class Load:
-    """an extra load on a stage output: a copy of the next stage's cell with its ties, output open"""
-
-    instance: str
-    cell: str
-    library: str
-    input: str
-    output: str
-    ties: tuple
 
 
 @dataclass(frozen=True)
@@ -137,13 +125,6 @@ def load_rings(path):
     return distinct([ring for entry in entries for ring in ring_from(entry, str(path))], path, "ring")
 
 
-def _instance(cell_name, instance, input_net, output_net, input_pin, output_pin, ties):
-    pins = [f".{input_pin}({input_net})"]
-    pins += [f".{pin}(1'b{value})" for pin, value in ties]
-    pins.append(f".{output_pin}({output_net})")
-    return f"  {cell_name} {instance} ({', '.join(pins)});"
-
-
 def verilog(ring, source):
     """the broken ring: port loop_in into stage 1, the last stage's output on port loop_out"""
     nets = [f"n{index}" for index in range(1, len(ring.stages))]
@@ -155,11 +136,11 @@ def verilog(ring, source):
         f"  wire {', '.join(nets)};",
     ]
     for index, stage in enumerate(ring.stages):
-        lines.append(_instance(ring.model_name(stage), stage.instance, ring.input_net(index),
+        lines.append(instance_line(ring.model_name(stage), stage.instance, ring.input_net(index),
                                ring.output_net(index), stage.input, stage.output, stage.ties))
     for index in range(len(ring.stages)):
         for load in ring.loads(index):
-            lines.append(_instance(ring.model_name(load), load.instance, ring.output_net(index), "",
+            lines.append(instance_line(ring.model_name(load), load.instance, ring.output_net(index), "",
                                    load.input, load.output, load.ties))
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

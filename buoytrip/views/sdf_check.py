@@ -14,9 +14,9 @@ from pathlib import Path
 
 from ..kits import ROOT, BuoytripError, input_folder
 from ..liberty.reader import LibertyError, parse, read_text
-from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths
+from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths, linear_share, project_slew
 from ..paths.chain_sta import ChainStaError, chain_library, float_ulp, setup_environment
-from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend
+from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend, in_linear_region, opensta_term
 from .sdf import (ELEMENTS, Design, Instance, SdfError, fold, instance_entries, interconnect_value, unconditional,
                   write_records)
 
@@ -172,7 +172,7 @@ def chain_design(chain, libraries, loop_out=False, paths=None):
     cells carry the netlist's names, and without them the written libraries"""
     arcs = {}
     instances = {}
-    for stage in chain.stages:
+    for stage in chain.instances():
         library = chain_library(chain, libraries, stage.library)
         if library.ref not in arcs:
             arcs[library.ref] = library_arcs(paths[library.ref] if paths else library.path)
@@ -203,14 +203,17 @@ class NetTerm:
                      in zip(self.written, self.opensta, self.project))
 
 
-def _terms(driver_header, load_header, edge, load_slews_s, same_library):
-    """the project's and OpenSTA's terms at the min and max slew at the load pin, which a wire slows"""
+def _terms(driver_header, load_header, edge, load_slews_s, same_library, linear_shares=(None, None),
+           project_slews=(None, None), with_project=True):
+    """the project's and OpenSTA's terms at the min and max slew at the load pin, which a wire slows: OpenSTA's
+    at its own slews, the project's at project_slews (driver's units) where given; without with_project
+    the project's are OpenSTA's"""
     project, opensta = [], []
     cross = crossing(driver_header, load_header, edge)
-    for slew in load_slews_s:
-        term = extend(cross, driver_view(cross, slew / load_header.time_scale))
-        project.append(term.term_s)
-        opensta.append(0.0 if same_library else term.opensta_term_s)
+    for slew, share, own in zip(load_slews_s, linear_shares, project_slews):
+        at_sta = driver_view(cross, slew / load_header.time_scale)
+        opensta.append(0.0 if same_library else opensta_term(cross, at_sta))
+        project.append(extend(cross, at_sta if own is None else own, share).term_s if with_project else opensta[-1])
     # min, typ, max: write_sdf's typ is the mean of min and max
     return (project[0], (project[0] + project[1]) / 2, project[1]), (opensta[0], (opensta[0] + opensta[1]) / 2, opensta[1])
 
@@ -233,7 +236,7 @@ def chain_nets(chain, loop_out=False):
     return found
 
 
-def net_terms(chain, libraries, timing, written_tree, rounding_s, loop_out=False):
+def net_terms(chain, libraries, timing, written_tree, rounding_s, build, loop_out=False):
     """NetTerm of every net driven by a stage and edge, from OpenSTA's slews at the load pin (review W6)"""
     terms = []
     for start in EDGES:
@@ -248,8 +251,21 @@ def net_terms(chain, libraries, timing, written_tree, rounding_s, loop_out=False
                 raise SdfCheckError(str(error)) from None
             # OpenSTA takes a port's trip points from the library read first
             same = driver_stage.library == (chain.libraries[0] if load_pin == OUTPUT_PORT else load_library)
+            shares = owns = (None, None)
+            cross = crossing(driver_header, load_header, point.edge)
+            port = load_pin == OUTPUT_PORT and not loop_out
+            if not port and cross.driver_output != cross.load_input:
+                input_point = timing.point(start, f"{driver_stage.instance}/{driver_stage.input}")
+                index = chain.stages.index(driver_stage)
+                inputs = (input_point.slew_min_s, input_point.slew_max_s)
+                try:
+                    owns = tuple(project_slew(chain, libraries, index, point.edge, slew) for slew in inputs)
+                    if in_linear_region(cross):
+                        shares = tuple(linear_share(chain, libraries, build, index, point.edge, slew) for slew in inputs)
+                except ChainError as error:
+                    raise SdfCheckError(str(error)) from None
             project, opensta = _terms(driver_header, load_header, point.edge,
-                                      (load_point.slew_min_s, load_point.slew_max_s), same)
+                                      (load_point.slew_min_s, load_point.slew_max_s), same, shares, owns, not port)
 
             # port out feeds no cell, so its net keeps the wire delay alone and takes no term (review S3)
             if load_pin == OUTPUT_PORT and not loop_out:
@@ -257,21 +273,24 @@ def net_terms(chain, libraries, timing, written_tree, rounding_s, loop_out=False
                     raise SdfCheckError(f"{chain.name} net {net} {point.edge}: OpenSTA gives port {OUTPUT_PORT} a "
                                         f"threshold term of {opensta[2] * 1e12:+.4f} ps")
                 project = opensta
-            written = tuple(float(value) * 1e-9 for value in
-                            interconnect_value(written_tree, driver_pin, load_pin, point.edge).values)
-            term = NetTerm(net, driver_pin, load_pin, point.edge, written, opensta, project)
 
-            # what OpenSTA wrote beyond its threshold term is wire delay: none on a lumped net, never negative
-            resistive = wire is not None and wire.resistance_ohm > 0.0
-            for element, written_s, opensta_s in zip(ELEMENTS, written, opensta):
-                wire_s = written_s - opensta_s
-                if (not resistive and abs(wire_s) > rounding_s) or wire_s < -rounding_s:
-                    raise SdfCheckError(
-                        f"{chain.name} net {net} {point.edge} {element}: write_sdf gave {written_s * 1e12:.4f} ps where "
-                        f"OpenSTA's threshold term is {opensta_s * 1e12:.4f} ps, a wire delay of {wire_s * 1e12:+.4f} ps "
-                        f"on a {'resistive' if resistive else 'lumped'} net"
-                    )
-            terms.append(term)
+            # an extra load sits on the same unwired net as the load pin, so it takes the same terms
+            extra = chain.loads(chain.stages.index(driver_stage)) if load_pin != OUTPUT_PORT else ()
+            for pin in [load_pin] + [f"{load.instance}/{load.input}" for load in extra]:
+                written = tuple(float(value) * 1e-9 for value in
+                                interconnect_value(written_tree, driver_pin, pin, point.edge).values)
+
+                # what OpenSTA wrote beyond its threshold term is wire delay: none on a lumped net, never negative
+                resistive = wire is not None and wire.resistance_ohm > 0.0
+                for element, written_s, opensta_s in zip(ELEMENTS, written, opensta):
+                    wire_s = written_s - opensta_s
+                    if (not resistive and abs(wire_s) > rounding_s) or wire_s < -rounding_s:
+                        raise SdfCheckError(
+                            f"{chain.name} net {net} {point.edge} {element}: write_sdf gave {written_s * 1e12:.4f} ps at "
+                            f"{pin} where OpenSTA's threshold term is {opensta_s * 1e12:.4f} ps, a wire delay of "
+                            f"{wire_s * 1e12:+.4f} ps on a {'resistive' if resistive else 'lumped'} net"
+                        )
+                terms.append(NetTerm(net, driver_pin, pin, point.edge, written, opensta, project))
     return terms
 
 
@@ -288,7 +307,7 @@ def project_path(chain, timing, terms, start, loop_out=False, delay="max"):
     element = ELEMENTS.index(delay)
     for net, _, driver_pin, _, load_pin in chain_nets(chain, loop_out):
         edge = timing.point(start, driver_pin, delay).edge
-        found = [term for term in terms if term.net == net and term.edge == edge]
+        found = [term for term in terms if term.net == net and term.edge == edge and term.load == load_pin]
         if len(found) != 1:
             raise SdfCheckError(f"{chain.name}: no project term of net {net} {edge}")
         total += found[0].project[element] - found[0].opensta[element]
@@ -443,7 +462,7 @@ def check_chain(chain, libraries, netlist, build, loop_out=False, held=True):
     rounding_entry_s = 0.5 * 10.0 ** -timing.digits * timing.time_scale
 
     # the project's nets, and the fold
-    terms = net_terms(chain, libraries, timing, written, 2 * rounding_entry_s, loop_out)
+    terms = net_terms(chain, libraries, timing, written, 2 * rounding_entry_s, build, loop_out)
     values = {}
     for term in terms:
         values.setdefault((term.driver, term.load), {})[term.edge] = term.value
