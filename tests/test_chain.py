@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library, linear_share, load_chains,
-                                  net_capacitance, on_extracted, project_slew, results_folder, verilog)
+                                  net_capacitance, on_extracted, results_folder, verilog)
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "rings" / "chains.toml"
@@ -226,7 +226,7 @@ def test_extracted_library_and_its_netlists(tmp_path):
         library("sg13g2_stdcell:extracted", tmp_path)
 
 
-# chains with extra loads, the net's whole capacitance and the project's slew and 20-80 % share
+# chains with extra loads, the net's whole capacitance and the 20-80 % share
 
 def fanout_chain():
     return {chain.name: chain for chain in load_chains(SPEC)}["variant_hd_fo4"]
@@ -273,43 +273,13 @@ def test_extra_loads_on_the_load_cell_or_a_stage_without_wire_or_loads_fail(entr
 def test_net_capacitance_by_hand():
     chain = fanout_chain()
     libraries = {ref: library(ref, ROOT) for ref in chain.libraries}
-    # 1 mm of met1 into nand2_1 B, rising: 892.857 ohm, 84.743 fF and 2.021572 fF
-    ohms, wire, pins = net_capacitance(chain, libraries, 0, "rise")
-    assert (ohms, wire, pins) == pytest.approx((892.857, 84.743e-15, 2.021572e-15), rel=1e-4)
-    assert net_capacitance(chain, libraries, 0, "fall")[2] == pytest.approx(1.995578e-15, rel=1e-6)
+    # 1 mm of met1 into nand2_1 B: 84.743 fF and 2.021572 fF rising, 1.995578 fF falling
+    assert net_capacitance(chain, libraries, 0, "rise") == pytest.approx(84.743e-15 + 2.021572e-15, rel=1e-5)
+    assert net_capacitance(chain, libraries, 0, "fall") == pytest.approx(84.743e-15 + 1.995578e-15, rel=1e-5)
     # no wire into the load inv_1 and three more inv_1 A pins, falling: 4 x 2.056283 fF
-    assert net_capacitance(chain, libraries, 1, "fall") == pytest.approx((0.0, 0.0, 4 * 2.056283e-15), rel=1e-6)
+    assert net_capacitance(chain, libraries, 1, "fall") == pytest.approx(4 * 2.056283e-15, rel=1e-6)
     # the load cell's 50 um into port out's 20 fF
-    ohms, wire, pins = net_capacitance(chain, libraries, 2, "rise")
-    assert (ohms, pins) == pytest.approx((44.643, 20e-15), rel=1e-4) and wire == pytest.approx(4.237e-15, rel=1e-3)
-
-
-def test_project_slew_by_hand():
-    from buoytrip.characterize.caseanalysis import timing_groups
-
-    chain = fanout_chain()
-    libraries = {ref: library(ref, ROOT) for ref in chain.libraries}
-    group, = timing_groups(libraries["sky130_fd_sc_hd:r30f70"].path, "sky130_fd_sc_hd__inv_1", "Y", "A")
-    # 0.1 ns lies between the slews 0.0531329 and 0.122474, and 86.765 fF between the loads 67.8883 and 124.5862 fF
-    slews, loads, table = group.index_1, group.index_2, group.tables["rise_transition"]
-    i, j = slews.index(0.0531329), loads.index(0.0678883)
-    load = 0.084743 + 0.002021572
-    dx = (0.1 - slews[i]) / (slews[i + 1] - slews[i])
-    dy = (load - loads[j]) / (loads[j + 1] - loads[j])
-    drive = ((1 - dx) * (1 - dy) * table[i][j] + dx * (1 - dy) * table[i + 1][j] + dx * dy * table[i + 1][j + 1]
-             + (1 - dx) * dy * table[i][j + 1])
-    # 10 to 90 % of a single pole takes ln 9 of its time constant, here the Elmore delay R (C / 2 + pin)
-    elmore = 892.857 * (84.743e-15 / 2 + 2.021572e-15)
-    expected = math.hypot(drive * 1e-9, math.log(9) * elmore) / 1e-9
-    assert project_slew(chain, libraries, 0, "rise", 0.1e-9) == pytest.approx(expected, rel=1e-4)
-    # a factor of 2 in the wire's share moves the slew by 0.6 %, far past the comparison's 1e-4
-    assert abs(expected - math.hypot(drive, 2 * math.log(9) * elmore / 1e-9)) > 10 * 1e-4 * expected
-    # without a wire the slew is the table's at the pins alone
-    fanout = project_slew(chain, libraries, 1, "fall", 0.2e-9)
-    nand, = timing_groups(libraries["sky130_fd_sc_hd:r30f70"].path, "sky130_fd_sc_hd__nand2_1", "Y", "B")
-    from buoytrip.liberty import interp
-    assert fanout == pytest.approx(interp.bilinear(nand.index_1, nand.index_2, nand.tables["fall_transition"], 0.2,
-                                                   4 * 0.002056283), rel=1e-9)
+    assert net_capacitance(chain, libraries, 2, "rise") == pytest.approx(4.237e-15 + 20e-15, rel=1e-3)
 
 
 def test_linear_share_off_the_grid_in_the_last_interval_by_hand(tmp_path):

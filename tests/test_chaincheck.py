@@ -178,26 +178,20 @@ def test_reports(tmp_path, hdll, hd):
     path = check_path("case", "fall", 250 * PS, 290 * PS, [s2_net(hdll, hd)])
     write_reports([path], tmp_path)
     lines = (tmp_path / "nets.csv").read_text().splitlines()
-    assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,400.0000,400.0000,-100.0000,-133.3333,-33.3333,0.0000,")
+    assert lines[1].startswith("case,fall,n1,u1/Y,u2/A,rise,400.0000,400.0000,-100.0000,-133.3333,-33.3333,0.0000,")
     assert (tmp_path / "paths.csv").read_text().splitlines()[1].startswith("case,fall,250.0000,283.3333,290.0000,-2.299")
 
 
-def test_project_slew_and_share_by_hand(hdll, hd):
-    # the project's own 300 ps at the load pin gives the S2 net (50 - 70) / 60 x 300 x 0.75 = -75 ps, while
-    # OpenSTA's term stays at its own 400 ps
-    result = check_net(s2_net(hdll, hd, project_slew=300.0 * PS / hdll.time_scale,
-                              spice_delay_s=-80 * PS))
-    assert result.project_s == pytest.approx(-75 * PS, abs=1e-18)
-    assert result.opensta_term_s == pytest.approx(-400 / 3 * PS, abs=1e-18)
-    assert result.project_slew_s == pytest.approx(300 * PS, abs=1e-18) and result.sta_slew_s == pytest.approx(400 * PS)
+def test_share_by_hand(hdll, hd):
     # the hd variant rising 30 % into 40 % over 10..90 %, a share of 0.684: 10 / 60 x 0.684 x 400 ps
     positive = dict(driver_header=hd, load_header=hdll, sta_delay_s=10 / 80 * 400 * PS,
                     sta_load_slew_s=400 * 60 / (80 * 0.75) * PS, spice_delay_s=40 * PS, linear_share=0.684)
-    assert check_net(s2_net(hdll, hd, **positive)).project_s == pytest.approx(10 / 60 * 0.684 * 400 * PS, abs=1e-18)
+    result = check_net(s2_net(hdll, hd, **positive))
+    assert result.project_s == pytest.approx(10 / 60 * 0.684 * 400 * PS, abs=1e-18)
+    # OpenSTA's term keeps the line through 10 % and 90 %
+    assert result.opensta_term_s == pytest.approx(10 / 80 * 400 * PS, abs=1e-18)
     with pytest.raises(ExtensionError, match="20-80 % share"):
         check_net(s2_net(hdll, hd, **dict(positive, linear_share=None)))
-    with pytest.raises(ChainCheckError, match="project_slew"):
-        check_net(s2_net(hdll, hd, project_slew=float("nan")))
 
 
 def test_one_library_net_takes_the_project_term_and_no_opensta_term(hd):

@@ -119,6 +119,9 @@ def test_linear_region_bounds_just_inside_and_just_past(hd_variant, hdll_variant
         assert in_linear_region(inside)
         with pytest.raises(ExtensionError):
             extend(inside, 0.40)
+    # equal trip points give no term and need no share
+    level = dataclasses.replace(cross, driver_output=35.0, load_input=35.0)
+    assert extend(level, 0.40).term_s == 0.0
     # slew thresholds at 20 % and 80 % exactly, or inside them, keep the straight line through them
     assert not in_linear_region(dataclasses.replace(cross, driver_lower=20.0, driver_upper=80.0))
     assert in_linear_region(dataclasses.replace(cross, driver_lower=20.0, driver_upper=80.001))

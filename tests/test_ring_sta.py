@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import project_slew, library
+from buoytrip.paths.chain import library
 from buoytrip.paths.chain_sta import ChainStaError
 from buoytrip.paths.ring import load_rings, verilog
 from buoytrip.paths.ring_sta import RingStaError, iterate_slews, ring_timing, time_ring
@@ -273,28 +273,23 @@ def test_time_ring_in_one_step_fails(tmp_path):
         time_ring(RING, samples(RING), netlist(tmp_path), tmp_path / "run", steps=1)
 
 
-def test_project_term_at_unequal_trip_points_comes_from_the_project_slew():
+def test_project_term_at_unequal_trip_points_comes_from_the_load_slew():
     # the same lap read with the sg13g2 r70f30 sample, timed at 70 % rising and 30 % falling at its outputs and
     # at 50 % over 20 to 80 % at its inputs: every net, the closing one into loop_out too, takes -S / 3 from
-    # the project's slew at its load pin, and OpenSTA adds no term within one library
+    # the slew at its load pin, and OpenSTA adds no term within one library
     ref = RING.libraries[0]
     variant = dataclasses.replace(library(ref, BUILD), variant="r70f30",
                                   path=ROOT / "liberty" / "buoytrip_sg13g2_stdcell__typ_1p20V_25C__variant_r70f30.lib")
     dcalc = DCALC.replace("Library: buoytrip_sg13g2_stdcell__typ_1p20V_25C\n",
                           "Library: buoytrip_sg13g2_stdcell__typ_1p20V_25C__variant_r70f30\n")
     found = ring_timing(RING, {ref: variant}, LOG, dcalc)
-    scale = variant.header().time_scale
     for start in ("rise", "fall"):
         figures = found.net_figures(start)
         assert [load for _, load in figures] == ["u2/A", "u3/A", "u4/A", "u5/A", "loop_out"]
-        for index, ((driver, load), (delay, opensta, project)) in enumerate(figures.items()):
+        for (driver, load), (delay, opensta, project) in figures.items():
             assert opensta == 0.0
-            stage = RING.stages[index]
-            edge = found.point(start, load).edge
-            own = project_slew(RING, {ref: variant}, index, edge,
-                               found.point(start, f"{stage.instance}/{stage.input}").slew_s)
-            assert project == pytest.approx(-own * scale / 3, abs=1e-20)
-            # OpenSTA's slew at the load pin would give another term, by more than the rounding of the log
-            assert abs(project + found.point(start, load).slew_s / 3) > 5e-15
+            assert project == pytest.approx(-found.point(start, load).slew_s / 3, abs=1e-20)
+            # the driver pin's slew would give another term, by more than the rounding of the log
+            assert abs(project + found.point(start, driver).slew_s / 3) > 5e-15
         expected = found.arrival_s(start) + sum(project for _, _, project in figures.values())
         assert found.lap_s(start) == pytest.approx(expected, abs=1e-15)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.paths.chain import Chain, Stage, WireSpec, library, project_slew, verilog
+from buoytrip.paths.chain import Chain, Stage, WireSpec, library, verilog
 from buoytrip.liberty.header import read_header
 from buoytrip.views.sdf import SdfError
 from buoytrip.views.sdf import parse as parse_sdf
@@ -97,18 +97,16 @@ def test_hand_calculation_of_the_net_terms():
 
 
 # net_terms on a two-stage chain: the sg13g2 variant drives the kit at 0.02 ns and the load pin sees 0.03 ns,
-# so OpenSTA's term is -(70 - 50) / 60 x 0.03 ns = -10 ps on either edge; the project's takes its own slew
+# so OpenSTA's term and the project's are -(70 - 50) / 60 x 0.03 ns = -10 ps on either edge
 
 METAL1 = WireSpec("Metal1", 50.0)
 NET_LIBRARIES = {ref: library(ref, ROOT) for ref in ("sg13g2_stdcell", "sg13g2_stdcell:r70f30")}
 NET_TIMING = """units time 1.000000000e-09 digits 6
-point max rise u1/A rise 0.000000000e+00 1.000000000e-10 1.000000000e-10
 point max rise u1/Y fall 2.000000000e-11 2.000000000e-11 2.000000000e-11
 point max rise u2/A fall 2.100000000e-11 3.000000000e-11 3.000000000e-11
 point max rise u2/Y rise 4.000000000e-11 3.000000000e-11 3.000000000e-11
 point max rise out rise 4.100000000e-11 3.000000000e-11 3.000000000e-11
 end max rise
-point max fall u1/A fall 0.000000000e+00 1.000000000e-10 1.000000000e-10
 point max fall u1/Y rise 2.000000000e-11 2.000000000e-11 2.000000000e-11
 point max fall u2/A rise 2.100000000e-11 3.000000000e-11 3.000000000e-11
 point max fall u2/Y fall 4.000000000e-11 3.000000000e-11 3.000000000e-11
@@ -124,14 +122,14 @@ sdf written /tmp/wired.sdf
 
 def wired_terms(n1="-0.010000", out="0.000000", first_wire=METAL1, load_wire=None, load="sg13g2_stdcell"):
     stages = (
-        Stage("u1", "sg13g2_inv_4", "sg13g2_stdcell:r70f30", "A", "Y", (), first_wire),
-        Stage("u2", "sg13g2_inv_4", load, "A", "Y", (), load_wire),
+        Stage("u1", "sg13g2_inv_1", "sg13g2_stdcell:r70f30", "A", "Y", (), first_wire),
+        Stage("u2", "sg13g2_inv_1", load, "A", "Y", (), load_wire),
     )
     chain = Chain("wired", ("sg13g2_stdcell", "sg13g2_stdcell:r70f30"), 0.1, stages)
     sdf = (f'(DELAYFILE (CELL (CELLTYPE "wired") (INSTANCE) (DELAY (ABSOLUTE\n'
            f"  (INTERCONNECT u1/Y u2/A ({n1}:{n1}:{n1}) ({n1}:{n1}:{n1}))\n"
            f"  (INTERCONNECT u2/Y out ({out}:{out}:{out}) ({out}:{out}:{out}))))))\n")
-    return chain, net_terms(chain, NET_LIBRARIES, parse_timing(NET_TIMING, "written"), parse_sdf(sdf), 0.1 * PS, "build")
+    return net_terms(chain, NET_LIBRARIES, parse_timing(NET_TIMING, "written"), parse_sdf(sdf), 0.1 * PS, "build")
 
 
 @pytest.mark.parametrize("n1, resistive, lumped", [
@@ -144,13 +142,9 @@ def test_wire_delay_within_the_rounding(n1, resistive, lumped):
     # a resistive net may add any delay to OpenSTA's term but not lose more than the rounding; a lumped one neither
     for wire, passes in ((METAL1, resistive), (None, lumped)):
         if passes:
-            chain, terms = wired_terms(n1, first_wire=wire)
-            term, = [term for term in terms if term.edge == "fall"]
+            term, = [term for term in wired_terms(n1, first_wire=wire) if term.edge == "fall"]
             assert term.opensta == pytest.approx((-10 * PS,) * 3, abs=1e-18)
-            own = project_slew(chain, NET_LIBRARIES, 0, "fall", 0.1e-9) * NET_LIBRARIES["sg13g2_stdcell"].header().time_scale
-            assert term.project == pytest.approx((-20 / 60 * own,) * 3, abs=1e-18)
-            assert term.value == pytest.approx(tuple(w - o + p for w, o, p in zip(term.written, term.opensta, term.project)),
-                                               abs=1e-18)
+            assert term.value == pytest.approx(term.written, abs=1e-18)
         else:
             kind = "resistive" if wire else "lumped"
             with pytest.raises(SdfCheckError, match=rf"a wire delay of [-+]0\.1100 ps on a {kind} net"):
@@ -158,7 +152,7 @@ def test_wire_delay_within_the_rounding(n1, resistive, lumped):
 
 
 def test_wired_port_net_keeps_the_written_value():
-    terms = [term for term in wired_terms(out="0.000400", load_wire=METAL1)[1] if term.load == "out"]
+    terms = [term for term in wired_terms(out="0.000400", load_wire=METAL1) if term.load == "out"]
     assert [term.edge for term in terms] == ["rise", "fall"]
     for term in terms:
         assert term.opensta == term.project == (0.0, 0.0, 0.0)

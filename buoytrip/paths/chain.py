@@ -502,66 +502,23 @@ def liberty_paths(chain, libraries, folder, held=False):
 
 
 
+
 def net_capacitance(design, libraries, index, edge):
-    """(wire resistance in ohms, wire capacitance and pin capacitance in farads) of the output net of stage
-    index on an edge: every load pin of a chain or ring, port out's pin load, or stage 1's input at a
-    ring's loop_out"""
+    """the whole capacitance in farads of the output net of stage index on an edge: its wire and every load
+    pin, or port out's pin load"""
     from ..characterize.capacitance import CapacitanceError, written_capacitance
 
-    ohms, wire = design.wire_totals().get(design.driven_net(index), (0.0, 0.0))
+    wire = design.wire_totals().get(design.driven_net(index), (0.0, 0.0))[1]
     following = design.next_stage(index)
     if following is None:
-        return ohms, wire, design.out_load_ff * 1e-15
+        return wire + design.out_load_ff * 1e-15
     library = libraries[following.library]
     try:
         rise, fall, _ = written_capacitance(library.path, following.cell, following.input)
     except CapacitanceError as error:
         raise ChainError(f"{design.name} {following.instance}: {error}") from None
     pin = (rise if edge == "rise" else fall) * library.header().cap_scale
-    return ohms, wire, pin * (1 + len(design.loads(index)))
-
-
-def _driver_group(library, stage, where):
-    """the timing group of a stage's arc that its ties select, or the one without a condition"""
-    from ..characterize.caseanalysis import CaseAnalysisError, group_of, timing_groups
-
-    try:
-        groups = timing_groups(library.path, stage.cell, stage.output, stage.input)
-        if len(groups) == 1:
-            return groups[0]
-        tied = dict(stage.ties)
-        decided = [group for group in groups
-                   if group.state and all(tied.get(pin) == value for pin, value in group.state.items())]
-        return decided[0] if len(decided) == 1 else group_of(groups, {})
-    except CaseAnalysisError as error:
-        raise ChainError(f"{where}: {error}") from None
-
-
-def project_slew(design, libraries, index, edge, input_slew_s):
-    """the slew at the load pin of the output net of stage index that the project's term takes, between the
-    driver's slew thresholds and in its library's units: the driver's table at the net's whole capacitance,
-    slowed across the wire as a single pole of its Elmore delay would slow it"""
-    from ..liberty import interp
-
-    stage = design.stages[index]
-    where = f"{design.name} {stage.instance}"
-    library = libraries[stage.library]
-    header = library.header()
-    ohms, wire, pins = net_capacitance(design, libraries, index, edge)
-    group = _driver_group(library, stage, where)
-    try:
-        table = interp.bilinear(group.index_1, group.index_2, group.tables[f"{edge}_transition"],
-                                input_slew_s / header.time_scale, (wire + pins) / header.cap_scale)
-    except ValueError as error:
-        raise ChainError(f"{where}: {edge}_transition: {error}") from None
-    if not table > 0.0:
-        raise ChainError(f"{where}: {edge}_transition is {table:g} at the net's capacitance")
-    between = table * header.slew_derate_from_library * header.time_scale
-    lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100.0
-    upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100.0
-    pole = math.log((1.0 - lower) / (1.0 - upper)) if edge == "rise" else math.log(upper / lower)
-    elmore = ohms * (wire / 2.0 + pins)
-    return math.hypot(between, pole * elmore) / header.slew_derate_from_library / header.time_scale
+    return wire + pin * (1 + len(design.loads(index)))
 
 
 def linear_share(design, libraries, build, index, edge, input_slew_s):
@@ -579,5 +536,5 @@ def linear_share(design, libraries, build, index, edge, input_slew_s):
                                              stage.ties)
     except CharacterizeError as error:
         raise ChainError(f"{design.name} {stage.instance}: {error}") from None
-    _, wire, pins = net_capacitance(design, libraries, index, edge)
-    return interp.bilinear(slews, loads, shares, input_slew_s / header.time_scale, (wire + pins) / header.cap_scale)
+    load = net_capacitance(design, libraries, index, edge) / header.cap_scale
+    return interp.bilinear(slews, loads, shares, input_slew_s / header.time_scale, load)

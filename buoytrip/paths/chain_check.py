@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import BuoytripError, input_file, input_folder, pending_keys
-from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, linear_share, project_slew
+from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, linear_share
 from .extension import EDGES, ExtensionError, crossing, driver_view, extend, in_linear_region
 
 # the specification's bound on whole timed paths
@@ -52,7 +52,6 @@ class Net:
     same_library: bool = False
     resistance_ohm: float = 0.0
     linear_share: float = None    # the driver's 20-80 % share of its edge, where the extension needs it
-    project_slew: float = None    # the project's slew at the load pin, driver's thresholds and units, for its term
 
     @property
     def spice_term_s(self):
@@ -63,8 +62,7 @@ class Net:
 class NetResult:
     net: Net
     sta_slew_s: float      # OpenSTA's slew at the load pin between the driver's slew thresholds
-    project_slew_s: float  # the project's slew there, OpenSTA's where the term is zero
-    project_s: float       # the extension at the project's slew, which the path figure carries
+    project_s: float       # the extension at that slew, which the path figure carries
     opensta_term_s: float  # OpenSTA's threshold term at that slew (thresholdAdjust), zero in one library
     omitted_s: float       # OpenSTA's term less the project's: (1 - derate) x the edge's share x S
     load_slew_s: float     # the extension's slew at the load, from OpenSTA's driver slew
@@ -159,14 +157,9 @@ def check_net(net, context=""):
     scale = net.driver_header.time_scale
     cross = crossing(net.driver_header, net.load_header, net.edge)
 
-    # on a resistive net OpenSTA takes its term from the slew at the load pin (review W6); the project's
-    # term takes its own slew there where one is given
+    # on a resistive net OpenSTA takes its term from the slew at the load pin (review W6)
     sta_slew = driver_view(cross, net.sta_load_slew_s / net.load_header.time_scale)
-    own_slew = sta_slew if net.project_slew is None else net.project_slew
-    if net.project_slew is not None:
-        _finite(net.project_slew, f"{where}: project_slew")
     at_sta = extend(cross, sta_slew, net.linear_share)
-    at_own = extend(cross, own_slew, net.linear_share)
     at_driver = extend(cross, net.sta_driver_slew_s / scale, net.linear_share)
     at_spice = extend(cross, net.spice_far_slew_s / scale, net.linear_share)
 
@@ -178,8 +171,7 @@ def check_net(net, context=""):
     result = NetResult(
         net=net,
         sta_slew_s=sta_slew * scale,
-        project_slew_s=own_slew * scale,
-        project_s=at_own.term_s,
+        project_s=at_sta.term_s,
         opensta_term_s=opensta_at_sta,
         omitted_s=opensta_at_sta - at_sta.term_s,
         load_slew_s=at_driver.load_slew * net.load_header.time_scale,
@@ -256,7 +248,7 @@ PATH_COLUMNS = ("chain", "start", "opensta_arrival_ps", "predicted_ps", "ngspice
                 "path_spice_error_pct", "predicted_without_copy_ps", "passes")
 NET_COLUMNS = (
     "chain", "start", "net", "driver", "load", "edge", "opensta_driver_slew_ps", "opensta_load_slew_ps",
-    "project_slew_ps", "project_term_ps", "opensta_term_ps", "omitted_ps", "opensta_wire_ps", "ngspice_driver_slew_ps",
+    "project_term_ps", "opensta_term_ps", "omitted_ps", "opensta_wire_ps", "ngspice_driver_slew_ps",
     "ngspice_load_slew_ps", "extension_at_ngspice_slew_ps", "opensta_form_at_ngspice_slew_ps", "ngspice_term_ps",
     "ngspice_wire_ps", "extension_error_ps", "opensta_form_error_ps", "passes",
 )
@@ -288,8 +280,7 @@ def write_reports(paths, folder):
                 writer.writerow([
                     path.chain, path.start, net.name, net.driver, net.load, net.edge,
                     *(_ps(value) for value in (
-                        net.sta_driver_slew_s, result.sta_slew_s, result.project_slew_s, result.project_s,
-                        result.opensta_term_s,
+                        net.sta_driver_slew_s, result.sta_slew_s, result.project_s, result.opensta_term_s,
                         result.omitted_s, result.wire_s, net.spice_driver_slew_s, net.spice_far_slew_s,
                         result.spice_term_s, result.spice_opensta_s, net.spice_term_s, net.spice_wire_s,
                         result.extension_error_s, result.opensta_error_s)),
@@ -348,14 +339,12 @@ def chain_paths(chain, libraries, timing, run, build):
             driver_header, load_header = driver_library.header(), load_library.header()
             edge = timing.net_edge(start, net)
             spice = measured.net(net)
-            share = own = None
+            share = None
             cross = crossing(driver_header, load_header, edge)
-            if cross.driver_output != cross.load_input:
+            if cross.driver_output != cross.load_input and in_linear_region(cross):
                 driver_stage = chain.stages[driver]
                 input_slew = timing.point(start, f"{driver_stage.instance}/{driver_stage.input}").slew_s
-                own = project_slew(chain, libraries, driver, edge, input_slew)
-                if in_linear_region(cross):
-                    share = linear_share(chain, libraries, build, driver, edge, input_slew)
+                share = linear_share(chain, libraries, build, driver, edge, input_slew)
             if spice.edge != edge:
                 failures.append(f"chain {chain.name}, {start} at in: net {net} is {edge} in OpenSTA, {spice.edge} in ngspice")
             nets.append(Net(
@@ -375,7 +364,6 @@ def chain_paths(chain, libraries, timing, run, build):
                 same_library=chain.stages[driver].library == chain.stages[load].library,
                 resistance_ohm=wire.resistance_ohm if wire is not None else 0.0,
                 linear_share=share,
-                project_slew=own,
             ))
         path = check_path(chain.name, start, timing.load_arrival(start), measured.chain_delay_s, nets)
         path.failures[:0] = failures
@@ -442,14 +430,13 @@ def print_paths(paths, out=sys.stdout):
               f"{path.spice_s * 1e12:>11.3f} {path.error_pct:>+8.2f} {path.path_spice_s * 1e12:>13.3f} "
               f"{path.path_spice_error_pct:>+8.2f} {path.unheld_s * 1e12:>11.3f}{'' if path.passes else '  FAILS'}", file=out)
     print(file=out)
-    print(f"{'chain':<20} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'own S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
+    print(f"{'chain':<20} {'start':<5} {'net':<4} {'edge':<5} {'S ps':>9} {'project ps':>11} {'OpenSTA ps':>11} "
           f"{'ngspice ps':>11} {'ext. at ngspice S':>18} {'ext. error ps':>14} {'OpenSTA form error ps':>22} "
           f"{'OpenSTA wire ps':>16} {'ngspice wire ps':>16}", file=out)
     for path in paths:
         for result in path.nets:
             net = result.net
             print(f"{path.chain:<20} {path.start:<5} {net.name:<4} {net.edge:<5} {result.sta_slew_s * 1e12:>9.3f} "
-                  f"{result.project_slew_s * 1e12:>9.3f} "
                   f"{result.project_s * 1e12:>+11.3f} {result.opensta_term_s * 1e12:>+11.3f} "
                   f"{net.spice_term_s * 1e12:>+11.3f} {result.spice_term_s * 1e12:>+18.3f} "
                   f"{result.extension_error_s * 1e12:>+14.3f} {result.opensta_error_s * 1e12:>+22.3f} "

@@ -145,7 +145,7 @@ def extend(cross, driver_slew, linear_share=None):
         share = -share
     between = driver_slew * cross.driver_derate          # time between the driver's slew thresholds
     opensta = opensta_term(cross, driver_slew)
-    if in_linear_region(cross):
+    if in_linear_region(cross) and share != 0.0:
         if isinstance(linear_share, bool) or not isinstance(linear_share, (int, float)) \
                 or not math.isfinite(linear_share) or not linear_share > 0.0:
             raise ExtensionError(f"a {cross.edge} edge from {cross.driver_output:g} % to {cross.load_input:g} % over slew "

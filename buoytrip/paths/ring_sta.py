@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..characterize.capacitance import CapacitanceError, written_capacitance
 from ..kits import BuoytripError
-from .chain import ChainError, project_slew
+from .chain import ChainError
 from .chain_sta import (DCALC_REPORT, STA_LOG, STA_SCRIPT, STA_TIMEOUT_S, ChainStaError, dcalc_arc, float_ulp,
                        live_group, parse_dcalc, parse_report, setup_environment)
 from .extension import EDGES, ExtensionError, crossing, driver_view, extend
@@ -67,7 +67,6 @@ class RingTiming:
 
     def __init__(self, ring, libraries, report, sections):
         self.ring = ring
-        self.libraries = libraries
         self.report = report
         self.paths = report.paths
         self.headers = {}
@@ -158,27 +157,22 @@ class RingTiming:
 
     def net_figures(self, start):
         """(OpenSTA's net delay, its threshold term, the project's term) of every net of the closed ring, the
-        closing net from the last stage into stage 1; OpenSTA's term comes from its slew at the load pin, which
-        a resistive net slows (review W6), and the project's from its own slew there (chain.project_slew)"""
+        closing net from the last stage into stage 1; both terms come from OpenSTA's slew at the load pin,
+        which a resistive net slows (review W6)"""
         figures = {}
         stages = self.ring.stages
         for index, (driver, load) in enumerate(self.net_pins()):
-            stage = stages[index]
-            driver_library, load_library = stage.library, stages[(index + 1) % len(stages)].library
+            driver_library, load_library = stages[index].library, stages[(index + 1) % len(stages)].library
             driver_header, load_header = self.headers[driver_library], self.headers[load_library]
             point = self.point(start, load)
             try:
                 cross = crossing(driver_header, load_header, point.edge)
-                at_sta = extend(cross, driver_view(cross, point.slew_s / load_header.time_scale))
-                own = at_sta
-                if cross.driver_output != cross.load_input:
-                    input_slew = self.point(start, f"{stage.instance}/{stage.input}").slew_s
-                    own = extend(cross, project_slew(self.ring, self.libraries, index, point.edge, input_slew))
-            except (ChainError, ExtensionError) as error:
+                term = extend(cross, driver_view(cross, point.slew_s / load_header.time_scale))
+            except ExtensionError as error:
                 raise RingStaError(f"{self.ring.name}: net {driver} to {load}: {error}") from None
-            opensta = 0.0 if driver_library == load_library else at_sta.opensta_term_s
+            opensta = 0.0 if driver_library == load_library else term.opensta_term_s
             delay = point.arrival_s - self.point(start, driver).arrival_s
-            figures[(driver, load)] = (delay, opensta, own.term_s)
+            figures[(driver, load)] = (delay, opensta, term.term_s)
         return figures
 
     def project_terms(self, start):

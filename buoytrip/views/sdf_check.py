@@ -14,7 +14,7 @@ from pathlib import Path
 
 from ..kits import ROOT, BuoytripError, input_folder
 from ..liberty.reader import LibertyError, parse, read_text
-from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths, linear_share, project_slew
+from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths, linear_share
 from ..paths.chain_sta import ChainStaError, chain_library, float_ulp, setup_environment
 from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend, in_linear_region, opensta_term
 from .sdf import (ELEMENTS, Design, Instance, SdfError, fold, instance_entries, interconnect_value, unconditional,
@@ -203,17 +203,15 @@ class NetTerm:
                      in zip(self.written, self.opensta, self.project))
 
 
-def _terms(driver_header, load_header, edge, load_slews_s, same_library, linear_shares=(None, None),
-           project_slews=(None, None), with_project=True):
-    """the project's and OpenSTA's terms at the min and max slew at the load pin, which a wire slows: OpenSTA's
-    at its own slews, the project's at project_slews (driver's units) where given; without with_project
-    the project's are OpenSTA's"""
+def _terms(driver_header, load_header, edge, load_slews_s, same_library, linear_shares=(None, None), with_project=True):
+    """the project's and OpenSTA's terms at the min and max slew at the load pin, which a wire slows; without
+    with_project the project's are OpenSTA's"""
     project, opensta = [], []
     cross = crossing(driver_header, load_header, edge)
-    for slew, share, own in zip(load_slews_s, linear_shares, project_slews):
+    for slew, share in zip(load_slews_s, linear_shares):
         at_sta = driver_view(cross, slew / load_header.time_scale)
         opensta.append(0.0 if same_library else opensta_term(cross, at_sta))
-        project.append(extend(cross, at_sta if own is None else own, share).term_s if with_project else opensta[-1])
+        project.append(extend(cross, at_sta, share).term_s if with_project else opensta[-1])
     # min, typ, max: write_sdf's typ is the mean of min and max
     return (project[0], (project[0] + project[1]) / 2, project[1]), (opensta[0], (opensta[0] + opensta[1]) / 2, opensta[1])
 
@@ -251,21 +249,19 @@ def net_terms(chain, libraries, timing, written_tree, rounding_s, build, loop_ou
                 raise SdfCheckError(str(error)) from None
             # OpenSTA takes a port's trip points from the library read first
             same = driver_stage.library == (chain.libraries[0] if load_pin == OUTPUT_PORT else load_library)
-            shares = owns = (None, None)
+            shares = (None, None)
             cross = crossing(driver_header, load_header, point.edge)
             port = load_pin == OUTPUT_PORT and not loop_out
-            if not port and cross.driver_output != cross.load_input:
+            if not port and cross.driver_output != cross.load_input and in_linear_region(cross):
                 input_point = timing.point(start, f"{driver_stage.instance}/{driver_stage.input}")
                 index = chain.stages.index(driver_stage)
-                inputs = (input_point.slew_min_s, input_point.slew_max_s)
                 try:
-                    owns = tuple(project_slew(chain, libraries, index, point.edge, slew) for slew in inputs)
-                    if in_linear_region(cross):
-                        shares = tuple(linear_share(chain, libraries, build, index, point.edge, slew) for slew in inputs)
+                    shares = tuple(linear_share(chain, libraries, build, index, point.edge, slew)
+                                   for slew in (input_point.slew_min_s, input_point.slew_max_s))
                 except ChainError as error:
                     raise SdfCheckError(str(error)) from None
             project, opensta = _terms(driver_header, load_header, point.edge,
-                                      (load_point.slew_min_s, load_point.slew_max_s), same, shares, owns, not port)
+                                      (load_point.slew_min_s, load_point.slew_max_s), same, shares, not port)
 
             # port out feeds no cell, so its net keeps the wire delay alone and takes no term (review S3)
             if load_pin == OUTPUT_PORT and not loop_out:
