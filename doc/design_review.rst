@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. The extracted netlists bring N1 to N3 into the table, and with them E1, a finding of the release's review at the sixth landing that the change to the plan answered for the rings. N4 belongs to the current-source extension, which is not built yet. The short sg13g2 chains found AE1 in their own runs. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+The plan was reviewed nine times by reviewers who saw only the specification and the plan. The first review (R1 to R10) was shown with runs on this machine, and the plan was corrected before any code was written. The second review (S1 to S3) was worked on paper only. A third review (V1 to V4) took the plan as built for the first release, with the reference manual, and was shown with runs of the product and of ngspice. The plan was then changed for S1 to S3, and the changed plan was reviewed once more (T1 to T5), with runs on this machine. U1 was found by sign-off on the cells added for the first complete libraries. The threshold extension, its variant libraries and the mixed chains were reviewed by one more reviewer who saw only the specification, the plan and the changed part of the plan (W1 to W10), with OpenSTA and Yosys runs but no ngspice run. W11 was found by the variant runs. The release's own review at the third landing measured two faults of the characterisation with runs held out from the build (C1, H1), the plan was changed for both, and one more reviewer who saw only the specification and the changed plan worked cases through the change with ngspice and OpenSTA runs (X1 to X5). The SDF landing found Y1 to Y4 with runs of OpenSTA, ngspice and Icarus on the built chains, and the plan as changed by it was given to one more reviewer who saw only the specification, the plan and the change, and worked cases through it with OpenSTA and Icarus runs on the built libraries (Z1 to Z7). The rings and kit chains were given to one more reviewer who saw only the specification, the plan and a text of the plan changes, and worked cases through them with ngspice and OpenSTA runs on the built libraries (AA1 to AA7). The plan was changed once more for the next release and for a package in subpackages, and one more reviewer who saw only the specification and the changed plan worked cases through it with Magic, netgen, ngspice and sign-off runs. Of its findings only N5 belongs to the move into subpackages. N1 to N4 belong to parts not built yet, which stand in ``signoff/pending`` as ``spec:next`` rows, and join the table with those parts. The SPEF wires found AB1 and AB2 in their own runs of OpenSTA and ngspice on the built chains, and closed T4, W6, Z6 and AA7. One more reviewer who saw only the specification, the plan and the manual's text of the change worked cases through the built wires with OpenSTA and ngspice runs on copies of the build, some with a deck or a term patched in a copy, and found AC1 to AC7. The datasheets found AD1 and AD2 in their own runs on the built libraries. The extracted netlists bring N1 to N3 into the table, and with them E1, a finding of the release's review at the sixth landing that the change to the plan answered for the rings. N4 belongs to the current-source extension, which is not built yet. The short sg13g2 chains found AE1 in their own runs, and the chains with extra loads AE2. The line through the 20 % and 80 % points, a slew of the project's own for its term and the extra loads were given to one more reviewer who saw only the specification, the plan and a text of the change, and worked cases through them with ngspice runs on copies of the build (AF1 to AF6). The project's own slew was taken out again after AF1. Each finding is kept here with the test or run that now covers it. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -335,12 +335,12 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - AB1
      - The linear extension overestimates the term of an RC-shaped edge. After 1 mm of met1 the rising edge of an hd r30f70 inv_1 takes 1.373 ns between 10 % and 90 % at the load pin in ngspice, and the extension at ngspice's slew gives +343.3 ps from 30 % to 50 % on ``variant_hd_same`` n1 where ngspice measures +276.1 ps. The three chains with 1 mm after such a stage lie +8.2 to +9.5 % over ngspice on that edge.
      - medium
-     - None yet, and the bound is not widened. The edge after a line rises fast at first and slowly in its tail, so a straight line through its 10 % and 90 % points is slower between 30 % and 50 % than the edge itself. A term read from the edge's own shape belongs to the current-source extension of the next release (``spec:next:current_source_extension``). The manual's Mixed chains section gives the error of every net.
-     - ``make chains`` (``variant_hd_hdll``, ``variant_hdll_hd`` and ``variant_hd_same``, each within the 10 % gate).
+     - Where the driver's slew thresholds lie outside 20 % and 80 % and both trip points inside, the line runs through the edge's own 20 % and 80 % points, with the driver's measured 20-80 % share of its edge (manual, Threshold extension). ``variant_hd_same`` n1 now misses by +36.8 ps where it missed by +67.2 ps. A term read from the edge's whole shape belongs to the current-source extension of the next release.
+     - ``make chains`` (``variant_hd_hdll``, ``variant_hdll_hd``, ``variant_hd_same`` and ``variant_hd_fo4``), ``test_line_through_the_edge_s_own_20_and_80_percent_points_by_hand``, ``test_linear_region_bounds_just_inside_and_just_past``, ``test_linear_share_off_the_grid_in_the_last_interval_by_hand``.
    * - AB2
      - OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1 the sg13g2 r70f30 inv_4 falls at 30 % into 1 mm of Metal1, and OpenSTA gives the driver pin 241.16 ps and the load pin 252.24 ps of slew where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice. At 50 % trip points OpenSTA's wire delay lies within 3 % of ngspice's after an hd or hdll inv_1 or mux2_1.
      - medium
-     - None. The effective capacitance, driver waveform and wire delay are OpenSTA's own, and the project keeps them. The manual's Wires section gives OpenSTA's and ngspice's wire delay of every 1 mm net beside its Elmore delay.
+     - None. The effective capacitance, driver waveform and wire delay are OpenSTA's own, and the project keeps them, so one slew serves the term and the next stage (AF1). The manual's Wires section gives OpenSTA's and ngspice's wire delay of every 1 mm net beside its Elmore delay. With a fanout of four inv_4 pins after the net, ``threshold_fo4_sg13g2`` rising misses the 10 % bound at −10.63 % and stands in ``signoff/pending``.
      - ``make chains`` (``opensta_wire_ps`` and ``ngspice_wire_ps`` of ``build/chains/nets.csv``, held within 35 % and 0.1 ps of each other on every wired net), ``test_wire_delay_against_ngspice_just_inside_and_past_in_both_orders``.
    * - AC1
      - The check of OpenSTA's wire delay against ngspice's did not catch a factor of 2 on a 50 µm net, as the manual said it did. With the chain deck's capacitance doubled on every wire under 100 µm, ``kit_hd_hdll`` n2 gave 0.186 ps in OpenSTA and 0.279 ps in ngspice against 0.198 ps allowed, and no net failed that check. The run still failed on the 1 % agreement of the two decks and on the path bound.
@@ -392,3 +392,38 @@ The plan was reviewed nine times by reviewers who saw only the specification and
      - medium
      - None. Any value passing the short chains puts ``ring_sg13g2_fo4`` past 10 %.
      - ``make chains``, ``signoff/pending``.
+   * - AE2
+     - ``variant_hd_fo4`` falling +11.72 % and ``threshold_fo4_sg13g2`` rising −10.63 %: terms on the 10-90 % line of a bent edge (AB1), and at OpenSTA's load-pin slew after a 30 % driver (AB2).
+     - medium
+     - AB1's fix gives +8.35 %. The second stays listed (AB2, AF1).
+     - ``make chains``, ``signoff/pending``.
+   * - AF1
+     - A term at the project's own slew at the load pin (87.42 ps) passed ``threshold_fo4_sg13g2`` rising at +1.39 %, while the next stage still took OpenSTA's 155.75 ps (cell_rise 127.95 ps against 99.10 ps at 87.42 ps). With one slew for both the path is −11.2 %.
+     - high
+     - The project's own slew was taken out again before landing. The term takes OpenSTA's slew at the load pin, as the next stage's lookup does, and the path stands in ``signoff/pending``.
+     - ``make chains``, ``test_resistive_net_takes_off_the_term_at_the_load_slew_by_hand``.
+   * - AF2
+     - The 20-80 % line is worse on an edge into gate loads. On ``variant_hd_fo4`` n2 rising (nand2_1 into four inv_1) it misses ngspice's +63.99 ps by −9.37 ps, where the 10-90 % line misses by −1.52 ps, because the pins' Miller charge bends the edge otherwise than a capacitor.
+     - medium
+     - Kept, because on every net where the driver's own bend dominates it brings the term nearer by 15 to 30 ps (AB1), and every path with it stays within 10 %. A term read from the edge's real shape belongs to the current-source extension.
+     - ``make chains`` (``extension_error_ps`` of ``build/chains/nets.csv``).
+   * - AF3
+     - No bound holds a net's term to ngspice on its own. On ``threshold_fo4_sg13g2`` n2, no wire and four inv_4 pins, the term misses by 17.09 ps rising and 17.61 ps falling.
+     - medium
+     - None. The specification bounds whole timed paths, and the chain check holds each term's sign and, where the two forms differ, that the project's is nearer. The paths that miss are listed.
+     - ``make chains``, ``signoff/pending``.
+   * - AF4
+     - The change's table left out paths that moved the wrong way, ``short_nand2_a_r70f30_sg13g2`` falling from −5.47 % to +10.92 % among them.
+     - medium
+     - That move came from the project's own slew, which was taken out (AF1). The manual's tables give every path of the build.
+     - Manual, Mixed chains and Short chains.
+   * - AF5
+     - Edge cases raise. Equal trip points inside the linear region (30 % into 30 % on a 10-90 % driver) raised for want of a share. A ring net that qualifies raises too. The term jumps where q crosses 80 % (765.2 ps at 80 % and 839.5 ps at 80.01 %, k 0.6837, 1343 ps).
+     - low
+     - Equal trip points give zero without a share. No ring qualifies, and a ring that did would fail loudly. The jump is the switch between the two lines, and both sides are straight-line terms.
+     - ``test_linear_region_bounds_just_inside_and_just_past``.
+   * - AF6
+     - The line's share comes from the cell's measurements, so a path figure or INTERCONNECT value across a qualifying net cannot be rebuilt from the Liberty and SPEF alone, and the gap between OpenSTA's term and the project's is no longer (1 − derate) of OpenSTA's there.
+     - low
+     - The written SDF carries the values, and Liberty has no attribute for the share. The manual's check list and Threshold extension section state both.
+     - ``make sdf``, ``tests/test_sdfcheck.py`` (with ``tests/cases/measurements``).

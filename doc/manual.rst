@@ -766,7 +766,7 @@ Where the driver's slew thresholds lie outside 20 % and 80 % and both trip point
 
 OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t, always on the line through the slew thresholds. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75), wherever the project's term takes the same S and the same line. OpenSTA adds no term between two cells of one library.
 
-On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project takes that term off at OpenSTA's own S, taken back to the driver's thresholds (``extension.driver_view``), and keeps OpenSTA's wire delay (review W6). Its own term takes its own slew at the load pin (``chain.project_slew``): the driver's written transition, in the timing group that the ties select, at its input slew and the net's whole capacitance, slowed across the wire as a single pole of the wire's Elmore delay R × (C / 2 + pins) would slow it, so that t² becomes t² + (ln((1 − lower) / (1 − upper)) × Elmore)² on a rising edge and t² + (ln(upper / lower) × Elmore)² on a falling one. OpenSTA's own slew at the load pin is far off after a driver whose output trip point lies far from 50 %. After the sg13g2 variant's inv_4 falling at 30 % into 1 mm of Metal1 (``threshold_fo4_sg13g2`` n1) OpenSTA gives the load pin 155.75 ps and the project 87.42 ps, where ngspice measures 87.59 ps (review AB2). Where p equals q the term is zero at any slew, and no slew is computed. On a lumped net the project's slew is the table's at the pins alone.
+On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project does the same: S is the slew that OpenSTA reports at the load pin, taken back to the driver's thresholds (``extension.driver_view``), and the project's figure replaces OpenSTA's term alone and keeps its wire delay (review W6). The next stage's delay takes the same slew from OpenSTA, so one slew serves both at every pin. On a lumped net the edge at the load pin is the driver's, so both forms agree. Where p equals q the term is zero and needs no share. A ring whose net qualifies for the linear region would fail, because the ring laps take no share, and no ring of ``rings/rings.toml`` has one.
 
 .. list-table:: Review case S2, hand calculation (``tests/test_extension.py``)
    :header-rows: 1
@@ -859,7 +859,7 @@ Mixed chains
      - sg13g2 r70f30
      - inv_4 (1 mm), inv_4 with three extra inv_4 loads (no wire), inv_4 load
 
-For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. On an RC net the slew of the driver pin is the ``Driver waveform slew`` line of the report, not the table's slew at the effective capacitance. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's threshold terms, at the slew that OpenSTA gives the load pin, plus the project's, at its own slew there (section Threshold extension), so OpenSTA's wire delays stay in it. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
+For each start edge at ``in``, OpenSTA's path to the load pin gives the arrival, the edge and the slew at every pin (``buoytrip/paths/chain_sta.py``). Every stage delay and output slew on the path must equal what ``report_dcalc`` prints for that arc, and exactly one timing group of each stage may be enabled by its tied inputs. On an RC net the slew of the driver pin is the ``Driver waveform slew`` line of the report, not the table's slew at the effective capacitance. The reports go to ``build/chains/NAME/sta/dcalc.rpt``. Note that ``report_dcalc`` prints nothing for a net in OpenSTA 3.1, so net delays are read from the path. The project's path figure is OpenSTA's arrival at the load pin less OpenSTA's threshold terms plus the project's, both at the slew that OpenSTA gives the load pin, so OpenSTA's wire delays stay in it. The term applies to every net, also between two cells of one library whose output and input trip points differ, where OpenSTA adds none.
 
 The same chain runs in one ngspice session (``decks/chain.sp``, ``buoytrip/paths/chain_spice.py``) built from the plain per-cell netlists, with tied inputs on the rails and the RC line of every wire. Port ``in`` gets one rising and one falling straight ramp shaped as in characterisation, from the first library's thresholds. Each net is measured at the driver pin at the driver library's output trip point p, and at the load pin at p and at the load library's input trip point q. The time from the driver pin to the load pin at p is the wire delay, and the time from p to q at the load pin is the net's threshold term, which is held to the extension at the slew that ngspice gives the load pin between the driver's slew thresholds. The load pin's slew between the load's thresholds and the driver pin's slew are measured too. Every level must be crossed exactly once each way, inside the window of the input edge that caused it, and every node must lie within 1 % of its rail before each edge and at the end. The time step and run length are estimated from the written tables. The measured chain delay runs from ``in`` at the first library's input trip point to the load pin at the load library's input trip point.
 
@@ -868,7 +868,7 @@ The check fails when, on any chain and start edge:
 * the project's path figure differs from ngspice by more than 10 % (the specification's bound for timed paths);
 * a net's term at ngspice's own slew at the load pin and the threshold term that ngspice measures there differ in sign, or are not both exactly zero at equal trip points;
 * where the project's term and OpenSTA's form of it differ, the project's term at ngspice's slew is not the nearer of the two to the term that ngspice measures;
-* on a net without resistance, OpenSTA's net delay less the project's term is not (1 − derate) × S × (q − p) / (upper − lower) on a rising edge, or (1 − derate) × S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps (review T1), or is not minus the project's term between two cells of one library, or OpenSTA's slew at the load is not the extension's within 0.01 %;
+* on a net without resistance, OpenSTA's net delay is not its own form of the term, S × (q − p) / (upper − lower) on a rising edge or S × (p − q) / (upper − lower) on a falling edge, within 0.01 ps, or is not zero between two cells of one library, or OpenSTA's slew at the load is not the extension's within 0.01 % (review T1). Outside the linear region this form less the project's term is (1 − derate) × S × (q − p) / (upper − lower) on a rising edge;
 * on a resistive net, OpenSTA's wire delay (its net delay less its term) is below −0.01 ps, or its slew at the load is faster than the driver's converted to the load's thresholds;
 * on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2), which a factor of 2 in the resistance or capacitance of a 1 mm wire exceeds;
 * the edge of a net differs between OpenSTA and ngspice.
@@ -879,7 +879,7 @@ In ``make chains`` the checks on a net without resistance run on the fanout nets
 
 ``make chains`` runs it, and ``make test`` runs ``make chains``. It writes ``build/chains/paths.csv`` and ``build/chains/nets.csv``.
 
-.. list-table:: Whole chains (``make chains`` in the run of the Results section). The chain deck is the project's own, the path deck the one that write_path_spice exports.
+.. list-table:: Whole chains (``python3 -m buoytrip chains`` in the local build of commit b209262; the short chains are in section Short chains). The chain deck is the project's own, the path deck the one that write_path_spice exports.
    :header-rows: 1
 
    * - chain
@@ -949,19 +949,19 @@ In ``make chains`` the checks on a net without resistance run on the fanout nets
    * - variant_hd_hdll
      - fall
      - 955.83 ps
-     - 970.18 ps
+     - 954.85 ps
      - 885.74 ps
-     - +9.53 %
+     - +7.80 %
      - 885.55 ps
-     - +9.56 %
+     - +7.83 %
    * - variant_hdll_hd
      - rise
      - 662.52 ps
-     - 665.64 ps
+     - 650.32 ps
      - 615.03 ps
-     - +8.23 %
+     - +5.74 %
      - 615.02 ps
-     - +8.23 %
+     - +5.74 %
    * - variant_hdll_hd
      - fall
      - 375.62 ps
@@ -973,19 +973,19 @@ In ``make chains`` the checks on a net without resistance run on the fanout nets
    * - variant_hd_same
      - rise
      - 475.26 ps
-     - 621.34 ps
+     - 618.43 ps
      - 620.50 ps
-     - +0.13 %
+     - −0.33 %
      - 620.47 ps
-     - +0.14 %
+     - −0.33 %
    * - variant_hd_same
      - fall
      - 696.98 ps
-     - 1052.16 ps
+     - 1021.57 ps
      - 962.02 ps
-     - +9.37 %
+     - +6.19 %
      - 961.99 ps
-     - +9.37 %
+     - +6.19 %
    * - threshold_sg13g2
      - rise
      - 302.76 ps
@@ -1055,7 +1055,7 @@ In ``make chains`` the checks on a net without resistance run on the fanout nets
      - 709.56 ps
      - 709.56 ps
      - 692.36 ps
-     - +2.49 %
+     - +2.48 %
      - 692.35 ps
      - +2.49 %
    * - threshold_xor_sg13g2
@@ -1082,10 +1082,42 @@ In ``make chains`` the checks on a net without resistance run on the fanout nets
      - +3.03 %
      - 796.94 ps
      - +3.01 %
+   * - variant_hd_fo4
+     - rise
+     - 382.00 ps
+     - 570.20 ps
+     - 587.79 ps
+     - −2.99 %
+     - 587.81 ps
+     - −3.00 %
+   * - variant_hd_fo4
+     - fall
+     - 592.19 ps
+     - 982.49 ps
+     - 906.78 ps
+     - +8.35 %
+     - 907.54 ps
+     - +8.26 %
+   * - threshold_fo4_sg13g2
+     - rise
+     - 246.45 ps
+     - 169.40 ps
+     - 189.54 ps
+     - −10.63 %
+     - 189.64 ps
+     - −10.67 %
+   * - threshold_fo4_sg13g2
+     - fall
+     - 253.07 ps
+     - 200.90 ps
+     - 203.96 ps
+     - −1.50 %
+     - 203.96 ps
+     - −1.50 %
 
 Every net of the chains whose names start with ``kit_`` has a term of exactly zero in OpenSTA, in the extension and in ngspice, so these chains test the slew conversion and the cells alone.
 
-.. list-table:: Nets between unequal trip points (the run of the Results section). S is OpenSTA's slew at the load pin between the driver's slew thresholds, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own slew there.
+.. list-table:: Nets between unequal trip points (the local build of commit b209262). S is OpenSTA's slew at the load pin between the driver's slew thresholds, and the last two columns are the project's term and OpenSTA's form of it at ngspice's own slew there.
    :header-rows: 1
 
    * - chain, start edge
@@ -1115,10 +1147,10 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
    * - variant_hd_hdll, fall
      - n1 rise, hd r30f70 into hdll r70f30
      - 1387.78 ps
-     - +173.47 ps
+     - +158.14 ps
      - +173.47 ps
      - +134.36 ps
-     - +172.02 ps
+     - +156.82 ps
      - +172.02 ps
    * - variant_hd_hdll, fall
      - n2 fall, hdll r70f30 into hd r30f70
@@ -1139,10 +1171,10 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
    * - variant_hdll_hd, rise
      - n2 rise, hd r30f70 into hdll r70f30
      - 1387.24 ps
-     - +173.41 ps
+     - +158.08 ps
      - +173.41 ps
      - +134.40 ps
-     - +172.29 ps
+     - +157.06 ps
      - +172.29 ps
    * - variant_hdll_hd, fall
      - n1 rise, hdll r70f30 into hd r30f70 (review S2)
@@ -1164,17 +1196,17 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
      - n1 fall, hd r30f70 into hd r30f70
      - 226.99 ps
      - +141.87 ps
-     - +0.00 ps
+     - 0 (one library)
      - +147.96 ps
      - +153.43 ps
-     - 0 (one library)
+     - +0.00 ps
    * - variant_hd_same, rise
      - n2 rise, hd r30f70 into hdll r70f30
      - 191.22 ps
-     - +23.90 ps
+     - +21.00 ps
      - +23.90 ps
      - +24.56 ps
-     - +26.92 ps
+     - +23.65 ps
      - +26.92 ps
    * - variant_hd_same, rise
      - n3 fall, hdll r70f30 into hd r30f70
@@ -1187,11 +1219,11 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
    * - variant_hd_same, fall
      - n1 rise, hd r30f70 into hd r30f70
      - 1384.50 ps
-     - +346.12 ps
-     - +0.00 ps
-     - +276.10 ps
-     - +343.26 ps
+     - +315.53 ps
      - 0 (one library)
+     - +276.10 ps
+     - +312.92 ps
+     - +0.00 ps
    * - variant_hd_same, fall
      - n2 fall, hd r30f70 into hdll r70f30
      - 112.95 ps
@@ -1240,8 +1272,74 @@ Every net of the chains whose names start with ``kit_`` has a term of exactly ze
      - −9.54 ps
      - −10.76 ps
      - −10.76 ps
+   * - variant_hd_fo4, rise
+     - n1 fall, hd r30f70 into hd r30f70
+     - 226.84 ps
+     - +141.77 ps
+     - 0 (one library)
+     - +147.94 ps
+     - +153.36 ps
+     - +0.00 ps
+   * - variant_hd_fo4, rise
+     - n2 rise, hd r30f70 into hd r30f70
+     - 212.39 ps
+     - +46.43 ps
+     - 0 (one library)
+     - +63.99 ps
+     - +54.62 ps
+     - +0.00 ps
+   * - variant_hd_fo4, fall
+     - n1 rise, hd r30f70 into hd r30f70
+     - 1383.94 ps
+     - +315.41 ps
+     - 0 (one library)
+     - +276.46 ps
+     - +312.79 ps
+     - +0.00 ps
+   * - variant_hd_fo4, fall
+     - n2 fall, hd r30f70 into hd r30f70
+     - 119.82 ps
+     - +74.89 ps
+     - 0 (one library)
+     - +73.29 ps
+     - +80.05 ps
+     - +0.00 ps
+   * - threshold_fo4_sg13g2, rise
+     - n1 fall, sg13g2 r70f30 into sg13g2 r70f30
+     - 155.75 ps
+     - −51.92 ps
+     - 0 (one library)
+     - −29.01 ps
+     - −29.20 ps
+     - +0.00 ps
+   * - threshold_fo4_sg13g2, rise
+     - n2 rise, sg13g2 r70f30 into sg13g2 r70f30
+     - 75.41 ps
+     - −25.14 ps
+     - 0 (one library)
+     - −42.23 ps
+     - −29.08 ps
+     - +0.00 ps
+   * - threshold_fo4_sg13g2, fall
+     - n1 rise, sg13g2 r70f30 into sg13g2 r70f30
+     - 105.93 ps
+     - −35.31 ps
+     - 0 (one library)
+     - −39.12 ps
+     - −38.24 ps
+     - +0.00 ps
+   * - threshold_fo4_sg13g2, fall
+     - n2 fall, sg13g2 r70f30 into sg13g2 r70f30
+     - 50.59 ps
+     - −16.86 ps
+     - 0 (one library)
+     - −34.47 ps
+     - −26.28 ps
+     - +0.00 ps
 
-The project's term at ngspice's own slew misses the term measured at the load pin by 67.2 ps at most (``variant_hd_same`` n1 rising, after 1 mm, where ngspice gives the load pin 1.373 ns between the hd variant's 10 % and 90 %). After 1 mm of met1 the edge at the load pin is an RC edge, steep at its start and slow in its tail, so the straight line through its 10 % and 90 % points is slower between 30 % and 50 % than the edge itself, and the term comes out too large. The three chains with 1 mm after an hd variant inv_1 rising lie 8.2 to 9.5 % over ngspice for this reason (review AB1). On the S2 crossing (``variant_hdll_hd`` n1 rising, 50 µm) the project's term misses by +0.09 ps where OpenSTA's form misses by −7.14 ps, and OpenSTA's term less the project's is −7.59 ps, which is (1 − 0.75) × 91.04 ps × (50 − 70) / 60 (review T1).
+The project's term at ngspice's own slew misses the term measured at the load pin by 36.8 ps at most (``variant_hd_same`` n1 rising, after 1 mm, where ngspice gives the load pin 1.373 ns between the hd variant's 10 % and 90 %). The inv_1 edge into 87 fF bends at its top, and the line through its own 20 % and 80 % points (section Threshold extension) takes +312.92 ps from 30 % to 50 % where the line through 10 % and 90 % took +343.26 ps and ngspice measures +276.10 ps (review AB1). The edge into the four gate loads of ``variant_hd_fo4`` n2 is another shape. There the 20-80 % line misses by −9.37 ps rising, where the line through 10 % and 90 % would miss by −1.52 ps, because the gates' Miller charge slows the edge between 30 % and 50 % more than a capacitor does (review AF2). On the S2 crossing (``variant_hdll_hd`` n1 rising, 50 µm) the project's term misses by +0.09 ps where OpenSTA's form misses by −7.14 ps, and OpenSTA's term less the project's is −7.59 ps, which is (1 − 0.75) × 91.03 ps × (50 − 70) / 60 (review T1).
+
+The chains with extra loads test the terms where a pin sets the load. ``variant_hd_fo4`` is +8.35 % falling at ``in``, after +11.72 % with the line through 10 % and 90 %. ``threshold_fo4_sg13g2`` misses the 10 % bound rising at ``in``, at −10.63 % against the chain deck and −10.67 % against its path deck, and stands in ``signoff/pending``. After the sg13g2 variant's inv_4 falls at 30 % into 1 mm, OpenSTA's DMP calculation gives the load pin 155.75 ps where ngspice gives 87.59 ps, so the term at OpenSTA's slew is −51.92 ps against −29.01 ps (review AB2). The term of n2 is 17 ps short (−25.14 ps against −42.23 ps) on the edge into four inv_4 pins, the edge shape of review AA2. Probe runs on copies of the build (review AF1) found the next stage about 29 ps slow at OpenSTA's slew and about 26 ps fast from its fanout of gates. A term at a slew of the project's own (87.42 ps) gave +1.39 %, but only by these offsetting errors, and with that slew at the next stage too the path is −11.2 %. The falling start is −1.50 %.
 
 Chains and rings
 ----------------
@@ -1289,7 +1387,7 @@ Each wire is a distributed RC line of ten π sections from the driver pin to its
 
 With equal trip points OpenSTA's net delay is its wire delay alone. Across 1 mm after an hd or hdll inv_1 or mux2_1, whose edges are slow against the line's time constant, it lies within 2 % of the Elmore delay of the line into the load pin, R × (C / 2 + pin), and within 3 % of ngspice's wire delay (``make chains``, ``build/chains/nets.csv``). After the fast edges of hd buf_8 and sg13g2 inv_4 it is up to 10.6 % under Elmore, and after buf_8 rising 11.3 % under ngspice. On the falling edge after the hd r30f70 inv_1, the rows of the variant chains, OpenSTA's DMP calculation fails to converge and falls back without a message on the Elmore delay and the driver's slew at the load pin (review AC3). ``tests/test_chain_sta.py`` holds OpenSTA's wire delay of one 1 mm net to a hand calculation: hd inv_1 into hdll inv_1 A (2.258 fF) gives 893 Ω × (42.35 + 2.258) fF = 39.83 ps, and OpenSTA 39.12 ps falling and 39.63 ps rising.
 
-.. list-table:: Nets of 1 mm, wire delay from the driver pin to the load pin at the driver's output trip point (``make chains`` in the run of the Results section). Elmore is R × (C / 2 + the written pin capacitance of the load).
+.. list-table:: Nets of 1 mm, wire delay from the driver pin to the load pin at the driver's output trip point (``python3 -m buoytrip chains`` in the local build of commit b209262). Elmore is R × (C / 2 + the written pin capacitance of the load).
    :header-rows: 1
 
    * - chain, net
@@ -1355,10 +1453,20 @@ With equal trip points OpenSTA's net delay is its wire delay alone. Across 1 mm 
    * - threshold_xor_sg13g2 n2
      - xor2_1 into inv_4
      - 39.18 ps, 39.37 ps
-     - 40.10 ps, 41.35 ps
+     - 40.09 ps, 41.35 ps
+     - 39.69 ps
+   * - variant_hd_fo4 n1
+     - hd r30f70 inv_1 into hd r30f70 nand2_1 B
+     - 39.61 ps, 39.13 ps
+     - 39.46 ps, 39.67 ps
+     - 39.63 ps
+   * - threshold_fo4_sg13g2 n1
+     - sg13g2 r70f30 inv_4 into sg13g2 r70f30 inv_4
+     - 33.90 ps, 45.33 ps
+     - 44.03 ps, 45.26 ps
      - 39.69 ps
 
-OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1, where the sg13g2 variant's inv_4 falls at 30 % into 1 mm of Metal1, OpenSTA gives the driver pin a slew of 241.16 ps and the load pin 252.24 ps, where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is then −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice (review AB2).
+OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1, where the sg13g2 variant's inv_4 falls at 30 % into 1 mm of Metal1, OpenSTA gives the driver pin a slew of 241.16 ps and the load pin 252.24 ps, where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is then −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice (review AB2). On ``threshold_fo4_sg13g2``, whose 1 mm net is followed by an inv_4 with four inv_4 pins on its output, the rising path misses the 10 % bound (section Mixed chains).
 
 Kit chains
 ~~~~~~~~~~
@@ -1389,7 +1497,7 @@ Short chains
 
 Six sg13g2 chains of ``rings/chains.toml`` place a small cell between two inv_4 with 50 µm of Metal1 on every net, so that the A pin of the load inv_4 sets most of the small cell's load and the path ends at that pin. Four are of the kit library, and two repeat the nand2_1 ones in the r70f30 variant, whose outputs switch at 70 % rising and 30 % falling, so that every net also carries a threshold term. Port ``in`` has a transition of 0.1 ns and ``out`` a pin load of 20 fF, as on the other chains.
 
-.. list-table:: Short chains (``python3 -m buoytrip chains`` in the local build of commit 9980b1c, whose libraries are byte for byte the committed samples)
+.. list-table:: Short chains (``python3 -m buoytrip chains`` in the local build of commit b209262, whose libraries are byte for byte the committed samples)
    :header-rows: 1
 
    * - chain
@@ -1438,7 +1546,7 @@ Six sg13g2 chains of ``rings/chains.toml`` place a small cell between two inv_4 
      - 193.416 ps
      - 175.240 ps
      - **+10.37 %**
-     - 175.271 ps
+     - 175.272 ps
      - **+10.35 %**
    * - short_xor_a_sg13g2
      - xor2_1 (A, B at 1)
@@ -1483,7 +1591,7 @@ Six sg13g2 chains of ``rings/chains.toml`` place a small cell between two inv_4 
    * - short_nand2_a_r70f30_sg13g2
      - r70f30 nand2_1 (A, B at 1)
      - rise
-     - 108.157 ps
+     - 108.156 ps
      - 97.896 ps
      - **+10.48 %**
      - 97.917 ps
@@ -1551,7 +1659,7 @@ OpenSTA 3.1 gives an output pin the largest transition of every timing group of 
 
 ``make chains`` also times each chain with the plain libraries and reports that prediction beside the gated one (``predicted_without_copy_ps`` in ``build/chains/paths.csv``). The output slew of the held stage is not checked against ``report_dcalc`` in that run, because it is the worst group's.
 
-.. list-table:: Chains with a held cell that has more than one side state (``make chains`` in the run of the Results section)
+.. list-table:: Chains with a held cell that has more than one side state (``python3 -m buoytrip chains`` in the local build of commit b209262)
    :header-rows: 1
 
    * - chain
@@ -1588,14 +1696,14 @@ OpenSTA 3.1 gives an output pin the largest transition of every timing group of 
      - rise
      - 709.564 ps
      - 709.566 ps
-     - −0.002 ps
+     - −0.003 ps
      - 692.357 ps
    * - threshold_xor_sg13g2
      - fall
      - 540.517 ps
      - 540.517 ps
      - +0.000 ps
-     - 525.552 ps
+     - 525.550 ps
    * - held_xor_sg13g2
      - rise
      - 465.493 ps
@@ -1608,8 +1716,32 @@ OpenSTA 3.1 gives an output pin the largest transition of every timing group of 
      - 822.652 ps
      - −1.750 ps
      - 796.790 ps
+   * - short_xor_a_sg13g2
+     - rise
+     - 193.416 ps
+     - 193.416 ps
+     - +0.000 ps
+     - 175.240 ps
+   * - short_xor_a_sg13g2
+     - fall
+     - 157.395 ps
+     - 157.395 ps
+     - −0.000 ps
+     - 141.862 ps
+   * - short_xor_b_sg13g2
+     - rise
+     - 184.006 ps
+     - 184.006 ps
+     - −0.000 ps
+     - 165.926 ps
+   * - short_xor_b_sg13g2
+     - fall
+     - 149.958 ps
+     - 149.958 ps
+     - −0.000 ps
+     - 136.468 ps
 
-In ``kit_hd``, ``kit_sg13g2`` and ``threshold_xor_sg13g2`` the held state is the worst one, whose transitions the group without a condition repeats, so the copy moves the predictions by 0.52 ps at most (``kit_sg13g2`` falling). ``held_xor_sg13g2`` holds xor2_1 at B = 0, its faster state (review AA5), and there the plain library gives nand2_1 the worst state's slew and the prediction from a rising edge 46.7 ps more, +11.7 % against the chain deck and past the 10 % bound, where the copy gives +1.5 %. The xor chains are held to ngspice now where they were timed for the SDF check only.
+In ``kit_hd``, ``kit_sg13g2``, ``threshold_xor_sg13g2`` and the two short xor chains the held state is the worst one, whose transitions the group without a condition repeats, so the copy moves the predictions by 0.52 ps at most (``kit_sg13g2`` falling). ``held_xor_sg13g2`` holds xor2_1 at B = 0, its faster state (review AA5), and there the plain library gives nand2_1 the worst state's slew and the prediction from a rising edge 46.7 ps more, +11.7 % against the chain deck and past the 10 % bound, where the copy gives +1.5 %. The xor chains are held to ngspice now where they were timed for the SDF check only.
 
 Path decks
 ~~~~~~~~~~
@@ -1623,7 +1755,7 @@ Path decks
 #. write_path_spice writes the parasitics of each net from the SPEF, and writes no ``set_load``, so the pin load of port ``out`` goes in as a capacitor at ``out``. A lumped wire capacitor on a node of a net with parasitics is refused, because it would count the net's capacitance twice (review AA7). A ring lap also gets a copy of stage 1 with its ties at ``loop_out``, which in the closed ring is stage 1's input, and a copy of the last stage drives ``loop_in`` through the ring's wire (see Rings).
 #. The run is three times OpenSTA's stop time, with a step of one twentieth of the fastest full-swing edge on the path. The start port and the end pin (the load pin of a chain, ``loop_out`` of a lap) are measured at the input trip point of the library whose cell they feed, each crossed exactly once and settled within 1 % of its rail at the end.
 
-The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the run of the Results section is 0.52 % (``kit_sg13g2`` falling). The three paths that differ by more than 0.03 % all start with a falling edge through xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest.
+The path deck and the chain deck are two simulations of one path, built apart, so they must agree within 1 %. The largest difference in the local build of commit b209262 is 1.01 % (``short_nand2_b_sg13g2`` falling, a listed miss, section Short chains). Eight paths differ by more than 0.03 %. Seven of them start with a falling edge through nand2_1, xor2_1 or mux2_1, where the chain deck's falling edge follows its rising one and the path deck starts from rest, and the eighth is ``threshold_fo4_sg13g2`` rising at 0.05 %.
 
 Rings
 ~~~~~
@@ -2010,7 +2142,7 @@ Comparing OpenSTA's arrival before and after ``read_sdf`` would fail on every hd
 
 Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench that calls ``$sdf_annotate`` on the folded SDF, drives ``in`` up at 10 ns and down at 20 ns, and stops at 30 ns. The models are the modules of the chain's cells taken from their libraries' model files. Any line with ``SDF ERROR`` or ``SDF WARNING``, any other complaint, an ``out`` that does not change exactly once after each edge, and an SDF value without a typical element (which Icarus drops without a word) fail. ``make test`` runs ``make sdf``, which writes ``build/sdf/paths.csv``.
 
-.. list-table:: SDF of every chain (``make sdf`` in the run of the Results section). The Liberty figures are the project's path figures to ``out``, on the max and the min path. OpenSTA after ``read_sdf`` and Icarus at ``-Tmax`` and ``-Tmin`` give the same within 2.0 fs on every row.
+.. list-table:: SDF of every chain (``python3 -m buoytrip sdf`` in the local build of commit b209262). The Liberty figures are the project's path figures to ``out``, on the max and the min path. OpenSTA after ``read_sdf`` and Icarus at ``-Tmax`` and ``-Tmin`` give the same within 2.1 fs on every row.
    :header-rows: 1
 
    * - chain
@@ -2031,8 +2163,8 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - –
    * - kit_hd_hdll
      - fall
-     - 1127.021 ps
-     - 1127.021 ps
+     - 1127.022 ps
+     - 1127.022 ps
      - 1127.021 ps
      - 65.997 ps
      - 0
@@ -2079,17 +2211,17 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 42.862 ps
    * - variant_hd_hdll
      - fall
-     - 1148.339 ps
-     - 1148.339 ps
-     - 1148.340 ps
+     - 1133.008 ps
+     - 1133.008 ps
+     - 1133.009 ps
      - 74.827 ps
      - 6
      - 42.862 ps
    * - variant_hdll_hd
      - rise
-     - 1271.490 ps
-     - 1271.490 ps
-     - 1271.489 ps
+     - 1256.165 ps
+     - 1256.165 ps
+     - 1256.163 ps
      - 70.979 ps
      - 6
      - 22.573 ps
@@ -2103,17 +2235,17 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 22.573 ps
    * - variant_hd_same
      - rise
-     - 753.792 ps
-     - 753.792 ps
-     - 753.794 ps
+     - 750.890 ps
+     - 750.890 ps
+     - 750.892 ps
      - 88.133 ps
      - 6
      - 26.996 ps
    * - variant_hd_same
      - fall
-     - 1134.517 ps
-     - 1134.517 ps
-     - 1134.516 ps
+     - 1103.927 ps
+     - 1103.927 ps
+     - 1103.926 ps
      - 87.978 ps
      - 6
      - 26.996 ps
@@ -2213,8 +2345,135 @@ Icarus runs the chain with ``iverilog -gspecify -ginterconnect`` and a testbench
      - 243.086 ps
      - 0
      - –
+   * - short_nand2_b_sg13g2
+     - rise
+     - 161.679 ps
+     - 161.679 ps
+     - 161.679 ps
+     - 106.019 ps
+     - 0
+     - –
+   * - short_nand2_b_sg13g2
+     - fall
+     - 203.893 ps
+     - 203.893 ps
+     - 203.893 ps
+     - 122.697 ps
+     - 0
+     - –
+   * - short_nand2_a_sg13g2
+     - rise
+     - 156.587 ps
+     - 156.587 ps
+     - 156.588 ps
+     - 101.956 ps
+     - 0
+     - –
+   * - short_nand2_a_sg13g2
+     - fall
+     - 198.506 ps
+     - 198.506 ps
+     - 198.506 ps
+     - 116.618 ps
+     - 0
+     - –
+   * - short_xor_a_sg13g2
+     - rise
+     - 265.996 ps
+     - 265.996 ps
+     - 265.996 ps
+     - 185.064 ps
+     - 0
+     - –
+   * - short_xor_a_sg13g2
+     - fall
+     - 221.101 ps
+     - 221.101 ps
+     - 221.100 ps
+     - 190.438 ps
+     - 0
+     - –
+   * - short_xor_b_sg13g2
+     - rise
+     - 254.647 ps
+     - 254.647 ps
+     - 254.646 ps
+     - 163.615 ps
+     - 0
+     - –
+   * - short_xor_b_sg13g2
+     - fall
+     - 213.662 ps
+     - 213.662 ps
+     - 213.662 ps
+     - 162.315 ps
+     - 0
+     - –
+   * - short_nand2_b_r70f30_sg13g2
+     - rise
+     - 172.283 ps
+     - 172.283 ps
+     - 172.283 ps
+     - 126.483 ps
+     - 12
+     - 33.120 ps
+   * - short_nand2_b_r70f30_sg13g2
+     - fall
+     - 216.785 ps
+     - 216.785 ps
+     - 216.784 ps
+     - 147.719 ps
+     - 12
+     - 33.120 ps
+   * - short_nand2_a_r70f30_sg13g2
+     - rise
+     - 167.243 ps
+     - 167.243 ps
+     - 167.242 ps
+     - 121.332 ps
+     - 12
+     - 53.197 ps
+   * - short_nand2_a_r70f30_sg13g2
+     - fall
+     - 208.617 ps
+     - 208.617 ps
+     - 208.618 ps
+     - 141.638 ps
+     - 12
+     - 53.197 ps
+   * - variant_hd_fo4
+     - rise
+     - 677.523 ps
+     - 677.523 ps
+     - 677.523 ps
+     - 57.101 ps
+     - 0
+     - –
+   * - variant_hd_fo4
+     - fall
+     - 1163.493 ps
+     - 1163.493 ps
+     - 1163.492 ps
+     - 72.429 ps
+     - 0
+     - –
+   * - threshold_fo4_sg13g2
+     - rise
+     - 229.261 ps
+     - 229.261 ps
+     - 229.260 ps
+     - 104.611 ps
+     - 27
+     - 25.138 ps
+   * - threshold_fo4_sg13g2
+     - fall
+     - 255.907 ps
+     - 255.907 ps
+     - 255.907 ps
+     - 107.567 ps
+     - 27
+     - 25.138 ps
 
-In ``make sdf`` of the local build of commit 9980b1c, the SDF of the four short chains of the kit library (section Short chains) has no fold, and that of the two in the r70f30 variant has 12 folds on each path, the largest 33.120 ps (``short_nand2_b_r70f30_sg13g2``) and 53.197 ps (``short_nand2_a_r70f30_sg13g2``). OpenSTA after ``read_sdf`` and Icarus give the Liberty figures of the twelve paths within 1.1 fs.
 
 On the threshold chain the folded amount is 48.609 ps of the 346.007 ps path from a rising edge at ``in`` (14.0 %), where n1 falls, and 22.630 ps of the 380.619 ps path from a falling one (5.9 %). A fold that is zeroed in place of folded therefore moves the path from a rising edge by more than the 10 % bound of timed paths and the one from a falling edge by less, and the fault ``zeroed_interconnect`` (``tests/faults/zeroed_interconnect.patch``, a ``[[fault]]`` of ``signoff/sg13g2_r70f30.toml``) is caught by the read_sdf comparison.
 
@@ -2559,4 +2818,4 @@ The lock check is not applicable in a clean clone, which has no shared lock fold
      - rise_transition, A to X, +2.82 ps (3.41 ps)
      - 0.641 ns, 12.2 fF
 
-The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,432 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 220 s, and the three sg13g2 variant cells 3,084 transients and 108 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance" and the mapping check with the cell counts of the mapping table. The chain, ring and SDF figures of the sections "Threshold extension", "Chains and rings" and "SDF and Verilog" are those of the clean-clone run of commit 2b36247, with the SPEF wires, where the chain check took 44.1 s of ngspice CPU in chain decks and 13.8 s in path decks, and the ring check 32.0 s in lap decks and closed rings.
+The twelve kit cells took 17,226 transients (8,613 points, as in the first release) and 1,432 s of ngspice CPU, the six hd and hdll variant cells 4,734 transients and 220 s, and the three sg13g2 variant cells 3,084 transients and 108 s. The hd variant cells take no retry pass, where the first release needed 5 to 11 each (review W11). In the same run the capacitance checks passed with the figures of the section "Tables and capacitance" and the mapping check with the cell counts of the mapping table. The ring figures of the section "Chains and rings" are those of the clean-clone run of commit 2b36247, with the SPEF wires, where the ring check took 32.0 s of ngspice CPU in lap decks and closed rings. The chain, net and SDF figures of the sections "Threshold extension", "Chains and rings" and "SDF and Verilog" are those of the local build of commit b209262, whose libraries are byte for byte the committed samples and whose rings give the same periods.
