@@ -335,7 +335,7 @@ The plan was reviewed nine times by reviewers who saw only the specification and
    * - AB1
      - The linear extension overestimates the term of an RC-shaped edge. After 1 mm of met1 the rising edge of an hd r30f70 inv_1 takes 1.373 ns between 10 % and 90 % at the load pin in ngspice, and the extension at ngspice's slew gives +343.3 ps from 30 % to 50 % on ``variant_hd_same`` n1 where ngspice measures +276.1 ps. The three chains with 1 mm after such a stage lie +8.2 to +9.5 % over ngspice on that edge.
      - medium
-     - Where the driver's slew thresholds lie outside 20 % and 80 % and both trip points inside, the line runs through the edge's own 20 % and 80 % points, with the driver's measured 20-80 % share of its edge (manual, Threshold extension). ``variant_hd_same`` n1 now misses by +36.8 ps where it missed by +67.2 ps. A term read from the edge's whole shape belongs to the current-source extension of the next release.
+     - Where the driver's slew thresholds lie outside 20 % and 80 % and both trip points inside, the line runs through the edge's own 20 % and 80 % points, with the driver's measured 20-80 % share of its edge (manual, Threshold extension). ``variant_hd_same`` n1 now misses by +36.8 ps where it missed by +67.2 ps, and every chain with an hd variant driver is within the 10 % gate. The bound is missed on ``threshold_fo4_sg13g2`` rising (−10.63 %, listed, AB2), whose 20-80 % slew thresholds this line does not change. A term read from the edge's whole shape belongs to the current-source extension of the next release.
      - ``make chains`` (``variant_hd_hdll``, ``variant_hdll_hd``, ``variant_hd_same`` and ``variant_hd_fo4``), ``test_line_through_the_edge_s_own_20_and_80_percent_points_by_hand``, ``test_linear_region_bounds_just_inside_and_just_past``, ``test_linear_share_off_the_grid_in_the_last_interval_by_hand``.
    * - AB2
      - OpenSTA's RC delay calculation is furthest from ngspice where the driver's output trip point lies far from 50 %. On ``threshold_sg13g2`` n1 the sg13g2 r70f30 inv_4 falls at 30 % into 1 mm of Metal1, and OpenSTA gives the driver pin 241.16 ps and the load pin 252.24 ps of slew where ngspice measures 156.26 ps and 173.65 ps, and a wire delay of 35.47 ps against 42.17 ps. The term at OpenSTA's slew is −84.08 ps against −51.26 ps in ngspice, and the rising path is 8.7 % under ngspice. At 50 % trip points OpenSTA's wire delay lies within 3 % of ngspice's after an hd or hdll inv_1 or mux2_1.
