@@ -764,7 +764,7 @@ A net between two libraries whose trip points differ is timed with the linear ex
 
 Where the driver's slew thresholds lie outside 20 % and 80 % and both trip points lie between them, the straight line runs through the edge's own 20 % and 80 % points, the linear region of "Trip points in SoC timing analysis", section 2, in place of the slew thresholds. The term is then (q − p) / 60 × k × t on a rising edge and (p − q) / 60 × k × t on a falling one, where k is the driver's own time from 20 % to 80 % over its time between the slew thresholds. The characterisation measures both times at every point (``CELL.csv``), and k is interpolated bilinearly on the grid of the arc and side state that the ties select, at the driver's input slew and the net's whole capacitance (wire and every load pin of the edge). Only the rising edge of the hd variant (10-90 %) qualifies, and on the grids of its inv_1, nand2_1 and buf_1 k lies between 0.618 and 0.690, where a straight edge would give 0.75. A slew through 10 % and 90 % takes in the bend of the edge's top, so the straight line through those points is slower between 30 % and 50 % than the edge itself (review AB1).
 
-OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t, always on the line through the slew thresholds. OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75), wherever the project's term takes the same S and the same line. OpenSTA adds no term between two cells of one library.
+OpenSTA 3.1 applies the same slew conversion, but its net term uses S in place of t, always on the line through the slew thresholds. Outside the linear region OpenSTA's term less the project's is therefore (1 − derate) times OpenSTA's term, which is zero for hd (derate 1.0) and a quarter of OpenSTA's term for hdll (derate 0.75). The share k is not in the Liberty, so a term in the linear region, and the path figure and INTERCONNECT value that carry it, need the driver's measurements beside its library (review AF6). OpenSTA adds no term between two cells of one library.
 
 On a resistive net OpenSTA's net delay is its wire delay, from the driver pin to the load pin at the driver's output trip point, plus its term, and OpenSTA takes S from the edge at the load pin, in the driver's slew thresholds, before converting that slew to the load's (``thresholdAdjust``). The project does the same: S is the slew that OpenSTA reports at the load pin, taken back to the driver's thresholds (``extension.driver_view``), and the project's figure replaces OpenSTA's term alone and keeps its wire delay (review W6). The next stage's delay takes the same slew from OpenSTA, so one slew serves both at every pin. On a lumped net the edge at the load pin is the driver's, so both forms agree. Where p equals q the term is zero and needs no share. A ring whose net qualifies for the linear region would fail, because the ring laps take no share, and no ring of ``rings/rings.toml`` has one.
 
