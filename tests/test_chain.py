@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from buoytrip.paths.extension import crossing
 from buoytrip.paths.chain import (ChainError, chain_from, liberty_paths, library, linear_share, load_chains,
                                   net_capacitance, on_extracted, results_folder, verilog)
 
@@ -291,8 +292,12 @@ def test_linear_share_off_the_grid_in_the_last_interval_by_hand(tmp_path):
     dx = (0.3 - 0.1) / (0.5 - 0.1)
     dy = (0.084743 + 0.002021572 - 0.01) / (0.1 - 0.01)
     expected = (1 - dx) * (1 - dy) * 0.675 + dx * (1 - dy) * 0.67 + dx * dy * 0.681 + (1 - dx) * dy * 0.683
-    assert linear_share(chain, libraries, tmp_path, 0, "rise", 0.3e-9) == pytest.approx(expected, rel=1e-4)
-    # on a grid point the share is the case's own
-    assert linear_share(chain, libraries, tmp_path, 0, "rise", 0.01e-9) != pytest.approx(0.68, rel=1e-3)
-    with pytest.raises(ChainError, match="no grid point of A to Y|No such file"):
-        linear_share(chain, libraries, tmp_path, 1, "fall", 0.1e-9)
+    header = libraries["sky130_fd_sc_hd:r30f70"].header()
+    rise, fall = crossing(header, header, "rise"), crossing(header, header, "fall")
+    assert linear_share(chain, libraries, tmp_path, 0, rise, 0.3e-9) == pytest.approx(expected, rel=1e-4)
+    # the falling edge's 30-70 % thresholds lie inside the linear region, so it needs no share
+    assert linear_share(chain, libraries, tmp_path, 0, fall, 0.3e-9) is None
+    # nor does a rising edge between equal trip points
+    assert linear_share(chain, libraries, tmp_path, 0, dataclasses.replace(rise, load_input=30.0), 0.3e-9) is None
+    with pytest.raises(ChainError, match="No such file"):
+        linear_share(chain, libraries, tmp_path, 1, rise, 0.1e-9)

@@ -119,6 +119,15 @@ class PathDesign:
             return f"{stage.cell}__variant_{stage.library.partition(':')[2]}"
         return stage.cell
 
+    @staticmethod
+    def copies(index, following, count):
+        """count extra loads on the output net of stage index: copies of the next stage with its ties"""
+        return tuple(
+            Load(f"f{index + 1}_{number}", following.cell, following.library, following.input, following.output,
+                 following.ties)
+            for number in range(1, count + 1)
+        )
+
     def stage_wire(self, stage):
         """the Wire on a stage's output net, on a layer of its own kit's technology LEF, or None"""
         if stage.wire is None:
@@ -174,14 +183,7 @@ class Chain(PathDesign):
     def loads(self, index):
         """extra loads on the output net of stage index"""
         count = self.extra_loads[index] if self.extra_loads else 0
-        if not count:
-            return ()
-        following = self.stages[index + 1]
-        return tuple(
-            Load(f"f{index + 1}_{number}", following.cell, following.library, following.input, following.output,
-                 following.ties)
-            for number in range(1, count + 1)
-        )
+        return self.copies(index, self.stages[index + 1], count) if count else ()
 
     def instances(self):
         """every cell of the netlist: the stages, then the extra loads"""
@@ -521,13 +523,17 @@ def net_capacitance(design, libraries, index, edge):
     return wire + pin * (1 + len(design.loads(index)))
 
 
-def linear_share(design, libraries, build, index, edge, input_slew_s):
-    """the 20-80 % share of the output edge of stage index that the extension needs in its linear region,
-    from the driver's own measurements at its input slew and the net's whole capacitance"""
+def linear_share(design, libraries, build, index, cross, input_slew_s):
+    """the 20-80 % share of the output edge of stage index that extend needs for the crossing, from the
+    driver's own measurements at its input slew and the net's whole capacitance; None where it needs none"""
     from ..characterize.cell import linear_shares
     from ..characterize.session import CharacterizeError
     from ..liberty import interp
+    from .extension import needs_share
 
+    if not needs_share(cross):
+        return None
+    edge = cross.edge
     stage = design.stages[index]
     library = libraries[stage.library]
     header = library.header()

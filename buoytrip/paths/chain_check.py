@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..kits import BuoytripError, input_file, input_folder, pending_keys
 from .chain import INPUT_PORT, OUTPUT_PORT, ChainError, linear_share
-from .extension import EDGES, ExtensionError, crossing, driver_view, extend, in_linear_region
+from .extension import EDGES, ExtensionError, crossing, driver_view, extend
 
 # the specification's bound on whole timed paths
 PATH_LIMIT_PCT = 10.0
@@ -339,12 +339,9 @@ def chain_paths(chain, libraries, timing, run, build):
             driver_header, load_header = driver_library.header(), load_library.header()
             edge = timing.net_edge(start, net)
             spice = measured.net(net)
-            share = None
-            cross = crossing(driver_header, load_header, edge)
-            if cross.driver_output != cross.load_input and in_linear_region(cross):
-                driver_stage = chain.stages[driver]
-                input_slew = timing.point(start, f"{driver_stage.instance}/{driver_stage.input}").slew_s
-                share = linear_share(chain, libraries, build, driver, edge, input_slew)
+            driver_stage = chain.stages[driver]
+            share = linear_share(chain, libraries, build, driver, crossing(driver_header, load_header, edge),
+                                 timing.point(start, f"{driver_stage.instance}/{driver_stage.input}").slew_s)
             if spice.edge != edge:
                 failures.append(f"chain {chain.name}, {start} at in: net {net} is {edge} in OpenSTA, {spice.edge} in ngspice")
             nets.append(Net(

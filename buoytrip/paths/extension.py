@@ -113,6 +113,11 @@ def in_linear_region(cross):
     return wider and all(LINEAR_LOWER <= value <= LINEAR_UPPER for value in (cross.driver_output, cross.load_input))
 
 
+def needs_share(cross):
+    """whether extend needs the driver's 20-80 % share: a nonzero term in the linear region"""
+    return in_linear_region(cross) and cross.driver_output != cross.load_input
+
+
 def load_slew(cross, driver_slew):
     """the slew at the load in the load library's units, from the driver's in the driver library's units"""
     _checked(cross, driver_slew, "driver")
@@ -145,7 +150,7 @@ def extend(cross, driver_slew, linear_share=None):
         share = -share
     between = driver_slew * cross.driver_derate          # time between the driver's slew thresholds
     opensta = opensta_term(cross, driver_slew)
-    if in_linear_region(cross) and share != 0.0:
+    if needs_share(cross):
         if isinstance(linear_share, bool) or not isinstance(linear_share, (int, float)) \
                 or not math.isfinite(linear_share) or not linear_share > 0.0:
             raise ExtensionError(f"a {cross.edge} edge from {cross.driver_output:g} % to {cross.load_input:g} % over slew "

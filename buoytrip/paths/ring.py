@@ -9,7 +9,7 @@ and with no wire and three extra loads of the next stage's switching pin on ever
 
 from dataclasses import dataclass, replace
 
-from .chain import (ChainError, Load, PathDesign, check_used, checked_name, checked_number, checked_table, distinct,
+from .chain import (ChainError, PathDesign, check_used, checked_name, checked_number, checked_table, distinct,
                     instance_line, library_refs, spec_tables, stage_from, wire_from)
 
 LOOP_IN = "loop_in"
@@ -58,12 +58,7 @@ class Ring(PathDesign):
 
     def loads(self, index):
         """extra loads on the output net of stage index"""
-        following = self.next_stage(index)
-        return tuple(
-            Load(f"f{index + 1}_{number}", following.cell, following.library, following.input, following.output,
-                 following.ties)
-            for number in range(1, self.fanout)
-        )
+        return self.copies(index, self.next_stage(index), self.fanout - 1)
 
     def instances(self):
         """every cell of the netlist: the stages, then the extra loads"""

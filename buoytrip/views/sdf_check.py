@@ -16,7 +16,7 @@ from ..kits import ROOT, BuoytripError, input_folder
 from ..liberty.reader import LibertyError, parse, read_text
 from ..paths.chain import INPUT_PORT, OUTPUT_PORT, ChainError, liberty_paths, linear_share
 from ..paths.chain_sta import ChainStaError, chain_library, float_ulp, setup_environment
-from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend, in_linear_region, opensta_term
+from ..paths.extension import EDGES, ExtensionError, crossing, driver_view, extend, needs_share, opensta_term
 from .sdf import (ELEMENTS, Design, Instance, SdfError, fold, instance_entries, interconnect_value, unconditional,
                   write_records)
 
@@ -249,26 +249,22 @@ def net_terms(chain, libraries, timing, written_tree, rounding_s, build, loop_ou
                 raise SdfCheckError(str(error)) from None
             # OpenSTA takes a port's trip points from the library read first
             same = driver_stage.library == (chain.libraries[0] if load_pin == OUTPUT_PORT else load_library)
+            # port out feeds no cell, so its net keeps the wire delay alone and takes no term (review S3)
+            port = load_pin == OUTPUT_PORT and not loop_out
             shares = (None, None)
             cross = crossing(driver_header, load_header, point.edge)
-            port = load_pin == OUTPUT_PORT and not loop_out
-            if not port and cross.driver_output != cross.load_input and in_linear_region(cross):
+            if not port and needs_share(cross):
                 input_point = timing.point(start, f"{driver_stage.instance}/{driver_stage.input}")
-                index = chain.stages.index(driver_stage)
                 try:
-                    shares = tuple(linear_share(chain, libraries, build, index, point.edge, slew)
+                    shares = tuple(linear_share(chain, libraries, build, chain.stages.index(driver_stage), cross, slew)
                                    for slew in (input_point.slew_min_s, input_point.slew_max_s))
                 except ChainError as error:
                     raise SdfCheckError(str(error)) from None
             project, opensta = _terms(driver_header, load_header, point.edge,
                                       (load_point.slew_min_s, load_point.slew_max_s), same, shares, not port)
-
-            # port out feeds no cell, so its net keeps the wire delay alone and takes no term (review S3)
-            if load_pin == OUTPUT_PORT and not loop_out:
-                if any(opensta):
-                    raise SdfCheckError(f"{chain.name} net {net} {point.edge}: OpenSTA gives port {OUTPUT_PORT} a "
-                                        f"threshold term of {opensta[2] * 1e12:+.4f} ps")
-                project = opensta
+            if port and any(opensta):
+                raise SdfCheckError(f"{chain.name} net {net} {point.edge}: OpenSTA gives port {OUTPUT_PORT} a "
+                                    f"threshold term of {opensta[2] * 1e12:+.4f} ps")
 
             # an extra load sits on the same unwired net as the load pin, so it takes the same terms
             extra = chain.loads(chain.stages.index(driver_stage)) if load_pin != OUTPUT_PORT else ()
