@@ -873,7 +873,7 @@ The check fails when, on any chain and start edge:
 * on a resistive net, OpenSTA's wire delay differs from ngspice's by more than 35 % of ngspice's plus 0.1 ps (the largest differences measured are 16 % across 1 mm and 26 % of 0.48 ps across 50 µm, review AB2), which a factor of 2 in the resistance or capacitance of a 1 mm wire exceeds;
 * the edge of a net differs between OpenSTA and ngspice.
 
-A path past the 10 % bound, on either deck, is a listed miss where ``signoff/pending`` holds the row ``spec:chains:CHAIN/START`` (``spec:chains_extracted:`` on extracted netlists), and a path whose two decks lie more than 1 % apart is one where it holds ``spec:chains:decks:CHAIN/START``. The check reads the list named by ``--pending`` (default ``signoff/pending``, and a missing file fails), prints each listed miss and fails for a miss without its row, for a row whose path no longer misses and for a row that names no path of the specification. Every other failure fails the check whatever the list holds. The listed paths are those of the short chains (section Short chains).
+A path past the 10 % bound, on either deck, is a listed miss where ``signoff/pending`` holds the row ``spec:chains:CHAIN/START`` (``spec:chains_extracted:`` on extracted netlists), and a path whose two decks lie more than 1 % apart is one where it holds ``spec:chains:decks:CHAIN/START``. The check reads the list named by ``--pending`` (default ``signoff/pending``, and a missing file fails), prints each listed miss and fails for a miss without its row, for a row whose path no longer misses and for a row that names no path of the specification. Every other failure fails the check whatever the list holds. The listed paths are those of the short chains (section Short chains) and the rising path of ``threshold_fo4_sg13g2``.
 
 In ``make chains`` the checks on a net without resistance run on the fanout nets of ``variant_hd_fo4`` and ``threshold_fo4_sg13g2``, each within one library, and on every other kind of net in ``tests/test_chaincheck.py`` and ``tests/test_chain_sta.py`` (the variant chain timed without its wires).
 
@@ -1650,7 +1650,7 @@ No pin capacitance of inv_4 A holds both. The table gives the sg13g2 chains and 
      - **−29.18 %**
      - **−12.44 %**
 
-The ring figures are against the closed ring, the chain figures against the chain deck. The library keeps the whole edge, so every ring and every other chain holds its bound, and the seven short paths stay listed. A receiver model that takes the charge before the trip point for the delay and the rest for the next stage would serve both, but the delay calculation of OpenSTA 3.1 that the chain and ring checks run takes each load pin as one capacitance.
+The ring figures are against the closed ring, the chain figures against the chain deck. The library keeps the whole edge, so every ring and every other chain but the rising path of ``threshold_fo4_sg13g2`` (section Mixed chains) holds its bound, and the seven short paths stay listed. The miss is not confined to short wires. A small cell that drives inv_4 A pins behind 1 mm of Metal1 can miss too: xor2_1 B (A at 1) into four inv_4 A pins fails the bound on the rising edge at in. A receiver model that takes the charge before the trip point for the delay and the rest for the next stage would serve both, but the delay calculation of OpenSTA 3.1 that the chain and ring checks run takes each load pin as one capacitance.
 
 Held cells
 ~~~~~~~~~~

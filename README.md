@@ -14,7 +14,7 @@ Pass the tests (characterisation, with CI's fixed sample of extracted cells in p
 
     make test PYTHON=.venv/bin/python
 
-`make test` builds the models it needs itself; `.ci/run` runs it in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. The sky130 cells of the `[extracted]` tables are also characterised on the netlist that Magic extracts from the kit's GDS (devices and capacitance, no resistance; scripts in `magic/`), each checked by netgen against the plain netlist, and written to `build/liberty/buoytrip_KIT__CORNER__extracted.lib`; `make test` extracts only the table's `sample`, CI's fixed sample. `make chains` and `make rings` run the sky130 chains and rings whose cells are extracted a second time, on the extracted libraries and netlists (`build/chains_extracted`, `build/rings_extracted`, whose ring table keeps the plain figures beside the extracted ones). Every chain and ring net carries a wire of met1 or Metal1, written as SPEF from the kit's technology LEF (`build/chains/NAME/sta/NAME.spef`) and as the same RC line in every ngspice deck. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. Seven paths of the short sg13g2 chains and the rising path of `threshold_fo4_sg13g2` miss the specification's 10 % bound and stand in `signoff/pending` with their figures (see the manual, Short chains and Mixed chains). The check fails for a path that misses without its row, and for a row whose path holds. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`). `make datasheets`, after `make signoff`, writes a datasheet of every written cell to `build/datasheets/LIBRARY/CELL.pdf`, with a PNG and a CSV of each page beside it; `doc/datasheets/` holds one sample per kit.
+`make test` builds the models it needs itself; `.ci/run` runs it in a clean clone. The libraries are written to `build/liberty/buoytrip_KIT__CORNER.lib`. Cells measured under a variant header of `tests/cases/headers` (the `[variants.NAME]` tables of `cells/KIT.toml`) go to `build/liberty/buoytrip_KIT__CORNER__variant_NAME.lib`. The sky130 cells of the `[extracted]` tables are also characterised on the netlist that Magic extracts from the kit's GDS (devices and capacitance, no resistance; scripts in `magic/`), each checked by netgen against the plain netlist, and written to `build/liberty/buoytrip_KIT__CORNER__extracted.lib`; `make test` extracts only the table's `sample`, CI's fixed sample. `make chains` and `make rings` run the sky130 chains and rings whose cells are extracted a second time, on the extracted libraries and netlists (`build/chains_extracted`, `build/rings_extracted`, whose ring table keeps the plain figures beside the extracted ones). Every chain and ring net carries a wire of met1 or Metal1, written as SPEF from the kit's technology LEF (`build/chains/NAME/sta/NAME.spef`) and as the same RC line in every ngspice deck. `make chains` times the chains of `rings/chains.toml` with OpenSTA and the project's threshold extension and holds them to ngspice, in the project's own chain deck and in the deck that OpenSTA's `write_path_spice` exports. Seven paths of the short sg13g2 chains and the rising path of `threshold_fo4_sg13g2` miss the specification's 10 % bound and stand in `signoff/pending` with their figures (see the manual, Short chains and Mixed chains). Other paths on which a small sg13g2 cell drives inv_4 A pins can miss as well (manual, Short chains). The check fails for a path that misses without its row, and for a row whose path holds. `build/verilog/LIBRARY.v` holds one module with a specify block per cell of each library. `make sdf` writes the SDF of every chain of `rings/chains.toml` to `build/sdf/NAME/NAME.sdf`, with negative net delays folded into the next cell and every fold listed in `NAME.folds.csv`. `make rings` predicts the period of every ring of `rings/rings.toml` from `report_dcalc` and holds it to the ring's `write_path_spice` laps and to the closed ring in ngspice (`build/rings/rings.csv`). `make datasheets`, after `make signoff`, writes a datasheet of every written cell to `build/datasheets/LIBRARY/CELL.pdf`, with a PNG and a CSV of each page beside it; `doc/datasheets/` holds one sample per kit.
 
 Measured ring frequencies are compared with the predictions by
 
