@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from buoytrip.characterize.cell import linear_shares
+from buoytrip.characterize.cell import linear_shares, read_state, state_text
 from buoytrip.characterize.session import CharacterizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +63,8 @@ def test_ties_pick_the_state_and_an_undecided_pair_fails(tmp_path):
     ("slew_20_80_in_fall_s", "-1e-11", "not both positive"),
     ("slew_20_80_in_fall_s", "nan", "not both positive"),
     ("sense", "non_unate", "sense"),
+    ("state", "B=x", "is not NAME=0"),
+    ("state", "", "is not NAME=0"),
 ])
 def test_a_garbled_point_fails(tmp_path, column, value, message):
     found = rows()
@@ -81,3 +83,8 @@ def test_a_missing_point_file_or_arc_fails(tmp_path):
         linear_shares(CASE, "B", "Y", "rise")
     with pytest.raises(CharacterizeError, match="rise or fall"):
         linear_shares(CASE, "A", "Y", "both")
+
+
+def test_the_state_column_reads_back_as_written():
+    assert read_state(state_text({"B": 1, "A": 0})) == (("A", 0), ("B", 1))
+    assert state_text({}) == "-" and read_state("-") == ()

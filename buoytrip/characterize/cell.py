@@ -447,7 +447,7 @@ class CellCharacterizer:
                     best = worst_over_states(grid, slew, load, self.derate)
                     writer.writerow(
                         [grid.info.related_pin, grid.info.pin,
-                         " ".join(f"{k}={v}" for k, v in sorted(state.side.items())) or "-",
+                         state_text(state.side),
                          state.sense, slew, load, result.delay_1, result.delay_2, result.slew_1, result.slew_2,
                          result.charge_1, result.charge_2, result.length_factor,
                          int(slew in grid.index_1 and load in grid.index_2)]
@@ -553,6 +553,26 @@ def characterize(kit_name, corner, cell, build, cache, out_dir, header_path=None
         lib.write_text(write_cell(job.liberty_cell()))
     return summary
 
+def state_text(side):
+    """the state column of a measurement file: NAME=0|1 of each side pin, sorted, or - for none"""
+    return " ".join(f"{name}={bit}" for name, bit in sorted(side.items())) or "-"
+
+
+def read_state(text):
+    """the side pins of a state column as sorted (name, bit) pairs, () for -"""
+    if text == "-":
+        return ()
+    side = []
+    for item in str(text).split():
+        name, equal, bit = item.partition("=")
+        if not equal or bit not in ("0", "1") or not name:
+            raise CharacterizeError(f"state {text!r} is not NAME=0|1 ...")
+        side.append((name, int(bit)))
+    if not side:
+        raise CharacterizeError(f"state {text!r} is not NAME=0|1 ...")
+    return tuple(sorted(side))
+
+
 def linear_shares(path, related_pin, pin, output_edge, ties=()):
     """(slews, loads, shares) on the grid of one arc from a cell's measurements: the output edge's time
     from 20 % to 80 % over its time between the library's slew thresholds, in the side state that the
@@ -568,15 +588,14 @@ def linear_shares(path, related_pin, pin, output_edge, ties=()):
         raise CharacterizeError(f"{path}: {error.strerror}") from None
     if not rows:
         raise CharacterizeError(f"{path}: no grid point of {related_pin} to {pin}")
-    states = sorted({row["state"] for row in rows})
+    try:
+        sides = {row["state"]: read_state(row["state"]) for row in rows}
+    except CharacterizeError as error:
+        raise CharacterizeError(f"{path}: {related_pin} to {pin}: {error}") from None
+    states = sorted(sides)
     if len(states) > 1:
-        tied = {pin: str(value) for pin, value in ties}
-
-        def decided(state):
-            sides = [side.partition("=") for side in state.split()]
-            return state != "-" and all(sep and tied.get(pin) == value for pin, sep, value in sides)
-
-        states = [state for state in states if decided(state)]
+        tied = dict(ties)
+        states = [state for state in states if sides[state] and all(tied.get(side) == bit for side, bit in sides[state])]
         if len(states) != 1:
             raise CharacterizeError(f"{path}: the ties {tied} select no single state of {related_pin} to {pin}")
     rows = [row for row in rows if row["state"] == states[0]]

@@ -128,6 +128,16 @@ class PathDesign:
             for number in range(1, count + 1)
         )
 
+    def instances(self):
+        """every cell of the netlist: the stages, then the extra loads"""
+        return tuple(self.stages) + tuple(load for index in range(len(self.stages)) for load in self.loads(index))
+
+    def load_lines(self):
+        """the netlist lines of the extra loads, each on its stage's output net with its own output open"""
+        return [instance_line(self.model_name(load), load.instance, self.output_net(index), "", load.input, load.output,
+                              load.ties)
+                for index in range(len(self.stages)) for load in self.loads(index)]
+
     def stage_wire(self, stage):
         """the Wire on a stage's output net, on a layer of its own kit's technology LEF, or None"""
         if stage.wire is None:
@@ -184,10 +194,6 @@ class Chain(PathDesign):
         """extra loads on the output net of stage index"""
         count = self.extra_loads[index] if self.extra_loads else 0
         return self.copies(index, self.stages[index + 1], count) if count else ()
-
-    def instances(self):
-        """every cell of the netlist: the stages, then the extra loads"""
-        return tuple(self.stages) + tuple(load for index in range(len(self.stages)) for load in self.loads(index))
 
     def next_stage(self, index):
         """the stage that the output net of stage index feeds, None for port out"""
@@ -447,10 +453,7 @@ def verilog(chain, source):
     for index, stage in enumerate(chain.stages):
         lines.append(instance_line(chain.model_name(stage), stage.instance, chain.input_net(index),
                                    chain.output_net(index) or OUTPUT_PORT, stage.input, stage.output, stage.ties))
-    for index in range(len(chain.stages)):
-        for load in chain.loads(index):
-            lines.append(instance_line(chain.model_name(load), load.instance, chain.output_net(index), "",
-                                       load.input, load.output, load.ties))
+    lines += chain.load_lines()
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -501,8 +504,6 @@ def liberty_paths(chain, libraries, folder, held=False):
         copy.write_text(text)
         paths.append(copy)
     return paths
-
-
 
 
 def net_capacitance(design, libraries, index, edge):

@@ -279,6 +279,13 @@ class Environment:
     def tie_node(self, value):
         return self.rails["power" if value else "ground"]
 
+    def instance(self, name, cell, pins, ties, where):
+        """the deck line of one cell: pins {pin: node} and ties ((pin, 0 or 1), ...)"""
+        pins = dict(pins)
+        for pin, value in ties:
+            pins[pin] = self.tie_node(value)
+        return f"x{name} {' '.join(self.nodes(cell, pins, where))} {cell}"
+
 
 class ChainDeck:
     def __init__(self, chain, libraries, build):
@@ -444,17 +451,12 @@ class ChainDeck:
         for index, stage in enumerate(chain.stages):
             output = chain.output_net(index) or self.open_net
             pins = {stage.input: self.nets[index].far, stage.output: output}
-            for pin, value in stage.ties:
-                pins[pin] = environment.tie_node(value)
-            nodes = environment.nodes(stage.cell, pins, self.where(stage))
-            instances.append(f"x{stage.instance} {' '.join(nodes)} {stage.cell}")
+            instances.append(environment.instance(stage.instance, stage.cell, pins, stage.ties, self.where(stage)))
         for index in range(len(chain.stages)):
             for load in chain.loads(index):
                 pins = {load.input: self.nets[index + 1].name, load.output: f"{load.instance}_out"}
-                for pin, value in load.ties:
-                    pins[pin] = environment.tie_node(value)
-                nodes = environment.nodes(load.cell, pins, f"chain {chain.name} {load.instance} ({load.cell})")
-                instances.append(f"x{load.instance} {' '.join(nodes)} {load.cell}")
+                instances.append(environment.instance(load.instance, load.cell, pins, load.ties,
+                                                      f"chain {chain.name} {load.instance} ({load.cell})"))
         for net in self.nets + [self.open]:
             if net.wire is not None:
                 wires += wire_lines(net.name, net.name, net.far, net.wire)

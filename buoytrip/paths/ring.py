@@ -60,10 +60,6 @@ class Ring(PathDesign):
         """extra loads on the output net of stage index"""
         return self.copies(index, self.next_stage(index), self.fanout - 1)
 
-    def instances(self):
-        """every cell of the netlist: the stages, then the extra loads"""
-        return tuple(self.stages) + tuple(load for index in range(len(self.stages)) for load in self.loads(index))
-
     def nets(self):
         """(net, driver stage index, load stage index) of every stage output, the closing net last"""
         return [(self.output_net(index), index, (index + 1) % len(self.stages)) for index in range(len(self.stages))]
@@ -132,10 +128,7 @@ def verilog(ring, source):
     ]
     for index, stage in enumerate(ring.stages):
         lines.append(instance_line(ring.model_name(stage), stage.instance, ring.input_net(index),
-                               ring.output_net(index), stage.input, stage.output, stage.ties))
-    for index in range(len(ring.stages)):
-        for load in ring.loads(index):
-            lines.append(instance_line(ring.model_name(load), load.instance, ring.output_net(index), "",
-                                   load.input, load.output, load.ties))
+                                   ring.output_net(index), stage.input, stage.output, stage.ties))
+    lines += ring.load_lines()
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -94,14 +94,10 @@ class RingDeck:
         return self.far[ring.output_net((index - 1) % len(ring.stages))]
 
     def instance(self, name, cell, pins, ties, where):
-        pins = dict(pins)
-        for pin, value in ties:
-            pins[pin] = self.environment.tie_node(value)
         try:
-            nodes = self.environment.nodes(cell, pins, where)
+            return self.environment.instance(name, cell, pins, ties, where)
         except ChainSpiceError as error:
             raise RingSpiceError(str(error)) from None
-        return f"x{name} {' '.join(nodes)} {cell}"
 
     # deck
     def names(self):

@@ -18,6 +18,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..characterize.cell import read_state
+from ..characterize.session import CharacterizeError
 from ..kits import EXTRACTED, ROOT, BuoytripError, corner_folder, get_kit, provenance, read_toml
 from ..liberty.header import HeaderError, header_from_group, read_table
 from ..liberty.reader import LibertyError, parse, read_text
@@ -101,15 +103,10 @@ class Measured:
 
 
 def parse_state(text, where):
-    if text == "-":
-        return ()
-    side = []
-    for item in text.split():
-        name, equal, bit = item.partition("=")
-        if not equal or bit not in ("0", "1") or not name:
-            raise DatasheetError(f"{where}: state {text!r} is not NAME=0|1 ...")
-        side.append((name, int(bit)))
-    return tuple(sorted(side))
+    try:
+        return read_state(text)
+    except CharacterizeError as error:
+        raise DatasheetError(f"{where}: {error}") from None
 
 
 def parse_when(text, where):
